@@ -1,0 +1,48 @@
+export PDK := ihp-sg13g2
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
+
+cells := cascode_cell
+netlists := $(cells:%=build/netlist/%.spice)
+layouts := $(cells:%=build/gds/%.gds)
+
+.PHONY: all netlist layout signoff-cells signoff-driver tcltest test pending clean
+
+all: netlist layout signoff-cells
+
+netlist: $(netlists)
+
+layout: $(layouts)
+
+# xschem needs its own ~/.xschem, which an empty HOME lacks
+build/netlist/%.spice: cells/%.sch cells/%.sym
+	@mkdir -p $(@D) $(HOME)/.xschem
+	cd cells && xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o ../$(@D) $*.sch
+	@test -s $@
+
+build/gds/%.gds: layout/%.py cells/%.params
+	@mkdir -p $(@D)
+	klayout -zz -r layout/$*.py -rd params=cells/$*.params -rd out=$@
+	@test -s $@
+
+signoff-cells: netlist layout
+	signoff run signoff/cells.toml
+
+signoff-driver:
+	signoff run signoff/vsat_driver.toml
+
+tcltest:
+	tclsh tests/all.tcl
+
+pending:
+	@echo "open items (signoff/pending):"
+	@grep -v '^#' signoff/pending
+
+test: tcltest netlist layout
+	signoff run signoff/cells.toml
+	signoff run signoff/vsat_driver.toml
+	@$(MAKE) --no-print-directory pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,66 @@
+cascode_cell power sweep at 29.75 GHz
+* the source is matched to the cell's input and the output capacitance is resonated, so the
+* collector sees the intended 120 ohm; match and load are ideal bench elements
+.include standin.inc
+.param f0=29.75e9 periods=30 rload=120 lshunt=1.433n lmatch=261p cmatch=100f
+vcc vcc 0 {vdd}
+lshunt vcc out {lshunt}
+cblock out load 10p
+rload load 0 {rload}
+bsource source 0 v = sqrt(0.4*pwr(10, (-20 + 2*floor(time*f0/periods))/10)) * sin(2*pi*f0*time)
+rsource source match 50
+cmatch match 0 {cmatch}
+lmatch match in {lmatch}
+xdut in out bias cas ret cascode_cell
+xbias bias cas bias_standin
+lgnd ret 0 10p
+
+.control
+set num_threads=1
+let f0 = 29.75e9
+let periods = 30
+let steps = 14
+let dt = 0.25e-12
+let tstop = steps*periods/f0
+tran $&dt $&tstop 0 $&dt
+linearize v(load) i(vcc) v(vcc) v(out) v(ret) v(xdut.mid) v(xdut.cb)
+let vdd = v(vcc)[0]
+let rload = 120
+let vce_ce_peak_v = vecmax(v(xdut.mid) - v(ret))
+let vcb_cb_peak_v = vecmax(v(out) - v(xdut.cb))
+
+* fundamental by quadrature over the last ten periods of each step
+let step = 0
+let psat_dbm = -1e9
+let pae_peak_pct = -1e9
+while step < steps
+  let last = floor((step + 1)*periods/(f0*dt)) - 1
+  let first = last - floor(10/(f0*dt)) + 1
+  let t = time[first,last]
+  let vload = v(load)[first,last]
+  let a = 2*mean(vload*cos(2*pi*f0*t))
+  let b = 2*mean(vload*sin(2*pi*f0*t))
+  let pout = (a*a + b*b)/(2*rload)
+  let pdc = -vdd*mean(i(vcc)[first,last])
+  let pavs_dbm = -20 + 2*step
+  let pout_dbm = 10*log10(pout/1e-3)
+  let pae = 100*(pout - 1e-3*10^(pavs_dbm/10))/pdc
+  echo step $&step pavs $&pavs_dbm dBm pout $&pout_dbm dBm pdc $&pdc W pae $&pae %
+  if pout_dbm > psat_dbm
+    let psat_dbm = pout_dbm
+  end
+  if pae > pae_peak_pct
+    let pae_peak_pct = pae
+  end
+  if step = 0
+    let gain_ss_db = pout_dbm - pavs_dbm
+  end
+  let step = step + 1
+end
+echo psat_dbm = $&psat_dbm
+echo pae_peak_pct = $&pae_peak_pct
+echo gain_db = $&gain_ss_db
+echo vce_ce_peak_v = $&vce_ce_peak_v
+echo vcb_cb_peak_v = $&vcb_cb_peak_v
+.endc
+.end
