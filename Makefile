@@ -1,3 +1,5 @@
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
 export PDK := ihp-sg13g2
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
@@ -39,10 +41,15 @@ pending:
 	@echo "open items (signoff/pending):"
 	@grep -v '^#' signoff/pending
 
-test: tcltest netlist layout
-	signoff run signoff/cells.toml
-	signoff run signoff/vsat_driver.toml
-	@$(MAKE) --no-print-directory pending
+# every step runs, the open items are printed, and any failure fails the target
+test:
+	@status=0; \
+	tclsh tests/all.tcl || status=1; \
+	$(MAKE) --no-print-directory netlist layout || status=1; \
+	signoff run signoff/cells.toml || status=1; \
+	signoff run signoff/vsat_driver.toml || status=1; \
+	$(MAKE) --no-print-directory pending; \
+	exit $$status
 
 clean:
 	rm -rf build

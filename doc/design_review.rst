@@ -1,0 +1,90 @@
+Design review
+=============
+
+The plan of the VSAT driver was reviewed once before design work, by reading the specification and working concrete cases at the worst corner. A second reading of the plan added three cases, which were each checked with the shortest simulation that shows them where the part exists. The table keeps every finding with its failing case, its severity, the fix, and the test or run that covers it. A part that does not exist yet is named with the pending row that holds it.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Output load line. At VCC 2.2 V the collector can fall only to about 1.1 V, so four cells into a 40 to 55 ohm combined load give 9.6 to 10.7 dBm before loss, short of 13 dBm.
+     - high
+     - The load line is set at slow_low from the swing the cell really reaches, about 120 ohm a cell (30 ohm at the combining node). The cascode base sits on a fixed 1.7 V reference, so the common-emitter Vce stays near 0.8 V at every VCC.
+     - Cell row psat (at least 9.5 dBm at slow_low into 120 ohm) in signoff/cells.toml, power bench. The driver power bench is pending (vsat_driver:spec:psat).
+   * - 2
+     - Bias chain polarity and ratio. IREF into an nmos diode gives a sink that cannot feed a grounded-emitter reference, a pmos turnaround puts 1.7 V on an sg13_lv device at 2.6 V, and one multi-emitter reference does not average the per-instance spread.
+     - high
+     - IREF is sourced into the chip, an nmos mirror draws from a pmos mirror, rppd resistors or cascodes take the rest of VCC, and the reference is built from separate unit instances with a scaled ballast and a beta helper.
+     - Not built yet: viocomb:cells:bias and vsat_driver:spec:lv_stress. The cell benches use a stand-in (a unit npn13G2 reference at one eighth of the emitters, ideal beta helper).
+   * - 3
+     - Line inductance missing from every netlist. A 100 to 150 um TopMetal2 branch adds 30 to 50 pH in series with a base of about 10 - j20 ohm, so the RC netlist shows a match the silicon does not have.
+     - high
+     - Each branch is an instance of the project's line model with lvs_ignore=short, and an RLC netlist carries it besides the signed-off RC netlist.
+     - Not built yet: viocomb:cells:line_model, viocomb:extraction:rlc.
+   * - 4
+     - Odd-mode instability is invisible to mu and to the S-matrix, because the junctions are virtual grounds for anti-phase modes.
+     - high
+     - The odd bench injects anti-phase currents at bases, collectors and cascode bases with the real combiner and counts unstable crossings, with a kicked transient.
+     - Not built yet: viocomb:benches:odd, vsat_driver:spec:odd_stability.
+   * - 5
+     - Lo4 sized by the series form Im(Zopt)/w is 1.4 to 1.8 times too small and resonates at 35 to 40 GHz; a Zopt compared by magnitude passes a conjugated Zopt.
+     - high
+     - The shunt spiral is sized from the parallel form, and Zopt is compared as a complex value.
+     - Not built yet: viocomb:tool:shunt_efficiency, viocomb:tool:lo4_trend, viocomb:tool:predictions.
+   * - 6
+     - A star of four cells in a row has outer branches one pitch longer, about 4 degrees, and a mirror XOR passes it.
+     - medium
+     - The explorer rates a star with its branch spread, and the layout check measures every branch length.
+     - Not built yet: viocomb:tool:explorer, viocomb:layout:symmetry.
+   * - 7
+     - Faults that need not fail: a doubled shunt spiral may drop S21 by only 0.2 dB, and an inverted Zopt scaling changes nothing when the reference is the whole group.
+     - medium
+     - The expected effect is computed before a fault is named, the resonance frequency is predicted, and the reference is one cell with the scaling compared at N = 2 and 4.
+     - Not built yet: viocomb:fault:shunt_doubled, viocomb:fault:zopt_inverted, viocomb:tool:resonance.
+   * - 8
+     - Tolerances that miss a factor of 2, and spiral R compared with itself.
+     - medium
+     - Relative tolerances with cases just past them, and R against a hand calculation in the test.
+     - Not built yet: viocomb:cells:spiral, viocomb:tool:predictions.
+   * - 9
+     - 36 of 40 Monte Carlo samples proves a yield of only 78.6 %, and a design near 90 % fails the row a third of the time.
+     - medium
+     - The design target is 97 % at typical_low, and make yield runs 300 samples with the one-sided 95 % bound.
+     - Not built yet: viocomb:benches:yield, vsat_driver:spec:yield.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - With VCC at 2.6 V and IREF off, the mirror resistors carry no current and drop nothing, so an off sg13_lv device sees about 2.3 V while the operating-point bench passes.
+     - high
+     - The bias chain must hold its devices within 1.2 V with IREF off and through supply and reference ramps, by clamps or cascodes biased from VCC.
+     - Not built yet: the rule and the case stand in the row viocomb:cells:bias.
+   * - 2
+     - Three corners and the yield row never see line inductance, so an odd mode that is unstable only at fast_low with the branch inductance passes.
+     - high
+     - Every binding row runs on the RLC netlist at all six corners, and the 40 yield samples run on it too.
+     - Not built yet: the rule stands in the row viocomb:extraction:rlc. The CI budget is set on the first driver runs.
+   * - 3
+     - The cascode-base bypass loop has no inductance in either netlist. A cell with a 0.6 pF bypass, a 4 ohm rsil and a 165 ohm input stabiliser gave mu = 1.03 at fast_low on its schematic, 0.90 with 10 pH in the loop and 0.79 with 15 pH, the least near 100 GHz (loop bench on the schematic, ``signoff sim signoff/cells.toml loop --schematic --corner fast_low -D loop=15p``, with those sizes).
+     - high
+     - The cell was resized with the loop in place: a 1.3 ohm rsil and a 50 ohm input stabiliser. A larger rsil lowers mu here, because a resistive cascode base does not cancel the negative resistance that an inductive one gives. The layout keeps the loop short, and 10 pH is the allowance. A smaller bypass (0.15 pF) would tolerate the loop, but it lets the cascode base swing and pushes the common-emitter Vce to 1.79 V at fast_low.
+     - Cell row mu_loop in signoff/cells.toml: the loop bench puts 10 pH back into the extracted netlist at every corner. The cell benches also hold 10 pH in the ground return. With 15 pH the resized cell gives 0.95 at fast_low (same command), so the layout must stay within the allowance. The RLC netlist of the driver is pending (viocomb:extraction:rlc).

@@ -1,0 +1,37 @@
+source [file join $root lib viocomb cellparams.tcl]
+namespace import viocomb::cellparams::*
+
+set cases [file join $root tests cases]
+set built [netlist cascode_cell [file join $root build tests netlist]]
+
+tcltest::test cellparams-schematic {the schematic carries every size of the parameter file} -body {
+    compare [read_params [file join $root cells cascode_cell.params]] [netlist_sizes $built cascode_cell]
+} -result {}
+
+tcltest::test cellparams-changed {a size changed by 1 % in the netlist is found} -body {
+    compare [read_params [file join $root cells cascode_cell.params]] [netlist_sizes [file join $cases cascode_cell_r2_wider.spice] cascode_cell]
+} -match glob -result {{r2: w is 4.04e-6 in the netlist, 4e-6 in the parameters}}
+
+tcltest::test cellparams-within {a size off by 0.05 % passes} -body {
+    compare [dict create r2 [dict create w 4.002e-6]] [dict create r2 [dict create w 4e-6]]
+} -result {}
+
+tcltest::test cellparams-missing-instance {an instance missing from the netlist is found} -body {
+    compare [dict create r9 [dict create w 1e-6]] [netlist_sizes $built cascode_cell]
+} -result {{r9: not in the netlist}}
+
+tcltest::test cellparams-garbled {a garbled line stops the reader} -body {
+    read_params [file join $cases cascode_cell_garbled.params]
+} -returnCodes error -match glob -result {*:3: expected 'instance parameter value'*}
+
+tcltest::test cellparams-bad-number {a size that is no number stops the reader} -body {
+    viocomb::cellparams::to_number 4x
+} -returnCodes error -result {not a number: '4x'}
+
+tcltest::test cellparams-missing-file {a missing parameter file fails} -body {
+    read_params [file join $cases nothing.params]
+} -returnCodes error -match glob -result {couldn't open*}
+
+tcltest::test cellparams-no-cell {a netlist without the cell fails} -body {
+    netlist_sizes $built nokit_cell
+} -returnCodes error -match glob -result {*no subcircuit nokit_cell}

@@ -1,0 +1,40 @@
+source [file join $root benches cascode_cell loop.tcl]
+
+set schematic {.subckt cascode_cell in out bias cas gnd
+XC1 in b cap_cmim w=36e-6 l=36e-6 m=1
+XC3 cas gnd cap_cmim w=20e-6 l=20e-6 m=1
+XR3 cas cb gnd rsil w=10e-6 l=0.5e-6 m=1 b=0
+.ends}
+
+tcltest::test loop-insert {the loop inductance goes between the bypass and its ground} -body {
+    regexp -all -inline -line {^(?:XC3|lloop) .*$} [loop::insert $schematic 10p]
+} -result {{XC3 cas loop_return cap_cmim w=20e-6 l=20e-6 m=1} {lloop loop_return gnd 10p}}
+
+tcltest::test loop-extracted-names {a split cas net of an extracted netlist is found} -body {
+    regexp -all -inline -line {^lloop .*$} [loop::insert "XC0 cas__2 gnd__7 cap_cmim w=20e-6 l=20e-6\n" 10p]
+} -result {{lloop loop_return gnd__7 10p}}
+
+tcltest::test loop-other-caps-untouched {a capacitor off the cas net is left alone} -body {
+    regexp -all -inline -line {^XC1 .*$} [loop::insert $schematic 10p]
+} -result {{XC1 in b cap_cmim w=36e-6 l=36e-6 m=1}}
+
+tcltest::test loop-no-bypass {a cell without a bypass on cas fails} -body {
+    loop::insert [string map {"XC3 cas" "XC3 nokit"} $schematic] 10p
+} -returnCodes error -result {no cap_cmim with its top plate on cas}
+
+tcltest::test loop-two-bypasses {two bypass capacitors on cas fail} -body {
+    loop::insert "$schematic\nXC5 cas gnd cap_cmim w=5e-6 l=5e-6\n" 10p
+} -returnCodes error -result {2 cap_cmim devices on cas; one bypass is expected}
+
+tcltest::test loop-missing-netlist {a missing netlist fails} -body {
+    loop::read_file [file join $root tests cases nothing.spice]
+} -returnCodes error -match glob -result {couldn't open*}
+
+tcltest::test loop-bench-fails {the bench exits non-zero when ngspice fails} -body {
+    set folder [file join $root build tests loop_fail]
+    file mkdir $folder
+    set channel [open [file join $folder header.spice] w]
+    puts $channel "* no models"
+    close $channel
+    exec env SIGNOFF_DIR=$folder SIGNOFF_NETLIST=[file join $root tests cases cascode_cell_r2_wider.spice] SIGNOFF_HEADER=[file join $folder header.spice] tclsh [file join $root benches cascode_cell loop.tcl] 10p
+} -returnCodes error -match glob -result {*ngspice failed*}

@@ -1,0 +1,36 @@
+# Viocomb
+
+Viocomb sizes mm-wave amplifier stages that are built from many equal cells, after the modular approach for silicon power amplifiers. The designer states output power, gain and efficiency; the tool rates cell count, cascode or cascade and binary-tree or star combining from closed-form equations, writes the best option as an xschem schematic with a CACE datasheet, and proves it in ngspice 45. The tool is plain tclsh.
+
+The first product is a 29.5 to 30 GHz driver for a Ka-band VSAT transmitter on IHP SG13G2, built from four npn13G2 cascode cells with sg13_lv bias mirrors, rppd and rsil resistors, cap_cmim capacitors and TopMetal2 spirals. The cascode cell is drawn, laid out and signed off today (doc/cascode_cell.rst); the rest of the driver follows. Every part is judged by the project's sign-off command against the locked specification in signoff/vsat_driver.limits.toml.
+
+## Set-up and use
+
+On a fresh machine of the `chip` kind, from the project's root:
+
+| Command | Does |
+|---|---|
+| `make` | the main job: builds the netlists and layouts from source and signs the cells off (later it runs the tool on the VSAT driver requirement) |
+| `make test` | the tests exactly as CI runs them: the Tcl tests, the netlists and layouts, both sign-off runs, and the list of open items |
+
+`make` and `make test` write only under build/. CI runs `.ci/run`, which installs the Debian packages a new machine lacks and then runs `make test`.
+
+## Sign-off
+
+`signoff` is a required tool (`signoff help`). It runs DRC with the kit's KLayout deck, LVS, extraction and the benches at every corner, and holds every figure against its limit. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending, the one list of what is not met or not built yet, which `make test` prints.
+
+| Configuration | Covers | Expected now |
+|---|---|---|
+| signoff/cells.toml | cascode_cell with its own rows | PASS |
+| signoff/vsat_driver.toml | the driver against the locked specification | OPEN, the driver is not built yet |
+
+## Tools and packages
+
+| Used | From |
+|---|---|
+| xschem, ngspice 45, KLayout with the SG13_dev PCells, Magic, Netgen, OpenVAF, signoff | the machine kind |
+| IHP SG13G2 kit | $PDK_ROOT/ihp-sg13g2 (default /opt/pdk) |
+| tclsh 8.6 with tcltest, tcllib, make | Debian (tcl8.6, tcllib, make) |
+| CACE and scikit-rf | PyPI, in a virtual environment that .ci/run will make once the datasheet and the classifier need them; not used yet |
+
+Every package named by the plan is served here, so no substitute is used.
