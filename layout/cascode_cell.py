@@ -1,3 +1,4 @@
+import math
 import os
 
 import pya
@@ -70,19 +71,26 @@ def rect(layer, x1, y1, x2, y2):
     top.shapes(index[layer]).insert(box)
 
 
+# cuts sit on one pitch grid for the whole cell, so arrays that abut never clash
+def cut_positions(low, high, size, pitch, margin):
+    first = math.ceil((low + margin) / pitch - 1e-6)
+    last = math.floor((high - margin - size) / pitch + 1e-6)
+    if last >= first:
+        return [snap(k * pitch) for k in range(first, last + 1)]
+    if high - low - 2 * margin >= size - 1e-6:
+        return [snap((low + high - size) / 2)]
+    return []
+
+
 def vias(cut, x1, y1, x2, y2):
     size, space, margin = CUT_RULES[cut]
     pitch = size + space
-    columns = int((x2 - x1 - 2 * margin + space) / pitch + 1e-6)
-    rows = int((y2 - y1 - 2 * margin + space) / pitch + 1e-6)
-    if columns < 1 or rows < 1:
+    columns = cut_positions(x1, x2, size, pitch, margin)
+    rows = cut_positions(y1, y2, size, pitch, margin)
+    if not columns or not rows:
         raise ValueError('no room for %s in %.3f x %.3f at %.3f, %.3f' % (cut, x2 - x1, y2 - y1, x1, y1))
-    x0 = snap(x1 + (x2 - x1 - columns * pitch + space) / 2)
-    y0 = snap(y1 + (y2 - y1 - rows * pitch + space) / 2)
-    for i in range(columns):
-        for j in range(rows):
-            x = x0 + i * pitch
-            y = y0 + j * pitch
+    for x in columns:
+        for y in rows:
             top.shapes(index[cut]).insert(pya.DBox(x, y, x + size, y + size))
 
 
@@ -243,7 +251,8 @@ c2_trans = place(c2, c2_x, c2_y)
 c2_tm1 = layer_box(c2, 'TM1', c2_trans)
 c2_m5 = layer_box(c2, 'M5', c2_trans)
 c2_mim = layer_box(c2, 'MIM', c2_trans)
-rect('TM1', s_line[0], s_stack[1], s_line[1], c2_tm1.bottom + 1.0)
+rect('TM1', s_line[0], s_stack[1], s_line[1], c2_tm1.bottom + 2.0)
+rect('TM1', s_line[0], c2_tm1.bottom, c2_tm1.left + 2.0, c2_tm1.bottom + 2.0)
 
 # c3 beside q2 base, bottom plate on the ring
 c3_w, c3_l = microns(size('c3', 'w')), microns(size('c3', 'l'))
@@ -263,7 +272,7 @@ c4_floor = out_top + 0.1
 if overlaps(c4_x - 0.6, c4_x + c4_w + 0.6, c3_m5.left, c3_m5.right):
     c4_floor = max(c4_floor, c3_tm1.top + TM1_SPACE + 0.1, c3_m5.top + 1.2)
 r4_box = outline(r4)
-r4_x = c4_x + c4_w + 0.6 + 0.4 + 0.5 - r4_box.left
+r4_x = c4_x + c4_w + 2.3
 r4_pad_bottom = out_bottom
 if overlaps(r4_x - 0.5, r4_x + 1.5, c3_m5.left, c3_m5.right):
     r4_pad_bottom = max(r4_pad_bottom, c3_tm1.top + TM1_SPACE, c3_m5.top + 0.3)
@@ -330,8 +339,7 @@ if width - RING - start > 1.0:
     stack(start, height - RING, width - RING, height, 'M1', 'M3')
 
 # ground plane: q1 emitter to the ring and on to c3
-stack(q_left, RING, q_right, plane_top, 'M2', 'M5')
-stack(q_right, RING, c3_m5.left + 0.1, plane_top, 'M2', 'M5')
+stack(q_left, RING, c3_m5.left + 0.1, plane_top, 'M2', 'M5')
 
 # bottom plate straps of c2, c3 and c4
 rect('M5', c2_m5.left, c2_m5.top - 0.1, c2_m5.right, height)

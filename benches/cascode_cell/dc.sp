@@ -4,7 +4,7 @@ vcc vcc 0 {vdd}
 xdut in vcc bias cas ret cascode_cell
 xbias bias cas bias_standin
 rin in 0 50
-lgnd ret 0 10p
+lgnd ret 0 2p
 
 .control
 set num_threads=1

@@ -1,8 +1,9 @@
 cascode_cell power sweep at 29.75 GHz
 * the source is matched to the cell's input and the output capacitance is resonated, so the
-* collector sees the intended 120 ohm; match and load are ideal bench elements
+* collector sees the intended 120 ohm at the typical corner; match and load are ideal bench elements
 .include standin.inc
-.param f0=29.75e9 periods=30 rload=120 lshunt=1.433n lmatch=261p cmatch=100f
+.param f0=29.75e9 periods=30 steps=14 rload=120 lshunt=1.285n lmatch=254p cmatch=103f
+.csparam f0={f0} periods={periods} steps={steps} rload={rload}
 vcc vcc 0 {vdd}
 lshunt vcc out {lshunt}
 cblock out load 10p
@@ -13,26 +14,20 @@ cmatch match 0 {cmatch}
 lmatch match in {lmatch}
 xdut in out bias cas ret cascode_cell
 xbias bias cas bias_standin
-lgnd ret 0 10p
+lgnd ret 0 2p
 
 .control
 set num_threads=1
-let f0 = 29.75e9
-let periods = 30
-let steps = 14
 let dt = 0.25e-12
 let tstop = steps*periods/f0
 tran $&dt $&tstop 0 $&dt
 linearize v(load) i(vcc) v(vcc) v(out) v(ret) v(xdut.mid) v(xdut.cb)
 let vdd = v(vcc)[0]
-let rload = 120
 let vce_ce_peak_v = vecmax(v(xdut.mid) - v(ret))
 let vcb_cb_peak_v = vecmax(v(out) - v(xdut.cb))
 
 * fundamental by quadrature over the last ten periods of each step
 let step = 0
-let psat_dbm = -1e9
-let pae_peak_pct = -1e9
 while step < steps
   let last = floor((step + 1)*periods/(f0*dt)) - 1
   let first = last - floor(10/(f0*dt)) + 1
@@ -46,14 +41,16 @@ while step < steps
   let pout_dbm = 10*log10(pout/1e-3)
   let pae = 100*(pout - 1e-3*10^(pavs_dbm/10))/pdc
   echo step $&step pavs $&pavs_dbm dBm pout $&pout_dbm dBm pdc $&pdc W pae $&pae %
+  if step = 0
+    let gain_ss_db = pout_dbm - pavs_dbm
+    let psat_dbm = pout_dbm
+    let pae_peak_pct = pae
+  end
   if pout_dbm > psat_dbm
     let psat_dbm = pout_dbm
   end
   if pae > pae_peak_pct
     let pae_peak_pct = pae
-  end
-  if step = 0
-    let gain_ss_db = pout_dbm - pavs_dbm
   end
   let step = step + 1
 end

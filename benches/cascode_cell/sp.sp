@@ -7,7 +7,7 @@ vp1 in 0 dc 0 ac 1 portnum 1 z0 50
 vp2 p2 0 dc 0 ac 1 portnum 2 z0 50
 xdut in out bias cas ret cascode_cell
 xbias bias cas bias_standin
-lgnd ret 0 10p
+lgnd ret 0 2p
 
 .control
 set num_threads=1

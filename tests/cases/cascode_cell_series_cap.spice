@@ -1,5 +1,6 @@
+* returns go to node 0, clear of the bench's lgnd
 .subckt cascode_cell in out bias cas gnd
 r1 in x 10
-r2 x gnd 100
+r2 x 0 100
 c1 x out 2p
 .ends

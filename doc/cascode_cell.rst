@@ -1,0 +1,98 @@
+Cascode cell
+============
+
+``cascode_cell`` is the unit of the VSAT driver: a common-emitter npn13G2 under a common-base npn13G2, each with eight emitters, at about 9.2 mA. Four cells are combined at the driver's output, where about 30 ohm at the combining node gives each cell its 120 ohm load. The cascode base sits on a fixed reference near 1.7 V, so the common-emitter Vce stays near 0.8 V at every VCC and the supply range goes to the collector swing.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - in
+     - input
+     - RF input, AC coupled in the cell (C1)
+   * - out
+     - output
+     - collector of the common-base device; VCC is fed through the driver's output shunt spiral
+   * - bias
+     - input
+     - base bias line from the beta helper of the bias chain, through the ballast R1
+   * - cas
+     - input
+     - cascode-base reference near 1.7 V, bypassed in the cell by C3
+   * - gnd
+     - ground
+     - closed Metal1 ring over ptap, emitter return and substrate
+
+Devices
+-------
+
+The sizes live in ``cells/cascode_cell.params``, which the layout script reads and a test holds the schematic to.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Instance
+     - Device
+     - Size
+     - Role
+   * - Q1
+     - npn13G2
+     - Nx = 8
+     - common emitter
+   * - Q2
+     - npn13G2
+     - Nx = 8
+     - common base
+   * - C1
+     - cap_cmim
+     - 36 x 36 um, about 2 pF
+     - input DC block, so each cell keeps its own base ballast
+   * - R1
+     - rppd
+     - 0.5 x 1.8 um, about 1.07 kohm
+     - base ballast
+   * - R2, C2
+     - rppd, cap_cmim
+     - 4 x 0.5 um (about 50 ohm), 26 x 26 um
+     - shunt RC stabiliser at the base, which takes gain away below and around the band
+   * - C3
+     - cap_cmim
+     - 20 x 20 um, about 0.6 pF
+     - cascode-base bypass
+   * - R3
+     - rsil
+     - 10 x 0.5 um, about 1.3 ohm
+     - series cascode-base resistor
+   * - R4, C4
+     - rppd, cap_cmim
+     - 1 x 2 um (about 590 ohm), 10 x 10 um
+     - output RC stabiliser, which holds mu above 1 up to 100 GHz
+
+Benches
+-------
+
+The benches are plain ngspice decks under ``benches/cascode_cell``. The bias chain is not built yet, so a stand-in feeds the cell: a unit npn13G2 reference at one eighth of the cell's emitters, fed 1.15 mA through eight copies of the ballast in series, drives the bias line through an ideal beta helper, and an ideal 1.7 V source drives cas through 200 ohm. Every bench holds 10 pH between the cell's ground and the bench ground, for the return through the ring.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Method
+     - Figures
+   * - dc
+     - operating point, out tied to VCC
+     - ic_ma, vce_ce_v, vce_cb_v, vcb_cb_v
+   * - sp
+     - 50 ohm ports, 1 to 100 GHz in 0.25 GHz steps; mu from the S-matrix
+     - mu_min, s21_db, s11_db, s22_db at 29.75 GHz
+   * - power
+     - transient at 29.75 GHz, available input power from -20 to +6 dBm in 2 dB steps of 30 periods; the fundamental by quadrature over the last ten periods of each step. The source is matched to the cell's input (ideal L section) and an ideal shunt inductor resonates the output, so the collector sees 120 ohm.
+     - psat_dbm, pae_peak_pct, gain_db, vce_ce_peak_v, vcb_cb_peak_v
+   * - loop
+     - the sp bench on the extracted netlist with 10 pH put back in series with the bypass C3
+     - mu_min

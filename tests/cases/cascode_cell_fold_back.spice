@@ -1,0 +1,14 @@
+* returns go to node 0, clear of the bench's lgnd
+.subckt cascode_cell in out bias cas gnd
+
+* 26.6 - j23.8 ohm at 29.75 GHz, as the bench's match expects
+rin in x 26.6
+cin x 0 {1/(2*3.141592653589793*29.75e9*23.8)}
+
+bout out 0 i = 0.06*(v(in) - v(in)*v(in)*v(in)/(0.48*0.48))
+idc out 0 40m
+
+* greater pulse late on mid, early on cb
+vmid mid gnd pwl(0 0.8 2n 0.8 2.005n 2.2 2.015n 2.2 2.02n 0.8 12n 0.8 12.005n 2.9 12.015n 2.9 12.02n 0.8)
+vcb out cb pwl(0 0.7 2n 0.7 2.005n 3.3 2.015n 3.3 2.02n 0.7 12n 0.7 12.005n 2.6 12.015n 2.6 12.02n 0.7)
+.ends
