@@ -1,3 +1,4 @@
+source [file join $root lib viocomb cellparams.tcl]
 set benches [file join $root benches cascode_cell]
 set cases [file join $root tests cases]
 regexp {vdd=(\S+)} [kit_header] -> vdd
@@ -160,16 +161,31 @@ proc series_inductor_cell {w} {
 }
 
 proc ground_return_cell {w} {
-    common_lead [cascade [series [resistor 10]] [shunt [capacitor 1e-12 $w]]] [inductor 10e-12 $w]
+    common_lead [cascade [series [resistor 10]] [shunt [capacitor 1e-12 $w]]] [inductor $::lreturn $w]
 }
 
-# power bench: 50 ohm source, 100 fF shunt and 261 pH series to the cell, 1.433 nH from the supply and 10 pF into the load
+# element values as the decks set them
+proc deck_value {deck pattern} {
+    set channel [open [file join $::benches $deck.sp]]
+    set text [read $channel]
+    close $channel
+    if {![regexp -line $pattern $text -> value]} {
+        error "$deck.sp: no match for $pattern"
+    }
+    viocomb::cellparams::to_number $value
+}
+set lmatch [deck_value power {^\.param .*\mlmatch=(\S+)}]
+set cmatch [deck_value power {^\.param .*\mcmatch=(\S+)}]
+set lshunt [deck_value power {^\.param .*\mlshunt=(\S+)}]
+set lreturn [deck_value sp {^lgnd ret 0 (\S+)$}]
+
+# power bench: 50 ohm source, shunt cmatch and series lmatch to the cell, lshunt from the supply and 10 pF into the load
 proc input_amplitude {pavs_dbm} {
     set w [expr {2*acos(-1)*29.75e9}]
     set emf [expr {sqrt(8*50*1e-3*10**($pavs_dbm/10.0))}]
     set cell {26.6 -23.8}
-    set branch [complex plus [inductor 261e-12 $w] $cell]
-    set node [parallel [capacitor 100e-15 $w] $branch]
+    set branch [complex plus [inductor $::lmatch $w] $cell]
+    set node [parallel [capacitor $::cmatch $w] $branch]
     set vnode [complex times [list $emf 0] [complex over $node [complex plus {50 0} $node]]]
     complex magnitude [complex times $vnode [complex over $cell $branch]]
 }
@@ -177,7 +193,7 @@ proc input_amplitude {pavs_dbm} {
 proc load_power {current {rload 120}} {
     set w [expr {2*acos(-1)*29.75e9}]
     set branch [complex plus [resistor $rload] [capacitor 10e-12 $w]]
-    set node [parallel [inductor 1.433e-9 $w] $branch]
+    set node [parallel [inductor $::lshunt $w] $branch]
     set vload [complex times [complex times [list $current 0] $node] [complex over [resistor $rload] $branch]]
     expr {[complex magnitude $vload]**2/(2*$rload)}
 }
@@ -268,7 +284,7 @@ tcltest::test benches-sp-band {s-parameters are read at 29.75 GHz} -body {
         [near_db [figure $run s11_db] [decibels $s11] 0.1] [near_db [figure $run s22_db] [decibels $s22] 0.1]
 } -result {29.75 ok ok ok}
 
-tcltest::test benches-sp-ground-return {the 10 pH lgnd is in series with the cell's gnd port} -body {
+tcltest::test benches-sp-ground-return {the bench's lgnd is in series with the cell's ground port} -body {
     lassign [scattering [sp_bench ground_return_cell 115]] s11 s12 s21 s22
     near_db [figure [bench sp ground_return] s21_db] [decibels $s21] 0.1
 } -result ok

@@ -9,8 +9,15 @@ tcltest::test cellparams-schematic {the schematic carries every size of the para
 } -result {}
 
 tcltest::test cellparams-changed {a size changed by 1 % in the netlist is found} -body {
-    compare [read_params [file join $root cells cascode_cell.params]] [netlist_sizes [file join $cases cascode_cell_r2_wider.spice] cascode_cell]
-} -match glob -result {{r2: w is 4.04e-6 in the netlist, 4e-6 in the parameters}}
+    set channel [open $built]
+    set text [read $channel]
+    close $channel
+    set wider [file join $root build tests cascode_cell_r2_wider.spice]
+    set channel [open $wider w]
+    puts $channel [regsub {(\nXR2 [^\n]* w=)4e-6} $text {\14.04e-6}]
+    close $channel
+    compare [read_params [file join $root cells cascode_cell.params]] [netlist_sizes $wider cascode_cell]
+} -result {{r2: w is 4.04e-6 in the netlist, 4e-6 in the parameters}}
 
 tcltest::test cellparams-within {a size off by 0.05 % passes} -body {
     compare [dict create r2 [dict create w 4.002e-6]] [dict create r2 [dict create w 4e-6]]

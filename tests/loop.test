@@ -36,5 +36,5 @@ tcltest::test loop-bench-fails {the bench exits non-zero when ngspice fails} -bo
     set channel [open [file join $folder header.spice] w]
     puts $channel "* no models"
     close $channel
-    exec env SIGNOFF_DIR=$folder SIGNOFF_NETLIST=[file join $root tests cases cascode_cell_r2_wider.spice] SIGNOFF_HEADER=[file join $folder header.spice] tclsh [file join $root benches cascode_cell loop.tcl] 10p
+    exec env SIGNOFF_DIR=$folder SIGNOFF_NETLIST=[file join $root tests cases cascode_cell_bypass_only.spice] SIGNOFF_HEADER=[file join $folder header.spice] tclsh [file join $root benches cascode_cell loop.tcl] 10p
 } -returnCodes error -match glob -result {*ngspice failed*}
