@@ -1,7 +1,9 @@
 Cascode cell
 ============
 
-``cascode_cell`` is the unit of the VSAT driver: a common-emitter npn13G2 under a common-base npn13G2, each with eight emitters, at about 9.2 mA. Four cells are combined at the driver's output, where about 30 ohm at the combining node gives each cell its 120 ohm load. The cascode base sits on a fixed reference near 1.7 V, so the common-emitter Vce stays near 0.8 V at every VCC and the supply range goes to the collector swing.
+``cascode_cell`` is the unit of the VSAT driver: a common-emitter npn13G2 under a common-base npn13G2, each with eight emitters, at about 9 mA. Four cells are combined at the driver's output, where about 30 ohm at the combining node gives each cell its 120 ohm load. The cascode base sits on a fixed 1.6 V reference, so the common-emitter Vce stays near 0.72 V at every VCC and the supply range goes to the collector swing.
+
+The ground port is named vss, not gnd, because ngspice takes any node named gnd for node 0, even a subcircuit port, and a bench could then put no inductance in the cell's ground return.
 
 Ports
 -----
@@ -23,8 +25,8 @@ Ports
      - base bias line from the beta helper of the bias chain, through the ballast R1
    * - cas
      - input
-     - cascode-base reference near 1.7 V, bypassed in the cell by C3
-   * - gnd
+     - cascode-base reference, 1.6 V, bypassed in the cell by C3
+   * - vss
      - ground
      - closed Metal1 ring over ptap, emitter return and substrate
 
@@ -62,8 +64,8 @@ The sizes live in ``cells/cascode_cell.params``, which the layout script reads a
      - shunt RC stabiliser at the base, which takes gain away below and around the band
    * - C3
      - cap_cmim
-     - 20 x 20 um, about 0.6 pF
-     - cascode-base bypass
+     - 10 x 10 um, about 0.15 pF
+     - cascode-base bypass, small on purpose (see below)
    * - R3
      - rsil
      - 10 x 0.5 um, about 1.3 ohm
@@ -76,7 +78,7 @@ The sizes live in ``cells/cascode_cell.params``, which the layout script reads a
 Benches
 -------
 
-The benches are plain ngspice decks under ``benches/cascode_cell``. The bias chain is not built yet, so a stand-in feeds the cell: a unit npn13G2 reference at one eighth of the cell's emitters, fed 1.15 mA through eight copies of the ballast in series, drives the bias line through an ideal beta helper, and an ideal 1.7 V source drives cas through 200 ohm. Every bench holds 10 pH between the cell's ground and the bench ground, for the return through the ring.
+The benches are plain ngspice decks under ``benches/cascode_cell``. The bias chain is not built yet, so a stand-in feeds the cell: a copy of Q1 and R1, fed 9.2 mA, drives the bias line through an ideal beta helper, and an ideal 1.6 V source drives cas through 200 ohm. Every bench holds 2 pH between the cell's ground and the bench ground, for the ring's joint to the driver's ground plane.
 
 .. list-table::
    :header-rows: 1
@@ -94,5 +96,10 @@ The benches are plain ngspice decks under ``benches/cascode_cell``. The bias cha
      - transient at 29.75 GHz, available input power from -20 to +6 dBm in 2 dB steps of 30 periods; the fundamental by quadrature over the last ten periods of each step. The source is matched to the cell's input (ideal L section) and an ideal shunt inductor resonates the output, so the collector sees 120 ohm.
      - psat_dbm, pae_peak_pct, gain_db, vce_ce_peak_v, vcb_cb_peak_v
    * - loop
-     - the sp bench on the extracted netlist with 10 pH put back in series with the bypass C3
+     - the sp bench on the extracted netlist with 15 pH put back in series with the bypass C3
      - mu_min
+
+Stability
+---------
+
+The extracted netlist holds no inductance, but the loop from the cascode base through C3 to the ring and back through Q1's emitter has some 10 to 15 pH. That inductance resonates with C3, and above the resonance the cascode base looks inductive and the common-base device shows negative resistance. With a 0.6 pF bypass an earlier sizing fell to mu = 0.79 near 100 GHz at fast_low with 15 pH, although its schematic gave 1.03 (second review, case 3, in the design review). A 0.15 pF bypass puts the resonance above 100 GHz, and the cell holds mu above 1 with 15 pH in the loop. The cost is a cascode base that swings a little with the output, which lifts the common-emitter Vce; the 1.6 V reference keeps its peak near 1.4 V at the fast corners. A larger rsil lowers mu here rather than raising it, so R3 is kept at about 1.3 ohm. The inductance of Q1's emitter strap raises mu and is left out of the loop bench, which makes the bench the harder case.
