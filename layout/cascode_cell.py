@@ -12,10 +12,11 @@ TAP_INSET = 0.4
 OUT_WIDTH = 3.6
 IN_WIDTH = 4.0
 TM1_SPACE = 1.64
+# mim to mim, so that the top plates keep TM1.b and the bottom plates M5.f
 PLATE_GAP = TM1_SPACE + 0.2
 
 LAYERS = {
-    'pSD': (14, 0),
+    'Activ': (1, 0), 'pSD': (14, 0),
     'M1': (8, 0), 'V1': (19, 0), 'M2': (10, 0), 'V2': (29, 0), 'M3': (30, 0),
     'V3': (49, 0), 'M4': (50, 0), 'V4': (66, 0), 'M5': (67, 0),
     'TV1': (125, 0), 'TM1': (126, 0), 'TV2': (133, 0), 'TM2': (134, 0),
@@ -138,6 +139,11 @@ def contacts(cell, trans):
     return [shape.dbbox().transformed(trans) for shape in cell.shapes(index['M1']).each()]
 
 
+def npn_parts(cell, trans):
+    strips = sorted(contacts(cell, trans), key=lambda box: box.bottom)
+    return strips[0], strips[-1], layer_box(cell, 'M2', trans)
+
+
 def overlaps(low1, high1, low2, high2):
     return low1 < high2 and low2 < high1
 
@@ -159,17 +165,14 @@ c1_trans = place(c1, RING + 1.2, RING + 1.2)
 c1_m5 = layer_box(c1, 'M5', c1_trans)
 c1_tm1 = layer_box(c1, 'TM1', c1_trans)
 channel = c1_m5.right
-s_line = (c1_tm1.right + TM1_SPACE + 0.02, c1_tm1.right + 2 * TM1_SPACE + 0.02)
 
 # npn rows; q1 sits just above the ring ties
 q1_psd = outline(q1)
 q2_psd = outline(q2)
-q1_span = 1.85 * (int(size('q1', 'Nx')) - 1)
-q2_span = 1.85 * (int(size('q2', 'Nx')) - 1)
-q1_y = RING - TAP_INSET + 0.22 - q1.dbbox_per_layer(layout.layer(1, 0)).bottom
+q1_y = RING - TAP_INSET + 0.22 - q1.dbbox_per_layer(index['Activ']).bottom
 q2_y = q1_y + q1_psd.top - q2_psd.bottom
-base_y = q1_y - 1.14
-cb_y = q2_y - 1.14
+base_y = npn_parts(q1, pya.DTrans(pya.DVector(0, q1_y)))[0].center().y
+cb_y = npn_parts(q2, pya.DTrans(pya.DVector(0, q2_y)))[0].center().y
 
 # channel: base stack, r2 turned, r1 above it
 b_stack = (channel + 0.2, base_y - 0.8, channel + 2.0, base_y + 0.8)
@@ -178,28 +181,26 @@ r2_trans = place(r2, channel + 0.1 - r2_box.left, b_stack[3] + 0.3 - r2_box.bott
 r2_left, r2_right = sorted(contacts(r2, r2_trans), key=lambda box: box.left)
 r2_outer = r2.dbbox().transformed(r2_trans)
 s_stack_height = max(r2_right.height(), 1.8)
-s_stack_left = max(s_line[0] + 0.51, r2_right.left)
+s_stack_left = max(c1_tm1.right + TM1_SPACE + 0.53, r2_right.left)
 s_stack = (s_stack_left, r2_right.center().y - s_stack_height / 2,
            s_stack_left + 0.62, r2_right.center().y + s_stack_height / 2)
-s_line = (s_stack_left - 0.51, s_stack_left - 0.51 + TM1_SPACE)
 r1_box = outline(r1)
 r1_trans = place(r1, channel + 0.1 - r1_box.left, r2_outer.top + 0.4 - r1_box.bottom)
 r1_low, r1_high = sorted(contacts(r1, r1_trans), key=lambda box: box.bottom)
 r1_outer = r1.dbbox().transformed(r1_trans)
 
+# poly resistors keep their EXTBlock 0.31 um from the npn pSD (EXT.c)
 q_left = max(r2_outer.right + 0.35, r1_outer.right + 0.35, b_stack[2] + 0.6, s_stack[2] + 0.4)
 q_x = q_left - q1_psd.left
-q1_trans = place(q1, q_x, q1_y)
-q2_trans = place(q2, q_x, q2_y)
+q1_base, q1_collector, q1_strap = npn_parts(q1, place(q1, q_x, q1_y))
+q2_base, q2_collector, q2_strap = npn_parts(q2, place(q2, q_x, q2_y))
 q_right = q_x + max(q1_psd.right, q2_psd.right)
-strap_left = q_x - 0.925
-strap_right = q_x + max(q1_span, q2_span) + 0.925
-plane_top = q1_y + 0.77
+plane_top = q1_strap.top
 
 # b: base, c1 bottom plate, r1 and r2
 stack(*b_stack, 'M1', 'M5')
 rect('M5', c1_m5.right - 0.5, b_stack[1], b_stack[2], b_stack[3])
-rect('M1', b_stack[2] - 0.1, b_stack[1], q_x - 0.975, b_stack[3])
+rect('M1', b_stack[2] - 0.1, b_stack[1], q1_base.left, b_stack[3])
 rect('M1', r2_left.left, b_stack[3] - 0.1, r2_left.right, r2_left.top)
 rect('M1', max(r1_low.left, r2_left.left), r2_left.top - 0.1, min(r1_low.right, r2_left.right), r1_low.top)
 label('M1', 'b', b_stack[2] + 0.5, base_y)
@@ -207,7 +208,7 @@ label('M1', 'b', b_stack[2] + 0.5, base_y)
 # s: r2 to c2 on TopMetal1
 rect('M1', r2_right.left, s_stack[1], s_stack[2], s_stack[3])
 stack(*s_stack, 'M1', 'M5')
-vias('TV1', s_line[0], s_stack[1], s_line[1], s_stack[3])
+vias('TV1', s_stack[0] - 0.32, s_stack[1], s_stack[2] + 0.32, s_stack[3])
 
 # bias: r1 up to the top edge on Metal2
 bias_pad = (r1_high.left, r1_high.bottom, r1_high.right, r1_high.top + 0.6)
@@ -215,15 +216,16 @@ rect('M1', *bias_pad)
 vias('V1', *bias_pad)
 
 # mid: q1 collector to q2 emitter
-vias('V1', q_x - 0.925, q1_y + 1.02, q_x + q1_span + 0.925, q1_y + 1.46)
-rect('M2', strap_left, q1_y + 1.03, strap_right, q2_y + 0.77)
-label('M2', 'mid', q_x + q1_span / 2, (q1_y + q2_y) / 2)
+vias('V1', q1_collector.left, q1_collector.bottom, q1_collector.right, q1_collector.top)
+rect('M2', min(q1_strap.left, q2_strap.left), q1_collector.bottom + 0.01,
+     max(q1_strap.right, q2_strap.right), q2_strap.top)
+label('M2', 'mid', q1_strap.center().x, (q1_y + q2_y) / 2)
 
 # out: q2 collector up to TopMetal2
-out_bottom = q2_y + 1.03
+out_bottom = q2_collector.bottom + 0.01
 out_top = out_bottom + OUT_WIDTH
-out_stack = (strap_left, out_bottom, q_x + q2_span + 0.925, out_bottom + 2.4)
-vias('V1', q_x - 0.925, q2_y + 1.02, q_x + q2_span + 0.925, q2_y + 1.46)
+out_stack = (q2_strap.left, out_bottom, q2_strap.right, out_bottom + 2.4)
+vias('V1', q2_collector.left, q2_collector.bottom, q2_collector.right, q2_collector.top)
 stack(*out_stack, 'M2', 'TM1')
 vias('TV2', *out_stack)
 
@@ -232,9 +234,10 @@ r3_box = outline(r3, turn)
 r3_trans = place(r3, q_right + 0.35 - r3_box.left, cb_y - r3_box.center().y, turn)
 r3_left, r3_right = sorted(contacts(r3, r3_trans), key=lambda box: box.left)
 r3_outer = r3.dbbox().transformed(r3_trans)
-rect('M1', q_x + q2_span + 0.8, q2_y - 1.26, q_x + q2_span + 1.3, q2_y - 1.02)
-rect('M1', q_x + q2_span + 1.3, cb_y - 1.0, r3_left.right, cb_y + 1.0)
-label('M1', 'cb', q_x + q2_span + 1.8, cb_y)
+cb_left = max(q2_base.right, q2_collector.right) + 0.35
+rect('M1', q2_base.right - 0.2, q2_base.bottom, cb_left + 0.1, q2_base.top)
+rect('M1', cb_left, cb_y - 1.0, r3_left.right, cb_y + 1.0)
+label('M1', 'cb', cb_left + 0.5, cb_y)
 
 # cas: r3 to the top plate of c3 and up to the top edge
 cas_stack = (r3_outer.right + 0.1, max(r3_right.bottom, plane_top + 0.4),
@@ -244,25 +247,23 @@ stack(*cas_stack, 'M1', 'TM1')
 cas_line = (cas_stack[0] + 0.4, cas_stack[2] - 0.4)
 
 # c2 over the transistors, clear of the out and cas stacks
-c2_w, c2_l = microns(size('c2', 'w')), microns(size('c2', 'l'))
 c2_x = max(c1_tm1.right + TM1_SPACE + 0.1, c1_m5.right + 1.25)
 c2_y = max(out_stack[3], cas_stack[3]) + TM1_SPACE + 0.1
 c2_trans = place(c2, c2_x, c2_y)
 c2_tm1 = layer_box(c2, 'TM1', c2_trans)
 c2_m5 = layer_box(c2, 'M5', c2_trans)
 c2_mim = layer_box(c2, 'MIM', c2_trans)
+s_line = (s_stack[0] - 0.51, s_stack[0] - 0.51 + TM1_SPACE)
 rect('TM1', s_line[0], s_stack[1], s_line[1], c2_tm1.bottom + 2.0)
 rect('TM1', s_line[0], c2_tm1.bottom, c2_tm1.left + 2.0, c2_tm1.bottom + 2.0)
 
 # c3 beside q2 base, bottom plate on the ring
-c3_w, c3_l = microns(size('c3', 'w')), microns(size('c3', 'l'))
 c3_x = cas_stack[2] + 0.9
-if RING + 0.6 + c3_l + TM1_SPACE + 0.1 > c2_mim.bottom:
+if RING + 0.6 + microns(size('c3', 'l')) + TM1_SPACE + 0.1 > c2_mim.bottom:
     c3_x = max(c3_x, c2_mim.right + PLATE_GAP)
 c3_trans = place(c3, c3_x, RING + 0.6)
 c3_tm1 = layer_box(c3, 'TM1', c3_trans)
 c3_m5 = layer_box(c3, 'M5', c3_trans)
-c3_mim = layer_box(c3, 'MIM', c3_trans)
 rect('TM1', cas_stack[0], max(cas_stack[1], c3_tm1.bottom), c3_tm1.left + 1.0, min(cas_stack[3], c3_tm1.top))
 
 # c4 right of c2, r4 right of c4 with its out end fed by TopMetal2
@@ -271,7 +272,6 @@ c4_x = c2_mim.right + PLATE_GAP
 c4_floor = out_top + 0.1
 if overlaps(c4_x - 0.6, c4_x + c4_w + 0.6, c3_m5.left, c3_m5.right):
     c4_floor = max(c4_floor, c3_tm1.top + TM1_SPACE + 0.1, c3_m5.top + 1.2)
-r4_box = outline(r4)
 r4_x = c4_x + c4_w + 2.3
 r4_pad_bottom = out_bottom
 if overlaps(r4_x - 0.5, r4_x + 1.5, c3_m5.left, c3_m5.right):
@@ -279,7 +279,8 @@ if overlaps(r4_x - 0.5, r4_x + 1.5, c3_m5.left, c3_m5.right):
 r4_pad = (r4_x - 0.5, r4_pad_bottom, r4_x + 1.5, r4_pad_bottom + 2.4)
 stack(*r4_pad, 'M1', 'TM2')
 rect('TM2', r4_pad[0], out_bottom, r4_pad[2], r4_pad[3])
-r4_trans = place(r4, r4_x, r4_pad[3] + 0.13 - 0.05)
+r4_contact = min(contacts(r4, pya.DTrans()), key=lambda box: box.bottom)
+r4_trans = place(r4, r4_x, r4_pad[3] - 0.05 - r4_contact.top)
 r4_low, r4_high = sorted(contacts(r4, r4_trans), key=lambda box: box.bottom)
 o_bottom = max(r4_high.bottom, r4_pad[3] + TM1_SPACE)
 o_stack = (r4_x - 0.4, o_bottom, r4_x + 1.4, o_bottom + 1.8)
@@ -296,7 +297,7 @@ width = snap(max(c3_m5.right, c4_m5.right, c2_m5.right, r4_pad[2] + 0.6, o_stack
 height = snap(max(c1_m5.top + 0.6, c2_m5.top, c4_m5.top, o_stack[3] + 0.6) + RING)
 
 # ports
-rect('TM2', strap_left, out_bottom, width, out_top)
+rect('TM2', q2_strap.left, out_bottom, width, out_top)
 label('TM2', 'out', width - 1.0, (out_bottom + out_top) / 2)
 in_y = c1_tm1.center().y
 rect('TM2', 0, in_y - IN_WIDTH / 2, c1_tm1.left + 4.0, in_y + IN_WIDTH / 2)
@@ -323,7 +324,7 @@ place(long_tap, TAP_INSET, TAP_INSET)
 place(long_tap, TAP_INSET, height - RING + TAP_INSET)
 place(side_tap, TAP_INSET, RING + 0.3)
 place(side_tap, width - RING + TAP_INSET, RING + 0.3)
-label('M1', 'gnd', RING / 2, RING / 2)
+label('M1', 'vss', RING / 2, RING / 2)
 
 # ground bus on the ring: bottom and right whole, top from c2 on
 stack(q_left, 0, width - RING, RING, 'M1', 'M5')
