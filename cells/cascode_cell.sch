@@ -70,8 +70,8 @@ m=1
 }
 C {sg13g2_pr/cap_cmim.sym} 600 40 0 0 {name=C4
 model=cap_cmim
-w=10e-6
-l=10e-6
+w=14e-6
+l=14e-6
 m=1
 spiceprefix=X}
 C {ipin.sym} -100 0 0 0 {name=p_in lab=in}

@@ -72,7 +72,7 @@ The sizes live in ``cells/cascode_cell.params``, which the layout script reads a
      - series cascode-base resistor
    * - R4, C4
      - rppd, cap_cmim
-     - 1 x 2 um (about 590 ohm), 10 x 10 um
+     - 1 x 2 um (about 590 ohm), 14 x 14 um
      - output RC stabiliser, which holds mu above 1 up to 100 GHz
 
 Benches
