@@ -38,3 +38,33 @@ tcltest::test loop-bench-fails {the bench exits non-zero when ngspice fails} -bo
     close $channel
     exec env SIGNOFF_DIR=$folder SIGNOFF_NETLIST=[file join $root tests cases cascode_cell_bypass_only.spice] SIGNOFF_HEADER=[file join $folder header.spice] tclsh [file join $root benches cascode_cell loop.tcl] 10p
 } -returnCodes error -match glob -result {*ngspice failed*}
+
+# the loop bench against the sp bench run on a netlist edited by hand
+proc loop_bench {name netlist inductance} {
+    set folder [file join $::root build tests $name]
+    file delete -force $folder
+    file mkdir $folder
+    set channel [open [file join $folder header.spice] w]
+    puts $channel [kit_header typical]
+    close $channel
+    file copy [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $folder
+    set output [exec env PDK=ihp-sg13g2 SIGNOFF_DIR=$folder SIGNOFF_NETLIST=$netlist SIGNOFF_HEADER=[file join $folder header.spice] \
+        tclsh [file join $::root benches cascode_cell loop.tcl] $inductance]
+    regexp {mu_min = (\S+)} $output -> mu
+    return $mu
+}
+
+set cell [netlist cascode_cell [file join $root build tests netlist]]
+
+tcltest::test loop-second-simulation {15 pH by the loop bench gives the mu of the sp bench on a netlist edited by hand} -body {
+    set channel [open $cell]
+    set text [read $channel]
+    close $channel
+    set edited [file join $root build tests cascode_cell_loop_by_hand.spice]
+    set channel [open $edited w]
+    puts $channel [string map {"XC3 cas vss " "XC3 cas by_hand " "\n.ends" "\nlby_hand by_hand vss 15p\n.ends"} $text]
+    close $channel
+    set by_hand [dict get [run_bench loop_by_hand [file join $root benches cascode_cell sp.sp] $edited] figures mu_min]
+    set bench [loop_bench loop_15p $cell 15p]
+    list [within $bench $by_hand 0.001] [expr {abs($bench - [dict get [run_bench loop_none [file join $root benches cascode_cell sp.sp] $cell] figures mu_min]) > 0.005}]
+} -result {1 1}
