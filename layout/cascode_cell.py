@@ -9,9 +9,23 @@ out_path = globals().get('out', 'build/gds/cascode_cell.gds')
 GRID = 0.005
 RING = 2.0
 TAP_INSET = 0.4
-OUT_WIDTH = 3.6
+MID_STRAPS = 5
+MID_STRAP = 1.2
+OUT_WIDTH = 2.0
+OUT_LIFT = 0.6
+RAIL = 1.6
+RAIL_TRIM = 3.0
+TOWER = 4.0
+PAD_DROP = 2.5
+LINE_DROP = 1.2
+OUT_CLEAR = 2.3
+STEP_IN = 2.5
+C2_CLEAR = 3.0
+CAS_LINK = 4.4
+C4_CLEAR = 0.6
 IN_WIDTH = 4.0
 TM1_SPACE = 1.64
+M2_WIDE_SPACE = 0.24
 # mim to mim, so that the top plates keep TM1.b and the bottom plates M5.f
 PLATE_GAP = TM1_SPACE + 0.2
 
@@ -81,6 +95,13 @@ def cut_positions(low, high, size, pitch, margin):
     if high - low - 2 * margin >= size - 1e-6:
         return [snap((low + high - size) / 2)]
     return []
+
+
+# the lowest edge at or below value from which cuts start on the pitch grid
+def on_pitch(value, cut):
+    size, space, margin = CUT_RULES[cut]
+    pitch = size + space
+    return snap(math.floor((value + margin) / pitch + 1e-6) * pitch - margin)
 
 
 def vias(cut, x1, y1, x2, y2):
@@ -215,19 +236,45 @@ bias_pad = (r1_high.left, r1_high.bottom, r1_high.right, r1_high.top + 0.6)
 rect('M1', *bias_pad)
 vias('V1', *bias_pad)
 
-# mid: q1 collector to q2 emitter
+# mid: q1 collector to q2 emitter, a bar along the collector and straps for 9 mA
 vias('V1', q1_collector.left, q1_collector.bottom, q1_collector.right, q1_collector.top)
-rect('M2', min(q1_strap.left, q2_strap.left), q1_collector.bottom + 0.01,
-     max(q1_strap.right, q2_strap.right), q2_strap.top)
-label('M2', 'mid', q1_strap.center().x, (q1_y + q2_y) / 2)
+mid_left = min(q1_strap.left, q2_strap.left)
+mid_right = max(q1_strap.right, q2_strap.right)
+rect('M2', mid_left, q1_collector.bottom + 0.01, mid_right, q1_collector.top + 0.2)
+strap_pitch = (mid_right - mid_left - MID_STRAP) / (MID_STRAPS - 1)
+for k in range(MID_STRAPS):
+    x = mid_left + k * strap_pitch
+    rect('M2', x, q1_collector.bottom + 0.01, x + MID_STRAP, q2_strap.bottom + 0.2)
+label('M2', 'mid', mid_left + MID_STRAP / 2, (q1_y + q2_y) / 2)
 
-# out: q2 collector up to TopMetal2
-out_bottom = q2_collector.bottom + 0.01
-out_top = out_bottom + OUT_WIDTH
-out_stack = (q2_strap.left, out_bottom, q2_strap.right, out_bottom + 2.4)
-vias('V1', q2_collector.left, q2_collector.bottom, q2_collector.right, q2_collector.top)
-stack(*out_stack, 'M2', 'TM1')
-vias('TV2', *out_stack)
+# out: q2 collector widened on Metal1, so Metal2 starts clear of mid
+# the Metal1 sheet alone carries the ends of the collector, well under 1 mA/um
+out_floor = q2_collector.top + OUT_LIFT
+out_rail = (q2_collector.left + RAIL_TRIM, out_floor, q2_collector.right - RAIL_TRIM, out_floor + RAIL)
+rect('M1', q2_collector.left, q2_collector.bottom, q2_collector.right, out_rail[3])
+rect('M2', *out_rail)
+vias('V1', *out_rail)
+
+# out tower in the middle, so each half of the rail carries half the current
+centre = (out_rail[0] + out_rail[2]) / 2
+tower = (centre - TOWER / 2, out_rail[1], centre + TOWER / 2, out_rail[3])
+stack(*tower, 'M2', 'M5')
+
+# out pad: three by three TopVia1 on the cut pitch, low and right, clear of c2 and the s line
+pad_size = 3 * CUT_RULES['TV1'][0] + 2 * CUT_RULES['TV1'][1] + 2 * CUT_RULES['TV1'][2]
+pad_left = on_pitch(tower[2] - pad_size, 'TV1')
+pad_bottom = on_pitch(out_floor - PAD_DROP, 'TV1')
+out_pad = (pad_left, pad_bottom, pad_left + pad_size, pad_bottom + pad_size)
+rect('M5', out_pad[0], out_pad[1], out_pad[2], tower[3])
+stack(*out_pad, 'M5', 'TM2')
+
+# mid shield: vss Metal2 over the collector strip, tied through a Metal3 lid over mid
+shield_width = CUT_RULES['V2'][0] + 2 * CUT_RULES['V2'][2]
+shield_bottom = q2_strap.top + M2_WIDE_SPACE
+shield = (q2_strap.left, shield_bottom, q2_strap.right, shield_bottom + shield_width)
+rect('M2', *shield)
+rect('M3', shield[0], plane_top - 0.1, shield[2], shield[3])
+vias('V2', *shield)
 
 # cb: q2 base to r3, turned so its contacts face the base and c3
 r3_box = outline(r3, turn)
@@ -239,16 +286,18 @@ rect('M1', q2_base.right - 0.2, q2_base.bottom, cb_left + 0.1, q2_base.top)
 rect('M1', cb_left, cb_y - 1.0, r3_left.right, cb_y + 1.0)
 label('M1', 'cb', cb_left + 0.5, cb_y)
 
-# cas: r3 to the top plate of c3 and up to the top edge
-cas_stack = (r3_outer.right + 0.1, max(r3_right.bottom, plane_top + 0.4),
-             r3_outer.right + 1.9, max(r3_right.top, plane_top + 2.4))
-rect('M1', r3_right.left, cas_stack[1], cas_stack[0] + 0.2, cas_stack[3])
-stack(*cas_stack, 'M1', 'TM1')
-cas_line = (cas_stack[0] + 0.4, cas_stack[2] - 0.4)
+# cas: r3 to c3 and up to the top edge, stacked wide over r3 and stopped below the out line
+cas_right = r3_outer.right + 1.9
+cas_stack = (on_pitch(r3_left.left, 'TV1'), max(r3_right.bottom, plane_top + 0.4),
+             cas_right, min(r3_right.top, out_floor))
+rect('M1', r3_right.left, cas_stack[1], cas_right, r3_right.top)
+vias('V1', r3_right.left, cas_stack[1], cas_right, cas_stack[3])
+stack(*cas_stack, 'M2', 'M4')
+cas_line = (cas_right - 1.4, cas_right - 0.4)
 
-# c2 over the transistors, clear of the out and cas stacks
+# c2 over the transistors, high enough that s keeps clear of the out line
 c2_x = max(c1_tm1.right + TM1_SPACE + 0.1, c1_m5.right + 1.25)
-c2_y = max(out_stack[3], cas_stack[3]) + TM1_SPACE + 0.1
+c2_y = out_rail[3] + C2_CLEAR
 c2_trans = place(c2, c2_x, c2_y)
 c2_tm1 = layer_box(c2, 'TM1', c2_trans)
 c2_m5 = layer_box(c2, 'M5', c2_trans)
@@ -264,23 +313,36 @@ if RING + 0.6 + microns(size('c3', 'l')) + TM1_SPACE + 0.1 > c2_mim.bottom:
 c3_trans = place(c3, c3_x, RING + 0.6)
 c3_tm1 = layer_box(c3, 'TM1', c3_trans)
 c3_m5 = layer_box(c3, 'M5', c3_trans)
-rect('TM1', cas_stack[0], max(cas_stack[1], c3_tm1.bottom), c3_tm1.left + 1.0, min(cas_stack[3], c3_tm1.top))
+
+# cas to c3 on the lower part of the stack only, leaving the upper part to the out line
+cas_link = (cas_stack[0], cas_stack[1], cas_right, cas_stack[1] + CAS_LINK)
+stack(*cas_link, 'M4', 'M5')
+rect('TM1', cas_link[0], cas_link[1], c3_tm1.left + 1.0, cas_link[3])
+vias('TV1', *cas_link)
+
+# out line: low under c2, stepped up just before c3 to pass clear of its plate
+step_x = c3_tm1.left - OUT_WIDTH - STEP_IN
+out_low = (out_pad[0], out_rail[3] - LINE_DROP - OUT_WIDTH, step_x + OUT_WIDTH, out_rail[3] - LINE_DROP)
+out_bottom = max(out_low[1], c3_tm1.top + OUT_CLEAR)
+out_top = out_bottom + OUT_WIDTH
 
 # c4 right of c2, r4 right of c4 with its out end fed by TopMetal2
 c4_w, c4_l = microns(size('c4', 'w')), microns(size('c4', 'l'))
 c4_x = c2_mim.right + PLATE_GAP
-c4_floor = out_top + 0.1
+c4_floor = out_top + C4_CLEAR
 if overlaps(c4_x - 0.6, c4_x + c4_w + 0.6, c3_m5.left, c3_m5.right):
     c4_floor = max(c4_floor, c3_tm1.top + TM1_SPACE + 0.1, c3_m5.top + 1.2)
 r4_x = c4_x + c4_w + 2.3
-r4_pad_bottom = out_bottom
-if overlaps(r4_x - 0.5, r4_x + 1.5, c3_m5.left, c3_m5.right):
-    r4_pad_bottom = max(r4_pad_bottom, c3_tm1.top + TM1_SPACE, c3_m5.top + 0.3)
-r4_pad = (r4_x - 0.5, r4_pad_bottom, r4_x + 1.5, r4_pad_bottom + 2.4)
-stack(*r4_pad, 'M1', 'TM2')
-rect('TM2', r4_pad[0], out_bottom, r4_pad[2], r4_pad[3])
 r4_contact = min(contacts(r4, pya.DTrans()), key=lambda box: box.bottom)
-r4_trans = place(r4, r4_x, r4_pad[3] - 0.05 - r4_contact.top)
+
+# r4 out end: a narrow via column under the line, carrying no dc current
+r4_centre = (r4_x + r4_contact.center().x, (out_bottom + out_top) / 2)
+r4_pad = (r4_centre[0] - 0.95, out_bottom, r4_centre[0] + 0.95, out_top)
+r4_column = (r4_centre[0] - 0.5, r4_centre[1] - 0.5, r4_centre[0] + 0.5, r4_centre[1] + 0.5)
+stack(*r4_column, 'M1', 'M4')
+stack(r4_column[0] - 0.15, r4_column[1] - 0.15, r4_column[2] + 0.15, r4_column[3] + 0.15, 'M4', 'TM1')
+stack(*r4_pad, 'TM1', 'TM2')
+r4_trans = place(r4, r4_x, r4_column[3] - 0.05 - r4_contact.top)
 r4_low, r4_high = sorted(contacts(r4, r4_trans), key=lambda box: box.bottom)
 o_bottom = max(r4_high.bottom, r4_pad[3] + TM1_SPACE)
 o_stack = (r4_x - 0.4, o_bottom, r4_x + 1.4, o_bottom + 1.8)
@@ -297,7 +359,9 @@ width = snap(max(c3_m5.right, c4_m5.right, c2_m5.right, r4_pad[2] + 0.6, o_stack
 height = snap(max(c1_m5.top + 0.6, c2_m5.top, c4_m5.top, o_stack[3] + 0.6) + RING)
 
 # ports
-rect('TM2', q2_strap.left, out_bottom, width, out_top)
+rect('TM2', *out_low)
+rect('TM2', step_x, out_low[1], out_low[2], out_top)
+rect('TM2', step_x, out_bottom, width, out_top)
 label('TM2', 'out', width - 1.0, (out_bottom + out_top) / 2)
 in_y = c1_tm1.center().y
 rect('TM2', 0, in_y - IN_WIDTH / 2, c1_tm1.left + 4.0, in_y + IN_WIDTH / 2)
@@ -326,8 +390,9 @@ place(side_tap, TAP_INSET, RING + 0.3)
 place(side_tap, width - RING + TAP_INSET, RING + 0.3)
 label('M1', 'vss', RING / 2, RING / 2)
 
-# ground bus on the ring: bottom and right whole, top from c2 on
-stack(q_left, 0, width - RING, RING, 'M1', 'M5')
+# ground bus on the ring: bottom from q1 on, right whole, top from c2 on
+plane_left = q1_strap.left - 0.2
+stack(plane_left, 0, width - RING, RING, 'M1', 'M5')
 stack(width - RING, 0, width, height, 'M1', 'M5')
 top_left = c2_m5.left
 stack(top_left, height - RING, width - RING, height, 'M3', 'M5')
@@ -340,11 +405,11 @@ if width - RING - start > 1.0:
     stack(start, height - RING, width - RING, height, 'M1', 'M3')
 
 # ground plane: q1 emitter to the ring and on to c3
-stack(q_left, RING, c3_m5.left + 0.1, plane_top, 'M2', 'M5')
+stack(plane_left, RING, c3_m5.left + 0.1, plane_top, 'M2', 'M5')
 
 # bottom plate straps of c2, c3 and c4
 rect('M5', c2_m5.left, c2_m5.top - 0.1, c2_m5.right, height)
-c3_strap_top = c3_m5.top
+c3_strap_top = (c3_m5.bottom + c3_m5.top) / 2
 if overlaps(r4_pad[0], r4_pad[2], c3_m5.right, width):
     c3_strap_top = min(c3_strap_top, r4_pad[1] - 0.6)
 rect('M5', c3_m5.right - 0.1, c3_m5.bottom, width, c3_strap_top)
