@@ -30,7 +30,7 @@ b=0
 m=1
 }
 C {sg13g2_pr/rppd.sym} 200 160 0 0 {name=R2
-w=4e-6
+w=6e-6
 l=0.5e-6
 model=rppd
 body=vss
@@ -46,8 +46,8 @@ m=1
 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 100 -200 0 0 {name=C3
 model=cap_cmim
-w=10e-6
-l=10e-6
+w=9e-6
+l=9e-6
 m=1
 spiceprefix=X}
 C {sg13g2_pr/rsil.sym} 200 -200 0 0 {name=R3

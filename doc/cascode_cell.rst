@@ -1,7 +1,7 @@
 Cascode cell
 ============
 
-``cascode_cell`` is the unit of the VSAT driver: a common-emitter npn13G2 under a common-base npn13G2, each with eight emitters, at about 9 mA. Four cells are combined at the driver's output, where about 30 ohm at the combining node gives each cell its 120 ohm load. The cascode base sits on a fixed 1.6 V reference, so the common-emitter Vce stays near 0.72 V at every VCC and the supply range goes to the collector swing.
+``cascode_cell`` is the unit of the VSAT driver: a common-emitter npn13G2 under a common-base npn13G2, each with eight emitters, at about 9 mA. Four cells are combined at the driver's output, where about 30 ohm at the combining node gives each cell its 120 ohm load. The cascode base sits on a fixed 1.7 V reference, so the common-emitter Vce stays near 0.8 V at every VCC and the supply range goes to the collector swing.
 
 The ground port is named vss, not gnd, because ngspice takes any node named gnd for node 0, even a subcircuit port, and a bench could then put no inductance in the cell's ground return.
 
@@ -25,7 +25,7 @@ Ports
      - base bias line from the beta helper of the bias chain, through the ballast R1
    * - cas
      - input
-     - cascode-base reference, 1.6 V, bypassed in the cell by C3
+     - cascode-base reference, 1.7 V, bypassed in the cell by C3
    * - vss
      - ground
      - closed Metal1 ring over ptap, emitter return and substrate
@@ -60,11 +60,11 @@ The sizes live in ``cells/cascode_cell.params``, which the layout script reads a
      - base ballast
    * - R2, C2
      - rppd, cap_cmim
-     - 4 x 0.5 um (about 50 ohm), 26 x 26 um
+     - 6 x 0.5 um (about 33 ohm), 26 x 26 um
      - shunt RC stabiliser at the base, which takes gain away below and around the band
    * - C3
      - cap_cmim
-     - 10 x 10 um, about 0.15 pF
+     - 9 x 9 um, about 0.12 pF
      - cascode-base bypass, small on purpose (see below)
    * - R3
      - rsil
@@ -78,7 +78,7 @@ The sizes live in ``cells/cascode_cell.params``, which the layout script reads a
 Benches
 -------
 
-The benches are plain ngspice decks under ``benches/cascode_cell``. The bias chain is not built yet, so a stand-in feeds the cell: a copy of Q1 and R1, fed 9.2 mA, drives the bias line through an ideal beta helper, and an ideal 1.6 V source drives cas through 200 ohm. Every bench holds 2 pH between the cell's ground and the bench ground, for the ring's joint to the driver's ground plane.
+The benches are plain ngspice decks under ``benches/cascode_cell``. The bias chain is not built yet, so a stand-in feeds the cell: a copy of Q1 and R1, fed 9.2 mA, drives the bias line through an ideal beta helper, and an ideal 1.7 V source drives cas through 200 ohm. Every bench holds 2 pH between the cell's ground and the bench ground, for the ring's joint to the driver's ground plane.
 
 .. list-table::
    :header-rows: 1
@@ -102,4 +102,94 @@ The benches are plain ngspice decks under ``benches/cascode_cell``. The bias cha
 Stability
 ---------
 
-The extracted netlist holds no inductance, but the loop from the cascode base through C3 to the ring and back through Q1's emitter has some 10 to 15 pH. That inductance resonates with C3, and above the resonance the cascode base looks inductive and the common-base device shows negative resistance. With a 0.6 pF bypass an earlier sizing fell to mu = 0.79 near 100 GHz at fast_low with 15 pH, although its schematic gave 1.03 (second review, case 3, in the design review). A 0.15 pF bypass puts the resonance above 100 GHz, and the cell holds mu above 1 with 15 pH in the loop. The cost is a cascode base that swings a little with the output, which lifts the common-emitter Vce; the 1.6 V reference keeps its peak near 1.4 V at the fast corners. A larger rsil lowers mu here rather than raising it, so R3 is kept at about 1.3 ohm. The inductance of Q1's emitter strap raises mu and is left out of the loop bench, which makes the bench the harder case.
+The extracted netlist holds no inductance, but the loop from the cascode base through R3 and C3 to the ring and back through Q1's emitter has some 10 to 15 pH (the drawn loop encloses about 20 x 7 um). That inductance resonates with C3, and above the resonance the cascode base looks inductive and the common-base device shows negative resistance. With a 0.6 pF bypass an earlier sizing fell to mu = 0.79 near 100 GHz at fast_low with 15 pH, although its schematic gave 1.03 (second review, case 3, in the design review). A 0.12 pF bypass puts the resonance near 120 GHz, above the band of the stability rows. The cost is a cascode base that swings a little with the output, which lifts the common-emitter Vce peak to about 1.4 V at the fast corners. A larger rsil lowers mu here rather than raising it, so R3 is kept at about 1.3 ohm. The inductance of Q1's emitter strap raises mu and is left out of the loop bench, which makes the bench the harder case.
+
+Wiring capacitance matters as much. The first layout put 5.4 fF between out and mid, across the common-base device, and the extracted cell with 15 pH in the loop gave mu = 0.935 at fast_low. The output is now routed on the far side of Q2 with a grounded Metal2 shield over its collector strip, which leaves about 1 fF, most of it inside the npn13G2 cell.
+
+Results
+-------
+
+Extracted RC netlist, bias stand-in, from the run ``make test`` (``signoff run signoff/cells.toml``, SIGNOFF PASS). Gain is the power bench's transducer gain at -20 dBm with the matched source; S21 is into 50 ohm.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Ic (mA)
+     - CE Vce (V)
+     - mu
+     - mu, 15 pH loop
+     - S21 (dB)
+     - Gain (dB)
+     - Psat (dBm)
+     - Peak PAE (%)
+     - CE Vce peak (V)
+     - CB Vcb peak (V)
+   * - typical
+     - 9.01
+     - 0.82
+     - 1.080
+     - 1.024
+     - 11.6
+     - 15.2
+     - 11.6
+     - 29.8
+     - 1.33
+     - 2.48
+   * - typical_low
+     - 9.01
+     - 0.82
+     - 1.079
+     - 1.024
+     - 11.6
+     - 15.2
+     - 11.1
+     - 29.8
+     - 1.34
+     - 2.21
+   * - slow_low
+     - 8.97
+     - 0.80
+     - 1.089
+     - 1.031
+     - 10.5
+     - 14.1
+     - 10.3
+     - 27.2
+     - 1.28
+     - 1.98
+   * - slow_high
+     - 8.98
+     - 0.81
+     - 1.093
+     - 1.031
+     - 10.5
+     - 14.1
+     - 10.9
+     - 25.4
+     - 1.28
+     - 2.44
+   * - fast_low
+     - 9.06
+     - 0.84
+     - 1.065
+     - 1.028
+     - 12.7
+     - 16.3
+     - 11.8
+     - 32.1
+     - 1.42
+     - 2.48
+   * - fast_high
+     - 9.08
+     - 0.84
+     - 1.068
+     - 1.031
+     - 12.7
+     - 16.3
+     - 12.9
+     - 32.3
+     - 1.40
+     - 3.05
+
+The limits are those of ``signoff/cells.toml``: mu above 1 with and without the loop, CE Vce peak under 1.6 V, CB Vcb peak at most 5.1 V, Psat at least 9.5 dBm at slow_low, and Ic at most 9.5 mA as a stretch row. The cell measures 89.2 x 47.3 um (4223 um2).

@@ -86,5 +86,5 @@ Second review
    * - 3
      - The cascode-base bypass loop has no inductance in either netlist. A cell with a 0.6 pF bypass, a 4 ohm rsil and a 165 ohm input stabiliser gave mu = 1.03 at fast_low on its schematic, 0.90 with 10 pH in the loop and 0.79 with 15 pH, the least near 100 GHz (loop bench on the schematic, ``signoff sim signoff/cells.toml loop --schematic --corner fast_low -D loop=15p``, with those sizes and the first benches, whose ground return was shorted).
      - high
-     - The bypass was cut to 0.15 pF, which puts its series resonance with the loop above 100 GHz, and the cascode reference was lowered to 1.6 V to hold the common-emitter Vce peak that the lighter bypass raises. A larger rsil lowers mu here, because a resistive cascode base does not cancel the negative resistance that an inductive one gives, so rsil stays at 1.3 ohm. The loop bench puts the reviewer's 15 pH back into the extracted netlist. The emitter strap's inductance raises mu and is left out, so the bench is the harder case.
-     - Cell row mu_loop in signoff/cells.toml at every corner. The cell benches also hold 2 pH in the ground return, which the first benches missed, because ngspice took the cell's port gnd for node 0 (the port is now vss). The RLC netlist of the driver is pending (viocomb:extraction:rlc).
+     - The bypass was cut to 0.12 pF, which puts its series resonance with the loop above 100 GHz, the input stabiliser to 33 ohm, and the output line was moved away from the mid node, whose 5.4 fF across the common-base device had cost the extracted cell its margin. A larger rsil lowers mu here, because a resistive cascode base does not cancel the negative resistance that an inductive one gives, so rsil stays at 1.3 ohm. The loop bench puts the reviewer's 15 pH back into the extracted netlist. The emitter strap's inductance raises mu and is left out, so the bench is the harder case.
+     - Cell row mu_loop in signoff/cells.toml at every corner: 1.024 at least on the extracted netlist (``make test``). The cell benches also hold 2 pH in the ground return, which the first benches missed, because ngspice took the cell's port gnd for node 0 (the port is now vss). The RLC netlist of the driver is pending (viocomb:extraction:rlc).

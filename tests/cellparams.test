@@ -14,10 +14,14 @@ tcltest::test cellparams-changed {a size changed by 1 % in the netlist is found}
     close $channel
     set wider [file join $root build tests cascode_cell_r2_wider.spice]
     set channel [open $wider w]
-    puts $channel [regsub {(\nXR2 [^\n]* w=)4e-6} $text {\14.04e-6}]
+    set params [read_params [file join $root cells cascode_cell.params]]
+    set width [dict get $params r2 w]
+    regexp {\nXR2 [^\n]* w=(\S+)} $text -> drawn
+    puts $channel [string map [list " w=$drawn " " w=[expr {1.01 * $width}] "] $text]
     close $channel
-    compare [read_params [file join $root cells cascode_cell.params]] [netlist_sizes $wider cascode_cell]
-} -result {{r2: w is 4.04e-6 in the netlist, 4e-6 in the parameters}}
+    set faults [compare $params [netlist_sizes $wider cascode_cell]]
+    list [llength $faults] [string match "r2: w is * in the netlist, $width in the parameters" [lindex $faults 0]]
+} -result {1 1}
 
 tcltest::test cellparams-within {a size off by 0.05 % passes} -body {
     compare [dict create r2 [dict create w 4.002e-6]] [dict create r2 [dict create w 4e-6]]

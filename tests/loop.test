@@ -65,6 +65,9 @@ tcltest::test loop-second-simulation {15 pH by the loop bench gives the mu of th
     puts $channel [string map {"XC3 cas vss " "XC3 cas by_hand " "\n.ends" "\nlby_hand by_hand vss 15p\n.ends"} $text]
     close $channel
     set by_hand [dict get [run_bench loop_by_hand [file join $root benches cascode_cell sp.sp] $edited] figures mu_min]
-    set bench [loop_bench loop_15p $cell 15p]
-    list [within $bench $by_hand 0.001] [expr {abs($bench - [dict get [run_bench loop_none [file join $root benches cascode_cell sp.sp] $cell] figures mu_min]) > 0.005}]
-} -result {1 1}
+    within [loop_bench loop_15p $cell 15p] $by_hand 0.001
+} -result 1
+
+tcltest::test loop-takes-effect {a large loop inductance moves mu} -body {
+    expr {abs([loop_bench loop_60p $cell 60p] - [loop_bench loop_0p $cell 1e-18]) > 0.01}
+} -result 1

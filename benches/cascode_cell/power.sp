@@ -2,7 +2,7 @@ cascode_cell power sweep at 29.75 GHz
 * the source is matched to the cell's input and the output capacitance is resonated, so the
 * collector sees the intended 120 ohm at the typical corner; match and load are ideal bench elements
 .include standin.inc
-.param f0=29.75e9 periods=30 steps=14 rload=120 lshunt=1.285n lmatch=254p cmatch=103f
+.param f0=29.75e9 periods=30 steps=14 rload=120 lshunt=1.279n lmatch=217p cmatch=123f
 .csparam f0={f0} periods={periods} steps={steps} rload={rload}
 vcc vcc 0 {vdd}
 lshunt vcc out {lshunt}
