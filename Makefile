@@ -17,6 +17,9 @@ netlist: $(netlists)
 
 layout: $(layouts)
 
+cells/%.sch: cells/%.params cells/%_sch.tcl
+	tclsh cells/$*_sch.tcl $< > $@.new && mv $@.new $@
+
 # xschem needs its own ~/.xschem, which an empty HOME lacks
 build/netlist/%.spice: cells/%.sch cells/%.sym
 	@mkdir -p $(@D) $(HOME)/.xschem

@@ -33,7 +33,7 @@ Ports
 Devices
 -------
 
-The sizes live in ``cells/cascode_cell.params``, which the layout script reads and a test holds the schematic to.
+The sizes live in ``cells/cascode_cell.params``. The layout script reads them, and ``cells/cascode_cell_sch.tcl`` writes the schematic from them (``make cells/cascode_cell.sch``); a test holds the committed schematic to its generator.
 
 .. list-table::
    :header-rows: 1

@@ -46,3 +46,15 @@ tcltest::test cellparams-missing-file {a missing parameter file fails} -body {
 tcltest::test cellparams-no-cell {a netlist without the cell fails} -body {
     netlist_sizes $built nokit_cell
 } -returnCodes error -match glob -result {*no subcircuit nokit_cell}
+
+tcltest::test cellparams-generated {the committed schematic is what its generator writes} -body {
+    set generated [exec tclsh [file join $root cells cascode_cell_sch.tcl] [file join $root cells cascode_cell.params]]
+    set channel [open [file join $root cells cascode_cell.sch]]
+    set committed [read -nonewline $channel]
+    close $channel
+    expr {$generated eq $committed}
+} -result 1
+
+tcltest::test cellparams-generator-missing-size {the generator stops on a size missing from the parameter file} -body {
+    exec tclsh [file join $root cells cascode_cell_sch.tcl] [file join $root tests cases cascode_cell_no_r4.params]
+} -returnCodes error -match glob -result {*no w for R4 in the parameter file*}
