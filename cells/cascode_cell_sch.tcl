@@ -1,28 +1,15 @@
 # writes cells/cascode_cell.sch from the sizes in cells/cascode_cell.params, with a
 # net label on every pin in place of wires
 
-proc read_sizes {file} {
-    set channel [open $file]
-    set sizes [dict create]
-    foreach line [split [read $channel] \n] {
-        set line [string trim [lindex [split $line #] 0]]
-        if {$line eq ""} continue
-        if {[llength $line] != 3} {
-            error "$file: expected 'instance parameter value', got '$line'"
-        }
-        lassign $line instance parameter value
-        dict set sizes $instance $parameter [string map {u e-6 n e-9} $value]
-    }
-    close $channel
-    return $sizes
-}
+source [file join [file dirname [file dirname [file normalize [info script]]]] lib viocomb cellparams.tcl]
 
 proc size {instance parameter} {
     global sizes
-    if {![dict exists $sizes [string tolower $instance] $parameter]} {
+    set key [list [string tolower $instance] [string tolower $parameter]]
+    if {![dict exists $sizes {*}$key]} {
         error "no $parameter for $instance in the parameter file"
     }
-    dict get $sizes [string tolower $instance] $parameter
+    format %g [dict get $sizes {*}$key]
 }
 
 proc label {x y net {rotation 0}} {
@@ -55,7 +42,7 @@ proc capacitor {name x y top bottom} {
     two_terminal cap_cmim $name $x $y $top $bottom "model=cap_cmim\nw=[size $name w]\nl=[size $name l]\nm=1\nspiceprefix=X"
 }
 
-set sizes [read_sizes [lindex $argv 0]]
+set sizes [viocomb::cellparams::read_params [lindex $argv 0]]
 set parts {}
 set labels {}
 
