@@ -9,7 +9,7 @@ cells := cascode_cell
 netlists := $(cells:%=build/netlist/%.spice)
 layouts := $(cells:%=build/gds/%.gds)
 
-.PHONY: all netlist layout signoff-cells signoff-driver tcltest test pending clean
+.PHONY: all schematic netlist layout signoff-cells signoff-driver tcltest test pending clean
 
 all: netlist layout signoff-cells
 
@@ -17,8 +17,11 @@ netlist: $(netlists)
 
 layout: $(layouts)
 
-cells/%.sch: cells/%.params cells/%_sch.tcl
-	tclsh cells/$*_sch.tcl $< > $@.new && mv $@.new $@
+# the schematics are committed; this rewrites them from their parameter files
+schematic:
+	for cell in $(cells); do \
+	    tclsh cells/$${cell}_sch.tcl cells/$$cell.params > cells/$$cell.sch.new && mv cells/$$cell.sch.new cells/$$cell.sch || exit 1; \
+	done
 
 # xschem needs its own ~/.xschem, which an empty HOME lacks
 build/netlist/%.spice: cells/%.sch cells/%.sym
@@ -47,10 +50,9 @@ pending:
 # every step runs, the open items are printed, and any failure fails the target
 test:
 	@status=0; \
-	tclsh tests/all.tcl || status=1; \
-	$(MAKE) --no-print-directory netlist layout || status=1; \
-	signoff run signoff/cells.toml || status=1; \
-	signoff run signoff/vsat_driver.toml || status=1; \
+	$(MAKE) --no-print-directory tcltest || status=1; \
+	$(MAKE) --no-print-directory signoff-cells || status=1; \
+	$(MAKE) --no-print-directory signoff-driver || status=1; \
 	$(MAKE) --no-print-directory pending; \
 	exit $$status
 

@@ -33,7 +33,7 @@ Ports
 Devices
 -------
 
-The sizes live in ``cells/cascode_cell.params``. The layout script reads them, and ``cells/cascode_cell_sch.tcl`` writes the schematic from them (``make cells/cascode_cell.sch``); a test holds the committed schematic to its generator.
+The sizes live in ``cells/cascode_cell.params``. The layout script reads them, and ``cells/cascode_cell_sch.tcl`` writes the schematic from them (``make schematic``); a test holds the committed schematic to its generator.
 
 .. list-table::
    :header-rows: 1
@@ -102,9 +102,9 @@ The benches are plain ngspice decks under ``benches/cascode_cell``. The bias cha
 Stability
 ---------
 
-The extracted netlist holds no inductance, but the loop from the cascode base through R3 and C3 to the ring and back through Q1's emitter has some 10 to 15 pH (the drawn loop encloses about 20 x 7 um). That inductance resonates with C3, and above the resonance the cascode base looks inductive and the common-base device shows negative resistance. With a 0.6 pF bypass an earlier sizing fell to mu = 0.79 near 100 GHz at fast_low with 15 pH, although its schematic gave 1.03 (second review, case 3, in the design review). A 0.12 pF bypass puts the resonance near 120 GHz, above the band of the stability rows. The cost is a cascode base that swings a little with the output, which lifts the common-emitter Vce peak to about 1.4 V at the fast corners. A larger rsil lowers mu here rather than raising it, so R3 is kept at about 1.3 ohm. The inductance of Q1's emitter strap raises mu and is left out of the loop bench, which makes the bench the harder case.
+The extracted netlist holds no inductance, but the loop from the cascode base through R3 and C3 to the ring and back through Q1's emitter has some 10 to 15 pH by a hand estimate (the drawn loop encloses about 20 x 7 um). That inductance resonates with C3, and above the resonance the cascode base looks inductive and the common-base device shows negative resistance. With a 0.6 pF bypass an earlier sizing fell to mu = 0.79 near 100 GHz at fast_low with 15 pH, although its schematic gave 1.03 (second review, case 3, in the design review). A 0.12 pF bypass puts the resonance near 120 GHz by hand calculation, above the band of the stability rows. The cost is a cascode base that swings a little with the output, which lifts the common-emitter Vce peak to about 1.4 V at the fast corners. A larger rsil lowers mu here rather than raising it, so R3 is kept at about 1.3 ohm. The inductance of Q1's emitter strap raises mu and is left out of the loop bench, which makes the bench the harder case.
 
-Wiring capacitance matters as much. The first layout put 5.4 fF between out and mid, across the common-base device, and the extracted cell with 15 pH in the loop gave mu = 0.935 at fast_low. The output is now routed on the far side of Q2 with a grounded Metal2 shield over its collector strip, which leaves about 1 fF, most of it inside the npn13G2 cell.
+Wiring capacitance matters as much. The first layout put 5.4 fF between out and mid, across the common-base device, and the extracted cell with 15 pH in the loop gave mu = 0.935 at fast_low (``signoff run signoff/cells.toml`` on that layout, with a 0.15 pF bypass and a 50 ohm input stabiliser). The output is now routed on the far side of Q2 with a grounded Metal2 shield over its collector strip, which leaves about 1 fF in the extraction of that run, most of it inside the npn13G2 cell.
 
 Results
 -------

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the VSAT driver was reviewed once before design work, by reading the specification and working concrete cases at the worst corner. A second reading of the plan added three cases, which were each checked with the shortest simulation that shows them where the part exists. The table keeps every finding with its failing case, its severity, the fix, and the test or run that covers it. A part that does not exist yet is named with the pending row that holds it.
+The plan of the VSAT driver was reviewed once before design work, by reading the specification and working concrete cases at the worst corner. A second reading of the plan added three cases, which were each checked with the shortest simulation that shows them where the part exists. The table keeps every finding with its failing case, its severity, the fix, and the test or run that covers it. A part that does not exist yet is named with the pending row that holds it. The figures of the first table are the reviewers' hand calculations.
 
 First review
 ------------

@@ -2,7 +2,7 @@ source [file join $root lib viocomb cellparams.tcl]
 namespace import viocomb::cellparams::*
 
 set cases [file join $root tests cases]
-set built [netlist cascode_cell [file join $root build tests netlist]]
+set built [netlist cascode_cell]
 
 tcltest::test cellparams-schematic {the schematic carries every size of the parameter file} -body {
     compare [read_params [file join $root cells cascode_cell.params]] [netlist_sizes $built cascode_cell]

@@ -57,20 +57,10 @@ proc run_bench {name deck dut {corner typical} {edits {}}} {
     return [dict create figures $figures errors $errors log $log status $status]
 }
 
-proc netlist {cell folder} {
-    set folder [file normalize $folder]
-    file mkdir $folder [file join $::env(HOME) .xschem]
-    set rc [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech xschem xschemrc]
-    set here [pwd]
-    cd [file join $::root cells]
-    set status [catch {
-        exec env PDK=ihp-sg13g2 xschem -n -s -q -x --rcfile $rc --tcl {set top_is_subckt 1; set undo_type memory} -o [file normalize $folder] $cell.sch
-    } message]
-    cd $here
-    if {![file exists [file join $folder $cell.spice]]} {
-        error "xschem wrote no netlist of $cell: $message"
-    }
-    return [file join $folder $cell.spice]
+# the netlist as make builds it
+proc netlist {cell} {
+    exec make -C $::root -s build/netlist/$cell.spice
+    return [file join $::root build netlist $cell.spice]
 }
 
 proc within {value expected tolerance} {

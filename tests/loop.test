@@ -54,7 +54,7 @@ proc loop_bench {name netlist inductance} {
     return $mu
 }
 
-set cell [netlist cascode_cell [file join $root build tests netlist]]
+set cell [netlist cascode_cell]
 
 tcltest::test loop-second-simulation {15 pH by the loop bench gives the mu of the sp bench on a netlist edited by hand} -body {
     set channel [open $cell]
