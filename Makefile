@@ -9,7 +9,9 @@ cells := cascode_cell
 netlists := $(cells:%=build/netlist/%.spice)
 layouts := $(cells:%=build/gds/%.gds)
 
-.PHONY: all schematic netlist layout signoff-cells signoff-driver tcltest test pending clean
+.PHONY: all schematic netlist layout signoff-cells signoff-driver mismatch tcltest test pending clean
+
+JOBS ?= 4
 
 all: netlist layout signoff-cells
 
@@ -39,6 +41,10 @@ signoff-cells: netlist layout
 
 signoff-driver:
 	signoff run signoff/vsat_driver.toml
+
+# spread of the extracted cell, from the netlist of the last cells sign-off
+mismatch:
+	tclsh benches/cascode_cell/mismatch.tcl build/signoff/cells/netlists/cascode_cell.spice 7301 40 20 $(JOBS)
 
 tcltest:
 	tclsh tests/all.tcl

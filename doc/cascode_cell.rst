@@ -98,6 +98,9 @@ The benches are plain ngspice decks under ``benches/cascode_cell``. The bias cha
    * - loop
      - the sp bench on the extracted netlist with 15 pH put back in series with the bypass C3
      - mu_min
+   * - mismatch
+     - the dc, sp and power decks on the extracted netlist at typical_low with the kit's mismatch sections (hbt, res and cap), one seed a sample (``make mismatch``)
+     - mean, sigma, least and greatest of ic_ma, s21_db, s11_db, mu_min, psat_dbm and pae_peak_pct
 
 Stability
 ---------
@@ -105,6 +108,76 @@ Stability
 The extracted netlist holds no inductance, but the loop from the cascode base through R3 and C3 to the ring and back through Q1's emitter has some 10 to 15 pH by a hand estimate (the drawn loop encloses about 20 x 7 um). That inductance resonates with C3, and above the resonance the cascode base looks inductive and the common-base device shows negative resistance. With a 0.6 pF bypass an earlier sizing fell to mu = 0.79 near 100 GHz at fast_low with 15 pH, although its schematic gave 1.03 (second review, case 3, in the design review). A 0.12 pF bypass puts the resonance near 120 GHz by hand calculation, above the band of the stability rows. The cost is a cascode base that swings a little with the output, which lifts the common-emitter Vce peak to about 1.4 V at the fast corners. A larger rsil lowers mu here rather than raising it, so R3 is kept at about 1.3 ohm. The inductance of Q1's emitter strap raises mu and is left out of the loop bench, which makes the bench the harder case.
 
 Wiring capacitance matters as much. The first layout put 5.4 fF between out and mid, across the common-base device, and the extracted cell with 15 pH in the loop gave mu = 0.935 at fast_low (``signoff run signoff/cells.toml`` on that layout, with a 0.15 pF bypass and a 50 ohm input stabiliser). The output is now routed on the far side of Q2 with a grounded Metal2 shield over its collector strip, which leaves about 1 fF in the extraction of that run, most of it inside the npn13G2 cell.
+
+Current spread
+--------------
+
+The quiescent current of a cell is set by the bias line, which carries the reference's Vbe plus its ballast drop. Q1 and the reference are separate npn13G2 instances, and the kit's mismatch model gives each instance its own area factor with a sigma of 10 %, whatever its emitter count. The collector current of Q1 follows the area ratio of the two devices, damped only by the ballast. To first order
+
+   dIc/Ic = (dA/A) / (1 + Ib R1 / (n VT))
+
+and the ballast drops only 16.4 mV at typical_low (dc bench operating point, bias minus b), against a thermal voltage of 26 mV. The area ratio of two instances spreads by 14 %, so most of it reaches the collector.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Mean
+     - Sigma
+     - Least
+     - Greatest
+   * - Ic (mA)
+     - 8.93
+     - 1.31 (14.7 %)
+     - 7.04
+     - 11.94
+   * - S21 at 29.75 GHz (dB)
+     - 11.50
+     - 0.76
+     - 10.28
+     - 12.92
+   * - S11 at 29.75 GHz (dB)
+     - -7.44
+     - 0.46
+     - -8.17
+     - -6.56
+   * - mu, 1 to 100 GHz
+     - 1.080
+     - 0.003
+     - 1.073
+     - 1.084
+   * - Psat (dBm, 20 samples)
+     - 11.02
+     - 0.30
+     - 10.42
+     - 11.44
+   * - Peak PAE (%, 20 samples)
+     - 29.7
+     - 0.7
+     - 28.2
+     - 30.8
+
+The figures come from ``make mismatch`` (seeds 7301 to 7340, 40 samples of the dc and sp benches and 20 of the power bench, extracted netlist of ``signoff run signoff/cells.toml``). Sigma is the sample sigma, with n - 1; the population form gives 1.29 mA for Ic. The stretch row ic_spread of ``signoff/cells.toml`` runs the dc bench on seeds 1 to 40 and reads 0.109, and ``make mismatch`` on the same seeds gives the same 0.109 (9.09 mA, sigma 0.99 mA). Both sets are samples of the same spread, and the row's limit of 0.05 is missed by both. Run with the HBT mismatch section alone, seeds 7301 to 7340 give 10.7 %, so the resistor and capacitor sections do not set the spread.
+
+Three measures narrow it. Each costs something at high drive, where the average collector current rises from 9 mA to about 23 mA, the base current rises with it, and every ohm of ballast lowers the bias.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Measure
+     - Effect on the spread
+     - Cost at high drive
+   * - larger ballast drop against VT (R1 and the reference ballast both 7.2 um long, about 4.3 kohm and a 65 mV drop)
+     - 10.7 % instead of 14.7 % (``make mismatch`` on a copy of the extracted netlist with both ballasts lengthened, seeds 7301 to 7340)
+     - the bias sags as the base current rises, so Psat at slow_low falls from 10.26 to 10.09 dBm and the DC power at +6 dBm from 33.6 to 31.1 mW (power bench on the same copy, slow_low)
+   * - reference built from M separate unit instances
+     - the reference's share of the area spread falls by the square root of M, so with M = 8 the ratio spread falls from 14.1 % to 10.6 % (hand calculation). Q1 keeps its own 10 %, which averages over the four cells in the driver's Iq but not in each cell's gain.
+     - none in the RF path, because the reference carries no drive; the reference current counts in Iq and PAE
+   * - ballast of the reference scaled by the emitter ratio
+     - none on the area spread; it keeps the mean on its design value over corners, because the ballast drop then moves the reference and the cell alike
+     - the match holds at quiescence only, since the cells' base current rises under drive and the reference's does not; the beta helper must source the base current of four driven cells
+
+The bias chain is where these measures land. Until it is built, the cell benches keep the stand-in with a single Nx = 8 reference and the 1.07 kohm ballast.
 
 Results
 -------

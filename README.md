@@ -6,7 +6,7 @@ The first product is a 29.5 to 30 GHz driver for a Ka-band VSAT transmitter on I
 
 ## Set-up and use
 
-On a fresh machine of the `chip` kind, from the project's root:
+From the project's root, on a machine with the tools and the kit of the table under Tools and packages:
 
 | Command | Does |
 |---|---|
@@ -14,6 +14,8 @@ On a fresh machine of the `chip` kind, from the project's root:
 | `make test` | the tests exactly as CI runs them: the Tcl tests, the netlists and layouts, both sign-off runs, and the list of open items |
 
 `make` and `make test` write only under build/. CI runs `.ci/run`, which installs the Debian packages a new machine lacks and then runs `make test`.
+
+`make mismatch` runs after `make` and prints the spread of the extracted cascode cell over mismatch samples at typical_low (Ic, S21, S11, mu, Psat and PAE), with seeds 7301 to 7340 (20 for the power bench) and at most `JOBS` ngspice runs at once (default 4).
 
 ## Sign-off
 
@@ -28,7 +30,7 @@ On a fresh machine of the `chip` kind, from the project's root:
 
 | Used | From |
 |---|---|
-| xschem, ngspice 45, KLayout with the SG13_dev PCells, Magic, Netgen, OpenVAF, signoff | the machine kind |
+| xschem, ngspice 45, KLayout with the kit's SG13_dev PCells, Magic, Netgen, OpenVAF, signoff | installed on the machine and on its PATH; no registry serves them, and .ci/run stops when one is missing |
 | IHP SG13G2 kit | $PDK_ROOT/ihp-sg13g2 (default /opt/pdk) |
 | tclsh 8.6 with tcltest, tcllib, make | Debian (tcl8.6, tcllib, make) |
 | CACE and scikit-rf | PyPI, in a virtual environment that .ci/run will make once the datasheet and the classifier need them; not used yet |
