@@ -332,6 +332,12 @@ tcltest::test benches-power-load-param {the output power follows .param rload} -
     near_db [figure [bench power linear {rload=120 rload=60}] gain_db] [expr {[dbm $pout] + 20}] 0.1
 } -result ok
 
+tcltest::test benches-power-currents {average currents of the top step into out, out of vss and into bias} -body {
+    set run [bench power currents]
+    list [near [figure $run idc_out_ma] 30.0 0.01] [near [figure $run idc_vss_ma] 30.7 0.01] \
+        [near [figure $run idc_bias_ma] 0.5 0.01]
+} -result {ok ok ok}
+
 # dc bench
 tcltest::test benches-dc-divider {current and voltages of a resistive divider} -body {
     set run [bench dc divider]

@@ -13,7 +13,8 @@ rsource source match 50
 cmatch match 0 {cmatch}
 lmatch match in {lmatch}
 xdut in out bias cas ret cascode_cell
-xbias bias cas bias_standin
+xbias feed cas bias_standin
+vbias feed bias 0
 lgnd ret 0 2p
 
 .control
@@ -21,7 +22,7 @@ set num_threads=1
 let dt = 0.25e-12
 let tstop = steps*periods/f0
 tran $&dt $&tstop 0 $&dt
-linearize v(load) i(vcc) v(vcc) v(out) v(ret) v(xdut.mid) v(xdut.cb)
+linearize v(load) i(vcc) i(vbias) i(lgnd) v(vcc) v(out) v(ret) v(xdut.mid) v(xdut.cb)
 let vdd = v(vcc)[0]
 let vce_ce_peak_v = vecmax(v(xdut.mid) - v(ret))
 let vcb_cb_peak_v = vecmax(v(out) - v(xdut.cb))
@@ -54,10 +55,18 @@ while step < steps
   end
   let step = step + 1
 end
+
+* average currents of the top step, for the current density of the wiring
+let idc_out_ma = -1e3*mean(i(vcc)[first,last])
+let idc_vss_ma = 1e3*mean(i(lgnd)[first,last])
+let idc_bias_ma = 1e3*mean(i(vbias)[first,last])
 echo psat_dbm = $&psat_dbm
 echo pae_peak_pct = $&pae_peak_pct
 echo gain_db = $&gain_ss_db
 echo vce_ce_peak_v = $&vce_ce_peak_v
 echo vcb_cb_peak_v = $&vcb_cb_peak_v
+echo idc_out_ma = $&idc_out_ma
+echo idc_vss_ma = $&idc_vss_ma
+echo idc_bias_ma = $&idc_bias_ma
 .endc
 .end
