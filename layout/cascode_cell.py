@@ -9,18 +9,15 @@ out_path = globals().get('out', 'build/gds/cascode_cell.gds')
 GRID = 0.005
 RING = 2.0
 TAP_INSET = 0.4
-MID_STRAPS = 5
-MID_STRAP = 1.2
+MID_SHEET = 2.0
 OUT_WIDTH = 2.0
-OUT_LIFT = 0.6
-RAIL = 1.6
-RAIL_TRIM = 3.0
-TOWER = 4.0
-PAD_DROP = 2.5
-LINE_DROP = 1.2
+OUT_LIFT = 1.1
+RAIL = 1.75
+RAIL_WIDTH = 7.6
+PAD_WIDTH = 8.6
+PAD_HEIGHT = 2.1
 OUT_CLEAR = 2.3
-STEP_IN = 2.5
-C2_CLEAR = 3.0
+C2_CLEAR = 5.2
 CAS_LINK = 4.4
 C4_CLEAR = 0.6
 IN_WIDTH = 4.0
@@ -236,36 +233,27 @@ bias_pad = (r1_high.left, r1_high.bottom, r1_high.right, r1_high.top + 0.6)
 rect('M1', *bias_pad)
 vias('V1', *bias_pad)
 
-# mid: q1 collector to q2 emitter, a bar along the collector and straps for 9 mA
-vias('V1', q1_collector.left, q1_collector.bottom, q1_collector.right, q1_collector.top)
+# mid: q1 collector to q2 emitter, a Metal1 sheet and a Metal2 plate for the current at full drive
+# the collector strip takes a row of Via1 itself, so the Metal1 sheet above it carries only the rest
 mid_left = min(q1_strap.left, q2_strap.left)
 mid_right = max(q1_strap.right, q2_strap.right)
-rect('M2', mid_left, q1_collector.bottom + 0.01, mid_right, q1_collector.top + 0.2)
-strap_pitch = (mid_right - mid_left - MID_STRAP) / (MID_STRAPS - 1)
-for k in range(MID_STRAPS):
-    x = mid_left + k * strap_pitch
-    rect('M2', x, q1_collector.bottom + 0.01, x + MID_STRAP, q2_strap.bottom + 0.2)
-label('M2', 'mid', mid_left + MID_STRAP / 2, (q1_y + q2_y) / 2)
+mid_sheet = (q1_collector.left, q1_collector.bottom, q1_collector.right, q1_collector.top + MID_SHEET)
+rect('M1', *mid_sheet)
+vias('V1', *mid_sheet)
+rect('M2', mid_left, q1_collector.bottom + 0.01, mid_right, q2_strap.bottom + 0.2)
+label('M2', 'mid', mid_left + 0.6, (q1_y + q2_y) / 2)
 
-# out: q2 collector widened on Metal1, so Metal2 starts clear of mid
-# the Metal1 sheet alone carries the ends of the collector, well under 1 mA/um
+# out: q2 collector widened on Metal1, the via stack lifted clear of the mid shield and lid
+# Metal1 is the weak link of this path: the shield leaves no room for Via1 on the collector strip,
+# so the whole current crosses the strip's edge in Metal1
 out_floor = q2_collector.top + OUT_LIFT
-out_rail = (q2_collector.left + RAIL_TRIM, out_floor, q2_collector.right - RAIL_TRIM, out_floor + RAIL)
+centre = (q2_collector.left + q2_collector.right) / 2
+rail_bottom = on_pitch(out_floor, 'V1') + CUT_RULES['V1'][0] + CUT_RULES['V1'][1]
+out_rail = (centre - RAIL_WIDTH / 2, rail_bottom, centre + RAIL_WIDTH / 2, rail_bottom + RAIL)
 rect('M1', q2_collector.left, q2_collector.bottom, q2_collector.right, out_rail[3])
-rect('M2', *out_rail)
-vias('V1', *out_rail)
-
-# out tower in the middle, so each half of the rail carries half the current
-centre = (out_rail[0] + out_rail[2]) / 2
-tower = (centre - TOWER / 2, out_rail[1], centre + TOWER / 2, out_rail[3])
-stack(*tower, 'M2', 'M5')
-
-# out pad: three by three TopVia1 on the cut pitch, low and right, clear of c2 and the s line
-pad_size = 3 * CUT_RULES['TV1'][0] + 2 * CUT_RULES['TV1'][1] + 2 * CUT_RULES['TV1'][2]
-pad_left = on_pitch(tower[2] - pad_size, 'TV1')
-pad_bottom = on_pitch(out_floor - PAD_DROP, 'TV1')
-out_pad = (pad_left, pad_bottom, pad_left + pad_size, pad_bottom + pad_size)
-rect('M5', out_pad[0], out_pad[1], out_pad[2], tower[3])
+stack(*out_rail, 'M1', 'M5')
+pad_bottom = on_pitch(out_floor, 'TV1')
+out_pad = (centre - PAD_WIDTH / 2, pad_bottom, centre + PAD_WIDTH / 2, pad_bottom + PAD_HEIGHT)
 stack(*out_pad, 'M5', 'TM2')
 
 # mid shield: vss Metal2 over the collector strip, tied through a Metal3 lid over mid
@@ -295,9 +283,9 @@ vias('V1', r3_right.left, cas_stack[1], cas_right, cas_stack[3])
 stack(*cas_stack, 'M2', 'M4')
 cas_line = (cas_right - 1.4, cas_right - 0.4)
 
-# c2 over the transistors, high enough that s keeps clear of the out line
+# c2 over the transistors, high enough that s keeps clear of the out stack
 c2_x = max(c1_tm1.right + TM1_SPACE + 0.1, c1_m5.right + 1.25)
-c2_y = out_rail[3] + C2_CLEAR
+c2_y = q2_collector.top + C2_CLEAR
 c2_trans = place(c2, c2_x, c2_y)
 c2_tm1 = layer_box(c2, 'TM1', c2_trans)
 c2_m5 = layer_box(c2, 'M5', c2_trans)
@@ -320,10 +308,8 @@ stack(*cas_link, 'M4', 'M5')
 rect('TM1', cas_link[0], cas_link[1], c3_tm1.left + 1.0, cas_link[3])
 vias('TV1', *cas_link)
 
-# out line: low under c2, stepped up just before c3 to pass clear of its plate
-step_x = c3_tm1.left - OUT_WIDTH - STEP_IN
-out_low = (out_pad[0], out_rail[3] - LINE_DROP - OUT_WIDTH, step_x + OUT_WIDTH, out_rail[3] - LINE_DROP)
-out_bottom = max(out_low[1], c3_tm1.top + OUT_CLEAR)
+# out line: from the pad to the right edge, clear of the c3 plate
+out_bottom = c3_tm1.top + OUT_CLEAR
 out_top = out_bottom + OUT_WIDTH
 
 # c4 right of c2, r4 right of c4 with its out end fed by TopMetal2
@@ -359,9 +345,7 @@ width = snap(max(c3_m5.right, c4_m5.right, c2_m5.right, r4_pad[2] + 0.6, o_stack
 height = snap(max(c1_m5.top + 0.6, c2_m5.top, c4_m5.top, o_stack[3] + 0.6) + RING)
 
 # ports
-rect('TM2', *out_low)
-rect('TM2', step_x, out_low[1], out_low[2], out_top)
-rect('TM2', step_x, out_bottom, width, out_top)
+rect('TM2', out_pad[2] - OUT_WIDTH, out_bottom, width, out_top)
 label('TM2', 'out', width - 1.0, (out_bottom + out_top) / 2)
 in_y = c1_tm1.center().y
 rect('TM2', 0, in_y - IN_WIDTH / 2, c1_tm1.left + 4.0, in_y + IN_WIDTH / 2)
