@@ -9,7 +9,7 @@ cells := cascode_cell
 netlists := $(cells:%=build/netlist/%.spice)
 layouts := $(cells:%=build/gds/%.gds)
 
-.PHONY: all schematic netlist layout signoff-cells signoff-driver tcltest test pending clean
+.PHONY: all schematic netlist layout vias signoff-cells signoff-driver tcltest test pending clean
 
 all: netlist layout signoff-cells
 
@@ -34,6 +34,12 @@ build/gds/%.gds: layout/%.py cells/%.params
 	klayout -zz -r layout/$*.py -rd params=cells/$*.params -rd out=$@
 	@test -s $@
 
+# out path's via cuts against its average current at the top of the power sweep, fast_high
+out_current_ma := 23.7
+
+vias: layout
+	klayout -zz -r layout/via_check.py -rd gds=build/gds/cascode_cell.gds -rd label=out -rd current_ma=$(out_current_ma)
+
 signoff-cells: netlist layout
 	signoff run signoff/cells.toml
 
@@ -51,6 +57,7 @@ pending:
 test:
 	@status=0; \
 	$(MAKE) --no-print-directory tcltest || status=1; \
+	$(MAKE) --no-print-directory vias || status=1; \
 	$(MAKE) --no-print-directory signoff-cells || status=1; \
 	$(MAKE) --no-print-directory signoff-driver || status=1; \
 	$(MAKE) --no-print-directory pending; \
