@@ -94,7 +94,7 @@ The benches are plain ngspice decks under ``benches/cascode_cell``. The bias cha
      - mu_min, s21_db, s11_db, s22_db at 29.75 GHz
    * - power
      - transient at 29.75 GHz, available input power from -20 to +6 dBm in 2 dB steps of 30 periods; the fundamental by quadrature over the last ten periods of each step. The source is matched to the cell's input (ideal L section) and an ideal shunt inductor resonates the output, so the collector sees 120 ohm.
-     - psat_dbm, pae_peak_pct, gain_db, vce_ce_peak_v, vcb_cb_peak_v
+     - psat_dbm, pae_peak_pct, gain_db, vce_ce_peak_v, vcb_cb_peak_v; idc_out_ma, idc_vss_ma, idc_bias_ma, the average currents of the top step into out, out of vss and into bias
    * - loop
      - the sp bench on the extracted netlist with 15 pH put back in series with the bypass C3
      - mu_min
@@ -104,12 +104,165 @@ Stability
 
 The extracted netlist holds no inductance, but the loop from the cascode base through R3 and C3 to the ring and back through Q1's emitter has some 10 to 15 pH by a hand estimate (the drawn loop encloses about 20 x 7 um). That inductance resonates with C3, and above the resonance the cascode base looks inductive and the common-base device shows negative resistance. With a 0.6 pF bypass an earlier sizing fell to mu = 0.79 near 100 GHz at fast_low with 15 pH, although its schematic gave 1.03 (second review, case 3, in the design review). A 0.12 pF bypass puts the resonance near 120 GHz by hand calculation, above the band of the stability rows. The cost is a cascode base that swings a little with the output, which lifts the common-emitter Vce peak to about 1.4 V at the fast corners. A larger rsil lowers mu here rather than raising it, so R3 is kept at about 1.3 ohm. The inductance of Q1's emitter strap raises mu and is left out of the loop bench, which makes the bench the harder case.
 
-Wiring capacitance matters as much. The first layout put 5.4 fF between out and mid, across the common-base device, and the extracted cell with 15 pH in the loop gave mu = 0.935 at fast_low (``signoff run signoff/cells.toml`` on that layout, with a 0.15 pF bypass and a 50 ohm input stabiliser). The output is now routed on the far side of Q2 with a grounded Metal2 shield over its collector strip, which leaves about 1 fF in the extraction of that run, most of it inside the npn13G2 cell.
+Wiring capacitance matters as much. The first layout put 5.4 fF between out and mid, across the common-base device, and the extracted cell with 15 pH in the loop gave mu = 0.935 at fast_low (``signoff run signoff/cells.toml`` on that layout, with a 0.15 pF bypass and a 50 ohm input stabiliser). The output is now routed on the far side of Q2 with a grounded Metal2 shield over its collector strip, which leaves about 1 fF in the extraction of that run, most of it inside the npn13G2 cell. The final layout, with its wiring sized for current (see below), keeps 0.98 fF (run ``make test``).
+
+Current density
+---------------
+
+Under drive the average current of the cell rises well above its 9 mA quiescent current, so every wire and via on the DC paths is sized for the average current at the top of the power sweep (+6 dBm). The ratings are those of the SG13G2 Process Specification, section 2.15 (Maximum Current Densities), for 11 years at 105 C: Metal1 1 mA/um, Metal2 to Metal5 2 mA/um, TopMetal1 15 mA/um, TopMetal2 16 mA/um, 0.4 mA per Via1 to Via4, 1.4 mA per TopVia1 and 10 mA per TopVia2. The contacts, vias and straps inside the npn13G2 cells are the PCell's own and are not resized.
+
+The currents below are the power bench's figures on the extracted netlist of the final layout, from the run ``make test`` (``signoff run signoff/cells.toml``); ``signoff sim signoff/cells.toml power`` gives the same. The mid link carries the vss return less the bias current.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - out (mA)
+     - vss return (mA)
+     - bias (mA)
+   * - typical
+     - 19.01
+     - 19.14
+     - 0.068
+   * - typical_low
+     - 18.75
+     - 18.89
+     - 0.066
+   * - slow_low
+     - 15.22
+     - 15.45
+     - 0.099
+   * - slow_high
+     - 15.63
+     - 15.81
+     - 0.099
+   * - fast_low
+     - 22.91
+     - 22.98
+     - 0.043
+   * - fast_high
+     - 23.62
+     - 23.64
+     - 0.048
+
+The wiring is sized for 23.7 mA, the fast_high figure rounded up, and for 0.1 mA on the bias line. Widths are those across the flow of current.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Path
+     - Level
+     - Cuts or width
+     - Rating (mA)
+     - Current (mA)
+   * - out
+     - Metal1, from the Q2 collector strip
+     - 14.8 um
+     - 14.8
+     - 23.6
+   * - out
+     - Via1, Via2, Via3, Via4
+     - 60 each
+     - 24.0
+     - 23.6
+   * - out
+     - Metal5, pad below the stack
+     - 8.6 um
+     - 17.2
+     - 11.8 (one TopVia1 row)
+   * - out
+     - TopVia1
+     - 18
+     - 25.2
+     - 23.6
+   * - out
+     - TopMetal1 pad
+     - 2.1 um
+     - 31.5
+     - 23.6
+   * - out
+     - TopVia2
+     - 4
+     - 40.0
+     - 23.6
+   * - out
+     - TopMetal2 line
+     - 2.0 um
+     - 32.0
+     - 23.6
+   * - mid
+     - Via1 on the Q1 collector
+     - 150, of which 30 on the collector strip
+     - 60.0
+     - 23.6
+   * - mid
+     - Metal1 and Via1 at the Q1 collector strip
+     - 14.8 um and 30 cuts
+     - 26.8
+     - 23.6
+   * - mid
+     - Metal2 plate
+     - 14.8 um
+     - 29.6
+     - 23.6
+   * - vss return
+     - Metal2 plane from the Q1 emitter strap to the ring, Metal3 to Metal5 in parallel
+     - 14.8 um
+     - 29.6 (Metal2 alone)
+     - 23.6
+   * - bias
+     - Metal2 line
+     - 0.46 um
+     - 0.92
+     - 0.10
+   * - bias
+     - Via1 at R1
+     - 2
+     - 0.8
+     - 0.10
+   * - bias
+     - Metal1, R1 to the Q1 base
+     - 0.46 um
+     - 0.46
+     - 0.10
+
+The out stack (Metal1 to Metal5, 7.6 x 1.75 um) stands over the middle of the Q2 collector and carries the current upward, not along its levels. It is lifted 1.1 um above the collector strip because out capacitance to the grounded shield and lid over mid costs mu. A stack along the whole collector, level with the shield, gave 18.7 fF from out to vss and mu = 1.012 with the 15 pH loop, where this layout gives 14.4 fF and 1.0195, and the 12.9 fF of the quiescent sizing gave 1.024 (``signoff run signoff/cells.toml`` on each layout).
+
+Metal1 from the Q2 collector strip is short of the current. The vss shield sits on Metal2 over the collector strip, so no Via1 can be placed on the strip, and the whole collector current crosses the strip's 14.8 um edge in Metal1, which is rated 14.8 mA against 23.6 mA at fast_high and 19.0 mA at typical. Via1 on the strip would need the shield removed, which puts out Metal2 within 0.5 um of the Q2 emitter strap (mid). At the Q1 collector, where no shield is needed, a row of Via1 on the strip takes part of the current, and Metal1 and Via1 together are rated 26.8 mA.
+
+The out path is held to its current by the project's own check (``make vias``), which follows the out net from its label through metal and cuts in the built layout and counts, at each cut level, only the cuts whose lower metal reaches an npn13G2 terminal through lower levels. The via column under the out line at R4, which carries no DC current, is not counted. On the final layout it reports:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Level
+     - Cuts
+     - Rating (mA)
+   * - Via1
+     - 60
+     - 24.0
+   * - Via2
+     - 60
+     - 24.0
+   * - Via3
+     - 60
+     - 24.0
+   * - Via4
+     - 60
+     - 24.0
+   * - TopVia1
+     - 18
+     - 25.2
+   * - TopVia2
+     - 4
+     - 40.0
+
+Via1 to Via4 are the weakest levels, with 24.0 mA against the design current of 23.7 mA. The check counts cuts only, so the Metal1 shortfall above is not part of it.
 
 Results
 -------
 
-Extracted RC netlist, bias stand-in, from the run ``make test`` (``signoff run signoff/cells.toml``, SIGNOFF PASS). Gain is the power bench's transducer gain at -20 dBm with the matched source; S21 is into 50 ohm.
+Extracted RC netlist of the final layout, bias stand-in, from the run ``make test`` (``signoff run signoff/cells.toml``, SIGNOFF PASS). Gain is the power bench's transducer gain at -20 dBm with the matched source; S21 is into 50 ohm.
 
 .. list-table::
    :header-rows: 1
@@ -128,68 +281,68 @@ Extracted RC netlist, bias stand-in, from the run ``make test`` (``signoff run s
    * - typical
      - 9.01
      - 0.82
-     - 1.080
-     - 1.024
+     - 1.076
+     - 1.020
+     - 11.5
+     - 15.1
      - 11.6
-     - 15.2
-     - 11.6
-     - 29.8
+     - 29.5
      - 1.33
-     - 2.48
+     - 2.46
    * - typical_low
      - 9.01
      - 0.82
-     - 1.079
-     - 1.024
-     - 11.6
-     - 15.2
-     - 11.1
-     - 29.8
-     - 1.34
-     - 2.21
+     - 1.075
+     - 1.019
+     - 11.5
+     - 15.1
+     - 11.0
+     - 29.5
+     - 1.33
+     - 2.20
    * - slow_low
      - 8.97
      - 0.80
-     - 1.089
-     - 1.031
-     - 10.5
-     - 14.1
-     - 10.3
-     - 27.2
-     - 1.28
-     - 1.98
+     - 1.086
+     - 1.026
+     - 10.4
+     - 14.0
+     - 10.2
+     - 26.9
+     - 1.27
+     - 1.96
    * - slow_high
      - 8.98
      - 0.81
-     - 1.093
-     - 1.031
+     - 1.090
+     - 1.026
      - 10.5
-     - 14.1
+     - 14.0
      - 10.9
-     - 25.4
-     - 1.28
-     - 2.44
+     - 25.2
+     - 1.27
+     - 2.43
    * - fast_low
      - 9.06
      - 0.84
-     - 1.065
-     - 1.028
+     - 1.059
+     - 1.024
      - 12.7
-     - 16.3
-     - 11.8
-     - 32.1
-     - 1.42
-     - 2.48
+     - 16.2
+     - 11.7
+     - 31.8
+     - 1.41
+     - 2.47
    * - fast_high
      - 9.08
      - 0.84
-     - 1.068
-     - 1.031
+     - 1.062
+     - 1.026
      - 12.7
-     - 16.3
+     - 16.2
      - 12.9
-     - 32.3
-     - 1.40
-     - 3.05
+     - 32.1
+     - 1.39
+     - 3.03
 
 The limits are those of ``signoff/cells.toml``: mu above 1 with and without the loop, CE Vce peak under 1.6 V, CB Vcb peak at most 5.1 V, Psat at least 9.5 dBm at slow_low, and Ic at most 9.5 mA as a stretch row. The cell measures 89.2 x 47.3 um (4223 um2).
