@@ -108,3 +108,8 @@ These cases came from runs on the signed-off cell, not from a reading of the pla
      - high
      - The spread is recorded as a stretch row, so every landing prints it, and the cell description gives what sets it and what each remedy costs at high drive (section Current spread). The circuit change lands in the bias chain (viocomb:cells:bias), which sets the ballast drop against the thermal voltage, builds the reference from unit instances and scales its ballast with the emitter ratio.
      - Reproduced by ``make mismatch`` on the extracted netlist of ``make test``: Ic 8.93 mA, sigma 1.31 mA with n - 1 (1.29 mA in the population form, 14.5 %), S21 11.50 dB mean, sigma 0.76, 10.28 to 12.92 dB, S11 -8.17 to -6.56 dB, mu 1.073 to 1.084, Psat 10.42 to 11.44 dBm, peak PAE 28.2 to 30.8 %. Stretch row ic_spread in signoff/cells.toml (dc bench, 40 samples at typical_low, sigma/mean at most 0.05): 0.109 on the sign-off seeds, missed, printed by every ``make test``. The ballast drops 16.4 mV at the typical_low operating point (dc bench, bias minus b), a little less than the estimate above. The fix itself is pending in viocomb:cells:bias.
+   * - 2
+     - Collector current at full drive. The average supply current of one cell rises from 9 mA to 23.6 mA at the top of the power sweep at fast_high (power bench, step 13, pdc = 61.4 mW at 2.6 V), while one TopVia2 on the out path is rated 10 mA. Four cells put about 95 mA through the output shunt spiral and the VCC feed. signoff checks no current density.
+     - high
+     - The power bench prints the average out, vss and bias currents of the top step, and every via and wire on the cell's DC paths (out, mid, the vss return and the bias line) is sized from the current densities of the SG13G2 Process Specification, section 2.15, for 23.7 mA. The out path now has 60 cuts of each of Via1 to Via4, 18 TopVia1 and 4 TopVia2 (at least 24.0 mA a level). One place is still short: Metal1 from the Q2 collector strip is 14.8 um across, rated 14.8 mA, because the grounded Metal2 shield over the strip, which keeps out away from mid, leaves no room for Via1 there. The larger out stack costs mu with the 15 pH loop 1.024 to 1.0195. The spiral cell and the driver's VCC feed carry the rule for 95 mA in the row viocomb:cells:spiral.
+     - Own layout check ``make vias`` (part of ``make test``) and its tests in tests/vias.test: weakest level Via1 to Via4, 24.0 mA for 23.7 mA. Miss: Metal1 at the Q2 collector, 14.8 mA against 23.6 mA, named in the cell description (section Current density) and not checked by any test. Cells sign-off ``make test``: SIGNOFF PASS with mu 1.059 and mu_loop 1.0195 at least.
