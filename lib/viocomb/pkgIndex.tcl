@@ -1,0 +1,1 @@
+package ifneeded viocomb::passives 0.1 [list source [file join $dir passives.tcl]]
