@@ -351,19 +351,18 @@ proc viocomb::passives::filament_mutual {a b} {
         set dist [expr {sqrt($px*$px + $py*$py + $pz*$pz)}]
         set lo [expr {min($s1, $s2)}]; set hi [expr {max($s1, $s2)}]
         # integral of 1/r over [0, la] x [lo, hi]
+        # G(x) = x asinh(x/p) - sqrt(x^2 + p^2); on one line (p = 0) its
+        # terms in log p cancel in the four-term sum, leaving |x| log|x| - |x|
         set g {{x dist} {
-            if {$dist == 0} {
-                if {$x == 0} { return 0.0 }
-                return [expr {$x*log(2*abs($x)) - abs($x)}]
+            set a [expr {abs($x)}]
+            if {$dist < 1e-12} {
+                if {$a == 0} { return 0.0 }
+                return [expr {$a*log($a) - $a}]
             }
-            expr {$x*asinh($x/$dist) - sqrt($x*$x + $dist*$dist)}
+            expr {$a*log($a/$dist + sqrt(1 + ($a/$dist)**2)) - sqrt($x*$x + $dist*$dist)}
         }}
         set integral [expr {[apply $g [expr {$hi}] $dist] - [apply $g [expr {$lo}] $dist] \
             - [apply $g [expr {$hi - $la}] $dist] + [apply $g [expr {$lo - $la}] $dist]}]
-        if {$dist == 0} {
-            # collinear: x log(2|x|) differs from the true primitive by a
-            # constant times x, which cancels in the four-term sum
-        }
         return [expr {$k * ($cosine > 0 ? 1 : -1) * $integral}]
     }
     # meeting at an end: integral of 1/r = 2 [l atanh(m/(l+R)) + m atanh(l/(m+R))]
@@ -372,7 +371,10 @@ proc viocomb::passives::filament_mutual {a b} {
         foreach {pb qb} [list [list $bx1 $by1 $bz1] [list $bx2 $by2 $bz2] [list $bx2 $by2 $bz2] [list $bx1 $by1 $bz1]] {
             if {[distance $pa $pb] < $tol} {
                 set far [distance $qa $qb]
-                set integral [expr {2*($la*atanh($lb/($la + $far)) + $lb*atanh($la/($lb + $far)))}]
+                # atanh(x) = log((1 + x)/(1 - x))/2
+                set x1 [expr {$lb/($la + $far)}]
+                set x2 [expr {$la/($lb + $far)}]
+                set integral [expr {$la*log((1 + $x1)/(1 - $x1)) + $lb*log((1 + $x2)/(1 - $x2))}]
                 return [expr {$k * $cosine * $integral}]
             }
         }
