@@ -19,7 +19,7 @@ Models
      - a b sub
      - l, w; f0 = 30e9
 
-``inductor2`` is the single pi of Bakalski's thesis (section 4.2.1, Figure 4.19):
+``inductor2`` is the single pi of "SiGe bipolar integrated power amplifiers for mobile terminals designed with EM simulation" (section 4.2.1, Figure 4.19):
 
 .. list-table::
    :header-rows: 1
@@ -57,7 +57,7 @@ All in SI units; n = nr_r.
 * C to the substrate (Sakurai and Tamaru 1983): eps0 er (1.15 w/h + 2.80 (t/h)^0.222) per length; for the spiral the plate part over all the track and the fringe part over one turn and one feed line, as turns and feed lines closer than h shield each other's inner edges.
 * Substrate: Csub = eps0 11.9 A/2 / h_sub, Rsub = rho_sub h_sub/(A/2), A = w times the drawn length.
 * Cs = eps0 er 3(n-1) w^2/t_ox12 + eps0 er t l_lead/s_lead.
-* Leff and Q (Bakalski, 4.2.1): with LB and sub grounded, Leff = Im(1/Y11)/omega, Q = Im(1/Y11)/Re(1/Y11).
+* Leff and Q (same thesis, section 4.2.1): with LB and sub grounded, Leff = Im(1/Y11)/omega, Q = Im(1/Y11)/Re(1/Y11).
 
 Constants: from the kit's ITF ``sg13g2_typ.itf``: TopMetal2 3.0 um, 0.011 ohm/sq, bottom 15.77 um above the substrate (the stack below it down to the field oxide); TopMetal1 2.0 um, 0.018 ohm/sq, 8.97 um; oxide between them 4.8 um; er 4.1 (series sum of the stack, 4.100); TopVia2 1.1 ohm. Not in the kit, assumed: substrate 50 ohm cm, taken over a depth of 20 um.
 

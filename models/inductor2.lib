@@ -1,4 +1,4 @@
-* inductor2: single-pi model of the kit's octagonal TopMetal2 spiral, as lib/viocomb/passives.tcl
+* inductor2: single-pi model ("SiGe bipolar integrated power amplifiers for mobile terminals designed with EM simulation", section 4.2.1) of the kit's octagonal TopMetal2 spiral, as lib/viocomb/passives.tcl
 * (doc/passives.rst). Parameters in metres as xschem writes them: w track width, s spacing,
 * d inner diameter across the flats, nr_r turns; f0 the frequency of the series R;
 * leads=1 keeps the PCell's two feed lines (pins to innermost turn), leads=0 leaves them out.

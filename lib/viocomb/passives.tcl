@@ -272,7 +272,8 @@ proc viocomb::passives::pi_y11 {model f} {
     + $yser [/ [complex 1 0] $zsh]
 }
 
-# effective L and Q at f from Y11 (Bakalski, section 4.2.1):
+# effective L and Q at f from Y11 ("SiGe bipolar integrated power amplifiers
+# for mobile terminals designed with EM simulation", section 4.2.1):
 # Leff = Im(1/Y11)/omega, Q = Im(1/Y11)/Re(1/Y11)
 proc viocomb::passives::figures {model f} {
     namespace import -force ::math::complexnumbers::*
