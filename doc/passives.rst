@@ -59,7 +59,7 @@ All in SI units; n = nr_r.
 * Cs = eps0 er 3(n-1) w^2/t_ox12 + eps0 er t l_lead/s_lead.
 * Leff and Q (same thesis, section 4.2.1): with LB and sub grounded, Leff = Im(1/Y11)/omega, Q = Im(1/Y11)/Re(1/Y11).
 
-Constants: from the kit's ITF ``sg13g2_typ.itf``: TopMetal2 3.0 um, 0.011 ohm/sq, bottom 15.77 um above the substrate (the stack below it down to the field oxide); TopMetal1 2.0 um, 0.018 ohm/sq, 8.97 um; oxide between them 4.8 um; er 4.1 (series sum of the stack, 4.100); TopVia2 1.1 ohm. Not in the kit, assumed: substrate 50 ohm cm, taken over a depth of 20 um.
+Constants: from the kit's ITF ``sg13g2_typ.itf``: TopMetal2 3.0 um, 0.011 ohm/sq, bottom 15.77 um above the substrate (the stack below it down to the field oxide); TopMetal1 2.0 um, 0.018 ohm/sq, 8.97 um; oxide between them 4.8 um; er 4.1 (series sum of the stack, 4.100); TopVia2 1.1 ohm. The substrate resistivity is 50 ohm cm (SG13G2 Process Specification, section 2.13, 37.5 to 62.5 ohm cm); the depth of 20 um over which it is taken is assumed.
 
 Bad input fails with the parameter named: a missing one, a non-number, w, s, d or l not positive, nr_r not a whole number of at least 1, w below 2 um, s below 2.1 um, d below the PCell's least (its Dmin 15.48 um, or ``inductor_minD`` of ``utility_functions.py`` for wide tracks, 43.73 um at w 8 um).
 
@@ -131,5 +131,5 @@ Limits
 ------
 
 * One R at f0: the DC drop through a spiral is about a third of the model's (0.59 against 1.77 ohm at w 8 um, d 100 um).
-* The skin factor leaves out the edges and the proximity of the turns; the substrate resistivity and depth are assumptions, not kit data; TopVia2 at 1.1 ohm a via (ITF) dominates R of narrow multi-turn spirals.
+* The skin factor leaves out the edges and the proximity of the turns; the substrate depth is an assumption and the resistivity is the nominal one; TopVia2 at 1.1 ohm a via (ITF) dominates R of narrow multi-turn spirals.
 * A line shorted for LVS by lvs_ignore must have an unnamed net on at least one side, or xschem reports the two names as a short.

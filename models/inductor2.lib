@@ -4,7 +4,7 @@
 * leads=1 keeps the PCell's two feed lines (pins to innermost turn), leads=0 leaves them out.
 * LA, LB the PCell's pins, sub the substrate under the spiral.
 .subckt inductor2 LA LB sub w=2e-6 s=2.1e-6 d=15.48e-6 nr_r=1 f0=30e9 leads=1
-* constants: kit ITF sg13g2_typ.itf (TopMetal2, TopMetal1, oxide, TopVia2); substrate not in the kit
+* constants: kit ITF sg13g2_typ.itf (TopMetal2, TopMetal1, oxide, TopVia2); substrate resistivity from the SG13G2 Process Specification, section 2.13, over an assumed 20 um depth
 .param ind_pi=3.141592653589793 ind_mu0=1.2566370614359173e-6 ind_eps0=8.8541878128e-12
 .param ind_t2=3.0e-6 ind_rs2=0.011 ind_h2=15.77e-6 ind_t1=2.0e-6 ind_rs1=0.018 ind_h1=8.97e-6
 .param ind_tox12=4.8e-6 ind_er=4.1 ind_rv=1.1

@@ -21,9 +21,9 @@ namespace eval viocomb::passives {
         tm2_t 3.0e-6 tm2_rs 0.011 tm2_h 15.77e-6 \
         tm1_t 2.0e-6 tm1_rs 0.018 tm1_h 8.97e-6 \
         ox12_t 4.8e-6 er 4.1 tv2_r 1.1]
-    # not in the kit: substrate resistivity (50 ohm cm, the usual SG13 figure),
-    # silicon permittivity and the depth of substrate under the track that the
-    # substrate R and C are taken over
+    # substrate resistivity 50 ohm cm (SG13G2 Process Specification, section 2.13);
+    # silicon permittivity; the depth of substrate under the track that the
+    # substrate R and C are taken over is assumed
     variable substrate [dict create rho 0.5 er 11.9 depth 20e-6]
     # design frequency of the series R of the lumped models
     variable f0 30e9
