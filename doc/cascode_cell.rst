@@ -285,32 +285,32 @@ and the ballast drops only 16.4 mV at typical_low (dc bench operating point, bia
      - 7.04
      - 11.94
    * - S21 at 29.75 GHz (dB)
-     - 11.50
+     - 11.45
      - 0.76
-     - 10.28
-     - 12.92
+     - 10.24
+     - 12.87
    * - S11 at 29.75 GHz (dB)
-     - -7.44
+     - -7.45
      - 0.46
-     - -8.17
-     - -6.56
+     - -8.18
+     - -6.57
    * - mu, 1 to 100 GHz
-     - 1.080
+     - 1.075
      - 0.003
-     - 1.073
-     - 1.084
+     - 1.068
+     - 1.080
    * - Psat (dBm, 20 samples)
-     - 11.02
+     - 10.98
      - 0.30
-     - 10.42
-     - 11.44
+     - 10.38
+     - 11.40
    * - Peak PAE (%, 20 samples)
-     - 29.7
+     - 29.4
      - 0.7
-     - 28.2
-     - 30.8
+     - 27.9
+     - 30.4
 
-The figures come from ``make mismatch`` (seeds 7301 to 7340, 40 samples of the dc and sp benches and 20 of the power bench, extracted netlist of ``signoff run signoff/cells.toml``). Sigma is the sample sigma, with n - 1; the population form gives 1.29 mA for Ic. The stretch row ic_spread of ``signoff/cells.toml`` runs the dc bench on seeds 1 to 40 and reads 0.109, and ``make mismatch`` on the same seeds gives the same 0.109 (9.09 mA, sigma 0.99 mA). Both sets are samples of the same spread, and the row's limit of 0.05 is missed by both. Run with the HBT mismatch section alone, seeds 7301 to 7340 give 10.7 %, and one 0.5 x 1.8 um rppd spreads by only 1.8 % over 40 samples of the kit's res_typ_mismatch section, so the HBT area factor sets most of the spread.
+The figures come from ``make mismatch`` (seeds 7301 to 7340, 40 samples of the dc and sp benches and 20 of the power bench) on the extracted netlist of the final layout from ``make test``. The wiring sized for current left Ic unchanged and moved the RF figures by less than 0.06 dB and 0.005 in mu from the run on the quiescent sizing. Sigma is the sample sigma, with n - 1; the population form gives 1.29 mA for Ic. The stretch row ic_spread of ``signoff/cells.toml`` runs the dc bench on seeds 1 to 40 and reads 0.109, and ``make mismatch`` on the same seeds gives the same 0.109 (9.09 mA, sigma 0.99 mA). Both sets are samples of the same spread, and the row's limit of 0.05 is missed by both. Run with the HBT mismatch section alone, seeds 7301 to 7340 give 10.7 %, and one 0.5 x 1.8 um rppd spreads by only 1.8 % over 40 samples of the kit's res_typ_mismatch section, so the HBT area factor sets most of the spread.
 
 Three measures narrow it. Each costs something at high drive, where the average collector current rises from 9 mA to about 23 mA, the base current rises with it, and every ohm of ballast lowers the bias.
 

@@ -107,7 +107,7 @@ These cases came from runs on the signed-off cell, not from a reading of the pla
      - Cell current under mismatch. 40 samples of the extracted cell at typical_low with the kit's hbt, res and cap mismatch sections (seeds 7301 to 7340, 20 of them for the power bench) gave Ic = 8.93 mA with a sigma of 1.29 mA (14.5 %), S21 at 29.75 GHz from 10.28 to 12.92 dB (mean 11.50, sigma 0.75), S11 from -8.17 to -6.56 dB, mu from 1.073 to 1.084, Psat from 10.42 to 11.44 dBm and peak PAE from 28.2 to 30.8 %. The ballast drops about 19 mV against a thermal voltage of 26 mV, so the Vbe mismatch between the reference and Q1 reaches the collector almost undamped. The driver's yield row and its 40 mA stretch row take this spread, and the bias chain inherits it.
      - high
      - The spread is recorded as a stretch row, so every landing prints it, and the cell description gives what sets it and what each remedy costs at high drive (section Current spread). The circuit change lands in the bias chain (viocomb:cells:bias), which sets the ballast drop against the thermal voltage, builds the reference from unit instances and scales its ballast with the emitter ratio.
-     - Reproduced by ``make mismatch`` on the extracted netlist of ``make test``: Ic 8.93 mA, sigma 1.31 mA with n - 1 (1.29 mA in the population form, 14.5 %), S21 11.50 dB mean, sigma 0.76, 10.28 to 12.92 dB, S11 -8.17 to -6.56 dB, mu 1.073 to 1.084, Psat 10.42 to 11.44 dBm, peak PAE 28.2 to 30.8 %. Stretch row ic_spread in signoff/cells.toml (dc bench, 40 samples at typical_low, sigma/mean at most 0.05): 0.109 on the sign-off seeds, missed, printed by every ``make test``. The ballast drops 16.4 mV at the typical_low operating point (dc bench, bias minus b), a little less than the estimate above. The fix itself is pending in viocomb:cells:bias.
+     - Reproduced by ``make mismatch`` on the extracted netlist of ``make test`` before the wiring was sized for current: Ic 8.93 mA, sigma 1.31 mA with n - 1 (1.29 mA in the population form, 14.5 %), S21 11.50 dB mean, sigma 0.76, 10.28 to 12.92 dB, S11 -8.17 to -6.56 dB, mu 1.073 to 1.084, Psat 10.42 to 11.44 dBm, peak PAE 28.2 to 30.8 %. On the final layout the same run gives Ic unchanged, S21 10.24 to 12.87 dB, mu 1.068 to 1.080, Psat 10.38 to 11.40 dBm and peak PAE 27.9 to 30.4 %. Stretch row ic_spread in signoff/cells.toml (dc bench, 40 samples at typical_low, sigma/mean at most 0.05): 0.109 on the sign-off seeds, missed, printed by every ``make test``. The ballast drops 16.4 mV at the typical_low operating point (dc bench, bias minus b), a little less than the estimate above. The fix itself is pending in viocomb:cells:bias.
    * - 2
      - Collector current at full drive. The average supply current of one cell rises from 9 mA to 23.6 mA at the top of the power sweep at fast_high (power bench, step 13, pdc = 61.4 mW at 2.6 V), while one TopVia2 on the out path is rated 10 mA. Four cells put about 95 mA through the output shunt spiral and the VCC feed. signoff checks no current density.
      - high

@@ -50,9 +50,9 @@ tcltest::test mismatch-deck {the deck holds the mismatch sections, the seed and 
 } -result {3 1 1 1 1}
 
 tcltest::test mismatch-missing-netlist {a missing extracted netlist fails} -body {
-    mismatch::run $root [file join $root tests cases nothing.spice] 7301 2 2 1
+    mismatch::run $root [file join $root build tests mismatch] [file join $root tests cases nothing.spice] 7301 2 2 1
 } -returnCodes error -match glob -result {no extracted netlist at *}
 
 tcltest::test mismatch-failed-run {a run whose netlist has no cell fails with its log named} -body {
-    mismatch::run $root [file join $root tests cases cascode_cell_garbled.spice] 7301 2 0 2
+    mismatch::run $root [file join $root build tests mismatch] [file join $root tests cases cascode_cell_garbled.spice] 7301 2 0 2
 } -returnCodes error -match glob -result {*run.log: ic_ma: printed 0 times, once expected}

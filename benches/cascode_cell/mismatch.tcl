@@ -74,14 +74,13 @@ proc mismatch::deck {bench_deck models netlist seed} {
     return "[lindex $lines 0], mismatch seed $seed\n[header $models $seed]\n.include [file normalize $netlist]\n$body\n"
 }
 
-proc mismatch::run {root netlist first count power_count jobs} {
+proc mismatch::run {root base netlist first count power_count jobs} {
     variable figures
     set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
     set spiceinit [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]
     if {![file readable $netlist]} {
         error "no extracted netlist at $netlist; run the cells sign-off first"
     }
-    set base [file join $root build mismatch]
     file delete -force $base
     set folders {}
     dict for {bench names} $figures {
@@ -121,7 +120,7 @@ proc mismatch::run {root netlist first count power_count jobs} {
 proc mismatch::main {argv} {
     lassign $argv netlist first count power_count jobs
     set root [pwd]
-    set values [run $root $netlist $first $count $power_count $jobs]
+    set values [run $root [file join $root build mismatch] $netlist $first $count $power_count $jobs]
     puts [format "%-14s %8s %10s %10s %10s %10s" figure samples mean sigma least greatest]
     dict for {name list} $values {
         set s [statistics $list]
