@@ -5,11 +5,14 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-cells := cascode_cell
+cells := cascode_cell spiral_cell
 netlists := $(cells:%=build/netlist/%.spice)
 layouts := $(cells:%=build/gds/%.gds)
+# cells with spirals, which sign off on the project's own extraction
+spiral_cells := spiral_cell
+extracted := $(spiral_cells:%=build/rc/%.spice)
 
-.PHONY: all schematic netlist layout signoff-cells signoff-driver mismatch tcltest test pending clean
+.PHONY: all schematic netlist layout extracted signoff-cells signoff-driver mismatch tcltest test pending clean
 
 JOBS ?= 4
 
@@ -18,6 +21,8 @@ all: netlist layout signoff-cells
 netlist: $(netlists)
 
 layout: $(layouts)
+
+extracted: $(extracted)
 
 # the schematics are committed; this rewrites them from their parameter files
 schematic:
@@ -36,7 +41,10 @@ build/gds/%.gds: layout/%.py cells/%.params
 	klayout -zz -r layout/$*.py -rd params=cells/$*.params -rd out=$@
 	@test -s $@
 
-signoff-cells: netlist layout
+build/rc/%.spice: build/gds/%.gds build/netlist/%.spice layout/extract.tcl layout/extract_cut.py layout/extract_magic.tcl
+	tclsh layout/extract.tcl build/gds/$*.gds build/netlist/$*.spice $* $@
+
+signoff-cells: netlist layout extracted
 	signoff run signoff/cells.toml
 
 signoff-driver:

@@ -1,0 +1,15 @@
+* spiral_cell stand-in for the bench test: two lossy tanks in series, the 120 GHz one at la
+.subckt spiral_cell la lb vss
+xa la mid tank_120
+xb mid lb tank_70
+.ends
+.subckt tank_70 a b
+l1 a b 200p
+c1 a b 25.85f
+r1 a b 2k
+.ends
+.subckt tank_120 a b
+l1 a b 200p
+c1 a b 8.795f
+r1 a b 2k
+.ends
