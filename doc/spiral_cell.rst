@@ -1,0 +1,99 @@
+Spiral cell
+===========
+
+``spiral_cell`` is one kit inductor2 spiral on TopMetal2 inside a closed ground ring. It is the class of the driver's output shunt spiral and VCC feed, which carries the average collector current of four cells at the top of the power sweep, about 95 mA at fast_high. At the kit's 16 mA/um for TopMetal2 (SG13G2 Process Specification, section 2.15, Maximum Current Densities) that needs 5.94 um, so the track is 8 um wide and carries up to 128 mA. The spiral has one turn, so no underpass and no TopVia2 lies in the current path, and both leads stay on TopMetal2 to the cell edge.
+
+With an inner diameter of 100 um, the octagonal current-sheet expression gives 0.249 nH for the turn alone. The PCell's feed lines add about 17 pH by the model's lead-pair expression.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Description
+   * - la
+     - TopMetal2
+     - spiral lead LA, the RF end (the combining node in the driver)
+   * - lb
+     - TopMetal2
+     - spiral lead LB, the supply end (VCC, bypassed to ground in the driver)
+   * - vss
+     - Metal1
+     - ground ring over ptap, and the substrate node of the spiral model
+
+The la and lb labels sit on the PCell's pins, where each lead leaves the spiral. The own extraction relies on this (see below).
+
+Devices
+-------
+
+The sizes live in ``cells/spiral_cell.params``. The layout script ``layout/spiral_cell.py`` reads them, and ``cells/spiral_cell_sch.tcl`` writes the schematic from them with the kit symbol ``sg13g2_pr/inductor.sym`` and device inductor2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Instance
+     - Device
+     - Size
+     - Role
+   * - L1
+     - inductor2
+     - w = 8 um, s = 2.1 um, d = 100 um, nr_r = 1
+     - shunt spiral and VCC feed
+
+The PCell's keep-out octagon (176 um across, with its PWell block) holds no tie, so the ring keeps 6 um outside it. The cell measures 192.0 x 191.0 um (36680 um2).
+
+Extraction
+----------
+
+Magic cannot extract inductor2, and the kit has no inductor model, so the cell is signed off on the project's own netlist, ``build/rc/spiral_cell.spice``, written by ``make`` with ``tclsh layout/extract.tcl GDS SCHEMATIC CELL OUT``. The model ``models/inductor2.lib`` is included in every simulation of the sign-off run.
+
+The script works on a flattened copy of the GDS made by KLayout (``layout/extract_cut.py``). Each inductor2 instance is removed, but its two feed lines are kept up to the centre of the outer turn, so Magic extracts them as wires. Every lead must carry one label on its pin in the top cell, on the text layer of the pin's metal (134/25 for TopMetal2), and the label names the net of that lead. Magic (``layout/extract_magic.tcl``) then extracts the copy with wire resistance and capacitance. In the netlist, each spiral becomes one pi model with its sizes read from the PCell instance and ``leads=0``, because the feed lines are already in Magic's part. Its instance name and substrate net are those of the schematic's inductor2 between the same two nets. The subcircuit takes the schematic's ports in their order.
+
+Each npn13G2 is mended as the sign-off mends it. Magic finds one emitter and leaves it open, so a second Magic run on a copy with a label on each emitter strap gives the emitter's net, and the line is written with all emitters on that net, Nx from the PCell and no le or we. This second copy is not used for the RC run, because Magic's resistance extraction crashes on it. The tie's sub! labels are removed from both copies for the same reason.
+
+The script stops with a message when Magic or KLayout is not on the PATH, when the GDS holds no inductor2, when a lead has no label on its pin or two, and when a schematic port has no label in the layout. A cell without spirals is signed off on Magic's own extraction.
+
+Note that the feed lines' inductance is not in the netlist, since Magic extracts no inductance and the pi model runs with ``leads=0``. By the model with ``leads=1`` it is about 17 pH, 6 % of Leff. The RLC variant will add it.
+
+Bench
+-----
+
+``benches/spiral_cell/sp.sp`` drives 1 A AC into la with lb and vss grounded, as the spiral is used in the driver, from 1 to 200 GHz in 0.25 GHz steps. The voltage at la is the impedance Z.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Definition
+   * - leff_ph
+     - Im(Z)/omega at 29.75 GHz
+   * - q
+     - Im(Z)/Re(Z) at 29.75 GHz
+   * - srf_ghz
+     - the first frequency at which Im(Z) falls through zero, interpolated between points; not printed when there is none below 200 GHz
+
+Results
+-------
+
+Extracted netlist of ``build/rc/spiral_cell.spice``, from the run ``make test`` (``signoff run signoff/cells.toml``, SIGNOFF PASS cells). The figures are the same at all six corners, because neither the pi model nor Magic's wiring depends on the corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - typical, slow_low, slow_high, fast_low, fast_high, typical_low
+   * - Leff at 29.75 GHz (pH)
+     - none
+     - 280.4
+   * - Q at 29.75 GHz
+     - at least 10
+     - 25.4
+   * - Self-resonance (GHz)
+     - above 60
+     - 89.1
+
+The extracted netlist holds 12.95 fF of wiring capacitance (the feed lines, 5.31 fF from each lead to vss and 2.34 fF between them), against the 12.13 fF that Magic finds in the whole layout. The schematic netlist with the model's own feed lines (``leads=1``) gives 286.9 pH, Q = 23.6 and 110.6 GHz in the same bench at typical, so the extracted feed lines lower the self-resonance by about a fifth.
