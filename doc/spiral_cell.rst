@@ -96,4 +96,4 @@ Extracted netlist of ``build/rc/spiral_cell.spice``, from the run ``make test`` 
      - above 60
      - 89.1
 
-The extracted netlist holds 12.95 fF of wiring capacitance (the feed lines, 5.31 fF from each lead to vss and 2.34 fF between them), against the 12.13 fF that Magic finds in the whole layout. The schematic netlist with the model's own feed lines (``leads=1``) gives 286.9 pH, Q = 23.6 and 110.6 GHz in the same bench at typical, so the extracted feed lines lower the self-resonance by about a fifth.
+The extracted netlist holds 12.95 fF of wiring capacitance (the feed lines, 5.31 fF from each lead to vss and 2.34 fF between them), against the 12.13 fF that Magic finds in the whole layout. The schematic netlist with the model's own feed lines (``leads=1``) gives 286.9 pH, Q = 23.6 and 110.6 GHz (ngspice on the same deck with the schematic netlist), so the extracted feed lines lower the self-resonance by about a fifth.
