@@ -14,7 +14,7 @@ Models
      - Parameters (metres)
    * - ``inductor2``
      - LA LB sub
-     - w, s, d (inner diameter across the flats), nr_r; f0 = 30e9 (frequency of the series R); leads = 1 (0 leaves out the PCell's feed lines)
+     - w, s, d (inner diameter across the flats), nr_r; f0 = 30e9 (frequency of the series R); leads = 1 (0 leaves out the PCell's feed lines); shunt = 1 (0 leaves the oxide and substrate branches to the netlist that places the model, as the project's extraction writes them)
    * - ``tm2_line``
      - a b sub
      - l, w; f0 = 30e9

@@ -50,13 +50,13 @@ Extraction
 
 Magic cannot extract inductor2, and the kit has no inductor model, so the cell is signed off on the project's own netlist, ``build/rc/spiral_cell.spice``, written by ``make`` with ``tclsh layout/extract.tcl GDS SCHEMATIC CELL OUT``. The model ``models/inductor2.lib`` is included in every simulation of the sign-off run.
 
-The script works on a flattened copy of the GDS made by KLayout (``layout/extract_cut.py``). Each inductor2 instance is removed, but its two feed lines are kept up to the centre of the outer turn, so Magic extracts them as wires. Every lead must carry one label on its pin in the top cell, on the text layer of the pin's metal (134/25 for TopMetal2), and the label names the net of that lead. Magic (``layout/extract_magic.tcl``) then extracts the copy with wire resistance and capacitance. In the netlist, each spiral becomes one pi model with its sizes read from the PCell instance and ``leads=0``, because the feed lines are already in Magic's part. Its instance name and substrate net are those of the schematic's inductor2 between the same two nets. The subcircuit takes the schematic's ports in their order.
+The script works on a flattened copy of the GDS made by KLayout (``layout/extract_cut.py``). Each inductor2 instance is removed whole, with its feed lines, which the model holds. Every lead must carry one label on its pin in the top cell, on the text layer of the pin's metal (134/25 for TopMetal2), and the label names the net of that lead. Magic (``layout/extract_magic.tcl``) then extracts the copy with wire resistance and capacitance. In the netlist, each spiral becomes one pi model with its sizes read from the PCell instance, ``leads=1`` and ``shunt=0``, and the model's oxide and substrate branches are written beside it as plain capacitors and resistors (for L1: CXL1_oxa, RXL1_suba, CXL1_suba and the same on the lb side), with the values of ``lib/viocomb/passives.tcl``. The netlist so shows the spiral's own capacitance to the substrate. Magic's extraction of the whole layout finds only 12.1 fF (the figure the sign-off compared with in an earlier run that kept the feed lines as wires), well under the 37 fF that Magic's own TopMetal2 coefficients (3.23 aF/um2 and 31.2 aF/um of edge) give for the spiral's track, so it does not count the spiral's capacitance to the substrate. Its instance name and substrate net are those of the schematic's inductor2 between the same two nets. The subcircuit takes the schematic's ports in their order.
 
 Each npn13G2 is mended as the sign-off mends it. Magic finds one emitter and leaves it open, so a second Magic run on a copy with a label on each emitter strap gives the emitter's net, and the line is written with all emitters on that net, Nx from the PCell and no le or we. This second copy is not used for the RC run, because Magic's resistance extraction crashes on it. The tie's sub! labels are removed from both copies for the same reason.
 
 The script stops with a message when Magic or KLayout is not on the PATH, when the GDS holds no inductor2, when a lead has no label on its pin or two, and when a schematic port has no label in the layout. A cell without spirals is signed off on Magic's own extraction.
 
-Note that the feed lines' inductance is not in the netlist, since Magic extracts no inductance and the pi model runs with ``leads=0``. By the model with ``leads=1`` it is about 17 pH, 6 % of Leff. The RLC variant will add it.
+A test holds the written branches to the model's values, and an ngspice run holds the split model (``shunt=0`` with the written branches) to the whole one at 30 GHz (tests/extract.test).
 
 Bench
 -----
@@ -88,12 +88,12 @@ Extracted netlist of ``build/rc/spiral_cell.spice``, from the run ``make test`` 
      - typical, slow_low, slow_high, fast_low, fast_high, typical_low
    * - Leff at 29.75 GHz (pH)
      - none
-     - 280.4
+     - 292.4
    * - Q at 29.75 GHz
      - at least 10
-     - 25.4
+     - 23.1
    * - Self-resonance (GHz)
      - above 60
-     - 89.1
+     - 99.1
 
-The extracted netlist holds 12.95 fF of wiring capacitance (the feed lines, 5.31 fF from each lead to vss and 2.34 fF between them), against the 12.13 fF that Magic finds in the whole layout. The schematic netlist with the model's own feed lines (``leads=1``) gives 286.9 pH, Q = 23.6 and 110.6 GHz (ngspice on the same deck with the schematic netlist), so the extracted feed lines lower the self-resonance by about a fifth.
+The extracted netlist holds 57.9 fF of capacitance (the sign-off's pex figure). Of it, 54.5 fF are the spiral's own oxide and substrate branches and 3.4 fF Magic's wiring of the top cell's leads. The schematic netlist, with the whole model and no wiring, gives 286.9 pH, Q = 23.6 and 110.6 GHz (ngspice on the same deck), so the leads outside the PCell lower the self-resonance by about a tenth.

@@ -1,5 +1,8 @@
 # usage: tclsh layout/extract.tcl GDS SCHEMATIC CELL OUT [FOLDER]
 
+lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]
+package require viocomb::passives
+
 namespace eval viocomb::extract {
     variable here [file dirname [file normalize [info script]]]
     variable magicrc [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
@@ -230,6 +233,19 @@ proc viocomb::extract::npn_name {schematic nets fallback} {
     return $fallback
 }
 
+# the oxide and substrate branches of a spiral's pi model, written out so that
+# the netlist shows the spiral's capacitance; the model then runs with shunt=0
+proc viocomb::extract::shunt {name la lb substrate model} {
+    set lines {}
+    foreach side {a b} net [list $la $lb] {
+        set inner ${name}_sub$side
+        lappend lines "C${name}_ox$side $net $inner [format %.6g [dict get $model cox]]"
+        lappend lines "R${name}_sub$side $inner $substrate [format %.6g [dict get $model rsub]]"
+        lappend lines "C${name}_sub$side $inner $substrate [format %.6g [dict get $model csub]]"
+    }
+    return $lines
+}
+
 proc viocomb::extract::metres {value} {
     set scale {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3}
     if {![regexp {^([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)([fpnum]?)$} $value -> mantissa suffix]} {
@@ -323,7 +339,9 @@ proc viocomb::extract::assemble {rc schematic cell cut emitters} {
                 error "extract: net $net of $name is not in Magic's netlist"
             }
         }
-        lappend out "$name $la $lb $substrate inductor2 w=[metres $w] s=[metres $s] d=[metres $d] nr_r=$nr_r leads=0"
+        set size [list w [metres $w] s [metres $s] d [metres $d] nr_r $nr_r]
+        lappend out "$name $la $lb $substrate inductor2 [join [lmap {key value} $size {string cat $key = $value}]] leads=1 shunt=0"
+        lappend out {*}[shunt $name $la $lb $substrate [viocomb::passives::spiral {*}$size]]
     }
 
     foreach words $wires {

@@ -87,36 +87,14 @@ def sizes(spiral):
     return [values['w'], values['s'], values['d'], values['nr_r']]
 
 
-def microns(text):
-    scale = {'n': 1e-3, 'u': 1.0, 'm': 1e3}
-    text = str(text)
-    if text[-1] in scale:
-        return float(text[:-1]) * scale[text[-1]]
-    return float(text) * 1e6
-
-
-# a feed line up to the centre of the outer turn, where the pi model (leads=0) takes over
-def feed_line(layout, spiral, pin, metal, size):
-    w, s, d, turns = size
-    end = 30 + (int(turns) - 1) * (microns(w) + microns(s)) + microns(w) / 2
-    for shape in shapes_on(layout, spiral, metal):
-        if shape.is_path() and shape.bbox().contains(pin.center()):
-            line = shape.dbbox()
-            return pya.DBox(line.left, line.bottom, line.right, min(line.top, end)).to_itype(layout.dbu)
-    raise CutError('inductor2 cell %s: no feed line at its pin' % spiral.name)
-
-
-# the cut: the spiral's turns out, its feed lines kept as wires with the labels on their pins
+# the cut: the whole spiral with its feed lines goes, its pins' labels stay on the top cell's leads
 def cut_spirals(layout, top):
     rows = []
     for spiral, trans in find(layout, top, 'inductor2'):
         size = sizes(spiral)
-        inverse = trans.inverted()
         row = ['spiral']
         for pin, (box, metal) in sorted(pins(layout, spiral, trans).items()):
             row.append(lead_label(layout, top, pin, box, metal, trans))
-            line = feed_line(layout, spiral, box.transformed(inverse), metal, size)
-            top.shapes(layout.layer(*metal)).insert(line.transformed(trans))
         row += [str(value) for value in size]
         row += ['%.3f' % (trans.disp.x * layout.dbu), '%.3f' % (trans.disp.y * layout.dbu)]
         rows.append(row)

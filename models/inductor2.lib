@@ -2,8 +2,10 @@
 * (doc/passives.rst). Parameters in metres as xschem writes them: w track width, s spacing,
 * d inner diameter across the flats, nr_r turns; f0 the frequency of the series R;
 * leads=1 keeps the PCell's two feed lines (pins to innermost turn), leads=0 leaves them out.
+* shunt=0 leaves the oxide and substrate branches to the netlist that places the model,
+* as the project's extraction writes them.
 * LA, LB the PCell's pins, sub the substrate under the spiral.
-.subckt inductor2 LA LB sub w=2e-6 s=2.1e-6 d=15.48e-6 nr_r=1 f0=30e9 leads=1
+.subckt inductor2 LA LB sub w=2e-6 s=2.1e-6 d=15.48e-6 nr_r=1 f0=30e9 leads=1 shunt=1
 * constants: kit ITF sg13g2_typ.itf (TopMetal2, TopMetal1, oxide, TopVia2); substrate resistivity from the SG13G2 Process Specification, section 2.13, over an assumed 20 um depth
 .param ind_pi=3.141592653589793 ind_mu0=1.2566370614359173e-6 ind_eps0=8.8541878128e-12
 .param ind_t2=3.0e-6 ind_rs2=0.011 ind_h2=15.77e-6 ind_t1=2.0e-6 ind_rs1=0.018 ind_h1=8.97e-6
@@ -48,10 +50,10 @@
 ls LA mid {ind_l}
 rs mid LB {ind_r}
 cs LA LB {ind_cs}
-coxa LA suba {ind_cox}
+coxa LA suba {shunt*ind_cox + 1e-21}
 rsuba suba sub {ind_rsub}
 csuba suba sub {ind_csub}
-coxb LB subb {ind_cox}
+coxb LB subb {shunt*ind_cox + 1e-21}
 rsubb subb sub {ind_rsub}
 csubb subb sub {ind_csub}
 .ends

@@ -1,3 +1,5 @@
+lappend auto_path [file join $root lib]
+package require viocomb::passives
 source [file join $root layout extract.tcl]
 
 set extract_script [file join $root layout extract.tcl]
@@ -33,7 +35,41 @@ tcltest::test extract-spiral {the spiral's pi model takes the schematic's name a
     set text [extract [built build/gds/spiral_cell.gds]]
     list [lindex [split $text \n] 1] [regexp -all -inline -line {^XL1 .*$} $text] \
         [regexp -all -line {^X} $text] [expr {[regexp -all -line {^C} $text] > 0}]
-} -result {{.subckt spiral_cell la lb vss} {{XL1 la lb vss inductor2 w=8e-06 s=2.1e-06 d=0.0001 nr_r=1 leads=0}} 1 1}
+} -result {{.subckt spiral_cell la lb vss} {{XL1 la lb vss inductor2 w=8e-06 s=2.1e-06 d=0.0001 nr_r=1 leads=1 shunt=0}} 1 1}
+
+tcltest::test extract-shunt {the written oxide and substrate branches are the model's own} -body {
+    set text [extract [built build/gds/spiral_cell.gds]]
+    set model [viocomb::passives::spiral w 8e-6 s 2.1e-6 d 100e-6 nr_r 1]
+    set result {}
+    foreach {element key} {CXL1_oxa cox RXL1_suba rsub CXL1_suba csub CXL1_oxb cox RXL1_subb rsub CXL1_subb csub} {
+        regexp -line "^$element \\S+ \\S+ (\\S+)\$" $text -> value
+        lappend result [viocomb::passives::within $value [dict get $model $key] 1e-5]
+    }
+    set result
+} -result {1 1 1 1 1 1}
+
+# the model with shunt=1 and the model with shunt=0 beside its written branches, in ngspice
+tcltest::test extract-shunt-spice {the split pi model gives the same impedance as the whole one at 30 GHz} -body {
+    set model [viocomb::passives::spiral w 8e-6 s 2.1e-6 d 100e-6 nr_r 1]
+    set size "w=8e-6 s=2.1e-6 d=100e-6 nr_r=1"
+    set run [run_spice extract_shunt [join [list "split pi model" \
+        ".include [file join $root models inductor2.lib]" \
+        "xwhole a 0 0 inductor2 $size" \
+        "xsplit b 0 0 inductor2 $size shunt=0" \
+        "cox b sub [dict get $model cox]" "rsub sub 0 [dict get $model rsub]" "csub sub 0 [dict get $model csub]" \
+        "ia 0 a dc 0 ac 1" "ib 0 b dc 0 ac 1" \
+        ".control" "set num_threads=1" "ac lin 1 30g 30g" \
+        "let re_whole = real(v(a))" "let im_whole = imag(v(a))" \
+        "let re_split = real(v(b))" "let im_split = imag(v(b))" \
+        "echo re_whole = \$&re_whole" "echo im_whole = \$&im_whole" \
+        "echo re_split = \$&re_split" "echo im_split = \$&im_split" \
+        ".endc" ".end"] \n]]
+    set f [dict get $run figures]
+    list [dict get $run errors] \
+        [viocomb::passives::within [dict get $f re_split] [dict get $f re_whole] 1e-4] \
+        [viocomb::passives::within [dict get $f im_split] [dict get $f im_whole] 1e-4] \
+        [expr {abs([dict get $f im_whole]) > 1}]
+} -result {{} 1 1 1}
 
 tcltest::test extract-no-spiral {a layout without a spiral fails} -body {
     extract [built build/gds/cascode_cell.gds] cascode_cell [built build/netlist/cascode_cell.spice]
