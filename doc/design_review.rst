@@ -29,7 +29,7 @@ First review
      - Line inductance missing from every netlist. A 100 to 150 um TopMetal2 branch adds 30 to 50 pH in series with a base of about 10 - j20 ohm, so the RC netlist shows a match the silicon does not have.
      - high
      - Each branch is an instance of the project's line model with lvs_ignore=short, and an RLC netlist carries it besides the signed-off RC netlist.
-     - Not built yet: viocomb:cells:line_model, viocomb:extraction:rlc.
+     - Line model ``tm2_line`` (models/tm2_line.lib) with R and L from the same bar expressions as the spirals, and its symbol cells/tm2_line.sym with lvs_ignore=short: test passives-line-netlist shows the design netlist keeping the instance and the LVS netlist shorting its nets; passives-spice-line holds ngspice to the Tcl figures (65.5 pH and 0.33 ohm at 30 GHz for 100 x 10 um). The RLC netlist and its benches are not built yet (viocomb:extraction:rlc); the extraction script keeps its cut step apart for it.
    * - 4
      - Odd-mode instability is invisible to mu and to the S-matrix, because the junctions are virtual grounds for anti-phase modes.
      - high
@@ -54,7 +54,7 @@ First review
      - Tolerances that miss a factor of 2, and spiral R compared with itself.
      - medium
      - Relative tolerances with cases just past them, and R against a hand calculation in the test.
-     - Not built yet: viocomb:cells:spiral, viocomb:tool:predictions.
+     - Spiral R at 30 GHz against a hand calculation written in the test from drawn length, sheet resistance and skin depth (passives-r-hand, 1.66 against 1.77 ohm, within 15 %), each comparison with a case just past its limit (passives-within, passives-r-hand-past, passives-neumann-past, passives-spice-past), L against the partial-inductance sum over the drawn PCell (within 10 % at two turns; the one-turn case at w 8 um and d 100 um is 11.5 % apart and stays a listed miss, passives-neumann-one-turn). The tool's prediction comparisons are not built yet (viocomb:tool:predictions).
    * - 9
      - 36 of 40 Monte Carlo samples proves a yield of only 78.6 %, and a design near 90 % fails the row a third of the time.
      - medium
