@@ -2,20 +2,7 @@
 # net label on every pin in place of wires
 
 source [file join [file dirname [file dirname [file normalize [info script]]]] lib viocomb cellparams.tcl]
-
-proc size {instance parameter} {
-    global sizes
-    set key [list [string tolower $instance] [string tolower $parameter]]
-    if {![dict exists $sizes {*}$key]} {
-        error "no $parameter for $instance in the parameter file"
-    }
-    format %g [dict get $sizes {*}$key]
-}
-
-proc label {x y net {rotation 0}} {
-    global labels
-    lappend labels "C {lab_pin.sym} $x $y $rotation 0 {name=p[expr {[llength $labels] + 1}] sig_type=std_logic lab=$net}"
-}
+source [file join [file dirname [file dirname [file normalize [info script]]]] lib viocomb schematic.tcl]
 
 # npn13G2 pins: C (20,-30) B (-20,0) E (20,30) S (20,0)
 proc npn {name x y collector base emitter substrate} {

@@ -1,12 +1,15 @@
 import math
 import os
+import sys
 
 import pya
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from cellparams import snap, microns, read_params
 
 params_path = globals().get('params', 'cells/cascode_cell.params')
 out_path = globals().get('out', 'build/gds/cascode_cell.gds')
 
-GRID = 0.005
 RING = 2.0
 TAP_INSET = 0.4
 MID_SHEET = 2.0
@@ -43,30 +46,6 @@ CUT_RULES = {
     'V3': (0.19, 0.29, 0.06), 'V4': (0.19, 0.29, 0.06),
     'TV1': (0.42, 0.42, 0.42), 'TV2': (0.9, 1.06, 0.5),
 }
-
-SCALE = {'f': 1e-15, 'p': 1e-12, 'n': 1e-9, 'u': 1e-6, 'm': 1e-3}
-
-
-def snap(value):
-    return round(value / GRID) * GRID
-
-
-def microns(text):
-    if text[-1] in SCALE:
-        return float(text[:-1]) * SCALE[text[-1]] * 1e6
-    return float(text) * 1e6
-
-
-def read_params(path):
-    table = {}
-    with open(path) as handle:
-        for line in handle:
-            words = line.split()
-            if not words or words[0].startswith('#'):
-                continue
-            instance, name, value = words[:3]
-            table[(instance.lower(), name)] = value
-    return table
 
 
 sizes = read_params(params_path)

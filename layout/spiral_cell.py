@@ -1,11 +1,14 @@
 import os
+import sys
 
 import pya
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from cellparams import snap, microns, read_params
 
 params_path = globals().get('params', 'cells/spiral_cell.params')
 out_path = globals().get('out', 'build/gds/spiral_cell.gds')
 
-GRID = 0.005
 RING = 2.0
 TAP_INSET = 0.4
 # the ring keeps this far from the spiral's keep-out octagon, whose PWell block holds no tie
@@ -14,30 +17,6 @@ LEAD_DROP = 4.0
 
 LAYERS = {'pSD': (14, 0), 'M1': (8, 0), 'TM2': (134, 0)}
 TEXT_LAYERS = {'M1': (8, 25), 'TM2': (134, 25)}
-SCALE = {'f': 1e-15, 'p': 1e-12, 'n': 1e-9, 'u': 1e-6, 'm': 1e-3}
-
-
-def snap(value):
-    return round(value / GRID) * GRID
-
-
-def microns(text):
-    if text[-1] in SCALE:
-        return float(text[:-1]) * SCALE[text[-1]] * 1e6
-    return float(text) * 1e6
-
-
-def read_params(path):
-    table = {}
-    with open(path) as handle:
-        for line in handle:
-            words = line.split()
-            if not words or words[0].startswith('#'):
-                continue
-            instance, name, value = words[:3]
-            table[(instance.lower(), name)] = value
-    return table
-
 
 sizes = read_params(params_path)
 width_um = microns(sizes[('l1', 'w')])
