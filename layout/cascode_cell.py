@@ -5,7 +5,7 @@ import sys
 import pya
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from cellparams import snap, microns, read_params
+from drawing import snap, microns, read_params, ground_ring
 
 params_path = globals().get('params', 'cells/cascode_cell.params')
 out_path = globals().get('out', 'build/gds/cascode_cell.gds')
@@ -336,21 +336,7 @@ rect('M2', cas_line[0], cas_stack[1], cas_line[1], height)
 label('M2', 'cas', sum(cas_line) / 2, height - 0.5)
 
 # ground ring over substrate ties
-ring = pya.DPolygon(pya.DBox(0, 0, width, height))
-ring.insert_hole(pya.DBox(RING, RING, width - RING, height - RING))
-top.shapes(index['M1']).insert(ring)
-implant = pya.DPolygon(pya.DBox(TAP_INSET - 0.03, TAP_INSET - 0.03,
-                                width - TAP_INSET + 0.03, height - TAP_INSET + 0.03))
-implant.insert_hole(pya.DBox(RING - TAP_INSET + 0.03, RING - TAP_INSET + 0.03,
-                             width - RING + TAP_INSET - 0.03, height - RING + TAP_INSET - 0.03))
-top.shapes(index['pSD']).insert(implant)
-tap = RING - 2 * TAP_INSET
-long_tap = layout.create_cell('ptap1', 'SG13_dev', {'w': '%.3fu' % (width - 2 * TAP_INSET), 'l': '%.3fu' % tap})
-side_tap = layout.create_cell('ptap1', 'SG13_dev', {'w': '%.3fu' % tap, 'l': '%.3fu' % (height - 2 * RING - 0.6)})
-place(long_tap, TAP_INSET, TAP_INSET)
-place(long_tap, TAP_INSET, height - RING + TAP_INSET)
-place(side_tap, TAP_INSET, RING + 0.3)
-place(side_tap, width - RING + TAP_INSET, RING + 0.3)
+ground_ring(layout, top, width, height, RING, TAP_INSET)
 label('M1', 'vss', RING / 2, RING / 2)
 
 # ground bus on the ring: bottom from q1 on, right whole, top from c2 on

@@ -4,7 +4,7 @@ import sys
 import pya
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from cellparams import snap, microns, read_params
+from drawing import snap, microns, read_params, ground_ring
 
 params_path = globals().get('params', 'cells/spiral_cell.params')
 out_path = globals().get('out', 'build/gds/spiral_cell.gds')
@@ -15,7 +15,7 @@ TAP_INSET = 0.4
 CLEAR = 6.0
 LEAD_DROP = 4.0
 
-LAYERS = {'pSD': (14, 0), 'M1': (8, 0), 'TM2': (134, 0)}
+LAYERS = {'M1': (8, 0), 'TM2': (134, 0)}
 TEXT_LAYERS = {'M1': (8, 25), 'TM2': (134, 25)}
 
 sizes = read_params(params_path)
@@ -71,21 +71,7 @@ for name, sign in (('la', -1), ('lb', 1)):
     label('TM2', name, centre, spiral_y)
 
 # ground ring over substrate ties
-ring = pya.DPolygon(pya.DBox(0, 0, width, height))
-ring.insert_hole(pya.DBox(RING, RING, width - RING, height - RING))
-top.shapes(index['M1']).insert(ring)
-implant = pya.DPolygon(pya.DBox(TAP_INSET - 0.03, TAP_INSET - 0.03,
-                                width - TAP_INSET + 0.03, height - TAP_INSET + 0.03))
-implant.insert_hole(pya.DBox(RING - TAP_INSET + 0.03, RING - TAP_INSET + 0.03,
-                             width - RING + TAP_INSET - 0.03, height - RING + TAP_INSET - 0.03))
-top.shapes(index['pSD']).insert(implant)
-tap = RING - 2 * TAP_INSET
-long_tap = layout.create_cell('ptap1', 'SG13_dev', {'w': '%.3fu' % (width - 2 * TAP_INSET), 'l': '%.3fu' % tap})
-side_tap = layout.create_cell('ptap1', 'SG13_dev', {'w': '%.3fu' % tap, 'l': '%.3fu' % (height - 2 * RING - 0.6)})
-place(long_tap, TAP_INSET, TAP_INSET)
-place(long_tap, TAP_INSET, height - RING + TAP_INSET)
-place(side_tap, TAP_INSET, RING + 0.3)
-place(side_tap, width - RING + TAP_INSET, RING + 0.3)
+ground_ring(layout, top, width, height, RING, TAP_INSET)
 label('M1', 'vss', RING / 2, height - RING / 2)
 
 os.makedirs(os.path.dirname(out_path) or '.', exist_ok=True)
