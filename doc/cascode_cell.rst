@@ -310,7 +310,7 @@ and the ballast drops only 16.4 mV at typical_low (dc bench operating point, bia
      - 27.9
      - 30.4
 
-The figures come from ``make mismatch`` (seeds 7301 to 7340, 40 samples of the dc and sp benches and 20 of the power bench) on the extracted netlist of the final layout from ``make test``. The wiring sized for current left Ic unchanged and moved the RF figures by less than 0.06 dB and 0.005 in mu from the run on the quiescent sizing. Sigma is the sample sigma, with n - 1; the population form gives 1.29 mA for Ic. The stretch row ic_spread of ``signoff/cells.toml`` runs the dc bench on seeds 1 to 40 and reads 0.109, and ``make mismatch`` on the same seeds gives the same 0.109 (9.09 mA, sigma 0.99 mA). Both sets are samples of the same spread, and the row's limit of 0.05 is missed by both. Run with the HBT mismatch section alone, seeds 7301 to 7340 give 10.7 %, and one 0.5 x 1.8 um rppd spreads by only 1.8 % over 40 samples of the kit's res_typ_mismatch section, so the HBT area factor sets most of the spread.
+The figures come from ``make mismatch`` (seeds 7301 to 7340, 40 samples of the dc and sp benches and 20 of the power bench) on the extracted netlist of the final layout from ``make test``. The wiring sized for current left Ic unchanged and moved the RF figures by less than 0.06 dB and 0.005 in mu from the run on the quiescent sizing. Sigma is the sample sigma, with n - 1; the population form gives 1.29 mA for Ic. The stretch row ic_spread of ``signoff/cells.toml`` runs the dc bench on seeds 1 to 40 and reads 0.109, and ``make mismatch`` on the same seeds gives the same 0.109 (9.09 mA, sigma 0.99 mA). Both sets are samples of the same spread, and the row's limit of 0.05 is missed by both. The row adds about 2 s to the cells sign-off on 8 cores and about 6 s on 2 cores (``signoff run signoff/cells.toml --only spec`` with and without the row, the 2-core runs under taskset). Run with the HBT mismatch section alone, seeds 7301 to 7340 give 10.7 %, and one 0.5 x 1.8 um rppd spreads by only 1.8 % over 40 samples of the kit's res_typ_mismatch section, so the HBT area factor sets most of the spread.
 
 Three measures narrow it. Each costs something at high drive, where the average collector current rises from 9 mA to about 23 mA, the base current rises with it, and every ohm of ballast lowers the bias.
 
