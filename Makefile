@@ -12,7 +12,7 @@ layouts := $(cells:%=build/gds/%.gds)
 spiral_cells := spiral_cell
 extracted := $(spiral_cells:%=build/rc/%.spice)
 
-.PHONY: all schematic netlist layout extracted vias signoff-cells signoff-driver mismatch tcltest test pending clean
+.PHONY: all schematic netlist layout extracted vias signoff-cells signoff-driver mismatch characterise tcltest test pending clean
 
 JOBS ?= 4
 
@@ -59,6 +59,10 @@ signoff-driver:
 # spread of the extracted cell, from the netlist of the last cells sign-off
 mismatch:
 	tclsh benches/cascode_cell/mismatch.tcl build/signoff/cells/netlists/cascode_cell.spice 7301 40 20 $(JOBS)
+
+# load-pull of the reference cell into the committed technology data, on the netlist of the cells sign-off
+characterise: signoff-cells
+	tclsh benches/characterise/characterise.tcl build/signoff/cells/netlists/cascode_cell.spice tech/sg13g2_cascode.tcl $(JOBS)
 
 tcltest:
 	tclsh tests/all.tcl

@@ -1,0 +1,474 @@
+# Load-pull of the reference cascode cell at every corner of the cells sign-off, and of two and
+# four cells in parallel at slow_low, written as the tool's technology data.
+package require Tcl 8.6
+package require math::complexnumbers
+
+namespace eval characterise {
+    variable version 1
+    variable generator benches/characterise/characterise.tcl
+    variable f0 29.75e9
+    variable pi [expr {acos(-1.0)}]
+
+    # grid of one cell, rload and lload both from out to the supply; Q cells take rload/Q and lload/Q
+    variable grid {
+        rload_ohm {75 94 117 146 183}
+        lload_ph {560 650 760 880 1030}
+    }
+
+    # Vmax/Imax of each run against the magnitude of its load
+    variable load_line_tolerance 0.02
+
+    variable figures {
+        po_dbm pin_dbm pavs_dbm gp_db gp_ss_db pae_pct pae_peak_pct eff_pct icc_ma
+        vmax_v imax_ma zopt_ohm rload_ohm lload_ph zin_ohm cout_ff
+    }
+}
+
+proc characterise::read_file {file} {
+    set channel [open $file]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc characterise::number {name value} {
+    if {![string is double -strict $value] || [string match -nocase *nan* $value] || [string match -nocase *inf* $value]} {
+        error "$name: not a number: '$value'"
+    }
+    return [expr {double($value)}]
+}
+
+proc characterise::complex {re im} {
+    math::complexnumbers::complex [expr {double($re)}] [expr {double($im)}]
+}
+
+# corners of a sign-off configuration: name -> process hbt res cap vdd temp
+proc characterise::corners {toml} {
+    set corners [dict create]
+    set inside 0
+    set block {}
+    foreach line [concat [split $toml \n] {{[end]}}] {
+        if {[regexp {^\s*\[} $line]} {
+            if {$inside} {
+                dict set corners {*}[corner $block [dict size $corners]]
+            }
+            set inside [expr {[string trim $line] eq {[[corner]]}}]
+            set block {}
+        } elseif {$inside && ![regexp {^\s*(#|$)} $line]} {
+            if {![regexp {^\s*(\w+)\s*=\s*"?([^"]*?)"?\s*$} $line -> key value]} {
+                error "corner: unreadable line '$line'"
+            }
+            dict set block $key $value
+        }
+    }
+    if {[dict size $corners] == 0} {
+        error "no \[\[corner\]\] in the configuration"
+    }
+    return $corners
+}
+
+proc characterise::corner {block index} {
+    set name [expr {[dict exists $block name] ? [dict get $block name] : "number [expr {$index + 1}]"}]
+    foreach key {name process hbt res cap vdd temp} {
+        if {![dict exists $block $key]} {
+            error "corner $name: no $key"
+        }
+    }
+    number "corner $name vdd" [dict get $block vdd]
+    number "corner $name temp" [dict get $block temp]
+    list $name [dict remove $block name]
+}
+
+proc characterise::header {models corner} {
+    dict with corner {
+        set lines [list "* run at $process, $vdd V, $temp C, res $res, cap $cap, hbt $hbt"]
+        lappend lines ".lib [file join $models cornerMOSlv.lib] mos_$process"
+        lappend lines ".lib [file join $models cornerRES.lib] res_$res"
+        lappend lines ".lib [file join $models cornerCAP.lib] cap_$cap"
+        lappend lines ".lib [file join $models cornerHBT.lib] hbt_$hbt"
+        lappend lines ".temp $temp" ".param vdd=$vdd"
+    }
+    join $lines \n
+}
+
+# the values of named .param entries replaced; every name must be found once
+proc characterise::set_params {text values} {
+    dict for {name value} $values {
+        set pattern "(?n)^(\\.param\\M.*\\s)$name=\\S+"
+        set count [regsub -all $pattern $text "\\1$name=$value" text]
+        if {$count != 1} {
+            error "deck: .param $name found $count times, once expected"
+        }
+    }
+    return $text
+}
+
+# ncell copies of the cell with their own ground return, all other ports tied
+proc characterise::cells {text ncell} {
+    set lines {}
+    set found {}
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        set name [string tolower [lindex $words 0]]
+        if {$name in {xdut lgnd}} {
+            lappend found $name
+            for {set cell 1} {$cell <= $ncell} {incr cell} {
+                set copy [list $name$cell]
+                foreach word [lrange $words 1 end] {
+                    lappend copy [expr {$word eq "ret" ? "ret$cell" : $word}]
+                }
+                lappend lines [join $copy]
+            }
+        } else {
+            lappend lines $line
+        }
+    }
+    if {[lsort $found] ne {lgnd xdut}} {
+        error "deck: one xdut and one lgnd line expected, found '$found'"
+    }
+    join $lines \n
+}
+
+proc characterise::deck {bench_deck header netlist params ncell} {
+    set lines [split [read_file $bench_deck] \n]
+    set folder [file dirname [file normalize $bench_deck]]
+    set body {}
+    foreach line [lrange $lines 1 end] {
+        if {[regexp -nocase {^\.include\s+"?([^"\s]+)"?\s*$} $line -> file] && [file pathtype $file] eq "relative"} {
+            set line ".include [file normalize [file join $folder $file]]"
+        }
+        lappend body $line
+    }
+    set body [cells [set_params [join $body \n] [dict merge $params [list ncell $ncell]]] $ncell]
+    return "[lindex $lines 0]\n$header\n.include [file normalize $netlist]\n$body\n"
+}
+
+# the printed figures of a run: vdd_v, y22_s {re im} and one dict a step
+proc characterise::parse {log steps} {
+    set result [dict create]
+    foreach name {vdd_v y22_re_s y22_im_s} {
+        set found [regexp -all -inline -line "^$name = (\\S+)\$" $log]
+        if {[llength $found] != 2} {
+            error "$name: printed [expr {[llength $found] / 2}] times, once expected"
+        }
+        dict set result $name [number $name [lindex $found 1]]
+    }
+    set y22 [complex [dict get $result y22_re_s] [dict get $result y22_im_s]]
+    set result [dict create vdd_v [dict get $result vdd_v] y22_s $y22]
+
+    set lines [regexp -all -inline -line {^step .*$} $log]
+    if {[llength $lines] != $steps} {
+        error "[llength $lines] step lines, $steps expected"
+    }
+    set pattern {^step (\d+) pavs_dbm (\S+) vout (\S+) (\S+) iout (\S+) (\S+) vin (\S+) (\S+) iin (\S+) (\S+) icc (\S+)$}
+    set list {}
+    foreach line $lines {
+        if {![regexp $pattern $line -> step pavs va vb ia ib ina inb iia iib icc]} {
+            error "unreadable step line '$line'"
+        }
+        if {$step != [llength $list]} {
+            error "step $step out of order"
+        }
+        foreach name {pavs va vb ia ib ina inb iia iib icc} {
+            number "step $step $name" [set $name]
+        }
+        # x = a cos + b sin is the phasor a - jb
+        lappend list [dict create pavs_dbm $pavs vout [complex $va [expr {-$vb}]] iout [complex $ia [expr {-$ib}]] \
+            vin [complex $ina [expr {-$inb}]] iin [complex $iia [expr {-$iib}]] icc_a $icc]
+    }
+    dict set result steps $list
+    return $result
+}
+
+proc characterise::power {voltage current} {
+    expr {0.5*[math::complexnumbers::real [math::complexnumbers::* $voltage [math::complexnumbers::conj $current]]]}
+}
+
+proc characterise::dbm {watts} {
+    expr {10*log10($watts/1e-3)}
+}
+
+# index of the greatest value, the first of equals
+proc characterise::greatest {values} {
+    if {[llength $values] == 0} {
+        error "no values"
+    }
+    set best 0
+    for {set index 1} {$index < [llength $values]} {incr index} {
+        if {[lindex $values $index] > [lindex $values $best]} {
+            set best $index
+        }
+    }
+    return $best
+}
+
+# figures of one run; the current iout flows into the cell's out port
+proc characterise::figures {run} {
+    variable f0
+    variable pi
+    set vdd [dict get $run vdd_v]
+    set pouts {}
+    set pins {}
+    set paes {}
+    foreach step [dict get $run steps] {
+        set pout [expr {-[power [dict get $step vout] [dict get $step iout]]}]
+        set pin [power [dict get $step vin] [dict get $step iin]]
+        set icc [dict get $step icc_a]
+        if {$pout <= 0 || $pin <= 0 || $icc <= 0} {
+            error "step [llength $pouts]: output power $pout W, input power $pin W and supply current $icc A must all be positive"
+        }
+        lappend pouts $pout
+        lappend pins $pin
+        lappend paes [expr {100*($pout - $pin)/($vdd*$icc)}]
+    }
+    set top [greatest $pouts]
+    set step [lindex [dict get $run steps] $top]
+    set first [lindex [dict get $run steps] 0]
+    set pout [lindex $pouts $top]
+    set pin [lindex $pins $top]
+    set icc [dict get $step icc_a]
+    set zin [math::complexnumbers::/ [dict get $first vin] [dict get $first iin]]
+    dict create \
+        po_dbm [dbm $pout] \
+        pin_dbm [dbm $pin] \
+        pavs_dbm [dict get $step pavs_dbm] \
+        gp_db [expr {10*log10($pout/$pin)}] \
+        gp_ss_db [expr {10*log10([lindex $pouts 0]/[lindex $pins 0])}] \
+        pae_pct [lindex $paes $top] \
+        pae_peak_pct [lindex $paes [greatest $paes]] \
+        eff_pct [expr {100*$pout/($vdd*$icc)}] \
+        icc_ma [expr {1e3*$icc}] \
+        vmax_v [math::complexnumbers::mod [dict get $step vout]] \
+        imax_ma [expr {1e3*[math::complexnumbers::mod [dict get $step iout]]}] \
+        zin_ohm $zin \
+        cout_ff [expr {1e15*[math::complexnumbers::imag [dict get $run y22_s]]/(2*$pi*$f0)}]
+}
+
+# rload in parallel with lload, in series form {re im}
+proc characterise::load {rload lload} {
+    variable f0
+    variable pi
+    set admittance [complex [expr {1.0/$rload}] [expr {-1.0/(2*$pi*$f0*$lload)}]]
+    math::complexnumbers::/ [complex 1 0] $admittance
+}
+
+proc characterise::check_load_line {figures zload} {
+    variable load_line_tolerance
+    set ratio [expr {1e3*[dict get $figures vmax_v]/[dict get $figures imax_ma]}]
+    set magnitude [math::complexnumbers::mod $zload]
+    if {abs($ratio - $magnitude) > $load_line_tolerance*$magnitude} {
+        error [format "Vmax/Imax is %.2f ohm against |Zload| %.2f ohm, more than %g apart" $ratio $magnitude $load_line_tolerance]
+    }
+}
+
+# the best point of a grid of values indexed {row column}; it must lie inside the grid
+proc characterise::best {values rows columns} {
+    set best [greatest $values]
+    set row [expr {$best / $columns}]
+    set column [expr {$best % $columns}]
+    if {$row == 0 || $row == $rows - 1 || $column == 0 || $column == $columns - 1} {
+        error "the greatest output power lies on the edge of the grid (rload index $row, lload index $column); the grid must be widened"
+    }
+    list $row $column
+}
+
+# vertex of the parabola through three equally spaced values, in steps from the middle one
+proc characterise::vertex {before middle after} {
+    set curvature [expr {double($before) - 2.0*$middle + $after}]
+    if {$curvature == 0} {
+        return 0.0
+    }
+    expr {0.5*($before - $after)/$curvature}
+}
+
+# a geometric grid point moved by a fraction of its step
+proc characterise::between {list index offset} {
+    set value [lindex $list $index]
+    set next [lindex $list [expr {$offset < 0 ? $index - 1 : $index + 1}]]
+    expr {$value*pow(double($next)/$value, abs($offset))}
+}
+
+proc characterise::refine {powers rows columns} {
+    lassign [best $powers $rows $columns] row column
+    set at {{row column} {upvar powers powers columns columns; lindex $powers [expr {$row*$columns + $column}]}}
+    set offset_row [vertex [apply $at [expr {$row - 1}] $column] [apply $at $row $column] [apply $at [expr {$row + 1}] $column]]
+    set offset_column [vertex [apply $at $row [expr {$column - 1}]] [apply $at $row $column] [apply $at $row [expr {$column + 1}]]]
+    list $row $column $offset_row $offset_column
+}
+
+# every run folder's deck run by at most jobs ngspice processes, one thread each
+proc characterise::run_folders {base folders jobs} {
+    set list [file join $base runs_[llength [glob -nocomplain -directory $base runs_*.txt]].txt]
+    set channel [open $list w]
+    puts $channel [join $folders \n]
+    close $channel
+    catch {exec env PDK=ihp-sg13g2 xargs -a $list -P $jobs -I@ sh -c {cd @ && ngspice -b run.sp > run.log 2>&1} < /dev/null}
+}
+
+proc characterise::write_run {folder text} {
+    file mkdir $folder
+    set channel [open [file join $folder run.sp] w]
+    puts $channel $text
+    close $channel
+    file copy -force [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $folder
+}
+
+proc characterise::read_run {folder steps} {
+    set log [file join $folder run.log]
+    if {[catch {parse [read_file $log] $steps} found]} {
+        error "$log: $found"
+    }
+    return $found
+}
+
+# cases are {corner ncell} pairs; the grid points first, then the refined point of each case
+proc characterise::run {bench_deck base netlist corners cases jobs {params {}}} {
+    variable grid
+    set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
+    if {![file readable $netlist]} {
+        error "no extracted netlist at $netlist; run the cells sign-off first"
+    }
+    set steps [dict get [dict merge {steps 14} $params] steps]
+    file delete -force $base
+    file mkdir $base
+    set rloads [dict get $grid rload_ohm]
+    set lloads [dict get $grid lload_ph]
+
+    # the heaviest cases first, so that the pool ends evenly
+    set folders {}
+    foreach case [lsort -index 1 -integer -decreasing $cases] {
+        lassign $case corner ncell
+        set header [header $models [dict get $corners $corner]]
+        foreach rload $rloads {
+            foreach lload $lloads {
+                set folder [file join $base ${corner}_${ncell}_${rload}_$lload]
+                set values [dict merge $params [list rload [expr {double($rload)/$ncell}] lload [expr {$lload*1e-12/$ncell}]]]
+                write_run $folder [deck $bench_deck $header $netlist $values $ncell]
+                lappend folders $folder
+            }
+        }
+    }
+    run_folders $base $folders $jobs
+
+    set refined {}
+    set points [dict create]
+    foreach case $cases {
+        lassign $case corner ncell
+        set powers {}
+        foreach rload $rloads {
+            foreach lload $lloads {
+                set folder [file join $base ${corner}_${ncell}_${rload}_$lload]
+                set found [figures [read_run $folder $steps]]
+                check_load_line $found [load [expr {double($rload)/$ncell}] [expr {$lload*1e-12/$ncell}]]
+                lappend powers [dict get $found po_dbm]
+            }
+        }
+        lassign [refine $powers [llength $rloads] [llength $lloads]] row column offset_row offset_column
+        set rload [expr {[between $rloads $row $offset_row]/$ncell}]
+        set lload [expr {[between $lloads $column $offset_column]*1e-12/$ncell}]
+        set grid_best [list [expr {double([lindex $rloads $row])/$ncell}] [expr {[lindex $lloads $column]*1e-12/$ncell}] \
+            [file join $base ${corner}_${ncell}_[lindex $rloads $row]_[lindex $lloads $column]]]
+        set folder [file join $base ${corner}_${ncell}_refined]
+        set values [dict merge $params [list rload $rload lload $lload]]
+        write_run $folder [deck $bench_deck [header $models [dict get $corners $corner]] $netlist $values $ncell]
+        lappend refined $folder
+        dict set points $case [list $grid_best [list $rload $lload $folder]]
+    }
+    run_folders $base $refined $jobs
+
+    # the refined point is kept when it gives at least the grid's best output power
+    set result [dict create]
+    dict for {case pair} $points {
+        set chosen {}
+        foreach point $pair {
+            lassign $point rload lload folder
+            set found [figures [read_run $folder $steps]]
+            set zload [load $rload $lload]
+            check_load_line $found $zload
+            if {$chosen eq {} || [dict get $found po_dbm] >= [dict get $chosen po_dbm]} {
+                set chosen [dict merge $found [list zopt_ohm $zload rload_ohm $rload lload_ph [expr {$lload*1e12}] \
+                    point [expr {$chosen eq {} ? "grid" : "refined"}]]]
+            }
+        }
+        dict set result {*}$case $chosen
+    }
+    return $result
+}
+
+proc characterise::title {} {
+    variable generator
+    variable version
+    return "# generated by $generator version $version with make characterise; edit the generator, not this file"
+}
+
+proc characterise::rounded {value} {
+    if {[llength $value] == 2} {
+        return [list [format %.4g [lindex $value 0]] [format %.4g [lindex $value 1]]]
+    }
+    format %.4g $value
+}
+
+proc characterise::tech_text {result run} {
+    variable grid
+    variable figures
+    set lines [list [title] "set sg13g2_cascode \{"]
+    lappend lines "    frequency_ghz 29.75" "    sweep_dbm {-20 6 2}"
+    lappend lines "    grid \{rload_ohm \{[dict get $grid rload_ohm]\} lload_ph \{[dict get $grid lload_ph]\}\}"
+    lappend lines "    run \{$run\}"
+    lappend lines "    corners \{"
+    dict for {corner counts} $result {
+        lappend lines "        $corner \{"
+        dict for {ncell found} $counts {
+            lappend lines "            $ncell \{"
+            foreach name $figures {
+                lappend lines "                $name [list [rounded [dict get $found $name]]]"
+            }
+            lappend lines "                point [dict get $found point]"
+            lappend lines "            \}"
+        }
+        lappend lines "        \}"
+    }
+    lappend lines "    \}" "\}"
+    join $lines \n
+}
+
+proc characterise::main {argv} {
+    lassign $argv netlist out jobs
+    if {![string is integer -strict $jobs] || $jobs < 1} {
+        error "jobs must be a count of at least 1, got '$jobs'"
+    }
+    set root [pwd]
+    set corners [corners [read_file [file join $root signoff cells.toml]]]
+    set cases {{slow_low 1}}
+    foreach corner [dict keys $corners] {
+        if {$corner ne "slow_low"} {
+            lappend cases [list $corner 1]
+        }
+    }
+    lappend cases {slow_low 2} {slow_low 4}
+    set start [clock milliseconds]
+    set result [run [file join $root benches characterise loadpull.sp] [file join $root build characterise] $netlist $corners $cases $jobs]
+    set wall [expr {round(([clock milliseconds] - $start)/1000.0)}]
+    variable grid
+    set count [expr {([llength [dict get $grid rload_ohm]]*[llength [dict get $grid lload_ph]] + 1)*[llength $cases]}]
+    set channel [open $out.new w]
+    puts $channel [tech_text $result "jobs $jobs runs $count wall_s $wall"]
+    close $channel
+    file rename -force $out.new $out
+    dict for {corner counts} $result {
+        dict for {ncell found} $counts {
+            puts [format "%-12s %d  Po %6.2f dBm  Gp %5.2f dB  PAE %5.1f %%  eff %5.1f %%  Icc %5.2f mA  Zopt %s  Zin %s  Vmax %.3f V  Imax %.2f mA  Cout %.1f fF" \
+                $corner $ncell [dict get $found po_dbm] [dict get $found gp_db] [dict get $found pae_pct] [dict get $found eff_pct] \
+                [dict get $found icc_ma] [rounded [dict get $found zopt_ohm]] [rounded [dict get $found zin_ohm]] \
+                [dict get $found vmax_v] [dict get $found imax_ma] [dict get $found cout_ff]]
+        }
+    }
+    puts "$count runs, at most $jobs at once, $wall s"
+}
+
+if {[info exists argv0] && [file tail $argv0] eq "characterise.tcl"} {
+    if {[catch {characterise::main $argv} message]} {
+        puts stderr "characterise: $message"
+        exit 1
+    }
+}

@@ -1,0 +1,348 @@
+source [file join $root benches characterise characterise.tcl]
+namespace import -force math::complexnumbers::complex
+
+set loadpull [file join $root benches characterise loadpull.sp]
+set toml_corners [characterise::corners [characterise::read_file [file join $root signoff cells.toml]]]
+
+namespace eval hand {
+    namespace import ::math::complexnumbers::*
+    variable w [expr {2*acos(-1)*29.75e9}]
+}
+
+# the linear test circuit: 100 mS into 200 ohm and 30 fF, 20 mA DC, input 26.6 - j23.8 ohm
+proc hand::figures {pavs_dbm vdd ncell rload lload} {
+    variable w
+    set zin [complex 26.6 -23.8]
+    set emf [complex [expr {sqrt(0.4*10**($pavs_dbm/10.0))}] 0]
+    set zsource [complex [expr {50.0/$ncell}] 0]
+    set ycmatch [complex 0 [expr {$w*123e-15*$ncell}]]
+    set zlmatch [complex 0 [expr {$w*217e-12/$ncell}]]
+    set zcells [/ $zin [complex $ncell 0]]
+    set branch [+ $zlmatch $zcells]
+    set node [/ [complex 1 0] [+ $ycmatch [/ [complex 1 0] $branch]]]
+    set vnode [* $emf [/ $node [+ $zsource $node]]]
+    set vin [* $vnode [/ $zcells $branch]]
+    set iin [/ $vin $zcells]
+    set yout [complex [expr {$ncell/200.0}] [expr {$w*30e-15*$ncell}]]
+    set yload [complex [expr {1.0/$rload}] [expr {-1.0/($w*$lload)}]]
+    set vout [/ [* [complex [expr {-0.1*$ncell}] 0] $vin] [+ $yout $yload]]
+    set iout [* $vout $yload]
+    set pout [expr {0.5*[mod $vout]**2/$rload}]
+    set pin [expr {0.5*[real [* $vin [conj $iin]]]}]
+    set icc [expr {$ncell*(0.02 + $vdd/200.0)}]
+    dict create po_dbm [expr {10*log10($pout/1e-3)}] gp_db [expr {10*log10($pout/$pin)}] \
+        eff_pct [expr {100*$pout/($vdd*$icc)}] pae_pct [expr {100*($pout - $pin)/($vdd*$icc)}] \
+        icc_ma [expr {1e3*$icc}] vmax_v [mod $vout] imax_ma [expr {1e3*[mod $iout]}] \
+        zin_ohm [/ $zin [complex $ncell 0]] cout_ff [expr {30.0*$ncell}]
+}
+
+# conjugate of the output admittance, as rload and lload
+proc hand::optimum {ncell} {
+    variable w
+    list [expr {200.0/$ncell}] [expr {1.0/($w*$w*30e-15*$ncell)}]
+}
+
+proc apart {value expected} {
+    if {[llength $expected] == 2} {
+        set difference [math::complexnumbers::mod [math::complexnumbers::- $value $expected]]
+        return [expr {$difference/[math::complexnumbers::mod $expected]}]
+    }
+    expr {abs($value - $expected)/abs($expected)}
+}
+
+proc close_to {value expected fraction} {
+    if {[apart $value $expected] <= $fraction} {
+        return ok
+    }
+    return "$value, expected $expected"
+}
+
+# a 3 x 3 grid centred on the conjugate match of one cell, two steps of the sweep, run once a cell count
+proc linear_run {ncell} {
+    global linear_runs
+    if {![info exists linear_runs($ncell)]} {
+        lassign [hand::optimum 1] rload lload
+        set saved $characterise::grid
+        set characterise::grid [list rload_ohm [list [expr {$rload/sqrt(2)}] $rload [expr {$rload*sqrt(2)}]] \
+            lload_ph [list [expr {0.8e12*$lload}] [expr {1e12*$lload}] [expr {1.25e12*$lload}]]]
+        set linear_runs($ncell) [characterise::run $::loadpull [file join $::root build tests characterise_linear_$ncell] \
+            [file join $::root tests cases characterise_linear.spice] $::toml_corners [list [list typical $ncell]] 3 {steps 2}]
+        set characterise::grid $saved
+    }
+    dict get $linear_runs($ncell) typical $ncell
+}
+
+proc close_db {value expected difference} {
+    if {abs($value - $expected) <= $difference} {
+        return ok
+    }
+    return "$value, expected $expected"
+}
+
+proc linear_check {ncell names fraction} {
+    set found [linear_run $ncell]
+    set vdd [dict get $::toml_corners typical vdd]
+    lassign [hand::optimum $ncell] rload lload
+    set expected [hand::figures [dict get $found pavs_dbm] $vdd $ncell $rload $lload]
+    set result {}
+    foreach name $names {
+        if {[string match *_db* $name]} {
+            lappend result [close_db [dict get $found $name] [dict get $expected $name] 0.05]
+        } else {
+            lappend result [close_to [dict get $found $name] [dict get $expected $name] $fraction]
+        }
+    }
+    return $result
+}
+
+# linear test circuit against hand figures
+tcltest::test characterise-linear-zopt {the best load is the conjugate of the output admittance} -body {
+    lassign [hand::optimum 1] rload lload
+    close_to [dict get [linear_run 1] zopt_ohm] [characterise::load $rload $lload] 0.03
+} -result ok
+
+tcltest::test characterise-linear-zopt-not-conjugated {the hand Zopt and its conjugate are told apart} -body {
+    lassign [hand::optimum 1] rload lload
+    set zload [characterise::load $rload $lload]
+    expr {[apart [dict get [linear_run 1] zopt_ohm] [math::complexnumbers::conj $zload]] > 0.5}
+} -result 1
+
+tcltest::test characterise-linear-power {Po, Gp, efficiency, PAE and Icc at the top step} -body {
+    list [dict get [linear_run 1] pavs_dbm] {*}[linear_check 1 {po_dbm gp_db eff_pct pae_pct icc_ma} 0.01]
+} -result {-18 ok ok ok ok ok}
+
+tcltest::test characterise-linear-load-line {Vmax, Imax and Vmax/Imax against the load} -body {
+    set found [linear_run 1]
+    lassign [hand::optimum 1] rload lload
+    list {*}[linear_check 1 {vmax_v imax_ma} 0.01] \
+        [close_to [expr {1e3*[dict get $found vmax_v]/[dict get $found imax_ma]}] [math::complexnumbers::mod [characterise::load $rload $lload]] 0.01] \
+        [close_to [expr {0.5*[dict get $found vmax_v]*[dict get $found imax_ma]*1e-3*cos([math::complexnumbers::arg [dict get $found zopt_ohm]])}] \
+            [expr {1e-3*10**([dict get $found po_dbm]/10.0)}] 0.01]
+} -result {ok ok ok ok}
+
+tcltest::test characterise-linear-zin-cout {Zin at the first step and Cout from Y22} -body {
+    set found [linear_run 1]
+    list [close_to [dict get $found zin_ohm] {26.6 -23.8} 0.01] [close_to [dict get $found cout_ff] 30.0 0.01]
+} -result {ok ok}
+
+tcltest::test characterise-linear-two-cells {two cells: Zopt halves, Po doubles, Zin halves and Cout doubles} -body {
+    set found [linear_run 2]
+    set one [linear_run 1]
+    lassign [hand::optimum 2] rload lload
+    list [close_to [dict get $found zopt_ohm] [characterise::load $rload $lload] 0.03] \
+        [close_db [dict get $found po_dbm] [expr {[dict get $one po_dbm] + 10*log10(2)}] 0.05] \
+        {*}[linear_check 2 {zin_ohm cout_ff} 0.01]
+} -result {ok ok ok ok}
+
+# figures from phasors by hand: 1 V across 100 ohm and 10 mA in phase, 0.1 V and 2 mA at the input
+proc steps {args} {
+    set lines {}
+    set step 0
+    foreach {vout iout vin iin icc} $args {
+        lappend lines "step $step pavs_dbm [expr {-20 + 2*$step}] vout $vout 0 iout [expr {-$iout}] 0 vin $vin 0 iin $iin 0 icc $icc"
+        incr step
+    }
+    return "vdd_v = 2\ny22_re_s = 0.001\ny22_im_s = [expr {2*acos(-1)*29.75e9*40e-15}]\n[join $lines \n]\n"
+}
+
+tcltest::test characterise-figures-hand {the figures of two hand-written steps} -body {
+    set found [characterise::figures [characterise::parse [steps 0.5 5e-3 0.05 1e-3 0.01 1 10e-3 0.1 2e-3 0.02] 2]]
+    dict map {name value} [dict remove $found zin_ohm] { format %.4g $value }
+} -result {po_dbm 6.99 pin_dbm -10 pavs_dbm -18 gp_db 16.99 gp_ss_db 16.99 pae_pct 12.25 pae_peak_pct 12.25 eff_pct 12.5 icc_ma 20 vmax_v 1 imax_ma 10 cout_ff 40}
+
+tcltest::test characterise-figures-phase {a phase shared by input voltage and current leaves Zin real} -body {
+    set phasor_log "vdd_v = 2\ny22_re_s = 0\ny22_im_s = 0\nstep 0 pavs_dbm -20 vout 1 0 iout -0.01 0 vin 0 0.1 iin 0 0.002 icc 0.02\n"
+    lmap part [dict get [characterise::figures [characterise::parse $phasor_log 1]] zin_ohm] { format %.4f $part }
+} -result {50.0000 0.0000}
+
+tcltest::test characterise-figures-psat-early {Psat at the first of two steps, the output falling} -body {
+    dict get [characterise::figures [characterise::parse [steps 1 10e-3 0.1 2e-3 0.02 0.5 5e-3 0.05 1e-3 0.01] 2]] pavs_dbm
+} -result -20
+
+tcltest::test characterise-figures-psat-late {Psat at the second of two steps, the output rising} -body {
+    dict get [characterise::figures [characterise::parse [steps 0.5 5e-3 0.05 1e-3 0.01 1 10e-3 0.1 2e-3 0.02] 2]] pavs_dbm
+} -result -18
+
+tcltest::test characterise-figures-no-input-power {a step with no power into the input fails} -body {
+    characterise::figures [characterise::parse [steps 1 10e-3 0 0 0.02] 1]
+} -returnCodes error -match glob -result {step 0: *must all be positive}
+
+tcltest::test characterise-figures-no-supply {a step with no supply current fails} -body {
+    characterise::figures [characterise::parse [steps 1 10e-3 0.1 2e-3 0] 1]
+} -returnCodes error -match glob -result {step 0: *must all be positive}
+
+# parsing the run log
+tcltest::test characterise-parse-missing-log {a missing run log fails and names the log} -body {
+    characterise::read_run [file join $root build tests characterise_nothing] 14
+} -returnCodes error -match glob -result {*characterise_nothing/run.log: couldn't open*}
+
+tcltest::test characterise-parse-nan {a phasor printed as nan fails} -body {
+    characterise::parse [string map {"vout 1 0" "vout nan 0"} [steps 1 10e-3 0.1 2e-3 0.02]] 1
+} -returnCodes error -result {step 0 va: not a number: 'nan'}
+
+tcltest::test characterise-parse-short {a log with fewer steps than the sweep fails} -body {
+    characterise::parse [steps 1 10e-3 0.1 2e-3 0.02] 2
+} -returnCodes error -result {1 step lines, 2 expected}
+
+tcltest::test characterise-parse-order {steps out of order fail} -body {
+    characterise::parse [string map {"step 1 " "step 0 "} [steps 1 10e-3 0.1 2e-3 0.02 1 10e-3 0.1 2e-3 0.02]] 2
+} -returnCodes error -result {step 0 out of order}
+
+tcltest::test characterise-parse-truncated {a step line cut short fails} -body {
+    characterise::parse [string map {" icc 0.02" ""} [steps 1 10e-3 0.1 2e-3 0.02]] 1
+} -returnCodes error -match glob -result {unreadable step line *}
+
+tcltest::test characterise-parse-no-y22 {a log without the output admittance fails} -body {
+    characterise::parse [regsub -line {^y22_im_s.*$} [steps 1 10e-3 0.1 2e-3 0.02] {}] 1
+} -returnCodes error -result {y22_im_s: printed 0 times, once expected}
+
+tcltest::test characterise-garbled-cell {a garbled cell fails the characterisation with its run log named} -body {
+    set saved $characterise::grid
+    set characterise::grid {rload_ohm {100 200 400} lload_ph {500 1000 2000}}
+    set status [catch {
+        characterise::run $loadpull [file join $root build tests characterise_garbled] \
+            [file join $root tests cases cascode_cell_garbled.spice] $toml_corners {{typical 1}} 3 {steps 2}
+    } message]
+    set characterise::grid $saved
+    list $status [string match {*run.log: vdd_v: printed 0 times, once expected} $message]
+} -result {1 1}
+
+tcltest::test characterise-missing-netlist {a missing netlist fails} -body {
+    characterise::run $loadpull [file join $root build tests characterise_missing] \
+        [file join $root tests cases nothing.spice] $toml_corners {{typical 1}} 1
+} -returnCodes error -match glob -result {no extracted netlist at *}
+
+# the best load
+tcltest::test characterise-greatest-rising {the greatest of rising values} -body {
+    characterise::greatest {1.5 2.5 3.5}
+} -result 2
+
+tcltest::test characterise-greatest-falling {the greatest of falling values} -body {
+    characterise::greatest {3.5 2.5 1.5}
+} -result 0
+
+tcltest::test characterise-greatest-first-of-equals {the first of two equal greatest values} -body {
+    characterise::greatest {1 4 2 4}
+} -result 1
+
+tcltest::test characterise-best-inside {a best point one step inside the grid's corner} -body {
+    characterise::best {0 0 0 0  0 5 4 0  0 4 3 0  0 0 0 0} 4 4
+} -result {1 1}
+
+tcltest::test characterise-best-inside-reversed {the same grid in the other order} -body {
+    characterise::best {0 0 0 0  0 3 4 0  0 4 5 0  0 0 0 0} 4 4
+} -result {2 2}
+
+tcltest::test characterise-best-edge {a best point on the grid's edge fails} -body {
+    characterise::best {0 0 0 0  0 4 4 0  0 4 4 5  0 0 0 0} 4 4
+} -returnCodes error -match glob -result {*on the edge of the grid (rload index 2, lload index 3)*}
+
+tcltest::test characterise-best-corner {a best point in the grid's first corner fails} -body {
+    characterise::best {6 0 0  0 5 0  0 0 0} 3 3
+} -returnCodes error -match glob -result {*on the edge of the grid (rload index 0, lload index 0)*}
+
+tcltest::test characterise-vertex {vertex of 1 4 3, by hand 0.5 (1 - 3)/(1 - 8 + 3) = 0.25} -body {
+    characterise::vertex 1 4 3
+} -result 0.25
+
+tcltest::test characterise-vertex-reversed {the same values in the other order} -body {
+    characterise::vertex 3 4 1
+} -result -0.25
+
+tcltest::test characterise-vertex-flat {three equal values keep the middle point} -body {
+    characterise::vertex 2 2 2
+} -result 0.0
+
+tcltest::test characterise-between {a quarter of a geometric step up and down} -body {
+    list [format %.4f [characterise::between {100 160 256} 1 0.25]] [format %.4f [characterise::between {100 160 256} 1 -0.5]]
+} -result {179.9492 126.4911}
+
+tcltest::test characterise-refine {the refined offsets along both axes} -body {
+    characterise::refine {0 1 0  1 4 3  0 2 0} 3 3
+} -result {1 1 0.1 0.25}
+
+tcltest::test characterise-load {120 ohm in parallel with 1.279 nH, in series form} -body {
+    lmap value [characterise::load 120 1.279e-9] { format %.2f $value }
+} -result {95.85 48.11}
+
+tcltest::test characterise-load-line-inside {Vmax/Imax 1.9 % off the load passes} -body {
+    characterise::check_load_line {vmax_v 1.019 imax_ma 10} {60 80}
+} -result {}
+
+tcltest::test characterise-load-line-past {Vmax/Imax 2.1 % off the load fails} -body {
+    characterise::check_load_line {vmax_v 1.021 imax_ma 10} {60 80}
+} -returnCodes error -result {Vmax/Imax is 102.10 ohm against |Zload| 100.00 ohm, more than 0.02 apart}
+
+# deck and corners
+tcltest::test characterise-corners {the six corners of the cells sign-off} -body {
+    list [dict keys $toml_corners] [dict get $toml_corners slow_low]
+} -result {{typical slow_low fast_high slow_high fast_low typical_low} {process ss hbt wcs res wcs cap wcs vdd 2.2 temp 27}}
+
+tcltest::test characterise-corners-no-vdd {a corner without vdd fails} -body {
+    characterise::corners [characterise::read_file [file join $root tests cases characterise_no_vdd.toml]]
+} -returnCodes error -result {corner slow_low: no vdd}
+
+tcltest::test characterise-corners-none {a configuration without corners fails} -body {
+    characterise::corners "kind = \"analog\"\n\[\[bench\]\]\nname = \"dc\"\n"
+} -returnCodes error -result {no [[corner]] in the configuration}
+
+tcltest::test characterise-header {the kit header of slow_low} -body {
+    regexp -all -inline -line {^[.].*$} [characterise::header models [dict get $toml_corners slow_low]]
+} -result {{.lib models/cornerMOSlv.lib mos_ss} {.lib models/cornerRES.lib res_wcs} {.lib models/cornerCAP.lib cap_wcs} {.lib models/cornerHBT.lib hbt_wcs} {.temp 27} {.param vdd=2.2}}
+
+tcltest::test characterise-deck-four-cells {four cells with their own ground return, the load and the bias file} -body {
+    set text [characterise::deck $loadpull "* header" cell.spice {rload 30 lload 2e-10} 4]
+    list [regexp -all -line {^xdut[1-4] in out bias cas ret[1-4] cascode_cell$} $text] \
+        [regexp -all -line {^lgnd[1-4] ret[1-4] 0 2p$} $text] \
+        [regexp -line {^\.param .* ncell=4 rload=30 lload=2e-10 } $text] \
+        [regexp -line "^\\.include [file join $root benches cascode_cell standin.inc]\$" $text]
+} -result {4 4 1 1}
+
+tcltest::test characterise-deck-unknown-param {a parameter the deck does not set fails} -body {
+    characterise::deck $loadpull "* header" cell.spice {rsource 30} 1
+} -returnCodes error -result {deck: .param rsource found 0 times, once expected}
+
+tcltest::test characterise-deck-no-cell {a deck without its cell line fails} -body {
+    characterise::cells "vcc vcc 0 2\nlgnd ret 0 2p\n" 2
+} -returnCodes error -result {deck: one xdut and one lgnd line expected, found 'lgnd'}
+
+tcltest::test characterise-jobs-count {a job limit that is no count fails} -body {
+    characterise::main {cell.spice tech.tcl 30s}
+} -returnCodes error -result {jobs must be a count of at least 1, got '30s'}
+
+# the committed technology data
+tcltest::test characterise-tech-file {the committed tech file parses, was written by this generator and holds every figure} -body {
+    set text [characterise::read_file [file join $root tech sg13g2_cascode.tcl]]
+    set reader [interp create -safe]
+    $reader eval $text
+    set data [$reader eval {set sg13g2_cascode}]
+    interp delete $reader
+    set faults {}
+    if {[lindex [split $text \n] 0] ne [characterise::title]} {
+        lappend faults "first line is not the generator's title"
+    }
+    set expected {}
+    foreach corner [dict keys $toml_corners] {
+        lappend expected [list $corner 1]
+    }
+    lappend expected {slow_low 2} {slow_low 4}
+    foreach case $expected {
+        if {![dict exists $data corners {*}$case]} {
+            lappend faults "no entry $case"
+            continue
+        }
+        set entry [dict get $data corners {*}$case]
+        foreach name $characterise::figures {
+            if {![dict exists $entry $name]} {
+                lappend faults "$case: no $name"
+                continue
+            }
+            set value [dict get $entry $name]
+            set size [expr {$name in {zopt_ohm zin_ohm} ? 2 : 1}]
+            if {[llength $value] != $size || [lsearch -not [lmap part $value { string is double -strict $part }] 1] >= 0} {
+                lappend faults "$case: $name is '$value'"
+            }
+        }
+    }
+    set faults
+} -result {}
