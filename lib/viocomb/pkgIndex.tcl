@@ -1,1 +1,2 @@
 package ifneeded viocomb::passives 0.1 [list source [file join $dir passives.tcl]]
+package ifneeded viocomb::equations 0.1 [list source [file join $dir equations.tcl]]
