@@ -5,7 +5,7 @@ package require viocomb::passives
 namespace eval viocomb::equations {
     namespace export loadline scale module_zopt cell_count combined_power parallel \
         shunt_inductance series_inductance shunt_efficiency match_efficiency resonance \
-        pae_two_stage pae_cascade combining_efficiency least greatest zopt_error \
+        pae_two_stage pae_cascade combining_efficiency least greatest zopt_error loss_within \
         read_requirement check_requirement read_tech supply_range spiral_for rate
     variable pi [expr {acos(-1.0)}]
 
@@ -329,6 +329,13 @@ proc viocomb::equations::zopt_error {predicted simulated} {
         error "simulated: must not be zero"
     }
     expr {[mod [- $predicted $simulated]]/[mod $simulated]}
+}
+
+# shunt-spiral loss x = 1/eta - 1 against a simulation: 30 % with a floor of 0.02
+proc viocomb::equations::loss_within {predicted simulated} {
+    set predicted [number predicted $predicted]
+    set simulated [number simulated $simulated]
+    expr {abs($predicted - $simulated) <= max(0.3*abs($simulated), 0.02)}
 }
 
 # ---- requirement and technology data ----

@@ -1,0 +1,7 @@
+name     too_much_power
+band_ghz {29.5 30}
+psat_dbm 20
+gain_db  10
+pae_pct  15
+vcc_v    {2.2 2.6}
+load_ohm 50
