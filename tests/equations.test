@@ -181,7 +181,7 @@ tcltest::test equations-efficiency-points {at RA/wL = 2.65 the tabled Q of 12 an
         # RA/wL = 2.65 with wL = 1 ohm: 10 log(1/(1 + 2.65/12)) = -0.867 dB, 2.65/24 gives -0.455 dB
         set l [expr {1.0/$equations_test::w}]
         set db [expr {10*log10([viocomb::equations::shunt_efficiency 2.65 $l $q $equations_test::f])}]
-        puts [format "efficiency point Q %d: tool %.2f dB, thesis section 6.3 %.2f dB (not asserted)" $q $db $thesis]
+        puts [format "efficiency point Q %d: tool %.3f dB, thesis section 6.3 %.2f dB (not asserted)" $q $db $thesis]
         lappend result [format %.3f $db]
     }
     set result
