@@ -10,7 +10,7 @@ namespace eval equations_test {
 }
 
 # ok, or the value and what was expected
-proc equations_test::close {value expected fraction} {
+proc equations_test::near {value expected fraction} {
     if {[llength $expected] == 2} {
         set apart [viocomb::equations::zopt_error $value $expected]
     } else {
@@ -30,8 +30,8 @@ proc equations_test::slow_low {count} {
 # ---- the hand-comparison helper and its limit ----
 
 tcltest::test equations-close-past {the 0.1 % hand comparison passes 0.09 % and fails 0.11 %, real and complex} -body {
-    list [equations_test::close 1.0009 1.0 1e-3] [equations_test::close 1.0011 1.0 1e-3] \
-        [equations_test::close {100.09 0} {100 0} 1e-3] [equations_test::close {100 0.11} {100 0} 1e-3]
+    list [equations_test::near 1.0009 1.0 1e-3] [equations_test::near 1.0011 1.0 1e-3] \
+        [equations_test::near {100.09 0} {100 0} 1e-3] [equations_test::near {100 0.11} {100 0} 1e-3]
 } -result {ok {1.0011, expected 1.0} ok {100 0.11, expected 100 0}}
 
 # ---- load line (section 2.4.2) ----
@@ -39,15 +39,15 @@ tcltest::test equations-close-past {the 0.1 % hand comparison passes 0.09 % and 
 tcltest::test equations-loadline-hand {Zopt and Po of the slow_low cell's amplitudes, by hand} -body {
     # 1.595 V / 17.99 mA = 88.66 ohm; 0.5 x 1.595 x 0.01799 = 14.35 mW
     set line [viocomb::equations::loadline 1.595 17.99e-3]
-    list [equations_test::close [dict get $line zopt_ohm] {88.66 0} 1e-3] \
-        [equations_test::close [dict get $line po_w] 14.347e-3 1e-3]
+    list [equations_test::near [dict get $line zopt_ohm] {88.66 0} 1e-3] \
+        [equations_test::near [dict get $line po_w] 14.347e-3 1e-3]
 } -result {ok ok}
 
 tcltest::test equations-loadline-phasor {phasors give a complex Zopt and the real power only} -body {
     # (1 + j1) V over 10 mA is 100 + j100 ohm; 0.5 Re((1 + j1) 0.01) = 5 mW
     set line [viocomb::equations::loadline {1 1} 0.01]
-    list [equations_test::close [dict get $line zopt_ohm] {100 100} 1e-3] \
-        [equations_test::close [dict get $line po_w] 5e-3 1e-3]
+    list [equations_test::near [dict get $line zopt_ohm] {100 100} 1e-3] \
+        [equations_test::near [dict get $line po_w] 5e-3 1e-3]
 } -result {ok ok}
 
 tcltest::test equations-loadline-data {the load line of every corner's cell against the load-pull: Vmax/Imax within 2 % of |Zopt|, 0.5 Vmax Imax cos(arg Zopt) within 0.05 dB of Po} -body {
@@ -59,7 +59,7 @@ tcltest::test equations-loadline-data {the load line of every corner's cell agai
             set magnitude [math::complexnumbers::mod $zopt]
             set po [expr {[dict get $line po_w]*cos([math::complexnumbers::arg $zopt])}]
             set db [expr {10*log10($po/1e-3) - [dict get $cell po_dbm]}]
-            if {[equations_test::close [lindex [dict get $line zopt_ohm] 0] $magnitude 0.02] ne "ok" || abs($db) > 0.05} {
+            if {[equations_test::near [lindex [dict get $line zopt_ohm] 0] $magnitude 0.02] ne "ok" || abs($db) > 0.05} {
                 lappend result "$corner $count: [dict get $line zopt_ohm] against $magnitude ohm, Po off by $db dB"
             }
         }
@@ -68,7 +68,7 @@ tcltest::test equations-loadline-data {the load line of every corner's cell agai
 } -result {}
 
 tcltest::test equations-loadline-past {a load line 0.2 % off its hand figure fails the comparison} -body {
-    equations_test::close [expr {1.002*[lindex [dict get [viocomb::equations::loadline 1.595 17.99e-3] zopt_ohm] 0]}] 88.66 1e-3
+    equations_test::near [expr {1.002*[lindex [dict get [viocomb::equations::loadline 1.595 17.99e-3] zopt_ohm] 0]}] 88.66 1e-3
 } -match glob -result {*expected 88.66}
 
 tcltest::test equations-loadline-zero-current {a zero Imax fails, naming it} -body {
@@ -84,10 +84,10 @@ tcltest::test equations-loadline-garbled {a garbled Vmax fails, naming it} -body
 tcltest::test equations-scaling-hand {four cells: Po + 6.02 dB, Icc and Cout times 4, Zopt and Zin over 4, gain and efficiency kept} -body {
     set cell {po_dbm 10 gp_db 5 pae_pct 20 eff_pct 30 icc_ma 10 vmax_v 1.5 zopt_ohm {60 40} zin_ohm {20 -20} cout_ff 40}
     set four [viocomb::equations::scale $cell 4]
-    list [equations_test::close [dict get $four po_dbm] 16.0206 1e-3] [dict get $four gp_db] \
+    list [equations_test::near [dict get $four po_dbm] 16.0206 1e-3] [dict get $four gp_db] \
         [dict get $four pae_pct] [dict get $four eff_pct] [dict get $four vmax_v] \
-        [equations_test::close [dict get $four icc_ma] 40 1e-3] [equations_test::close [dict get $four cout_ff] 160 1e-3] \
-        [equations_test::close [dict get $four zopt_ohm] {15 10} 1e-3] [equations_test::close [dict get $four zin_ohm] {5 -5} 1e-3]
+        [equations_test::near [dict get $four icc_ma] 40 1e-3] [equations_test::near [dict get $four cout_ff] 160 1e-3] \
+        [equations_test::near [dict get $four zopt_ohm] {15 10} 1e-3] [equations_test::near [dict get $four zin_ohm] {5 -5} 1e-3]
 } -result {ok 5 20 30 1.5 ok ok ok ok}
 
 tcltest::test equations-scaling-module {at 64 cells the load of each of N modules follows Table 6.6 and doubles exactly with N} -body {
@@ -96,9 +96,9 @@ tcltest::test equations-scaling-module {at 64 cells the load of each of N module
     set previous {}
     foreach modules {4 8 16} tabled {{2.6 5.5} {5.2 11} {10.4 22}} {
         set zopt [viocomb::equations::module_zopt {41.6 88.3} 64 $modules]
-        lappend result [equations_test::close $zopt $tabled 0.01]
+        lappend result [equations_test::near $zopt $tabled 0.01]
         if {$previous ne ""} {
-            lappend result [equations_test::close [math::complexnumbers::/ $zopt $previous] {2 0} 1e-9]
+            lappend result [equations_test::near [math::complexnumbers::/ $zopt $previous] {2 0} 1e-9]
         }
         set previous $zopt
     }
@@ -135,7 +135,7 @@ tcltest::test equations-count-bad-efficiency {an efficiency above 1 fails, namin
 
 tcltest::test equations-combined-hand {equation 6.15: 31.6 mW x 8 x 8 x 0.64 = 1294 mW, 31.1 dBm} -body {
     set power [viocomb::equations::combined_power 31.6e-3 8 8 0.64]
-    list [equations_test::close $power 1.2943 1e-3] [format %.1f [expr {10*log10($power/1e-3)}]]
+    list [equations_test::near $power 1.2943 1e-3] [format %.1f [expr {10*log10($power/1e-3)}]]
 } -result {ok 31.1}
 
 # ---- the shunt spiral: parallel and series form, efficiency, resonance ----
@@ -145,12 +145,12 @@ tcltest::test equations-shunt-parallel-hand {four cells' Zopt 16.82 + j14.41 ohm
     # over 2 pi 29.75 GHz = 182.1 pH; series 14.41 ohm is 77.09 pH
     lassign [viocomb::equations::parallel {16.82 14.41} $equations_test::f] ra lp
     set ls [viocomb::equations::series_inductance {16.82 14.41} $equations_test::f]
-    list [equations_test::close $ra 29.166 1e-3] [equations_test::close $lp 182.1e-12 1e-3] \
-        [equations_test::close $ls 77.09e-12 1e-3] [equations_test::close [expr {$lp/$ls}] [expr {1 + (16.82/14.41)**2}] 1e-9]
+    list [equations_test::near $ra 29.166 1e-3] [equations_test::near $lp 182.1e-12 1e-3] \
+        [equations_test::near $ls 77.09e-12 1e-3] [equations_test::near [expr {$lp/$ls}] [expr {1 + (16.82/14.41)**2}] 1e-9]
 } -result {ok ok ok ok}
 
 tcltest::test equations-shunt-series-past {the series form is no substitute: 77.1 pH misses 182.1 pH by far more than 10 %} -body {
-    equations_test::close [viocomb::equations::series_inductance {16.82 14.41} $equations_test::f] \
+    equations_test::near [viocomb::equations::series_inductance {16.82 14.41} $equations_test::f] \
         [viocomb::equations::shunt_inductance {16.82 14.41} $equations_test::f] 0.10
 } -match glob -result {*expected*}
 
@@ -161,7 +161,7 @@ tcltest::test equations-shunt-capacitive {a load that needs a capacitor in paral
 tcltest::test equations-shunt-efficiency-hand {equation 6.14 at RA 29.17 ohm, 182.1 pH, Q 22.7: x = 0.0378, eta = 0.9636} -body {
     # wL = 34.04 ohm; 29.17 / (22.7 x 34.04) = 0.03775; 1/1.03775 = 0.96362
     set eta [viocomb::equations::shunt_efficiency 29.17 182.1e-12 22.7 $equations_test::f]
-    list [equations_test::close $eta 0.96362 1e-3] [equations_test::close [expr {1/$eta - 1}] 0.03775 1e-3]
+    list [equations_test::near $eta 0.96362 1e-3] [equations_test::near [expr {1/$eta - 1}] 0.03775 1e-3]
 } -result {ok ok}
 
 tcltest::test equations-shunt-efficiency-sense {a higher Q gives a higher efficiency, in both orders of the call} -body {
@@ -189,13 +189,13 @@ tcltest::test equations-efficiency-points {at RA/wL = 2.65 the tabled Q of 12 an
 
 tcltest::test equations-match-hand {equation 2.7: 29.16 to 50 ohm with Q 22.7 gives 0.9641, in either direction} -body {
     # ratio 1.7147, sqrt(0.7147) = 0.8454, 1/(1 + 0.8454/22.7) = 0.96410
-    list [equations_test::close [viocomb::equations::match_efficiency 29.16 50 22.7] 0.96410 1e-3] \
-        [equations_test::close [viocomb::equations::match_efficiency 50 29.16 22.7] 0.96410 1e-3]
+    list [equations_test::near [viocomb::equations::match_efficiency 29.16 50 22.7] 0.96410 1e-3] \
+        [equations_test::near [viocomb::equations::match_efficiency 50 29.16 22.7] 0.96410 1e-3]
 } -result {ok ok}
 
 tcltest::test equations-resonance-hand {182.1 pH with four cells' 154.8 fF resonates at 29.98 GHz} -body {
     # 1/(2 pi sqrt(182.1e-12 x 154.76e-15)) = 1/(2 pi x 5.3086e-12) = 29.98 GHz
-    equations_test::close [viocomb::equations::resonance 182.1e-12 154.76e-15] 29.980e9 1e-3
+    equations_test::near [viocomb::equations::resonance 182.1e-12 154.76e-15] 29.980e9 1e-3
 } -result ok
 
 tcltest::test equations-resonance-bad {a zero capacitance fails, naming it} -body {
@@ -211,9 +211,9 @@ tcltest::test equations-lo4-trend {Im(Zopt)/w of Table 6.6 at 30 GHz gives 30, 6
         set l [viocomb::equations::series_inductance $zopt 30e9]
         puts [format "Lo4 at %s ohm: %.1f pH series form (Table 6.6 %.0f pH), %.1f pH parallel form" \
             $zopt [expr {$l*1e12}] [expr {$tabled*1e12}] [expr {[viocomb::equations::shunt_inductance $zopt 30e9]*1e12}]]
-        lappend result [equations_test::close $l $tabled 0.05]
+        lappend result [equations_test::near $l $tabled 0.05]
         if {$previous ne ""} {
-            lappend result [equations_test::close [expr {$l/$previous}] 2.0 0.01]
+            lappend result [equations_test::near [expr {$l/$previous}] 2.0 0.01]
         }
         set previous $l
     }
@@ -221,23 +221,23 @@ tcltest::test equations-lo4-trend {Im(Zopt)/w of Table 6.6 at 30 GHz gives 30, 6
 } -result {ok ok ok ok ok}
 
 tcltest::test equations-lo4-past {an Lo4 5.5 % off the table and a ratio of 2.03 fail their limits} -body {
-    list [equations_test::close [expr {1.055*30e-12}] 30e-12 0.05] [equations_test::close 2.03 2.0 0.01]
+    list [equations_test::near [expr {1.055*30e-12}] 30e-12 0.05] [equations_test::near 2.03 2.0 0.01]
 } -match glob -result {{*expected 30e-12} {2.03, expected 2.0}}
 
 # ---- PAE of cascaded blocks and combining efficiency ----
 
 tcltest::test equations-pae-two-stage-hand {equation 2.8: stages of 30 % and 40 % PAE and 10 dB each give 38.82 %} -body {
     # Pin 1, 10 and 100 mW; PDC 9/0.3 = 30 and 90/0.4 = 225 mW; 99/255 = 0.38824
-    equations_test::close [viocomb::equations::pae_two_stage 0.3 10 0.4 10] 0.388235 1e-3
+    equations_test::near [viocomb::equations::pae_two_stage 0.3 10 0.4 10] 0.388235 1e-3
 } -result ok
 
 tcltest::test equations-pae-cascade-hand {equation 6.2 with networks: split 0.9, 10 and 10 at 50 %, networks 0.8 and 0.5 give 21.60 %} -body {
     # Pin 1 mW, 0.9 mW into PM1, 9 mW out (18 mW DC), 7.2 mW into PM2, 72 mW out (144 mW DC), 36 mW out
-    equations_test::close [viocomb::equations::pae_cascade {{10 0.5 0.8} {10 0.5 0.5}} 0.9] [expr {35.0/162}] 1e-3
+    equations_test::near [viocomb::equations::pae_cascade {{10 0.5 0.8} {10 0.5 0.5}} 0.9] [expr {35.0/162}] 1e-3
 } -result ok
 
 tcltest::test equations-pae-forms-agree {equation 6.2 with each stage's output efficiency PAE/(1 - 1/G) gives the figure of 2.8} -body {
-    equations_test::close [viocomb::equations::pae_cascade [list [list 10 [expr {0.3/0.9}] 1] [list 10 [expr {0.4/0.9}] 1]]] \
+    equations_test::near [viocomb::equations::pae_cascade [list [list 10 [expr {0.3/0.9}] 1] [list 10 [expr {0.4/0.9}] 1]]] \
         [viocomb::equations::pae_two_stage 0.3 10 0.4 10] 1e-9
 } -result ok
 
@@ -253,9 +253,9 @@ tcltest::test equations-pae-garbled-block {a block without its network gain fail
 } -returnCodes error -result {block: expected {gain efficiency network_gain}, got '10 0.5'}
 
 tcltest::test equations-combining-hand {equal inputs (3.4 to 3.10): 25 and 100 ohm on a 50 ohm load line give 0.5 each, a match gives the intrinsic 0.9} -body {
-    list [equations_test::close [viocomb::equations::combining_efficiency 25 50] 0.5 1e-9] \
-        [equations_test::close [viocomb::equations::combining_efficiency 100 50] 0.5 1e-9] \
-        [equations_test::close [viocomb::equations::combining_efficiency {30 40} {30 40} 0.9] 0.9 1e-9]
+    list [equations_test::near [viocomb::equations::combining_efficiency 25 50] 0.5 1e-9] \
+        [equations_test::near [viocomb::equations::combining_efficiency 100 50] 0.5 1e-9] \
+        [equations_test::near [viocomb::equations::combining_efficiency {30 40} {30 40} 0.9] 0.9 1e-9]
 } -result {ok ok ok}
 
 tcltest::test equations-combining-bad {a load without resistance fails} -body {
@@ -459,3 +459,24 @@ tcltest::test equations-command-impossible {too much power stops the command, na
 tcltest::test equations-command-missing {a missing requirement file stops the command} -body {
     equations_test::command [file join $equations_test::cases no_such_requirement.tcl]
 } -match glob -result {1 {viocomb: *no_such_requirement.tcl: cannot be read}}
+
+# ---- the technology data ----
+
+proc equations_test::tech_copy {name edit} {
+    set text [viocomb::equations::read_file [file join $::root tech sg13g2_cascode.tcl]]
+    set folder [file join $::root build tests equations_tech_$name]
+    file mkdir $folder
+    set file [file join $folder sg13g2_cascode.tcl]
+    set channel [open $file w]
+    puts -nonewline $channel [string map $edit $text]
+    close $channel
+    return $file
+}
+
+tcltest::test equations-tech-missing-figure {technology data whose cell lacks Cout fails, naming the corner and the figure} -body {
+    viocomb::equations::read_tech [equations_test::tech_copy missing {"cout_ff 38.69" ""}]
+} -returnCodes error -match glob -result {technology data *: corner slow_low has no cout_ff}
+
+tcltest::test equations-tech-garbled {technology data cut short fails} -body {
+    viocomb::equations::read_tech [equations_test::tech_copy garbled {"slow_low \{" "slow_low \{\{"}]
+} -returnCodes error -match glob -result {technology data *}
