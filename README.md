@@ -15,6 +15,8 @@ From the project's root, on a machine with the tools and the kit of the table un
 
 `make` and `make test` write only under build/. A cell with a spiral is signed off on the project's own RC extraction (`make extracted`, into build/rc/), because Magic cannot extract inductor2. CI runs `.ci/run`, which installs the Debian packages a new machine lacks and then runs `make test`.
 
+`bin/viocomb equations specs/vsat_driver.tcl` prints the tool's equation figures for the VSAT driver's requirement beside the technology data: the reference cell at every corner, and for 1, 2, 4 and 8 cells the predicted Zopt against the load-pull, the shunt spiral in parallel and series form, its efficiency, the resonance and the combined power (doc/tool.rst). A requirement is a Tcl dict under specs/.
+
 `make characterise` runs the load-pull of the reference cell at every corner, and of two and four cells at slow_low, and rewrites the committed technology data tech/sg13g2_cascode.tcl that the tool reads (doc/characterisation.rst); it takes about 30 minutes with three runs at once and is not part of `make test`.
 
 `make mismatch` runs after `make` and prints the spread of the extracted cascode cell over mismatch samples at typical_low (Ic, S21, S11, mu, Psat and PAE), with seeds 7301 to 7340 (20 for the power bench) and at most `JOBS` ngspice runs at once (default 4).
