@@ -1,2 +1,3 @@
 package ifneeded viocomb::passives 0.1 [list source [file join $dir passives.tcl]]
 package ifneeded viocomb::equations 0.1 [list source [file join $dir equations.tcl]]
+package ifneeded viocomb::classifier 0.1 [list source [file join $dir classifier.tcl]]
