@@ -12,7 +12,7 @@ layouts := $(cells:%=build/gds/%.gds)
 spiral_cells := spiral_cell
 extracted := $(spiral_cells:%=build/rc/%.spice)
 
-.PHONY: all schematic netlist layout extracted vias signoff-cells signoff-driver mismatch characterise tcltest test pending clean
+.PHONY: all schematic netlist layout extracted vias signoff-cells signoff-driver mismatch characterise fixtures tcltest test pending clean
 
 JOBS ?= 4
 
@@ -63,6 +63,12 @@ mismatch:
 # load-pull of the reference cell into the committed technology data, on the netlist of the cells sign-off
 characterise: signoff-cells
 	tclsh benches/characterise/characterise.tcl build/signoff/cells/netlists/cascode_cell.spice tech/sg13g2_cascode.tcl $(JOBS)
+
+# the classifier's Touchstone fixtures are committed; this rewrites them with scikit-rf
+fixtures:
+	test -x build/venv/bin/python || python3 -m venv build/venv
+	build/venv/bin/pip install -q scikit-rf
+	build/venv/bin/python tests/fixtures/make_combiners.py
 
 tcltest:
 	tclsh tests/all.tcl

@@ -130,6 +130,9 @@ proc viocomb::classifier::read_touchstone {file ports} {
             lappend numbers [value $where $token [expr {[dict get $options format] eq "db"}]]
         }
         set before [llength $block]
+        if {$before == 0} {
+            set start $where
+        }
         lappend block {*}$numbers
         set after [llength $block]
         if {$after > $block_values} {
@@ -146,7 +149,7 @@ proc viocomb::classifier::read_touchstone {file ports} {
         if {$after == $block_values} {
             set frequency [expr {[lindex $block 0]*[dict get $units [dict get $options unit]]}]
             if {[llength $frequencies] && $frequency <= [lindex $frequencies end]} {
-                error "$where: frequency [lindex $block 0] is not above the one before"
+                error "$start: frequency [lindex $block 0] is not above the one before"
             }
             lappend frequencies $frequency
             lappend matrices [matrix [lrange $block 1 end] $ports [dict get $options format]]
