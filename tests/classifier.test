@@ -196,6 +196,16 @@ tcltest::test classifier-ngspice-missing {missing ngspice output fails} -body {
 tcltest::test classifier-ngspice-skrf {the tree's S-matrix at 30 GHz from ngspice within 0.1 dB and 1 degree of scikit-rf's} -body {
     set ngspice [lindex [dict get [viocomb::classifier::read $classifier_output(combiner_tree)] matrices] 2]
     set skrf [lindex [dict get [viocomb::classifier::read [file join $classifier_test::fixtures combiner_tree.s5p]] matrices] 2]
+    set db 0.0
+    set deg 0.0
+    foreach ngspice_row $ngspice skrf_row $skrf {
+        foreach a $ngspice_row b $skrf_row {
+            set apart [viocomb::classifier::difference $a $b]
+            set db [expr {max($db, [dict get $apart db])}]
+            set deg [expr {max($deg, [dict get $apart deg])}]
+        }
+    }
+    puts [format "tree at 30 GHz, ngspice against scikit-rf: greatest difference %.2g dB, %.2g deg" $db $deg]
     classifier_test::compare $ngspice $skrf
 } -result {}
 
@@ -296,6 +306,13 @@ tcltest::test classifier-negligible-past {near-zero reflections 0.0099 apart are
             [list [list 1 1 [classifier_test::polar $magnitude 45]]]]] symmetric
     }
 } -result {1 0}
+
+tcltest::test classifier-zero-past {magnitudes under 1e-9 have no phase and count as zero in dB, 2e-9 against 1e-9 is 6.02 dB} -body {
+    lmap pair {{{1e-10 0} {0 -1e-12}} {{1e-10 0} {0.5 0}} {{2e-9 0} {0 1e-9}}} {
+        set apart [viocomb::classifier::difference {*}$pair]
+        list [format %.2f [dict get $apart db]] [format %.1f [dict get $apart deg]]
+    }
+} -result {{0.00 0.0} {inf 0.0} {6.02 90.0}}
 
 tcltest::test classifier-isolation-past {couplings at -20.1 dB are isolated, at -19.9 dB not} -body {
     lmap db {-20.1 -19.9} {

@@ -13,6 +13,9 @@ namespace eval viocomb::classifier {
 
     variable isolation_db -20.0
 
+    # magnitudes under -180 dB are the rounding noise of an exact zero and have no phase
+    variable zero 1e-9
+
     # a spread of 0.02 moves the port voltage a (1 + gamma) of a near-matched combiner
     # by less than 0.2 dB and 1.2 degrees
     variable operation 0.02
@@ -256,16 +259,16 @@ proc viocomb::classifier::difference {a b} {
     variable magnitude_db
     variable phase_deg
     variable negligible
+    variable zero
     set ma [mod $a]
     set mb [mod $b]
-    if {$ma == 0 && $mb == 0} {
-        set db 0.0
-    } elseif {$ma == 0 || $mb == 0} {
-        set db Inf
+    if {$ma < $zero || $mb < $zero} {
+        set db [expr {$ma < $zero && $mb < $zero ? 0.0 : Inf}]
+        set deg 0.0
     } else {
         set db [expr {abs(20*log10($ma/$mb))}]
+        set deg [expr {abs(fmod([arg $a]*180/acos(-1) - [arg $b]*180/acos(-1) + 540.0, 360.0) - 180)}]
     }
-    set deg [expr {abs(fmod([arg $a]*180/acos(-1) - [arg $b]*180/acos(-1) + 540.0, 360.0) - 180)}]
     set distance [mod [- $a $b]]
     set excess [expr {min($distance/$negligible, max($db/$magnitude_db, $deg/$phase_deg))}]
     dict create db $db deg $deg distance $distance excess $excess
