@@ -44,7 +44,7 @@ First review
      - A star of four cells in a row has outer branches one pitch longer, about 4 degrees, and a mirror XOR passes it.
      - medium
      - The explorer rates a star with its branch spread, and the layout check measures every branch length.
-     - Not built yet: viocomb:tool:explorer, viocomb:layout:symmetry.
+     - tests/classifier.test: the star with outer branches 4 degrees longer and the tree with one branch 3.5 degrees (50 um) longer are labelled asymmetric and odd-mode from their S-matrices in ngspice and scikit-rf (classifier-spice-combiner_star, classifier-skrf-combiner_tree_lengthened). The explorer's rating of the star and the layout symmetry check are not built yet (viocomb:tool:explorer, viocomb:layout:symmetry).
    * - 7
      - Faults that need not fail: a doubled shunt spiral may drop S21 by only 0.2 dB, and an inverted Zopt scaling changes nothing when the reference is the whole group.
      - medium

@@ -17,6 +17,8 @@ From the project's root, on a machine with the tools and the kit of the table un
 
 `bin/viocomb equations specs/vsat_driver.tcl` prints the tool's equation figures for the VSAT driver's requirement beside the technology data: the reference cell at every corner, and for 1, 2, 4 and 8 cells the predicted Zopt against the load-pull, the shunt spiral in parallel and series form, its efficiency, the resonance and the combined power (doc/tool.rst). A requirement is a Tcl dict under specs/.
 
+`bin/viocomb classify [-output PORT] FILE` labels a combiner from its S-matrix (a Touchstone .sNp file or an ngspice wrdata file of an sp run) as symmetric or not, input-isolated or not, and even-mode or odd-mode (doc/classifier.rst).
+
 `make characterise` runs the load-pull of the reference cell at every corner, and of two and four cells at slow_low, and rewrites the committed technology data tech/sg13g2_cascode.tcl that the tool reads (doc/characterisation.rst); it takes about 30 minutes with three runs at once and is not part of `make test`.
 
 `make mismatch` runs after `make` and prints the spread of the extracted cascode cell over mismatch samples at typical_low (Ic, S21, S11, mu, Psat and PAE), with seeds 7301 to 7340 (20 for the power bench) and at most `JOBS` ngspice runs at once (default 4).
@@ -37,6 +39,7 @@ From the project's root, on a machine with the tools and the kit of the table un
 | xschem, ngspice 45, KLayout with the kit's SG13_dev PCells, Magic, Netgen, OpenVAF, signoff | installed on the machine and on its PATH; no registry serves them, and .ci/run stops when one is missing |
 | IHP SG13G2 kit | $PDK_ROOT/ihp-sg13g2 (default /opt/pdk) |
 | tclsh 8.6 with tcltest, tcllib, make | Debian (tcl8.6, tcllib, make) |
-| CACE and scikit-rf | PyPI, in a virtual environment that .ci/run will make once the datasheet and the classifier need them; not used yet |
+| scikit-rf | PyPI, only for `make fixtures`, which makes build/venv, installs scikit-rf and rewrites the committed Touchstone fixtures of the classifier's tests; `make test` and CI read the committed files and run no Python |
+| CACE | PyPI, in a virtual environment that .ci/run will make once the datasheet needs it; not used yet |
 
 Every package named by the plan is served here, so no substitute is used.
