@@ -5,7 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-cells := cascode_cell spiral_cell
+cells := cascode_cell spiral_cell bias_chain
 netlists := $(cells:%=build/netlist/%.spice)
 layouts := $(cells:%=build/gds/%.gds)
 # cells with spirals, which sign off on the project's own extraction
@@ -56,9 +56,9 @@ signoff-cells: netlist layout extracted
 signoff-driver:
 	signoff run signoff/vsat_driver.toml
 
-# spread of the extracted cell, from the netlist of the last cells sign-off
+# spread of the extracted cell on the extracted bias chain, from the netlists of the last cells sign-off
 mismatch:
-	tclsh benches/cascode_cell/mismatch.tcl build/signoff/cells/netlists/cascode_cell.spice 7301 40 20 $(JOBS)
+	tclsh benches/cascode_cell/mismatch.tcl "build/signoff/cells/netlists/cascode_cell.spice build/signoff/cells/netlists/bias_chain.spice" 7301 40 20 $(JOBS)
 
 tcltest:
 	tclsh tests/all.tcl

@@ -11,22 +11,27 @@ proc loop::read_file {file} {
     return $text
 }
 
-# the bypass is the one cap_cmim whose top plate is on the cas net
+# the bypass is the one cap_cmim of the cascode cell whose top plate is on the cas net
 proc loop::insert {netlist inductance} {
     set lines [split $netlist \n]
     set found {}
     set index 0
+    set inside 0
     foreach line $lines {
-        if {[regexp -nocase {^x\S*\s+(cas(?:__\S+)?)\s+(\S+)\s+cap_cmim\s} $line -> top bottom]} {
+        if {[regexp -nocase {^\.subckt\s+(\S+)} $line -> name]} {
+            set inside [string equal -nocase $name cascode_cell]
+        } elseif {[regexp -nocase {^\.ends} $line]} {
+            set inside 0
+        } elseif {$inside && [regexp -nocase {^x\S*\s+(cas(?:__\S+)?)\s+(\S+)\s+cap_cmim\s} $line -> top bottom]} {
             lappend found $index $bottom
         }
         incr index
     }
     if {[llength $found] == 0} {
-        error "no cap_cmim with its top plate on cas"
+        error "no cap_cmim with its top plate on cas in cascode_cell"
     }
     if {[llength $found] > 2} {
-        error "[expr {[llength $found] / 2}] cap_cmim devices on cas; one bypass is expected"
+        error "[expr {[llength $found] / 2}] cap_cmim devices on cas in cascode_cell; one bypass is expected"
     }
     lassign $found index bottom
     set line [lindex $lines $index]
@@ -38,8 +43,6 @@ proc loop::insert {netlist inductance} {
 proc loop::deck {sp_deck header netlist} {
     set lines [split [read_file $sp_deck] \n]
     set body [join [lrange $lines 1 end] \n]
-    set standin [file join [file dirname [file normalize $sp_deck]] standin.inc]
-    set body [string map [list ".include standin.inc" ".include $standin"] $body]
     return "[lindex $lines 0] with the bypass loop inductance\n.include $header\n.include $netlist\n$body\n"
 }
 

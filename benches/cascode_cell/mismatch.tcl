@@ -60,26 +60,28 @@ proc mismatch::parse {log names} {
 
 proc mismatch::header {models seed} {
     set lines {}
-    foreach {file section} {cornerRES.lib res_typ_mismatch cornerCAP.lib cap_typ_mismatch cornerHBT.lib hbt_typ_mismatch} {
+    foreach {file section} {cornerMOSlv.lib mos_tt_mismatch cornerRES.lib res_typ_mismatch cornerCAP.lib cap_typ_mismatch cornerHBT.lib hbt_typ_mismatch} {
         lappend lines ".lib [file join $models $file] $section"
     }
     lappend lines ".option seed=$seed" ".temp 27" ".param vdd=2.2"
     join $lines \n
 }
 
-proc mismatch::deck {bench_deck models netlist seed} {
+# the cell's netlist and the bias chain's, which the decks instantiate
+proc mismatch::deck {bench_deck models netlists seed} {
     set lines [split [read_file $bench_deck] \n]
-    set standin [file join [file dirname [file normalize $bench_deck]] standin.inc]
-    set body [string map [list ".include standin.inc" ".include $standin"] [join [lrange $lines 1 end] \n]]
-    return "[lindex $lines 0], mismatch seed $seed\n[header $models $seed]\n.include [file normalize $netlist]\n$body\n"
+    set includes [lmap netlist $netlists { string cat ".include " [file normalize $netlist] }]
+    return "[lindex $lines 0], mismatch seed $seed\n[header $models $seed]\n[join $includes \n]\n[join [lrange $lines 1 end] \n]\n"
 }
 
-proc mismatch::run {root base netlist first count power_count jobs} {
+proc mismatch::run {root base netlists first count power_count jobs} {
     variable figures
     set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
     set spiceinit [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]
-    if {![file readable $netlist]} {
-        error "no extracted netlist at $netlist; run the cells sign-off first"
+    foreach netlist $netlists {
+        if {![file readable $netlist]} {
+            error "no extracted netlist at $netlist; run the cells sign-off first"
+        }
     }
     file delete -force $base
     set folders {}
@@ -89,7 +91,7 @@ proc mismatch::run {root base netlist first count power_count jobs} {
             set folder [file join $base ${bench}_$seed]
             file mkdir $folder
             set channel [open [file join $folder run.sp] w]
-            puts $channel [deck [file join $root benches cascode_cell $bench.sp] $models $netlist $seed]
+            puts $channel [deck [file join $root benches cascode_cell $bench.sp] $models $netlists $seed]
             close $channel
             file copy $spiceinit $folder
             lappend folders $folder
@@ -118,9 +120,9 @@ proc mismatch::run {root base netlist first count power_count jobs} {
 }
 
 proc mismatch::main {argv} {
-    lassign $argv netlist first count power_count jobs
+    lassign $argv netlists first count power_count jobs
     set root [pwd]
-    set values [run $root [file join $root build mismatch] $netlist $first $count $power_count $jobs]
+    set values [run $root [file join $root build mismatch] $netlists $first $count $power_count $jobs]
     puts [format "%-14s %8s %10s %10s %10s %10s" figure samples mean sigma least greatest]
     dict for {name list} $values {
         set s [statistics $list]

@@ -1,7 +1,6 @@
 cascode_cell power sweep at 29.75 GHz
 * the source is matched to the cell's input and the output capacitance is resonated, so the
 * collector sees the intended 120 ohm at the typical corner; match and load are ideal bench elements
-.include standin.inc
 .param f0=29.75e9 periods=30 steps=14 rload=120 lshunt=1.279n lmatch=217p cmatch=123f
 .csparam f0={f0} periods={periods} steps={steps} rload={rload}
 vcc vcc 0 {vdd}
@@ -13,7 +12,16 @@ rsource source match 50
 cmatch match 0 {cmatch}
 lmatch match in {lmatch}
 xdut in out bias cas ret cascode_cell
-xbias feed cas bias_standin
+xchain iref chain_vcc feed cas 0 bias_chain
+iiref 0 iref 100u
+vchain chain_vcc 0 {vdd}
+vcompanion companion_vcc 0 {vdd}
+xcompanion1 in1 companion_vcc feed cas 0 cascode_cell
+xcompanion2 in2 companion_vcc feed cas 0 cascode_cell
+xcompanion3 in3 companion_vcc feed cas 0 cascode_cell
+rin1 in1 0 50
+rin2 in2 0 50
+rin3 in3 0 50
 vbias feed bias 0
 lgnd ret 0 2p
 

@@ -1,12 +1,20 @@
 cascode_cell s-parameters and mu, 1 to 100 GHz
-.include standin.inc
 vcc vcc 0 {vdd}
 lchoke vcc out 1u
 cblock out p2 1n
 vp1 in 0 dc 0 ac 1 portnum 1 z0 50
 vp2 p2 0 dc 0 ac 1 portnum 2 z0 50
 xdut in out bias cas ret cascode_cell
-xbias bias cas bias_standin
+xchain iref chain_vcc bias cas 0 bias_chain
+iiref 0 iref 100u
+vchain chain_vcc 0 {vdd}
+vcompanion companion_vcc 0 {vdd}
+xcompanion1 in1 companion_vcc bias cas 0 cascode_cell
+xcompanion2 in2 companion_vcc bias cas 0 cascode_cell
+xcompanion3 in3 companion_vcc bias cas 0 cascode_cell
+rin1 in1 0 50
+rin2 in2 0 50
+rin3 in3 0 50
 lgnd ret 0 2p
 
 .control
