@@ -1,7 +1,7 @@
 Cascode cell
 ============
 
-``cascode_cell`` is the unit of the VSAT driver: a common-emitter npn13G2 under a common-base npn13G2, each with eight emitters, at about 9 mA. Four cells are combined at the driver's output, where about 30 ohm at the combining node gives each cell its 120 ohm load. The cascode base sits on a fixed 1.7 V reference, so the common-emitter Vce stays near 0.8 V at every VCC and the supply range goes to the collector swing.
+``cascode_cell`` is the unit of the VSAT driver: a common-emitter npn13G2 under a common-base npn13G2, each with eight emitters, at about 9 mA. Four cells are combined at the driver's output, where about 30 ohm at the combining node gives each cell its 120 ohm load. The cascode base sits on the bias chain's cascode-base reference of about 1.63 V, which does not track VCC, so the common-emitter Vce stays near 0.76 V at every VCC and the supply range goes to the collector swing.
 
 The ground port is named vss, not gnd, because ngspice takes any node named gnd for node 0, even a subcircuit port, and a bench could then put no inductance in the cell's ground return.
 
@@ -25,7 +25,7 @@ Ports
      - base bias line from the beta helper of the bias chain, through the ballast R1
    * - cas
      - input
-     - cascode-base reference, 1.7 V, bypassed in the cell by C3
+     - cascode-base reference from the bias chain, about 1.63 V, bypassed in the cell by C3
    * - vss
      - ground
      - closed Metal1 ring over ptap, emitter return and substrate
@@ -78,7 +78,7 @@ The sizes live in ``cells/cascode_cell.params``. The layout script reads them, a
 Benches
 -------
 
-The benches are plain ngspice decks under ``benches/cascode_cell``. The bias chain is not built yet, so a stand-in feeds the cell: a copy of Q1 and R1, fed 9.2 mA, drives the bias line through an ideal beta helper, and an ideal 1.7 V source drives cas through 200 ohm. Every bench holds 2 pH between the cell's ground and the bench ground, for the ring's joint to the driver's ground plane.
+The benches are plain ngspice decks under ``benches/cascode_cell``. The cell takes its bias and cas lines from the bias chain (``bias_chain``, described in Bias chain), fed 100 uA at IREF, and three more cells load the lines as in the driver. The chain and the three other cells have supplies of their own, so the figures stay those of the cell. Every bench holds 2 pH between the cell's ground and the bench ground, for the ring's joint to the driver's ground plane.
 
 .. list-table::
    :header-rows: 1
@@ -114,7 +114,7 @@ Current density
 
 Under drive the average current of the cell rises well above its 9 mA quiescent current, so every wire and via on the DC paths is sized for the average current at the top of the power sweep (+6 dBm). The ratings are those of the SG13G2 Process Specification, section 2.15 (Maximum Current Densities), for 11 years at 105 C: Metal1 1 mA/um, Metal2 to Metal5 2 mA/um, TopMetal1 15 mA/um, TopMetal2 16 mA/um, 0.4 mA per Via1 to Via4, 1.4 mA per TopVia1 and 10 mA per TopVia2. The contacts, vias and straps inside the npn13G2 cells are the PCell's own and are not resized.
 
-The currents below are the power bench's figures on the extracted netlist of the final layout, from the run ``make test`` (``signoff run signoff/cells.toml``); ``signoff sim signoff/cells.toml power`` gives the same. The mid link carries the vss return less the bias current.
+The currents below are the power bench's figures on the extracted netlist of the final layout with the bias stand-in, from the run ``make test`` (``signoff run signoff/cells.toml``) before the bias chain was built. The mid link carries the vss return less the bias current. On the chain the top step draws less at fast_high (20.9 mA into out) and at most 23.3 mA into out, at fast_low, so the sizing below still holds.
 
 .. list-table::
    :header-rows: 1
@@ -330,12 +330,12 @@ Three measures narrow it. Each costs something at high drive, where the average 
      - none on the area spread; it keeps the mean on its design value over corners, because the ballast drop then moves the reference and the cell alike
      - the match holds at quiescence only, since the cells' base current rises under drive and the reference's does not; the beta helper must source the base current of four driven cells
 
-The bias chain is where these measures land. Until it is built, the cell benches keep the stand-in with a single Nx = 8 reference and the 1.07 kohm ballast.
+The bias chain takes the second and third measures, with a reference of two unit instances, the most that its current budget allows, and a ballast of four times R1 (Bias chain, section Current spread). The figures above are those of the stand-in that biased the cell before the chain was built, a single Nx = 8 reference with the 1.07 kohm ballast and an ideal beta helper. On the chain, the stretch row ic_spread reads 0.113 on seeds 1 to 40 (run ``make test``), against 0.109 on the stand-in, because the chain's mirrors add their own mismatch to the halved share of the reference.
 
 Results
 -------
 
-Extracted RC netlist of the final layout, bias stand-in, from the run ``make test`` (``signoff run signoff/cells.toml``, SIGNOFF PASS). Gain is the power bench's transducer gain at -20 dBm with the matched source; S21 is into 50 ohm.
+Extracted RC netlists of the final layout and of the bias chain, from the run ``make test`` (``signoff run signoff/cells.toml``, SIGNOFF PASS). Gain is the power bench's transducer gain at -20 dBm with the matched source; S21 is into 50 ohm.
 
 .. list-table::
    :header-rows: 1
@@ -352,70 +352,72 @@ Extracted RC netlist of the final layout, bias stand-in, from the run ``make tes
      - CE Vce peak (V)
      - CB Vcb peak (V)
    * - typical
-     - 9.01
-     - 0.82
-     - 1.076
+     - 8.94
+     - 0.76
+     - 1.057
      - 1.020
-     - 11.5
-     - 15.1
+     - 11.9
+     - 15.7
      - 11.6
-     - 29.5
-     - 1.33
-     - 2.46
+     - 30.6
+     - 1.08
+     - 2.81
    * - typical_low
-     - 9.01
-     - 0.82
-     - 1.075
-     - 1.019
-     - 11.5
-     - 15.1
+     - 8.55
+     - 0.76
+     - 1.058
+     - 1.021
+     - 11.8
+     - 15.6
      - 11.0
-     - 29.5
-     - 1.33
-     - 2.20
+     - 30.6
+     - 1.16
+     - 2.57
    * - slow_low
-     - 8.97
-     - 0.80
-     - 1.086
-     - 1.026
-     - 10.4
-     - 14.0
+     - 8.27
+     - 0.75
+     - 1.078
+     - 1.030
+     - 10.7
+     - 14.5
      - 10.2
-     - 26.9
-     - 1.27
-     - 1.96
+     - 28.4
+     - 1.10
+     - 2.24
    * - slow_high
-     - 8.98
-     - 0.81
-     - 1.090
-     - 1.026
-     - 10.5
-     - 14.0
+     - 8.94
+     - 0.76
+     - 1.078
+     - 1.029
      - 10.9
-     - 25.2
-     - 1.27
-     - 2.43
+     - 14.7
+     - 10.9
+     - 25.7
+     - 1.05
+     - 2.74
    * - fast_low
-     - 9.06
-     - 0.84
-     - 1.059
-     - 1.024
-     - 12.7
-     - 16.2
+     - 8.79
+     - 0.76
+     - 1.045
+     - 1.020
+     - 13.0
+     - 16.8
      - 11.7
-     - 31.8
-     - 1.41
-     - 2.47
+     - 32.2
+     - 1.22
+     - 2.90
    * - fast_high
-     - 9.08
-     - 0.84
-     - 1.062
-     - 1.026
-     - 12.7
-     - 16.2
-     - 12.9
-     - 32.1
-     - 1.39
-     - 3.03
+     - 9.25
+     - 0.78
+     - 1.048
+     - 1.022
+     - 13.1
+     - 16.9
+     - 12.3
+     - 31.1
+     - 1.04
+     - 3.43
+
+On the stand-in (an ideal 1.7 V cas source through 200 ohm and an ideal beta helper) the same cell gave mu from 1.059 to 1.090, mu with the loop from 1.0195 to 1.026 and Psat of 10.2 dBm at slow_low. The chain's lower cas lowers the common-emitter Vce and its peak (1.41 V at fast_low on the stand-in), and mu with the loop comes out a little higher on the chain.
 
 The limits are those of ``signoff/cells.toml``: mu above 1 with and without the loop, CE Vce peak under 1.6 V, CB Vcb peak at most 5.1 V, Psat at least 9.5 dBm at slow_low, and Ic at most 9.5 mA as a stretch row. The cell measures 89.2 x 47.3 um (4223 um2).

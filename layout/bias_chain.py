@@ -105,19 +105,19 @@ def boxes(cell, layer, x, y):
     return found
 
 
-# pins: net, Metal2 pad (x1, y1, x2, y2) and the riser's x inside it
+# pins: net, Metal2 pad (x1, y1, x2, y2), the riser's x inside it and the riser's widest width
 pins = []
 
 
-def pin(net, pad, riser_x):
+def pin(net, pad, riser_x, widest=1.5):
     rect('M2', *pad)
-    pins.append((net, pad, riser_x))
+    pins.append((net, pad, riser_x, widest))
 
 
-def m1_pad(net, x1, y1, x2, y2, riser_x):
+def m1_pad(net, x1, y1, x2, y2, riser_x, widest=1.5):
     rect('M1', x1, y1, x2, y2)
     vias('V1', x1, y1, x2, y2)
-    pin(net, (x1, y1, x2, y2), riser_x)
+    pin(net, (x1, y1, x2, y2), riser_x, widest)
 
 
 # a multi-finger MOS: sources to a Metal1 bar below, drains to a Metal2 bar across the
@@ -147,7 +147,8 @@ def mos(kind, name, x, drain, gate, source, wide=False):
         centre = (a + b) / 2
         rect('M1', centre - 0.155, middle - height / 2, centre + 0.155, middle + height / 2)
         vias('V1', centre - 0.155, middle - height / 2, centre + 0.155, middle + height / 2)
-    drain_bar = (drains[0][0] - 0.1, middle - height / 2, right + 1.4, middle + height / 2)
+    reach = 2.0 if wide else 1.4
+    drain_bar = (drains[0][0] - 0.1, middle - height / 2, right + reach, middle + height / 2)
 
     # gates
     gate_low = y + finger + 0.18
@@ -155,18 +156,19 @@ def mos(kind, name, x, drain, gate, source, wide=False):
     for a, b in polys:
         centre = (a + b) / 2
         top.shapes(index['Cont']).insert(pya.DBox(snap(centre - 0.08), snap(gate_low + 0.12), snap(centre + 0.08), snap(gate_low + 0.28)))
-    rect('M1', polys[0][0] - 0.07, gate_low + 0.07, right + 2.2, gate_low + 0.33)
-    gate_pad = (right + 1.5, gate_low + 0.07 - 0.3, right + 2.2, gate_low + 0.33 + 0.3)
+    gate_right = right + (3.0 if wide else 2.2)
+    rect('M1', polys[0][0] - 0.07, gate_low + 0.07, gate_right, gate_low + 0.33)
+    gate_pad = (gate_right - 0.7, gate_low + 0.07 - 0.3, gate_right, gate_low + 0.33 + 0.3)
 
     # risers: source at the left end, drain and gate beyond the right end
     rect('M1', gate_pad[0], gate_pad[1], gate_pad[2], gate_pad[3])
     vias('V1', *gate_pad)
-    pin(gate, gate_pad, right + 1.85)
-    pin(drain, drain_bar, right + 1.0 if not wide else right + 0.8)
+    pin(gate, gate_pad, gate_right - 0.35)
+    pin(drain, drain_bar, right + 1.0 if not wide else right + 1.1)
     source_pad = (left - 1.5, source_top - bar, left - 0.1, source_top)
     vias('V1', *source_pad)
     pin(source, source_pad, left - 0.8)
-    return {'left': left - 1.5, 'right': right + 2.2, 'cell': cell, 'x': x,
+    return {'left': left - 1.5, 'right': gate_right, 'cell': cell, 'x': x,
             'source_bar': (left - 1.5, source_top - bar, right + 0.2, source_top),
             'top': gate_low + 0.6, 'width': right - left}
 
@@ -185,10 +187,17 @@ def npn(name, x, collector, base, emitter):
     base_riser, emitter_riser, collector_riser = centre - RISER_PITCH, centre, centre + RISER_PITCH
     # base led down and out below the substrate ring, collector up above it
     rect('M1', base_riser - 0.35, y0 + outline.bottom - 1.0, base_riser + 0.35, base_strip.top)
-    m1_pad(base, base_riser - 0.35, y0 + outline.bottom - 1.0, base_riser + 0.35, y0 + outline.bottom - 0.3, base_riser)
+    m1_pad(base, base_riser - 0.35, y0 + outline.bottom - 1.0, base_riser + 0.35, y0 + outline.bottom - 0.3, base_riser, 0.5)
     rect('M1', collector_riser - 0.35, collector_strip.bottom, collector_riser + 0.35, y0 + outline.top + 1.0)
-    m1_pad(collector, collector_riser - 0.35, y0 + outline.top + 0.3, collector_riser + 0.35, y0 + outline.top + 1.0, collector_riser)
-    pin(emitter, (strap.left, strap.bottom, strap.right, strap.top), emitter_riser)
+    m1_pad(collector, collector_riser - 0.35, y0 + outline.top + 0.3, collector_riser + 0.35, y0 + outline.top + 1.0, collector_riser, 0.5)
+    if emitter == 'vss':
+        # a grounded emitter goes straight down to the ring, so the reference sits on the
+        # same ground as the cells and not behind the length of the vss track
+        rect('M3', centre - 0.4, RING / 2 - 0.5, centre + 0.4, strap.top)
+        vias('V2', centre - 0.4, strap.bottom, centre + 0.4, strap.top)
+        stack(centre - 0.6, RING / 2 - 0.6, centre + 0.6, RING / 2 + 0.6, 'M1', 'M3')
+    else:
+        pin(emitter, (strap.left, strap.bottom, strap.right, strap.top), emitter_riser, 0.5)
     return {'left': x0 + outline.left, 'right': x0 + outline.right, 'top': y0 + outline.top + 1.0}
 
 
@@ -201,10 +210,10 @@ def resistor(model, name, x, plus, minus):
     place(cell, x0, y0)
     low, high = sorted(boxes(cell, 'M1', x0, y0), key=lambda box: box.bottom)
     rect('M1', low.left, low.bottom - 0.6, low.right, low.top)
-    m1_pad(plus, low.left - 0.8, low.bottom - 0.9, low.right, low.bottom - 0.3, low.left - 0.45)
+    m1_pad(plus, low.left - 0.8, low.bottom - 0.9, low.right, low.bottom - 0.3, low.left - 0.45, 0.6)
     rect('M1', high.left, high.bottom, high.right, high.top + 0.6)
-    m1_pad(minus, high.left, high.top + 0.3, high.right + 0.8, high.top + 0.9, high.right + 0.45)
-    return {'left': low.left - 0.8, 'right': high.right + 0.8, 'top': high.top + 0.9}
+    m1_pad(minus, high.left, high.top + 0.3, high.right + 0.8, high.top + 0.9, high.right + 0.45, 0.6)
+    return {'left': low.left - 0.8, 'right': high.right + 0.8, 'top': high.top + 0.9, 'tall': model == 'rhigh'}
 
 
 # sg13_lv pmos in an nwell of its own, tied to the source bar through ntaps under it, one
@@ -250,6 +259,13 @@ for name, drain, gate, wide in (('mp1', 'g1', 'g1', False), ('mp2', 'w2', 'g1', 
 well(group)
 x += WELL_GAP
 
+# the group's sources joined on Metal1 and Metal2, so that the mirror's input and output
+# devices see the same supply and no riser lies between them
+strap = (group[0]['source_bar'][0], group[0]['source_bar'][3] - 0.6, group[-1]['source_bar'][2], group[0]['source_bar'][3])
+rect('M1', *strap)
+rect('M2', *strap)
+vias('V1', *strap)
+
 # cascodes and the second bias diode, each in a well tied to its own source
 for name, drain, gate, source, wide in (('mp2c', 'ref', 'vpc', 'w2', True), ('mp3c', 'cas', 'vpc', 'w3', False),
                                         ('mpb2', 'vpc', 'vpc', 'gb', False)):
@@ -267,14 +283,15 @@ for model, name, plus, minus in (('rppd', 'rb1', 'bias', 'rb1'), ('rppd', 'rb2',
                                  ('rhigh', 'rs', 'vpc', 'vss')):
     advance(resistor(model, name, x, plus, minus), 0.6)
 
-row_top = max(part['top'] for part in used) + 1.0
+row_top = max(part['top'] for part in used if not part.get('tall')) + 1.0
 
 # tracks, one a net, in order of first use from the top of the band down
 nets = []
-for net, pad, riser in pins:
+for net, pad, riser, widest in pins:
     if net not in nets:
         nets.append(net)
-order = ['vss', 'bias', 'cas'] + [net for net in nets if net not in ('vss', 'bias', 'cas')]
+last = ['vcc', 'w2']
+order = ['vss', 'bias', 'cas'] + [net for net in nets if net not in ['vss', 'bias', 'cas'] + last] + last
 tracks = {}
 y = row_top
 for net in reversed(order):
@@ -285,9 +302,9 @@ band_top = y
 
 width = snap(max(x, RING + 50.0) + RING)
 for net, (low, high) in tracks.items():
-    xs = [riser for name, pad, riser in pins if name == net]
-    left = min(xs) - 0.6
-    right = max(xs) + 0.6
+    xs = [riser for name, pad, riser, widest in pins if name == net]
+    left = min(xs) - 1.0
+    right = max(xs) + 1.0
     if net in PORTS or net == 'vss':
         right = width - RING - 0.4
     if net == 'vss':
@@ -297,9 +314,9 @@ for net, (low, high) in tracks.items():
         label('M4', net, right - 0.5, (low + high) / 2)
 
 # risers from each pad to its track
-for net, pad, riser in pins:
+for net, pad, riser, widest in pins:
     low, high = tracks[net]
-    half = (0.6 if net in HEAVY else RISER) / 2
+    half = min(1.5 if net in HEAVY else RISER, widest) / 2
     left, right = max(riser - half, pad[0]), min(riser + half, pad[2])
     if right - left < RISER:
         left, right = riser - RISER / 2, riser + RISER / 2

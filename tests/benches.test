@@ -231,7 +231,8 @@ proc bench {deck case {edits {}}} {
         append name -edited
     }
     if {![info exists runs($name)]} {
-        set runs($name) [run_bench $name [file join $::benches $deck.sp] [file join $::cases cascode_cell_$case.spice] typical $edits]
+        set circuits [list [file join $::cases cascode_cell_$case.spice] [file join $::cases bias_chain_ideal.spice]]
+        set runs($name) [run_bench $name [file join $::benches $deck.sp] $circuits typical $edits]
     }
     return $runs($name)
 }

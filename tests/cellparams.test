@@ -58,3 +58,15 @@ tcltest::test cellparams-generated {the committed schematic is what its generato
 tcltest::test cellparams-generator-missing-size {the generator stops on a size missing from the parameter file} -body {
     exec tclsh [file join $root cells cascode_cell_sch.tcl] [file join $root tests cases cascode_cell_no_r4.params]
 } -returnCodes error -match glob -result {*no w for R4 in the parameter file*}
+
+tcltest::test cellparams-chain-schematic {the bias chain's schematic carries every size of its parameter file} -body {
+    compare [read_params [file join $root cells bias_chain.params]] [netlist_sizes [netlist bias_chain] bias_chain]
+} -result {}
+
+tcltest::test cellparams-chain-generated {the committed schematic of the bias chain is what its generator writes} -body {
+    set generated [exec tclsh [file join $root cells bias_chain_sch.tcl] [file join $root cells bias_chain.params]]
+    set channel [open [file join $root cells bias_chain.sch]]
+    set committed [read -nonewline $channel]
+    close $channel
+    expr {$generated eq $committed}
+} -result 1

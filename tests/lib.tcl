@@ -16,7 +16,7 @@ proc kit_header {{corner typical}} {
     return [join $header \n]
 }
 
-# a bench deck run as sign-off runs it, with its cell replaced by a test circuit
+# a bench deck run as sign-off runs it, with its cells replaced by test circuits (a list of files)
 proc run_bench {name deck dut {corner typical} {edits {}}} {
     set folder [file join $::root build tests $name]
     file delete -force $folder
@@ -32,8 +32,8 @@ proc run_bench {name deck dut {corner typical} {edits {}}} {
         file copy $include $folder
     }
     set text [lindex $lines 0]\n[kit_header $corner]\n
-    if {$dut ne ""} {
-        append text ".include [file normalize $dut]\n"
+    foreach file $dut {
+        append text ".include [file normalize $file]\n"
     }
     append text $body\n
     set channel [open [file join $folder run.sp] w]

@@ -41,18 +41,20 @@ tcltest::test mismatch-parse-nan {a figure printed as nan fails} -body {
     mismatch::parse "psat_dbm = nan\n" {psat_dbm}
 } -returnCodes error -result {psat_dbm: not a number: 'nan'}
 
-tcltest::test mismatch-deck {the deck holds the mismatch sections, the seed and the netlist} -body {
-    set text [mismatch::deck [file join $root benches cascode_cell dc.sp] models cell.spice 7301]
-    list [regexp -all -line {^\.lib models/corner(RES|CAP|HBT)\.lib (res|cap|hbt)_typ_mismatch$} $text] \
+tcltest::test mismatch-deck {the deck holds the mismatch sections, the seed and both netlists} -body {
+    set text [mismatch::deck [file join $root benches cascode_cell dc.sp] models {cell.spice chain.spice} 7301]
+    list [regexp -all -line {^\.lib models/corner(MOSlv|RES|CAP|HBT)\.lib (mos|res|cap|hbt)_tt_mismatch$} $text] \
+        [regexp -all -line {^\.lib models/corner(RES|CAP|HBT)\.lib (res|cap|hbt)_typ_mismatch$} $text] \
         [regexp -line {^\.option seed=7301$} $text] [regexp -line {^\.param vdd=2.2$} $text] \
         [regexp -line "^\\.include [file normalize cell.spice]\$" $text] \
-        [regexp -line "^\\.include [file join $root benches cascode_cell standin.inc]\$" $text]
-} -result {3 1 1 1 1}
+        [regexp -line "^\\.include [file normalize chain.spice]\$" $text] \
+        [regexp -line {^xchain iref chain_vcc bias cas 0 bias_chain$} $text]
+} -result {1 3 1 1 1 1 1}
 
 tcltest::test mismatch-missing-netlist {a missing extracted netlist fails} -body {
-    mismatch::run $root [file join $root build tests mismatch] [file join $root tests cases nothing.spice] 7301 2 2 1
-} -returnCodes error -match glob -result {no extracted netlist at *}
+    mismatch::run $root [file join $root build tests mismatch] [list [netlist cascode_cell] [file join $root tests cases nothing.spice]] 7301 2 2 1
+} -returnCodes error -match glob -result {no extracted netlist at *nothing.spice*}
 
 tcltest::test mismatch-failed-run {a run whose netlist has no cell fails with its log named} -body {
-    mismatch::run $root [file join $root build tests mismatch] [file join $root tests cases cascode_cell_garbled.spice] 7301 2 0 2
+    mismatch::run $root [file join $root build tests mismatch] [list [file join $root tests cases cascode_cell_garbled.spice] [file join $root tests cases bias_chain_ideal.spice]] 7301 2 0 2
 } -returnCodes error -match glob -result {*run.log: ic_ma: printed 0 times, once expected}

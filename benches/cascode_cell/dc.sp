@@ -1,6 +1,7 @@
 cascode_cell dc operating point
 vcc vcc 0 {vdd}
 xdut in vcc bias cas ret cascode_cell
+* the bias chain, and three more cells on its lines as in the driver, each on a supply of its own
 xchain iref chain_vcc bias cas 0 bias_chain
 iiref 0 iref 100u
 vchain chain_vcc 0 {vdd}

@@ -12,6 +12,7 @@ rsource source match 50
 cmatch match 0 {cmatch}
 lmatch match in {lmatch}
 xdut in out bias cas ret cascode_cell
+* the bias chain, and three more cells on its lines as in the driver, each on a supply of its own
 xchain iref chain_vcc feed cas 0 bias_chain
 iiref 0 iref 100u
 vchain chain_vcc 0 {vdd}

@@ -5,6 +5,7 @@ cblock out p2 1n
 vp1 in 0 dc 0 ac 1 portnum 1 z0 50
 vp2 p2 0 dc 0 ac 1 portnum 2 z0 50
 xdut in out bias cas ret cascode_cell
+* the bias chain, and three more cells on its lines as in the driver, each on a supply of its own
 xchain iref chain_vcc bias cas 0 bias_chain
 iiref 0 iref 100u
 vchain chain_vcc 0 {vdd}

@@ -23,7 +23,7 @@ proc viocomb::stress::read_raw {text} {
     set names {}
     foreach line [split [string trim $header] \n] {
         if {[llength $line] < 2 || [lindex $line 0] != [llength $names]} {
-            error "raw file: garbled variable line '$line'"
+            error "raw file: garbled variable line '[string trim $line]'"
         }
         lappend names [string tolower [lindex $line 1]]
     }
