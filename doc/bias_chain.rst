@@ -253,6 +253,37 @@ The lowest stress margins are in the states with IREF off, where MP2 and MPK2 ca
 Current spread
 --------------
 
-The stretch row ic_spread of ``signoff/cells.toml`` runs the cascode cell's dc bench on the extracted chain and cell at typical_low over 40 mismatch samples (seeds 1 to 40, the kit's mos, hbt, res and cap mismatch sections) and reads 0.113 (sigma over mean) in the run ``make test``, against 0.109 with the stand-in of a single Nx = 8 reference. The limit of 0.05 is missed. Figures from ``make mismatch`` are in the cascode cell's description, section Current spread.
+The stretch row ic_spread of ``signoff/cells.toml`` runs the cascode cell's dc bench on the extracted chain and cell at typical_low over 40 mismatch samples (seeds 1 to 40, the kit's mos, hbt, res and cap mismatch sections) and reads 0.113 (sigma over mean) in the run ``make test``, against 0.109 with the stand-in of a single Nx = 8 reference. ``make mismatch`` on the extracted netlists of the same run (seeds 7301 to 7340) gives 11.6 %, against 14.7 % on the stand-in with the same seeds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Mean
+     - Sigma
+     - Least
+     - Greatest
+   * - Ic (mA)
+     - 8.53
+     - 0.99 (11.6 %)
+     - 6.79
+     - 10.53
+   * - S21 at 29.75 GHz (dB)
+     - 11.75
+     - 0.73
+     - 10.50
+     - 12.93
+   * - S11 at 29.75 GHz (dB)
+     - -7.74
+     - 0.43
+     - -8.39
+     - -6.91
+   * - mu, 1 to 100 GHz
+     - 1.057
+     - 0.003
+     - 1.052
+     - 1.063
+
+Sigma is the sample sigma, with n - 1. A sigma from 40 samples is itself uncertain by about 11 %, so the two seed sets agree, and the limit of 0.05 is missed by both.
 
 Two emitters halve the reference's share of the area spread against one instance, but the chain adds the mismatch of its two mirrors, and the cell's own Q1 keeps its 10 % whatever the reference. The spread that the chain can reach is bounded below by that 10 %, damped only by the cell's ballast drop of about 16 mV against a thermal voltage of 26 mV.
