@@ -253,7 +253,7 @@ The lowest stress margins are in the states with IREF off, where MP2 and MPK2 ca
 Current spread
 --------------
 
-The stretch row ic_spread of ``signoff/cells.toml`` runs the cascode cell's dc bench on the extracted chain and cell at typical_low over 40 mismatch samples (seeds 1 to 40, the kit's mos, hbt, res and cap mismatch sections) and reads 0.113 (sigma over mean) in the run ``make test``, against 0.109 with the stand-in of a single Nx = 8 reference. ``make mismatch`` on the extracted netlists of the same run (seeds 7301 to 7340) gives 11.6 %, against 14.7 % on the stand-in with the same seeds.
+The stretch row ic_spread of ``signoff/cells.toml`` runs the cascode cell's dc bench on the extracted chain and cell at typical_low over 40 mismatch samples (seeds 1 to 40, the kit's mos, hbt, res and cap mismatch sections) and reads 0.113 (sigma over mean) in the run ``make test``, against 0.109 with the stand-in of a single Nx = 8 reference. ``make mismatch`` on the extracted netlists of the same run (seeds 7301 to 7340, 20 of them for the power bench) gives 11.6 %, against 14.7 % on the stand-in with the same seeds.
 
 .. list-table::
    :header-rows: 1
@@ -283,6 +283,16 @@ The stretch row ic_spread of ``signoff/cells.toml`` runs the cascode cell's dc b
      - 0.003
      - 1.052
      - 1.063
+   * - Psat (dBm, 20 samples)
+     - 11.00
+     - 0.29
+     - 10.40
+     - 11.41
+   * - Peak PAE (%, 20 samples)
+     - 30.4
+     - 0.7
+     - 29.2
+     - 31.5
 
 Sigma is the sample sigma, with n - 1. A sigma from 40 samples is itself uncertain by about 11 %, so the two seed sets agree, and the limit of 0.05 is missed by both.
 

@@ -330,7 +330,7 @@ Three measures narrow it. Each costs something at high drive, where the average 
      - none on the area spread; it keeps the mean on its design value over corners, because the ballast drop then moves the reference and the cell alike
      - the match holds at quiescence only, since the cells' base current rises under drive and the reference's does not; the beta helper must source the base current of four driven cells
 
-The bias chain takes the second and third measures, with a reference of two unit instances, the most that its current budget allows, and a ballast of four times R1 (Bias chain, section Current spread). The figures above are those of the stand-in that biased the cell before the chain was built, a single Nx = 8 reference with the 1.07 kohm ballast and an ideal beta helper. On the chain, ``make mismatch`` (seeds 7301 to 7340) gives Ic = 8.53 mA with a sigma of 0.99 mA (11.6 %), S21 from 10.50 to 12.93 dB and mu from 1.052 to 1.063, and the stretch row ic_spread reads 0.113 on seeds 1 to 40 (run ``make test``) against 0.109 on the stand-in. The chain's mirrors add their own mismatch to the halved share of the reference, and Q1 keeps its own 10 %.
+The bias chain takes the second and third measures, with a reference of two unit instances, the most that its current budget allows, and a ballast of four times R1 (Bias chain, section Current spread). The figures above are those of the stand-in that biased the cell before the chain was built, a single Nx = 8 reference with the 1.07 kohm ballast and an ideal beta helper. On the chain, ``make mismatch`` (seeds 7301 to 7340) gives Ic = 8.53 mA with a sigma of 0.99 mA (11.6 %), S21 from 10.50 to 12.93 dB, mu from 1.052 to 1.063, Psat from 10.40 to 11.41 dBm and peak PAE from 29.2 to 31.5 % (20 samples), and the stretch row ic_spread reads 0.113 on seeds 1 to 40 (run ``make test``) against 0.109 on the stand-in. The chain's mirrors add their own mismatch to the halved share of the reference, and Q1 keeps its own 10 %.
 
 Results
 -------
