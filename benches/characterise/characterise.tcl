@@ -103,13 +103,20 @@ proc characterise::set_params {text values} {
     return $text
 }
 
-# ncell copies of the cell with their own ground return, all other ports tied
+# ncell copies of the cell with their own ground return, all other ports tied,
+# and 4 - ncell companion cells on the bias lines, so that the chain drives four
 proc characterise::cells {text ncell} {
+    if {$ncell < 1 || $ncell > 4} {
+        error "deck: $ncell cells; the bias chain drives one to four"
+    }
     set lines {}
     set found {}
     foreach line [split $text \n] {
         set words [regexp -all -inline {\S+} $line]
         set name [string tolower [lindex $words 0]]
+        if {[regexp {^[xr]companion(\d+)$} $name -> companion] && $companion > 4 - $ncell} {
+            continue
+        }
         if {$name in {xdut lgnd}} {
             lappend found $name
             for {set cell 1} {$cell <= $ncell} {incr cell} {
@@ -129,7 +136,7 @@ proc characterise::cells {text ncell} {
     join $lines \n
 }
 
-proc characterise::deck {bench_deck header netlist params ncell} {
+proc characterise::deck {bench_deck header netlists params ncell} {
     set lines [split [read_file $bench_deck] \n]
     set folder [file dirname [file normalize $bench_deck]]
     set body {}
@@ -140,7 +147,8 @@ proc characterise::deck {bench_deck header netlist params ncell} {
         lappend body $line
     }
     set body [cells [set_params [join $body \n] [dict merge $params [list ncell $ncell]]] $ncell]
-    return "[lindex $lines 0]\n$header\n.include [file normalize $netlist]\n$body\n"
+    set includes [lmap netlist $netlists { string cat ".include " [file normalize $netlist] }]
+    return "[lindex $lines 0]\n$header\n[join $includes \n]\n$body\n"
 }
 
 # the printed figures of a run: vdd_v, y22_s {re im} and one dict a step
@@ -322,11 +330,13 @@ proc characterise::read_run {folder steps} {
 }
 
 # cases are {corner ncell} pairs; the grid points first, then the refined point of each case
-proc characterise::run {bench_deck base netlist corners cases jobs {params {}}} {
+proc characterise::run {bench_deck base netlists corners cases jobs {params {}}} {
     variable grid
     set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
-    if {![file readable $netlist]} {
-        error "no extracted netlist at $netlist; run the cells sign-off first"
+    foreach netlist $netlists {
+        if {![file readable $netlist]} {
+            error "no extracted netlist at $netlist; run the cells sign-off first"
+        }
     }
     set steps [dict get [dict merge {steps 14} $params] steps]
     file delete -force $base
@@ -343,7 +353,7 @@ proc characterise::run {bench_deck base netlist corners cases jobs {params {}}} 
             foreach lload $lloads {
                 set folder [file join $base ${corner}_${ncell}_${rload}_$lload]
                 set values [dict merge $params [list rload [expr {double($rload)/$ncell}] lload [expr {$lload*1e-12/$ncell}]]]
-                write_run $folder [deck $bench_deck $header $netlist $values $ncell]
+                write_run $folder [deck $bench_deck $header $netlists $values $ncell]
                 lappend folders $folder
             }
         }
@@ -370,7 +380,7 @@ proc characterise::run {bench_deck base netlist corners cases jobs {params {}}} 
             [file join $base ${corner}_${ncell}_[lindex $rloads $row]_[lindex $lloads $column]]]
         set folder [file join $base ${corner}_${ncell}_refined]
         set values [dict merge $params [list rload $rload lload $lload]]
-        write_run $folder [deck $bench_deck [header $models [dict get $corners $corner]] $netlist $values $ncell]
+        write_run $folder [deck $bench_deck [header $models [dict get $corners $corner]] $netlists $values $ncell]
         lappend refined $folder
         dict set points $case [list $grid_best [list $rload $lload $folder]]
     }
@@ -433,7 +443,7 @@ proc characterise::tech_text {result run} {
 }
 
 proc characterise::main {argv} {
-    lassign $argv netlist out jobs
+    lassign $argv netlists out jobs
     if {![string is integer -strict $jobs] || $jobs < 1} {
         error "jobs must be a count of at least 1, got '$jobs'"
     }
@@ -447,7 +457,7 @@ proc characterise::main {argv} {
     }
     lappend cases {slow_low 2} {slow_low 4}
     set start [clock milliseconds]
-    set result [run [file join $root benches characterise loadpull.sp] [file join $root build characterise] $netlist $corners $cases $jobs]
+    set result [run [file join $root benches characterise loadpull.sp] [file join $root build characterise] $netlists $corners $cases $jobs]
     set wall [expr {round(([clock milliseconds] - $start)/1000.0)}]
     variable grid
     set count [expr {([llength [dict get $grid rload_ohm]]*[llength [dict get $grid lload_ph]] + 1)*[llength $cases]}]

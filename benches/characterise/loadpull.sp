@@ -1,7 +1,6 @@
 cascode_cell load-pull at 29.75 GHz
 * the load is rload in parallel with lload, both from out to the supply; lload also feeds the
 * collector its DC, so the load network needs no bias tee and settles at every drive step
-.include ../cascode_cell/standin.inc
 .param f0=29.75e9 periods=30 steps=14 ncell=1 rload=120 lload=1.279n lmatch=217p cmatch=123f
 .csparam f0={f0} periods={periods} steps={steps}
 vcc vcc 0 {vdd}
@@ -19,7 +18,18 @@ vin feed in 0
 
 xdut in out bias cas ret cascode_cell
 lgnd ret 0 2p
-xbias bias cas bias_standin
+
+* the bias chain, and 4 - ncell more cells on its lines as in the driver, each on a supply of its own
+xchain iref chain_vcc bias cas 0 bias_chain
+iiref 0 iref 100u
+vchain chain_vcc 0 {vdd}
+vcompanion companion_vcc 0 {vdd}
+xcompanion1 cin1 companion_vcc bias cas 0 cascode_cell
+xcompanion2 cin2 companion_vcc bias cas 0 cascode_cell
+xcompanion3 cin3 companion_vcc bias cas 0 cascode_cell
+rcompanion1 cin1 0 50
+rcompanion2 cin2 0 50
+rcompanion3 cin3 0 50
 
 .control
 set num_threads=1
