@@ -19,12 +19,12 @@ First review
      - Output load line. At VCC 2.2 V the collector can fall only to about 1.1 V, so four cells into a 40 to 55 ohm combined load give 9.6 to 10.7 dBm before loss, short of 13 dBm.
      - high
      - The load line is set at slow_low from the swing the cell really reaches, about 120 ohm a cell (30 ohm at the combining node). The cascode base sits on a fixed 1.7 V reference, so the common-emitter Vce stays near 0.8 V at every VCC.
-     - Cell row psat (at least 9.5 dBm at slow_low into 120 ohm) in signoff/cells.toml, power bench. The driver power bench is pending (vsat_driver:spec:psat).
+     - Cell row psat (at least 9.5 dBm at slow_low into 120 ohm) in signoff/cells.toml, power bench on the bias chain: 10.25 dBm (``make test``). The load-pull of the reference cell at slow_low gives 10.37 dBm into its optimum load on the stand-in (``make characterise``, doc/characterisation.rst). The driver power bench is pending (vsat_driver:spec:psat).
    * - 2
      - Bias chain polarity and ratio. IREF into an nmos diode gives a sink that cannot feed a grounded-emitter reference, a pmos turnaround puts 1.7 V on an sg13_lv device at 2.6 V, and one multi-emitter reference does not average the per-instance spread.
      - high
      - IREF is sourced into the chip, an nmos mirror draws from a pmos mirror, rppd resistors or cascodes take the rest of VCC, and the reference is built from separate unit instances with a scaled ballast and a beta helper.
-     - Not built yet: viocomb:cells:bias and vsat_driver:spec:lv_stress. The cell benches use a stand-in (a unit npn13G2 reference at one eighth of the emitters, ideal beta helper).
+     - The cell bias_chain (doc/bias_chain.rst) in signoff/cells.toml: rows lv_stress (0.684 to 0.946 V at the operating point), lv_stress_ramp (1.019 to 1.045 V over the VCC and IREF ramps with IREF off at 2.6 V) and ic_cell (8.27 to 9.25 mA a cell, window 8.0 to 10.0 mA), all at every corner on the extracted netlists (``make test``); the stress measure benches/bias_chain/stress.tcl with tests/stress.test (a hand calculation, 1.19 and 1.21 V against the row, the greatest found wherever it sits, missing and garbled inputs). The reference is two separate Nx = 1 instances with four copies of R1 as its ballast. The driver's own row is pending (vsat_driver:spec:lv_stress).
    * - 3
      - Line inductance missing from every netlist. A 100 to 150 um TopMetal2 branch adds 30 to 50 pH in series with a base of about 10 - j20 ohm, so the RC netlist shows a match the silicon does not have.
      - high
@@ -77,7 +77,7 @@ Second review
      - With VCC at 2.6 V and IREF off, the mirror resistors carry no current and drop nothing, so an off sg13_lv device sees about 2.3 V while the operating-point bench passes.
      - high
      - The bias chain must hold its devices within 1.2 V with IREF off and through supply and reference ramps, by clamps or cascodes biased from VCC.
-     - Not built yet: the rule and the case stand in the row viocomb:cells:bias.
+     - Row lv_stress_ramp of bias_chain (ramp bench: VCC 0 to 2.6 V with IREF off, then IREF 0 to 100 uA): 1.045 V at most, on MP2 drain to source with IREF off. Keep-alive currents of about 5 uA hold the pmos cascodes conducting with IREF off, so no node rests on a ratio of leakages (doc/bias_chain.rst, section sg13_lv stress).
    * - 2
      - Three corners and the yield row never see line inductance, so an odd mode that is unstable only at fast_low with the branch inductance passes.
      - high
@@ -106,8 +106,8 @@ These cases came from runs on the signed-off cell, not from a reading of the pla
    * - 1
      - Cell current under mismatch. 40 samples of the extracted cell at typical_low with the kit's hbt, res and cap mismatch sections (seeds 7301 to 7340, 20 of them for the power bench) gave Ic = 8.93 mA with a sigma of 1.29 mA (14.5 %), S21 at 29.75 GHz from 10.28 to 12.92 dB (mean 11.50, sigma 0.75), S11 from -8.17 to -6.56 dB, mu from 1.073 to 1.084, Psat from 10.42 to 11.44 dBm and peak PAE from 28.2 to 30.8 %. The ballast drops about 19 mV against a thermal voltage of 26 mV, so the Vbe mismatch between the reference and Q1 reaches the collector almost undamped. The driver's yield row and its 40 mA stretch row take this spread, and the bias chain inherits it.
      - high
-     - The spread is recorded as a stretch row, so every landing prints it, and the cell description gives what sets it and what each remedy costs at high drive (section Current spread). The circuit change lands in the bias chain (viocomb:cells:bias), which sets the ballast drop against the thermal voltage, builds the reference from unit instances and scales its ballast with the emitter ratio.
-     - Reproduced by ``make mismatch`` on the extracted netlist of ``make test`` before the wiring was sized for current: Ic 8.93 mA, sigma 1.31 mA with n - 1 (1.29 mA in the population form, 14.5 %), S21 11.50 dB mean, sigma 0.76, 10.28 to 12.92 dB, S11 -8.17 to -6.56 dB, mu 1.073 to 1.084, Psat 10.42 to 11.44 dBm, peak PAE 28.2 to 30.8 %. On the final layout the same run gives Ic unchanged, S21 10.24 to 12.87 dB, mu 1.068 to 1.080, Psat 10.38 to 11.40 dBm and peak PAE 27.9 to 30.4 %. Stretch row ic_spread in signoff/cells.toml (dc bench, 40 samples at typical_low, sigma/mean at most 0.05): 0.109 on the sign-off seeds, missed, printed by every ``make test``. The ballast drops 16.4 mV at the typical_low operating point (dc bench, bias minus b), a little less than the estimate above. The fix itself is pending in viocomb:cells:bias.
+     - The spread is recorded as a stretch row, so every landing prints it, and the cell description gives what sets it and what each remedy costs at high drive (section Current spread). The bias chain builds the reference from unit instances and scales its ballast with the emitter ratio; the ballast drop against the thermal voltage is left at the cell's 16 mV, because a larger drop costs Psat at high drive.
+     - Reproduced by ``make mismatch`` on the extracted netlist of ``make test`` before the wiring was sized for current: Ic 8.93 mA, sigma 1.31 mA with n - 1 (1.29 mA in the population form, 14.5 %), S21 11.50 dB mean, sigma 0.76, 10.28 to 12.92 dB, S11 -8.17 to -6.56 dB, mu 1.073 to 1.084, Psat 10.42 to 11.44 dBm, peak PAE 28.2 to 30.8 %. On the final layout the same run gives Ic unchanged, S21 10.24 to 12.87 dB, mu 1.068 to 1.080, Psat 10.38 to 11.40 dBm and peak PAE 27.9 to 30.4 %. Stretch row ic_spread in signoff/cells.toml (dc bench, 40 samples at typical_low, sigma/mean at most 0.05): 0.109 on the sign-off seeds, missed, printed by every ``make test``. The ballast drops 16.4 mV at the typical_low operating point (dc bench, bias minus b), a little less than the estimate above. On the bias chain (two unit reference instances, scaled ballast, beta helper) the row reads 0.113 and ``make mismatch`` gives Ic 8.53 mA with a sigma of 0.99 mA (11.6 %, against 14.7 % on the stand-in with the same seeds), so the spread is narrowed only a little and the stretch row stays missed. The cell's own Q1 keeps its 10 % area spread whatever the reference, damped only by its 16 mV ballast drop.
    * - 2
      - Collector current at full drive. The average supply current of one cell rises from 9 mA to 23.6 mA at the top of the power sweep at fast_high (power bench, step 13, pdc = 61.4 mW at 2.6 V), while one TopVia2 on the out path is rated 10 mA. Four cells put about 95 mA through the output shunt spiral and the VCC feed. signoff checks no current density.
      - high

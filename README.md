@@ -2,7 +2,7 @@
 
 Viocomb sizes mm-wave amplifier stages that are built from many equal cells, after the modular approach for silicon power amplifiers. The designer states output power, gain and efficiency; the tool rates cell count, cascode or cascade and binary-tree or star combining from closed-form equations, writes the best option as an xschem schematic with a CACE datasheet, and proves it in ngspice 45. The tool is plain tclsh.
 
-The first product is a 29.5 to 30 GHz driver for a Ka-band VSAT transmitter on IHP SG13G2, built from four npn13G2 cascode cells with sg13_lv bias mirrors, rppd and rsil resistors, cap_cmim capacitors and TopMetal2 spirals. The cascode cell (doc/cascode_cell.rst) and a spiral cell of the output shunt spiral's class (doc/spiral_cell.rst) are drawn, laid out and signed off today, with the project's own lumped models of the kit's inductor2 spiral and of TopMetal2 lines (doc/passives.rst); the rest of the driver follows. Every part is judged by the project's sign-off command against the locked specification in signoff/vsat_driver.limits.toml.
+The first product is a 29.5 to 30 GHz driver for a Ka-band VSAT transmitter on IHP SG13G2, built from four npn13G2 cascode cells with sg13_lv bias mirrors, rppd and rsil resistors, cap_cmim capacitors and TopMetal2 spirals. The cascode cell (doc/cascode_cell.rst), its bias chain (doc/bias_chain.rst) and a spiral cell of the output shunt spiral's class (doc/spiral_cell.rst) are drawn, laid out and signed off today, with the project's own lumped models of the kit's inductor2 spiral and of TopMetal2 lines (doc/passives.rst); the rest of the driver follows. Every part is judged by the project's sign-off command against the locked specification in signoff/vsat_driver.limits.toml.
 
 ## Set-up and use
 
@@ -21,7 +21,7 @@ From the project's root, on a machine with the tools and the kit of the table un
 
 `make characterise` runs the load-pull of the reference cell at every corner, and of two and four cells at slow_low, and rewrites the committed technology data tech/sg13g2_cascode.tcl that the tool reads (doc/characterisation.rst); it takes about 30 minutes with three runs at once and is not part of `make test`.
 
-`make mismatch` runs after `make` and prints the spread of the extracted cascode cell over mismatch samples at typical_low (Ic, S21, S11, mu, Psat and PAE), with seeds 7301 to 7340 (20 for the power bench) and at most `JOBS` ngspice runs at once (default 4).
+`make mismatch` runs after `make` and prints the spread of the extracted cascode cell on the extracted bias chain over mismatch samples at typical_low (Ic, S21, S11, mu, Psat and PAE), with seeds 7301 to 7340 (20 for the power bench) and at most `JOBS` ngspice runs at once (default 4).
 
 ## Sign-off
 
@@ -29,7 +29,7 @@ From the project's root, on a machine with the tools and the kit of the table un
 
 | Configuration | Covers | Expected now |
 |---|---|---|
-| signoff/cells.toml | cascode_cell and spiral_cell with their own rows | PASS |
+| signoff/cells.toml | cascode_cell, spiral_cell and bias_chain with their own rows; the cascode cell's benches take their bias from bias_chain | PASS |
 | signoff/vsat_driver.toml | the driver against the locked specification | OPEN, the driver is not built yet |
 
 ## Tools and packages
