@@ -103,20 +103,13 @@ proc characterise::set_params {text values} {
     return $text
 }
 
-# ncell copies of the cell with their own ground return, all other ports tied,
-# and 4 - ncell companion cells on the bias lines, so that the chain drives four
+# ncell copies of the cell with their own ground return, all other ports tied
 proc characterise::cells {text ncell} {
-    if {$ncell < 1 || $ncell > 4} {
-        error "deck: $ncell cells; the bias chain drives one to four"
-    }
     set lines {}
     set found {}
     foreach line [split $text \n] {
         set words [regexp -all -inline {\S+} $line]
         set name [string tolower [lindex $words 0]]
-        if {[regexp {^[xr]companion(\d+)$} $name -> companion] && $companion > 4 - $ncell} {
-            continue
-        }
         if {$name in {xdut lgnd}} {
             lappend found $name
             for {set cell 1} {$cell <= $ncell} {incr cell} {

@@ -19,17 +19,11 @@ vin feed in 0
 xdut in out bias cas ret cascode_cell
 lgnd ret 0 2p
 
-* the bias chain, and 4 - ncell more cells on its lines as in the driver, each on a supply of its own
+* the bias chain on a supply of its own, driving only the cells of the run; three more
+* idle cells on its lines, as in the driver, lower Ic by 0.6 % at slow_low and make every run several times longer
 xchain iref chain_vcc bias cas 0 bias_chain
 iiref 0 iref 100u
 vchain chain_vcc 0 {vdd}
-vcompanion companion_vcc 0 {vdd}
-xcompanion1 cin1 companion_vcc bias cas 0 cascode_cell
-xcompanion2 cin2 companion_vcc bias cas 0 cascode_cell
-xcompanion3 cin3 companion_vcc bias cas 0 cascode_cell
-rcompanion1 cin1 0 50
-rcompanion2 cin2 0 50
-rcompanion3 cin3 0 50
 
 .control
 set num_threads=1
