@@ -62,7 +62,7 @@ mismatch:
 
 # load-pull of the reference cell into the committed technology data, on the netlist of the cells sign-off
 characterise: signoff-cells
-	tclsh benches/characterise/characterise.tcl "build/signoff/cells/netlists/cascode_cell.spice build/signoff/cells/netlists/bias_chain.spice" tech/sg13g2_cascode.tcl $(JOBS)
+	tclsh benches/characterise/characterise.tcl build/signoff/cells/netlists/cascode_cell.spice tech/sg13g2_cascode.tcl $(JOBS)
 
 # the classifier's Touchstone fixtures are committed; this rewrites them with scikit-rf
 fixtures:

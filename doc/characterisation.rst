@@ -8,7 +8,7 @@ Bench
 
 The deck is ``benches/characterise/loadpull.sp``, driven by ``benches/characterise/characterise.tcl``. The cell is the extracted RC netlist that the cells sign-off writes (``build/signoff/cells/netlists/cascode_cell.spice``). Each run takes the kit's corner sections as the sign-off does (cornerMOSlv.lib, cornerRES.lib, cornerCAP.lib and cornerHBT.lib with the corner's sections, its VCC and 27 C), with the corners read from ``signoff/cells.toml``.
 
-The bias comes from the cascode benches' bias file through the one include line ``.include ../cascode_cell/standin.inc``, so the bench follows the stand-in now and the bias chain once it replaces that file. Every cell keeps 2 pH between its ground and the bench ground, as in the cascode benches.
+The bias comes from the stand-in that the cascode benches used before the bias chain was built (``benches/characterise/standin.inc``): a copy of the cell's common-emitter device and ballast fed 9.2 mA, an ideal beta helper, and an ideal 1.7 V cascode reference through 200 ohm. A run on the bias chain (doc/bias_chain.rst) takes about 6 minutes against 26 s on the stand-in, because of the chain's MOS devices, which puts the 208 runs of the characterisation at some three hours with seven runs at once. On the chain the cell's quiescent current is 8.27 mA at slow_low and 8.94 mA at typical (cells sign-off, row ic_cell), against 8.97 and 9.01 mA on the stand-in, so the technology data hold for a cell some 8 % (slow_low) and 1 % (typical) above the chain's current. Psat of the cell's power bench at slow_low is 10.25 dBm on the chain and 10.20 dBm on the stand-in. Every cell keeps 2 pH between its ground and the bench ground, as in the cascode benches.
 
 The source is the power bench's: 50 ohm with its ideal L section (123 fF shunt, 217 pH series), driven at 29.75 GHz with available input power from -20 to +6 dBm in 2 dB steps of 30 periods. Every fundamental is taken by quadrature over the last ten periods of each step, after the mean of that window is removed. The power into the cell is measured, not assumed, from the quadrature of the voltage at the cell's in port and of the current through a zero-volt source in series with it.
 

@@ -290,14 +290,13 @@ tcltest::test characterise-header {the kit header of slow_low} -body {
     regexp -all -inline -line {^[.].*$} [characterise::header models [dict get $toml_corners slow_low]]
 } -result {{.lib models/cornerMOSlv.lib mos_ss} {.lib models/cornerRES.lib res_wcs} {.lib models/cornerCAP.lib cap_wcs} {.lib models/cornerHBT.lib hbt_wcs} {.temp 27} {.param vdd=2.2}}
 
-tcltest::test characterise-deck-four-cells {four cells with their own ground return, the load and the bias chain} -body {
-    set text [characterise::deck $loadpull "* header" {cell.spice chain.spice} {rload 30 lload 2e-10} 4]
+tcltest::test characterise-deck-four-cells {four cells with their own ground return, the load and the bias stand-in} -body {
+    set text [characterise::deck $loadpull "* header" cell.spice {rload 30 lload 2e-10} 4]
     list [regexp -all -line {^xdut[1-4] in out bias cas ret[1-4] cascode_cell$} $text] \
         [regexp -all -line {^lgnd[1-4] ret[1-4] 0 2p$} $text] \
         [regexp -line {^\.param .* ncell=4 rload=30 lload=2e-10 } $text] \
-        [regexp -all -line {^\.include .*(cell|chain)\.spice$} $text] \
-        [regexp -all -line {^xchain .* bias_chain$} $text]
-} -result {4 4 1 2 1}
+        [regexp -line "^\\.include [file join $root benches characterise standin.inc]\$" $text]
+} -result {4 4 1 1}
 
 tcltest::test characterise-deck-unknown-param {a parameter the deck does not set fails} -body {
     characterise::deck $loadpull "* header" cell.spice {rsource 30} 1

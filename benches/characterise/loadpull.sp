@@ -1,6 +1,7 @@
 cascode_cell load-pull at 29.75 GHz
 * the load is rload in parallel with lload, both from out to the supply; lload also feeds the
 * collector its DC, so the load network needs no bias tee and settles at every drive step
+.include standin.inc
 .param f0=29.75e9 periods=30 steps=14 ncell=1 rload=120 lload=1.279n lmatch=217p cmatch=123f
 .csparam f0={f0} periods={periods} steps={steps}
 vcc vcc 0 {vdd}
@@ -18,12 +19,7 @@ vin feed in 0
 
 xdut in out bias cas ret cascode_cell
 lgnd ret 0 2p
-
-* the bias chain on a supply of its own, driving only the cells of the run; three more
-* idle cells on its lines, as in the driver, lower Ic by 0.6 % at slow_low and make every run several times longer
-xchain iref chain_vcc bias cas 0 bias_chain
-iiref 0 iref 100u
-vchain chain_vcc 0 {vdd}
+xbias bias cas bias_standin
 
 .control
 set num_threads=1

@@ -11,9 +11,3 @@ cout out 0 30f
 idc out 0 20m
 .ends
 
-* the bias chain's ports, loaded by resistors only
-.subckt bias_chain iref vcc bias cas vss
-riref iref vss 10k
-rbias bias vss 10k
-rcas cas vss 10k
-.ends
