@@ -14,21 +14,6 @@ proc npn {name x y collector base emitter substrate} {
     label [expr {$x + 20}] $y $substrate 2
 }
 
-proc two_terminal {symbol name x y plus minus properties} {
-    global parts
-    lappend parts "C {sg13g2_pr/$symbol.sym} $x $y 0 0 {name=$name\n$properties}"
-    label $x [expr {$y - 30}] $plus
-    label $x [expr {$y + 30}] $minus
-}
-
-proc resistor {model name x y plus minus} {
-    two_terminal $model $name $x $y $plus $minus "w=[size $name w]\nl=[size $name l]\nmodel=$model\nbody=vss\nspiceprefix=X\nb=0\nm=1\n"
-}
-
-proc capacitor {name x y top bottom} {
-    two_terminal cap_cmim $name $x $y $top $bottom "model=cap_cmim\nw=[size $name w]\nl=[size $name l]\nm=1\nspiceprefix=X"
-}
-
 set sizes [viocomb::cellparams::read_params [lindex $argv 0]]
 set parts {}
 set labels {}

@@ -1,11 +1,10 @@
-import math
 import os
 import sys
 
 import pya
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from drawing import snap, microns, read_params, ground_ring
+from drawing import Drawing, ground_ring, microns, read_params, snap
 
 params_path = globals().get('params', 'cells/bias_chain.params')
 out_path = globals().get('out', 'build/gds/bias_chain.gds')
@@ -22,20 +21,7 @@ WIDE_TRACK = 1.6
 TRACK_SPACE = 0.5
 PORTS = ['iref', 'vcc', 'bias', 'cas']
 
-LAYERS = {
-    'Activ': (1, 0), 'GatPoly': (5, 0), 'Cont': (6, 0), 'NWell': (31, 0), 'pSD': (14, 0),
-    'M1': (8, 0), 'V1': (19, 0), 'M2': (10, 0), 'V2': (29, 0), 'M3': (30, 0),
-    'V3': (49, 0), 'M4': (50, 0), 'V4': (66, 0), 'M5': (67, 0),
-    'TV1': (125, 0), 'TM1': (126, 0), 'MIM': (36, 0),
-}
-TEXT_LAYERS = {'M1': (8, 25), 'M4': (50, 25)}
-METALS = ['M1', 'M2', 'M3', 'M4', 'M5', 'TM1']
-CUTS = ['V1', 'V2', 'V3', 'V4', 'TV1']
-CUT_RULES = {
-    'V1': (0.19, 0.29, 0.06), 'V2': (0.19, 0.29, 0.06),
-    'V3': (0.19, 0.29, 0.06), 'V4': (0.19, 0.29, 0.06),
-    'TV1': (0.42, 0.42, 0.42),
-}
+LAYERS = {'Activ': (1, 0), 'GatPoly': (5, 0), 'Cont': (6, 0), 'NWell': (31, 0), 'pSD': (14, 0), 'MIM': (36, 0)}
 
 # nets that carry the reference or supply current, drawn wide with via arrays
 HEAVY = {'vcc', 'vss', 'w2', 'ref', 'rc', 'bias', 'hc'}
@@ -46,46 +32,9 @@ layout = pya.Layout()
 layout.dbu = 0.001
 layout.technology_name = 'sg13g2'
 top = layout.create_cell('bias_chain')
-index = {name: layout.layer(*spec) for name, spec in LAYERS.items()}
-
-
-def rect(layer, x1, y1, x2, y2):
-    box = pya.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2)))
-    top.shapes(index[layer]).insert(box)
-
-
-def cut_positions(low, high, size, pitch, margin):
-    first = math.ceil((low + margin) / pitch - 1e-6)
-    last = math.floor((high - margin - size) / pitch + 1e-6)
-    if last >= first:
-        return [snap(k * pitch) for k in range(first, last + 1)]
-    if high - low - 2 * margin >= size - 1e-6:
-        return [snap((low + high - size) / 2)]
-    return []
-
-
-def vias(cut, x1, y1, x2, y2):
-    size, space, margin = CUT_RULES[cut]
-    pitch = size + space
-    columns = cut_positions(x1, x2, size, pitch, margin)
-    rows = cut_positions(y1, y2, size, pitch, margin)
-    if not columns or not rows:
-        raise ValueError('no room for %s in %.3f x %.3f at %.3f, %.3f' % (cut, x2 - x1, y2 - y1, x1, y1))
-    for x in columns:
-        for y in rows:
-            top.shapes(index[cut]).insert(pya.DBox(x, y, x + size, y + size))
-
-
-def stack(x1, y1, x2, y2, bottom, upper):
-    low, high = METALS.index(bottom), METALS.index(upper)
-    for level in range(low, high + 1):
-        rect(METALS[level], x1, y1, x2, y2)
-    for level in range(low, high):
-        vias(CUTS[level], x1, y1, x2, y2)
-
-
-def label(layer, text, x, y):
-    top.shapes(layout.layer(*TEXT_LAYERS[layer])).insert(pya.DText(text, pya.DTrans(pya.DVector(snap(x), snap(y)))))
+drawing = Drawing(layout, top, LAYERS)
+index = drawing.index
+rect, vias, stack, label = drawing.rect, drawing.vias, drawing.stack, drawing.label
 
 
 def size(instance, name):

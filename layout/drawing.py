@@ -1,3 +1,5 @@
+import math
+
 import pya
 
 GRID = 0.005
@@ -45,3 +47,66 @@ def ground_ring(layout, top, width, height, ring=2.0, inset=0.4):
     for cell, x, y in ((long_tap, inset, inset), (long_tap, inset, height - ring + inset),
                        (side_tap, inset, ring + 0.3), (side_tap, width - ring + inset, ring + 0.3)):
         top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(pya.DVector(snap(x), snap(y)))))
+
+
+METALS = ['M1', 'M2', 'M3', 'M4', 'M5', 'TM1', 'TM2']
+CUTS = ['V1', 'V2', 'V3', 'V4', 'TV1', 'TV2']
+WIRING = {
+    'M1': (8, 0), 'V1': (19, 0), 'M2': (10, 0), 'V2': (29, 0), 'M3': (30, 0),
+    'V3': (49, 0), 'M4': (50, 0), 'V4': (66, 0), 'M5': (67, 0),
+    'TV1': (125, 0), 'TM1': (126, 0), 'TV2': (133, 0), 'TM2': (134, 0),
+}
+TEXT = {'M1': (8, 25), 'M2': (10, 25), 'M3': (30, 25), 'M4': (50, 25), 'M5': (67, 25),
+        'TM1': (126, 25), 'TM2': (134, 25)}
+
+# cut size, cut space, metal margin; 0.29 is the space inside large arrays
+CUT_RULES = {
+    'V1': (0.19, 0.29, 0.06), 'V2': (0.19, 0.29, 0.06),
+    'V3': (0.19, 0.29, 0.06), 'V4': (0.19, 0.29, 0.06),
+    'TV1': (0.42, 0.42, 0.42), 'TV2': (0.9, 1.06, 0.5),
+}
+
+
+# cuts sit on one pitch grid for the whole cell, so arrays that abut never clash
+def cut_positions(low, high, size, pitch, margin):
+    first = math.ceil((low + margin) / pitch - 1e-6)
+    last = math.floor((high - margin - size) / pitch + 1e-6)
+    if last >= first:
+        return [snap(k * pitch) for k in range(first, last + 1)]
+    if high - low - 2 * margin >= size - 1e-6:
+        return [snap((low + high - size) / 2)]
+    return []
+
+
+# boxes, via arrays, stacks and labels of one top cell
+class Drawing:
+    def __init__(self, layout, top, layers):
+        self.layout = layout
+        self.top = top
+        self.index = {name: layout.layer(*spec) for name, spec in dict(WIRING, **layers).items()}
+
+    def rect(self, layer, x1, y1, x2, y2):
+        box = pya.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2)))
+        self.top.shapes(self.index[layer]).insert(box)
+
+    def vias(self, cut, x1, y1, x2, y2):
+        size, space, margin = CUT_RULES[cut]
+        pitch = size + space
+        columns = cut_positions(x1, x2, size, pitch, margin)
+        rows = cut_positions(y1, y2, size, pitch, margin)
+        if not columns or not rows:
+            raise ValueError('no room for %s in %.3f x %.3f at %.3f, %.3f' % (cut, x2 - x1, y2 - y1, x1, y1))
+        for x in columns:
+            for y in rows:
+                self.top.shapes(self.index[cut]).insert(pya.DBox(x, y, x + size, y + size))
+
+    def stack(self, x1, y1, x2, y2, bottom, upper):
+        low, high = METALS.index(bottom), METALS.index(upper)
+        for level in range(low, high + 1):
+            self.rect(METALS[level], x1, y1, x2, y2)
+        for level in range(low, high):
+            self.vias(CUTS[level], x1, y1, x2, y2)
+
+    def label(self, layer, text, x, y):
+        spec = TEXT[layer]
+        self.top.shapes(self.layout.layer(*spec)).insert(pya.DText(text, pya.DTrans(pya.DVector(snap(x), snap(y)))))
