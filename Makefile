@@ -36,16 +36,19 @@ build/netlist/%.spice: cells/%.sch cells/%.sym
 	cd cells && xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o ../$(@D) $*.sch
 	@test -s $@
 
+# the kit's PCell library writes its preprocessed modules into TMPDIR, so every
+# KLayout run gets a folder of its own
 build/gds/%.gds: layout/%.py cells/%.params
-	@mkdir -p $(@D)
-	klayout -zz -r layout/$*.py -rd params=cells/$*.params -rd out=$@
+	@mkdir -p $(@D) build/tmp/gds-$*
+	TMPDIR=$(CURDIR)/build/tmp/gds-$* klayout -zz -r layout/$*.py -rd params=cells/$*.params -rd out=$@
 	@test -s $@
 
 # out path's via cuts against its average current at the top of the power sweep, fast_high
 out_current_ma := 23.7
 
 vias: layout
-	klayout -zz -r layout/via_check.py -rd gds=build/gds/cascode_cell.gds -rd label=out -rd current_ma=$(out_current_ma)
+	@mkdir -p build/tmp/vias
+	TMPDIR=$(CURDIR)/build/tmp/vias klayout -zz -r layout/via_check.py -rd gds=build/gds/cascode_cell.gds -rd label=out -rd current_ma=$(out_current_ma)
 
 build/rc/%.spice: build/gds/%.gds build/netlist/%.spice layout/extract.tcl layout/extract_cut.py layout/extract_magic.tcl
 	tclsh layout/extract.tcl build/gds/$*.gds build/netlist/$*.spice $* $@

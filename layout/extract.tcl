@@ -67,8 +67,9 @@ proc viocomb::extract::cut {gds folder} {
     }
     set report [file join $folder cut.txt]
     file delete $report
+    file mkdir [file join $folder tmp]
     if {[catch {
-        exec klayout -zz -r [file join $here extract_cut.py] -rd gds=[file normalize $gds] \
+        exec env TMPDIR=[file join $folder tmp] klayout -zz -r [file join $here extract_cut.py] -rd gds=[file normalize $gds] \
             -rd out=[file join $folder cut.gds] -rd marked=[file join $folder marked.gds] \
             -rd report=$report 2>@1
     } message]} {

@@ -6,6 +6,10 @@ set log [file join $root build tests tcltest.out]
 file mkdir [file dirname $log]
 file delete $log
 
+# KLayout runs of the tests, one at a time, keep the kit's PCell modules here
+set env(TMPDIR) [file join $root build tests tmp]
+file mkdir $env(TMPDIR)
+
 tcltest::configure -singleproc 1 -verbose {error} -outfile $log -errfile $log
 if {[llength $argv]} {
     tcltest::configure -match $argv
