@@ -418,7 +418,7 @@ foreach {equations_name equations_edit equations_message} {
     pae-range   {pae_pct 120}            {requirement field pae_pct: value: 120.0 is above 99.9}
     load-range  {load_ohm 0}             {requirement field load_ohm: value: 0.0 is below 1}
     supply      {vcc_v {2.2 3.3}}        {requirement field vcc_v: 2.2 to 3.3 V lies outside the characterised 2.2 to 2.6 V}
-    power       {psat_dbm 19}            {requirement field psat_dbm: 19 dBm is more than 8 cells give at slow_low, 18.90 dBm}
+    power       {psat_dbm 19}            {requirement field psat_dbm: 19 dBm is more than 8 cells give at slow_low, 18.85 dBm}
     gain        {gain_db 15}             {requirement field gain_db: 15 dB is more than the cell's small-signal gain at slow_low, 14.38 dB}
     pae         {pae_pct 30}             {requirement field pae_pct: 30 % is more than the cell's peak PAE at slow_low, 28.6 %}
 } {

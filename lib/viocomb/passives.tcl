@@ -6,8 +6,8 @@ package require Tcl 8.6
 package require math::complexnumbers
 
 namespace eval viocomb::passives {
-    namespace export check spiral_geometry current_sheet bar_self parallel_mutual \
-        skin_factor track_cap spiral line pi_y11 figures neumann_sum read_segments \
+    namespace export check spiral_geometry spiral_inductance bar_self parallel_mutual \
+        skin_factor skin_branch track_cap spiral line series_impedance pi_y11 figures neumann_sum read_segments \
         path_length within dmin
     variable pi [expr {acos(-1.0)}]
     variable mu0 [expr {4e-7 * acos(-1.0)}]
@@ -25,12 +25,13 @@ namespace eval viocomb::passives {
     # silicon permittivity; the depth of substrate under the track that the
     # substrate R and C are taken over is assumed
     variable substrate [dict create rho 0.5 er 11.9 depth 20e-6]
-    # design frequency of the series R of the lumped models
+    # frequency at which the series R takes its skin-effect value
     variable f0 30e9
     # inductor2 PCell (inductors_code.py): Wmin, Smin, Dmin and its grid
     variable pcell [dict create wmin 2e-6 smin 2.1e-6 dmin 15.48e-6]
-    # Mohan et al. 1999, current-sheet coefficients of the octagon
-    variable octagon {1.07 2.29 0.0 0.19}
+    # mutual inductance of the eight sides of a regular octagon of filaments
+    # among each other, over mu0/(2 pi) times its perimeter (Neumann integrals)
+    variable octagon 0.51883
 }
 
 # a parameter as a number, or an error that names it
@@ -75,6 +76,9 @@ proc viocomb::passives::check {params {names {w s d nr_r}}} {
         if {$n < 1 || $n != floor($n)} {
             error "parameter nr_r must be a whole number of turns of at least 1, got [dict get $params nr_r]"
         }
+        if {$n > 2} {
+            error "parameter nr_r is [dict get $params nr_r], the model covers one and two turns"
+        }
         dict set checked nr_r [expr {int($n)}]
         set w [dict get $checked w]
         set s [dict get $checked s]
@@ -94,7 +98,7 @@ proc viocomb::passives::check {params {names {w s d nr_r}}} {
 }
 
 # least inner diameter the PCell draws (its Dmin, or inductor_minD of
-# utility_functions.py, which genLayout raises d to)
+# utility_functions.py, which genLayout raises d to), one or two turns
 proc viocomb::passives::dmin {w s n} {
     variable pcell
     set w [expr {$w * 1e6}]
@@ -104,55 +108,34 @@ proc viocomb::passives::dmin {w s n} {
     set fix {x {expr {floor($x / 0.005 + 1e-6) * 0.005}}}
     if {$n == 1} {
         set d [expr {[apply $fix [expr {($s + 2*$w) * (1 + $r2) / 2 + 0.02}]] * 2}]
-    } elseif {$n == 2} {
-        set d [apply $fix [expr {([apply $fix [expr {$w/$r2 + $s/2}]] + [apply $fix [expr {$s*0.4143}]] + 0.02 + $w) * 2 * (1 + $r2) + 0.01}]]
     } else {
-        set d [apply $fix [expr {(([apply $fix [expr {$w/$r2 + $s/2}]] + [apply $fix [expr {$s*0.4143}]])*2 + 2*$s + 4*$w) * (1 + $r2)}]]
+        set d [apply $fix [expr {([apply $fix [expr {$w/$r2 + $s/2}]] + [apply $fix [expr {$s*0.4143}]] + 0.02 + $w) * 2 * (1 + $r2) + 0.01}]]
     }
     return [expr {max([dict get $pcell dmin], $d * 1e-6)}]
 }
 
-# the drawn geometry of inductor2: outer diameter, mean diameter and fill
-# ratio (Mohan), centreline length of the turns, and the two feed lines
-# (leads) from the pins at y = 0 up to the innermost turn: length each,
-# centre-to-centre pitch, and their metal (TopMetal2 for one turn, else
-# TopMetal1 under the turns)
+# the drawn geometry of inductor2: outer diameter, centreline length of the
+# turns less the gap that the feed lines leave in the innermost one, and the
+# two feed lines (leads) from the lower edge of the pins (y = -1 um) up to the
+# innermost turn: length each, centre-to-centre pitch (also the gap), and
+# their metal (TopMetal2 for one turn, TopMetal1 under the outer turn for two)
 proc viocomb::passives::spiral_geometry {w s d n} {
     variable pi
-    variable itf
     set dout [expr {$d + 2*$n*$w + 2*($n - 1)*$s}]
-    set davg [expr {($dout + $d) / 2}]
-    set rho [expr {($dout - $d) / ($dout + $d)}]
+    set pitch [expr {$w + $s}]
     # centreline octagon of turn k is d + w + 2k(w + s) across the flats
-    set ring [expr {8 * tan($pi/8) * $n * $davg}]
-    set lead [expr {30e-6 + ($n - 1)*($w + $s) + $w/2}]
-    if {$n <= 2} {
-        set pitch [expr {$w + $s}]
-    } else {
-        set pitch [expr {2*($w/sqrt(2.0) + $s/2 + 0.4143*$s + 0.02e-6 + 1.5*$w + $s)}]
-    }
+    set ring [expr {8*tan($pi/8)*$n*($d + $w + ($n - 1)*$pitch) - $pitch}]
+    set lead [expr {31e-6 + ($n - 1)*$pitch + $w/2}]
     if {$n == 1} {
         set metal tm2
         set vias 0
     } else {
         set metal tm1
-        # arrays of TopVia2: two at the leads, two at each crossing
+        # arrays of TopVia2: two at the leads, two at the crossing
         set side [expr {floor(($w*1e6 + 0.06)/1.96 - 0.5 + 0.5)}]
         set vias [expr {2.0*$n / ($side*$side)}]
     }
-    dict create dout $dout davg $davg rho $rho ring $ring lead $lead pitch $pitch \
-        lead_metal $metal via_arrays $vias
-}
-
-# Mohan et al. (1999), current-sheet expression
-proc viocomb::passives::current_sheet {w s d n} {
-    variable mu0
-    variable octagon
-    lassign $octagon c1 c2 c3 c4
-    set g [spiral_geometry $w $s $d $n]
-    set davg [dict get $g davg]
-    set rho [dict get $g rho]
-    expr {$mu0 * $n*$n * $davg * $c1 / 2 * (log($c2/$rho) + $c3*$rho + $c4*$rho*$rho)}
+    dict create dout $dout ring $ring lead $lead pitch $pitch lead_metal $metal via_arrays $vias
 }
 
 # partial self inductance of a straight bar, length l, width w, thickness t
@@ -172,6 +155,127 @@ proc viocomb::passives::parallel_mutual {l p} {
     expr {$mu0 * $l / (2*$pi) * (log($q + sqrt(1 + $q*$q)) - sqrt(1 + 1/($q*$q)) + 1/$q)}
 }
 
+# L of a closed regular octagon turn of centreline perimeter p: bar_self of
+# its eight sides and their mutual inductance (the octagon constant)
+proc viocomb::passives::turn_self {p w t} {
+    variable mu0
+    variable pi
+    variable octagon
+    expr {$mu0/(2*$pi) * ($p*(log($p/($w + $t)) - log(4) + 0.5 + $octagon) + 8*($w + $t)/3)}
+}
+
+# mutual inductance of two concentric octagon turns of perimeters p1 and p2
+# whose centrelines are g apart: the filament turn with g in place of the
+# geometric mean distance of the section
+proc viocomb::passives::turn_mutual {p1 p2 g} {
+    variable mu0
+    variable pi
+    variable octagon
+    set p [expr {sqrt($p1*$p2)}]
+    expr {$mu0/(2*$pi) * $p*(log($p/$g) - log(4) - 1 + $octagon)}
+}
+
+# integral of 1/r over two filaments in a plane on lines that cross at an
+# angle of cosine c, at signed distances s and t from the crossing
+proc viocomb::passives::crossing_integral {s t c} {
+    set r [expr {sqrt($s*$s + $t*$t - 2*$s*$t*$c)}]
+    expr {$s*log($t - $s*$c + $r) + $t*log($s - $t*$c + $r)}
+}
+
+# mutual inductance of lead LA (at x, from y = 0 up to l) and a filament in
+# its plane from (x1, y1) along the unit vector (ux, uy), length a
+proc viocomb::passives::lead_side {x l x1 y1 ux uy a} {
+    variable mu0
+    variable pi
+    set k [expr {$mu0/(4*$pi)}]
+    if {$ux == 0} {
+        set q [expr {abs($x1 - $x)}]
+        set lo [expr {min($y1, $y1 + $uy*$a)}]
+        set hi [expr {max($y1, $y1 + $uy*$a)}]
+        set g {{z q} {expr {$z*(log($z + sqrt($z*$z + $q*$q)) - log($q)) - sqrt($z*$z + $q*$q)}}}
+        return [expr {$k*$uy*([apply $g $hi $q] - [apply $g $lo $q] - [apply $g [expr {$hi - $l}] $q] \
+            + [apply $g [expr {$lo - $l}] $q])}]
+    }
+    set tau [expr {($x - $x1)/$ux}]
+    set y0 [expr {$y1 + $tau*$uy}]
+    set s1 [expr {-$y0}]
+    set s2 [expr {$l - $y0}]
+    set t1 [expr {-$tau}]
+    set t2 [expr {$a - $tau}]
+    expr {$k*$uy*([crossing_integral $s2 $t2 $uy] - [crossing_integral $s1 $t2 $uy] \
+        - [crossing_integral $s2 $t1 $uy] + [crossing_integral $s1 $t1 $uy])}
+}
+
+# mutual inductance of lead LA (x = -p/2, from y = 0 up to l) and an octagon
+# turn of width D across the flats whose lower flat lies at y: its six sides
+# that are not square to the lead, taken in one plane with the lead
+proc viocomb::passives::lead_turn {p l D y} {
+    variable pi
+    set a [expr {$D*tan($pi/8)}]
+    set h [expr {$a/sqrt(2.0)}]
+    set u [expr {1/sqrt(2.0)}]
+    set sum 0.0
+    foreach {x1 y1 ux uy} [list \
+        [expr {-$a/2}] $y [expr {-$u}] $u \
+        [expr {-$D/2}] [expr {$y + $h}] 0 1 \
+        [expr {-$D/2}] [expr {$y + $h + $a}] $u $u \
+        [expr {$a/2}] [expr {$y + $D}] $u [expr {-$u}] \
+        [expr {$D/2}] [expr {$y + $h + $a}] 0 -1 \
+        [expr {$D/2}] [expr {$y + $h}] [expr {-$u}] [expr {-$u}]] {
+        set sum [expr {$sum + [lead_side [expr {-$p/2}] $l $x1 $y1 $ux $uy $a]}]
+    }
+    return $sum
+}
+
+# L at low frequency of the drawn inductor2, one or two turns: the closed
+# octagon turns and their mutual inductance, less the gap that the feed lines
+# leave in the innermost turn (its share of that turn's flux, twice, less its
+# own self inductance), plus the feed-line pair and, twice for each lead, its
+# mutual inductance with the turns
+proc viocomb::passives::spiral_inductance {w s d n {leads 1}} {
+    variable itf
+    variable pi
+    set t [dict get $itf tm2_t]
+    set g [spiral_geometry $w $s $d $n]
+    set pitch [dict get $g pitch]
+    set lead [dict get $g lead]
+    set lt [dict get $itf [dict get $g lead_metal]_t]
+    set across {}
+    set perimeters {}
+    for {set k 0} {$k < $n} {incr k} {
+        lappend across [expr {$d + $w + 2*$k*$pitch}]
+        lappend perimeters [expr {8*tan($pi/8)*[lindex $across end]}]
+    }
+
+    # turns
+    set turns 0.0
+    set flux [turn_self [lindex $perimeters 0] $w $t]
+    foreach p $perimeters {
+        set turns [expr {$turns + [turn_self $p $w $t]}]
+    }
+    for {set j 0} {$j < $n} {incr j} {
+        for {set k [expr {$j + 1}]} {$k < $n} {incr k} {
+            set m [turn_mutual [lindex $perimeters $j] [lindex $perimeters $k] [expr {($k - $j)*$pitch}]]
+            set turns [expr {$turns + 2*$m}]
+            if {$j == 0} {
+                set flux [expr {$flux + $m}]
+            }
+        }
+    }
+
+    # gap in the innermost turn
+    set gap [expr {2*$pitch/[lindex $perimeters 0]*$flux - [bar_self $pitch $w $t]}]
+
+    # feed lines
+    set pair [expr {2*([bar_self $lead $w $lt] - [parallel_mutual $lead $pitch])}]
+    set coupling 0.0
+    for {set k 0} {$k < $n} {incr k} {
+        set coupling [expr {$coupling + 4*[lead_turn $pitch $lead [lindex $across $k] [expr {$lead - $k*$pitch}]]}]
+    }
+    dict create l [expr {$turns - $gap + $leads*($pair + $coupling)}] l_turns $turns l_gap $gap \
+        l_pair $pair l_coupling $coupling
+}
+
 # R(f) / R(dc) of a track of thickness t and resistivity rho: the current of
 # each broad face in one skin depth under it, the effective thickness of Yue
 # and Wong, delta (1 - exp(-t/delta)), taken for both faces of half the track:
@@ -181,6 +285,17 @@ proc viocomb::passives::skin_factor {rho t f} {
     variable pi
     set delta [expr {sqrt($rho / ($pi * $f * $mu0))}]
     expr {$t / (2*$delta * (1 - exp(-$t/(2*$delta))))}
+}
+
+# the skin term as a branch in series with R(dc): r_skin in parallel with
+# l_skin. With r_skin = 2 dR and l_skin = dR/(pi f0) the branch adds exactly
+# dR at f0 with the least l_skin that can (its corner is f0); l_skin is taken
+# out of the series L, so L holds at low frequency, and at f0 the branch
+# lowers it by dR/(2 pi f0)
+proc viocomb::passives::skin_branch {rdc rf f0} {
+    variable pi
+    set dr [expr {$rf - $rdc}]
+    dict create r_skin [expr {2*$dr}] l_skin [expr {$dr/($pi*$f0)}]
 }
 
 # capacitance per length of a track width w, thickness t, height h over the
@@ -223,12 +338,12 @@ proc viocomb::passives::spiral {args} {
     set t2 [dict get $itf tm2_t]
     set rs2 [dict get $itf tm2_rs]
     set h2 [dict get $itf tm2_h]
-    set lring [current_sheet $w $s $d $n]
-    set llead [expr {2 * ([bar_self $lead $w $lt] - [parallel_mutual $lead $pitch])}]
+    set inductance [spiral_inductance $w $s $d $n]
     set k2 [skin_factor [expr {$rs2 * $t2}] $t2 $f]
     set kl [skin_factor [expr {$lrs * $lt}] $lt $f]
-    set rdc [expr {$rs2*$ring/$w + $lrs*2*$lead/$w + [dict get $g via_arrays]*[dict get $itf tv2_r]}]
-    set r [expr {$rs2*$ring/$w*$k2 + $lrs*2*$lead/$w*$kl + [dict get $g via_arrays]*[dict get $itf tv2_r]}]
+    set rvias [expr {[dict get $g via_arrays]*[dict get $itf tv2_r]}]
+    set rdc [expr {$rs2*$ring/$w + $lrs*2*$lead/$w + $rvias}]
+    set r [expr {$rs2*$ring/$w*$k2 + $lrs*2*$lead/$w*$kl + $rvias}]
     # turns and the two leads lie closer than their height: they shield each
     # other's inner edges, so the fringe counts over the length of one turn
     # (ring / nr_r) and of one lead
@@ -240,9 +355,9 @@ proc viocomb::passives::spiral {args} {
     set rsub [expr {[dict get $substrate rho] * $depth / ($area/2)}]
     set er [dict get $itf er]
     set cs [expr {$eps0*$er*3*($n - 1)*$w*$w/[dict get $itf ox12_t] + $eps0*$er*$lt*$lead/($pitch - $w)}]
-    dict create l [expr {$lring + $llead}] l_ring $lring l_lead $llead r $r r_dc $rdc \
+    dict merge $inductance [skin_branch $rdc $r $f] [dict create r $r r_dc $rdc \
         cox [expr {$cox/2}] csub $csub rsub $rsub cs $cs \
-        length [expr {$ring + 2*$lead}] ring $ring lead $lead dout [dict get $g dout] f $f
+        length [expr {$ring + 2*$lead}] ring $ring lead $lead dout [dict get $g dout] f $f]
 }
 
 # the pi model of a straight TopMetal2 line: l w [f]
@@ -254,9 +369,21 @@ proc viocomb::passives::line {args} {
     if {![info exists f]} { set f $f0 }
     set t [dict get $itf tm2_t]
     set rs [dict get $itf tm2_rs]
-    set k [skin_factor [expr {$rs*$t}] $t $f]
-    dict create l_series [bar_self $l $w $t] r [expr {$rs*$l/$w*$k}] r_dc [expr {$rs*$l/$w}] \
-        c [expr {[track_cap $w $t [dict get $itf tm2_h]]*$l/2}] f $f
+    set rdc [expr {$rs*$l/$w}]
+    set r [expr {$rdc*[skin_factor [expr {$rs*$t}] $t $f]}]
+    dict merge [skin_branch $rdc $r $f] [dict create l_series [bar_self $l $w $t] r $r r_dc $rdc \
+        c [expr {[track_cap $w $t [dict get $itf tm2_h]]*$l/2}] f $f]
+}
+
+# series impedance of the pi model at f: R(dc), L less l_skin, the skin branch
+proc viocomb::passives::series_impedance {model f} {
+    namespace import -force ::math::complexnumbers::*
+    variable pi
+    set omega [expr {2*$pi*$f}]
+    set rskin [dict get $model r_skin]
+    set lskin [dict get $model l_skin]
+    set zskin [/ [complex 0 [expr {$omega*$lskin*$rskin}]] [complex $rskin [expr {$omega*$lskin}]]]
+    + [complex [dict get $model r_dc] [expr {$omega*([dict get $model l] - $lskin)}]] $zskin
 }
 
 # Y11 of the pi model at f with the other port and the substrate grounded
@@ -264,9 +391,7 @@ proc viocomb::passives::pi_y11 {model f} {
     namespace import -force ::math::complexnumbers::*
     variable pi
     set omega [expr {2*$pi*$f}]
-    set j [complex 0 1]
-    set zs [+ [complex [dict get $model r] 0] [complex 0 [expr {$omega*[dict get $model l]}]]]
-    set yser [+ [/ [complex 1 0] $zs] [complex 0 [expr {$omega*[dict get $model cs]}]]]
+    set yser [+ [/ [complex 1 0] [series_impedance $model $f]] [complex 0 [expr {$omega*[dict get $model cs]}]]]
     set ysub [complex [expr {1.0/[dict get $model rsub]}] [expr {$omega*[dict get $model csub]}]]
     set zsh [+ [/ [complex 1 0] [complex 0 [expr {$omega*[dict get $model cox]}]]] [/ [complex 1 0] $ysub]]
     + $yser [/ [complex 1 0] $zsh]
