@@ -44,22 +44,22 @@
 * line crossing the lead's at yo and the side starting t1 from the crossing; or parallel, q away, from lo to hi
 .func ind_cross(yo, t1, a, c) {1e-7*c*(ind_f(ind_lead - yo, t1 + a, c) - ind_f(-yo, t1 + a, c) - ind_f(ind_lead - yo, t1, c) + ind_f(-yo, t1, c))}
 .func ind_along(q, lo, hi) {1e-7*(ind_g(hi, q) - ind_g(lo, q) - ind_g(hi - ind_lead, q) + ind_g(lo - ind_lead, q))}
-* lead LA and the six sides of each turn that are not square to it: side a, diagonal rise h, lower flat at y
+* lead LA and the six sides of each turn that are not square to it: side a, diagonal rise, lower flat at y
 .param ind_u={1/sqrt(2)}
-.param ind_a0={ind_d0*tan(ind_pi/8)} ind_h0={ind_a0*ind_u} ind_y0={ind_lead}
-.param ind_a1={ind_d1*tan(ind_pi/8)} ind_h1={ind_a1*ind_u} ind_y1={ind_lead - ind_pitch}
+.param ind_a0={ind_d0*tan(ind_pi/8)} ind_rise0={ind_a0*ind_u} ind_y0={ind_lead}
+.param ind_a1={ind_d1*tan(ind_pi/8)} ind_rise1={ind_a1*ind_u} ind_y1={ind_lead - ind_pitch}
 .param ind_ll0={ind_cross(ind_y0 - (ind_a0 - ind_pitch)/2, (ind_a0 - ind_pitch)*ind_u, ind_a0, ind_u)}
-.param ind_ul0={ind_cross(ind_y0 + ind_h0 + ind_a0 + (ind_d0 - ind_pitch)/2, -(ind_d0 - ind_pitch)*ind_u, ind_a0, ind_u)}
+.param ind_ul0={ind_cross(ind_y0 + ind_rise0 + ind_a0 + (ind_d0 - ind_pitch)/2, -(ind_d0 - ind_pitch)*ind_u, ind_a0, ind_u)}
 .param ind_ur0={ind_cross(ind_y0 + ind_d0 + (ind_a0 + ind_pitch)/2, (ind_a0 + ind_pitch)*ind_u, ind_a0, -ind_u)}
-.param ind_lr0={ind_cross(ind_y0 + ind_h0 - (ind_d0 + ind_pitch)/2, -(ind_d0 + ind_pitch)*ind_u, ind_a0, -ind_u)}
-.param ind_left0={ind_along((ind_d0 - ind_pitch)/2, ind_y0 + ind_h0, ind_y0 + ind_h0 + ind_a0)}
-.param ind_right0={-ind_along((ind_d0 + ind_pitch)/2, ind_y0 + ind_h0, ind_y0 + ind_h0 + ind_a0)}
+.param ind_lr0={ind_cross(ind_y0 + ind_rise0 - (ind_d0 + ind_pitch)/2, -(ind_d0 + ind_pitch)*ind_u, ind_a0, -ind_u)}
+.param ind_left0={ind_along((ind_d0 - ind_pitch)/2, ind_y0 + ind_rise0, ind_y0 + ind_rise0 + ind_a0)}
+.param ind_right0={-ind_along((ind_d0 + ind_pitch)/2, ind_y0 + ind_rise0, ind_y0 + ind_rise0 + ind_a0)}
 .param ind_ll1={ind_cross(ind_y1 - (ind_a1 - ind_pitch)/2, (ind_a1 - ind_pitch)*ind_u, ind_a1, ind_u)}
-.param ind_ul1={ind_cross(ind_y1 + ind_h1 + ind_a1 + (ind_d1 - ind_pitch)/2, -(ind_d1 - ind_pitch)*ind_u, ind_a1, ind_u)}
+.param ind_ul1={ind_cross(ind_y1 + ind_rise1 + ind_a1 + (ind_d1 - ind_pitch)/2, -(ind_d1 - ind_pitch)*ind_u, ind_a1, ind_u)}
 .param ind_ur1={ind_cross(ind_y1 + ind_d1 + (ind_a1 + ind_pitch)/2, (ind_a1 + ind_pitch)*ind_u, ind_a1, -ind_u)}
-.param ind_lr1={ind_cross(ind_y1 + ind_h1 - (ind_d1 + ind_pitch)/2, -(ind_d1 + ind_pitch)*ind_u, ind_a1, -ind_u)}
-.param ind_left1={ind_along((ind_d1 - ind_pitch)/2, ind_y1 + ind_h1, ind_y1 + ind_h1 + ind_a1)}
-.param ind_right1={-ind_along((ind_d1 + ind_pitch)/2, ind_y1 + ind_h1, ind_y1 + ind_h1 + ind_a1)}
+.param ind_lr1={ind_cross(ind_y1 + ind_rise1 - (ind_d1 + ind_pitch)/2, -(ind_d1 + ind_pitch)*ind_u, ind_a1, -ind_u)}
+.param ind_left1={ind_along((ind_d1 - ind_pitch)/2, ind_y1 + ind_rise1, ind_y1 + ind_rise1 + ind_a1)}
+.param ind_right1={-ind_along((ind_d1 + ind_pitch)/2, ind_y1 + ind_rise1, ind_y1 + ind_rise1 + ind_a1)}
 .param ind_lturn0={ind_ll0 + ind_left0 + ind_ul0 + ind_ur0 + ind_right0 + ind_lr0}
 .param ind_lturn1={ind_ll1 + ind_left1 + ind_ul1 + ind_ur1 + ind_right1 + ind_lr1}
 * inductance at low frequency: the turns and their mutual, less the gap in the innermost turn (its share

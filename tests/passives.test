@@ -344,6 +344,58 @@ tcltest::test passives-spice-line {ngspice's L at 1 GHz and Q at 30 GHz of tm2_l
         [viocomb::passives::within [dict get $figures qline] [dict get [viocomb::passives::figures $model 30e9] q] 0.10]
 } -result {1 1}
 
+proc passives_elements_deck {} {
+    set deck "inductor2 and tm2_line elements\n"
+    append deck ".include [file join $::root models inductor2.lib]\n"
+    append deck ".include [file join $::root models tm2_line.lib]\n"
+    set n 0
+    foreach geometry [list $::passives_default $::passives_large $::passives_large2] {
+        incr n
+        dict with geometry {}
+        append deck "x$n a$n 0 0 inductor2 w=$w s=$s d=$d nr_r=$nr_r\ni$n 0 a$n dc 0\n"
+    }
+    append deck "xline aline 0 0 tm2_line l=100e-6 w=10e-6\niline 0 aline dc 0\n"
+    append deck ".control\nset num_threads=1\nop\n"
+    set units {l inductance r resistance c capacitance}
+    foreach n {1 2 3} {
+        foreach {name element} {ls ls rs rs rskin rskin lskin lskin cs cs cox coxa rsub rsuba csub csuba} {
+            set kind [string index $element 0]
+            append deck "let $name$n = @$kind.x$n.$element\[[dict get $units $kind]\]\nprint $name$n\n"
+        }
+    }
+    foreach {name element} {ll ll rl rl rskinl rskin lskinl lskin cl ca} {
+        set kind [string index $element 0]
+        append deck "let $name = @$kind.xline.$element\[[dict get $units $kind]\]\nprint $name\n"
+    }
+    append deck ".endc\n.end\n"
+}
+
+set passives_elements [run_spice passives_elements [passives_elements_deck]]
+
+tcltest::test passives-spice-elements {every element of inductor2 at three geometries and of tm2_line has the Tcl model's value in ngspice, within 0.01 %} -body {
+    set figures [dict get $passives_elements figures]
+    set result {}
+    set n 0
+    foreach geometry [list $passives_default $passives_large $passives_large2] {
+        incr n
+        set model [viocomb::passives::spiral {*}$geometry]
+        dict set model ls [expr {[dict get $model l] - [dict get $model l_skin]}]
+        foreach {name key} {ls ls rs r_dc rskin r_skin lskin l_skin cs cs cox cox rsub rsub csub csub} {
+            if {![viocomb::passives::within [dict get $figures $name$n] [dict get $model $key] 1e-4]} {
+                lappend result "$name$n [dict get $figures $name$n] against [dict get $model $key]"
+            }
+        }
+    }
+    set line [viocomb::passives::line l 100e-6 w 10e-6]
+    dict set line ll [expr {[dict get $line l_series] - [dict get $line l_skin]}]
+    foreach {name key} {ll ll rl r_dc rskinl r_skin lskinl l_skin cl c} {
+        if {![viocomb::passives::within [dict get $figures $name] [dict get $line $key] 1e-4]} {
+            lappend result "$name [dict get $figures $name] against [dict get $line $key]"
+        }
+    }
+    list [dict get $passives_elements errors] [dict size $figures] $result
+} -result {{} 29 {}}
+
 tcltest::test passives-spice-past {a SPICE L 3.5 % off fails the 3 % comparison} -body {
     set figures [dict get $passives_spice figures]
     viocomb::passives::within [expr {1.035*[dict get $figures l1]}] [dict get $figures l1] 0.03
