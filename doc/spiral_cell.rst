@@ -3,7 +3,7 @@ Spiral cell
 
 ``spiral_cell`` is one kit inductor2 spiral on TopMetal2 inside a closed ground ring. It is the class of the driver's output shunt spiral and VCC feed, which carries the average collector current of four cells at the top of the power sweep, about 95 mA at fast_high. At the kit's 16 mA/um for TopMetal2 (SG13G2 Process Specification, section 2.15, Maximum Current Densities) that needs 5.94 um, so the track is 8 um wide and carries up to 128 mA. The spiral has one turn, so no underpass and no TopVia2 lies in the current path, and both leads stay on TopMetal2 to the cell edge.
 
-With an inner diameter of 100 um, the octagonal current-sheet expression gives 0.249 nH for the turn alone. The PCell's feed lines add about 17 pH by the model's lead-pair expression.
+With an inner diameter of 100 um, the model (doc/passives.rst) gives 219 pH for the turn with the gap that the feed lines leave in it, and 239 pH at low frequency with the feed lines, within 0.1 % of the partial-inductance sum over the drawn PCell.
 
 Ports
 -----
@@ -78,7 +78,7 @@ Bench
 Results
 -------
 
-Extracted netlist of ``build/rc/spiral_cell.spice``, from the run ``make test`` (``signoff run signoff/cells.toml``, SIGNOFF PASS cells). The figures are the same at all six corners, because neither the pi model nor Magic's wiring depends on the corner.
+Extracted netlist of ``build/rc/spiral_cell.spice`` (``make extracted``), from the runs ``signoff sim signoff/cells.toml spiral --corner CORNER`` at each of the six corners. The figures are the same at all six, because neither the pi model nor Magic's wiring depends on the corner.
 
 .. list-table::
    :header-rows: 1
@@ -88,12 +88,12 @@ Extracted netlist of ``build/rc/spiral_cell.spice``, from the run ``make test`` 
      - typical, slow_low, slow_high, fast_low, fast_high, typical_low
    * - Leff at 29.75 GHz (pH)
      - none
-     - 292.4
+     - 252.4
    * - Q at 29.75 GHz
      - at least 10
-     - 23.1
+     - 21.5
    * - Self-resonance (GHz)
      - above 60
-     - 99.1
+     - 107.6
 
-The extracted netlist holds 57.9 fF of capacitance (the sign-off's pex figure). Of it, 54.5 fF are the spiral's own oxide and substrate branches and 3.4 fF Magic's wiring of the top cell's leads. The schematic netlist, with the whole model and no wiring, gives 286.9 pH, Q = 23.6 and 110.6 GHz (ngspice on the same deck), so the leads outside the PCell lower the self-resonance by about a tenth.
+The extracted netlist holds 56.7 fF of capacitance (the sign-off's pex figure, ``signoff run signoff/cells.toml --only pex``). Of it, 53.4 fF are the spiral's own oxide and substrate branches and 3.4 fF Magic's wiring of the top cell's leads. The schematic netlist, with the whole model and no wiring, gives 248.2 pH, Q = 21.8 and 120.2 GHz (``signoff sim ... --schematic`` at typical and slow_low), so the leads outside the PCell lower the self-resonance by about a tenth.

@@ -44,7 +44,7 @@ A requirement is a Tcl dict of field value pairs in a file, one field a line, an
      - 1 to 1000 ohm
      - 50
 
-A requirement that is garbled, misses a field, holds an unknown field or has a value out of range stops the tool. So does one that no cell count can meet: more Psat than eight cells give at the worst corner after the output network, more gain than the cell's small-signal gain at that corner, or more PAE than the cell's peak PAE there. The message names the field and the reason (for example ``requirement field psat_dbm: 20 dBm is more than 8 cells give at slow_low, 18.90 dBm``), it goes to the standard error, the exit status is 1 and nothing else is printed or written.
+A requirement that is garbled, misses a field, holds an unknown field or has a value out of range stops the tool. So does one that no cell count can meet: more Psat than eight cells give at the worst corner after the output network, more gain than the cell's small-signal gain at that corner, or more PAE than the cell's peak PAE there. The message names the field and the reason (for example ``requirement field psat_dbm: 20 dBm is more than 8 cells give at slow_low, 18.85 dBm``), it goes to the standard error, the exit status is 1 and nothing else is printed or written.
 
 Equations
 ---------
@@ -102,7 +102,7 @@ The thesis tells current from voltage limiting by the real parts of Zin and Zopt
 Rating
 ------
 
-The reference cell is the single cell at the corner of least Po (slow_low for the committed data), because every row of the specification must hold at every corner. For each count of 1, 2, 4 and 8 cells the tool scales the cell, takes the load's parallel form and sizes a one-turn inductor2 spiral (w 8 um, s 2.1 um, the spiral cell's class) by bisection on its inner diameter, between the PCell's least and 200 um, until the project's spiral model gives the required Leff at the technology data's frequency. The spiral's Q from that model enters equation 6.14. Where the required L lies outside the one-turn range (113 to 792 pH at 29.75 GHz), the spiral at the nearer end stands in for Q and the row is marked. The output network's efficiency is the shunt spiral's (6.14) times that of a single-section match from RA to the load at the same Q (2.7).
+The reference cell is the single cell at the corner of least Po (slow_low for the committed data), because every row of the specification must hold at every corner. For each count of 1, 2, 4 and 8 cells the tool scales the cell, takes the load's parallel form and sizes a one-turn inductor2 spiral (w 8 um, s 2.1 um, the spiral cell's class) by bisection on its inner diameter, between the PCell's least and 200 um, until the project's spiral model gives the required Leff at the technology data's frequency. The spiral's Q from that model enters equation 6.14. Where the required L lies outside the one-turn range (99.1 to 673.9 pH at 29.75 GHz), the spiral at the nearer end stands in for Q and the row is marked. The output network's efficiency is the shunt spiral's (6.14) times that of a single-section match from RA to the load at the same Q (2.7).
 
 The combined power (6.15) uses one module. The gain is the cell's small-signal gain plus the output network's efficiency in dB. The PAE at Psat comes from equation 6.2 with one block, the cell's output efficiency and gain at Psat and the output network, and the input splitter left out. The target is the required Psat plus 1 dB of margin, as section 6.3 of the thesis sets its target, and the pick is the least count whose combined power reaches it. Equation 6.12 is printed beside the pick with the network efficiency of the picked count.
 
@@ -128,10 +128,10 @@ Command
 
    cell counts at slow_low
    cells  Zopt Zcell/Q ohm  Zopt load-pull ohm  error %  RA ohm  Lsh par pH  Lsh ser pH  spiral d um  Q     eta_Lsh dB  eta_match dB  f_res GHz  Po dBm  Gss dB  PAE at Psat %
-   1      67.27 + j57.63    67.27 + j57.63      0.0      116.64  728.4       308.3       190.8        17.9  -0.20       -0.27         29.98      9.89    13.90   17.9
-   2      33.63 + j28.82    34.32 + j29.57      2.3      58.32   364.2       154.2       120.3        23.2  -0.16       -0.08         29.98      13.15   14.15   19.6
-   4      16.82 + j14.41    17.71 + j15.34      5.5      29.16   182.1       77.1        68.3         22.7  -0.16       -0.16         29.98      16.07   14.06   19.0
-   8      8.41 + j7.20      -                   -        14.58   91.0        38.5        43.7*        20.2  -0.18       -0.32         29.98      18.90   13.88   17.7
+   1      67.27 + j57.63    67.27 + j57.63      0.0      116.64  728.4       308.3       200.0*       17.1  -0.21       -0.28         29.98      9.87    13.88   17.7
+   2      33.63 + j28.82    34.32 + j29.57      2.3      58.32   364.2       154.2       134.0        21.3  -0.17       -0.08         29.98      13.13   14.13   19.4
+   4      16.82 + j14.41    17.71 + j15.34      5.5      29.16   182.1       77.1        77.3         21.1  -0.17       -0.17         29.98      16.05   14.04   18.8
+   8      8.41 + j7.20      -                   -        14.58   91.0        38.5        43.7*        18.4  -0.20       -0.35         29.98      18.85   13.83   17.4
    * outside the one-turn spiral's range: Q of its nearer end
 
    cells: 4, the least count whose combined power reaches 14.0 dBm (Psat and margin); equation 6.12 gives Q = 3
@@ -182,14 +182,14 @@ Comparisons
      - the same
      - must fail
      - all fail
-   * - shunt-spiral loss x = 1/eta - 1 of four cells (RA 29.16 ohm, 182.1 pH, Q 22.7)
-     - ngspice, RA with the inductor2 model at d 68.3 um, one thread
+   * - shunt-spiral loss x = 1/eta - 1 of four cells (RA 29.16 ohm, 182.1 pH, Q 21.1)
+     - ngspice, RA with the inductor2 model at d 77.3 um, one thread
      - 30 % relative, floor 0.02
-     - 0.0377 predicted, 0.0377 simulated; the ideal spiral gives eta 1.00000
+     - 0.0405 predicted, 0.0404 simulated; the ideal spiral gives eta 1.00000
 
 The ngspice deck drives 1 A into RA in parallel with the spiral, from the node to AC ground, at 29.75 GHz. Eta is the power in RA over the power into the node. A second branch with an ideal inductor of the same Leff gives eta = 1, which holds the measurement itself.
 
-At four cells the 0.02 floor is wider than half of x, so the comparison passes a halved x. The test that a halved x fails is kept as a listed miss in tests/misses.txt. A doubled x fails.
+A doubled x fails, and so does a halved one (0.0202 from 0.0404). The margin is thin, because the 0.02 floor catches a halved x only from x = 0.04 up.
 
 The thesis gives about -0.72 dB at N = 4 and -0.36 dB at N = 16 for the shunt spiral at RA/wL = 2.65 (section 6.3, Figure 6.26). With the tabled Q of 12 and 24, equation 6.14 gives -0.867 and -0.455 dB, so the test asserts these and prints the thesis' points beside them without asserting them.
 
