@@ -232,7 +232,7 @@ proc viocomb::passives::lead_turn {p l D y} {
 # leave in the innermost turn (its share of that turn's flux, twice, less its
 # own self inductance), plus the feed-line pair and, twice for each lead, its
 # mutual inductance with the turns
-proc viocomb::passives::spiral_inductance {w s d n {leads 1}} {
+proc viocomb::passives::spiral_inductance {w s d n} {
     variable itf
     variable pi
     set t [dict get $itf tm2_t]
@@ -272,7 +272,7 @@ proc viocomb::passives::spiral_inductance {w s d n {leads 1}} {
     for {set k 0} {$k < $n} {incr k} {
         set coupling [expr {$coupling + 4*[lead_turn $pitch $lead [lindex $across $k] [expr {$lead - $k*$pitch}]]}]
     }
-    dict create l [expr {$turns - $gap + $leads*($pair + $coupling)}] l_turns $turns l_gap $gap \
+    dict create l [expr {$turns - $gap + $pair + $coupling}] l_turns $turns l_gap $gap \
         l_pair $pair l_coupling $coupling
 }
 
