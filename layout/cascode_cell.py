@@ -16,8 +16,8 @@ MID_SHEET = 2.0
 OUT_WIDTH = 2.0
 OUT_LIFT = 1.1
 RAIL = 1.75
-RAIL_WIDTH = 7.6
-PAD_WIDTH = 8.6
+RAIL_WIDTH = 9.1
+PAD_WIDTH = 10.2
 PAD_HEIGHT = 2.1
 OUT_CLEAR = 2.3
 C2_CLEAR = 5.2
@@ -168,13 +168,15 @@ label('M2', 'mid', mid_left + 0.6, (q1_y + q2_y) / 2)
 
 # out: q2 collector widened on Metal1, the via stack lifted clear of the mid shield and lid
 # Metal1 is the weak link of this path: the shield leaves no room for Via1 on the collector strip,
-# so the whole current crosses the strip's edge in Metal1
+# so the whole current crosses the strip's edge in Metal1. Via1 span the sheet's whole width,
+# because Metal1 around a narrower array would be narrower still than the strip's edge.
 out_floor = q2_collector.top + OUT_LIFT
 centre = (q2_collector.left + q2_collector.right) / 2
 rail_bottom = on_pitch(out_floor, 'V1') + CUT_RULES['V1'][0] + CUT_RULES['V1'][1]
 out_rail = (centre - RAIL_WIDTH / 2, rail_bottom, centre + RAIL_WIDTH / 2, rail_bottom + RAIL)
 rect('M1', q2_collector.left, q2_collector.bottom, q2_collector.right, out_rail[3])
-stack(*out_rail, 'M1', 'M5')
+stack(q2_collector.left, out_rail[1], q2_collector.right, out_rail[3], 'M1', 'M2')
+stack(*out_rail, 'M2', 'M5')
 pad_bottom = on_pitch(out_floor, 'TV1')
 out_pad = (centre - PAD_WIDTH / 2, pad_bottom, centre + PAD_WIDTH / 2, pad_bottom + PAD_HEIGHT)
 stack(*out_pad, 'M5', 'TM2')
