@@ -41,11 +41,19 @@ build/gds/%.gds: layout/%.py cells/%.params
 	klayout -zz -r layout/$*.py -rd params=cells/$*.params -rd out=$@
 	@test -s $@
 
-# out path's via cuts against its average current at the top of the power sweep, fast_high
+# widths and cuts of the cascode cell's dc paths against their average currents at the top of the power sweep,
+# fast_high: into out, out of vss and into bias. vss ends on the whole ring, which joins the driver's ground.
 out_current_ma := 23.7
+vss_current_ma := 23.7
+bias_current_ma := 0.05
+cell_check := klayout -zz -r layout/via_check.py -rd gds=build/gds/cascode_cell.gds
 
 vias: layout
-	klayout -zz -r layout/via_check.py -rd gds=build/gds/cascode_cell.gds -rd label=out -rd current_ma=$(out_current_ma)
+	@status=0; \
+	$(cell_check) -rd label=out -rd current_ma=$(out_current_ma) || status=1; \
+	$(cell_check) -rd label=vss -rd end=shape -rd current_ma=$(vss_current_ma) || status=1; \
+	$(cell_check) -rd label=bias -rd device=rppd -rd current_ma=$(bias_current_ma) || status=1; \
+	exit $$status
 
 build/rc/%.spice: build/gds/%.gds build/netlist/%.spice layout/extract.tcl layout/extract_cut.py layout/extract_magic.tcl
 	tclsh layout/extract.tcl build/gds/$*.gds build/netlist/$*.spice $* $@
