@@ -128,14 +128,15 @@ while grown:
                 grown = True
 net_cuts = [cuts[level].overlapping(net[level]).overlapping(net[level + 1]) for level in range(len(CUTS))]
 terminals = [net[level] & device_metal[level] for level in range(len(METALS))]
+if all(terminal.is_empty() for terminal in terminals):
+    fail('net %s reaches no %s terminal' % (net_label, device_name))
 
 # an array of cuts spans one block of the grid, since no cross-section worth measuring runs between its cuts
 cut_blocks = []
 for level, (name, spec, rating) in enumerate(CUTS):
     bridge = int(round(ARRAY_SPACE[level] / 2 / dbu)) + 1
     cut_blocks.append(net_cuts[level].sized(bridge).merged().sized(-bridge))
-if all(terminal.is_empty() for terminal in terminals):
-    fail('net %s reaches no %s terminal' % (net_label, device_name))
+
 # a label point ends the path on the chord of its wire through the label, across the wire's narrower extent there
 if end == 'point':
     bounds = top.bbox()
@@ -155,7 +156,6 @@ if not (terminals[label_level] & sink).is_empty():
 # so that every straight cross-section of the drawing is a line of the grid
 class Grid:
     def __init__(self, level):
-        self.level = level
         boxes = [net[level].decompose_trapezoids_to_region()]
         for cut_level in (level - 1, level):
             if 0 <= cut_level < len(CUTS):
