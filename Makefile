@@ -36,9 +36,11 @@ build/netlist/%.spice: cells/%.sch cells/%.sym
 	cd cells && xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o ../$(@D) $*.sch
 	@test -s $@
 
+# the kit's PCell library writes its preprocessed modules into TMPDIR, so every
+# KLayout run gets a folder of its own
 build/gds/%.gds: layout/%.py cells/%.params
-	@mkdir -p $(@D)
-	klayout -zz -r layout/$*.py -rd params=cells/$*.params -rd out=$@
+	@mkdir -p $(@D) build/tmp/gds-$*
+	TMPDIR=$(CURDIR)/build/tmp/gds-$* klayout -zz -r layout/$*.py -rd params=cells/$*.params -rd out=$@
 	@test -s $@
 
 # widths and cuts of the cascode cell's dc paths against their average currents at the top of the power sweep,
@@ -46,9 +48,10 @@ build/gds/%.gds: layout/%.py cells/%.params
 out_current_ma := 23.7
 vss_current_ma := 23.7
 bias_current_ma := 0.05
-cell_check := klayout -zz -r layout/via_check.py -rd gds=build/gds/cascode_cell.gds
+cell_check := TMPDIR=$(CURDIR)/build/tmp/vias klayout -zz -r layout/via_check.py -rd gds=build/gds/cascode_cell.gds
 
 vias: layout
+	@mkdir -p build/tmp/vias
 	@status=0; \
 	$(cell_check) -rd label=out -rd current_ma=$(out_current_ma) || status=1; \
 	$(cell_check) -rd label=vss -rd end=shape -rd current_ma=$(vss_current_ma) || status=1; \
