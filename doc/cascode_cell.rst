@@ -107,14 +107,14 @@ Stability
 
 The extracted netlist holds no inductance, but the loop from the cascode base through R3 and C3 to the ring and back through Q1's emitter has some 10 to 15 pH by a hand estimate (the drawn loop encloses about 20 x 7 um). That inductance resonates with C3, and above the resonance the cascode base looks inductive and the common-base device shows negative resistance. With a 0.6 pF bypass an earlier sizing fell to mu = 0.79 near 100 GHz at fast_low with 15 pH, although its schematic gave 1.03 (second review, case 3, in the design review). A 0.12 pF bypass puts the resonance near 120 GHz by hand calculation, above the band of the stability rows. The cost is a cascode base that swings a little with the output, which lifts the common-emitter Vce peak to about 1.4 V at the fast corners. A larger rsil lowers mu here rather than raising it, so R3 is kept at about 1.3 ohm. The inductance of Q1's emitter strap raises mu and is left out of the loop bench, which makes the bench the harder case.
 
-Wiring capacitance matters as much. The first layout put 5.4 fF between out and mid, across the common-base device, and the extracted cell with 15 pH in the loop gave mu = 0.935 at fast_low (``signoff run signoff/cells.toml`` on that layout, with a 0.15 pF bypass and a 50 ohm input stabiliser). The output is now routed on the far side of Q2 with a grounded Metal2 shield over its collector strip, which leaves about 1 fF in the extraction of that run, most of it inside the npn13G2 cell. The final layout, with its wiring sized for current (see below), keeps 0.98 fF (run ``make test``).
+Wiring capacitance matters as much. The first layout put 5.4 fF between out and mid, across the common-base device, and the extracted cell with 15 pH in the loop gave mu = 0.935 at fast_low (``signoff run signoff/cells.toml`` on that layout, with a 0.15 pF bypass and a 50 ohm input stabiliser). The output is now routed on the far side of Q2 with a grounded Metal2 shield over its collector strip, which leaves about 1 fF in the extraction of that run, most of it inside the npn13G2 cell. The layout with its wiring sized for current (see Current density) keeps 0.98 fF.
 
 Current density
 ---------------
 
-Under drive the average current of the cell rises well above its 9 mA quiescent current, so every wire and via on the DC paths is sized for the average current at the top of the power sweep (+6 dBm). The ratings are those of the SG13G2 Process Specification, section 2.15 (Maximum Current Densities), for 11 years at 105 C: Metal1 1 mA/um, Metal2 to Metal5 2 mA/um, TopMetal1 15 mA/um, TopMetal2 16 mA/um, 0.4 mA per Via1 to Via4, 1.4 mA per TopVia1 and 10 mA per TopVia2. The contacts, vias and straps inside the npn13G2 cells are the PCell's own and are not resized.
+Under drive the average current of the cell rises well above its 9 mA quiescent current, so every wire and via on the DC paths is sized for the average current at the top of the power sweep (+6 dBm). The ratings are those of the SG13G2 Process Specification, section 2.15 (Maximum Current Densities), for 11 years at 105 C: Metal1 1 mA/um, Metal2 to Metal5 2 mA/um, TopMetal1 15 mA/um, TopMetal2 16 mA/um, 0.4 mA per Via1 to Via4, 1.4 mA per TopVia1 and 10 mA per TopVia2. The contacts, vias and straps inside the npn13G2 and rppd cells are the PCell's own and are not resized.
 
-The currents below are the power bench's figures on the extracted netlist of the final layout with the bias stand-in, from the run ``make test`` (``signoff run signoff/cells.toml``) before the bias chain was built. The mid link carries the vss return less the bias current. On the chain the top step draws less at fast_high (20.9 mA into out) and at most 23.3 mA into out, at fast_low, so the sizing below still holds.
+The currents below are the power bench's figures on the extracted netlist with the bias stand-in, from the run ``make test`` (``signoff run signoff/cells.toml``) before the bias chain was built. The mid link carries the vss return less the bias current. On the chain the top step draws less at fast_high (20.9 mA into out) and at most 23.3 mA into out, at fast_low.
 
 .. list-table::
    :header-rows: 1
@@ -148,7 +148,7 @@ The currents below are the power bench's figures on the extracted netlist of the
      - 23.64
      - 0.048
 
-The wiring is sized for 23.7 mA, the fast_high figure rounded up, and for 0.1 mA on the bias line. Widths are those across the flow of current.
+The out and vss paths are sized to hold 28 mA, about 18 % above the fast_high figures, so that a moderate rise of the top-step current needs no new layout. Metal1 at the Q2 collector is the exception and falls short (see below). The bias line is sized for 0.1 mA. The check below holds each path to the fast_high figure, rounded up (``out_current_ma``, ``vss_current_ma`` and ``bias_current_ma`` in the Makefile).
 
 .. list-table::
    :header-rows: 1
@@ -159,29 +159,24 @@ The wiring is sized for 23.7 mA, the fast_high figure rounded up, and for 0.1 mA
      - Rating (mA)
      - Current (mA)
    * - out
-     - Metal1, from the Q2 collector strip
+     - Metal1, across the Q2 collector strip's top edge
      - 14.8 um
      - 14.8
      - 23.6
    * - out
-     - Via1, Via2, Via3, Via4
-     - 60 each
-     - 24.0
+     - Via1, across the whole Metal1 sheet
+     - 120
+     - 48.0
      - 23.6
    * - out
-     - Metal5, pad below the stack
-     - 8.6 um
-     - 17.2
-     - 11.8 (one TopVia1 row)
+     - Via2, Via3, Via4
+     - 72 each
+     - 28.8
+     - 23.6
    * - out
      - TopVia1
-     - 18
-     - 25.2
-     - 23.6
-   * - out
-     - TopMetal1 pad
-     - 2.1 um
-     - 31.5
+     - 22
+     - 30.8
      - 23.6
    * - out
      - TopVia2
@@ -209,58 +204,85 @@ The wiring is sized for 23.7 mA, the fast_high figure rounded up, and for 0.1 mA
      - 29.6
      - 23.6
    * - vss return
-     - Metal2 plane from the Q1 emitter strap to the ring, Metal3 to Metal5 in parallel
-     - 14.8 um
-     - 29.6 (Metal2 alone)
+     - Metal2 round the Q1 emitter strap and Via2 on the strap, into the plane of Metal2 to Metal5
+     - 16.55 um and 90 cuts
+     - 69.1
+     - 23.6
+   * - vss return
+     - Via1 from the ground bus into the ring
+     - 1020
+     - 408.0
      - 23.6
    * - bias
-     - Metal2 line
+     - Metal1 at R1
      - 0.46 um
-     - 0.92
-     - 0.10
+     - 0.46
+     - 0.05
    * - bias
      - Via1 at R1
      - 2
      - 0.8
-     - 0.10
+     - 0.05
    * - bias
+     - Metal2 line
+     - 0.46 um
+     - 0.92
+     - 0.05
+   * - b
      - Metal1, R1 to the Q1 base
      - 0.46 um
      - 0.46
-     - 0.10
+     - 0.05
 
-The out stack (Metal1 to Metal5, 7.6 x 1.75 um) stands over the middle of the Q2 collector and carries the current upward, not along its levels. It is lifted 1.1 um above the collector strip because out capacitance to the grounded shield and lid over mid costs mu. A stack along the whole collector, level with the shield, gave 18.7 fF from out to vss and mu = 1.012 with the 15 pH loop, where this layout gives 14.4 fF and 1.0195, and the 12.9 fF of the quiescent sizing gave 1.024 (``signoff run signoff/cells.toml`` on each layout).
+The out, vss and bias rows are the check's figures, and the mid and b rows are drawn widths and counts. Metal2 to Metal5 and TopMetal1 of the out path carry the current up through stacked cuts, so no cross-section of any one of them carries all of it.
 
-Metal1 from the Q2 collector strip is short of the current. The vss shield sits on Metal2 over the collector strip, so no Via1 can be placed on the strip, and the whole collector current crosses the strip's 14.8 um edge in Metal1, which is rated 14.8 mA against 23.6 mA at fast_high and 19.0 mA at typical. Via1 on the strip would need the shield removed, which puts out Metal2 within 0.5 um of the Q2 emitter strap (mid). At the Q1 collector, where no shield is needed, a row of Via1 on the strip takes part of the current, and Metal1 and Via1 together are rated 26.8 mA.
+The out stack stands over the middle of the Q2 collector and carries the current upward, not along its levels. Metal1 and Metal2 with Via1 span the whole 14.8 um of the sheet, 1.3 um above the collector strip, and Metal2 to Metal5 stand on them in a stack of 9.1 x 1.75 um. A narrower Via1 array would gather the current inside the sheet, and the cross-section round it would then be narrower than the strip's edge (10.3 um round the 7.6 um array of the earlier layout). The TopMetal pad is 10.2 x 2.1 um. The stack is lifted above the strip because out capacitance to the grounded shield and lid over mid costs mu. A stack along the whole collector, level with the shield, gave 18.7 fF from out to vss and mu = 1.012 with the 15 pH loop, where the earlier layout gave 14.4 fF and 1.0195, and the 12.9 fF of the quiescent sizing gave 1.024 (``signoff run signoff/cells.toml`` on each layout). The wider stack and pad raise Magic's wiring capacitance from out to vss from 11.0 to 11.8 fF and leave out to mid at 0.98 fF (the coupling capacitors between the two nets summed in the netlist of ``signoff run signoff/cells.toml --only drc,lvs,pex``). With the chain, the least mu falls from 1.0454 to 1.0434 and the least mu with the loop from 1.0197 to 1.0180, both at fast_low (``signoff sim signoff/cells.toml sp`` and ``loop`` at every corner, on each layout).
 
-The out path is held to its current by the project's own check (``make vias``), which follows the out net from its label through metal and cuts in the built layout and counts, at each cut level, only the cuts whose lower metal reaches an npn13G2 terminal through lower levels. The via column under the out line at R4, which carries no DC current, is not counted. On the final layout it reports:
+Metal1 from the Q2 collector strip is short of the current. The collector contacts lie in the lower half of the strip, and the vss shield sits on Metal2 over it, so no Via1 can be placed on the strip, and the whole collector current crosses the strip's 14.8 um top edge in Metal1. That edge is rated 14.8 mA against 23.6 mA at fast_high and 19.0 mA at typical. A Metal1 path round the strip's ends adds at most 0.9 um. Via1 on the strip would need the shield removed, which puts out Metal2 within 0.5 um of the Q2 emitter strap (mid). A trial drawing with a row of 36 Via1 along the top of the strip under Metal2 islands, and without the shield, gave 2.47 fF from out to mid and mu = 1.0002 with the loop at fast_low (``signoff run signoff/cells.toml --only drc,lvs,pex`` and ``signoff sim signoff/cells.toml loop --corner fast_low`` on that drawing, whose DRC was not clean), so it was not kept. At the Q1 collector, where no shield is needed, a row of Via1 on the strip takes part of the current.
+
+Width check
+~~~~~~~~~~~
+
+The DC paths are held to their currents by the project's own check (``make vias``, ``layout/via_check.py`` under KLayout). It follows the net from its label through metal and cuts in the built layout, to the terminals of the named device (npn13G2 by default) on that net, and finds the least current that can cross any cut through the path, taking every metal level and every cut level at once. The result is the path's capacity, and the wires and cuts that make up that least cut are the weakest place. It fails when the capacity is below the given current.
+
+Each metal level of the net is divided into a grid through every edge of its shapes, its terminals, the label's end and its via arrays, so that every straight cross-section of the drawing is a grid line. Neighbouring cells are joined with the rating of their shared edge, and each cut joins the cells it stands on with the cut's rating. The capacity is the maximum flow of this network, exact in uA. The check also prints, for each level alone, the least cross-section that all the current must cross, or ``bypassed`` where the current can pass the level without crossing it (through stacked cuts, or round it on other levels).
+
+The following rules are applied:
+
+- The device's own metal on the net is the terminal. A cut that stands wholly on a terminal is fed from it directly, and a cut that stands partly off it is fed through the metal beside it.
+- The path ends on the chord of the labelled wire through the label, across the wire's narrower extent there. With ``end=shape`` it ends on the whole labelled shape. The vss path ends on the whole ring, which joins the driver's ground.
+- An array of cuts is one block of the grid, so a cross-section is never measured between the cuts of one array.
+- Widths are measured along the layout axes. A cross-section that runs in steps is measured by its Manhattan length, and a shape that is not rectilinear fails the check.
+- The check takes the most favourable division of the current between parallel wires and cuts, not the ohmic one. Where a wide wire shares the current with cuts on a terminal, the ohmic share must be checked by hand.
+- A missing or unreadable layout, a missing label, a net that reaches no terminal of the device, a path with no cut or wire between label and terminal, and a setting that cannot be read each fail.
+
+On the built cell it reports the following (``make vias`` at the currents of the Makefile):
 
 .. list-table::
    :header-rows: 1
 
-   * - Level
-     - Cuts
-     - Rating (mA)
-   * - Via1
-     - 60
-     - 24.0
-   * - Via2
-     - 60
-     - 24.0
-   * - Via3
-     - 60
-     - 24.0
-   * - Via4
-     - 60
-     - 24.0
-   * - TopVia1
-     - 18
-     - 25.2
-   * - TopVia2
-     - 4
-     - 40.0
+   * - Path
+     - Current (mA)
+     - Weakest place
+     - Capacity (mA)
+     - Result
+   * - out
+     - 23.7
+     - Metal1, 14.80 um across the Q2 collector strip's top edge
+     - 14.80
+     - FAIL
+   * - vss (``end=shape``)
+     - 23.7
+     - Metal2 round the Q1 emitter strap, 16.55 um, and 90 Via2 on the strap
+     - 69.11
+     - PASS
+   * - bias (``device=rppd``)
+     - 0.05
+     - Metal1 at R1's contact, 0.46 um
+     - 0.46
+     - PASS
 
-Via1 to Via4 are the weakest levels, with 24.0 mA against the design current of 23.7 mA. The check counts cuts only, so the Metal1 shortfall above is not part of it.
+On the vss path either part of the weakest place holds the current alone (33.1 mA in Metal2 and 36.0 mA in Via2), so the division between them does not matter. Apart from Metal1, the weakest place of the out path is Via2 to Via4 with 28.8 mA (the check with Metal1 taken as unbounded, in a copy that is not committed). On the earlier layout the same check finds Metal1 at 10.29 mA round the Via1 array and, apart from Metal1, Via1 to Via4 at 24.0 mA. The out path fails until its Metal1 is fixed, and the case ``vias-cell-design`` stays as a listed miss.
 
 Current spread
 --------------
