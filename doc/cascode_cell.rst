@@ -189,14 +189,14 @@ The out and vss paths are sized to hold 28 mA, about 18 % above the fast_high fi
      - 32.0
      - 23.6
    * - mid
-     - Via1 on the Q1 collector
-     - 150, of which 30 on the collector strip
-     - 60.0
+     - Metal1, across the Q1 collector strip's top edge
+     - 14.8 um
+     - 14.8
      - 23.6
    * - mid
-     - Metal1 and Via1 at the Q1 collector strip
-     - 14.8 um and 30 cuts
-     - 26.8
+     - Via1 on the Q1 collector sheet
+     - 150
+     - 60.0
      - 23.6
    * - mid
      - Metal2 plate
@@ -234,11 +234,11 @@ The out and vss paths are sized to hold 28 mA, about 18 % above the fast_high fi
      - 0.46
      - 0.05
 
-The out, vss and bias rows are the check's figures, and the mid and b rows are drawn widths and counts. Metal2 to Metal5 and TopMetal1 of the out path carry the current up through stacked cuts, so no cross-section of any one of them carries all of it.
+The out, vss and bias rows are the check's figures, and the b row is a drawn width. The check follows a net from its label to one kind of terminal, so the mid rows come from a copy of it that runs from Q1's collector to Q2's emitter and is not committed. Metal2 to Metal5 and TopMetal1 of the out path carry the current up through stacked cuts, so no cross-section of any one of them carries all of it.
 
 The out stack stands over the middle of the Q2 collector and carries the current upward, not along its levels. Metal1 and Metal2 with Via1 span the whole 14.8 um of the sheet, 1.3 um above the collector strip, and Metal2 to Metal5 stand on them in a stack of 9.1 x 1.75 um. A narrower Via1 array would gather the current inside the sheet, and the cross-section round it would then be narrower than the strip's edge (10.3 um round the 7.6 um array of the earlier layout). The TopMetal pad is 10.2 x 2.1 um. The stack is lifted above the strip because out capacitance to the grounded shield and lid over mid costs mu. A stack along the whole collector, level with the shield, gave 18.7 fF from out to vss and mu = 1.012 with the 15 pH loop, where the earlier layout gave 14.4 fF and 1.0195, and the 12.9 fF of the quiescent sizing gave 1.024 (``signoff run signoff/cells.toml`` on each layout). The wider stack and pad raise Magic's wiring capacitance from out to vss from 11.0 to 11.8 fF and leave out to mid at 0.98 fF (the coupling capacitors between the two nets summed in the netlist of ``signoff run signoff/cells.toml --only drc,lvs,pex``). With the chain, the least mu falls from 1.0454 to 1.0434 and the least mu with the loop from 1.0197 to 1.0180, both at fast_low (``signoff sim signoff/cells.toml sp`` and ``loop`` at every corner, on each layout).
 
-Metal1 from the Q2 collector strip is short of the current. The collector contacts lie in the lower half of the strip, and the vss shield sits on Metal2 over it, so no Via1 can be placed on the strip, and the whole collector current crosses the strip's 14.8 um top edge in Metal1. That edge is rated 14.8 mA against 23.6 mA at fast_high and 19.0 mA at typical. A Metal1 path round the strip's ends adds at most 0.9 um. Via1 on the strip would need the shield removed, which puts out Metal2 within 0.5 um of the Q2 emitter strap (mid). A trial drawing with a row of 36 Via1 along the top of the strip under Metal2 islands, and without the shield, gave 2.47 fF from out to mid and mu = 1.0002 with the loop at fast_low (``signoff run signoff/cells.toml --only drc,lvs,pex`` and ``signoff sim signoff/cells.toml loop --corner fast_low`` on that drawing, whose DRC was not clean), so it was not kept. At the Q1 collector, where no shield is needed, a row of Via1 on the strip takes part of the current.
+Metal1 from the Q2 collector strip is short of the current. The collector contacts lie in the lower half of the strip, and the vss shield sits on Metal2 over it, so no Via1 can be placed on the strip, and the whole collector current crosses the strip's 14.8 um top edge in Metal1. That edge is rated 14.8 mA against 23.6 mA at fast_high and 19.0 mA at typical. A Metal1 path round the strip's ends adds at most 0.9 um. Via1 on the strip would need the shield removed, which puts out Metal2 within 0.5 um of the Q2 emitter strap (mid). A trial drawing with a row of 36 Via1 along the top of the strip under Metal2 islands, and without the shield, gave 2.47 fF from out to mid and mu = 1.0002 with the loop at fast_low (``signoff run signoff/cells.toml --only drc,lvs,pex`` and ``signoff sim signoff/cells.toml loop --corner fast_low`` on that drawing, whose DRC was not clean), so it was not kept. The mid link is short in the same place at the Q1 collector. Its lowest row of Via1 stands across the strip's top edge, above the collector contacts, so it does not relieve Metal1 there. No shield is needed at Q1, so a row of Via1 wholly on the strip, over the contacts, could take part of the current, provided the sheet above holds few enough cuts that the ohmic share of Metal1 stays within its rating.
 
 Width check
 ~~~~~~~~~~~
