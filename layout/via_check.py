@@ -362,7 +362,7 @@ for level in range(lowest, highest + 1):
         name = element_name(kind, level)
         amount = level_capacity(kind, level)
         if amount is None:
-            print('%-10s %-13s %s' % (name, 'bypassed', 'the current can pass this level without crossing it'))
+            print('%-10s bypassed' % name)
             continue
         verdict = 'ok' if amount >= microamps(current) else 'short'
         print('%-10s %s  %8.2f mA  %7.2f mA  %s' % (name, describe(kind, level, amount), amount / 1000.0, current,

@@ -127,7 +127,7 @@ tcltest::test vias-case-width-past {2.01 mA is past a Metal2 neck of 1 um at 2 m
 tcltest::test vias-case-on-terminal {a row of Via1 wholly on the terminal is fed without crossing Metal1} -body {
     lassign [via_check [file join $via_cases on_terminal.gds] out 1.0] status line lines
     list $status [weakest $line] [lsearch -inline -regexp $lines {^Metal1 }]
-} -result {0 {Via1 3.20} {Metal1     bypassed      the current can pass this level without crossing it}}
+} -result {0 {Via1 3.20} {Metal1     bypassed}}
 
 tcltest::test vias-case-across-edge {a row of Via1 across the terminal's edge is fed through the Metal1 beside it} -body {
     lassign [via_check [file join $via_cases across_edge.gds] out 1.0] status line
