@@ -44,10 +44,11 @@ build/gds/%.gds: layout/%.py cells/%.params
 	@test -s $@
 
 # widths and cuts of the cascode cell's dc paths against their average currents at the top of the power sweep,
-# fast_high: into out, out of vss and into bias. vss ends on the whole ring, which joins the driver's ground.
+# fast_high: into out and out of vss on the bias stand-in, into bias on the bias chain, which draws more there.
+# vss ends on the whole ring, which joins the driver's ground.
 out_current_ma := 23.7
 vss_current_ma := 23.7
-bias_current_ma := 0.05
+bias_current_ma := 0.1
 cell_check := TMPDIR=$(CURDIR)/build/tmp/vias klayout -zz -r layout/via_check.py -rd gds=build/gds/cascode_cell.gds
 
 vias: layout

@@ -114,7 +114,7 @@ Current density
 
 Under drive the average current of the cell rises well above its 9 mA quiescent current, so every wire and via on the DC paths is sized for the average current at the top of the power sweep (+6 dBm). The ratings are those of the SG13G2 Process Specification, section 2.15 (Maximum Current Densities), for 11 years at 105 C: Metal1 1 mA/um, Metal2 to Metal5 2 mA/um, TopMetal1 15 mA/um, TopMetal2 16 mA/um, 0.4 mA per Via1 to Via4, 1.4 mA per TopVia1 and 10 mA per TopVia2. The contacts, vias and straps inside the npn13G2 and rppd cells are the PCell's own and are not resized.
 
-The currents below are the power bench's figures on the extracted netlist with the bias stand-in, from the run ``make test`` (``signoff run signoff/cells.toml``) before the bias chain was built. The mid link carries the vss return less the bias current. On the chain the top step draws less at fast_high (20.9 mA into out) and at most 23.3 mA into out, at fast_low.
+The currents below are the power bench's figures on the extracted netlist with the bias stand-in, from the run ``make test`` (``signoff run signoff/cells.toml``) before the bias chain was built. The mid link carries the vss return less the bias current. On the chain the top step at fast_high draws less into out and vss but more into bias: 21.79 mA into out, 21.82 mA out of vss and 0.094 mA into bias on the layout below (``signoff sim signoff/cells.toml power --corner fast_high``), against 21.70, 21.74 and 0.094 mA on the layout before the out stack was widened.
 
 .. list-table::
    :header-rows: 1
@@ -148,7 +148,7 @@ The currents below are the power bench's figures on the extracted netlist with t
      - 23.64
      - 0.048
 
-The out and vss paths are sized to hold 28 mA, about 18 % above the fast_high figures, so that a moderate rise of the top-step current needs no new layout. Metal1 at the Q2 collector is the exception and falls short (see below). The bias line is sized for 0.1 mA. The check below holds each path to the fast_high figure, rounded up (``out_current_ma``, ``vss_current_ma`` and ``bias_current_ma`` in the Makefile).
+The out and vss paths are sized to hold 28 mA, about 18 % above the fast_high figures, so that a moderate rise of the top-step current needs no new layout. Metal1 at the Q2 collector is the exception and falls short (see below). The bias line is sized for 0.1 mA. The check below holds out and vss to the fast_high figures of the stand-in and bias to that of the chain, each rounded up (``out_current_ma``, ``vss_current_ma`` and ``bias_current_ma`` in the Makefile).
 
 .. list-table::
    :header-rows: 1
@@ -217,22 +217,22 @@ The out and vss paths are sized to hold 28 mA, about 18 % above the fast_high fi
      - Metal1 at R1
      - 0.46 um
      - 0.46
-     - 0.05
+     - 0.094
    * - bias
      - Via1 at R1
      - 2
      - 0.8
-     - 0.05
+     - 0.094
    * - bias
      - Metal2 line
      - 0.46 um
      - 0.92
-     - 0.05
+     - 0.094
    * - b
      - Metal1, R1 to the Q1 base
      - 0.46 um
      - 0.46
-     - 0.05
+     - 0.094
 
 The out, vss and bias rows are the check's figures, and the b row is a drawn width. The check follows a net from its label to one kind of terminal, so the mid rows come from a copy of it that runs from Q1's collector to Q2's emitter and is not committed. Metal2 to Metal5 and TopMetal1 of the out path carry the current up through stacked cuts, so no cross-section of any one of them carries all of it.
 
@@ -277,7 +277,7 @@ On the built cell it reports the following (``make vias`` at the currents of the
      - 69.11
      - PASS
    * - bias (``device=rppd``)
-     - 0.05
+     - 0.1
      - Metal1 at R1's contact, 0.46 um
      - 0.46
      - PASS
