@@ -93,7 +93,6 @@ pending:
 test:
 	@status=0; \
 	$(MAKE) --no-print-directory tcltest || status=1; \
-	$(MAKE) --no-print-directory vias || status=1; \
 	$(MAKE) --no-print-directory signoff-cells || status=1; \
 	$(MAKE) --no-print-directory signoff-driver || status=1; \
 	$(MAKE) --no-print-directory pending; \

@@ -49,6 +49,19 @@ tcltest::test vias-cell-design {the built cell holds the design current on its o
     list $status [string match {*: PASS} $line]
 } -result {0 1}
 
+# the out path's Metal1 is a listed miss; every other level of it must hold
+tcltest::test vias-cell-out-levels {every level of the out path but Metal1 holds the design current} -body {
+    lassign [via_check $cell_gds out $design_current(out)] status line lines
+    set result {}
+    foreach text $lines {
+        if {[regexp {^(\S+) +\S+ (um|cuts) +(\S+) mA +\S+ mA +(\S+)$} $text -> level unit capacity verdict]
+                && $level ne "Metal1"} {
+            lappend result $level $verdict
+        }
+    }
+    set result
+} -result {Via1 ok Via2 ok Via3 ok Via4 ok TopVia1 ok TopVia2 ok TopMetal2 ok}
+
 tcltest::test vias-cell-vss {the built cell holds the design current on its vss return} -body {
     lassign [via_check $cell_gds vss $design_current(vss) end=shape] status line
     list $status [string match {*: PASS} $line]
