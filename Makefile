@@ -12,7 +12,7 @@ layouts := $(cells:%=build/gds/%.gds)
 spiral_cells := spiral_cell
 extracted := $(spiral_cells:%=build/rc/%.spice)
 
-.PHONY: all schematic netlist layout extracted vias signoff-cells signoff-driver mismatch characterise fixtures tcltest test pending clean
+.PHONY: all schematic netlist layout extracted vias signoff-cells signoff-driver power-long mismatch characterise fixtures tcltest test pending clean
 
 JOBS ?= 4
 
@@ -67,6 +67,13 @@ signoff-cells: netlist layout extracted
 
 signoff-driver:
 	signoff run signoff/vsat_driver.toml
+
+# the cell's power bench in its long form, 0.25 ps and 30 periods a step, at slow_low
+power-long: netlist layout extracted
+	@mkdir -p build/power_long
+	sed 's/ tstep=0.5p periods=15 / tstep=0.25p periods=30 /' benches/cascode_cell/power.sp > build/power_long/power.sp
+	grep -q ' tstep=0.25p periods=30 ' build/power_long/power.sp
+	signoff sim signoff/cells.toml power --corner slow_low -D power_deck=build/power_long/power.sp
 
 # spread of the extracted cell on the extracted bias chain, from the netlists of the last cells sign-off
 mismatch:

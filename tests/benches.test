@@ -339,6 +339,31 @@ tcltest::test benches-power-currents {average currents of the top step into out,
         [near [figure $run idc_bias_ma] 0.5 0.01]
 } -result {ok ok ok}
 
+# the collector's load at typical: 120 ohm within 1 %, the output capacitance resonated
+proc load_error {run} {
+    set z [list [figure $run zout_re_ohm] [figure $run zout_im_ohm]]
+    expr {[complex magnitude [complex minus $z {120 0}]]/120}
+}
+
+tcltest::test benches-power-zout-hand {the impedance at out of a cell without capacitance is the load network's} -body {
+    set w [expr {2*acos(-1)*29.75e9}]
+    set z [parallel [inductor $lshunt $w] [complex plus [resistor 120] [capacitor 10e-12 $w]]]
+    set run [bench power linear]
+    list [near [figure $run zout_re_ohm] [lindex $z 0] 0.001] [near [figure $run zout_im_ohm] [lindex $z 1] 0.001]
+} -result {ok ok}
+
+tcltest::test benches-power-load-real {with the measured 36.85 fF at out the collector sees 120 ohm} -body {
+    expr {[load_error [bench power cout]] <= 0.01}
+} -result 1
+
+tcltest::test benches-power-load-past-high {0.5 fF more at out puts the load past 1 %} -body {
+    expr {[load_error [bench power cout_high]] <= 0.01}
+} -result 0
+
+tcltest::test benches-power-load-past-low {0.5 fF less at out puts the load past 1 %} -body {
+    expr {[load_error [bench power cout_low]] <= 0.01}
+} -result 0
+
 # dc bench
 tcltest::test benches-dc-divider {current and voltages of a resistive divider} -body {
     set run [bench dc divider]

@@ -1,12 +1,16 @@
 cascode_cell power sweep at 29.75 GHz
-* the source is matched to the cell's input and the output capacitance is resonated, so the
-* collector sees the intended 120 ohm at the typical corner; match and load are ideal bench elements
-.param f0=29.75e9 periods=30 steps=14 rload=120 lshunt=1.279n lmatch=217p cmatch=123f
-.csparam f0={f0} periods={periods} steps={steps} rload={rload}
+* the source is matched to the cell's input and lshunt resonates the cell's output capacitance at
+* typical, 36.85 fF (Im(Y22)/w of the load-pull), with the 0.20 fF that the 10 pF block adds in
+* series with rload, so the collector sees a real 120 ohm there: 1/(w^2 37.05 fF) = 772 pH.
+* match and load are ideal bench elements
+* this is the short form, 0.5 ps and 15 periods a step; make power-long runs 0.25 ps and 30 periods
+.param f0=29.75e9 tstep=0.5p periods=15 steps=14 rload=120 lshunt=772p lmatch=217p cmatch=123f
+.csparam f0={f0} tstep={tstep} periods={periods} steps={steps} rload={rload}
 vcc vcc 0 {vdd}
 lshunt vcc out {lshunt}
 cblock out load 10p
 rload load 0 {rload}
+iprobe 0 out dc 0 ac 1
 bsource source 0 v = sqrt(0.4*pwr(10, (-20 + 2*floor(time*f0/periods))/10)) * sin(2*pi*f0*time)
 rsource source match 50
 cmatch match 0 {cmatch}
@@ -28,7 +32,7 @@ lgnd ret 0 2p
 
 .control
 set num_threads=1
-let dt = 0.25e-12
+let dt = tstep
 let tstop = steps*periods/f0
 tran $&dt $&tstop 0 $&dt
 linearize v(load) i(vcc) i(vbias) i(lgnd) v(vcc) v(out) v(ret) v(xdut.mid) v(xdut.cb)
@@ -77,5 +81,12 @@ echo vcb_cb_peak_v = $&vcb_cb_peak_v
 echo idc_out_ma = $&idc_out_ma
 echo idc_vss_ma = $&idc_vss_ma
 echo idc_bias_ma = $&idc_bias_ma
+
+* small-signal impedance at out, the load in parallel with the cell
+ac lin 1 $&f0 $&f0
+let zout_re_ohm = real(v(out))
+let zout_im_ohm = imag(v(out))
+echo zout_re_ohm = $&zout_re_ohm
+echo zout_im_ohm = $&zout_im_ohm
 .endc
 .end

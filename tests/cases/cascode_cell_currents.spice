@@ -9,5 +9,5 @@ iout out vss 30m
 icas cas vss 0.2m
 
 * the bias current rises at the start of the top step
-ibias bias vss pwl(0 0.2m 12.5n 0.2m 12.51n 0.5m)
+ibias bias vss pwl(0 0.2m 6.25n 0.2m 6.26n 0.5m)
 .ends

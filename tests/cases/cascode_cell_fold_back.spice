@@ -9,6 +9,6 @@ bout out 0 i = 0.06*(v(in) - v(in)*v(in)*v(in)/(0.48*0.48))
 idc out 0 40m
 
 * greater pulse late on mid, early on cb
-vmid mid gnd pwl(0 0.8 2n 0.8 2.005n 2.2 2.015n 2.2 2.02n 0.8 12n 0.8 12.005n 2.9 12.015n 2.9 12.02n 0.8)
-vcb out cb pwl(0 0.7 2n 0.7 2.005n 3.3 2.015n 3.3 2.02n 0.7 12n 0.7 12.005n 2.6 12.015n 2.6 12.02n 0.7)
+vmid mid gnd pwl(0 0.8 1n 0.8 1.005n 2.2 1.015n 2.2 1.02n 0.8 6n 0.8 6.005n 2.9 6.015n 2.9 6.02n 0.8)
+vcb out cb pwl(0 0.7 1n 0.7 1.005n 3.3 1.015n 3.3 1.02n 0.7 6n 0.7 6.005n 2.6 6.015n 2.6 6.02n 0.7)
 .ends

@@ -9,6 +9,6 @@ bout out 0 i = 0.06*v(in)
 idc out 0 40m
 
 * greater pulse early on mid, late on cb
-vmid mid gnd pwl(0 0.8 2n 0.8 2.005n 2.9 2.015n 2.9 2.02n 0.8 12n 0.8 12.005n 2.2 12.015n 2.2 12.02n 0.8)
-vcb out cb pwl(0 0.7 2n 0.7 2.005n 2.6 2.015n 2.6 2.02n 0.7 12n 0.7 12.005n 3.3 12.015n 3.3 12.02n 0.7)
+vmid mid gnd pwl(0 0.8 1n 0.8 1.005n 2.9 1.015n 2.9 1.02n 0.8 6n 0.8 6.005n 2.2 6.015n 2.2 6.02n 0.8)
+vcb out cb pwl(0 0.7 1n 0.7 1.005n 2.6 1.015n 2.6 1.02n 0.7 6n 0.7 6.005n 3.3 6.015n 3.3 6.02n 0.7)
 .ends
