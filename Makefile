@@ -71,7 +71,7 @@ signoff-driver:
 # the cell's power bench in its long form, 0.25 ps and 30 periods a step, at slow_low
 power-long: netlist layout extracted
 	@mkdir -p build/power_long
-	sed 's/ tstep=0.5p periods=15 / tstep=0.25p periods=30 /' benches/cascode_cell/power.sp > build/power_long/power.sp
+	sed 's/ tstep=0.5p periods=25 / tstep=0.25p periods=30 /' benches/cascode_cell/power.sp > build/power_long/power.sp
 	grep -q ' tstep=0.25p periods=30 ' build/power_long/power.sp
 	signoff sim signoff/cells.toml power --corner slow_low -D power_deck=build/power_long/power.sp
 

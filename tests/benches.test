@@ -177,6 +177,7 @@ proc deck_value {deck pattern} {
 set lmatch [deck_value power {^\.param .*\mlmatch=(\S+)}]
 set cmatch [deck_value power {^\.param .*\mcmatch=(\S+)}]
 set lshunt [deck_value power {^\.param .*\mlshunt=(\S+)}]
+set cout_typical 36.85
 set lreturn [deck_value sp {^lgnd ret 0 (\S+)$}]
 
 # power bench: 50 ohm source, shunt cmatch and series lmatch to the cell, lshunt from the supply and 10 pF into the load
@@ -341,20 +342,22 @@ tcltest::test benches-power-currents {average currents of the top step into out,
 
 # the collector's load at typical: 120 ohm within 1 %, the output capacitance resonated
 proc load_error {run} {
-    set z [list [figure $run zout_re_ohm] [figure $run zout_im_ohm]]
+    set z [list [figure $run load_re_ohm] [figure $run load_im_ohm]]
     expr {[complex magnitude [complex minus $z {120 0}]]/120}
 }
 
-tcltest::test benches-power-zout-hand {the impedance at out of a cell without capacitance is the load network's} -body {
+tcltest::test benches-power-load-hand {a cell without output capacitance sees the load network alone} -body {
     set w [expr {2*acos(-1)*29.75e9}]
     set z [parallel [inductor $lshunt $w] [complex plus [resistor 120] [capacitor 10e-12 $w]]]
     set run [bench power linear]
-    list [near [figure $run zout_re_ohm] [lindex $z 0] 0.001] [near [figure $run zout_im_ohm] [lindex $z 1] 0.001]
-} -result {ok ok}
+    list [expr {abs([figure $run cout_ff]) < 0.01}] \
+        [near [figure $run load_re_ohm] [lindex $z 0] 0.001] [near [figure $run load_im_ohm] [lindex $z 1] 0.001]
+} -result {1 ok ok}
 
-tcltest::test benches-power-load-real {with the measured 36.85 fF at out the collector sees 120 ohm} -body {
-    expr {[load_error [bench power cout]] <= 0.01}
-} -result 1
+tcltest::test benches-power-cout {the output capacitance is read apart from the output conductance} -body {
+    set run [bench power cout]
+    list [near [figure $run cout_ff] $cout_typical 0.001] [expr {[load_error $run] <= 0.01}]
+} -result {ok 1}
 
 tcltest::test benches-power-load-past-high {0.5 fF more at out puts the load past 1 %} -body {
     expr {[load_error [bench power cout_high]] <= 0.01}

@@ -1,10 +1,11 @@
 cascode_cell power sweep at 29.75 GHz
-* the source is matched to the cell's input and lshunt resonates the cell's output capacitance at
-* typical, 36.85 fF (Im(Y22)/w of the load-pull), with the 0.20 fF that the 10 pF block adds in
-* series with rload, so the collector sees a real 120 ohm there: 1/(w^2 37.05 fF) = 772 pH.
+* the source is matched to the cell's input, and lshunt resonates the output capacitance that the
+* load-pull measures at typical, 36.85 fF, with the 0.20 fF that the 10 pF block adds in series with
+* rload: 1/(w^2 37.05 fF) = 772 pH, so the collector sees a real 120 ohm there. The cell in this bench
+* shows less (cout_ff), because the chain and the three quiet companions load the cas line.
 * match and load are ideal bench elements
-* this is the short form, 0.5 ps and 15 periods a step; make power-long runs 0.25 ps and 30 periods
-.param f0=29.75e9 tstep=0.5p periods=15 steps=14 rload=120 lshunt=772p lmatch=217p cmatch=123f
+* short form, 0.5 ps and 25 periods a step; make power-long runs 0.25 ps and 30 periods
+.param f0=29.75e9 tstep=0.5p periods=25 steps=14 rload=120 lshunt=772p lmatch=217p cmatch=123f
 .csparam f0={f0} tstep={tstep} periods={periods} steps={steps} rload={rload}
 vcc vcc 0 {vdd}
 lshunt vcc out {lshunt}
@@ -82,11 +83,17 @@ echo idc_out_ma = $&idc_out_ma
 echo idc_vss_ma = $&idc_vss_ma
 echo idc_bias_ma = $&idc_bias_ma
 
-* small-signal impedance at out, the load in parallel with the cell
+* the cell's output capacitance in the bench, and the load that the collector sees with it resonated;
+* 1 A flows into out, and the load takes v(load)/rload through the block and -i(lshunt)
 ac lin 1 $&f0 $&f0
-let zout_re_ohm = real(v(out))
-let zout_im_ohm = imag(v(out))
-echo zout_re_ohm = $&zout_re_ohm
-echo zout_im_ohm = $&zout_im_ohm
+let yload = (v(load)/rload - i(lshunt))/v(out)
+let ycell = (1 - v(out)*yload)/v(out)
+let cout_ff = 1e15*imag(ycell)/(2*pi*f0)
+let zcollector = 1/(yload + j(imag(ycell)))
+let load_re_ohm = real(zcollector)
+let load_im_ohm = imag(zcollector)
+echo cout_ff = $&cout_ff
+echo load_re_ohm = $&load_re_ohm
+echo load_im_ohm = $&load_im_ohm
 .endc
 .end
