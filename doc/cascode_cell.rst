@@ -93,14 +93,124 @@ The benches are plain ngspice decks under ``benches/cascode_cell``. The cell tak
      - 50 ohm ports, 1 to 100 GHz in 0.25 GHz steps; mu from the S-matrix
      - mu_min, s21_db, s11_db, s22_db at 29.75 GHz
    * - power
-     - transient at 29.75 GHz, available input power from -20 to +6 dBm in 2 dB steps of 30 periods; the fundamental by quadrature over the last ten periods of each step. The source is matched to the cell's input (ideal L section) and an ideal shunt inductor resonates the output, so the collector sees 120 ohm.
-     - psat_dbm, pae_peak_pct, gain_db, vce_ce_peak_v, vcb_cb_peak_v; idc_out_ma, idc_vss_ma, idc_bias_ma, the average currents of the top step into out, out of vss and into bias
+     - transient at 29.75 GHz, available input power from -20 to +6 dBm in 2 dB steps of 25 periods at 0.5 ps; the fundamental by quadrature over the last ten periods of each step. The source is matched to the cell's input (ideal L section), and an ideal shunt inductor resonates the cell's measured output capacitance at typical, so the collector sees 120 ohm there (see Power bench). An AC run at the operating point follows the sweep.
+     - psat_dbm, pae_peak_pct, gain_db, vce_ce_peak_v, vcb_cb_peak_v; idc_out_ma, idc_vss_ma, idc_bias_ma, the average currents of the top step into out, out of vss and into bias; cout_ff, Im(Y22)/w of the cell in the bench; load_re_ohm and load_im_ohm, the bench's load in parallel with that capacitance
    * - loop
      - the sp bench on the extracted netlist with 15 pH put back in series with the bypass C3
      - mu_min
    * - mismatch
      - the dc, sp and power decks on the extracted netlist at typical_low with the kit's mismatch sections (hbt, res and cap), one seed a sample (``make mismatch``)
      - mean, sigma, least and greatest of ic_ma, s21_db, s11_db, mu_min, psat_dbm and pae_peak_pct
+
+Power bench
+-----------
+
+The collector's load is rload (120 ohm) behind a 10 pF DC block, in parallel with lshunt from the supply, which also feeds the collector its DC current. lshunt resonates the cell's output capacitance at typical as the load-pull measures it, 36.85 fF (Characterisation, section Results), together with the 0.20 fF that the block adds in series with rload:
+
+   lshunt = 1/(w^2 x 37.05 fF) = 772 pH at 29.75 GHz
+
+so the collector sees a real 120 ohm at typical. The earlier 1.279 nH resonated no measured Cout and left the collector 95.9 + j48.1 ohm (hand calculation, 120 ohm in parallel with j239 ohm).
+
+An AC run after the sweep reads the cell's output admittance in the bench at the operating point, from a 1 A current into out less the currents into lshunt and the block. It prints cout_ff, Im(Y22)/w, and the load that the collector sees with that capacitance, the bench's load in parallel with it. The bench's tests run it on a linear test circuit with 36.85 fF and 600 ohm at out, which reads 36.85 fF and a load of 120.00 + j0.06 ohm, within the tests' 1 % of 120 ohm. With 0.5 fF more or less at out the load lies 1.07 % or 1.17 % from 120 ohm, and both cases fail. As a second simulation, the bench with the load-pull's bias stand-in in place of the chain and without the companion cells reads 36.854 fF at typical, against the 36.85 fF of the technology data, and a load of 120.00 + j0.05 ohm (``signoff sim signoff/cells.toml power --corner typical`` on a copy of the deck with one step).
+
+In the bench itself the cell shows less capacitance, because the bias chain and the three companion cells, whose inputs are terminated, load the cas line and with it the base of the common-base device. At typical the cell reads 34.54 fF on the chain alone, 32.97 fF on the stand-in with the companions and 32.85 fF on the chain with the companions (the same copy of the deck), so in the bench its collector sees 119.0 + j10.7 ohm at the operating point. The bench keeps the load-pull's figure, which is also the one the tool reads for the driver's shunt spiral. In the driver the four cells are driven together on one cas line, and which figure holds there has not been measured.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - cout_ff (fF)
+     - Load (ohm)
+   * - typical
+     - 32.85
+     - 119.0 + j10.7
+   * - typical_low
+     - 33.08
+     - 119.1 + j10.1
+   * - slow_low
+     - 34.80
+     - 119.7 + j5.6
+   * - slow_high
+     - 34.33
+     - 119.6 + j6.8
+   * - fast_low
+     - 31.40
+     - 118.2 + j14.5
+   * - fast_high
+     - 31.03
+     - 118.0 + j15.5
+
+The figures come from the run ``taskset -c 5 make signoff-cells`` (SIGNOFF PASS).
+
+The sign-off runs the bench in a short form, and ``make power-long`` runs the long form at slow_low. The long form is a copy of the deck with the long form's step and period count, written to ``build/power_long/power.sp`` and run with ``signoff sim signoff/cells.toml power --corner slow_low -D power_deck=build/power_long/power.sp``, where power_deck is the entry of ``[vars]`` that names the bench's deck. It is not part of ``signoff run``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Form
+     - Time step
+     - Periods a step
+     - Run by
+   * - short
+     - 0.5 ps
+     - 25
+     - ``signoff run signoff/cells.toml``, bench power at every corner
+   * - long
+     - 0.25 ps
+     - 30
+     - ``make power-long``, slow_low
+
+In both forms the quadrature takes the last ten periods of each step, so 15 periods of a short step and 20 of a long one pass before it. The window holds 672 samples at 0.5 ps and 1344 at 0.25 ps, 0.27 and 0.54 samples short of ten periods.
+
+The period count was chosen at slow_low, where the psat row binds, as the least of those tried that holds Psat within 0.1 dB and peak PAE within 0.5 points of the long form. The CPU time is that of ngspice alone on the sign-off's slow_low deck, the four runs one after the other on one core (``taskset -c 5``). The same runs vary by up to 40 % from one time to another on this machine, and the short form took 66 s in another run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Time step, periods
+     - Psat (dBm)
+     - Peak PAE (%)
+     - Gain (dB)
+     - CE Vce peak (V)
+     - CB Vcb peak (V)
+     - Top step into out (mA)
+     - CPU time (s)
+   * - 0.25 ps, 30 (long)
+     - 10.543
+     - 30.44
+     - 14.75
+     - 1.077
+     - 2.431
+     - 14.98
+     - 140
+   * - 0.5 ps, 25 (short)
+     - 10.595
+     - 30.40
+     - 14.73
+     - 1.079
+     - 2.437
+     - 15.34
+     - 92
+   * - 0.5 ps, 20
+     - 10.644
+     - 30.36
+     - 14.69
+     - 1.082
+     - 2.450
+     - 15.74
+     - 69
+   * - 0.5 ps, 15
+     - 10.670
+     - 30.33
+     - 14.70
+     - 1.086
+     - 2.469
+     - 16.08
+     - 49
+
+The short form reads Psat 0.052 dB above the long form and peak PAE 0.04 points below it. Twenty periods miss the 0.1 dB by 0.001 dB. Shorter steps read Psat high with a higher supply current in the compressed steps. The top step draws 33.0 mW in the long form, 33.7 mW with 25 periods and 35.4 mW with 15. The long form's figures are from ``taskset -c 5 make power-long``, those of 25 periods from the slow_low run of ``taskset -c 5 make signoff-cells``, and those of 20 and 15 periods from the same deck with the period count changed, all with lshunt at 772 pH.
+
+At the fast corners the long form was run as well (``signoff sim signoff/cells.toml power --corner fast_high``, and fast_low, with ``-D power_deck=build/power_long/power.sp``). At fast_low the two forms agree within 0.02 dB in Psat (11.96 against 11.97 dBm) and 0.32 points in peak PAE (34.15 against 34.47 %). At fast_high the long form reads 12.59 dBm and 29.0 % against 11.99 dBm and 32.7 % in the short form, and in neither form does the output power rise steadily with the drive (the long form's step at -2 dBm lies 0.5 dB below the one at -4 dBm). The bias and cas lines of the bench oscillate at about 1.1 to 1.7 GHz, at every corner with -20 dBm of drive and at typical also without drive. Without drive at typical, the bias line swings from 0.85 to 1.03 V and cas from 1.57 to 1.67 V within 1.6 ns of the start, alike with a 0.5 ps step and with Gear integration at 0.1 ps, and at fast_high with -20 dBm of drive the swing is the same with the earlier 1.279 nH as with 772 pH (runs of the sign-off's decks with the two lines written out). Every power figure holds this oscillation, and those of fast_high depend on where it falls in each step.
 
 Stability
 ---------
@@ -114,7 +224,7 @@ Current density
 
 Under drive the average current of the cell rises well above its 9 mA quiescent current, so every wire and via on the DC paths is sized for the average current at the top of the power sweep (+6 dBm). The ratings are those of the SG13G2 Process Specification, section 2.15 (Maximum Current Densities), for 11 years at 105 C: Metal1 1 mA/um, Metal2 to Metal5 2 mA/um, TopMetal1 15 mA/um, TopMetal2 16 mA/um, 0.4 mA per Via1 to Via4, 1.4 mA per TopVia1 and 10 mA per TopVia2. The contacts, vias and straps inside the npn13G2 and rppd cells are the PCell's own and are not resized.
 
-The currents below are the power bench's figures on the extracted netlist with the bias stand-in, from the run ``make test`` (``signoff run signoff/cells.toml``) before the bias chain was built. The mid link carries the vss return less the bias current. On the chain the top step at fast_high draws less into out and vss but more into bias: 21.79 mA into out, 21.82 mA out of vss and 0.094 mA into bias on the layout below (``signoff sim signoff/cells.toml power --corner fast_high``), against 21.70, 21.74 and 0.094 mA on the layout before the out stack was widened.
+The currents below are the power bench's figures on the extracted netlist with the bias stand-in, from the run ``make test`` (``signoff run signoff/cells.toml``) before the bias chain was built. The mid link carries the vss return less the bias current. On the chain the top step at fast_high draws less into out and vss but more into bias: 21.79 mA into out, 21.82 mA out of vss and 0.094 mA into bias on the layout below (``signoff sim signoff/cells.toml power --corner fast_high``), against 21.70, 21.74 and 0.094 mA on the layout before the out stack was widened. With the resonated load of the power bench (Power bench) the top step draws SHORTFH into out and out of vss at fast_high and SHORTFL at fast_low in the short form (run ``taskset -c 5 make signoff-cells``), and LONGFH at fast_high and LONGFL at fast_low in the long form.
 
 .. list-table::
    :header-rows: 1
@@ -332,7 +442,7 @@ and the ballast drops only 16.4 mV at typical_low (dc bench operating point, bia
      - 27.9
      - 30.4
 
-The figures come from ``make mismatch`` (seeds 7301 to 7340, 40 samples of the dc and sp benches and 20 of the power bench) on the extracted netlist of the final layout from ``make test``. The wiring sized for current left Ic unchanged and moved the RF figures by less than 0.06 dB and 0.005 in mu from the run on the quiescent sizing. Sigma is the sample sigma, with n - 1; the population form gives 1.29 mA for Ic. The stretch row ic_spread of ``signoff/cells.toml`` runs the dc bench on seeds 1 to 40 and reads 0.109, and ``make mismatch`` on the same seeds gives the same 0.109 (9.09 mA, sigma 0.99 mA). Both sets are samples of the same spread, and the row's limit of 0.05 is missed by both. The row adds about 2 s to the cells sign-off on 8 cores and about 6 s on 2 cores (``signoff run signoff/cells.toml --only spec`` with and without the row, the 2-core runs under taskset). Run with the HBT mismatch section alone, seeds 7301 to 7340 give 10.7 %, and one 0.5 x 1.8 um rppd spreads by only 1.8 % over 40 samples of the kit's res_typ_mismatch section, so the HBT area factor sets most of the spread.
+The figures come from ``make mismatch`` (seeds 7301 to 7340, 40 samples of the dc and sp benches and 20 of the power bench) on the extracted netlist of the final layout from ``make test``. The Psat and peak PAE figures of this section were made with the power bench's earlier load of 1.279 nH and its long form. The wiring sized for current left Ic unchanged and moved the RF figures by less than 0.06 dB and 0.005 in mu from the run on the quiescent sizing. Sigma is the sample sigma, with n - 1; the population form gives 1.29 mA for Ic. The stretch row ic_spread of ``signoff/cells.toml`` runs the dc bench on seeds 1 to 40 and reads 0.109, and ``make mismatch`` on the same seeds gives the same 0.109 (9.09 mA, sigma 0.99 mA). Both sets are samples of the same spread, and the row's limit of 0.05 is missed by both. The row adds about 2 s to the cells sign-off on 8 cores and about 6 s on 2 cores (``signoff run signoff/cells.toml --only spec`` with and without the row, the 2-core runs under taskset). Run with the HBT mismatch section alone, seeds 7301 to 7340 give 10.7 %, and one 0.5 x 1.8 um rppd spreads by only 1.8 % over 40 samples of the kit's res_typ_mismatch section, so the HBT area factor sets most of the spread.
 
 Three measures narrow it. Each costs something at high drive, where the average collector current rises from 9 mA to about 23 mA, the base current rises with it, and every ohm of ballast lowers the bias.
 
@@ -357,7 +467,7 @@ The bias chain takes the second and third measures, with a reference of two unit
 Results
 -------
 
-Extracted RC netlists of the final layout and of the bias chain, from the run ``make test`` (``signoff run signoff/cells.toml``, SIGNOFF PASS). Gain is the power bench's transducer gain at -20 dBm with the matched source; S21 is into 50 ohm.
+Extracted RC netlists of the final layout and of the bias chain, from the run ``taskset -c 5 make signoff-cells`` (``signoff run signoff/cells.toml`` on one core, SIGNOFF PASS) with the power bench's short form and its resonated load. The columns that the power bench does not make equal those of the run ``make test`` before the change. Gain is the power bench's transducer gain at -20 dBm with the matched source; S21 is into 50 ohm.
 
 .. list-table::
    :header-rows: 1
@@ -379,44 +489,44 @@ Extracted RC netlists of the final layout and of the bias chain, from the run ``
      - 1.057
      - 1.020
      - 11.9
-     - 15.7
-     - 11.6
-     - 30.6
-     - 1.08
-     - 2.81
+     - 15.9
+     - 11.8
+     - 32.5
+     - 1.05
+     - 3.02
    * - typical_low
      - 8.55
      - 0.76
      - 1.058
      - 1.021
      - 11.8
-     - 15.6
-     - 11.0
-     - 30.6
-     - 1.16
-     - 2.57
+     - 15.7
+     - 11.3
+     - 32.7
+     - 1.15
+     - 2.72
    * - slow_low
      - 8.27
      - 0.75
      - 1.078
      - 1.030
      - 10.7
-     - 14.5
-     - 10.2
-     - 28.4
-     - 1.10
-     - 2.24
+     - 14.7
+     - 10.6
+     - 30.4
+     - 1.08
+     - 2.44
    * - slow_high
      - 8.94
      - 0.76
      - 1.078
      - 1.029
      - 10.9
-     - 14.7
-     - 10.9
-     - 25.7
-     - 1.05
-     - 2.74
+     - 15.0
+     - 11.1
+     - 26.8
+     - 1.01
+     - 2.89
    * - fast_low
      - 8.79
      - 0.76
@@ -424,21 +534,21 @@ Extracted RC netlists of the final layout and of the bias chain, from the run ``
      - 1.020
      - 13.0
      - 16.8
-     - 11.7
-     - 32.2
+     - 12.0
+     - 34.1
      - 1.22
-     - 2.90
+     - 3.07
    * - fast_high
      - 9.25
      - 0.78
      - 1.048
      - 1.022
      - 13.1
-     - 16.9
-     - 12.3
-     - 31.1
-     - 1.04
-     - 3.43
+     - 17.1
+     - 12.0
+     - 32.7
+     - 1.00
+     - 3.63
 
 On the stand-in (an ideal 1.7 V cas source through 200 ohm and an ideal beta helper) the same cell gave mu from 1.059 to 1.090, mu with the loop from 1.0195 to 1.026 and Psat of 10.2 dBm at slow_low. The chain's lower cas lowers the common-emitter Vce and its peak (1.41 V at fast_low on the stand-in), and mu with the loop comes out a little higher on the chain.
 

@@ -10,7 +10,7 @@ The deck is ``benches/characterise/loadpull.sp``, driven by ``benches/characteri
 
 The bias comes from the stand-in that the cascode benches used before the bias chain was built (``benches/characterise/standin.inc``): a copy of the cell's common-emitter device and ballast fed 9.2 mA, an ideal beta helper, and an ideal 1.7 V cascode reference through 200 ohm. A run on the bias chain (doc/bias_chain.rst) takes about 6 minutes against 26 s on the stand-in, because of the chain's MOS devices, which puts the 208 runs of the characterisation at some three hours with seven runs at once. On the chain the cell's quiescent current is 8.27 mA at slow_low and 8.94 mA at typical (cells sign-off, row ic_cell), against 8.97 and 9.01 mA on the stand-in, so the technology data hold for a cell some 8 % (slow_low) and 1 % (typical) above the chain's current. Psat of the cell's power bench at slow_low is 10.25 dBm on the chain and 10.20 dBm on the stand-in. Every cell keeps 2 pH between its ground and the bench ground, as in the cascode benches.
 
-The source is the power bench's: 50 ohm with its ideal L section (123 fF shunt, 217 pH series), driven at 29.75 GHz with available input power from -20 to +6 dBm in 2 dB steps of 30 periods. Every fundamental is taken by quadrature over the last ten periods of each step, after the mean of that window is removed. The power into the cell is measured, not assumed, from the quadrature of the voltage at the cell's in port and of the current through a zero-volt source in series with it.
+The source is the power bench's: 50 ohm with its ideal L section (123 fF shunt, 217 pH series), driven at 29.75 GHz with available input power from -20 to +6 dBm in 2 dB steps of 30 periods at 0.25 ps, as in the power bench's long form. Every fundamental is taken by quadrature over the last ten periods of each step, after the mean of that window is removed. The power into the cell is measured, not assumed, from the quadrature of the voltage at the cell's in port and of the current through a zero-volt source in series with it.
 
 Q cells in parallel have every port tied, one bias and a ground return each. They see the single cell's source scaled in impedance (50/Q ohm, Q times 123 fF, 217/Q pH), so each cell sees the single cell's source and the available power is Q times that of the sweep.
 
@@ -208,7 +208,7 @@ Extracted RC netlist of the final cascode cell layout with the bias stand-in, fr
      - 24.01
      - 35.1
 
-The cell gives 10.37 dBm into its optimum load at slow_low, above the 9.5 dBm of the psat row. The optimum is 67.3 + j57.6 ohm, or 117 ohm in parallel with 728 pH, where the power bench's 120 ohm with 1.279 nH (95.9 + j48.1 ohm) gives 10.20 dBm in the cells sign-off. The power bench's shunt inductor is therefore about 0.55 nH too large to resonate the cell's 38.7 fF at slow_low, which costs about 0.15 dB of Psat.
+The cell gives 10.37 dBm into its optimum load at slow_low, above the 9.5 dBm of the psat row. The optimum is 67.3 + j57.6 ohm, or 117 ohm in parallel with 728 pH, where the power bench's earlier load, 120 ohm with 1.279 nH (95.9 + j48.1 ohm), gave 10.20 dBm in the cells sign-off. That shunt inductor was about 0.55 nH too large to resonate the cell's 38.7 fF at slow_low, which cost about 0.15 dB of Psat. The power bench now resonates the cell's 36.85 fF at typical with 772 pH (Cascode cell, section Power bench).
 
 Vmax is VCC less 0.44 to 0.61 V at every corner, the swing that the cascode's knee leaves. The load-line resistance rload follows the swing over the current, from 90 ohm at fast_low to 154 ohm at slow_high.
 
@@ -256,7 +256,7 @@ Checks of the bench
 
 The Tcl tests (tests/characterise.test) run the deck and its driver on a linear test circuit, a 100 mS transconductance into 200 ohm and 30 fF with an input of 26.6 - j23.8 ohm, on a 3 x 3 grid centred on the conjugate of its output admittance. Zopt, Po, Gp, efficiency, PAE, Icc, Vmax, Imax, Zin and Cout are held to hand calculations within 1 % (0.05 dB for Po and Gp), and Zopt within 3 %, which tells it from its conjugate and from twice its value. Two such cells in parallel give half the Zopt and 3 dB more Po. The tests hold the pick of the best point in both orders of unequal values, the refinement, the 2 % load-line limit on either side, and the failure of a missing, short or garbled run log and of a garbled cell.
 
-The deck was compared at one point with the power bench on the extracted cell at slow_low. At the power bench's load (120 ohm with 1.279 nH) one run of ``loadpull.sp`` on the netlist of the same sign-off run gives 10.22 dBm, against the power bench's 10.20 dBm, which also has a 10 pF DC block in series with its 120 ohm.
+The deck was compared at one point with the power bench on the extracted cell at slow_low. At the power bench's earlier load (120 ohm with 1.279 nH) one run of ``loadpull.sp`` on the netlist of the same sign-off run gives 10.22 dBm, against the 10.20 dBm of the power bench of that time, which also has a 10 pF DC block in series with its 120 ohm.
 
 Run
 ---
