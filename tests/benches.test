@@ -177,6 +177,7 @@ proc deck_value {deck pattern} {
 set lmatch [deck_value power {^\.param .*\mlmatch=(\S+)}]
 set cmatch [deck_value power {^\.param .*\mcmatch=(\S+)}]
 set lshunt [deck_value power {^\.param .*\mlshunt=(\S+)}]
+# the output capacitance of the test circuit cascode_cell_cout
 set cout_typical 36.85
 set lreturn [deck_value sp {^lgnd ret 0 (\S+)$}]
 
@@ -345,6 +346,23 @@ proc load_error {run} {
     set z [list [figure $run load_re_ohm] [figure $run load_im_ohm]]
     expr {[complex magnitude [complex minus $z {120 0}]]/120}
 }
+
+# load with the technology data's Cout at typical, by hand
+proc measured_load_error {l} {
+    source [file join $::root tech sg13g2_cascode.tcl]
+    set cout [expr {1e-15*[dict get $sg13g2_cascode corners typical 1 cout_ff]}]
+    set w [expr {2*acos(-1)*29.75e9}]
+    set z [parallel [parallel [inductor $l $w] [complex plus [resistor 120] [capacitor 10e-12 $w]]] [capacitor $cout $w]]
+    expr {[complex magnitude [complex minus $z {120 0}]]/120}
+}
+
+tcltest::test benches-power-lshunt-measured {lshunt and the block resonate the technology data's Cout at typical} -body {
+    expr {[measured_load_error $lshunt] <= 0.01}
+} -result 1
+
+tcltest::test benches-power-lshunt-past {an lshunt 1.5 % long puts the load past 1 %} -body {
+    expr {[measured_load_error [expr {1.015*$lshunt}]] <= 0.01}
+} -result 0
 
 tcltest::test benches-power-load-hand {a cell without output capacitance sees the load network alone} -body {
     set w [expr {2*acos(-1)*29.75e9}]
