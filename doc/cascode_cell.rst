@@ -111,7 +111,7 @@ The collector's load is rload (120 ohm) behind a 10 pF DC block, in parallel wit
 
 so the collector sees a real 120 ohm at typical. The earlier 1.279 nH resonated no measured Cout and left the collector 95.9 + j48.1 ohm (hand calculation, 120 ohm in parallel with j239 ohm).
 
-An AC run after the sweep reads the cell's output admittance in the bench at the operating point, from a 1 A current into out less the currents into lshunt and the block. It prints cout_ff, Im(Y22)/w, and the load that the collector sees with that capacitance, the bench's load in parallel with it. The bench's tests run it on a linear test circuit with 36.85 fF and 600 ohm at out, which reads 36.85 fF and a load of 120.00 + j0.06 ohm, within the tests' 1 % of 120 ohm. With 0.5 fF more or less at out the load lies 1.07 % or 1.17 % from 120 ohm, and both cases fail. As a second simulation, the bench with the load-pull's bias stand-in in place of the chain and without the companion cells reads 36.854 fF at typical, against the 36.85 fF of the technology data, and a load of 120.00 + j0.05 ohm (``signoff sim signoff/cells.toml power --corner typical`` on a copy of the deck with one step).
+An AC run after the sweep reads the cell's output admittance in the bench at the operating point, from a 1 A current into out less the currents into lshunt and the block. It prints cout_ff, Im(Y22)/w, and the load that the collector sees with that capacitance, the bench's load in parallel with it. The bench's tests run it on a linear test circuit with 36.85 fF and 600 ohm at out, which reads 36.85 fF and a load of 120.00 + j0.06 ohm, within the tests' 1 % of 120 ohm. With 0.5 fF more or less at out the load lies 1.07 % or 1.17 % from 120 ohm, and both cases fail. A further test holds lshunt by hand calculation to the Cout at typical in the technology data, within the same 1 %, and an lshunt 1.5 % longer fails it. As a second simulation, the bench with the load-pull's bias stand-in in place of the chain and without the companion cells reads 36.854 fF at typical, against the 36.85 fF of the technology data, and a load of 120.00 + j0.05 ohm (``signoff sim signoff/cells.toml power --corner typical`` on a copy of the deck with one step).
 
 In the bench itself the cell shows less capacitance, because the bias chain and the three companion cells, whose inputs are terminated, load the cas line and with it the base of the common-base device. At typical the cell reads 34.54 fF on the chain alone, 32.97 fF on the stand-in with the companions and 32.85 fF on the chain with the companions (the same copy of the deck), so in the bench its collector sees 119.0 + j10.7 ohm at the operating point. The bench keeps the load-pull's figure, which is also the one the tool reads for the driver's shunt spiral. In the driver the four cells are driven together on one cas line, and which figure holds there has not been measured.
 
