@@ -111,9 +111,9 @@ The collector's load is rload (120 ohm) behind a 10 pF DC block, in parallel wit
 
 so the collector sees a real 120 ohm at typical. The earlier 1.279 nH resonated no measured Cout and left the collector 95.9 + j48.1 ohm (hand calculation, 120 ohm in parallel with j239 ohm).
 
-An AC run after the sweep reads the cell's output admittance in the bench at the operating point, from a 1 A current into out less the currents into lshunt and the block. It prints cout_ff, Im(Y22)/w, and the load that the collector sees with that capacitance, the bench's load in parallel with it. The bench's tests run it on a linear test circuit with 36.85 fF and 600 ohm at out, which reads 36.85 fF and a load of 120.00 + j0.06 ohm, within the tests' 1 % of 120 ohm. With 0.5 fF more or less at out the load lies 1.07 % or 1.17 % from 120 ohm, and both cases fail. A further test holds lshunt by hand calculation to the Cout at typical in the technology data, within the same 1 %, and an lshunt 1.5 % longer fails it. As a second simulation, the bench with the load-pull's bias stand-in in place of the chain and without the companion cells reads 36.854 fF at typical, against the 36.85 fF of the technology data, and a load of 120.00 + j0.05 ohm (``signoff sim signoff/cells.toml power --corner typical`` on a copy of the deck with one step).
+An AC run after the sweep reads the cell's output admittance in the bench at the operating point, from a 1 A current into out less the currents into lshunt and the block. It prints cout_ff, Im(Y22)/w, and the load that the collector sees with that capacitance, the bench's load in parallel with it. The bench's tests run it on a linear test circuit with 36.85 fF and 600 ohm at out, which reads 36.85 fF and a load of 120.00 + j0.06 ohm, within the tests' 1 % of 120 ohm. With 0.5 fF more or less at out the load lies 1.07 % or 1.17 % from 120 ohm, and both cases fail. A further test holds lshunt by hand calculation to the Cout at typical in the technology data, within the same 1 %, and an lshunt 1.5 % longer fails it. As a second simulation, the bench with the load-pull's bias stand-in in place of the chain and without the companion cells reads 36.854 fF at typical on the layout that was characterised, before the out stack was widened, against the 36.85 fF of the technology data, and a load of 120.00 + j0.05 ohm (``signoff sim signoff/cells.toml power --corner typical`` on a copy of the deck with one step). On the current layout the same copy reads 37.79 fF and a load of 119.95 - j2.48 ohm, because the widened stack adds about 0.94 fF. The technology data are therefore due to be characterised again, and lshunt then follows from their new figure (753 pH for 37.79 fF).
 
-In the bench itself the cell shows less capacitance, because the bias chain and the three companion cells, whose inputs are terminated, load the cas line and with it the base of the common-base device. At typical the cell reads 34.54 fF on the chain alone, 32.97 fF on the stand-in with the companions and 32.85 fF on the chain with the companions (the same copy of the deck), so in the bench its collector sees 119.0 + j10.7 ohm at the operating point. The bench keeps the load-pull's figure, which is also the one the tool reads for the driver's shunt spiral. In the driver the four cells are driven together on one cas line, and which figure holds there has not been measured.
+In the bench itself the cell shows less capacitance, because the bias chain and the three companion cells, whose inputs are terminated, load the cas line and with it the base of the common-base device. At typical on the current layout the cell reads 35.48 fF on the chain alone, 33.91 fF on the stand-in with the companions and 33.79 fF on the chain with the companions (the same copy of the deck), so in the bench its collector sees 119.4 + j8.3 ohm at the operating point. The bench keeps the load-pull's figure, which is also the one the tool reads for the driver's shunt spiral. In the driver the four cells are driven together on one cas line, and which figure holds there has not been measured.
 
 .. list-table::
    :header-rows: 1
@@ -122,25 +122,25 @@ In the bench itself the cell shows less capacitance, because the bias chain and 
      - cout_ff (fF)
      - Load (ohm)
    * - typical
-     - 32.85
-     - 119.0 + j10.7
+     - 33.79
+     - 119.4 + j8.3
    * - typical_low
-     - 33.08
-     - 119.1 + j10.1
+     - 34.02
+     - 119.5 + j7.6
    * - slow_low
-     - 34.80
-     - 119.7 + j5.6
+     - 35.74
+     - 119.9 + j3.1
    * - slow_high
-     - 34.33
-     - 119.6 + j6.8
+     - 35.26
+     - 119.8 + j4.3
    * - fast_low
-     - 31.40
-     - 118.2 + j14.5
+     - 32.34
+     - 118.8 + j12.1
    * - fast_high
-     - 31.03
-     - 118.0 + j15.5
+     - 31.98
+     - 118.6 + j13.0
 
-The figures come from the run ``taskset -c 5 make signoff-cells`` (SIGNOFF PASS).
+The figures come from the run ``taskset -c 5 make signoff-cells`` on the current layout (SIGNOFF PASS).
 
 The sign-off runs the bench in a short form, and ``make power-long`` runs the long form at slow_low. The long form is a copy of the deck with the long form's step and period count, written to ``build/power_long/power.sp`` and run with ``signoff sim signoff/cells.toml power --corner slow_low -D power_deck=build/power_long/power.sp``, where power_deck is the entry of ``[vars]`` that names the bench's deck. It is not part of ``signoff run``.
 
@@ -162,7 +162,7 @@ The sign-off runs the bench in a short form, and ``make power-long`` runs the lo
 
 In both forms the quadrature takes the last ten periods of each step, so 15 periods of a short step and 20 of a long one pass before it. The window holds 672 samples at 0.5 ps and 1344 at 0.25 ps, 0.27 and 0.54 samples short of ten periods.
 
-The period count was chosen at slow_low, where the psat row binds, as the least of those tried that holds Psat within 0.1 dB and peak PAE within 0.5 points of the long form. The CPU time is that of ngspice alone on the sign-off's slow_low deck, the four runs one after the other on one core (``taskset -c 5``). The same runs vary by up to 40 % from one time to another on this machine, and the short form took 66 s in another run.
+The period count was chosen at slow_low, where the psat row binds, to hold Psat within 0.1 dB and peak PAE within 0.5 points of the long form with some margin. The CPU time is that of ngspice alone on the sign-off's slow_low deck, the four runs one after the other on one core (``taskset -c 5``). The same runs vary by up to 40 % from one time to another on this machine. On the earlier layout the four took 140, 92, 69 and 49 s, and the short form 66 s in another run.
 
 .. list-table::
    :header-rows: 1
@@ -176,41 +176,41 @@ The period count was chosen at slow_low, where the psat row binds, as the least 
      - Top step into out (mA)
      - CPU time (s)
    * - 0.25 ps, 30 (long)
-     - 10.543
-     - 30.44
+     - 10.532
+     - 30.39
      - 14.75
-     - 1.077
-     - 2.431
-     - 14.98
-     - 140
+     - 1.078
+     - 2.421
+     - 14.99
+     - 152
    * - 0.5 ps, 25 (short)
-     - 10.595
-     - 30.40
-     - 14.73
-     - 1.079
-     - 2.437
+     - 10.582
+     - 30.35
+     - 14.72
+     - 1.080
+     - 2.425
      - 15.34
-     - 92
+     - 77
    * - 0.5 ps, 20
-     - 10.644
-     - 30.36
+     - 10.630
+     - 30.32
      - 14.69
-     - 1.082
-     - 2.450
+     - 1.083
+     - 2.438
      - 15.74
-     - 69
+     - 50
    * - 0.5 ps, 15
-     - 10.670
-     - 30.33
-     - 14.70
-     - 1.086
-     - 2.469
+     - 10.657
+     - 30.28
+     - 14.69
+     - 1.087
+     - 2.457
      - 16.08
-     - 49
+     - 41
 
-The short form reads Psat 0.052 dB above the long form and peak PAE 0.04 points below it. Twenty periods miss the 0.1 dB by 0.001 dB. Shorter steps read Psat high with a higher supply current in the compressed steps. The top step draws 33.0 mW in the long form, 33.7 mW with 25 periods and 35.4 mW with 15. The long form's figures are from ``taskset -c 5 make power-long``, those of 25 periods from the slow_low run of ``taskset -c 5 make signoff-cells``, and those of 20 and 15 periods from the same deck with the period count changed, all with lshunt at 772 pH.
+The short form reads Psat 0.050 dB above the long form and peak PAE 0.04 points below it. Twenty periods sit on the limit, 0.098 dB above the long form on the current layout and 0.101 dB on the layout before the out stack was widened, so the short form keeps 25. Shorter steps read Psat high with a higher supply current in the compressed steps. The top step draws 33.0 mW in the long form, 33.7 mW with 25 periods and 35.4 mW with 15. The long form's figures are from ``taskset -c 5 make power-long``, those of 25 periods from the slow_low run of ``taskset -c 5 make signoff-cells``, and those of 20 and 15 periods from the same deck with the period count changed, all on the current layout with lshunt at 772 pH.
 
-At the fast corners the long form was run as well (``signoff sim signoff/cells.toml power --corner fast_high``, and fast_low, with ``-D power_deck=build/power_long/power.sp``). At fast_low the two forms agree within 0.02 dB in Psat (11.96 against 11.97 dBm) and 0.32 points in peak PAE (34.15 against 34.47 %). At fast_high the long form reads 12.59 dBm and 29.0 % against 11.99 dBm and 32.7 % in the short form, and in neither form does the output power rise steadily with the drive (the long form's step at -2 dBm lies 0.5 dB below the one at -4 dBm). The bias and cas lines of the bench oscillate at about 1.1 to 1.7 GHz, at every corner with -20 dBm of drive and at typical also without drive. Without drive at typical, the bias line swings from 0.85 to 1.03 V and cas from 1.57 to 1.67 V within 1.6 ns of the start, alike with a 0.5 ps step and with Gear integration at 0.1 ps, and at fast_high with -20 dBm of drive the swing is the same with the earlier 1.279 nH as with 772 pH (runs of the sign-off's decks with the two lines written out). Every power figure holds this oscillation, and those of fast_high depend on where it falls in each step.
+At the fast corners the long form was run as well (``signoff sim signoff/cells.toml power --corner fast_high``, and fast_low, with ``-D power_deck=build/power_long/power.sp``). At fast_low the two forms agree within 0.02 dB in Psat (11.95 against 11.96 dBm) and 0.32 points in peak PAE (34.10 against 34.42 %). At fast_high the long form reads 12.60 dBm and 29.0 % against 12.02 dBm and 32.7 % in the short form, and in neither form does the output power rise steadily with the drive (the long form's step at -2 dBm lies 0.5 dB below the one at -4 dBm). The bias and cas lines of the bench oscillate at about 1.1 to 1.7 GHz, at every corner with -20 dBm of drive and at typical also without drive. Without drive at typical, the bias line swings from 0.85 to 1.03 V and cas from 1.57 to 1.67 V within 1.6 ns of the start, on the current layout and on the earlier one. On the earlier layout the swing was the same with Gear integration at 0.1 ps as with the bench's 0.5 ps step, and at fast_high with -20 dBm of drive it was the same with the earlier 1.279 nH as with 772 pH (runs of the sign-off's decks with the two lines written out). Every power figure holds this oscillation, and those of fast_high depend on where it falls in each step.
 
 Stability
 ---------
@@ -224,7 +224,7 @@ Current density
 
 Under drive the average current of the cell rises well above its 9 mA quiescent current, so every wire and via on the DC paths is sized for the average current at the top of the power sweep (+6 dBm). The ratings are those of the SG13G2 Process Specification, section 2.15 (Maximum Current Densities), for 11 years at 105 C: Metal1 1 mA/um, Metal2 to Metal5 2 mA/um, TopMetal1 15 mA/um, TopMetal2 16 mA/um, 0.4 mA per Via1 to Via4, 1.4 mA per TopVia1 and 10 mA per TopVia2. The contacts, vias and straps inside the npn13G2 and rppd cells are the PCell's own and are not resized.
 
-The currents below are the power bench's figures on the extracted netlist with the bias stand-in, from the run ``make test`` (``signoff run signoff/cells.toml``) before the bias chain was built. The mid link carries the vss return less the bias current. On the chain the top step at fast_high draws less into out and vss but more into bias: 21.79 mA into out, 21.82 mA out of vss and 0.094 mA into bias on the layout below (``signoff sim signoff/cells.toml power --corner fast_high``), against 21.70, 21.74 and 0.094 mA on the layout before the out stack was widened. With the resonated load of the power bench (Power bench) the top step draws SHORTFH into out and out of vss at fast_high and SHORTFL at fast_low in the short form (run ``taskset -c 5 make signoff-cells``), and LONGFH at fast_high and LONGFL at fast_low in the long form.
+The currents below are the power bench's figures on the extracted netlist with the bias stand-in, from the run ``make test`` (``signoff run signoff/cells.toml``) before the bias chain was built. The mid link carries the vss return less the bias current. On the chain the top step at fast_high draws less into out and vss but more into bias: 21.79 mA into out, 21.82 mA out of vss and 0.094 mA into bias on the layout below (``signoff sim signoff/cells.toml power --corner fast_high``), against 21.70, 21.74 and 0.094 mA on the layout before the out stack was widened. With the resonated load of the power bench (Power bench) the top step draws 20.42 mA into out and 20.36 mA out of vss at fast_high and 22.81 and 22.87 mA at fast_low in the short form (run ``taskset -c 5 make signoff-cells``), and 21.02 and 21.10 mA at fast_high and 23.01 and 23.07 mA at fast_low in the long form.
 
 .. list-table::
    :header-rows: 1
@@ -467,7 +467,7 @@ The bias chain takes the second and third measures, with a reference of two unit
 Results
 -------
 
-Extracted RC netlists of the final layout and of the bias chain, from the run ``taskset -c 5 make signoff-cells`` (``signoff run signoff/cells.toml`` on one core, SIGNOFF PASS) with the power bench's short form and its resonated load. The columns that the power bench does not make equal those of the run ``make test`` before the change. Gain is the power bench's transducer gain at -20 dBm with the matched source; S21 is into 50 ohm.
+Extracted RC netlists of the final layout and of the bias chain, from the run ``taskset -c 5 make signoff-cells`` (``signoff run signoff/cells.toml`` on one core, SIGNOFF PASS) with the power bench's short form and its resonated load. With the earlier load and the long form, ``signoff run signoff/cells.toml`` on the same layout gave Psat 10.24 dBm, peak PAE 28.2 % and gain 14.5 dB at slow_low, and the CB Vcb peak was at most 3.40 V (fast_high). Gain is the power bench's transducer gain at -20 dBm with the matched source; S21 is into 50 ohm.
 
 .. list-table::
    :header-rows: 1
@@ -486,69 +486,69 @@ Extracted RC netlists of the final layout and of the bias chain, from the run ``
    * - typical
      - 8.94
      - 0.76
-     - 1.057
-     - 1.020
+     - 1.055
+     - 1.018
      - 11.9
      - 15.9
      - 11.8
      - 32.5
      - 1.05
-     - 3.02
+     - 3.00
    * - typical_low
      - 8.55
      - 0.76
-     - 1.058
-     - 1.021
+     - 1.055
+     - 1.019
      - 11.8
      - 15.7
      - 11.3
-     - 32.7
+     - 32.6
      - 1.15
-     - 2.72
+     - 2.71
    * - slow_low
      - 8.27
      - 0.75
-     - 1.078
-     - 1.030
+     - 1.075
+     - 1.028
      - 10.7
      - 14.7
      - 10.6
      - 30.4
      - 1.08
-     - 2.44
+     - 2.43
    * - slow_high
      - 8.94
      - 0.76
-     - 1.078
-     - 1.029
+     - 1.075
+     - 1.027
      - 10.9
      - 15.0
      - 11.1
-     - 26.8
+     - 26.9
      - 1.01
-     - 2.89
+     - 2.88
    * - fast_low
      - 8.79
      - 0.76
-     - 1.045
-     - 1.020
-     - 13.0
+     - 1.043
+     - 1.018
+     - 12.9
      - 16.8
-     - 12.0
+     - 11.9
      - 34.1
-     - 1.22
-     - 3.07
+     - 1.21
+     - 3.05
    * - fast_high
      - 9.25
      - 0.78
-     - 1.048
-     - 1.022
+     - 1.046
+     - 1.020
      - 13.1
      - 17.1
      - 12.0
      - 32.7
-     - 1.00
-     - 3.63
+     - 1.01
+     - 3.61
 
 On the stand-in (an ideal 1.7 V cas source through 200 ohm and an ideal beta helper) the same cell gave mu from 1.059 to 1.090, mu with the loop from 1.0195 to 1.026 and Psat of 10.2 dBm at slow_low. The chain's lower cas lowers the common-emitter Vce and its peak (1.41 V at fast_low on the stand-in), and mu with the loop comes out a little higher on the chain.
 
