@@ -23,6 +23,8 @@ From the project's root, on a machine with the tools and the kit of the table un
 
 `make characterise` runs the load-pull of the reference cell at every corner, and of two and four cells at slow_low, and rewrites the committed technology data tech/sg13g2_cascode.tcl that the tool reads (doc/characterisation.rst); it takes about 30 minutes with three runs at once and is not part of `make test`.
 
+`make power-long` runs the cascode cell's power bench in its long form (0.25 ps and 30 periods a step) at slow_low, through `signoff sim`. The cells sign-off runs the short form (0.5 ps and 25 periods a step), which reads Psat 0.05 dB above and peak PAE 0.04 points below the long form there (doc/cascode_cell.rst, section Power bench).
+
 `make mismatch` runs after `make` and prints the spread of the extracted cascode cell on the extracted bias chain over mismatch samples at typical_low (Ic, S21, S11, mu, Psat and PAE), with seeds 7301 to 7340 (20 for the power bench) and at most `JOBS` ngspice runs at once (default 4).
 
 ## Sign-off
