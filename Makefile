@@ -12,7 +12,7 @@ layouts := $(cells:%=build/gds/%.gds)
 spiral_cells := spiral_cell
 extracted := $(spiral_cells:%=build/rc/%.spice)
 
-.PHONY: all schematic netlist layout extracted vias signoff-cells signoff-driver mismatch characterise fixtures tcltest test pending clean
+.PHONY: all schematic netlist layout extracted vias signoff-cells signoff-driver mismatch characterise characterise-check fixtures tcltest test pending clean
 
 JOBS ?= 4
 
@@ -60,9 +60,15 @@ signoff-driver:
 mismatch:
 	tclsh benches/cascode_cell/mismatch.tcl "build/signoff/cells/netlists/cascode_cell.spice build/signoff/cells/netlists/bias_chain.spice" 7301 40 20 $(JOBS)
 
-# load-pull of the reference cell into the committed technology data, on the netlist of the cells sign-off
+signoff_netlists := build/signoff/cells/netlists/cascode_cell.spice build/signoff/cells/netlists/bias_chain.spice
+
+# load-pull of the reference cell into the committed technology data, on the netlists of the cells sign-off
 characterise: signoff-cells
-	tclsh benches/characterise/characterise.tcl build/signoff/cells/netlists/cascode_cell.spice tech/sg13g2_cascode.tcl $(JOBS)
+	tclsh benches/characterise/characterise.tcl "$(signoff_netlists)" tech/sg13g2_cascode.tcl $(JOBS)
+
+# load-pull on the bias chain itself about the stand-in's optimum at slow_low, against the committed data
+characterise-check: signoff-cells
+	tclsh benches/characterise/chain_check.tcl "$(signoff_netlists)" tech/sg13g2_cascode.tcl $(JOBS)
 
 # the classifier's Touchstone fixtures are committed; this rewrites them with scikit-rf
 fixtures:

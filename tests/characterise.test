@@ -57,6 +57,9 @@ proc close_to {value expected fraction} {
     return "$value, expected $expected"
 }
 
+# the linear cell's operating point at typical, 20 mA and 2.4 V across 200 ohm, on the linear chain
+set linear_operating {ichain_ma 2.4 ic_cell_ma 32.0 cas_v 1.6 bias_v 0.9}
+
 # a 3 x 3 grid centred on the conjugate match of one cell, two steps of the sweep, run once a cell count
 proc linear_run {ncell} {
     global linear_runs
@@ -66,7 +69,8 @@ proc linear_run {ncell} {
         set characterise::grid [list rload_ohm [list [expr {$rload/sqrt(2)}] $rload [expr {$rload*sqrt(2)}]] \
             lload_ph [list [expr {0.8e12*$lload}] [expr {1e12*$lload}] [expr {1.25e12*$lload}]]]
         set linear_runs($ncell) [characterise::run $::loadpull [file join $::root build tests characterise_linear_$ncell] \
-            [file join $::root tests cases characterise_linear.spice] $::toml_corners [list [list typical $ncell]] 3 {steps 2}]
+            [file join $::root tests cases characterise_linear.spice] $::toml_corners [list [list typical $ncell]] 3 \
+            [dict create typical $::linear_operating] {steps 2}]
         set characterise::grid $saved
     }
     dict get $linear_runs($ncell) typical $ncell
@@ -142,7 +146,7 @@ proc steps {args} {
         lappend lines "step $step pavs_dbm [expr {-20 + 2*$step}] vout $vout 0 iout [expr {-$iout}] 0 vin $vin 0 iin $iin 0 icc $icc"
         incr step
     }
-    return "vdd_v = 2\ny22_re_s = 0.001\ny22_im_s = [expr {2*acos(-1)*29.75e9*40e-15}]\n[join $lines \n]\n"
+    return "vdd_v = 2\nic_cell_ma = 8.27\nbias_v = 0.92\ncas_v = 1.63\ny22_re_s = 0.001\ny22_im_s = [expr {2*acos(-1)*29.75e9*40e-15}]\n[join $lines \n]\n"
 }
 
 tcltest::test characterise-figures-hand {the figures of two hand-written steps} -body {
@@ -151,7 +155,7 @@ tcltest::test characterise-figures-hand {the figures of two hand-written steps} 
 } -result {po_dbm 6.99 pin_dbm -10 pavs_dbm -18 gp_db 16.99 gp_ss_db 16.99 pae_pct 12.25 pae_peak_pct 12.25 eff_pct 12.5 icc_ma 20 vmax_v 1 imax_ma 10 cout_ff 40}
 
 tcltest::test characterise-figures-phase {a phase shared by input voltage and current leaves Zin real} -body {
-    set phasor_log "vdd_v = 2\ny22_re_s = 0\ny22_im_s = 0\nstep 0 pavs_dbm -20 vout 1 0 iout -0.01 0 vin 0 0.1 iin 0 0.002 icc 0.02\n"
+    set phasor_log "vdd_v = 2\nic_cell_ma = 8.27\nbias_v = 0.92\ncas_v = 1.63\ny22_re_s = 0\ny22_im_s = 0\nstep 0 pavs_dbm -20 vout 1 0 iout -0.01 0 vin 0 0.1 iin 0 0.002 icc 0.02\n"
     lmap part [dict get [characterise::figures [characterise::parse $phasor_log 1]] zin_ohm] { format %.4f $part }
 } -result {50.0000 0.0000}
 
@@ -196,21 +200,112 @@ tcltest::test characterise-parse-no-y22 {a log without the output admittance fai
     characterise::parse [regsub -line {^y22_im_s.*$} [steps 1 10e-3 0.1 2e-3 0.02] {}] 1
 } -returnCodes error -result {y22_im_s: printed 0 times, once expected}
 
+tcltest::test characterise-parse-no-operating-point {a log without the cell current fails} -body {
+    characterise::parse [regsub -line {^ic_cell_ma.*$} [steps 1 10e-3 0.1 2e-3 0.02] {}] 1
+} -returnCodes error -result {ic_cell_ma: printed 0 times, once expected}
+
+tcltest::test characterise-parse-garbled-operating-point {a cas voltage that is no number fails} -body {
+    characterise::parse [string map {"cas_v = 1.63" "cas_v = 1.63V"} [steps 1 10e-3 0.1 2e-3 0.02]] 1
+} -returnCodes error -result {cas_v: not a number: '1.63V'}
+
+# the bias chain's operating point and the stand-in set to it
+tcltest::test characterise-chain-linear {the chain's dc bench on the linear chain and cells, against hand figures} -body {
+    set found [characterise::operating_points [file join $root benches bias_chain dc.sp] \
+        [file join $root build tests characterise_chain_linear] \
+        [list [file join $root tests cases characterise_linear.spice] [file join $root tests cases characterise_chain_linear.spice]] \
+        [dict create typical [dict get $toml_corners typical]] 1]
+    dict map {name value} [dict get $found typical] { close_to $value [dict get $linear_operating $name] 1e-4 }
+} -result {ichain_ma ok ic_cell_ma ok cas_v ok bias_v ok}
+
+tcltest::test characterise-chain-garbled {a chain that gives no operating point stops the run, naming the corner and the log} -body {
+    characterise::operating_points [file join $root benches bias_chain dc.sp] [file join $root build tests characterise_chain_garbled] \
+        [list [file join $root tests cases characterise_linear.spice] [file join $root tests cases characterise_chain_garbled.spice]] \
+        [dict create typical [dict get $toml_corners typical]] 1
+} -returnCodes error -match glob -result {operating point of the bias chain at typical, *chain_typical/run.log: ichain_ma: printed 0 times, once expected}
+
+tcltest::test characterise-chain-garbled-figure {a chain log with a figure that is no number fails, naming it} -body {
+    characterise::printed [characterise::read_file [file join $root tests cases characterise_chain_garbled.txt]] $characterise::chain_figures
+} -returnCodes error -result {cas_v: not a number: '1.63V'}
+
+tcltest::test characterise-chain-missing-figure {a chain log without bias_v fails} -body {
+    characterise::printed [regsub -line {^bias_v.*$} [characterise::read_file [file join $root tests cases characterise_chain_garbled.txt]] {}] bias_v
+} -returnCodes error -result {bias_v: printed 0 times, once expected}
+
+tcltest::test characterise-chain-twice {a figure printed twice fails} -body {
+    characterise::printed "bias_v = 0.9\nbias_v = 0.91\n" bias_v
+} -returnCodes error -result {bias_v: printed 2 times, once expected}
+
+tcltest::test characterise-operating-point-inside {0.49 % off the cell current and 1.9 mV off cas pass, either side} -body {
+    set target {ic_cell_ma 10.0 cas_v 1.6}
+    list [characterise::check_operating_point {ic_cell_ma 10.049 cas_v 1.6019} $target] \
+        [characterise::check_operating_point {ic_cell_ma 9.951 cas_v 1.5981} $target]
+} -result {{} {}}
+
+tcltest::test characterise-operating-point-current-past {0.51 % off the cell current fails, above and below} -body {
+    set target {ic_cell_ma 10.0 cas_v 1.6}
+    list [catch {characterise::check_operating_point {ic_cell_ma 10.051 cas_v 1.6} $target} message] $message \
+        [catch {characterise::check_operating_point {ic_cell_ma 9.949 cas_v 1.6} $target} message] $message
+} -result {1 {cell current 10.05 mA against 10 mA on the bias chain, more than 0.005 apart} 1 {cell current 9.949 mA against 10 mA on the bias chain, more than 0.005 apart}}
+
+tcltest::test characterise-operating-point-cas-past {2.1 mV off cas fails, above and below} -body {
+    set target {ic_cell_ma 10.0 cas_v 1.6}
+    list [catch {characterise::check_operating_point {ic_cell_ma 10.0 cas_v 1.6021} $target} message] $message \
+        [catch {characterise::check_operating_point {ic_cell_ma 10.0 cas_v 1.5979} $target} message] $message
+} -result {1 {cas 1.6021 V against 1.6 V on the bias chain, more than 0.002 V apart} 1 {cas 1.5979 V against 1.6 V on the bias chain, more than 0.002 V apart}}
+
+# rbias 10 kohm behind the stand-in's 20 ohm and rcas 20 kohm behind its 200 ohm: by hand the
+# stand-in needs 0.9 x 10020/10000 = 0.9018 V and 1.6 x 20200/20000 = 1.616 V
+tcltest::test characterise-calibrate-hand {the stand-in's voltages against a hand calculation, for one and two cells} -body {
+    set found [characterise::calibrate [file join $root benches characterise standin_op.sp] \
+        [file join $root build tests characterise_calibrate] [list [file join $root tests cases characterise_base_current.spice]] \
+        $toml_corners {{typical 1} {typical 2}} {typical {ichain_ma 2.4 ic_cell_ma 9.0 cas_v 1.6 bias_v 0.9}} 2]
+    list [close_to [dict get $found {typical 1} vbias] 0.9018 1e-5] [close_to [dict get $found {typical 1} vcas] 1.616 1e-5] \
+        [close_to [dict get $found {typical 2} vbias] [expr {0.9*10040/10000.0}] 1e-5] \
+        [close_to [dict get $found {typical 2} vcas] [expr {1.6*20400/20000.0}] 1e-5]
+} -result {ok ok ok ok}
+
+tcltest::test characterise-calibrate-current {a stand-in whose cell cannot reach the chain's current stops the run} -body {
+    characterise::calibrate [file join $root benches characterise standin_op.sp] \
+        [file join $root build tests characterise_calibrate_current] [list [file join $root tests cases characterise_base_current.spice]] \
+        $toml_corners {{typical 1}} {typical {ichain_ma 2.4 ic_cell_ma 9.1 cas_v 1.6 bias_v 0.9}} 1
+} -returnCodes error -match glob -result {operating point of the stand-in, *standin_typical_1_2/run.log: cell current 9 mA against 9.1 mA on the bias chain, more than 0.005 apart}
+
+tcltest::test characterise-on-chain {the load-pull deck on the chain: the chain's include and instance in place of the stand-in} -body {
+    set text [characterise::on_chain [characterise::deck $loadpull "* header" cell.spice {} 1]]
+    list [regexp -line "^\\.include [file join $root benches characterise chain.inc]\$" $text] \
+        [regexp -all -line {^xbias bias cas bias_on_chain$} $text] [regexp -all {standin} $text]
+} -result {1 1 0}
+
+tcltest::test characterise-on-chain-no-standin {a deck without the stand-in cannot be put on the chain} -body {
+    characterise::on_chain "vcc vcc 0 2\nxdut in out bias cas ret cascode_cell\n"
+} -returnCodes error -match glob -result {deck: no single line of the bias stand-in matches *}
+
 tcltest::test characterise-garbled-cell {a garbled cell fails the characterisation with its run log named} -body {
     set saved $characterise::grid
     set characterise::grid {rload_ohm {100 200 400} lload_ph {500 1000 2000}}
     set status [catch {
         characterise::run $loadpull [file join $root build tests characterise_garbled] \
-            [file join $root tests cases cascode_cell_garbled.spice] $toml_corners {{typical 1}} 3 {steps 2}
+            [file join $root tests cases cascode_cell_garbled.spice] $toml_corners {{typical 1}} 3 \
+            [dict create typical $linear_operating] {steps 2}
     } message]
     set characterise::grid $saved
-    list $status [string match {*run.log: vdd_v: printed 0 times, once expected} $message]
+    list $status [string match {operating point of the stand-in, *standin_typical_1_0/run.log: ic_cell_ma: printed 0 times, once expected} $message]
 } -result {1 1}
 
 tcltest::test characterise-missing-netlist {a missing netlist fails} -body {
     characterise::run $loadpull [file join $root build tests characterise_missing] \
-        [file join $root tests cases nothing.spice] $toml_corners {{typical 1}} 1
+        [file join $root tests cases nothing.spice] $toml_corners {{typical 1}} 1 [dict create typical $linear_operating]
 } -returnCodes error -match glob -result {no extracted netlist at *}
+
+tcltest::test characterise-no-operating-point {a case whose corner has no operating point of the chain fails} -body {
+    characterise::run $loadpull [file join $root build tests characterise_no_operating_point] \
+        [file join $root tests cases characterise_linear.spice] $toml_corners {{slow_low 1}} 1 [dict create typical $linear_operating]
+} -returnCodes error -result {no operating point of the bias chain at slow_low}
+
+tcltest::test characterise-unknown-bias {a bias other than the stand-in or the chain fails} -body {
+    characterise::run $loadpull [file join $root build tests characterise_unknown_bias] \
+        [file join $root tests cases characterise_linear.spice] $toml_corners {{typical 1}} 1 [dict create typical $linear_operating] {} ideal
+} -returnCodes error -result {bias must be standin or chain, got 'ideal'}
 
 # the best load
 tcltest::test characterise-greatest-rising {the greatest of rising values} -body {
@@ -311,7 +406,7 @@ tcltest::test characterise-jobs-count {a job limit that is no count fails} -body
 } -returnCodes error -result {jobs must be a count of at least 1, got '30s'}
 
 # the committed technology data
-tcltest::test characterise-tech-file {the committed tech file parses, was written by this generator and holds every figure} -body {
+tcltest::test characterise-tech-file {the committed tech file parses, was written by this generator and holds every figure, the chain's operating points and the stand-in's voltages} -body {
     set text [characterise::read_file [file join $root tech sg13g2_cascode.tcl]]
     set reader [interp create -safe]
     $reader eval $text
@@ -326,12 +421,25 @@ tcltest::test characterise-tech-file {the committed tech file parses, was writte
         lappend expected [list $corner 1]
     }
     lappend expected {slow_low 2} {slow_low 4}
+    set numbers {values { expr {[llength $values] > 0 && [lsearch -not [lmap part $values { string is double -strict $part }] 1] < 0} }}
+    foreach corner [dict keys $toml_corners] {
+        foreach name $characterise::chain_figures {
+            if {![dict exists $data bias_chain $corner $name] || ![apply $numbers [dict get $data bias_chain $corner $name]]} {
+                lappend faults "bias_chain $corner: no $name"
+            }
+        }
+    }
     foreach case $expected {
         if {![dict exists $data corners {*}$case]} {
             lappend faults "no entry $case"
             continue
         }
         set entry [dict get $data corners {*}$case]
+        foreach name {ic_quiescent_ma {standin vbias} {standin vcas}} {
+            if {![dict exists $entry {*}$name] || ![apply $numbers [dict get $entry {*}$name]]} {
+                lappend faults "$case: no $name"
+            }
+        }
         foreach name $characterise::figures {
             if {![dict exists $entry $name]} {
                 lappend faults "$case: no $name"
@@ -346,3 +454,47 @@ tcltest::test characterise-tech-file {the committed tech file parses, was writte
     }
     set faults
 } -result {}
+
+# the check on the chain
+source [file join $root benches characterise chain_check.tcl]
+
+tcltest::test characterise-check-po {Po 0.19 dB apart passes and 0.21 dB fails, the chain above and below} -body {
+    set z [math::complexnumbers::complex 67 57]
+    lmap chain {10.19 10.21 9.81 9.79} {
+        llength [chain_check::compare [list po_dbm 10.0 zopt_ohm $z] [list po_dbm $chain zopt_ohm $z]]
+    }
+} -result {0 1 0 1}
+
+tcltest::test characterise-check-zopt {Zopt 4.9 % of |Zchain| apart passes and 5.1 % fails, in either direction} -body {
+    # |60 + j80| = 100 ohm, so 4.9 ohm is 4.9 %
+    set chain [list po_dbm 10.0 zopt_ohm [math::complexnumbers::complex 60 80]]
+    lmap standin {{64.9 80} {65.1 80} {60 75.1} {60 74.9}} {
+        llength [chain_check::compare [list po_dbm 10.0 zopt_ohm [math::complexnumbers::complex {*}$standin]] $chain]
+    }
+} -result {0 1 0 1}
+
+tcltest::test characterise-check-zopt-measure {the distance is taken against |Zchain|, not |Zstandin|} -body {
+    # 5.2 ohm apart: 4.94 % of |Zchain| 105.2 ohm passes, though it is 5.2 % of the stand-in's 100 ohm
+    list [chain_check::compare {po_dbm 10.0 zopt_ohm {100 0}} {po_dbm 10.0 zopt_ohm {105.2 0}}] \
+        [llength [chain_check::compare {po_dbm 10.0 zopt_ohm {105.2 0}} {po_dbm 10.0 zopt_ohm {100 0}}]]
+} -result {{} 1}
+
+tcltest::test characterise-check-message {a failing check names both figures} -body {
+    chain_check::compare {po_dbm 10.37 zopt_ohm {67.27 57.63}} {po_dbm 10.10 zopt_ohm {67.27 57.63}}
+} -result {{Po 10.37 dBm on the stand-in against 10.10 dBm on the chain, +0.27 dB, more than 0.2 dB apart}}
+
+tcltest::test characterise-check-grid {the 3 x 3 grid about the stand-in's optimum, in the characterisation's steps} -body {
+    chain_check::grid {rload_ohm 117 lload_ph 760 po_dbm 10 zopt_ohm {1 1}}
+} -result {rload_ohm {93.6 117 146.2} lload_ph {655.2 760 881.6}}
+
+tcltest::test characterise-check-no-zopt {technology data without the stand-in's Zopt fails} -body {
+    chain_check::standin {corners {slow_low {1 {rload_ohm 117 lload_ph 728 po_dbm 10.4}}}} slow_low
+} -returnCodes error -result {technology data: slow_low has no zopt_ohm {re im}}
+
+tcltest::test characterise-check-garbled-po {technology data with a garbled Po fails} -body {
+    chain_check::standin {corners {slow_low {1 {rload_ohm 117 lload_ph 728 po_dbm 10.4dBm zopt_ohm {67 57}}}}} slow_low
+} -returnCodes error -result {slow_low po_dbm: not a number: '10.4dBm'}
+
+tcltest::test characterise-check-no-cell {technology data without slow_low fails} -body {
+    chain_check::standin {corners {typical {1 {}}}} slow_low
+} -returnCodes error -result {technology data: no single cell at slow_low}

@@ -4,7 +4,7 @@ package require Tcl 8.6
 package require math::complexnumbers
 
 namespace eval characterise {
-    variable version 1
+    variable version 2
     variable generator benches/characterise/characterise.tcl
     variable f0 29.75e9
     variable pi [expr {acos(-1.0)}]
@@ -22,6 +22,14 @@ namespace eval characterise {
         po_dbm pin_dbm pavs_dbm gp_db gp_ss_db pae_pct pae_peak_pct eff_pct icc_ma
         vmax_v imax_ma zopt_ohm rload_ohm lload_ph zin_ohm cout_ff
     }
+
+    # operating point of the bias chain's dc bench, and how near the cells of a run must sit to it
+    variable chain_figures {ichain_ma ic_cell_ma cas_v bias_v}
+    variable ic_tolerance 0.005
+    variable cas_tolerance_v 0.002
+
+    # stand-in operating points: the first at the chain's voltages, each later one corrected by the last error
+    variable passes 3
 }
 
 proc characterise::read_file {file} {
@@ -36,6 +44,19 @@ proc characterise::number {name value} {
         error "$name: not a number: '$value'"
     }
     return [expr {double($value)}]
+}
+
+# every named figure printed exactly once as 'name = value'
+proc characterise::printed {log names} {
+    set result [dict create]
+    foreach name $names {
+        set found [regexp -all -inline -line "^$name = (\\S+)\$" $log]
+        if {[llength $found] != 2} {
+            error "$name: printed [expr {[llength $found] / 2}] times, once expected"
+        }
+        dict set result $name [number $name [lindex $found 1]]
+    }
+    return $result
 }
 
 proc characterise::complex {re im} {
@@ -129,7 +150,8 @@ proc characterise::cells {text ncell} {
     join $lines \n
 }
 
-proc characterise::deck {bench_deck header netlists params ncell} {
+# title line and body of a bench deck, its relative includes made absolute
+proc characterise::bench_text {bench_deck} {
     set lines [split [read_file $bench_deck] \n]
     set folder [file dirname [file normalize $bench_deck]]
     set body {}
@@ -139,23 +161,39 @@ proc characterise::deck {bench_deck header netlists params ncell} {
         }
         lappend body $line
     }
-    set body [cells [set_params [join $body \n] [dict merge $params [list ncell $ncell]]] $ncell]
-    set includes [lmap netlist $netlists { string cat ".include " [file normalize $netlist] }]
-    return "[lindex $lines 0]\n$header\n[join $includes \n]\n$body\n"
+    list [lindex $lines 0] [join $body \n]
 }
 
-# the printed figures of a run: vdd_v, y22_s {re im} and one dict a step
-proc characterise::parse {log steps} {
-    set result [dict create]
-    foreach name {vdd_v y22_re_s y22_im_s} {
-        set found [regexp -all -inline -line "^$name = (\\S+)\$" $log]
-        if {[llength $found] != 2} {
-            error "$name: printed [expr {[llength $found] / 2}] times, once expected"
+proc characterise::assemble {title header netlists body} {
+    set includes [lmap netlist $netlists { string cat ".include " [file normalize $netlist] }]
+    return "$title\n$header\n[join $includes \n]\n$body\n"
+}
+
+proc characterise::deck {bench_deck header netlists params ncell} {
+    lassign [bench_text $bench_deck] title body
+    set body [cells [set_params $body [dict merge $params [list ncell $ncell]]] $ncell]
+    assemble $title $header $netlists $body
+}
+
+# the stand-in of a load-pull deck swapped for the bias chain with its three idle cells
+proc characterise::on_chain {text} {
+    foreach {pattern replacement} {
+        {(?n)^(\.include \S*/)standin\.inc$} {\1chain.inc}
+        {(?n)^xbias bias cas bias_standin$} {xbias bias cas bias_on_chain}
+    } {
+        if {[regsub -all $pattern $text $replacement text] != 1} {
+            error "deck: no single line of the bias stand-in matches '$pattern'"
         }
-        dict set result $name [number $name [lindex $found 1]]
     }
-    set y22 [complex [dict get $result y22_re_s] [dict get $result y22_im_s]]
-    set result [dict create vdd_v [dict get $result vdd_v] y22_s $y22]
+    return $text
+}
+
+# the printed figures of a run: vdd_v, the operating point, y22_s {re im} and one dict a step
+proc characterise::parse {log steps} {
+    set found [printed $log {vdd_v ic_cell_ma bias_v cas_v y22_re_s y22_im_s}]
+    set y22 [complex [dict get $found y22_re_s] [dict get $found y22_im_s]]
+    set result [dict create vdd_v [dict get $found vdd_v] y22_s $y22 \
+        operating [dict filter $found key ic_cell_ma bias_v cas_v]]
 
     set lines [regexp -all -inline -line {^step .*$} $log]
     if {[llength $lines] != $steps} {
@@ -322,8 +360,99 @@ proc characterise::read_run {folder steps} {
     return $found
 }
 
-# cases are {corner ncell} pairs; the grid points first, then the refined point of each case
-proc characterise::run {bench_deck base netlists corners cases jobs {params {}}} {
+# figures of a load-pull run whose cells sit at the operating point of its corner
+proc characterise::run_figures {folder steps target} {
+    set run [read_run $folder $steps]
+    if {[catch {check_operating_point [dict get $run operating] $target} message]} {
+        error "[file join $folder run.log]: $message"
+    }
+    dict merge [figures $run] [list operating [dict get $run operating]]
+}
+
+proc characterise::check_operating_point {found target} {
+    variable ic_tolerance
+    variable cas_tolerance_v
+    set ic [dict get $found ic_cell_ma]
+    set expected [dict get $target ic_cell_ma]
+    if {abs($ic - $expected) > $ic_tolerance*abs($expected)} {
+        error [format "cell current %.4g mA against %.4g mA on the bias chain, more than %g apart" $ic $expected $ic_tolerance]
+    }
+    set cas [dict get $found cas_v]
+    set expected [dict get $target cas_v]
+    if {abs($cas - $expected) > $cas_tolerance_v} {
+        error [format "cas %.5g V against %.5g V on the bias chain, more than %g V apart" $cas $expected $cas_tolerance_v]
+    }
+}
+
+# the bias chain's dc bench at every corner: corner -> ichain_ma ic_cell_ma cas_v bias_v
+proc characterise::operating_points {chain_deck base netlists corners jobs} {
+    variable chain_figures
+    set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
+    lassign [bench_text $chain_deck] title body
+    set folders {}
+    dict for {corner settings} $corners {
+        set folder [file join $base chain_$corner]
+        write_run $folder [assemble $title [header $models $settings] $netlists $body]
+        lappend folders $folder
+    }
+    run_folders $base $folders $jobs
+    set result [dict create]
+    foreach corner [dict keys $corners] folder $folders {
+        set log [file join $folder run.log]
+        if {[catch {printed [read_file $log] $chain_figures} found]} {
+            error "operating point of the bias chain at $corner, $log: $found"
+        }
+        dict set result $corner $found
+    }
+    return $result
+}
+
+# stand-in voltages of each case that put its cells at the chain's bias and cas voltages; the
+# first pass applies the chain's voltages, and each later one adds the error of the pass before
+proc characterise::calibrate {op_deck base netlists corners cases operating jobs} {
+    variable passes
+    set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
+    set settings [dict create]
+    foreach case $cases {
+        lassign $case corner ncell
+        set target [dict get $operating $corner]
+        dict set settings $case [list vbias [dict get $target bias_v] vcas [dict get $target cas_v]]
+    }
+    for {set pass 0} {$pass < $passes} {incr pass} {
+        set folders {}
+        foreach case $cases {
+            lassign $case corner ncell
+            set folder [file join $base standin_${corner}_${ncell}_$pass]
+            write_run $folder [deck $op_deck [header $models [dict get $corners $corner]] $netlists [dict get $settings $case] $ncell]
+            lappend folders $folder
+        }
+        run_folders $base $folders $jobs
+        foreach case $cases folder $folders {
+            lassign $case corner ncell
+            set log [file join $folder run.log]
+            if {[catch {printed [read_file $log] {ic_cell_ma bias_v cas_v}} found]} {
+                error "operating point of the stand-in, $log: $found"
+            }
+            if {$pass == $passes - 1} {
+                if {[catch {check_operating_point $found [dict get $operating $corner]} message]} {
+                    error "operating point of the stand-in, $log: $message"
+                }
+                continue
+            }
+            set target [dict get $operating $corner]
+            dict with settings $case {
+                set vbias [expr {$vbias + [dict get $target bias_v] - [dict get $found bias_v]}]
+                set vcas [expr {$vcas + [dict get $target cas_v] - [dict get $found cas_v]}]
+            }
+        }
+    }
+    return $settings
+}
+
+# cases are {corner ncell} pairs; the grid points first, then the refined point of each case. The
+# cells sit at the chain's operating point of their corner (operating), on the stand-in set to it,
+# or on the chain itself when bias is chain.
+proc characterise::run {bench_deck base netlists corners cases jobs operating {params {}} {bias standin}} {
     variable grid
     set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
     foreach netlist $netlists {
@@ -331,11 +460,30 @@ proc characterise::run {bench_deck base netlists corners cases jobs {params {}}}
             error "no extracted netlist at $netlist; run the cells sign-off first"
         }
     }
+    foreach case $cases {
+        if {![dict exists $operating [lindex $case 0]]} {
+            error "no operating point of the bias chain at [lindex $case 0]"
+        }
+    }
     set steps [dict get [dict merge {steps 14} $params] steps]
     file delete -force $base
     file mkdir $base
     set rloads [dict get $grid rload_ohm]
     set lloads [dict get $grid lload_ph]
+
+    set standin [dict create]
+    foreach case $cases {
+        dict set standin $case {}
+    }
+    if {$bias eq "standin"} {
+        set standin [calibrate [file join [file dirname $bench_deck] standin_op.sp] $base $netlists $corners $cases $operating $jobs]
+    } elseif {$bias ne "chain"} {
+        error "bias must be standin or chain, got '$bias'"
+    }
+    set make_deck {{bench_deck header netlists values ncell bias} {
+        set text [characterise::deck $bench_deck $header $netlists $values $ncell]
+        expr {$bias eq "chain" ? [characterise::on_chain $text] : $text}
+    }}
 
     # the heaviest cases first, so that the pool ends evenly
     set folders {}
@@ -345,8 +493,9 @@ proc characterise::run {bench_deck base netlists corners cases jobs {params {}}}
         foreach rload $rloads {
             foreach lload $lloads {
                 set folder [file join $base ${corner}_${ncell}_${rload}_$lload]
-                set values [dict merge $params [list rload [expr {double($rload)/$ncell}] lload [expr {$lload*1e-12/$ncell}]]]
-                write_run $folder [deck $bench_deck $header $netlists $values $ncell]
+                set values [dict merge $params [dict get $standin $case] \
+                    [list rload [expr {double($rload)/$ncell}] lload [expr {$lload*1e-12/$ncell}]]]
+                write_run $folder [apply $make_deck $bench_deck $header $netlists $values $ncell $bias]
                 lappend folders $folder
             }
         }
@@ -357,11 +506,12 @@ proc characterise::run {bench_deck base netlists corners cases jobs {params {}}}
     set points [dict create]
     foreach case $cases {
         lassign $case corner ncell
+        set target [dict get $operating $corner]
         set powers {}
         foreach rload $rloads {
             foreach lload $lloads {
                 set folder [file join $base ${corner}_${ncell}_${rload}_$lload]
-                set found [figures [read_run $folder $steps]]
+                set found [run_figures $folder $steps $target]
                 check_load_line $found [load [expr {double($rload)/$ncell}] [expr {$lload*1e-12/$ncell}]]
                 lappend powers [dict get $found po_dbm]
             }
@@ -372,8 +522,8 @@ proc characterise::run {bench_deck base netlists corners cases jobs {params {}}}
         set grid_best [list [expr {double([lindex $rloads $row])/$ncell}] [expr {[lindex $lloads $column]*1e-12/$ncell}] \
             [file join $base ${corner}_${ncell}_[lindex $rloads $row]_[lindex $lloads $column]]]
         set folder [file join $base ${corner}_${ncell}_refined]
-        set values [dict merge $params [list rload $rload lload $lload]]
-        write_run $folder [deck $bench_deck [header $models [dict get $corners $corner]] $netlists $values $ncell]
+        set values [dict merge $params [dict get $standin $case] [list rload $rload lload $lload]]
+        write_run $folder [apply $make_deck $bench_deck [header $models [dict get $corners $corner]] $netlists $values $ncell $bias]
         lappend refined $folder
         dict set points $case [list $grid_best [list $rload $lload $folder]]
     }
@@ -385,13 +535,16 @@ proc characterise::run {bench_deck base netlists corners cases jobs {params {}}}
         set chosen {}
         foreach point $pair {
             lassign $point rload lload folder
-            set found [figures [read_run $folder $steps]]
+            set found [run_figures $folder $steps [dict get $operating [lindex $case 0]]]
             set zload [load $rload $lload]
             check_load_line $found $zload
             if {$chosen eq {} || [dict get $found po_dbm] >= [dict get $chosen po_dbm]} {
                 set chosen [dict merge $found [list zopt_ohm $zload rload_ohm $rload lload_ph [expr {$lload*1e12}] \
                     point [expr {$chosen eq {} ? "grid" : "refined"}]]]
             }
+        }
+        if {$bias eq "standin"} {
+            dict set chosen standin [dict get $standin $case]
         }
         dict set result {*}$case $chosen
     }
@@ -411,13 +564,18 @@ proc characterise::rounded {value} {
     format %.4g $value
 }
 
-proc characterise::tech_text {result run} {
+proc characterise::tech_text {result run operating} {
     variable grid
     variable figures
     set lines [list [title] "set sg13g2_cascode \{"]
     lappend lines "    frequency_ghz 29.75" "    sweep_dbm {-20 6 2}"
     lappend lines "    grid \{rload_ohm \{[dict get $grid rload_ohm]\} lload_ph \{[dict get $grid lload_ph]\}\}"
     lappend lines "    run \{$run\}"
+    lappend lines "    bias_chain \{"
+    dict for {corner found} $operating {
+        lappend lines "        $corner \{[dict map {name value} $found { format %.6g $value }]\}"
+    }
+    lappend lines "    \}"
     lappend lines "    corners \{"
     dict for {corner counts} $result {
         lappend lines "        $corner \{"
@@ -427,6 +585,8 @@ proc characterise::tech_text {result run} {
                 lappend lines "                $name [list [rounded [dict get $found $name]]]"
             }
             lappend lines "                point [dict get $found point]"
+            lappend lines "                ic_quiescent_ma [rounded [dict get $found operating ic_cell_ma]]"
+            lappend lines "                standin \{[dict map {name value} [dict get $found standin] { format %.6g $value }]\}"
             lappend lines "            \}"
         }
         lappend lines "        \}"
@@ -435,13 +595,10 @@ proc characterise::tech_text {result run} {
     join $lines \n
 }
 
-proc characterise::main {argv} {
-    lassign $argv netlists out jobs
-    if {![string is integer -strict $jobs] || $jobs < 1} {
-        error "jobs must be a count of at least 1, got '$jobs'"
+proc characterise::cases {corners} {
+    if {![dict exists $corners slow_low]} {
+        error "no slow_low corner in the configuration"
     }
-    set root [pwd]
-    set corners [corners [read_file [file join $root signoff cells.toml]]]
     set cases {{slow_low 1}}
     foreach corner [dict keys $corners] {
         if {$corner ne "slow_low"} {
@@ -449,24 +606,44 @@ proc characterise::main {argv} {
         }
     }
     lappend cases {slow_low 2} {slow_low 4}
-    set start [clock milliseconds]
-    set result [run [file join $root benches characterise loadpull.sp] [file join $root build characterise] $netlists $corners $cases $jobs]
-    set wall [expr {round(([clock milliseconds] - $start)/1000.0)}]
+}
+
+proc characterise::main {argv} {
+    variable passes
     variable grid
+    lassign $argv netlists out jobs
+    if {![string is integer -strict $jobs] || $jobs < 1} {
+        error "jobs must be a count of at least 1, got '$jobs'"
+    }
+    set root [pwd]
+    set corners [corners [read_file [file join $root signoff cells.toml]]]
+    set cases [cases $corners]
+    set start [clock milliseconds]
+    set operating [operating_points [file join $root benches bias_chain dc.sp] [file join $root build characterise_bias] \
+        $netlists $corners $jobs]
+    set result [run [file join $root benches characterise loadpull.sp] [file join $root build characterise] \
+        $netlists $corners $cases $jobs $operating]
+    set wall [expr {round(([clock milliseconds] - $start)/1000.0)}]
     set count [expr {([llength [dict get $grid rload_ohm]]*[llength [dict get $grid lload_ph]] + 1)*[llength $cases]}]
+    set op_count [expr {[dict size $corners] + $passes*[llength $cases]}]
     set channel [open $out.new w]
-    puts $channel [tech_text $result "jobs $jobs runs $count wall_s $wall"]
+    puts $channel [tech_text $result "jobs $jobs runs $count op_runs $op_count wall_s $wall" $operating]
     close $channel
     file rename -force $out.new $out
+    dict for {corner found} $operating {
+        puts [format "%-12s chain %.3f mA  Ic %.3f mA  cas %.4f V  bias %.5f V" $corner \
+            [dict get $found ichain_ma] [dict get $found ic_cell_ma] [dict get $found cas_v] [dict get $found bias_v]]
+    }
     dict for {corner counts} $result {
         dict for {ncell found} $counts {
-            puts [format "%-12s %d  Po %6.2f dBm  Gp %5.2f dB  PAE %5.1f %%  eff %5.1f %%  Icc %5.2f mA  Zopt %s  Zin %s  Vmax %.3f V  Imax %.2f mA  Cout %.1f fF" \
+            puts [format "%-12s %d  Po %6.2f dBm  Gp %5.2f dB  PAE %5.1f %%  eff %5.1f %%  Icc %5.2f mA  Zopt %s  Zin %s  Vmax %.3f V  Imax %.2f mA  Cout %.1f fF  Icq %.3f mA  stand-in %s" \
                 $corner $ncell [dict get $found po_dbm] [dict get $found gp_db] [dict get $found pae_pct] [dict get $found eff_pct] \
                 [dict get $found icc_ma] [rounded [dict get $found zopt_ohm]] [rounded [dict get $found zin_ohm]] \
-                [dict get $found vmax_v] [dict get $found imax_ma] [dict get $found cout_ff]]
+                [dict get $found vmax_v] [dict get $found imax_ma] [dict get $found cout_ff] \
+                [dict get $found operating ic_cell_ma] [dict get $found standin]]
         }
     }
-    puts "$count runs, at most $jobs at once, $wall s"
+    puts "$count load-pull runs and $op_count operating points, at most $jobs at once, $wall s"
 }
 
 if {[info exists argv0] && [file tail $argv0] eq "characterise.tcl"} {

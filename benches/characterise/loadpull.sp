@@ -2,8 +2,8 @@ cascode_cell load-pull at 29.75 GHz
 * the load is rload in parallel with lload, both from out to the supply; lload also feeds the
 * collector its DC, so the load network needs no bias tee and settles at every drive step
 .include standin.inc
-.param f0=29.75e9 periods=30 steps=14 ncell=1 rload=120 lload=1.279n lmatch=217p cmatch=123f
-.csparam f0={f0} periods={periods} steps={steps}
+.param f0=29.75e9 periods=30 steps=14 ncell=1 rload=120 lload=1.279n lmatch=217p cmatch=123f vbias=0.9 vcas=1.7
+.csparam f0={f0} periods={periods} steps={steps} ncell={ncell}
 vcc vcc 0 {vdd}
 lload vcc load {lload}
 rload vcc load {rload}
@@ -29,7 +29,13 @@ let tstop = steps*periods/f0
 * output admittance, input terminated in the source and match
 op
 let vdd_v = v(vcc)
+let ic_cell_ma = 1000*i(vout)/ncell
+let bias_v = v(bias)
+let cas_v = v(cas)
 echo vdd_v = $&vdd_v
+echo ic_cell_ma = $&ic_cell_ma
+echo bias_v = $&bias_v
+echo cas_v = $&cas_v
 ac lin 1 $&f0 $&f0
 let y22 = i(vout)/v(out)
 let y22_re_s = real(y22)
