@@ -332,6 +332,11 @@ tcltest::test characterise-best-edge {a best point on the grid's edge fails} -bo
     characterise::best {0 0 0 0  0 4 4 0  0 4 4 5  0 0 0 0} 4 4
 } -returnCodes error -match glob -result {*on the edge of the grid (rload index 2, lload index 3)*}
 
+tcltest::test characterise-best-edge-code {a best point on the edge names its indices in the error code} -body {
+    catch {characterise::best {0 0 0  0 4 5  0 0 0} 3 3} message options
+    dict get $options -errorcode
+} -result {CHARACTERISE EDGE 1 2}
+
 tcltest::test characterise-best-corner {a best point in the grid's first corner fails} -body {
     characterise::best {6 0 0  0 5 0  0 0 0} 3 3
 } -returnCodes error -match glob -result {*on the edge of the grid (rload index 0, lload index 0)*}

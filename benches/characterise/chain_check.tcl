@@ -7,6 +7,9 @@ namespace eval chain_check {
     variable po_tolerance_db 0.2
     variable zopt_tolerance 0.05
     variable ratios {rload_ohm 1.25 lload_ph 1.16}
+
+    # grids at most; a best point on the edge moves the next grid's centre to it
+    variable grids 3
 }
 
 proc chain_check::read_tech {file} {
@@ -76,6 +79,7 @@ proc chain_check::compare {standin chain} {
 
 proc chain_check::main {argv} {
     variable corner
+    variable grids
     lassign $argv netlists tech jobs
     if {![string is integer -strict $jobs] || $jobs < 1} {
         error "jobs must be a count of at least 1, got '$jobs'"
@@ -90,13 +94,31 @@ proc chain_check::main {argv} {
     set start [clock milliseconds]
     set operating [characterise::operating_points [file join $root benches bias_chain dc.sp] \
         [file join $root build characterise_check_bias] $netlists $corners $jobs]
-    set characterise::grid [grid $standin]
-    set result [characterise::run [file join $root benches characterise loadpull.sp] [file join $root build characterise_check] \
-        $netlists $corners [list [list $corner 1]] $jobs $operating {} chain]
+    set centre $standin
+    set runs 0
+    for {set count 1} {$count <= $grids} {incr count} {
+        set characterise::grid [grid $centre]
+        set base [file join $root build characterise_check grid_$count]
+        set status [catch {characterise::run [file join $root benches characterise loadpull.sp] $base \
+            $netlists $corners [list [list $corner 1]] $jobs $operating {} chain} result options]
+        lassign [expr {$status ? [dict get $options -errorcode] : {}}] domain kind row column
+        if {$status != 0 && ($domain ne "CHARACTERISE" || $kind ne "EDGE" || $count == $grids)} {
+            return -options $options $result
+        }
+        if {$count == 1} {
+            set at_standin [characterise::run_figures [file join $base ${corner}_1_[lindex [dict get $characterise::grid rload_ohm] 1]_[lindex [dict get $characterise::grid lload_ph] 1]] \
+                14 [dict get $operating $corner]]
+        }
+        if {$status == 0} {
+            incr runs 10
+            break
+        }
+        incr runs 9
+        puts "grid $count: the chain's best point lies on the edge, at rload index $row and lload index $column"
+        set centre [dict create rload_ohm [lindex [dict get $characterise::grid rload_ohm] $row] \
+            lload_ph [lindex [dict get $characterise::grid lload_ph] $column]]
+    }
     set chain [dict get $result $corner 1]
-    set centre [file join $root build characterise_check \
-        ${corner}_1_[lindex [dict get $characterise::grid rload_ohm] 1]_[lindex [dict get $characterise::grid lload_ph] 1]]
-    set at_standin [characterise::run_figures $centre 14 [dict get $operating $corner]]
     set wall [expr {round(([clock milliseconds] - $start)/1000.0)}]
 
     puts [format "stand-in  Po %.2f dBm  Zopt %s ohm (%.1f ohm, %.1f pH)" [dict get $standin po_dbm] \
@@ -106,7 +128,7 @@ proc chain_check::main {argv} {
         [dict get $chain point] [dict get $chain operating ic_cell_ma]]
     puts [format "chain at the stand-in's Zopt  Po %.2f dBm  peak PAE %.1f %%  Gss %.2f dB" [dict get $at_standin po_dbm] \
         [dict get $at_standin pae_peak_pct] [dict get $at_standin gp_ss_db]]
-    puts "10 runs on the chain, at most $jobs at once, $wall s"
+    puts "$runs runs on the chain in $count grids, at most $jobs at once, $wall s"
     set faults [compare $standin $chain]
     if {[llength $faults]} {
         error [join $faults "; "]

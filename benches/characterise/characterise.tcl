@@ -11,7 +11,7 @@ namespace eval characterise {
 
     # grid of one cell, rload and lload both from out to the supply; Q cells take rload/Q and lload/Q
     variable grid {
-        rload_ohm {75 94 117 146 183}
+        rload_ohm {75 94 117 146 183 229}
         lload_ph {560 650 760 880 1030}
     }
 
@@ -306,7 +306,8 @@ proc characterise::best {values rows columns} {
     set row [expr {$best / $columns}]
     set column [expr {$best % $columns}]
     if {$row == 0 || $row == $rows - 1 || $column == 0 || $column == $columns - 1} {
-        error "the greatest output power lies on the edge of the grid (rload index $row, lload index $column); the grid must be widened"
+        error "the greatest output power lies on the edge of the grid (rload index $row, lload index $column); the grid must be widened" \
+            {} [list CHARACTERISE EDGE $row $column]
     }
     list $row $column
 }
@@ -389,6 +390,7 @@ proc characterise::operating_points {chain_deck base netlists corners jobs} {
     variable chain_figures
     set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
     lassign [bench_text $chain_deck] title body
+    file delete -force $base
     set folders {}
     dict for {corner settings} $corners {
         set folder [file join $base chain_$corner]
