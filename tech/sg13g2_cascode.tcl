@@ -2,8 +2,8 @@
 set sg13g2_cascode {
     frequency_ghz 29.75
     sweep_dbm {-20 6 2}
-    grid {rload_ohm {75 94 117 146 183 229} lload_ph {560 650 760 880 1030}}
-    run {jobs 2 runs 248 op_runs 30 wall_s 1795}
+    grid {rload_ohm {60 75 94 117 146 183} lload_ph {480 560 650 760 880 1030}}
+    run {jobs 2 runs 296 op_runs 30 wall_s 2056}
     bias_chain {
         typical {ichain_ma 2.96867 ic_cell_ma 8.93845 cas_v 1.63385 bias_v 0.899522}
         slow_low {ichain_ma 2.82266 ic_cell_ma 8.27234 cas_v 1.63312 bias_v 0.92359}
@@ -15,64 +15,64 @@ set sg13g2_cascode {
     corners {
         slow_low {
             1 {
-                po_dbm 10.11
-                pin_dbm 5.993
+                po_dbm 10.67
+                pin_dbm 5.991
                 pavs_dbm 6
-                gp_db 4.115
-                gp_ss_db 14.39
-                pae_pct 20.84
-                pae_peak_pct 28.64
-                eff_pct 34.03
-                icc_ma 13.69
-                vmax_v 1.632
-                imax_ma 16.94
-                zopt_ohm {71.38 64.57}
-                rload_ohm 129.8
-                lload_ph 767.5
-                zin_ohm {22.48 -20.07}
-                cout_ff 38.54
+                gp_db 4.683
+                gp_ss_db 14.49
+                pae_pct 22.74
+                pae_peak_pct 30.14
+                eff_pct 34.46
+                icc_ma 15.4
+                vmax_v 1.628
+                imax_ma 19.23
+                zopt_ohm {63.1 56.36}
+                rload_ohm 113.4
+                lload_ph 679.5
+                zin_ohm {24.65 -20.87}
+                cout_ff 34.67
                 point refined
                 ic_quiescent_ma 8.272
                 standin {vbias 0.924068 vcas 1.63814}
             }
             2 {
-                po_dbm 13.1
-                pin_dbm 9.004
+                po_dbm 13.57
+                pin_dbm 9.001
                 pavs_dbm 6
-                gp_db 4.1
-                gp_ss_db 14.35
-                pae_pct 20.86
-                pae_peak_pct 28.63
-                eff_pct 34.14
-                icc_ma 27.21
-                vmax_v 1.643
-                imax_ma 34.16
-                zopt_ohm {34.97 32.97}
-                rload_ohm 66.06
-                lload_ph 374.8
-                zin_ohm {11.26 -9.96}
-                cout_ff 76.71
+                gp_db 4.565
+                gp_ss_db 14.47
+                pae_pct 22.67
+                pae_peak_pct 30.06
+                eff_pct 34.86
+                icc_ma 29.64
+                vmax_v 1.631
+                imax_ma 37.56
+                zopt_ohm {32.19 29.1}
+                rload_ohm 58.49
+                lload_ph 346.2
+                zin_ohm {12.13 -10.34}
+                cout_ff 70.56
                 point refined
                 ic_quiescent_ma 8.272
                 standin {vbias 0.924545 vcas 1.64315}
             }
             4 {
-                po_dbm 16.07
+                po_dbm 16.42
                 pin_dbm 12.01
                 pavs_dbm 6
-                gp_db 4.052
-                gp_ss_db 14.37
-                pae_pct 20.76
-                pae_peak_pct 28.68
-                eff_pct 34.22
-                icc_ma 53.69
-                vmax_v 1.656
-                imax_ma 67.42
-                zopt_ohm {17.76 16.93}
-                rload_ohm 33.9
-                lload_ph 190.2
-                zin_ohm {5.627 -4.95}
-                cout_ff 152.9
+                gp_db 4.41
+                gp_ss_db 14.46
+                pae_pct 22.28
+                pae_peak_pct 29.8
+                eff_pct 34.93
+                icc_ma 57.08
+                vmax_v 1.637
+                imax_ma 73.21
+                zopt_ohm {16.35 15.24}
+                rload_ohm 30.55
+                lload_ph 175.4
+                zin_ohm {5.946 -5.116}
+                cout_ff 144.1
                 point refined
                 ic_quiescent_ma 8.272
                 standin {vbias 0.9255 vcas 1.65317}
@@ -80,22 +80,22 @@ set sg13g2_cascode {
         }
         typical {
             1 {
-                po_dbm 11.48
-                pin_dbm 5.992
+                po_dbm 12.08
+                pin_dbm 5.994
                 pavs_dbm 6
-                gp_db 5.484
-                gp_ss_db 15.64
-                pae_pct 24.33
-                pae_peak_pct 30.7
-                eff_pct 33.93
-                icc_ma 17.25
-                vmax_v 1.924
-                imax_ma 20.06
-                zopt_ohm {69.76 65.73}
-                rload_ohm 131.7
-                lload_ph 747.7
-                zin_ohm {22.46 -20.19}
-                cout_ff 36.83
+                gp_db 6.083
+                gp_ss_db 15.53
+                pae_pct 26.14
+                pae_peak_pct 32.15
+                eff_pct 34.69
+                icc_ma 19.38
+                vmax_v 1.901
+                imax_ma 22.9
+                zopt_ohm {61.5 55.74}
+                rload_ohm 112
+                lload_ph 661.2
+                zin_ohm {24.84 -20.59}
+                cout_ff 32.69
                 point refined
                 ic_quiescent_ma 8.938
                 standin {vbias 0.89982 vcas 1.63653}
@@ -103,22 +103,22 @@ set sg13g2_cascode {
         }
         fast_high {
             1 {
-                po_dbm 12.78
-                pin_dbm 5.963
+                po_dbm 13.47
+                pin_dbm 5.958
                 pavs_dbm 6
-                gp_db 6.821
-                gp_ss_db 16.7
-                pae_pct 26.22
-                pae_peak_pct 32.71
-                eff_pct 33.1
-                icc_ma 22.06
-                vmax_v 2.211
-                imax_ma 22.11
-                zopt_ohm {77.65 63}
-                rload_ohm 128.8
-                lload_ph 849
-                zin_ohm {22.49 -19.94}
-                cout_ff 35.15
+                gp_db 7.516
+                gp_ss_db 16.35
+                pae_pct 27.35
+                pae_peak_pct 34.26
+                eff_pct 33.24
+                icc_ma 25.75
+                vmax_v 2.208
+                imax_ma 28.06
+                zopt_ohm {56.54 54.81}
+                rload_ohm 109.7
+                lload_ph 605.3
+                zin_ohm {24.97 -20.18}
+                cout_ff 30.82
                 point refined
                 ic_quiescent_ma 9.247
                 standin {vbias 0.878292 vcas 1.6352}
@@ -126,22 +126,22 @@ set sg13g2_cascode {
         }
         slow_high {
             1 {
-                po_dbm 10.91
-                pin_dbm 5.994
+                po_dbm 11.73
+                pin_dbm 5.99
                 pavs_dbm 6
-                gp_db 4.913
-                gp_ss_db 15.2
-                pae_pct 23.14
-                pae_peak_pct 29.09
-                eff_pct 34.17
-                icc_ma 13.87
-                vmax_v 2.056
-                imax_ma 18.36
-                zopt_ohm {73 84.8}
-                rload_ohm 171.5
-                lload_ph 789.9
-                zin_ohm {21.85 -19.91}
-                cout_ff 38.02
+                gp_db 5.736
+                gp_ss_db 15.27
+                pae_pct 26.55
+                pae_peak_pct 31.88
+                eff_pct 36.21
+                icc_ma 15.8
+                vmax_v 2.043
+                imax_ma 21.36
+                zopt_ohm {65.18 69.92}
+                rload_ohm 140.2
+                lload_ph 699.1
+                zin_ohm {24.38 -20.91}
+                cout_ff 34.19
                 point refined
                 ic_quiescent_ma 8.943
                 standin {vbias 0.932096 vcas 1.64832}
@@ -149,22 +149,22 @@ set sg13g2_cascode {
         }
         fast_low {
             1 {
-                po_dbm 11.88
-                pin_dbm 5.966
+                po_dbm 12.29
+                pin_dbm 5.962
                 pavs_dbm 6
-                gp_db 5.91
-                gp_ss_db 15.93
-                pae_pct 24.2
-                pae_peak_pct 32.11
-                eff_pct 32.55
-                icc_ma 21.51
-                vmax_v 1.76
-                imax_ma 21.73
-                zopt_ohm {65.19 48.07}
-                rload_ohm 100.6
-                lload_ph 730.1
-                zin_ohm {23.03 -20.12}
-                cout_ff 35.58
+                gp_db 6.329
+                gp_ss_db 15.46
+                pae_pct 23.9
+                pae_peak_pct 31.72
+                eff_pct 31.16
+                icc_ma 24.72
+                vmax_v 1.735
+                imax_ma 26.3
+                zopt_ohm {48.99 44.19}
+                rload_ohm 88.85
+                lload_ph 527
+                zin_ohm {25.19 -20.15}
+                cout_ff 31.19
                 point refined
                 ic_quiescent_ma 8.786
                 standin {vbias 0.87546 vcas 1.62487}
@@ -172,22 +172,22 @@ set sg13g2_cascode {
         }
         typical_low {
             1 {
-                po_dbm 11.01
-                pin_dbm 5.993
+                po_dbm 11.49
+                pin_dbm 5.994
                 pavs_dbm 6
-                gp_db 5.021
-                gp_ss_db 15.15
-                pae_pct 23.01
-                pae_peak_pct 30.25
-                eff_pct 33.58
-                icc_ma 17.1
-                vmax_v 1.7
-                imax_ma 19.51
-                zopt_ohm {66.27 56.5}
-                rload_ohm 114.4
-                lload_ph 718.1
-                zin_ohm {22.8 -20.25}
-                cout_ff 37.07
+                gp_db 5.495
+                gp_ss_db 15.07
+                pae_pct 23.93
+                pae_peak_pct 31.23
+                eff_pct 33.34
+                icc_ma 19.21
+                vmax_v 1.676
+                imax_ma 21.64
+                zopt_ohm {60.15 48.78}
+                rload_ohm 99.71
+                lload_ph 657.7
+                zin_ohm {24.98 -20.55}
+                cout_ff 32.92
                 point refined
                 ic_quiescent_ma 8.552
                 standin {vbias 0.896408 vcas 1.63312}
