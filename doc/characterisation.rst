@@ -6,13 +6,77 @@ The tool sizes a stage from the figures of one reference cell (Nref = 1), which 
 Bench
 -----
 
-The deck is ``benches/characterise/loadpull.sp``, driven by ``benches/characterise/characterise.tcl``. The cell is the extracted RC netlist that the cells sign-off writes (``build/signoff/cells/netlists/cascode_cell.spice``). Each run takes the kit's corner sections as the sign-off does (cornerMOSlv.lib, cornerRES.lib, cornerCAP.lib and cornerHBT.lib with the corner's sections, its VCC and 27 C), with the corners read from ``signoff/cells.toml``.
+The deck is ``benches/characterise/loadpull.sp``, driven by ``benches/characterise/characterise.tcl``. The cell and the bias chain are the extracted RC netlists that the cells sign-off writes (``build/signoff/cells/netlists/cascode_cell.spice`` and ``bias_chain.spice``). Each run takes the kit's corner sections as the sign-off does (cornerMOSlv.lib, cornerRES.lib, cornerCAP.lib and cornerHBT.lib with the corner's sections, its VCC and 27 C), with the corners read from ``signoff/cells.toml``.
 
-The bias comes from the stand-in that the cascode benches used before the bias chain was built (``benches/characterise/standin.inc``): a copy of the cell's common-emitter device and ballast fed 9.2 mA, an ideal beta helper, and an ideal 1.7 V cascode reference through 200 ohm. A run on the bias chain (doc/bias_chain.rst) takes about 6 minutes against 26 s on the stand-in, because of the chain's MOS devices, which puts the 208 runs of the characterisation at some three hours with seven runs at once. On the chain the cell's quiescent current is 8.27 mA at slow_low and 8.94 mA at typical (cells sign-off, row ic_cell), against 8.97 and 9.01 mA on the stand-in, so the technology data hold for a cell some 8 % (slow_low) and 1 % (typical) above the chain's current. Psat of the cell's power bench at slow_low is 10.25 dBm on the chain and 10.20 dBm on the stand-in. Every cell keeps 2 pH between its ground and the bench ground, as in the cascode benches.
+The cell is biased by a stand-in (``benches/characterise/standin.inc``) that holds the bias line at vbias through 20 ohm and the cascode reference at vcas through 200 ohm, both from ideal sources. Each line is decoupled by 0.6 pF, as CB and CC decouple them in the chain, because the termination of the cascode base sets the cell's Cout and gain (section Check on the bias chain). The two voltages are set at every corner from the operating point of the bias chain (section Bias), so that the cells sit where the chain puts them in the driver. A run on the bias chain itself takes about 140 s of one core against about 10 s on the stand-in, because of the chain's MOS devices. Every cell keeps 2 pH between its ground and the bench ground, as in the cascode benches.
 
 The source is the power bench's: 50 ohm with its ideal L section (123 fF shunt, 217 pH series), driven at 29.75 GHz with available input power from -20 to +6 dBm in 2 dB steps of 30 periods. Every fundamental is taken by quadrature over the last ten periods of each step, after the mean of that window is removed. The power into the cell is measured, not assumed, from the quadrature of the voltage at the cell's in port and of the current through a zero-volt source in series with it.
 
 Q cells in parallel have every port tied, one bias and a ground return each. They see the single cell's source scaled in impedance (50/Q ohm, Q times 123 fF, 217/Q pH), so each cell sees the single cell's source and the available power is Q times that of the sweep.
+
+Bias
+----
+
+Before the load-pull, ``characterise.tcl`` runs the bias chain's dc bench (``benches/bias_chain/dc.sp``, the chain with the driver's four cells on its lines) at every corner and reads the chain's VCC current, the collector current of one cell, cas and the bias line. The cells of the load-pull must see the same bias and cas voltages. Their base currents drop about 0.5 mV across the stand-in's 20 ohm and 5 mV across its 200 ohm for one cell, and Q times that for Q cells, which would leave the cell current 0.5 % low for one cell and 2 % low for four. The stand-in's voltages are therefore found in three operating-point runs of ``benches/characterise/standin_op.sp`` for every case: the first at the chain's voltages, and each later one with the error of the run before added. The last run must give the chain's cell current within 0.5 % and its cas within 2 mV.
+
+Every load-pull run prints its own operating point before the sweep, and a run whose cell current or cas lies outside the same limits stops the characterisation with the log's name. A missing or garbled figure of the chain's or the stand-in's operating point stops it as well, naming the corner and the log. The technology data carries the chain's figures (``bias_chain``) and, for every case, the stand-in's voltages (``standin``) and the quiescent cell current of the chosen run (``ic_quiescent_ma``).
+
+Operating points of the run below, on the extracted netlists of the cells sign-off. The chain's figures are those of its sign-off rows (doc/bias_chain.rst). The former stand-in, a copy of the cell's common-emitter device and ballast fed 9.2 mA with an ideal 1.7 V cascode reference, gave 8.98 to 9.08 mA a cell at cas 1.694 to 1.700 V, which was 8.5 % above the chain at slow_low and 2 % below it at fast_high.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Chain VCC current (mA)
+     - Ic of a cell (mA)
+     - cas (V)
+     - bias (V)
+     - Stand-in vbias, vcas, one cell (V)
+     - Ic in the load-pull (mA)
+   * - slow_low
+     - 2.82
+     - 8.27
+     - 1.6331
+     - 0.9236
+     - 0.9241, 1.6381
+     - 8.272
+   * - typical
+     - 2.97
+     - 8.94
+     - 1.6339
+     - 0.8995
+     - 0.8998, 1.6365
+     - 8.938
+   * - typical_low
+     - 2.86
+     - 8.55
+     - 1.6302
+     - 0.8961
+     - 0.8964, 1.6331
+     - 8.552
+   * - slow_high
+     - 3.01
+     - 8.94
+     - 1.6443
+     - 0.9316
+     - 0.9321, 1.6483
+     - 8.943
+   * - fast_low
+     - 2.91
+     - 8.79
+     - 1.6233
+     - 0.8753
+     - 0.8755, 1.6249
+     - 8.786
+   * - fast_high
+     - 3.03
+     - 9.25
+     - 1.6357
+     - 0.8781
+     - 0.8783, 1.6352
+     - 9.247
+
+At slow_low the stand-in takes 0.9245 and 1.6432 V for two cells and 0.9255 and 1.6532 V for four, and every cell sits at 8.272 mA.
 
 Load network
 ------------
@@ -26,7 +90,7 @@ The output admittance Y22 is taken from an AC run before the transient, with an 
 Grid
 ----
 
-The grid for one cell has five values of each element, and Q cells take rload/Q and lload/Q, so that linear scaling would put their optimum on the same grid point.
+The grid for one cell has six values of each element, and Q cells take rload/Q and lload/Q, so that linear scaling would put their optimum on the same grid point.
 
 .. list-table::
    :header-rows: 1
@@ -35,13 +99,13 @@ The grid for one cell has five values of each element, and Q cells take rload/Q 
      - Values (one cell)
      - Step
    * - rload
-     - 75, 94, 117, 146, 183 ohm
+     - 60, 75, 94, 117, 146, 183 ohm
      - about 1.25 times
    * - lload
-     - 560, 650, 760, 880, 1030 pH
+     - 480, 560, 650, 760, 880, 1030 pH
      - about 1.16 times
 
-The best grid point is the one of highest Psat, and the first of equal values. It must lie inside the grid, and a best point on the grid's edge stops the run with a message, because the optimum could then lie outside. The point is refined along each axis by the vertex of the parabola through Psat (dBm) at the best point and its two neighbours, in fractions of a grid step, and one more run is made at the refined load. The refined load is kept when it gives at least the best grid point's Psat, and otherwise the grid point is kept (the ``point`` entry of the technology data says which).
+The best grid point is the one of highest Psat, and the first of equal values. It must lie inside the grid, and a best point on the grid's edge stops the run with a message, because the optimum could then lie outside. On the chain's operating point and decoupling the optima of fast_low and fast_high lie near 560 pH and that of slow_high near 140 ohm, so the grid runs from 60 to 183 ohm and from 480 to 1030 pH. The point is refined along each axis by the vertex of the parabola through Psat (dBm) at the best point and its two neighbours, in fractions of a grid step, and one more run is made at the refined load. The refined load is kept when it gives at least the best grid point's Psat, and otherwise the grid point is kept (the ``point`` entry of the technology data says which).
 
 The Vmax/Imax of every run must be within 2 % of the magnitude of its load, or the run fails. A run whose log is missing, short or unreadable, or which shows no power into the input or the load, stops the characterisation with the log's name.
 
@@ -104,7 +168,7 @@ The load line of section 2.4.2 of the same thesis, Zopt = Vmax/Imax and Po = 0.5
 Results
 -------
 
-Extracted RC netlist of the final cascode cell layout with the bias stand-in, from the run ``make characterise JOBS=3`` on the netlist of its own ``signoff run signoff/cells.toml`` (SIGNOFF PASS). Every best point was refined. Gp and PAE are low at Psat because Psat is the top step of the sweep, where Pin is about 6 dBm and the cell is deep in compression. Peak PAE and the small-signal gain are the figures that compare with the power bench.
+Extracted RC netlists of the cascode cell and the bias chain from the cells sign-off of the main branch at commit 130bca1 (SIGNOFF PASS), from the run ``tclsh benches/characterise/characterise.tcl "cascode_cell.spice bias_chain.spice" tech/sg13g2_cascode.tcl 2`` on the two netlists of that sign-off, as ``make characterise JOBS=2`` runs it. Every best point was refined. Gp and PAE are low at Psat because Psat is the top step of the sweep, where Pin is about 6 dBm and the cell is deep in compression. Peak PAE and the small-signal gain are the figures that compare with the power bench.
 
 .. list-table::
    :header-rows: 1
@@ -124,93 +188,155 @@ Extracted RC netlist of the final cascode cell layout with the bias stand-in, fr
      - Imax (mA)
      - Cout (fF)
    * - slow_low
-     - 10.37
-     - 4.38
-     - 14.38
-     - 21.3
-     - 28.6
-     - 33.6
-     - 14.75
-     - 67.3 + j57.6
-     - 117 ohm, 728 pH (refined)
-     - 22.6 - j20.1
-     - 1.595
-     - 17.99
-     - 38.7
+     - 10.67
+     - 4.68
+     - 14.49
+     - 22.7
+     - 30.1
+     - 34.5
+     - 15.40
+     - 63.1 + j56.4
+     - 113 ohm, 680 pH (refined)
+     - 24.6 - j20.9
+     - 1.628
+     - 19.23
+     - 34.7
    * - typical
+     - 12.08
+     - 6.08
+     - 15.53
+     - 26.1
+     - 32.1
+     - 34.7
+     - 19.38
+     - 61.5 + j55.7
+     - 112 ohm, 661 pH (refined)
+     - 24.8 - j20.6
+     - 1.901
+     - 22.90
+     - 32.7
+   * - typical_low
+     - 11.49
+     - 5.50
+     - 15.07
+     - 23.9
+     - 31.2
+     - 33.3
+     - 19.21
+     - 60.1 + j48.8
+     - 100 ohm, 658 pH (refined)
+     - 25.0 - j20.6
+     - 1.676
+     - 21.64
+     - 32.9
+   * - slow_high
      - 11.73
      - 5.74
-     - 15.39
-     - 24.8
-     - 31.0
-     - 33.8
-     - 18.36
-     - 67.7 + j57.7
-     - 117 ohm, 734 pH (refined)
-     - 22.8 - j20.2
-     - 1.866
-     - 20.97
-     - 36.9
-   * - typical_low
-     - 11.23
-     - 5.24
-     - 15.03
-     - 23.1
-     - 30.1
-     - 33.0
-     - 18.29
-     - 64.0 + j49.4
-     - 102 ohm, 708 pH (refined)
-     - 23.0 - j20.2
-     - 1.647
-     - 20.35
-     - 37.2
-   * - slow_high
-     - 11.20
-     - 5.21
-     - 15.01
-     - 24.0
-     - 29.6
-     - 34.4
-     - 14.74
-     - 74.0 + j76.8
-     - 154 ohm, 793 pH (refined)
-     - 22.2 - j20.0
-     - 2.014
-     - 18.86
-     - 38.0
+     - 15.27
+     - 26.6
+     - 31.9
+     - 36.2
+     - 15.80
+     - 65.2 + j69.9
+     - 140 ohm, 699 pH (refined)
+     - 24.4 - j20.9
+     - 2.043
+     - 21.36
+     - 34.2
    * - fast_low
-     - 12.06
-     - 6.09
-     - 15.72
-     - 24.2
-     - 31.6
-     - 32.1
-     - 22.79
-     - 59.3 + j42.9
-     - 90 ohm, 668 pH (refined)
-     - 23.3 - j20.2
-     - 1.704
-     - 23.27
-     - 35.6
+     - 12.29
+     - 6.33
+     - 15.46
+     - 23.9
+     - 31.7
+     - 31.2
+     - 24.72
+     - 49.0 + j44.2
+     - 89 ohm, 527 pH (refined)
+     - 25.2 - j20.1
+     - 1.735
+     - 26.30
+     - 31.2
    * - fast_high
-     - 13.05
-     - 7.08
-     - 16.39
-     - 27.0
-     - 33.3
-     - 33.6
-     - 23.12
-     - 70.0 + j56.5
-     - 116 ohm, 766 pH (refined)
-     - 22.9 - j20.1
-     - 2.160
-     - 24.01
-     - 35.1
+     - 13.47
+     - 7.52
+     - 16.35
+     - 27.4
+     - 34.3
+     - 33.2
+     - 25.75
+     - 56.5 + j54.8
+     - 110 ohm, 605 pH (refined)
+     - 25.0 - j20.2
+     - 2.208
+     - 28.06
+     - 30.8
 
-The cell gives 10.37 dBm into its optimum load at slow_low, above the 9.5 dBm of the psat row. The optimum is 67.3 + j57.6 ohm, or 117 ohm in parallel with 728 pH, where the power bench's 120 ohm with 1.279 nH (95.9 + j48.1 ohm) gives 10.20 dBm in the cells sign-off. The power bench's shunt inductor is therefore about 0.55 nH too large to resonate the cell's 38.7 fF at slow_low, which costs about 0.15 dB of Psat.
+The cell gives 10.67 dBm into its optimum load at slow_low, above the 9.5 dBm of the psat row. The optimum is 63.1 + j56.4 ohm, or 113 ohm in parallel with 680 pH. At the power bench's load of 120 ohm with 1.279 nH (95.9 + j48.1 ohm) the load-pull deck gives 10.37 dBm, 0.30 dB below the optimum. The optimum's 680 pH would resonate 42 fF at 29.75 GHz, against the 34.7 fF of Cout at the operating point.
 
-Vmax is VCC less 0.44 to 0.61 V at every corner, the swing that the cascode's knee leaves. The load-line resistance rload follows the swing over the current, from 90 ohm at fast_low to 154 ohm at slow_high.
+Vmax is VCC less 0.39 to 0.57 V at every corner, the swing that the cascode's knee leaves. The load-line resistance rload follows the swing over the current, from 89 ohm at fast_low to 140 ohm at slow_high.
+
+The table below sets the headline figures of the former data, taken on the former stand-in (run ``make characterise JOBS=3``, 208 runs), beside the new ones. The new stand-in puts the cell at the chain's current and cas and gives the cascode base the chain's decoupling. Against the former data the cell gives 0.23 to 0.53 dB more Psat and 0.1 to 2.3 points more peak PAE, draws 0.7 to 2.6 mA more at Psat, shows 3.8 to 4.5 fF less Cout and wants an rload 2 to 9 % lower. The small-signal gain changes by 0.26 dB at most. The chain's current and cas alone, on a stand-in with 10 pF on the bias line and no capacitor on cas, gave 0.18 to 0.29 dB less Psat than the former data (first run of this work, section Check on the bias chain).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Po (dBm), former, new
+     - peak PAE (%), former, new
+     - small-signal Gp (dB), former, new
+     - Icc (mA), former, new
+     - Zopt (ohm), former, new
+     - rload, lload, former; new
+     - Cout (fF), former, new
+   * - slow_low
+     - 10.37, 10.67
+     - 28.6, 30.1
+     - 14.38, 14.49
+     - 14.75, 15.40
+     - 67.3 + j57.6, 63.1 + j56.4
+     - 117 ohm, 728 pH; 113 ohm, 680 pH
+     - 38.7, 34.7
+   * - typical
+     - 11.73, 12.08
+     - 31.0, 32.1
+     - 15.39, 15.53
+     - 18.36, 19.38
+     - 67.7 + j57.7, 61.5 + j55.7
+     - 117 ohm, 734 pH; 112 ohm, 661 pH
+     - 36.9, 32.7
+   * - typical_low
+     - 11.23, 11.49
+     - 30.1, 31.2
+     - 15.03, 15.07
+     - 18.29, 19.21
+     - 64.0 + j49.4, 60.1 + j48.8
+     - 102 ohm, 708 pH; 100 ohm, 658 pH
+     - 37.2, 32.9
+   * - slow_high
+     - 11.20, 11.73
+     - 29.6, 31.9
+     - 15.01, 15.27
+     - 14.74, 15.80
+     - 74.0 + j76.8, 65.2 + j69.9
+     - 154 ohm, 793 pH; 140 ohm, 699 pH
+     - 38.0, 34.2
+   * - fast_low
+     - 12.06, 12.29
+     - 31.6, 31.7
+     - 15.72, 15.46
+     - 22.79, 24.72
+     - 59.3 + j42.9, 49.0 + j44.2
+     - 90 ohm, 668 pH; 89 ohm, 527 pH
+     - 35.6, 31.2
+   * - fast_high
+     - 13.05, 13.47
+     - 33.3, 34.3
+     - 16.39, 16.35
+     - 23.12, 25.75
+     - 70.0 + j56.5, 56.5 + j54.8
+     - 116 ohm, 766 pH; 110 ohm, 605 pH
+     - 35.1, 30.8
 
 Scaling
 -------
@@ -228,42 +354,80 @@ Two and four cells at slow_low, with the grid scaled by 1/Q, against the rule Zo
      - Po of one cell + 10 log Q (dBm)
      - Cout (fF)
    * - 1
-     - 67.3 + j57.6
-     - 67.3 + j57.6
+     - 63.1 + j56.4
+     - 63.1 + j56.4
      - 0.0 %
-     - 10.37
-     - 10.37
-     - 38.7
+     - 10.67
+     - 10.67
+     - 34.7
    * - 2
-     - 34.3 + j29.6
-     - 33.6 + j28.8
-     - 2.3 %
-     - 13.35
-     - 13.38
-     - 77.0
+     - 32.2 + j29.1
+     - 31.6 + j28.2
+     - 2.6 %
+     - 13.57
+     - 13.68
+     - 70.6
    * - 4
-     - 17.7 + j15.3
-     - 16.8 + j14.4
+     - 16.4 + j15.2
+     - 15.8 + j14.1
      - 5.8 %
-     - 16.27
-     - 16.39
-     - 153.4
+     - 16.42
+     - 16.69
+     - 144.1
 
-The optimum of Q cells lies within 6 % of Zopt,cell/Q, inside the tool's 30 % tolerance and far from the factor of 4 and 16 of an inverted scaling. Po falls short of linear scaling by 0.03 dB at two cells and 0.12 dB at four. Zin scales as 1/Q and Cout as Q within 2 %.
+The optimum of Q cells lies within 6 % of Zopt,cell/Q, inside the tool's 30 % tolerance and far from the factor of 4 and 16 of an inverted scaling. Po falls short of linear scaling by 0.11 dB at two cells and 0.27 dB at four, because Q cells share the stand-in's 0.6 pF on each line, as four cells share the chain's. Zin scales as 1/Q and Cout as Q within 4 %.
+
+Check on the bias chain
+-----------------------
+
+``make characterise-check`` runs the load-pull on the extracted bias chain itself (``benches/characterise/chain.inc``), with three idle cells on its lines as in the cascode benches, at slow_low, where the psat row binds. It takes a 3 x 3 grid in the characterisation's steps (1.25 in rload, 1.16 in lload) about the stand-in's optimum in the technology data and refines it as the characterisation does. Po must agree within 0.2 dB and Zopt within 5 % of |Zchain|. A best point on the edge of the grid moves the grid's centre to it, three grids at most, and every run on the chain must show the chain's operating point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bias
+     - Po (dBm)
+     - Zopt (ohm)
+     - rload, lload
+     - peak PAE (%)
+     - Icc at Psat (mA)
+     - Cout (fF)
+   * - stand-in (technology data)
+     - 10.67
+     - 63.1 + j56.4
+     - 113 ohm, 680 pH
+     - 30.1
+     - 15.40
+     - 34.7
+   * - bias chain
+     - 10.59
+     - 62.6 + j55.8
+     - 112 ohm, 674 pH
+     - 30.0
+     - 15.10
+     - 34.8
+
+The run ``tclsh benches/characterise/chain_check.tcl "cascode_cell.spice bias_chain.spice" TECHFILE 2`` on the same netlists made 10 runs on the chain in one grid in 825 s with two at once, and passed. The stand-in gives 0.08 dB more Po than the chain, and the two optima lie 0.9 % of |Zchain| apart. The run took its grid's centre from a technology file that held the stand-in's slow_low optimum of this characterisation (113.4 ohm, 679.5 pH) before the other cases had finished, and the committed data hold the same point.
+
+The first stand-in of this work, with 10 pF on the bias line and no capacitor on cas, failed the check. The chain gave 10.59 dBm at 63.3 + j55.8 ohm against 10.11 dBm at 71.4 + j64.6 ohm on that stand-in, 0.48 dB and 14 % apart (19 runs in two grids, 1579 s with two at once). Cout was 34.8 fF on the chain against 38.5 fF on that stand-in, and a run of it with 0.6 pF on both lines gave 34.7 fF and 10.61 dBm at its optimum, where the chain gave 10.52 dBm.
+
+The extracted bias chain oscillates with four cells on its lines. A transient of 6 ns of the chain's dc bench without drive (``benches/bias_chain/dc.sp`` with ``tran 0.5p 6n``, same netlists) swings the bias line from 0.875 to 0.997 V and cas from 1.612 to 1.658 V at 1.83 GHz at slow_low, with larger swings at 1.35 GHz at typical and 1.23 GHz at fast_high. The schematic chain is steady at slow_low with either cell netlist. The runs on the chain above include this oscillation.
 
 Checks of the bench
 -------------------
 
 The Tcl tests (tests/characterise.test) run the deck and its driver on a linear test circuit, a 100 mS transconductance into 200 ohm and 30 fF with an input of 26.6 - j23.8 ohm, on a 3 x 3 grid centred on the conjugate of its output admittance. Zopt, Po, Gp, efficiency, PAE, Icc, Vmax, Imax, Zin and Cout are held to hand calculations within 1 % (0.05 dB for Po and Gp), and Zopt within 3 %, which tells it from its conjugate and from twice its value. Two such cells in parallel give half the Zopt and 3 dB more Po. The tests hold the pick of the best point in both orders of unequal values, the refinement, the 2 % load-line limit on either side, and the failure of a missing, short or garbled run log and of a garbled cell.
 
-The deck was compared at one point with the power bench on the extracted cell at slow_low. At the power bench's load (120 ohm with 1.279 nH) one run of ``loadpull.sp`` on the netlist of the same sign-off run gives 10.22 dBm, against the power bench's 10.20 dBm, which also has a 10 pF DC block in series with its 120 ohm.
+For the bias, the tests run the chain's dc bench on a chain of ideal sources with the linear cells and hold its four figures to hand values. They hold the stand-in's voltages for one and two cells to a hand calculation on a test cell that loads bias and cas with 10 and 20 kohm (0.9018 and 1.616 V for one cell), the operating-point limits of 0.5 % and 2 mV just inside and just past on either side, a stand-in whose cell cannot reach the chain's current, and the failure of a chain netlist that gives no operating point, of a chain log with a garbled or missing figure (tests/cases/characterise_chain_garbled.txt) and of a load-pull log without its operating point. The check on the chain is held at 0.2 dB and 5 % just inside and just past, with the chain above and below.
+
+The deck was compared at one point with the power bench at slow_low, both on the stand-in at 0.9241 and 1.6381 V (an edit of ``benches/cascode_cell/power.sp`` that replaces the chain and its idle cells by the stand-in). At the power bench's load (120 ohm with 1.279 nH) one run of ``loadpull.sp`` gives 10.37 dBm and a peak PAE of 28.5 %, and the power bench gives 10.33 dBm and 28.5 %, with a 10 pF DC block in series with its 120 ohm. The power bench on the chain gives 10.27 dBm and 28.4 % in the cells sign-off.
 
 Run
 ---
 
-``make characterise`` runs the cells sign-off and then ``tclsh benches/characterise/characterise.tcl NETLIST TECHFILE JOBS``, with at most JOBS ngspice runs at once (default 4), one thread each. The characterisation makes 26 runs a case, 25 grid points and the refined point, over eight cases (six corners of one cell, two and four cells at slow_low). The run of the figures above, with JOBS=3, made 208 runs in 1828 s of wall time. The full characterisation is not run in CI. The tests check that the committed technology data parses, holds every corner with one cell and slow_low with two and four, each with every figure, and was written by the committed generator.
+``make characterise`` runs the cells sign-off and then ``tclsh benches/characterise/characterise.tcl "NETLISTS" TECHFILE JOBS``, where NETLISTS are the extracted cascode cell and bias chain, with at most JOBS ngspice runs at once (default 4), one thread each. The characterisation runs the chain's operating point at the six corners and three stand-in operating points for each of the eight cases (six corners of one cell, two and four cells at slow_low), 30 short runs in all. It then makes 37 load-pull runs a case, 36 grid points and the refined point, 296 in all. The run of the figures above, with JOBS=2 on two cores, took 2056 s of wall time. The full characterisation is not run in CI. The tests check that the committed technology data parses, holds every corner with one cell and slow_low with two and four, each with every figure, its quiescent current and its stand-in voltages, holds the chain's operating point at every corner, and was written by the committed generator.
 
 Technology data
 ---------------
 
-``tech/sg13g2_cascode.tcl`` sets ``sg13g2_cascode``, a dict with the frequency, the sweep, the grid, the run (jobs, runs and wall time) and ``corners``, which holds a dict of figures per corner and per cell count under the keys of the Figures table. Complex figures are lists {re im} in ohm. The file's first line names the generator and its version, and the file is rewritten only by ``make characterise``.
+``tech/sg13g2_cascode.tcl`` sets ``sg13g2_cascode``, a dict with the frequency, the sweep, the grid, the run (jobs, load-pull runs, operating-point runs and wall time), ``bias_chain``, which holds the chain's operating point per corner (ichain_ma, ic_cell_ma, cas_v, bias_v), and ``corners``, which holds a dict of figures per corner and per cell count under the keys of the Figures table. Each of those also holds ``point``, ``ic_quiescent_ma`` and ``standin`` (vbias and vcas in V). Complex figures are lists {re im} in ohm. The file's first line names the generator and its version, and the file is rewritten only by ``make characterise``.

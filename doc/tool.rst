@@ -44,7 +44,7 @@ A requirement is a Tcl dict of field value pairs in a file, one field a line, an
      - 1 to 1000 ohm
      - 50
 
-A requirement that is garbled, misses a field, holds an unknown field or has a value out of range stops the tool. So does one that no cell count can meet: more Psat than eight cells give at the worst corner after the output network, more gain than the cell's small-signal gain at that corner, or more PAE than the cell's peak PAE there. The message names the field and the reason (for example ``requirement field psat_dbm: 20 dBm is more than 8 cells give at slow_low, 18.90 dBm``), it goes to the standard error, the exit status is 1 and nothing else is printed or written.
+A requirement that is garbled, misses a field, holds an unknown field or has a value out of range stops the tool. So does one that no cell count can meet: more Psat than eight cells give at the worst corner after the output network, more gain than the cell's small-signal gain at that corner, or more PAE than the cell's peak PAE there. The message names the field and the reason (for example ``requirement field psat_dbm: 20 dBm is more than 8 cells give at slow_low, 19.18 dBm``), it goes to the standard error, the exit status is 1 and nothing else is printed or written.
 
 Equations
 ---------
@@ -118,25 +118,25 @@ Command
 
    reference cell (one cell) at every corner
    corner       Po dBm  Gss dB  peak PAE %  eff %  Icc mA  Vmax V  Imax mA  Vmax/Imax ohm  Zopt ohm        Cout fF
-   slow_low     10.37   14.38   28.6        33.6   14.75   1.595   17.99    88.66          67.27 + j57.63  38.69
-   typical      11.73   15.39   30.97       33.82  18.36   1.866   20.97    88.98          67.71 + j57.66  36.85
-   fast_high    13.05   16.39   33.26       33.56  23.12   2.16    24.01    89.96          69.98 + j56.55  35.12
-   slow_high    11.2    15.01   29.58       34.41  14.74   2.014   18.86    106.79         74.03 + j76.85  38.03
-   fast_low     12.06   15.72   31.65       32.06  22.79   1.704   23.27    73.23          59.34 + j42.93  35.65
-   typical_low  11.23   15.03   30.05       32.99  18.29   1.647   20.35    80.93          64.03 + j49.40  37.17
+   slow_low     10.67   14.49   30.14       34.46  15.4    1.628   19.23    84.66          63.10 + j56.36  34.67
+   typical      12.08   15.53   32.15       34.69  19.38   1.901   22.9     83.01          61.50 + j55.74  32.69
+   fast_high    13.47   16.35   34.26       33.24  25.75   2.208   28.06    78.69          56.54 + j54.81  30.82
+   slow_high    11.73   15.27   31.88       36.21  15.8    2.043   21.36    95.65          65.18 + j69.92  34.19
+   fast_low     12.29   15.46   31.72       31.16  24.72   1.735   26.3     65.97          48.99 + j44.19  31.19
+   typical_low  11.49   15.07   31.23       33.34  19.21   1.676   21.64    77.45          60.15 + j48.78  32.92
    worst corner: slow_low (least Po)
 
    cell counts at slow_low
    cells  Zopt Zcell/Q ohm  Zopt load-pull ohm  error %  RA ohm  Lsh par pH  Lsh ser pH  spiral d um  Q     eta_Lsh dB  eta_match dB  f_res GHz  Po dBm  Gss dB  PAE at Psat %
-   1      67.27 + j57.63    67.27 + j57.63      0.0      116.64  728.4       308.3       190.8        17.9  -0.20       -0.27         29.98      9.89    13.90   17.9
-   2      33.63 + j28.82    34.32 + j29.57      2.3      58.32   364.2       154.2       120.3        23.2  -0.16       -0.08         29.98      13.15   14.15   19.6
-   4      16.82 + j14.41    17.71 + j15.34      5.5      29.16   182.1       77.1        68.3         22.7  -0.16       -0.16         29.98      16.07   14.06   19.0
-   8      8.41 + j7.20      -                   -        14.58   91.0        38.5        43.7*        20.2  -0.18       -0.32         29.98      18.90   13.88   17.7
+   1      63.10 + j56.36    63.10 + j56.36      0.0      113.44  679.4       301.5       183.2        18.6  -0.20       -0.26         32.79      10.21   14.03   19.3
+   2      31.55 + j28.18    32.19 + j29.10      2.6      56.72   339.7       150.8       114.1        23.4  -0.16       -0.07         32.79      13.45   14.26   21.0
+   4      15.78 + j14.09    16.35 + j15.24      5.8      28.36   169.9       75.4        64.2         22.4  -0.17       -0.17         32.79      16.35   14.15   20.2
+   8      7.89 + j7.04      -                   -        14.18   84.9        37.7        43.7*        20.2  -0.19       -0.33         32.79      19.18   13.97   18.9
    * outside the one-turn spiral's range: Q of its nearer end
 
    cells: 4, the least count whose combined power reaches 14.0 dBm (Psat and margin); equation 6.12 gives Q = 3
 
-The load-pull column holds the characterisation's own Zopt of two and four cells, which the technology data carries at slow_low only. The resonance of the parallel-form spiral with Q times the cell's Cout lands at 29.98 GHz for every count, because the load-pull's Zopt already tunes out the cell's output capacitance. Equation 6.12 asks for three cells, and the binary tree takes four.
+The load-pull column holds the characterisation's own Zopt of two and four cells, which the technology data carries at slow_low only. The resonance of the parallel-form spiral with Q times the cell's Cout lands at 32.79 GHz for every count, because the load-pull's Zopt at Psat asks for less shunt inductance than the small-signal Cout of the cell on the bias chain's decoupling would resonate at 29.75 GHz. Equation 6.12 asks for three cells, and the binary tree takes four.
 
 Comparisons
 -----------
@@ -177,15 +177,15 @@ Comparisons
    * - Zopt of 1, 2 and 4 cells, Zcell/Q from the one-cell data at slow_low
      - load-pull of 1, 2 and 4 cells at slow_low, complex
      - abs(Zpred - Zsim) within 30 % of abs(Zsim)
-     - 0.0, 2.3, 5.5 %
+     - 0.0, 2.6, 5.8 %
    * - a conjugated Zopt, and twice or half of it, at 1, 2 and 4 cells
      - the same
      - must fail
      - all fail
-   * - shunt-spiral loss x = 1/eta - 1 of four cells (RA 29.16 ohm, 182.1 pH, Q 22.7)
-     - ngspice, RA with the inductor2 model at d 68.3 um, one thread
+   * - shunt-spiral loss x = 1/eta - 1 of four cells (RA 28.36 ohm, 169.9 pH, Q 22.4)
+     - ngspice, RA with the inductor2 model at d 64.2 um, one thread
      - 30 % relative, floor 0.02
-     - 0.0377 predicted, 0.0377 simulated; the ideal spiral gives eta 1.00000
+     - 0.0399 predicted, 0.0398 simulated; the ideal spiral gives eta 1.00000
 
 The ngspice deck drives 1 A into RA in parallel with the spiral, from the node to AC ground, at 29.75 GHz. Eta is the power in RA over the power into the node. A second branch with an ideal inductor of the same Leff gives eta = 1, which holds the measurement itself.
 
@@ -196,7 +196,7 @@ The thesis gives about -0.72 dB at N = 4 and -0.36 dB at N = 16 for the shunt sp
 Fault
 -----
 
-The fault ``zopt_inverted`` of ``signoff/vsat_driver.toml`` plants ``tests/faults/zopt_inverted.patch``, which scales the Zopt of Q cells as Zopt times Q. Its command ``tclsh tests/all.tcl 'equations-zopt-*'`` runs the Zopt comparisons and must print ``FAILED: equations-zopt-4``. On the patched copy two cells are predicted at 134.5 + j115.3 ohm (an error of 291 %, 3.9 times the load-pull) and four at 269.1 + j230.5 ohm (1412 %, 15.2 times), and ``signoff run signoff/vsat_driver.toml --only faults`` reports the fault caught. One cell is unchanged by the fault, which is why the comparison runs at two and four cells.
+The fault ``zopt_inverted`` of ``signoff/vsat_driver.toml`` plants ``tests/faults/zopt_inverted.patch``, which scales the Zopt of Q cells as Zopt times Q. Its command ``tclsh tests/all.tcl 'equations-zopt-*'`` runs the Zopt comparisons and must print ``FAILED: equations-zopt-4``. On the patched copy two cells are predicted at 126.2 + j112.7 ohm (an error of 290 %, 3.9 times the load-pull) and four at 252.4 + j225.4 ohm (1414 %, 15.1 times), and ``signoff run signoff/vsat_driver.toml --only faults`` reports the fault caught. One cell is unchanged by the fault, which is why the comparison runs at two and four cells.
 
 Limits
 ------
