@@ -21,7 +21,7 @@ Before the load-pull, ``characterise.tcl`` runs the bias chain's dc bench (``ben
 
 Every load-pull run prints its own operating point before the sweep, and a run whose cell current or cas lies outside the same limits stops the characterisation with the log's name. A missing or garbled figure of the chain's or the stand-in's operating point stops it as well, naming the corner and the log. The technology data carries the chain's figures (``bias_chain``) and, for every case, the stand-in's voltages (``standin``) and the quiescent cell current of the chosen run (``ic_quiescent_ma``).
 
-Operating points of the run below, on the extracted netlists of the cells sign-off. The chain's figures are those of its sign-off rows (doc/bias_chain.rst). The former stand-in, a copy of the cell's common-emitter device and ballast fed 9.2 mA with an ideal 1.7 V cascode reference, gave 8.98 to 9.08 mA a cell at cas 1.694 to 1.700 V, which was 8.5 % above the chain at slow_low and 2 % below it at fast_high.
+Operating points of the run below, on the extracted netlists of the cells sign-off. The chain's figures are those of its sign-off rows (doc/bias_chain.rst). The former stand-in, a copy of the cell's common-emitter device and ballast fed 9.2 mA with an ideal 1.7 V cascode reference, gave 8.97 to 9.08 mA a cell at cas 1.694 to 1.700 V, which was 8.5 % above the chain at slow_low and 2 % below it at fast_high.
 
 .. list-table::
    :header-rows: 1
