@@ -112,4 +112,94 @@ These cases came from runs on the signed-off cell, not from a reading of the pla
      - Collector current at full drive. The average supply current of one cell rises from 9 mA to 23.6 mA at the top of the power sweep at fast_high (power bench, step 13, pdc = 61.4 mW at 2.6 V), while one TopVia2 on the out path is rated 10 mA. Four cells put about 95 mA through the output shunt spiral and the VCC feed. signoff checks no current density.
      - high
      - The power bench prints the average out, vss and bias currents of the top step, and every via and wire on the cell's DC paths (out, mid, the vss return and the bias line) is sized from the current densities of the SG13G2 Process Specification, section 2.15, for 23.7 mA. The out path now has 60 cuts of each of Via1 to Via4, 18 TopVia1 and 4 TopVia2 (at least 24.0 mA a level). One place is still short: Metal1 from the Q2 collector strip is 14.8 um across, rated 14.8 mA, because the grounded Metal2 shield over the strip, which keeps out away from mid, leaves no room for Via1 there. The larger out stack costs mu with the 15 pH loop 1.024 to 1.0195. The spiral cell and the driver's VCC feed carry the rule for 95 mA in the row viocomb:cells:spiral.
-     - Own layout check ``make vias`` (part of ``make test``) and its tests in tests/vias.test: weakest level Via1 to Via4, 24.0 mA for 23.7 mA. Miss: Metal1 at the Q2 collector, 14.8 mA against 23.6 mA, named in the cell description (section Current density) and not checked by any test. Cells sign-off ``make test``: SIGNOFF PASS with mu 1.059 and mu_loop 1.0195 at least.
+     - Own layout check ``make vias`` and its tests in tests/vias.test, run by ``make test``: the width of every metal level and the cuts of the out, vss and bias paths against their top-of-sweep currents. Out holds 28.8 mA at its weakest cut level (Via2 to Via4), vss 69.1 mA and bias 0.46 mA for 0.1 mA. Miss: Metal1 at the Q2 collector strip, 14.80 mA against 23.7 mA, the listed miss vias-cell-design and the open row viocomb:cells:current_density (the repairs after the review of the spiral, bias chain, equations and classifier, case 3).
+
+Review of the plan's changes before the driver
+----------------------------------------------
+
+One reviewer read the specification, the changed plan and the work about to be handed out, and worked these cases by hand from the measured run times, the kit's HBT model and the technology data. Each case names the issue that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - CI on 2 cores. The cells sign-off ran the long cell power bench (4 min 7 s a run) at six corners, about 12 minutes of a 2-core CI alone, and the driver's 40 Monte Carlo power sweeps, six power corners and the halved-emitter fault add about 34 minutes, so 60 minutes is exceeded before the odd-mode, sp, dc, layout and CACE steps.
+     - high
+     - The cells sign-off runs the power bench in a short form and keeps the long form as a make target. The Monte Carlo sample sweeps only the top steps. The CI budget gets a line for the faults.
+     - Repairs after the review of the spiral, bias chain, equations and classifier (issue 13, item 6): SHORT_FORM_FIGURES. The driver's bench sizes and the measured budget table belong to the driver's power bench (issue 16) and its Monte Carlo row (issue 17).
+   * - 2
+     - The RLC netlist never sees the yield row. RLC benches at three corners only miss S11, the row that line inductance moves by several dB, in every Monte Carlo sample at typical_low.
+     - high
+     - The RLC make target runs every binding row at all six corners and the 40 Monte Carlo samples at typical_low, with the short sweep, in a 15 minute budget line.
+     - Not built yet: viocomb:extraction:rlc, with the driver's layout. The Monte Carlo bench takes its netlist as given, so the RLC netlist can carry the same samples (issue 17).
+   * - 3
+     - Characterisation from 24 to 40 GHz stops at its own grid edge. The fixed lload grid of 560 to 1030 pH resonates Cout only from about 26 to 32.6 GHz, and the optimum lies near 1119 pH at 24 GHz and 403 pH at 40 GHz.
+     - high
+     - Each frequency's load grid is scaled by (29.75 GHz/f)^2 about the resonance of the measured Cout and written into the data. The stop on a best point at the grid's edge stays.
+     - The explorer and the technology data over the band (issue 14), with the interpolation check at a frequency outside the table. The stop on the grid's edge stands in the characterisation today (tests/characterise.test).
+   * - 4
+     - The explorer picks two cells with 0.15 dB of margin. Under "highest peak PAE, then fewest cells" two cells (13.15 dBm after the network) beat four (16.07 dBm), before the splitter, lines and layout take their loss.
+     - high
+     - The pick holds Psat to the requirement plus the 1 dB margin of the cell-count rating, so two cells fail psat_dbm by 0.85 dB and four cascode cells on a tree are picked.
+     - The explorer (issue 14): a test of the VSAT pick and of a requirement just past the margin. Not built yet: viocomb:tool:explorer.
+   * - 5
+     - No power step settles thermally. npn13G2 has self-heating on (rth 1747 K/W, cth 3.09 pF at Nx = 8, 5.4 ns or 161 periods), so the supply current drifts in every compressed step, and a settling bound tight enough for a charging DC block fails every run. In Monte Carlo one unsettled sample would fail the whole row.
+     - medium
+     - The settling bound is set above the thermal drift and stated. One run at slow_low and fast_high holds the top three steps for about 16 ns. In Monte Carlo an unsettled step gives pass = 0 with its reason.
+     - The driver's power bench and its thermal hold run (issue 16) and the Monte Carlo bench with an unsettled sample (issue 17). Not built yet: viocomb:benches:power, viocomb:benches:yield.
+
+Review of the spiral, bias chain, equations and classifier
+----------------------------------------------------------
+
+These cases came from runs of the project's own code and benches on the landed spiral, bias chain, equations and classifier (issue 13), and the last one from a run made while repairing them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Spiral inductance. The current-sheet L of inductor2 lay 9 to 12 % above the partial-inductance sum over the drawn PCell at every one-turn geometry of the driver's range (175.3 against 157.6 pH at w 8 um, d 68.3 um), so the four-cell shunt spiral sized at 182.1 pH would have had about 164 pH and put the output resonance near 31.5 GHz.
+     - high
+     - L is now the sum of the closed octagon turns (bar self inductance and the exact mutual of a regular octagon's sides), the mutual of two turns, less the gap that the feed lines leave in the innermost turn, plus the feed-line pair and its coupling to the turns, in Tcl and in ngspice alike and still a function of w, s, d and nr_r (doc/passives.rst). nr_r above 2 is refused.
+     - tests/passives.test: passives-neumann-range at w 5 um, d 29.25 um and w 8 um, d 68.3 um (one turn) and w 12 um, d 200 um (two turns), 0.44 % at most apart from the sum, with passives-neumann-range-past 5.5 % above and below, which must fail and do; passives-loop-hand (the closed turn against a circular loop of the octagon's area, 228.8 against 222.7 pH); passives-neumann-one-turn passes now. Over 38 geometries (``tclsh tests/passives_figures.tcl grid``) the worst ratio is 0.9956 for one turn and 0.9848 for two. Spiral cell (``signoff sim signoff/cells.toml spiral``, every corner, extracted): Leff 292.4 to 252.4 pH, Q 23.1 to 21.5, SRF 99.1 to 107.6 GHz. Miss: passives-default-estimate, the model against the kit's lEstim of 33.303 pH, a fixed default that computes nothing (24.1 pH for the turns of the default spiral, 24.4 pH by the sum).
+   * - 2
+     - Spiral and line resistance at DC. The series R of inductor2 and tm2_line was the 30 GHz value at DC as well, 1.33 against 0.44 ohm for the four-cell shunt spiral, so the VCC feed at 95 mA dropped 0.13 V instead of 0.04 V.
+     - high
+     - R is the DC sheet resistance over the drawn length in series with a skin branch (2 dR in parallel with dR/(pi f0)), whose inductance comes out of the series L, in both models.
+     - passives-r-dc-spice and passives-r-rf-spice (ngspice against hand figures from drawn length, sheet resistance and skin depth: 0.5744 against 0.5745 ohm at DC and 1.724 against 1.626 ohm at 29.75 GHz for w 8 um, d 100 um, and 0.110 and 0.330 against 0.311 ohm for a 100 x 10 um line), each with a case just past its limit; passives-spice-elements holds every element of both subcircuits to the Tcl model. The four-cell feed drops 44.7 mV at 95 mA (``tclsh tests/passives_figures.tcl``, doc/passives.rst).
+   * - 3
+     - Metal1 on the cell's out path. Metal1 off the Q2 collector strip is rated 14.8 mA against 23.6 mA at the top of the power sweep, and no test checked it.
+     - medium
+     - The out stack was widened (Via1 across the whole collector sheet, a 9.1 um Via1 to Via4 rail, a 10.2 um pad), and ``make vias`` measures the narrowest cross-section of every metal level and the cuts of the out, vss and bias paths. The Metal1 edge of the collector strip itself cannot be widened while the grounded Metal2 shield keeps Via1 off the strip; a trial without the shield raised out-to-mid from 0.98 to 2.47 fF and cut mu_loop to 1.0002 at fast_low.
+     - tests/vias.test on the built cell: vias-cell-out-levels (every level of out but Metal1 holds 23.7 mA, the weakest Via2 to Via4 at 28.8 mA), vias-cell-vss and vias-cell-bias, a current just past the weakest place of each path, and drawn cases of necks, terminal edges and bad input. Miss: vias-cell-design, the out path's Metal1 at 14.80 mA (10.29 mA on the earlier layout) against 23.7 mA, listed in tests/misses.txt and in the open row viocomb:cells:current_density. A probe with a copy of the check found the mid link's Metal1 at the Q1 collector strip at 14.8 mA as well; no test holds it yet.
+   * - 4
+     - The cell's power bench load. Its 1.279 nH shunt did not resonate the measured Cout, so the collector saw about 96 + j48 ohm, not the 120 ohm its comment claimed.
+     - low
+     - lshunt resonates the Cout of the technology data at typical with the DC block's share, and the bench prints the Cout it sees and the load at the collector.
+     - tests/benches.test: benches-power-load-hand, benches-power-cout, benches-power-load-past-high and -low, benches-power-lshunt-measured and -lshunt-past. POWER_FIGURES
+   * - 5
+     - Technology data on the stand-in. The load-pull's bias stand-in set a cell current 8 % above the chain's at slow_low (8.97 against 8.27 mA).
+     - medium
+     - The stand-in holds the bias and cas lines at the chain's operating point of each corner, from the chain's dc bench with four cells, trimmed in three short operating-point runs, and each line is decoupled by 0.6 pF as CB and CC decouple them in the chain. Every load-pull run prints its own operating point, and a cell more than 0.5 % or 2 mV off stops the run.
+     - ``make characterise-check`` at slow_low on the chain itself: 10.59 dBm at 62.6 + j55.8 ohm on the chain against 10.67 dBm at 63.1 + j56.4 ohm on the stand-in, 0.08 dB and 0.9 % apart (limits 0.2 dB and 5 %). With the DC point alone matched and no decoupling on cas it was 0.48 dB and 14 % apart, because the cascode base's termination sets Cout. tests/characterise.test holds the stand-in's voltages to a hand calculation, each limit just inside and just past, and bad chain figures, which must stop the run. CHAR_FIGURES
+   * - 6
+     - The cost of the cells sign-off. The long power bench at six corners took about 12 minutes of a 2-core CI.
+     - high
+     - The cells sign-off runs the power bench at 0.5 ps and 25 periods a step. The review's 15 periods read Psat 0.124 dB above the long form at slow_low, and 20 periods 0.098 dB, too near the 0.1 dB limit. ``make power-long`` keeps the long form (0.25 ps, 30 periods).
+     - At slow_low the short form reads 10.582 dBm and 30.35 % against 10.532 dBm and 30.39 % for the long form (``make signoff-cells`` and ``make power-long``, one core: 77 s against 152 s a run). CI_FIGURES
+   * - 7
+     - Small ones. The ic_spread row's reason said that the bias chain was not built. The kit's PCell library writes fixed-name files into the system temporary folder, and two KLayout runs that started together crashed a test.
+     - low
+     - The reason now says why the row is set at typical_low. Every KLayout run of the project gets a TMPDIR of its own, which the kit's library honours (it takes Python's temporary folder, and a traced run writes its modules there).
+     - signoff/cells.toml, README.md (section Set-up and use).
