@@ -70,6 +70,7 @@ npn QH 450 40 hc ref bias
 resistor rppd RHC 550 -20 vcc hc
 resistor rppd RH 1000 160 bias vss
 capacitor CB 1100 160 bias vss
+capacitor CM 1200 160 rb ref
 
 set y 0
 foreach {kind net} {ipin iref iopin vcc opin bias opin cas iopin vss} {

@@ -250,8 +250,23 @@ for net in reversed(order):
 band_top = y
 
 width = snap(max(x, RING + 50.0) + RING)
+
+# capacitors over the band, right to left: top plate net, bottom plate net, left edge of the outline
+cap_y = band_top + 1.5
+caps = []
+cap_x = width - RING - 1.0
+for name, net, bottom in (('cb', 'bias', 'vss'), ('cc', 'cas', 'vss'), ('cm', 'rb', 'ref')):
+    cell = layout.create_cell('cmim', 'SG13_dev', {'w': size(name, 'w'), 'l': size(name, 'l')})
+    cap_x -= cell.dbbox().width()
+    caps.append((cell, net, bottom, cap_x))
+    cap_x -= 2.6
+
+# the compensation capacitor's tracks reach under it
+compensation = [caps[2][3] - 1.0, caps[2][3] + caps[2][0].dbbox().width() + 1.0]
+reach = {'rb': compensation, 'ref': compensation}
+
 for net, (low, high) in tracks.items():
-    xs = [riser for name, pad, riser, widest in pins if name == net]
+    xs = [riser for name, pad, riser, widest in pins if name == net] + reach.get(net, [])
     left = min(xs) - 1.0
     right = max(xs) + 1.0
     if net in PORTS or net == 'vss':
@@ -278,17 +293,13 @@ for net, pad, riser, widest in pins:
 stack(RING - 1.0, tracks['vss'][0], RING - 0.2, tracks['vss'][1], 'M1', 'M4')
 rect('M1', RING - 1.0, RING, RING - 0.2, tracks['vss'][1])
 
-# decoupling capacitors over the band, bottom plates on vss, top plates to their tracks
-cap_x = width - RING - 1.0
-cap_y = band_top + 1.5
-for name, net in (('cb', 'bias'), ('cc', 'cas')):
-    cell = layout.create_cell('cmim', 'SG13_dev', {'w': size(name, 'w'), 'l': size(name, 'l')})
+# bottom plates to their tracks on Metal5, top plates through an island on their tracks
+for cell, net, bottom, cap_x in caps:
     outline = cell.dbbox()
-    cap_x -= outline.width()
     place(cell, cap_x - outline.left, cap_y - outline.bottom)
     plate = boxes(cell, 'M5', cap_x - outline.left, cap_y - outline.bottom)[0]
     top_plate = boxes(cell, 'TM1', cap_x - outline.left, cap_y - outline.bottom)[0]
-    low, high = tracks['vss']
+    low, high = tracks[bottom]
     rect('M5', plate.left, low, plate.left + 2.0, plate.top)
     vias('V4', plate.left, low, plate.left + 2.0, high)
     low, high = tracks[net]
@@ -299,7 +310,6 @@ for name, net in (('cb', 'bias'), ('cc', 'cas')):
     vias('V4', island[0], low, island[2], high)
     vias('TV1', *island)
     rect('TM1', island[0], island[1], island[2], top_plate.bottom + 1.0)
-    cap_x -= 2.6
 
 height = snap(max(band_top, cap_y + 21.5) + RING)
 

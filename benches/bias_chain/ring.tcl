@@ -85,7 +85,7 @@ proc ring::main {raw_name kick window} {
         if {[string match *_db $name]} {
             puts "$name = [format %.1f $value]"
         } else {
-            puts "$name = [format %.4f $value]"
+            puts "$name = [format %.5g $value]"
         }
     }
 }
