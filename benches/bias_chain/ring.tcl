@@ -55,7 +55,8 @@ proc ring::swings {raw start stop} {
     lmap low $least high $greatest { expr {$high - $low} }
 }
 
-# the figures, swings in mV; a late swing under 1 nV counts as 1 nV so that the decay stays finite
+# the figures, swings in mV and the decay of the kicked line, bias, from the window after the kick to
+# the last; a late swing under 1 nV counts as 1 nV so that the decay stays finite
 proc ring::figures {raw kick window} {
     variable lines
     if {![string is double -strict $kick] || ![string is double -strict $window] || $window <= 0} {
@@ -65,17 +66,17 @@ proc ring::figures {raw kick window} {
     if {$end - $window < $kick + $window} {
         error "the run ends at $end s, too early for two windows of $window s after the kick at $kick s"
     }
-    set early [swings $raw $kick [expr {$kick + $window}]]
+    set early [lindex [swings $raw $kick [expr {$kick + $window}]] 0]
     set late [swings $raw [expr {$end - $window}] $end]
+    if {$early <= 0} {
+        error "v(bias) does not move after the kick"
+    }
     set figures [dict create]
-    foreach line $lines first $early last $late {
-        if {$first <= 0} {
-            error "v($line) does not move after the kick"
-        }
-        dict set figures ${line}_pp_mv [expr {1e3 * $last}]
-        dict set figures ${line}_decay_db [expr {20 * log10(max($last, 1e-9) / $first)}]
+    foreach line $lines swing $late {
+        dict set figures ${line}_pp_mv [expr {1e3 * $swing}]
     }
     dict set figures ring_pp_mv [expr {1e3 * [tcl::mathfunc::max {*}$late]}]
+    dict set figures ring_decay_db [expr {20 * log10(max([lindex $late 0], 1e-9) / $early)}]
     return $figures
 }
 
