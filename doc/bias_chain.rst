@@ -39,7 +39,7 @@ MP2 (23 fingers against the two of MP1) sources the reference current through it
 
 The reference is built from QR1 and QR2, two npn13G2 instances of one emitter each, at the cells' current density of about 1.1 mA an emitter. The kit's HBT mismatch is an area spread of 10 % for each instance, whatever its emitter count, so only separate instances average it. QRC, a cascode of two emitters with its base on cas, holds the collectors of the reference at the Vce of a cell's common-emitter device (0.74 to 0.77 V against 0.75 to 0.78 V), and the reference and the cell's Q1 dissipate alike. QH, the beta helper, drives the bias line from the reference node and sources the base currents of the four cells. RH sets its current to about 0.2 mA, CB (0.6 pF) decouples the line, and RHC in its collector keeps its Vce under the model's vce_max of 1.6 V at VCC 2.6 V.
 
-The reference bases are fed from the bias line through RB1 to RB4, four copies of the cell's ballast R1 in series. A cell's base current passes R1, and the reference's base current, a quarter of a cell's for two emitters against eight, passes four times R1. The ballast drop of the reference then equals that of a cell at every corner, and it does not move the mirror ratio.
+The reference bases are fed from the bias line through RB1 to RB4, four copies of the cell's ballast R1 in series. CM, between the reference node and the reference bases, compensates the loop that the reference and the helper form (see Stability). A cell's base current passes R1, and the reference's base current, a quarter of a cell's for two emitters against eight, passes four times R1. The ballast drop of the reference then equals that of a cell at every corner, and it does not move the mirror ratio.
 
 Two emitters are the most that the budget allows. Each unit emitter carries 1.1 mA, so four would take 4.5 mA for the reference alone, against the 3 to 4 mA that the chain may take under the driver's 40 mA stretch row.
 
@@ -167,18 +167,22 @@ The sizes live in ``cells/bias_chain.params``. The layout script reads them, and
      - cap_cmim
      - 20 x 20 um, about 0.6 pF
      - decoupling of the bias line
+   * - CM
+     - cap_cmim
+     - 14 x 14 um, about 0.3 pF
+     - compensation of the helper loop, bottom plate on the reference node
 
 Layout
 ------
 
-``layout/bias_chain.py`` places the devices in one row inside a closed Metal1 ring over ptap, nmos and npn13G2 devices nearest the ring. Each terminal rises on Metal3 to its own Metal4 track in a band above the row, and the two capacitors stand above the band. The pmos devices on VCC share one well, and MP2C, MP3C and MPB2 each have a well of their own. Each well is tied to its source bar through ntap1 cells under the bar, one at each end of the wide devices. The ports are labelled on their Metal4 tracks (iref, vcc, bias, cas) and on the ring (vss). The cell measures 219.06 x 71.98 um.
+``layout/bias_chain.py`` places the devices in one row inside a closed Metal1 ring over ptap, nmos and npn13G2 devices nearest the ring. Each terminal rises on Metal3 to its own Metal4 track in a band above the row, and the three capacitors stand above the band. The tracks of the reference node and the reference bases run on under CM, whose bottom plate drops on Metal5 to the first and whose top plate reaches the second through an island. The pmos devices on VCC share one well, and MP2C, MP3C and MPB2 each have a well of their own. Each well is tied to its source bar through ntap1 cells under the bar, one at each end of the wide devices. The ports are labelled on their Metal4 tracks (iref, vcc, bias, cas) and on the ring (vss). The cell measures 219.06 x 71.98 um.
 
 Three paths are drawn for the mirror's accuracy rather than for routing alone. The sources of the pmos devices on VCC are joined on Metal1 and Metal2 along the well, so that MP1 and MP2 see the same supply. The drains of MP2 and the sources of MP2C rise on 1.5 um risers. A first layout with 0.6 um risers, and sources joined only through the vcc track, dropped 60 mV between MP2 and MP2C and ran 7 % below the schematic at slow_low. The emitters of QR1, QR2 and QC2 go straight down to the ring, so that the reference sits on the cells' ground and not behind the length of the vss track.
 
 Benches
 -------
 
-The benches are ngspice decks under ``benches/bias_chain``. Both hold the chain with four cascode cells on its bias and cas lines, as in the driver, and 2 pH between the cells' ground and the bench ground.
+The benches are ngspice decks under ``benches/bias_chain``. Each holds the chain with four cascode cells on its bias and cas lines, as in the driver, and 2 pH between the cells' ground and the bench ground.
 
 .. list-table::
    :header-rows: 1
@@ -192,13 +196,18 @@ The benches are ngspice decks under ``benches/bias_chain``. Both hold the chain 
    * - chain_ramp
      - transient: VCC 0 to 2.6 V in 20 us with IREF off, IREF 0 to 100 uA in 20 us, VCC down to the corner's supply
      - lv_vmax_v over the whole transient, ichain_off_ma (IREF off, VCC 2.6 V) and ichain_on_ma
+   * - chain_ring
+     - transient from the operating point without RF drive: 200 uA for 100 ps into the bias line at 1 ns, 20 ns at a step of at most 5 ps
+     - bias_pp_mv and cas_pp_mv (peak to peak from 15 to 20 ns), ring_pp_mv (the greater of the two), ring_decay_db (bias, last window against the window from 1 to 6 ns)
 
 lv_vmax_v is measured by ``benches/bias_chain/stress.tcl``, which signoff runs after each run of either deck. The deck writes all node voltages to an ascii raw file. The script reads the sg13_lv devices of the chain and their d, g, s and b nets from the netlist that signoff simulated (schematic or extracted), maps them through the chain's instance in the deck, and takes the greatest magnitude of the six terminal differences over every device and every point. A missing file, vector or device, a garbled raw file or a value that is no number stops it with an error, which fails the run.
+
+The swings of chain_ring are measured by ``benches/bias_chain/ring.tcl`` from the ascii raw file of v(bias) and v(cas). It takes the last point as the end of the run and the kick time and window length from its arguments (1 ns and 5 ns in ``signoff/cells.toml``). A missing file or vector, a garbled raw file, a run too short for both windows, or a bias line that does not move after the kick stops it with an error. A late swing under 1 nV counts as 1 nV in the decay.
 
 Results
 -------
 
-Extracted RC netlists of the chain and the cells, from the run ``make test`` (``signoff run signoff/cells.toml``, SIGNOFF PASS). The rows are lv_stress and lv_stress_ramp (1.2 V at most), ic_cell (8.0 to 10.0 mA) and, as a stretch row, ichain (3.5 mA at most).
+Extracted RC netlists of the chain with CM and the cells, from the run ``taskset -c 2-5 signoff run signoff/cells.toml`` (SIGNOFF PASS). The rows are lv_stress and lv_stress_ramp (1.2 V at most), ic_cell (8.0 to 10.0 mA), ring (1 mV at most, see Stability) and, as a stretch row, ichain (3.5 mA at most). The same run on the layout before CM gave the same figures to the digits of the table, and bias and cas voltages within 1 uV of these at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -250,10 +259,96 @@ The ramp reaches VCC 2.6 V at every corner, so the ramp figure depends on the pr
 
 The lowest stress margins are in the states with IREF off, where MP2 and MPK2 carry about 1.04 V between drain and source. They are set by vpc, which sits one subthreshold source-gate voltage of MP2C below w2. A vpc further below VCC would give MP2 more headroom at VCC 2.2 V but less margin with IREF off.
 
+Stability
+---------
+
+The reference and the helper form a loop. The reference bases (rb) drive QR1 and QR2, whose collector current sets the reference node (ref) through QRC at the high-impedance output of MP2C, QH follows ref onto the bias line, and RB1 to RB4 return the bias line to rb. The loop is negative feedback, with 22 to 52 dB of gain at DC (the output resistance of MP2C rises with VCC), and it has three poles near one another: ref with its own capacitance, rb with RB1 to RB4 against the diffusion capacitance of the reference, and the bias line behind the emitter resistance of QH with CB and the inputs of the four cells. Left to itself it has little phase margin.
+
+In the extracted layout the helper's collector track (hc) runs beside the track of the reference bases and couples 1.84 fF to it, and about 0.5 fF more to the nodes between RB1 and RB4. hc carries the bias line's current through RHC, so it swings with the line, and the coupling closes a second path from ref back to rb. With it, the phase of the loop gain reaches -180 degrees at 2.1 to 2.7 GHz with 6 to 16 dB of gain left, and the bias and cas lines oscillate at about 1.4 GHz. The cas line has no loop of its own and swings because the cells' cascode base currents follow the bias line. With the four coupling capacitors removed from the extracted netlist, the helper loop alone crosses unity at 2.0 to 3.8 GHz with a phase margin of 39 degrees at slow_low, 14 at typical and -1 at fast_high, and a kicked chain at typical rings down.
+
+CM (14 x 14 um, 0.296 pF at typical) from ref to rb makes the reference and its cascode a Miller integrator. The current that RB1 to RB4 carry from the bias line flows into CM, and rb stays at a low impedance. The loop then has its dominant pole below 1 MHz and falls at 20 dB a decade through the other poles. It crosses unity at 65 to 96 MHz with 81 to 88 degrees of phase margin and 43.5 dB or more of gain margin, and the path through hc, broken at the coupling capacitors, has less than -27 dB of gain at any frequency. By hand, an integrator of 4.2 kohm and 0.296 pF behind the helper's follower gain of about 0.85 gives 20.7 dB at 10 MHz, and the simulated loop gain at typical is 19.3 dB there. CM carries no DC and leaves the operating point as it was.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Without CM, loop gain at -180 degrees
+     - Without CM or the hc coupling, unity gain and phase margin
+     - With CM, unity gain and phase margin
+   * - typical
+     - 11.2 dB at 2.37 GHz
+     - 2.81 GHz, 14 degrees
+     - 80 MHz, 82 degrees
+   * - typical_low
+     - 7.7 dB at 2.66 GHz
+     - 2.41 GHz, 29 degrees
+     - 77 MHz, 84 degrees
+   * - slow_low
+     - 6.4 dB at 2.51 GHz
+     - 2.01 GHz, 39 degrees
+     - 65 MHz, 88 degrees
+   * - slow_high
+     - 13.8 dB at 2.11 GHz
+     - 2.85 GHz, 6 degrees
+     - 69 MHz, 83 degrees
+   * - fast_low
+     - 9.3 dB at 2.66 GHz
+     - 2.86 GHz, 23 degrees
+     - 93 MHz, 82 degrees
+   * - fast_high
+     - 15.9 dB at 2.37 GHz
+     - 3.79 GHz, -1 degree
+     - 96 MHz, 81 degrees
+
+The loop gains come from Tian's method, a voltage and a current injection in two AC runs of ngspice, on the extracted netlists of ``signoff run signoff/cells.toml --only drc,lvs,pex`` with the chain and four cells placed as in chain_dc. The first column breaks the wire between the end of RB4 and the reference bases, which cuts both paths, the others break the loop between RB4 and its end, so that CM lies inside the loop's amplifier. The decks are copies of the netlists with the injection put in by hand and are not committed.
+
+The row ring of ``signoff/cells.toml`` holds the bench chain_ring to 1 mV peak to peak on either line after settling, at every corner. 1 mV on the bias line moves a cell's current by under 4 %, within its 1 mA window, and a stable chain settles far below it. Without CM the lines swing by 120 to 200 mV, and at fast_high ngspice stops the run at 8.7 ns on the helper's timestep, which fails the row as well (``signoff sim signoff/cells.toml chain_ring`` on the layout before CM). A copy of the deck with a step of at most 2 ps runs through at fast_high and reads 218.9 mV. With CM the bench reads at most 6.3 uV (``signoff run signoff/cells.toml``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ring_pp_mv without CM (mV)
+     - Bias decay without CM (dB)
+     - ring_pp_mv with CM (mV)
+     - Bias decay with CM (dB)
+   * - typical
+     - 177.0
+     - 0.1
+     - 0.0025
+     - -78.4
+   * - typical_low
+     - 140.2
+     - 0.0
+     - 0.0025
+     - -80.6
+   * - slow_low
+     - 122.9
+     - 0.0
+     - 0.0063
+     - -90.0
+   * - slow_high
+     - 196.4
+     - 0.0
+     - 0.0057
+     - -86.3
+   * - fast_low
+     - 150.2
+     - -0.1
+     - 0.0018
+     - -79.0
+   * - fast_high
+     - run stopped at 8.7 ns
+     - run stopped
+     - 0.0023
+     - -76.8
+
+The bench takes 14 s of ngspice CPU time at slow_low on one core (the sign-off's deck under ``taskset -c 5``, with other runs on the machine). The spec group of the cells sign-off on four cores took 272 s with the bench and CM, against 251 s before.
+
 Current spread
 --------------
 
-The stretch row ic_spread of ``signoff/cells.toml`` runs the cascode cell's dc bench on the extracted chain and cell at typical_low over 40 mismatch samples (seeds 1 to 40, the kit's mos, hbt, res and cap mismatch sections) and reads 0.113 (sigma over mean) in the run ``make test``, against 0.109 with the stand-in of a single Nx = 8 reference. ``make mismatch`` on the extracted netlists of the same run (seeds 7301 to 7340, 20 of them for the power bench) gives 11.6 %, against 14.7 % on the stand-in with the same seeds.
+The stretch row ic_spread of ``signoff/cells.toml`` runs the cascode cell's dc bench on the extracted chain and cell at typical_low over 40 mismatch samples (seeds 1 to 40, the kit's mos, hbt, res and cap mismatch sections) and reads 0.113 (sigma over mean) in the run ``make test``, against 0.109 with the stand-in of a single Nx = 8 reference. With CM in the chain it reads 0.103 (``taskset -c 2-5 signoff run signoff/cells.toml``). CM carries no DC, but it is one more device with a mismatch draw, so the same seeds give other samples. ``make mismatch`` on the extracted netlists of the same run (seeds 7301 to 7340, 20 of them for the power bench) gives 11.6 %, against 14.7 % on the stand-in with the same seeds.
 
 .. list-table::
    :header-rows: 1

@@ -122,25 +122,25 @@ In the bench itself the cell shows less capacitance, because the bias chain and 
      - cout_ff (fF)
      - Load (ohm)
    * - typical
-     - 33.79
+     - 33.78
      - 119.4 + j8.3
    * - typical_low
-     - 34.02
-     - 119.5 + j7.6
+     - 34.01
+     - 119.5 + j7.7
    * - slow_low
-     - 35.74
+     - 35.73
      - 119.9 + j3.1
    * - slow_high
-     - 35.26
-     - 119.8 + j4.3
+     - 35.25
+     - 119.8 + j4.4
    * - fast_low
-     - 32.34
+     - 32.33
      - 118.8 + j12.1
    * - fast_high
-     - 31.98
-     - 118.6 + j13.0
+     - 31.96
+     - 118.6 + j13.1
 
-The figures come from the run ``taskset -c 5 make signoff-cells`` on the current layout (SIGNOFF PASS).
+The figures come from the run ``taskset -c 2-5 signoff run signoff/cells.toml`` on the current layout with CM in the bias chain (SIGNOFF PASS). Before CM they differed by at most 0.02 fF and 0.1 ohm.
 
 The sign-off runs the bench in a short form, and ``make power-long`` runs the long form at slow_low. The long form is a copy of the deck with the long form's step and period count, written to ``build/power_long/power.sp`` and run with ``signoff sim signoff/cells.toml power --corner slow_low -D power_deck=build/power_long/power.sp``, where power_deck is the entry of ``[vars]`` that names the bench's deck. It is not part of ``signoff run``.
 
@@ -467,7 +467,7 @@ The bias chain takes the second and third measures, with a reference of two unit
 Results
 -------
 
-Extracted RC netlists of the final layout and of the bias chain, from the run ``taskset -c 5 make signoff-cells`` (``signoff run signoff/cells.toml`` on one core, SIGNOFF PASS) with the power bench's short form and its resonated load. With the earlier load and the long form, ``signoff run signoff/cells.toml`` on the same layout gave Psat 10.24 dBm, peak PAE 28.2 % and gain 14.5 dB at slow_low, and the CB Vcb peak was at most 3.40 V (fast_high). Gain is the power bench's transducer gain at -20 dBm with the matched source; S21 is into 50 ohm.
+Extracted RC netlists of the final layout and of the bias chain with CM (Bias chain, section Stability), from the run ``taskset -c 2-5 signoff run signoff/cells.toml`` (SIGNOFF PASS) with the power bench's short form and its resonated load. Before CM, in the run ``taskset -c 5 make signoff-cells``, the bias and cas lines oscillated in the power bench, and Psat read 11.8, 11.3, 10.6, 11.1, 11.9 and 12.0 dBm and peak PAE 32.5, 32.6, 30.4, 26.9, 34.1 and 32.7 % in the order of the table. Ic, CE Vce, mu and S21 are the same to the digits given, gain moved by at most 0.25 dB, the CE Vce peak by at most 0.14 V and the CB Vcb peak by at most 0.08 V, both most at fast_high. With the earlier load and the long form, ``signoff run signoff/cells.toml`` on the same layout gave Psat 10.24 dBm, peak PAE 28.2 % and gain 14.5 dB at slow_low, and the CB Vcb peak was at most 3.40 V (fast_high). Gain is the power bench's transducer gain at -20 dBm with the matched source; S21 is into 50 ohm.
 
 .. list-table::
    :header-rows: 1
@@ -489,11 +489,11 @@ Extracted RC netlists of the final layout and of the bias chain, from the run ``
      - 1.055
      - 1.018
      - 11.9
-     - 15.9
-     - 11.8
-     - 32.5
-     - 1.05
-     - 3.00
+     - 15.8
+     - 12.0
+     - 32.8
+     - 1.10
+     - 3.01
    * - typical_low
      - 8.55
      - 0.76
@@ -502,9 +502,9 @@ Extracted RC netlists of the final layout and of the bias chain, from the run ``
      - 11.8
      - 15.7
      - 11.3
-     - 32.6
-     - 1.15
-     - 2.71
+     - 32.5
+     - 1.11
+     - 2.70
    * - slow_low
      - 8.27
      - 0.75
@@ -514,41 +514,41 @@ Extracted RC netlists of the final layout and of the bias chain, from the run ``
      - 14.7
      - 10.6
      - 30.4
-     - 1.08
-     - 2.43
+     - 1.05
+     - 2.42
    * - slow_high
      - 8.94
      - 0.76
      - 1.075
      - 1.027
      - 10.9
-     - 15.0
-     - 11.1
-     - 26.9
-     - 1.01
-     - 2.88
+     - 14.9
+     - 11.7
+     - 30.2
+     - 1.07
+     - 2.96
    * - fast_low
      - 8.79
      - 0.76
      - 1.043
      - 1.018
      - 12.9
-     - 16.8
+     - 16.7
      - 11.9
      - 34.1
-     - 1.21
-     - 3.05
+     - 1.17
+     - 3.03
    * - fast_high
      - 9.25
      - 0.78
      - 1.046
      - 1.020
      - 13.1
-     - 17.1
-     - 12.0
-     - 32.7
-     - 1.01
-     - 3.61
+     - 16.8
+     - 13.3
+     - 35.3
+     - 1.14
+     - 3.69
 
 On the stand-in (an ideal 1.7 V cas source through 200 ohm and an ideal beta helper) the same cell gave mu from 1.059 to 1.090, mu with the loop from 1.0195 to 1.026 and Psat of 10.2 dBm at slow_low. The chain's lower cas lowers the common-emitter Vce and its peak (1.41 V at fast_low on the stand-in), and mu with the loop comes out a little higher on the chain.
 
