@@ -264,9 +264,9 @@ Stability
 
 The reference and the helper form a loop. The reference bases (rb) drive QR1 and QR2, whose collector current sets the reference node (ref) through QRC at the high-impedance output of MP2C, QH follows ref onto the bias line, and RB1 to RB4 return the bias line to rb. The loop is negative feedback, with 22 to 52 dB of gain at DC (the output resistance of MP2C rises with VCC), and it has three poles near one another: ref with its own capacitance, rb with RB1 to RB4 against the diffusion capacitance of the reference, and the bias line behind the emitter resistance of QH with CB and the inputs of the four cells. Left to itself it has little phase margin.
 
-In the extracted layout the helper's collector track (hc) runs beside the track of the reference bases and couples 1.84 fF to it, and about 0.5 fF more to the nodes between RB1 and RB4. hc carries the bias line's current through RHC, so it swings with the line, and the coupling closes a second path from ref back to rb. With it, the phase of the loop gain reaches -180 degrees at 2.1 to 2.7 GHz with 6 to 16 dB of gain left, and the bias and cas lines oscillate at about 1.4 GHz. The cas line has no loop of its own and swings because the cells' cascode base currents follow the bias line. With the four coupling capacitors removed from the extracted netlist, the helper loop alone crosses unity at 2.0 to 3.8 GHz with a phase margin of 39 degrees at slow_low, 14 at typical and -1 at fast_high, and a kicked chain at typical rings down.
+In the extracted layout the helper's collector track (hc) runs beside the track of the reference bases and couples 1.84 fF to it, and about 0.5 fF more to the nodes between RB1 and RB4. hc carries the bias line's current through RHC, so it swings with the line, and the coupling closes a second path from ref back to rb. With it, the phase of the loop gain reaches -180 degrees at 2.1 to 2.7 GHz with 6 to 16 dB of gain left, and the bias and cas lines oscillate. At full swing the oscillation runs at 1.28 GHz at typical and 1.17 GHz at fast_high (rising crossings of the bias line through its mean from 15 to 20 ns, in chain_ring at typical and in its 2 ps copy at fast_high, both before CM), lower than the small-signal crossing. The cas line has no loop of its own and swings because the cells' cascode base currents follow the bias line. With the four coupling capacitors removed from the extracted netlist, the helper loop alone crosses unity at 2.0 to 3.8 GHz with a phase margin of 39 degrees at slow_low, 14 at typical and -1 at fast_high, and a kicked chain at typical rings down.
 
-CM (14 x 14 um, 0.296 pF at typical) from ref to rb makes the reference and its cascode a Miller integrator. The current that RB1 to RB4 carry from the bias line flows into CM, and rb stays at a low impedance. The loop then has its dominant pole below 1 MHz and falls at 20 dB a decade through the other poles. It crosses unity at 65 to 96 MHz with 81 to 88 degrees of phase margin and 43.5 dB or more of gain margin, and the path through hc, broken at the coupling capacitors, has less than -27 dB of gain at any frequency. By hand, an integrator of 4.2 kohm and 0.296 pF behind the helper's follower gain of about 0.85 gives 20.7 dB at 10 MHz, and the simulated loop gain at typical is 19.3 dB there. CM carries no DC and leaves the operating point as it was.
+CM (14 x 14 um, 0.296 pF at typical) from ref to rb makes the reference and its cascode a Miller integrator. The current that RB1 to RB4 carry from the bias line flows into CM, and rb stays at a low impedance. The loop then has a dominant pole at 0.3 to 5 MHz, and its gain falls at 20 dB a decade to unity well below the other poles. It crosses unity at 65 to 96 MHz with 81 to 88 degrees of phase margin and 43.5 dB or more of gain margin, and the path through hc, broken at the coupling capacitors, has less than -27 dB of gain at any frequency. By hand, an integrator of 4.2 kohm and 0.296 pF behind the helper's follower gain of about 0.85 gives 20.7 dB at 10 MHz, and the simulated loop gain at typical is 19.3 dB there. CM carries no DC and leaves the operating point as it was.
 
 .. list-table::
    :header-rows: 1

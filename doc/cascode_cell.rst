@@ -162,7 +162,7 @@ The sign-off runs the bench in a short form, and ``make power-long`` runs the lo
 
 In both forms the quadrature takes the last ten periods of each step, so 15 periods of a short step and 20 of a long one pass before it. The window holds 672 samples at 0.5 ps and 1344 at 0.25 ps, 0.27 and 0.54 samples short of ten periods.
 
-The period count was chosen at slow_low, where the psat row binds, to hold Psat within 0.1 dB and peak PAE within 0.5 points of the long form with some margin. The CPU time is that of ngspice alone on the sign-off's slow_low deck, the four runs one after the other on one core (``taskset -c 5``). The same runs vary by up to 40 % from one time to another on this machine. On the earlier layout the four took 140, 92, 69 and 49 s, and the short form 66 s in another run.
+The period count was chosen at slow_low, where the psat row binds, to hold Psat within 0.1 dB and peak PAE within 0.5 points of the long form with some margin. The figures are those of the bias chain with CM (Bias chain, section Stability). The CPU time is that of ngspice alone on the sign-off's slow_low deck, the four runs one after the other on one core (``taskset -c 5``), before CM. The same runs vary by up to 40 % from one time to another on this machine. On the earlier layout the four took 140, 92, 69 and 49 s, and the short form 66 s in another run.
 
 .. list-table::
    :header-rows: 1
@@ -176,41 +176,80 @@ The period count was chosen at slow_low, where the psat row binds, to hold Psat 
      - Top step into out (mA)
      - CPU time (s)
    * - 0.25 ps, 30 (long)
-     - 10.532
-     - 30.39
-     - 14.75
-     - 1.078
-     - 2.421
-     - 14.99
+     - 10.537
+     - 30.43
+     - 14.70
+     - 1.053
+     - 2.418
+     - 15.02
      - 152
    * - 0.5 ps, 25 (short)
-     - 10.582
-     - 30.35
-     - 14.72
-     - 1.080
-     - 2.425
-     - 15.34
+     - 10.579
+     - 30.38
+     - 14.69
+     - 1.055
+     - 2.421
+     - 15.31
      - 77
    * - 0.5 ps, 20
-     - 10.630
-     - 30.32
+     - 10.624
+     - 30.36
      - 14.69
-     - 1.083
-     - 2.438
-     - 15.74
+     - 1.056
+     - 2.437
+     - 15.68
      - 50
    * - 0.5 ps, 15
-     - 10.657
-     - 30.28
+     - 10.675
+     - 30.33
      - 14.69
-     - 1.087
-     - 2.457
-     - 16.08
+     - 1.057
+     - 2.456
+     - 16.16
      - 41
 
-The short form reads Psat 0.050 dB above the long form and peak PAE 0.04 points below it. Twenty periods sit on the limit, 0.098 dB above the long form on the current layout and 0.101 dB on the layout before the out stack was widened, so the short form keeps 25. Shorter steps read Psat high with a higher supply current in the compressed steps. The top step draws 33.0 mW in the long form, 33.7 mW with 25 periods and 35.4 mW with 15. The long form's figures are from ``taskset -c 5 make power-long``, those of 25 periods from the slow_low run of ``taskset -c 5 make signoff-cells``, and those of 20 and 15 periods from the same deck with the period count changed, all on the current layout with lshunt at 772 pH.
+The short form reads Psat 0.042 dB above the long form and peak PAE 0.05 points below it. Twenty periods come close to the limit, 0.087 dB above the long form, and fifteen pass it at 0.138 dB, so the short form keeps 25. Shorter steps read Psat high with a higher supply current in the compressed steps. The top step draws 33.0 mW in the long form, 33.7 mW with 25 periods and 35.5 mW with 15. The long form's figures are from ``signoff sim signoff/cells.toml power -D power_deck=build/power_long/power.sp`` at every corner (the deck that ``make power-long`` writes), those of 25 periods from the slow_low run of ``taskset -c 2-5 signoff run signoff/cells.toml``, and those of 20 and 15 periods from the same deck with the period count changed (``signoff sim`` at slow_low), all on the current layout with lshunt at 772 pH. Before CM the short form read 0.050 dB above the long form and twenty periods 0.098 dB.
 
-At the fast corners the long form was run as well (``signoff sim signoff/cells.toml power --corner fast_high``, and fast_low, with ``-D power_deck=build/power_long/power.sp``). At fast_low the two forms agree within 0.02 dB in Psat (11.95 against 11.96 dBm) and 0.32 points in peak PAE (34.10 against 34.42 %). At fast_high the long form reads 12.60 dBm and 29.0 % against 12.02 dBm and 32.7 % in the short form, and in neither form does the output power rise steadily with the drive (the long form's step at -2 dBm lies 0.5 dB below the one at -4 dBm). The bias and cas lines of the bench oscillate at about 1.1 to 1.7 GHz, at every corner with -20 dBm of drive and at typical also without drive. Without drive at typical, the bias line swings from 0.85 to 1.03 V and cas from 1.57 to 1.67 V within 1.6 ns of the start, on the current layout and on the earlier one. On the earlier layout the swing was the same with Gear integration at 0.1 ps as with the bench's 0.5 ps step, and at fast_high with -20 dBm of drive it was the same with the earlier 1.279 nH as with 772 pH (runs of the sign-off's decks with the two lines written out). Every power figure holds this oscillation, and those of fast_high depend on where it falls in each step.
+Before CM the bias and cas lines of the bench oscillated at about 1.1 to 1.7 GHz, at every corner with -20 dBm of drive and at typical also without drive, and the figures of fast_high depended on where the oscillation fell in each step (12.60 dBm and 29.0 % in the long form against 12.02 dBm and 32.7 % in the short form). With CM the lines are quiet, and the two forms agree at every corner within 0.09 dB in Psat and 0.13 points in peak PAE.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Psat, short (dBm)
+     - Psat, long (dBm)
+     - Peak PAE, short (%)
+     - Peak PAE, long (%)
+   * - typical
+     - 11.98
+     - 11.96
+     - 32.84
+     - 32.86
+   * - typical_low
+     - 11.30
+     - 11.32
+     - 32.52
+     - 32.50
+   * - slow_low
+     - 10.58
+     - 10.54
+     - 30.38
+     - 30.43
+   * - slow_high
+     - 11.67
+     - 11.59
+     - 30.16
+     - 30.18
+   * - fast_low
+     - 11.94
+     - 11.96
+     - 34.13
+     - 34.00
+   * - fast_high
+     - 13.29
+     - 13.29
+     - 35.29
+     - 35.26
 
 Stability
 ---------
@@ -224,7 +263,7 @@ Current density
 
 Under drive the average current of the cell rises well above its 9 mA quiescent current, so every wire and via on the DC paths is sized for the average current at the top of the power sweep (+6 dBm). The ratings are those of the SG13G2 Process Specification, section 2.15 (Maximum Current Densities), for 11 years at 105 C: Metal1 1 mA/um, Metal2 to Metal5 2 mA/um, TopMetal1 15 mA/um, TopMetal2 16 mA/um, 0.4 mA per Via1 to Via4, 1.4 mA per TopVia1 and 10 mA per TopVia2. The contacts, vias and straps inside the npn13G2 and rppd cells are the PCell's own and are not resized.
 
-The currents below are the power bench's figures on the extracted netlist with the bias stand-in, from the run ``make test`` (``signoff run signoff/cells.toml``) before the bias chain was built. The mid link carries the vss return less the bias current. On the chain the top step at fast_high draws less into out and vss but more into bias: 21.79 mA into out, 21.82 mA out of vss and 0.094 mA into bias on the layout below (``signoff sim signoff/cells.toml power --corner fast_high``), against 21.70, 21.74 and 0.094 mA on the layout before the out stack was widened. With the resonated load of the power bench (Power bench) the top step draws 20.42 mA into out and 20.36 mA out of vss at fast_high and 22.81 and 22.87 mA at fast_low in the short form (run ``taskset -c 5 make signoff-cells``), and 21.02 and 21.10 mA at fast_high and 23.01 and 23.07 mA at fast_low in the long form.
+The currents below are the power bench's figures on the extracted netlist with the bias stand-in, from the run ``make test`` (``signoff run signoff/cells.toml``) before the bias chain was built. The mid link carries the vss return less the bias current. On the chain the top step at fast_high draws less into out and vss but more into bias: 21.79 mA into out, 21.82 mA out of vss and 0.094 mA into bias on the layout below (``signoff sim signoff/cells.toml power --corner fast_high``), against 21.70, 21.74 and 0.094 mA on the layout before the out stack was widened. With the resonated load of the power bench (Power bench) the top step draws 20.42 mA into out and 20.36 mA out of vss at fast_high and 22.81 and 22.87 mA at fast_low in the short form (run ``taskset -c 5 make signoff-cells``), and 21.02 and 21.10 mA at fast_high and 23.01 and 23.07 mA at fast_low in the long form. These runs held the oscillation of the bias lines (Power bench). With CM in the chain the top step draws 24.60 mA into out and 24.65 mA out of vss at fast_high and 22.92 and 23.03 mA at fast_low in the short form (``taskset -c 2-5 signoff run signoff/cells.toml``), and 24.36, 24.43, 23.67 and 23.77 mA in the long form. The fast_high figures lie above the 23.7 mA at which ``make vias`` checks out and vss, and within the 28 mA for which both paths are sized.
 
 .. list-table::
    :header-rows: 1
