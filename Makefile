@@ -44,10 +44,10 @@ build/gds/%.gds: layout/%.py cells/%.params
 	@test -s $@
 
 # widths and cuts of the cascode cell's dc paths against their average currents at the top of the power sweep,
-# fast_high: into out and out of vss on the bias stand-in, into bias on the bias chain, which draws more there.
+# fast_high, on the bias chain with CM, short form (24.60, 24.65 and 0.094 mA), rounded up.
 # vss ends on the whole ring, which joins the driver's ground.
-out_current_ma := 23.7
-vss_current_ma := 23.7
+out_current_ma := 24.7
+vss_current_ma := 24.7
 bias_current_ma := 0.1
 cell_check := TMPDIR=$(CURDIR)/build/tmp/vias klayout -zz -r layout/via_check.py -rd gds=build/gds/cascode_cell.gds
 

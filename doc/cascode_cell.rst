@@ -263,7 +263,7 @@ Current density
 
 Under drive the average current of the cell rises well above its 9 mA quiescent current, so every wire and via on the DC paths is sized for the average current at the top of the power sweep (+6 dBm). The ratings are those of the SG13G2 Process Specification, section 2.15 (Maximum Current Densities), for 11 years at 105 C: Metal1 1 mA/um, Metal2 to Metal5 2 mA/um, TopMetal1 15 mA/um, TopMetal2 16 mA/um, 0.4 mA per Via1 to Via4, 1.4 mA per TopVia1 and 10 mA per TopVia2. The contacts, vias and straps inside the npn13G2 and rppd cells are the PCell's own and are not resized.
 
-The currents below are the power bench's figures on the extracted netlist with the bias stand-in, from the run ``make test`` (``signoff run signoff/cells.toml``) before the bias chain was built. The mid link carries the vss return less the bias current. On the chain the top step at fast_high draws less into out and vss but more into bias: 21.79 mA into out, 21.82 mA out of vss and 0.094 mA into bias on the layout below (``signoff sim signoff/cells.toml power --corner fast_high``), against 21.70, 21.74 and 0.094 mA on the layout before the out stack was widened. With the resonated load of the power bench (Power bench) the top step draws 20.42 mA into out and 20.36 mA out of vss at fast_high and 22.81 and 22.87 mA at fast_low in the short form (run ``taskset -c 5 make signoff-cells``), and 21.02 and 21.10 mA at fast_high and 23.01 and 23.07 mA at fast_low in the long form. These runs held the oscillation of the bias lines (Power bench). With CM in the chain the top step draws 24.60 mA into out and 24.65 mA out of vss at fast_high and 22.92 and 23.03 mA at fast_low in the short form (``taskset -c 2-5 signoff run signoff/cells.toml``), and 24.36, 24.43, 23.67 and 23.77 mA in the long form. The fast_high figures lie above the 23.7 mA at which ``make vias`` checks out and vss, and within the 28 mA for which both paths are sized, apart from Metal1 at the Q2 collector (see below).
+The currents below are the power bench's figures on the extracted netlist with the bias stand-in, from the run ``make test`` (``signoff run signoff/cells.toml``) before the bias chain was built. The mid link carries the vss return less the bias current. On the chain the top step at fast_high draws less into out and vss but more into bias: 21.79 mA into out, 21.82 mA out of vss and 0.094 mA into bias on the layout below (``signoff sim signoff/cells.toml power --corner fast_high``), against 21.70, 21.74 and 0.094 mA on the layout before the out stack was widened. With the resonated load of the power bench (Power bench) the top step draws 20.42 mA into out and 20.36 mA out of vss at fast_high and 22.81 and 22.87 mA at fast_low in the short form (run ``taskset -c 5 make signoff-cells``), and 21.02 and 21.10 mA at fast_high and 23.01 and 23.07 mA at fast_low in the long form. These runs held the oscillation of the bias lines (Power bench). With CM in the chain the top step draws 24.60 mA into out and 24.65 mA out of vss at fast_high and 22.92 and 23.03 mA at fast_low in the short form (``taskset -c 2-5 signoff run signoff/cells.toml``), and 24.36, 24.43, 23.67 and 23.77 mA in the long form. ``make vias`` checks out and vss at 24.7 mA, the short form's fast_high figures rounded up, which lie within the 28 mA for which both paths are sized, apart from Metal1 at the Q2 collector (see below).
 
 .. list-table::
    :header-rows: 1
@@ -297,7 +297,7 @@ The currents below are the power bench's figures on the extracted netlist with t
      - 23.64
      - 0.048
 
-The out and vss paths are sized to hold 28 mA, about 18 % above the fast_high figures, so that a moderate rise of the top-step current needs no new layout. Metal1 at the Q2 collector is the exception and falls short (see below). The bias line is sized for 0.1 mA. The check below holds out and vss to the fast_high figures of the stand-in and bias to that of the chain, each rounded up (``out_current_ma``, ``vss_current_ma`` and ``bias_current_ma`` in the Makefile).
+The out and vss paths are sized to hold 28 mA, about 18 % above the fast_high figures, so that a moderate rise of the top-step current needs no new layout. Metal1 at the Q2 collector is the exception and falls short (see below). The bias line is sized for 0.1 mA. The check below holds out and vss to the fast_high figures on the chain with CM and bias to that of the chain, each rounded up (``out_current_ma``, ``vss_current_ma`` and ``bias_current_ma`` in the Makefile).
 
 .. list-table::
    :header-rows: 1
@@ -416,12 +416,12 @@ On the built cell it reports the following (``make vias`` at the currents of the
      - Capacity (mA)
      - Result
    * - out
-     - 23.7
+     - 24.7
      - Metal1, 14.80 um across the Q2 collector strip's top edge
      - 14.80
      - FAIL
    * - vss (``end=shape``)
-     - 23.7
+     - 24.7
      - Metal2 round the Q1 emitter strap, 16.55 um, and 90 Via2 on the strap
      - 69.11
      - PASS

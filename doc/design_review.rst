@@ -112,7 +112,7 @@ These cases came from runs on the signed-off cell, not from a reading of the pla
      - Collector current at full drive. The average supply current of one cell rises from 9 mA to 23.6 mA at the top of the power sweep at fast_high (power bench, step 13, pdc = 61.4 mW at 2.6 V), while one TopVia2 on the out path is rated 10 mA. Four cells put about 95 mA through the output shunt spiral and the VCC feed. signoff checks no current density.
      - high
      - The power bench prints the average out, vss and bias currents of the top step, and every via and wire on the cell's DC paths (out, mid, the vss return and the bias line) is sized from the current densities of the SG13G2 Process Specification, section 2.15, for 23.7 mA. The out path now has 60 cuts of each of Via1 to Via4, 18 TopVia1 and 4 TopVia2 (at least 24.0 mA a level). One place is still short: Metal1 from the Q2 collector strip is 14.8 um across, rated 14.8 mA, because the grounded Metal2 shield over the strip, which keeps out away from mid, leaves no room for Via1 there. The larger out stack costs mu with the 15 pH loop 1.024 to 1.0195. The spiral cell and the driver's VCC feed carry the rule for 95 mA in the row viocomb:cells:spiral.
-     - Own layout check ``make vias`` and its tests in tests/vias.test, run by ``make test``: the width of every metal level and the cuts of the out, vss and bias paths against their top-of-sweep currents. Out holds 28.8 mA at its weakest cut level (Via2 to Via4), vss 69.1 mA and bias 0.46 mA for 0.1 mA. Miss: Metal1 at the Q2 collector strip, 14.80 mA against 23.7 mA, the listed miss vias-cell-design and the open row viocomb:cells:current_density (the repairs after the review of the spiral, bias chain, equations and classifier, case 3).
+     - Own layout check ``make vias`` and its tests in tests/vias.test, run by ``make test``: the width of every metal level and the cuts of the out, vss and bias paths against their top-of-sweep currents. Out holds 28.8 mA at its weakest cut level (Via2 to Via4), vss 69.1 mA and bias 0.46 mA for 0.1 mA. Miss: Metal1 at the Q2 collector strip, 14.80 mA against 24.7 mA, the listed miss vias-cell-design and the open row viocomb:cells:current_density (the repairs after the review of the spiral, bias chain, equations and classifier, case 3).
 
 Review of the plan's changes before the driver
 ----------------------------------------------
@@ -182,7 +182,7 @@ These cases came from runs of the project's own code and benches on the landed s
      - Metal1 on the cell's out path. Metal1 off the Q2 collector strip is rated 14.8 mA against 23.6 mA at the top of the power sweep, and no test checked it.
      - medium
      - The out stack was widened (Via1 across the whole collector sheet, a 9.1 um Via1 to Via4 rail, a 10.2 um pad), and ``make vias`` measures the narrowest cross-section of every metal level and the cuts of the out, vss and bias paths. The Metal1 edge of the collector strip itself cannot be widened while the grounded Metal2 shield keeps Via1 off the strip; a trial without the shield raised out-to-mid from 0.98 to 2.47 fF and cut mu_loop to 1.0002 at fast_low.
-     - tests/vias.test on the built cell: vias-cell-out-levels (every level of out but Metal1 holds 23.7 mA, the weakest Via2 to Via4 at 28.8 mA), vias-cell-vss and vias-cell-bias, a current just past the weakest place of each path, and drawn cases of necks, terminal edges and bad input. Miss: vias-cell-design, the out path's Metal1 at 14.80 mA (10.29 mA on the earlier layout) against 23.7 mA, listed in tests/misses.txt and in the open row viocomb:cells:current_density. A probe with a copy of the check found the mid link's Metal1 at the Q1 collector strip at 14.8 mA as well; no test holds it yet.
+     - tests/vias.test on the built cell: vias-cell-out-levels (every level of out but Metal1 holds 24.7 mA, the weakest Via2 to Via4 at 28.8 mA), vias-cell-vss and vias-cell-bias, a current just past the weakest place of each path, and drawn cases of necks, terminal edges and bad input. Miss: vias-cell-design, the out path's Metal1 at 14.80 mA (10.29 mA on the earlier layout) against 24.7 mA, listed in tests/misses.txt and in the open row viocomb:cells:current_density. A probe with a copy of the check found the mid link's Metal1 at the Q1 collector strip at 14.8 mA as well; no test holds it yet.
    * - 4
      - The cell's power bench load. Its 1.279 nH shunt did not resonate the measured Cout, so the collector saw about 96 + j48 ohm, not the 120 ohm its comment claimed.
      - low
@@ -203,3 +203,8 @@ These cases came from runs of the project's own code and benches on the landed s
      - low
      - The reason now says why the row is set at typical_low. Every KLayout run of the project gets a TMPDIR of its own, which the kit's library honours (it takes Python's temporary folder, and a traced run writes its modules there).
      - signoff/cells.toml, README.md (section Set-up and use).
+   * - 8
+     - The bias and cas lines oscillate. Found in the power bench while repairing its load: with four cells on the extracted chain, and no RF drive, the bias line swings 0.174 to 0.176 V peak to peak and cas about 0.1 V at 1.1 to 1.8 GHz, sustained over 30 ns at typical, and at every corner with drive. The helper loop (reference, its cascode, ref, QH, the bias line and RB1 to RB4 back to the reference bases) has three poles close together and little phase margin, and the 1.84 fF from QH's collector track to the reference-base track closes a second path. The mu rows look at the RF ports and miss it, and the fast_high power figures depended on where the swing fell in each step.
+     - high
+     - CM, a cap_cmim of 14 x 14 um (0.296 pF at typical) from ref to the reference bases, makes the reference a Miller integrator with the helper loop's dominant pole at 0.3 to 5 MHz. The chain's operating point does not move (bias and cas within 1 uV at every corner). Moving QH's collector track away from the reference-base track is left for the next redraw of the chain.
+     - Row ring of bias_chain in signoff/cells.toml (bench chain_ring: a 200 uA, 100 ps kick into the bias line with four cells and no RF drive, the greater peak-to-peak swing of bias and cas over the last 5 ns, at most 1 mV) at every corner: 123 to 219 mV on the chain without CM, 0.0018 to 0.0063 mV with it (``signoff sim signoff/cells.toml chain_ring`` and ``signoff run signoff/cells.toml``). The measure benches/bias_chain/ring.tcl with tests/ring.test (a ringing and a quiet test circuit run through the deck, the greater of the two lines in both orders, 1.001 and 0.999 mV against the limit, bad input). Loop gain by Tian's method on the extracted netlists (runs not committed): 6.4 to 15.9 dB where the phase reaches -180 degrees without CM, a phase margin of 81 to 88 degrees with it. With the lines quiet the cell's Psat at fast_high reads 13.29 instead of 12.02 dBm, and the long and short power forms agree within 0.09 dB at every corner.

@@ -202,4 +202,4 @@ tcltest::test vias-cell-chords {a label ends the path across its wire whichever 
         lappend result $net [lsearch -inline -regexp $lines "^$level "]
     }
     set result
-} -result {out {TopMetal2      2.00 um     32.00 mA    23.70 mA  ok} bias {Metal2         0.46 um      0.92 mA     0.10 mA  ok}}
+} -result {out {TopMetal2      2.00 um     32.00 mA    24.70 mA  ok} bias {Metal2         0.46 um      0.92 mA     0.10 mA  ok}}
