@@ -24,7 +24,7 @@ First review
      - Bias chain polarity and ratio. IREF into an nmos diode gives a sink that cannot feed a grounded-emitter reference, a pmos turnaround puts 1.7 V on an sg13_lv device at 2.6 V, and one multi-emitter reference does not average the per-instance spread.
      - high
      - IREF is sourced into the chip, an nmos mirror draws from a pmos mirror, rppd resistors or cascodes take the rest of VCC, and the reference is built from separate unit instances with a scaled ballast and a beta helper.
-     - The cell bias_chain (doc/bias_chain.rst) in signoff/cells.toml: rows lv_stress (0.684 to 0.946 V at the operating point), lv_stress_ramp (1.019 to 1.045 V over the VCC and IREF ramps with IREF off at 2.6 V) and ic_cell (8.27 to 9.25 mA a cell, window 8.0 to 10.0 mA), all at every corner on the extracted netlists (``make test``); the stress measure benches/bias_chain/stress.tcl with tests/stress.test (a hand calculation, 1.19 and 1.21 V against the row, the greatest found wherever it sits, missing and garbled inputs). The reference is two separate Nx = 1 instances with four copies of R1 as its ballast. The driver's own row is pending (vsat_driver:spec:lv_stress).
+     - The cell bias_chain (doc/bias_chain.rst) in signoff/cells.toml: rows lv_stress (0.684 to 0.946 V at the operating point), lv_stress_ramp (1.019 to 1.045 V over the VCC and IREF ramps with IREF off at 2.6 V) and ic_cell (8.27 to 9.25 mA a cell, window 8.0 to 10.0 mA), all at every corner on the extracted netlists (``make test``); the stress measure benches/bias_chain/stress.tcl with tests/stress.test (a hand calculation, 1.19 and 1.21 V against the row, the greatest found wherever it sits, missing and garbled inputs). The reference is two separate Nx = 1 instances with four copies of R1 as its ballast, and CM (0.296 pF) from its collector node to its bases keeps the helper loop stable with four cells on the lines: row ring (chain_ring, at most 1 mV peak to peak after a kick into the bias line, 0.0018 to 0.0063 mV at every corner) with its measure benches/bias_chain/ring.tcl and tests/ring.test (the repairs after the review of the spiral, bias chain, equations and classifier, case 8). The driver's own row is pending (vsat_driver:spec:lv_stress).
    * - 3
      - Line inductance missing from every netlist. A 100 to 150 um TopMetal2 branch adds 30 to 50 pH in series with a base of about 10 - j20 ohm, so the RC netlist shows a match the silicon does not have.
      - high
