@@ -2,8 +2,8 @@
 set sg13g2_cascode {
     frequency_ghz 29.75
     sweep_dbm {-20 6 2}
-    grid {rload_ohm {60 75 94 117 146 183} lload_ph {480 560 650 760 880 1030}}
-    run {jobs 2 runs 296 op_runs 30 wall_s 2056}
+    grid {rload_ohm {60 75 94 117 146 183} lload_ph {410 480 560 650 760 880 1030}}
+    run {jobs 8 runs 344 op_runs 30 wall_s 633}
     bias_chain {
         typical {ichain_ma 2.96867 ic_cell_ma 8.93845 cas_v 1.63385 bias_v 0.899522}
         slow_low {ichain_ma 2.82266 ic_cell_ma 8.27234 cas_v 1.63312 bias_v 0.92359}
@@ -18,40 +18,40 @@ set sg13g2_cascode {
                 po_dbm 10.67
                 pin_dbm 5.991
                 pavs_dbm 6
-                gp_db 4.683
-                gp_ss_db 14.49
+                gp_db 4.682
+                gp_ss_db 14.47
                 pae_pct 22.74
-                pae_peak_pct 30.14
-                eff_pct 34.46
+                pae_peak_pct 30.1
+                eff_pct 34.47
                 icc_ma 15.4
-                vmax_v 1.628
-                imax_ma 19.23
-                zopt_ohm {63.1 56.36}
-                rload_ohm 113.4
-                lload_ph 679.5
-                zin_ohm {24.65 -20.87}
-                cout_ff 34.67
+                vmax_v 1.625
+                imax_ma 19.48
+                zopt_ohm {61.49 56.29}
+                rload_ohm 113
+                lload_ph 660.5
+                zin_ohm {24.63 -20.87}
+                cout_ff 35.6
                 point refined
                 ic_quiescent_ma 8.272
                 standin {vbias 0.924068 vcas 1.63814}
             }
             2 {
-                po_dbm 13.57
+                po_dbm 13.56
                 pin_dbm 9.001
                 pavs_dbm 6
-                gp_db 4.565
-                gp_ss_db 14.47
-                pae_pct 22.67
-                pae_peak_pct 30.06
-                eff_pct 34.86
-                icc_ma 29.64
-                vmax_v 1.631
-                imax_ma 37.56
-                zopt_ohm {32.19 29.1}
-                rload_ohm 58.49
-                lload_ph 346.2
-                zin_ohm {12.13 -10.34}
-                cout_ff 70.56
+                gp_db 4.564
+                gp_ss_db 14.46
+                pae_pct 22.66
+                pae_peak_pct 30.04
+                eff_pct 34.84
+                icc_ma 29.65
+                vmax_v 1.628
+                imax_ma 37.9
+                zopt_ohm {31.61 29.06}
+                rload_ohm 58.32
+                lload_ph 339.4
+                zin_ohm {12.12 -10.34}
+                cout_ff 72.43
                 point refined
                 ic_quiescent_ma 8.272
                 standin {vbias 0.924545 vcas 1.64315}
@@ -60,19 +60,19 @@ set sg13g2_cascode {
                 po_dbm 16.42
                 pin_dbm 12.01
                 pavs_dbm 6
-                gp_db 4.41
-                gp_ss_db 14.46
-                pae_pct 22.28
-                pae_peak_pct 29.8
-                eff_pct 34.93
-                icc_ma 57.08
-                vmax_v 1.637
-                imax_ma 73.21
-                zopt_ohm {16.35 15.24}
-                rload_ohm 30.55
-                lload_ph 175.4
-                zin_ohm {5.946 -5.116}
-                cout_ff 144.1
+                gp_db 4.409
+                gp_ss_db 14.44
+                pae_pct 22.26
+                pae_peak_pct 29.79
+                eff_pct 34.92
+                icc_ma 57.09
+                vmax_v 1.635
+                imax_ma 73.78
+                zopt_ohm {16.1 15.21}
+                rload_ohm 30.47
+                lload_ph 172.5
+                zin_ohm {5.94 -5.113}
+                cout_ff 147.8
                 point refined
                 ic_quiescent_ma 8.272
                 standin {vbias 0.9255 vcas 1.65317}
@@ -83,19 +83,19 @@ set sg13g2_cascode {
                 po_dbm 12.08
                 pin_dbm 5.994
                 pavs_dbm 6
-                gp_db 6.083
-                gp_ss_db 15.53
-                pae_pct 26.14
-                pae_peak_pct 32.15
-                eff_pct 34.69
-                icc_ma 19.38
-                vmax_v 1.901
-                imax_ma 22.9
-                zopt_ohm {61.5 55.74}
-                rload_ohm 112
-                lload_ph 661.2
-                zin_ohm {24.84 -20.59}
-                cout_ff 32.69
+                gp_db 6.082
+                gp_ss_db 15.51
+                pae_pct 26.13
+                pae_peak_pct 32.14
+                eff_pct 34.68
+                icc_ma 19.37
+                vmax_v 1.896
+                imax_ma 23.1
+                zopt_ohm {60.41 55.54}
+                rload_ohm 111.5
+                lload_ph 648.7
+                zin_ohm {24.81 -20.58}
+                cout_ff 33.62
                 point refined
                 ic_quiescent_ma 8.938
                 standin {vbias 0.89982 vcas 1.63653}
@@ -104,21 +104,21 @@ set sg13g2_cascode {
         fast_high {
             1 {
                 po_dbm 13.47
-                pin_dbm 5.958
+                pin_dbm 5.955
                 pavs_dbm 6
-                gp_db 7.516
-                gp_ss_db 16.35
-                pae_pct 27.35
-                pae_peak_pct 34.26
-                eff_pct 33.24
-                icc_ma 25.75
-                vmax_v 2.208
-                imax_ma 28.06
-                zopt_ohm {56.54 54.81}
-                rload_ohm 109.7
-                lload_ph 605.3
-                zin_ohm {24.97 -20.18}
-                cout_ff 30.82
+                gp_db 7.512
+                gp_ss_db 16.42
+                pae_pct 27.34
+                pae_peak_pct 34.49
+                eff_pct 33.23
+                icc_ma 25.72
+                vmax_v 2.241
+                imax_ma 28.21
+                zopt_ohm {55.84 56.54}
+                rload_ohm 113.1
+                lload_ph 597.5
+                zin_ohm {24.92 -20.2}
+                cout_ff 31.76
                 point refined
                 ic_quiescent_ma 9.247
                 standin {vbias 0.878292 vcas 1.6352}
@@ -130,18 +130,18 @@ set sg13g2_cascode {
                 pin_dbm 5.99
                 pavs_dbm 6
                 gp_db 5.736
-                gp_ss_db 15.27
-                pae_pct 26.55
-                pae_peak_pct 31.88
-                eff_pct 36.21
-                icc_ma 15.8
-                vmax_v 2.043
-                imax_ma 21.36
-                zopt_ohm {65.18 69.92}
-                rload_ohm 140.2
-                lload_ph 699.1
-                zin_ohm {24.38 -20.91}
-                cout_ff 34.19
+                gp_ss_db 15.25
+                pae_pct 26.53
+                pae_peak_pct 31.84
+                eff_pct 36.19
+                icc_ma 15.81
+                vmax_v 2.038
+                imax_ma 21.6
+                zopt_ohm {63.73 69.5}
+                rload_ohm 139.5
+                lload_ph 684.4
+                zin_ohm {24.35 -20.9}
+                cout_ff 35.12
                 point refined
                 ic_quiescent_ma 8.943
                 standin {vbias 0.932096 vcas 1.64832}
@@ -150,21 +150,21 @@ set sg13g2_cascode {
         fast_low {
             1 {
                 po_dbm 12.29
-                pin_dbm 5.962
+                pin_dbm 5.958
                 pavs_dbm 6
-                gp_db 6.329
-                gp_ss_db 15.46
-                pae_pct 23.9
-                pae_peak_pct 31.72
-                eff_pct 31.16
-                icc_ma 24.72
-                vmax_v 1.735
-                imax_ma 26.3
-                zopt_ohm {48.99 44.19}
-                rload_ohm 88.85
-                lload_ph 527
-                zin_ohm {25.19 -20.15}
-                cout_ff 31.19
+                gp_db 6.333
+                gp_ss_db 15.53
+                pae_pct 23.84
+                pae_peak_pct 31.99
+                eff_pct 31.07
+                icc_ma 24.79
+                vmax_v 1.768
+                imax_ma 26.52
+                zopt_ohm {48.15 46.07}
+                rload_ohm 92.24
+                lload_ph 515.7
+                zin_ohm {25.16 -20.17}
+                cout_ff 32.14
                 point refined
                 ic_quiescent_ma 8.786
                 standin {vbias 0.87546 vcas 1.62487}
@@ -175,19 +175,19 @@ set sg13g2_cascode {
                 po_dbm 11.49
                 pin_dbm 5.994
                 pavs_dbm 6
-                gp_db 5.495
-                gp_ss_db 15.07
-                pae_pct 23.93
-                pae_peak_pct 31.23
-                eff_pct 33.34
-                icc_ma 19.21
-                vmax_v 1.676
-                imax_ma 21.64
-                zopt_ohm {60.15 48.78}
-                rload_ohm 99.71
-                lload_ph 657.7
-                zin_ohm {24.98 -20.55}
-                cout_ff 32.92
+                gp_db 5.494
+                gp_ss_db 15.05
+                pae_pct 23.94
+                pae_peak_pct 31.2
+                eff_pct 33.35
+                icc_ma 19.2
+                vmax_v 1.673
+                imax_ma 21.87
+                zopt_ohm {58.87 48.84}
+                rload_ohm 99.38
+                lload_ph 640.9
+                zin_ohm {24.95 -20.55}
+                cout_ff 33.86
                 point refined
                 ic_quiescent_ma 8.552
                 standin {vbias 0.896408 vcas 1.63312}

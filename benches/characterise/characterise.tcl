@@ -12,7 +12,7 @@ namespace eval characterise {
     # grid of one cell, rload and lload both from out to the supply; Q cells take rload/Q and lload/Q
     variable grid {
         rload_ohm {60 75 94 117 146 183}
-        lload_ph {480 560 650 760 880 1030}
+        lload_ph {410 480 560 650 760 880 1030}
     }
 
     # Vmax/Imax of each run against the magnitude of its load
