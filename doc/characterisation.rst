@@ -90,7 +90,7 @@ The output admittance Y22 is taken from an AC run before the transient, with an 
 Grid
 ----
 
-The grid for one cell has six values of each element, and Q cells take rload/Q and lload/Q, so that linear scaling would put their optimum on the same grid point.
+The grid for one cell has six values of rload and seven of lload, and Q cells take rload/Q and lload/Q, so that linear scaling would put their optimum on the same grid point.
 
 .. list-table::
    :header-rows: 1
@@ -102,10 +102,10 @@ The grid for one cell has six values of each element, and Q cells take rload/Q a
      - 60, 75, 94, 117, 146, 183 ohm
      - about 1.25 times
    * - lload
-     - 480, 560, 650, 760, 880, 1030 pH
+     - 410, 480, 560, 650, 760, 880, 1030 pH
      - about 1.16 times
 
-The best grid point is the one of highest Psat, and the first of equal values. It must lie inside the grid, and a best point on the grid's edge stops the run with a message, because the optimum could then lie outside. On the chain's operating point and decoupling the optima of fast_low and fast_high lie near 560 pH and that of slow_high near 140 ohm, so the grid runs from 60 to 183 ohm and from 480 to 1030 pH. The point is refined along each axis by the vertex of the parabola through Psat (dBm) at the best point and its two neighbours, in fractions of a grid step, and one more run is made at the refined load. The refined load is kept when it gives at least the best grid point's Psat, and otherwise the grid point is kept (the ``point`` entry of the technology data says which).
+The best grid point is the one of highest Psat, and the first of equal values. It must lie inside the grid, and a best point on the grid's edge stops the run with a message, because the optimum could then lie outside. With the widened out stack the best grid point of fast_low lies at 480 pH and that of slow_high at 146 ohm, so the grid runs from 60 to 183 ohm and from 410 to 1030 pH. The point is refined along each axis by the vertex of the parabola through Psat (dBm) at the best point and its two neighbours, in fractions of a grid step, and one more run is made at the refined load. The refined load is kept when it gives at least the best grid point's Psat, and otherwise the grid point is kept (the ``point`` entry of the technology data says which).
 
 The Vmax/Imax of every run must be within 2 % of the magnitude of its load, or the run fails. A run whose log is missing, short or unreadable, or which shows no power into the input or the load, stops the characterisation with the log's name.
 
@@ -168,7 +168,7 @@ The load line of section 2.4.2 of the same thesis, Zopt = Vmax/Imax and Po = 0.5
 Results
 -------
 
-Extracted RC netlists of the cascode cell and the bias chain from the cells sign-off of the main branch at commit 130bca1 (SIGNOFF PASS), from the run ``tclsh benches/characterise/characterise.tcl "cascode_cell.spice bias_chain.spice" tech/sg13g2_cascode.tcl 2`` on the two netlists of that sign-off, as ``make characterise JOBS=2`` runs it. Every best point was refined. Gp and PAE are low at Psat because Psat is the top step of the sweep, where Pin is about 6 dBm and the cell is deep in compression. Peak PAE and the small-signal gain are the figures that compare with the power bench.
+Extracted RC netlists of the cascode cell with its widened out stack and of the bias chain, written by ``signoff run signoff/cells.toml --only pex`` on the main branch at commit a670879, from the run ``tclsh benches/characterise/characterise.tcl "cascode_cell.spice bias_chain.spice" tech/sg13g2_cascode.tcl 8`` on those two netlists, as ``make characterise JOBS=8`` runs it. Every best point was refined. Gp and PAE are low at Psat because Psat is the top step of the sweep, where Pin is about 6 dBm and the cell is deep in compression. Peak PAE and the small-signal gain are the figures that compare with the power bench.
 
 .. list-table::
    :header-rows: 1
@@ -190,93 +190,95 @@ Extracted RC netlists of the cascode cell and the bias chain from the cells sign
    * - slow_low
      - 10.67
      - 4.68
-     - 14.49
+     - 14.47
      - 22.7
      - 30.1
      - 34.5
      - 15.40
-     - 63.1 + j56.4
-     - 113 ohm, 680 pH (refined)
+     - 61.5 + j56.3
+     - 113 ohm, 660 pH (refined)
      - 24.6 - j20.9
-     - 1.628
-     - 19.23
-     - 34.7
+     - 1.625
+     - 19.48
+     - 35.6
    * - typical
      - 12.08
      - 6.08
-     - 15.53
+     - 15.51
      - 26.1
      - 32.1
      - 34.7
-     - 19.38
-     - 61.5 + j55.7
-     - 112 ohm, 661 pH (refined)
+     - 19.37
+     - 60.4 + j55.5
+     - 112 ohm, 649 pH (refined)
      - 24.8 - j20.6
-     - 1.901
-     - 22.90
-     - 32.7
+     - 1.896
+     - 23.10
+     - 33.6
    * - typical_low
      - 11.49
-     - 5.50
-     - 15.07
+     - 5.49
+     - 15.05
      - 23.9
      - 31.2
-     - 33.3
-     - 19.21
-     - 60.1 + j48.8
-     - 100 ohm, 658 pH (refined)
-     - 25.0 - j20.6
-     - 1.676
-     - 21.64
-     - 32.9
+     - 33.4
+     - 19.20
+     - 58.9 + j48.8
+     - 99 ohm, 641 pH (refined)
+     - 24.9 - j20.6
+     - 1.673
+     - 21.87
+     - 33.9
    * - slow_high
      - 11.73
      - 5.74
-     - 15.27
-     - 26.6
-     - 31.9
+     - 15.25
+     - 26.5
+     - 31.8
      - 36.2
-     - 15.80
-     - 65.2 + j69.9
-     - 140 ohm, 699 pH (refined)
+     - 15.81
+     - 63.7 + j69.5
+     - 140 ohm, 684 pH (refined)
      - 24.4 - j20.9
-     - 2.043
-     - 21.36
-     - 34.2
+     - 2.038
+     - 21.60
+     - 35.1
    * - fast_low
      - 12.29
      - 6.33
-     - 15.46
-     - 23.9
-     - 31.7
-     - 31.2
-     - 24.72
-     - 49.0 + j44.2
-     - 89 ohm, 527 pH (refined)
-     - 25.2 - j20.1
-     - 1.735
-     - 26.30
-     - 31.2
+     - 15.53
+     - 23.8
+     - 32.0
+     - 31.1
+     - 24.79
+     - 48.1 + j46.1
+     - 92 ohm, 516 pH (refined)
+     - 25.2 - j20.2
+     - 1.768
+     - 26.52
+     - 32.1
    * - fast_high
      - 13.47
-     - 7.52
-     - 16.35
-     - 27.4
-     - 34.3
+     - 7.51
+     - 16.42
+     - 27.3
+     - 34.5
      - 33.2
-     - 25.75
-     - 56.5 + j54.8
-     - 110 ohm, 605 pH (refined)
-     - 25.0 - j20.2
-     - 2.208
-     - 28.06
-     - 30.8
+     - 25.72
+     - 55.8 + j56.5
+     - 113 ohm, 598 pH (refined)
+     - 24.9 - j20.2
+     - 2.241
+     - 28.21
+     - 31.8
 
-The cell gives 10.67 dBm into its optimum load at slow_low, above the 9.5 dBm of the psat row. The optimum is 63.1 + j56.4 ohm, or 113 ohm in parallel with 680 pH. At the power bench's load of 120 ohm with 1.279 nH (95.9 + j48.1 ohm) the load-pull deck gives 10.37 dBm, 0.30 dB below the optimum. The optimum's 680 pH would resonate 42 fF at 29.75 GHz, against the 34.7 fF of Cout at the operating point. The power bench now resonates the Cout of the technology data at typical instead (Cascode cell, section Power bench).
+The cell gives 10.67 dBm into its optimum load at slow_low, above the 9.5 dBm of the psat row. The optimum is 61.5 + j56.3 ohm, or 113 ohm in parallel with 660 pH. At the power bench's earlier load of 120 ohm with 1.279 nH (95.9 + j48.1 ohm) one run of the load-pull deck on the same netlists and stand-in gives 10.34 dBm, 0.33 dB below the optimum. The optimum's 660 pH would resonate 43 fF at 29.75 GHz, against the 35.6 fF of Cout at the operating point. The power bench now resonates the Cout of the technology data at typical instead (Cascode cell, section Power bench).
 
-Vmax is VCC less 0.39 to 0.57 V at every corner, the swing that the cascode's knee leaves. The load-line resistance rload follows the swing over the current, from 89 ohm at fast_low to 140 ohm at slow_high.
+Vmax is VCC less 0.36 to 0.58 V at every corner, the swing that the cascode's knee leaves. The load-line resistance rload follows the swing over the current, from 92 ohm at fast_low to 140 ohm at slow_high.
 
-The table below sets the headline figures of the former data, taken on the former stand-in (run ``make characterise JOBS=3``, 208 runs), beside the new ones. The new stand-in puts the cell at the chain's current and cas and gives the cascode base the chain's decoupling. Against the former data the cell gives 0.23 to 0.53 dB more Psat and 0.1 to 2.3 points more peak PAE, draws 0.7 to 2.6 mA more at Psat, shows 3.8 to 4.5 fF less Cout and wants an rload 2 to 9 % lower. The small-signal gain changes by 0.26 dB at most. The chain's current and cas alone, on a stand-in with 10 pF on the bias line and no capacitor on cas, gave 0.18 to 0.29 dB less Psat than the former data (first run of this work, section Check on the bias chain).
+The table below sets the headline figures of the former data beside the new ones. The former data were taken on the same stand-in, with the grid from 480 pH, on the extracted netlists of the cells sign-off of the main branch at commit 130bca1 (``make characterise JOBS=2``, 296 runs). Since then the cell's out stack was widened for its current (Cascode cell, section Current density), which adds 0.93 to 0.95 fF of Cout at every corner. Psat is unchanged at every corner. The optimum's lload is 1.3 to 2.8 % lower, as the larger Cout asks, and Zopt moves by 1.3 to 3.1 % of its magnitude. At the slow and typical corners rload, peak PAE and the small-signal gain change by at most 0.5 %, 0.04 points and 0.02 dB. At fast_low and fast_high rload rises by 3.8 and 3.1 % and peak PAE by 0.27 and 0.23 points, with 0.07 dB more small-signal gain.
+
+The original data, on the original stand-in (a copy of the cell's common-emitter device and ballast, ``make characterise JOBS=3``, 208 runs), gave 0.23 to 0.53 dB less Psat and 0.1 to 2.3 points less peak PAE than the former data, drew 0.7 to 2.6 mA less at Psat, showed 3.8 to 4.5 fF more Cout and wanted an rload 2 to 9 % higher, with a small-signal gain within 0.26 dB. The present stand-in puts the cell at the chain's current and cas and gives the cascode base the chain's decoupling. The chain's current and cas alone, on a stand-in with 10 pF on the bias line and no capacitor on cas, gave 0.18 to 0.29 dB less Psat than the original data (first run of this work, section Check on the bias chain).
 
 .. list-table::
    :header-rows: 1
@@ -290,53 +292,53 @@ The table below sets the headline figures of the former data, taken on the forme
      - rload, lload, former; new
      - Cout (fF), former, new
    * - slow_low
-     - 10.37, 10.67
-     - 28.6, 30.1
-     - 14.38, 14.49
-     - 14.75, 15.40
-     - 67.3 + j57.6, 63.1 + j56.4
-     - 117 ohm, 728 pH; 113 ohm, 680 pH
-     - 38.7, 34.7
+     - 10.67, 10.67
+     - 30.1, 30.1
+     - 14.49, 14.47
+     - 15.40, 15.40
+     - 63.1 + j56.4, 61.5 + j56.3
+     - 113 ohm, 680 pH; 113 ohm, 660 pH
+     - 34.7, 35.6
    * - typical
-     - 11.73, 12.08
-     - 31.0, 32.1
-     - 15.39, 15.53
-     - 18.36, 19.38
-     - 67.7 + j57.7, 61.5 + j55.7
-     - 117 ohm, 734 pH; 112 ohm, 661 pH
-     - 36.9, 32.7
+     - 12.08, 12.08
+     - 32.1, 32.1
+     - 15.53, 15.51
+     - 19.38, 19.37
+     - 61.5 + j55.7, 60.4 + j55.5
+     - 112 ohm, 661 pH; 112 ohm, 649 pH
+     - 32.7, 33.6
    * - typical_low
-     - 11.23, 11.49
-     - 30.1, 31.2
-     - 15.03, 15.07
-     - 18.29, 19.21
-     - 64.0 + j49.4, 60.1 + j48.8
-     - 102 ohm, 708 pH; 100 ohm, 658 pH
-     - 37.2, 32.9
+     - 11.49, 11.49
+     - 31.2, 31.2
+     - 15.07, 15.05
+     - 19.21, 19.20
+     - 60.1 + j48.8, 58.9 + j48.8
+     - 100 ohm, 658 pH; 99 ohm, 641 pH
+     - 32.9, 33.9
    * - slow_high
-     - 11.20, 11.73
-     - 29.6, 31.9
-     - 15.01, 15.27
-     - 14.74, 15.80
-     - 74.0 + j76.8, 65.2 + j69.9
-     - 154 ohm, 793 pH; 140 ohm, 699 pH
-     - 38.0, 34.2
+     - 11.73, 11.73
+     - 31.9, 31.8
+     - 15.27, 15.25
+     - 15.80, 15.81
+     - 65.2 + j69.9, 63.7 + j69.5
+     - 140 ohm, 699 pH; 140 ohm, 684 pH
+     - 34.2, 35.1
    * - fast_low
-     - 12.06, 12.29
-     - 31.6, 31.7
-     - 15.72, 15.46
-     - 22.79, 24.72
-     - 59.3 + j42.9, 49.0 + j44.2
-     - 90 ohm, 668 pH; 89 ohm, 527 pH
-     - 35.6, 31.2
+     - 12.29, 12.29
+     - 31.7, 32.0
+     - 15.46, 15.53
+     - 24.72, 24.79
+     - 49.0 + j44.2, 48.1 + j46.1
+     - 89 ohm, 527 pH; 92 ohm, 516 pH
+     - 31.2, 32.1
    * - fast_high
-     - 13.05, 13.47
-     - 33.3, 34.3
-     - 16.39, 16.35
-     - 23.12, 25.75
-     - 70.0 + j56.5, 56.5 + j54.8
-     - 116 ohm, 766 pH; 110 ohm, 605 pH
-     - 35.1, 30.8
+     - 13.47, 13.47
+     - 34.3, 34.5
+     - 16.35, 16.42
+     - 25.75, 25.72
+     - 56.5 + j54.8, 55.8 + j56.5
+     - 110 ohm, 605 pH; 113 ohm, 598 pH
+     - 30.8, 31.8
 
 Scaling
 -------
@@ -354,28 +356,28 @@ Two and four cells at slow_low, with the grid scaled by 1/Q, against the rule Zo
      - Po of one cell + 10 log Q (dBm)
      - Cout (fF)
    * - 1
-     - 63.1 + j56.4
-     - 63.1 + j56.4
+     - 61.5 + j56.3
+     - 61.5 + j56.3
      - 0.0 %
      - 10.67
      - 10.67
-     - 34.7
+     - 35.6
    * - 2
-     - 32.2 + j29.1
-     - 31.6 + j28.2
-     - 2.6 %
-     - 13.57
+     - 31.6 + j29.1
+     - 30.7 + j28.1
+     - 2.9 %
+     - 13.56
      - 13.68
-     - 70.6
+     - 72.4
    * - 4
-     - 16.4 + j15.2
-     - 15.8 + j14.1
-     - 5.8 %
+     - 16.1 + j15.2
+     - 15.4 + j14.1
+     - 6.1 %
      - 16.42
      - 16.69
-     - 144.1
+     - 147.8
 
-The optimum of Q cells lies within 6 % of Zopt,cell/Q, inside the tool's 30 % tolerance and far from the factor of 4 and 16 of an inverted scaling. Po falls short of linear scaling by 0.11 dB at two cells and 0.27 dB at four, because Q cells share the stand-in's 0.6 pF on each line, as four cells share the chain's. Zin scales as 1/Q and Cout as Q within 4 %.
+The optimum of Q cells lies within 6.1 % of Zopt,cell/Q, inside the tool's 30 % tolerance and far from the factor of 4 and 16 of an inverted scaling. Po falls short of linear scaling by 0.12 dB at two cells and 0.27 dB at four, because Q cells share the stand-in's 0.6 pF on each line, as four cells share the chain's. Zin scales as 1/Q and Cout as Q within 4 %.
 
 Check on the bias chain
 -----------------------
@@ -420,12 +422,12 @@ The Tcl tests (tests/characterise.test) run the deck and its driver on a linear 
 
 For the bias, the tests run the chain's dc bench on a chain of ideal sources with the linear cells and hold its four figures to hand values. They hold the stand-in's voltages for one and two cells to a hand calculation on a test cell that loads bias and cas with 10 and 20 kohm (0.9018 and 1.616 V for one cell), the operating-point limits of 0.5 % and 2 mV just inside and just past on either side, a stand-in whose cell cannot reach the chain's current, and the failure of a chain netlist that gives no operating point, of a chain log with a garbled or missing figure (tests/cases/characterise_chain_garbled.txt) and of a load-pull log without its operating point. The check on the chain is held at 0.2 dB and 5 % just inside and just past, with the chain above and below.
 
-The deck was compared at one point with the power bench at slow_low, both on the stand-in at 0.9241 and 1.6381 V (an edit of ``benches/cascode_cell/power.sp`` that replaces the chain and its idle cells by the stand-in). At the power bench's earlier load (120 ohm with 1.279 nH) one run of ``loadpull.sp`` gives 10.37 dBm and a peak PAE of 28.5 %, and the power bench gives 10.33 dBm and 28.5 %, with a 10 pF DC block in series with its 120 ohm. The power bench on the chain gives 10.27 dBm and 28.4 % in the cells sign-off.
+The deck was compared at one point with the power bench at slow_low on the netlists of the former data, both on the stand-in at 0.9241 and 1.6381 V (an edit of ``benches/cascode_cell/power.sp`` that replaces the chain and its idle cells by the stand-in). At the power bench's earlier load (120 ohm with 1.279 nH) one run of ``loadpull.sp`` gives 10.37 dBm and a peak PAE of 28.5 %, and the power bench gives 10.33 dBm and 28.5 %, with a 10 pF DC block in series with its 120 ohm. The power bench on the chain gives 10.27 dBm and 28.4 % in the cells sign-off.
 
 Run
 ---
 
-``make characterise`` runs the cells sign-off and then ``tclsh benches/characterise/characterise.tcl "NETLISTS" TECHFILE JOBS``, where NETLISTS are the extracted cascode cell and bias chain, with at most JOBS ngspice runs at once (default 4), one thread each. The characterisation runs the chain's operating point at the six corners and three stand-in operating points for each of the eight cases (six corners of one cell, two and four cells at slow_low), 30 short runs in all. It then makes 37 load-pull runs a case, 36 grid points and the refined point, 296 in all. The run of the figures above, with JOBS=2 on two cores, took 2056 s of wall time. The full characterisation is not run in CI. The tests check that the committed technology data parses, holds every corner with one cell and slow_low with two and four, each with every figure, its quiescent current and its stand-in voltages, holds the chain's operating point at every corner, and was written by the committed generator.
+``make characterise`` runs the cells sign-off and then ``tclsh benches/characterise/characterise.tcl "NETLISTS" TECHFILE JOBS``, where NETLISTS are the extracted cascode cell and bias chain, with at most JOBS ngspice runs at once (default 4), one thread each. The characterisation runs the chain's operating point at the six corners and three stand-in operating points for each of the eight cases (six corners of one cell, two and four cells at slow_low), 30 short runs in all. It then makes 43 load-pull runs a case, 42 grid points and the refined point, 344 in all. The run of the figures above, with JOBS=8, took 633 s of wall time. The full characterisation is not run in CI. The tests check that the committed technology data parses, holds every corner with one cell and slow_low with two and four, each with every figure, its quiescent current and its stand-in voltages, holds the chain's operating point at every corner, and was written by the committed generator.
 
 Technology data
 ---------------
