@@ -44,7 +44,7 @@ A requirement is a Tcl dict of field value pairs in a file, one field a line, an
      - 1 to 1000 ohm
      - 50
 
-A requirement that is garbled, misses a field, holds an unknown field or has a value out of range stops the tool. So does one that no cell count can meet: more Psat than eight cells give at the worst corner after the output network, more gain than the cell's small-signal gain at that corner, or more PAE than the cell's peak PAE there. The message names the field and the reason (for example ``requirement field psat_dbm: 20 dBm is more than 8 cells give at slow_low, 19.18 dBm``), it goes to the standard error, the exit status is 1 and nothing else is printed or written.
+A requirement that is garbled, misses a field, holds an unknown field or has a value out of range stops the tool. So does one that no cell count can meet: more Psat than eight cells give at the worst corner after the output network, more gain than the cell's small-signal gain at that corner, or more PAE than the cell's peak PAE there. The message names the field and the reason (for example ``requirement field psat_dbm: 20 dBm is more than 8 cells give at slow_low, 19.13 dBm``), it goes to the standard error, the exit status is 1 and nothing else is printed or written.
 
 Equations
 ---------
@@ -118,25 +118,25 @@ Command
 
    reference cell (one cell) at every corner
    corner       Po dBm  Gss dB  peak PAE %  eff %  Icc mA  Vmax V  Imax mA  Vmax/Imax ohm  Zopt ohm        Cout fF
-   slow_low     10.67   14.49   30.14       34.46  15.4    1.628   19.23    84.66          63.10 + j56.36  34.67
-   typical      12.08   15.53   32.15       34.69  19.38   1.901   22.9     83.01          61.50 + j55.74  32.69
-   fast_high    13.47   16.35   34.26       33.24  25.75   2.208   28.06    78.69          56.54 + j54.81  30.82
-   slow_high    11.73   15.27   31.88       36.21  15.8    2.043   21.36    95.65          65.18 + j69.92  34.19
-   fast_low     12.29   15.46   31.72       31.16  24.72   1.735   26.3     65.97          48.99 + j44.19  31.19
-   typical_low  11.49   15.07   31.23       33.34  19.21   1.676   21.64    77.45          60.15 + j48.78  32.92
+   slow_low     10.67   14.47   30.1        34.47  15.4    1.625   19.48    83.42          61.49 + j56.29  35.6
+   typical      12.08   15.51   32.14       34.68  19.37   1.896   23.1     82.08          60.41 + j55.54  33.62
+   fast_high    13.47   16.42   34.49       33.23  25.72   2.241   28.21    79.44          55.84 + j56.54  31.76
+   slow_high    11.73   15.25   31.84       36.19  15.81   2.038   21.6     94.35          63.73 + j69.50  35.12
+   fast_low     12.29   15.53   31.99       31.07  24.79   1.768   26.52    66.67          48.15 + j46.07  32.14
+   typical_low  11.49   15.05   31.2        33.35  19.2    1.673   21.87    76.50          58.87 + j48.84  33.86
    worst corner: slow_low (least Po)
 
    cell counts at slow_low
    cells  Zopt Zcell/Q ohm  Zopt load-pull ohm  error %  RA ohm  Lsh par pH  Lsh ser pH  spiral d um  Q     eta_Lsh dB  eta_match dB  f_res GHz  Po dBm  Gss dB  PAE at Psat %
-   1      63.10 + j56.36    63.10 + j56.36      0.0      113.44  679.4       301.5       183.2        18.6  -0.20       -0.26         32.79      10.21   14.03   19.3
-   2      31.55 + j28.18    32.19 + j29.10      2.6      56.72   339.7       150.8       114.1        23.4  -0.16       -0.07         32.79      13.45   14.26   21.0
-   4      15.78 + j14.09    16.35 + j15.24      5.8      28.36   169.9       75.4        64.2         22.4  -0.17       -0.17         32.79      16.35   14.15   20.2
-   8      7.89 + j7.04      -                   -        14.18   84.9        37.7        43.7*        20.2  -0.19       -0.33         32.79      19.18   13.97   18.9
+   1      61.49 + j56.29    61.49 + j56.29      0.0      113.02  660.5       301.1       197.7        17.3  -0.22       -0.27         32.82      10.17   13.97   19.0
+   2      30.75 + j28.14    31.61 + j29.06      2.9      56.51   330.2       150.6       124.7        21.6  -0.18       -0.07         32.82      13.43   14.22   20.8
+   4      15.37 + j14.07    16.10 + j15.21      6.1      28.25   165.1       75.3        71.0         20.8  -0.19       -0.18         32.82      16.32   14.10   20.0
+   8      7.69 + j7.04      -                   -        14.13   82.6        37.6        43.7*        18.4  -0.21       -0.36         32.82      19.13   13.90   18.5
    * outside the one-turn spiral's range: Q of its nearer end
 
    cells: 4, the least count whose combined power reaches 14.0 dBm (Psat and margin); equation 6.12 gives Q = 3
 
-The load-pull column holds the characterisation's own Zopt of two and four cells, which the technology data carries at slow_low only. The resonance of the parallel-form spiral with Q times the cell's Cout lands at 32.79 GHz for every count, because the load-pull's Zopt at Psat asks for less shunt inductance than the small-signal Cout of the cell on the bias chain's decoupling would resonate at 29.75 GHz. Equation 6.12 asks for three cells, and the binary tree takes four.
+The load-pull column holds the characterisation's own Zopt of two and four cells, which the technology data carries at slow_low only. The resonance of the parallel-form spiral with Q times the cell's Cout lands at 32.82 GHz for every count, because the load-pull's Zopt at Psat asks for less shunt inductance than the small-signal Cout of the cell on the bias chain's decoupling would resonate at 29.75 GHz. Equation 6.12 asks for three cells, and the binary tree takes four.
 
 Comparisons
 -----------
@@ -177,26 +177,26 @@ Comparisons
    * - Zopt of 1, 2 and 4 cells, Zcell/Q from the one-cell data at slow_low
      - load-pull of 1, 2 and 4 cells at slow_low, complex
      - abs(Zpred - Zsim) within 30 % of abs(Zsim)
-     - 0.0, 2.6, 5.8 %
+     - 0.0, 2.9, 6.1 %
    * - a conjugated Zopt, and twice or half of it, at 1, 2 and 4 cells
      - the same
      - must fail
      - all fail
-   * - shunt-spiral loss x = 1/eta - 1 of four cells (RA 28.36 ohm, 169.9 pH, Q 22.4)
-     - ngspice, RA with the inductor2 model at d 64.2 um, one thread
+   * - shunt-spiral loss x = 1/eta - 1 of four cells (RA 28.25 ohm, 165.1 pH, Q 20.8)
+     - ngspice, RA with the inductor2 model at d 71.0 um, one thread
      - 30 % relative, floor 0.02
-     - 0.0399 predicted, 0.0398 simulated; the ideal spiral gives eta 1.00000
+     - 0.0440 predicted, 0.0439 simulated; the ideal spiral gives eta 1.00000
 
 The ngspice deck drives 1 A into RA in parallel with the spiral, from the node to AC ground, at 29.75 GHz. Eta is the power in RA over the power into the node. A second branch with an ideal inductor of the same Leff gives eta = 1, which holds the measurement itself.
 
-A doubled x fails, and so does a halved one (0.0202 from 0.0404). The margin is thin, because the 0.02 floor catches a halved x only from x = 0.04 up.
+A doubled x fails, and so does a halved one (0.0220 from 0.0439). The margin is thin, because the 0.02 floor catches a halved x only from x = 0.04 up.
 
 The thesis gives about -0.72 dB at N = 4 and -0.36 dB at N = 16 for the shunt spiral at RA/wL = 2.65 (section 6.3, Figure 6.26). With the tabled Q of 12 and 24, equation 6.14 gives -0.867 and -0.455 dB, so the test asserts these and prints the thesis' points beside them without asserting them.
 
 Fault
 -----
 
-The fault ``zopt_inverted`` of ``signoff/vsat_driver.toml`` plants ``tests/faults/zopt_inverted.patch``, which scales the Zopt of Q cells as Zopt times Q. Its command ``tclsh tests/all.tcl 'equations-zopt-*'`` runs the Zopt comparisons and must print ``FAILED: equations-zopt-4``. On the patched copy two cells are predicted at 126.2 + j112.7 ohm (an error of 290 %, 3.9 times the load-pull) and four at 252.4 + j225.4 ohm (1414 %, 15.1 times), and ``signoff run signoff/vsat_driver.toml --only faults`` reports the fault caught. One cell is unchanged by the fault, which is why the comparison runs at two and four cells.
+The fault ``zopt_inverted`` of ``signoff/vsat_driver.toml`` plants ``tests/faults/zopt_inverted.patch``, which scales the Zopt of Q cells as Zopt times Q. Its command ``tclsh tests/all.tcl 'equations-zopt-*'`` runs the Zopt comparisons and must print ``FAILED: equations-zopt-4``. On the patched copy two cells are predicted at 123.0 + j112.6 ohm (an error of 288 %, 3.9 times the load-pull) and four at 246.0 + j225.2 ohm (1406 %, 15.1 times), and ``signoff run signoff/vsat_driver.toml --only faults`` reports the fault caught. One cell is unchanged by the fault, which is why the comparison runs at two and four cells.
 
 Limits
 ------
