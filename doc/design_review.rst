@@ -19,7 +19,7 @@ First review
      - Output load line. At VCC 2.2 V the collector can fall only to about 1.1 V, so four cells into a 40 to 55 ohm combined load give 9.6 to 10.7 dBm before loss, short of 13 dBm.
      - high
      - The load line is set at slow_low from the swing the cell really reaches, about 120 ohm a cell (30 ohm at the combining node). The cascode base sits on a fixed 1.7 V reference, so the common-emitter Vce stays near 0.8 V at every VCC.
-     - Cell row psat (at least 9.5 dBm at slow_low into 120 ohm) in signoff/cells.toml, power bench on the bias chain: 10.25 dBm (``make test``). The load-pull of the reference cell at slow_low gives 10.37 dBm into its optimum load on the stand-in (``make characterise``, doc/characterisation.rst). The driver power bench is pending (vsat_driver:spec:psat).
+     - Cell row psat (at least 9.5 dBm at slow_low into 120 ohm) in signoff/cells.toml, power bench on the bias chain: 10.25 dBm (``make test``). The load-pull of the reference cell at slow_low gives 10.67 dBm into its optimum load on the stand-in (``make characterise``, doc/characterisation.rst). The driver power bench is pending (vsat_driver:spec:psat).
    * - 2
      - Bias chain polarity and ratio. IREF into an nmos diode gives a sink that cannot feed a grounded-emitter reference, a pmos turnaround puts 1.7 V on an sg13_lv device at 2.6 V, and one multi-emitter reference does not average the per-instance spread.
      - high
@@ -39,7 +39,7 @@ First review
      - Lo4 sized by the series form Im(Zopt)/w is 1.4 to 1.8 times too small and resonates at 35 to 40 GHz; a Zopt compared by magnitude passes a conjugated Zopt.
      - high
      - The shunt spiral is sized from the parallel form, and Zopt is compared as a complex value.
-     - tests/equations.test: equations-shunt-parallel-hand (four cells' Zopt 16.82 + j14.41 ohm gives 182.1 pH in parallel form against 77.1 pH in series form), equations-lo4-trend (29.2, 58.4 and 116.7 pH from Table 6.6, ratio 2.000), equations-zopt-1, -2 and -4 (Zcell/Q against the load-pull, 0.0, 2.3 and 5.5 % at slow_low) with equations-zopt-conjugate and equations-zopt-factor-two, which must fail and do. The comparisons with the driver's benches are not built yet (viocomb:tool:predictions).
+     - tests/equations.test: equations-shunt-parallel-hand (a Zopt of 16.82 + j14.41 ohm gives 182.1 pH in parallel form against 77.1 pH in series form, and ``bin/viocomb equations`` sizes four cells' 15.37 + j14.07 ohm at 165.1 against 75.3 pH), equations-lo4-trend (29.2, 58.4 and 116.7 pH from Table 6.6, ratio 2.000), equations-zopt-1, -2 and -4 (Zcell/Q against the load-pull, 0.0, 2.9 and 6.1 % at slow_low) with equations-zopt-conjugate and equations-zopt-factor-two, which must fail and do. The comparisons with the driver's benches are not built yet (viocomb:tool:predictions).
    * - 6
      - A star of four cells in a row has outer branches one pitch longer, about 4 degrees, and a mirror XOR passes it.
      - medium
@@ -49,12 +49,12 @@ First review
      - Faults that need not fail: a doubled shunt spiral may drop S21 by only 0.2 dB, and an inverted Zopt scaling changes nothing when the reference is the whole group.
      - medium
      - The expected effect is computed before a fault is named, the resonance frequency is predicted, and the reference is one cell with the scaling compared at N = 2 and 4.
-     - The fault zopt_inverted in signoff/vsat_driver.toml (tests/faults/zopt_inverted.patch) is caught by equations-zopt-2 and -4: the inverted scaling puts two cells 3.9 times and four cells 15.2 times off the load-pull (``signoff run signoff/vsat_driver.toml``, faults PASS). The resonance frequency is predicted (29.98 GHz for the sized spirals) but not yet compared with an sp bench (viocomb:tool:resonance), and the doubled spiral waits for the driver (viocomb:fault:shunt_doubled).
+     - The fault zopt_inverted in signoff/vsat_driver.toml (tests/faults/zopt_inverted.patch) is caught by equations-zopt-2 and -4: the inverted scaling puts two cells 3.9 times and four cells 15.1 times off the load-pull (``signoff run signoff/vsat_driver.toml``, faults PASS). The resonance frequency is predicted (32.82 GHz for the sized spirals) but not yet compared with an sp bench (viocomb:tool:resonance), and the doubled spiral waits for the driver (viocomb:fault:shunt_doubled).
    * - 8
      - Tolerances that miss a factor of 2, and spiral R compared with itself.
      - medium
      - Relative tolerances with cases just past them, and R against a hand calculation in the test.
-     - Spiral R at 30 GHz against a hand calculation written in the test from drawn length, sheet resistance and skin depth (passives-r-hand, 1.66 against 1.77 ohm, within 15 %), each comparison with a case just past its limit (passives-within, passives-r-hand-past, passives-neumann-past, passives-spice-past), L against the partial-inductance sum over the drawn PCell (within 10 % at two turns; the one-turn case at w 8 um and d 100 um is 11.5 % apart and stays a listed miss, passives-neumann-one-turn). The shunt-spiral loss of four cells, x = 1/eta - 1, is 0.0377 by equation 6.14 and 0.0377 in ngspice with the inductor2 model (equations-shunt-loss-spice), and a doubled x fails (equations-shunt-loss-double). Miss: with the 0.02 floor a halved x (0.019) still passes at this x of 0.038, so equations-shunt-loss-half stays a listed miss; the floor catches a halved x only from x = 0.04 up.
+     - Spiral R at 30 GHz against a hand calculation written in the test from drawn length, sheet resistance and skin depth (passives-r-hand, 1.66 against 1.73 ohm, within 15 %), each comparison with a case just past its limit (passives-within, passives-r-hand-past, passives-neumann-past, passives-spice-past), L against the partial-inductance sum over the drawn PCell (within 10 % at one and two turns; the one-turn case at w 8 um and d 100 um is 0.02 % apart, so passives-neumann-one-turn passes, and the listed passives miss is passives-default-estimate). The shunt-spiral loss of four cells, x = 1/eta - 1, is 0.0440 by equation 6.14 and 0.0439 in ngspice with the inductor2 model (equations-shunt-loss-spice), and a doubled x fails (equations-shunt-loss-double). At this x of 0.044 a halved x (0.022) fails as well (equations-shunt-loss-half), which has left the listed misses; the 0.02 floor catches a halved x only from x = 0.04 up.
    * - 9
      - 36 of 40 Monte Carlo samples proves a yield of only 78.6 %, and a design near 90 % fails the row a third of the time.
      - medium

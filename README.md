@@ -21,7 +21,9 @@ From the project's root, on a machine with the tools and the kit of the table un
 
 `bin/viocomb classify [-output PORT] FILE` labels a combiner from its S-matrix (a Touchstone .sNp file or an ngspice wrdata file of an sp run) as symmetric or not, input-isolated or not, and even-mode or odd-mode (doc/classifier.rst).
 
-`make characterise` runs the load-pull of the reference cell at every corner, and of two and four cells at slow_low, and rewrites the committed technology data tech/sg13g2_cascode.tcl that the tool reads (doc/characterisation.rst); it takes about 30 minutes with three runs at once and is not part of `make test`.
+`make characterise` runs the load-pull of the reference cell at every corner, and of two and four cells at slow_low, and rewrites the committed technology data tech/sg13g2_cascode.tcl that the tool reads (doc/characterisation.rst); after the cells sign-off, the characterisation of the committed data made 344 load-pull runs and 30 operating-point runs in 633 s with eight at once (`JOBS=8`). It is not part of `make test`.
+
+`make characterise-check` runs the load-pull on the extracted bias chain itself at slow_low, about the optimum of the committed data, and checks it against that data: Po within 0.2 dB and Zopt within 5 %.
 
 `make power-long` runs the cascode cell's power bench in its long form (0.25 ps and 30 periods a step) at slow_low, through `signoff sim`. The cells sign-off runs the short form (0.5 ps and 25 periods a step), which reads Psat 0.05 dB above and peak PAE 0.04 points below the long form there (doc/cascode_cell.rst, section Power bench).
 
