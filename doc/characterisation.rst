@@ -272,7 +272,7 @@ Extracted RC netlists of the cascode cell with its widened out stack and of the 
      - 28.21
      - 31.8
 
-The cell gives 10.67 dBm into its optimum load at slow_low, above the 9.5 dBm of the psat row. The optimum is 61.5 + j56.3 ohm, or 113 ohm in parallel with 660 pH. At the power bench's earlier load of 120 ohm with 1.279 nH (95.9 + j48.1 ohm) one run of the load-pull deck on the same netlists and stand-in gives 10.34 dBm, 0.33 dB below the optimum. The optimum's 660 pH would resonate 43 fF at 29.75 GHz, against the 35.6 fF of Cout at the operating point. The power bench now resonates the Cout of the technology data at typical instead (Cascode cell, section Power bench).
+The cell gives 10.67 dBm into its optimum load at slow_low, above the 9.5 dBm of the psat row. The optimum is 61.5 + j56.3 ohm, or 113 ohm in parallel with 660 pH. At the power bench's earlier load of 120 ohm with 1.279 nH (95.9 + j48.1 ohm) one run of ``loadpull.sp`` at that load, on the same netlists and stand-in, gives 10.34 dBm and a peak PAE of 28.3 %, 0.33 dB below the optimum. The optimum's 660 pH would resonate 43 fF at 29.75 GHz, against the 35.6 fF of Cout at the operating point. The power bench now resonates the Cout of the technology data at typical instead (Cascode cell, section Power bench).
 
 Vmax is VCC less 0.36 to 0.58 V at every corner, the swing that the cascode's knee leaves. The load-line resistance rload follows the swing over the current, from 92 ohm at fast_low to 140 ohm at slow_high.
 
