@@ -177,7 +177,7 @@ These cases came from runs of the project's own code and benches on the landed s
      - Spiral and line resistance at DC. The series R of inductor2 and tm2_line was the 30 GHz value at DC as well, 1.33 against 0.44 ohm for the four-cell shunt spiral, so the VCC feed at 95 mA dropped 0.13 V instead of 0.04 V.
      - high
      - R is the DC sheet resistance over the drawn length in series with a skin branch (2 dR in parallel with dR/(pi f0)), whose inductance comes out of the series L, in both models.
-     - passives-r-dc-spice and passives-r-rf-spice (ngspice against hand figures from drawn length, sheet resistance and skin depth: 0.5744 against 0.5745 ohm at DC and 1.724 against 1.626 ohm at 29.75 GHz for w 8 um, d 100 um, and 0.110 and 0.330 against 0.311 ohm for a 100 x 10 um line), each with a case just past its limit; passives-spice-elements holds every element of both subcircuits to the Tcl model. The four-cell feed drops 44.7 mV at 95 mA (``tclsh tests/passives_figures.tcl``, doc/passives.rst).
+     - passives-r-dc-spice and passives-r-rf-spice (ngspice against hand figures from drawn length, sheet resistance and skin depth: 0.5744 against 0.5745 ohm at DC and 1.724 against 1.626 ohm at 29.75 GHz for w 8 um, d 100 um, and 0.110 and 0.330 against 0.311 ohm for a 100 x 10 um line), each with a case just past its limit; passives-spice-elements holds every element of both subcircuits to the Tcl model. The four-cell feed (w 8 um, d 71.0 um as the tool sizes it on the current data) drops 42.0 mV at 95 mA (``tclsh tests/passives_figures.tcl``, doc/passives.rst).
    * - 3
      - Metal1 on the cell's out path. Metal1 off the Q2 collector strip is rated 14.8 mA against 23.6 mA at the top of the power sweep, and no test checked it.
      - medium
