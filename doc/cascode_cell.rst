@@ -105,15 +105,15 @@ The benches are plain ngspice decks under ``benches/cascode_cell``. The cell tak
 Power bench
 -----------
 
-The collector's load is rload (120 ohm) behind a 10 pF DC block, in parallel with lshunt from the supply, which also feeds the collector its DC current. lshunt resonates the cell's output capacitance at typical as the load-pull measures it, 36.85 fF (Characterisation, section Results), together with the 0.20 fF that the block adds in series with rload:
+The collector's load is rload (120 ohm) behind a 10 pF DC block, in parallel with lshunt from the supply, which also feeds the collector its DC current. lshunt resonates the cell's output capacitance at typical as the load-pull measures it, 33.62 fF (Characterisation, section Results), together with the 0.20 fF that the block adds in series with rload:
 
-   lshunt = 1/(w^2 x 37.05 fF) = 772 pH at 29.75 GHz
+   lshunt = 1/(w^2 x 33.82 fF) = 846 pH at 29.75 GHz
 
 so the collector sees a real 120 ohm at typical. The earlier 1.279 nH resonated no measured Cout and left the collector 95.9 + j48.1 ohm (hand calculation, 120 ohm in parallel with j239 ohm).
 
-An AC run after the sweep reads the cell's output admittance in the bench at the operating point, from a 1 A current into out less the currents into lshunt and the block. It prints cout_ff, Im(Y22)/w, and the load that the collector sees with that capacitance, the bench's load in parallel with it. The bench's tests run it on a linear test circuit with 36.85 fF and 600 ohm at out, which reads 36.85 fF and a load of 120.00 + j0.06 ohm, within the tests' 1 % of 120 ohm. With 0.5 fF more or less at out the load lies 1.07 % or 1.17 % from 120 ohm, and both cases fail. A further test holds lshunt by hand calculation to the Cout at typical in the technology data, within the same 1 %, and an lshunt 1.5 % longer fails it. As a second simulation, the bench with the load-pull's bias stand-in in place of the chain and without the companion cells reads 36.854 fF at typical on the layout that was characterised, before the out stack was widened, against the 36.85 fF of the technology data, and a load of 120.00 + j0.05 ohm (``signoff sim signoff/cells.toml power --corner typical`` on a copy of the deck with one step). On the current layout the same copy reads 37.79 fF and a load of 119.95 - j2.48 ohm, because the widened stack adds about 0.94 fF. The technology data are therefore due to be characterised again, and lshunt then follows from their new figure (753 pH for 37.79 fF).
+An AC run after the sweep reads the cell's output admittance in the bench at the operating point, from a 1 A current into out less the currents into lshunt and the block. It prints cout_ff, Im(Y22)/w, and the load that the collector sees with that capacitance, the bench's load in parallel with it. The bench's tests run it on a linear test circuit with 33.62 fF and 600 ohm at out, which reads 33.62 fF and a load of 120.00 + j0.03 ohm, within the tests' 1 % of 120 ohm. With 0.5 fF more or less at out the load lies 1.10 % or 1.15 % from 120 ohm, and both cases fail. A further test holds lshunt by hand calculation to the Cout at typical in the technology data, within the same 1 %, and an lshunt 1.5 % longer fails it (1.10 %). As a second simulation, the bench with the load-pull's bias stand-in at its typical voltages (0.8998 and 1.6365 V) in place of the chain and without the companion cells reads 33.625 fF at typical against the 33.62 fF of the technology data, and a load of 120.00 + j0.02 ohm (``taskset -c 7 signoff sim signoff/cells.toml power --corner typical -D power_deck=build/power_standin/power.sp`` on a copy of the deck with one step, on the netlists of the sign-off run below). The former 772 pH resonated 36.85 fF, the figure of the former stand-in on the layout before the out stack was widened.
 
-In the bench itself the cell shows less capacitance, because the bias chain and the three companion cells, whose inputs are terminated, load the cas line and with it the base of the common-base device. At typical on the current layout the cell reads 35.48 fF on the chain alone, 33.91 fF on the stand-in with the companions and 33.79 fF on the chain with the companions (the same copy of the deck), so in the bench its collector sees 119.4 + j8.3 ohm at the operating point. The bench keeps the load-pull's figure, which is also the one the tool reads for the driver's shunt spiral. In the driver the four cells are driven together on one cas line, and which figure holds there has not been measured.
+In the bench itself the bias chain and the three companion cells, whose inputs are terminated, load the cas line and with it the base of the common-base device. At typical the cell reads 33.78 fF there, 0.16 fF above the load-pull's figure, so its collector sees 120.00 - j0.40 ohm at the operating point. The bench keeps the load-pull's figure, which is also the one the tool reads for the driver's shunt spiral. In the driver the four cells are driven together on one cas line, and which figure holds there has not been measured.
 
 .. list-table::
    :header-rows: 1
@@ -121,26 +121,47 @@ In the bench itself the cell shows less capacitance, because the bias chain and 
    * - Corner
      - cout_ff (fF)
      - Load (ohm)
+     - Top step into out (mA)
+     - Top step out of vss (mA)
+     - Top step into bias (mA)
    * - typical
      - 33.78
-     - 119.4 + j8.3
+     - 120.00 - j0.40
+     - 19.37
+     - 19.52
+     - 0.066
    * - typical_low
      - 34.01
-     - 119.5 + j7.7
+     - 119.99 - j1.02
+     - 18.70
+     - 18.87
+     - 0.066
    * - slow_low
      - 35.73
-     - 119.9 + j3.1
+     - 119.74 - j5.64
+     - 15.34
+     - 15.59
+     - 0.089
    * - slow_high
      - 35.25
-     - 119.8 + j4.4
+     - 119.84 - j4.36
+     - 16.46
+     - 16.67
+     - 0.091
    * - fast_low
      - 32.33
-     - 118.8 + j12.1
+     - 119.90 + j3.50
+     - 22.89
+     - 22.99
+     - 0.046
    * - fast_high
      - 31.96
-     - 118.6 + j13.1
+     - 119.83 + j4.49
+     - 24.59
+     - 24.64
+     - 0.044
 
-The figures come from the run ``taskset -c 2-5 signoff run signoff/cells.toml`` on the current layout with CM in the bias chain (SIGNOFF PASS). Before CM they differed by at most 0.02 fF and 0.1 ohm.
+The figures come from the run ``taskset -c 4-7 signoff run signoff/cells.toml`` on the current layout with CM in the bias chain and lshunt at 846 pH (SIGNOFF PASS, 254 s on four cores). With lshunt at 772 pH the same layout read the same Cout to the digits given, and the loads lay from 118.6 + j13.1 ohm at fast_high to 119.9 + j3.1 ohm at slow_low.
 
 The sign-off runs the bench in a short form, and ``make power-long`` runs the long form at slow_low. The long form is a copy of the deck with the long form's step and period count, written to ``build/power_long/power.sp`` and run with ``signoff sim signoff/cells.toml power --corner slow_low -D power_deck=build/power_long/power.sp``, where power_deck is the entry of ``[vars]`` that names the bench's deck. It is not part of ``signoff run``.
 
@@ -263,7 +284,7 @@ Current density
 
 Under drive the average current of the cell rises well above its 9 mA quiescent current, so every wire and via on the DC paths is sized for the average current at the top of the power sweep (+6 dBm). The ratings are those of the SG13G2 Process Specification, section 2.15 (Maximum Current Densities), for 11 years at 105 C: Metal1 1 mA/um, Metal2 to Metal5 2 mA/um, TopMetal1 15 mA/um, TopMetal2 16 mA/um, 0.4 mA per Via1 to Via4, 1.4 mA per TopVia1 and 10 mA per TopVia2. The contacts, vias and straps inside the npn13G2 and rppd cells are the PCell's own and are not resized.
 
-The currents below are the power bench's figures on the extracted netlist with the bias stand-in, from the run ``make test`` (``signoff run signoff/cells.toml``) before the bias chain was built. The mid link carries the vss return less the bias current. On the chain the top step at fast_high draws less into out and vss but more into bias: 21.79 mA into out, 21.82 mA out of vss and 0.094 mA into bias on the layout below (``signoff sim signoff/cells.toml power --corner fast_high``), against 21.70, 21.74 and 0.094 mA on the layout before the out stack was widened. With the resonated load of the power bench (Power bench) the top step draws 20.42 mA into out and 20.36 mA out of vss at fast_high and 22.81 and 22.87 mA at fast_low in the short form (run ``taskset -c 5 make signoff-cells``), and 21.02 and 21.10 mA at fast_high and 23.01 and 23.07 mA at fast_low in the long form. These runs held the oscillation of the bias lines (Power bench). With CM in the chain the top step draws 24.60 mA into out and 24.65 mA out of vss at fast_high and 22.92 and 23.03 mA at fast_low in the short form (``taskset -c 2-5 signoff run signoff/cells.toml``), and 24.36, 24.43, 23.67 and 23.77 mA in the long form. ``make vias`` checks out and vss at 24.7 mA, the short form's fast_high figures rounded up, which lie within the 28 mA for which both paths are sized, apart from Metal1 at the Q2 collector (see below).
+The currents below are the power bench's figures on the extracted netlist with the bias stand-in, from the run ``make test`` (``signoff run signoff/cells.toml``) before the bias chain was built. The mid link carries the vss return less the bias current. On the chain the top step at fast_high draws less into out and vss but more into bias: 21.79 mA into out, 21.82 mA out of vss and 0.094 mA into bias on the layout below (``signoff sim signoff/cells.toml power --corner fast_high``), against 21.70, 21.74 and 0.094 mA on the layout before the out stack was widened. With the resonated load of the power bench (Power bench) the top step draws 20.42 mA into out and 20.36 mA out of vss at fast_high and 22.81 and 22.87 mA at fast_low in the short form (run ``taskset -c 5 make signoff-cells``), and 21.02 and 21.10 mA at fast_high and 23.01 and 23.07 mA at fast_low in the long form. These runs held the oscillation of the bias lines (Power bench). With CM in the chain the top step draws 24.60 mA into out and 24.65 mA out of vss at fast_high and 22.92 and 23.03 mA at fast_low in the short form (``taskset -c 2-5 signoff run signoff/cells.toml``), and 24.36, 24.43, 23.67 and 23.77 mA in the long form. With lshunt at 846 pH the short form draws 24.59 mA into out and 24.64 mA out of vss at fast_high and 22.89 and 22.99 mA at fast_low (``taskset -c 4-7 signoff run signoff/cells.toml``, figures of every corner in Power bench). ``make vias`` checks out and vss at 24.7 mA, the short form's fast_high figures rounded up, which lie within the 28 mA for which both paths are sized, apart from Metal1 at the Q2 collector (see below).
 
 .. list-table::
    :header-rows: 1
@@ -506,7 +527,7 @@ The bias chain takes the second and third measures, with a reference of two unit
 Results
 -------
 
-Extracted RC netlists of the final layout and of the bias chain with CM (Bias chain, section Stability), from the run ``taskset -c 2-5 signoff run signoff/cells.toml`` (SIGNOFF PASS) with the power bench's short form and its resonated load. Before CM, in the run ``taskset -c 5 make signoff-cells``, the bias and cas lines oscillated in the power bench, and Psat read 11.8, 11.3, 10.6, 11.1, 11.9 and 12.0 dBm and peak PAE 32.5, 32.6, 30.4, 26.9, 34.1 and 32.7 % in the order of the table. Ic, CE Vce, mu and S21 are the same to the digits given, gain moved by at most 0.25 dB, the CE Vce peak by at most 0.14 V and the CB Vcb peak by at most 0.08 V, both most at fast_high. With the earlier load and the long form, ``signoff run signoff/cells.toml`` on the same layout gave Psat 10.24 dBm, peak PAE 28.2 % and gain 14.5 dB at slow_low, and the CB Vcb peak was at most 3.40 V (fast_high). Gain is the power bench's transducer gain at -20 dBm with the matched source; S21 is into 50 ohm.
+Extracted RC netlists of the final layout and of the bias chain with CM (Bias chain, section Stability), from the run ``taskset -c 4-7 signoff run signoff/cells.toml`` (SIGNOFF PASS) with the power bench's short form and lshunt at 846 pH. With lshunt at 772 pH, in the run ``taskset -c 2-5 signoff run signoff/cells.toml``, Psat read 12.0, 11.3, 10.6, 11.7, 11.9 and 13.3 dBm, peak PAE 32.8, 32.5, 30.4, 30.2, 34.1 and 35.3 % and the CB Vcb peak 3.01, 2.70, 2.42, 2.96, 3.03 and 3.69 V in the order of the table. Ic, CE Vce, mu and S21 are the same to the digits given, and gain and the CE Vce peak moved by at most 0.1 dB and 0.02 V. Before CM, in the run ``taskset -c 5 make signoff-cells``, the bias and cas lines oscillated in the power bench, and Psat read 11.8, 11.3, 10.6, 11.1, 11.9 and 12.0 dBm and peak PAE 32.5, 32.6, 30.4, 26.9, 34.1 and 32.7 %. With the earlier load and the long form, ``signoff run signoff/cells.toml`` on the same layout gave Psat 10.24 dBm, peak PAE 28.2 % and gain 14.5 dB at slow_low, and the CB Vcb peak was at most 3.40 V (fast_high). Gain is the power bench's transducer gain at -20 dBm with the matched source; S21 is into 50 ohm.
 
 .. list-table::
    :header-rows: 1
@@ -529,10 +550,10 @@ Extracted RC netlists of the final layout and of the bias chain with CM (Bias ch
      - 1.018
      - 11.9
      - 15.8
-     - 12.0
-     - 32.8
+     - 11.9
+     - 32.6
      - 1.10
-     - 3.01
+     - 2.96
    * - typical_low
      - 8.55
      - 0.76
@@ -541,9 +562,9 @@ Extracted RC netlists of the final layout and of the bias chain with CM (Bias ch
      - 11.8
      - 15.7
      - 11.3
-     - 32.5
+     - 32.3
      - 1.11
-     - 2.70
+     - 2.66
    * - slow_low
      - 8.27
      - 0.75
@@ -551,10 +572,10 @@ Extracted RC netlists of the final layout and of the bias chain with CM (Bias ch
      - 1.028
      - 10.7
      - 14.7
-     - 10.6
-     - 30.4
-     - 1.05
-     - 2.42
+     - 10.5
+     - 30.1
+     - 1.06
+     - 2.38
    * - slow_high
      - 8.94
      - 0.76
@@ -562,10 +583,10 @@ Extracted RC netlists of the final layout and of the bias chain with CM (Bias ch
      - 1.027
      - 10.9
      - 14.9
-     - 11.7
-     - 30.2
-     - 1.07
-     - 2.96
+     - 11.6
+     - 30.0
+     - 1.08
+     - 2.92
    * - fast_low
      - 8.79
      - 0.76
@@ -574,20 +595,20 @@ Extracted RC netlists of the final layout and of the bias chain with CM (Bias ch
      - 12.9
      - 16.7
      - 11.9
-     - 34.1
+     - 33.9
      - 1.17
-     - 3.03
+     - 2.99
    * - fast_high
      - 9.25
      - 0.78
      - 1.046
      - 1.020
      - 13.1
-     - 16.8
+     - 16.9
      - 13.3
-     - 35.3
-     - 1.14
-     - 3.69
+     - 35.1
+     - 1.16
+     - 3.63
 
 On the stand-in (an ideal 1.7 V cas source through 200 ohm and an ideal beta helper) the same cell gave mu from 1.059 to 1.090, mu with the loop from 1.0195 to 1.026 and Psat of 10.2 dBm at slow_low. The chain's lower cas lowers the common-emitter Vce and its peak (1.41 V at fast_low on the stand-in), and mu with the loop comes out a little higher on the chain.
 
