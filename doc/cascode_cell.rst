@@ -229,9 +229,9 @@ The period count was chosen at slow_low, where the psat row binds, to hold Psat 
      - 16.16
      - 41
 
-The short form reads Psat 0.042 dB above the long form and peak PAE 0.05 points below it. Twenty periods come close to the limit, 0.087 dB above the long form, and fifteen pass it at 0.138 dB, so the short form keeps 25. Shorter steps read Psat high with a higher supply current in the compressed steps. The top step draws 33.0 mW in the long form, 33.7 mW with 25 periods and 35.5 mW with 15. The long form's figures are from ``signoff sim signoff/cells.toml power -D power_deck=build/power_long/power.sp`` at every corner (the deck that ``make power-long`` writes), those of 25 periods from the slow_low run of ``taskset -c 2-5 signoff run signoff/cells.toml``, and those of 20 and 15 periods from the same deck with the period count changed (``signoff sim`` at slow_low), all on the current layout with lshunt at 772 pH. Before CM the short form read 0.050 dB above the long form and twenty periods 0.098 dB.
+The short form reads Psat 0.042 dB above the long form and peak PAE 0.05 points below it. Twenty periods come close to the limit, 0.087 dB above the long form, and fifteen pass it at 0.138 dB, so the short form keeps 25. Shorter steps read Psat high with a higher supply current in the compressed steps. The top step draws 33.0 mW in the long form, 33.7 mW with 25 periods and 35.5 mW with 15. The long form's figures are from ``signoff sim signoff/cells.toml power -D power_deck=build/power_long/power.sp`` at every corner (the deck that ``make power-long`` writes), those of 25 periods from the slow_low run of ``taskset -c 2-5 signoff run signoff/cells.toml``, and those of 20 and 15 periods from the same deck with the period count changed (``signoff sim`` at slow_low), all on the current layout with lshunt at 772 pH. The period counts were not compared again at 846 pH. Before CM the short form read 0.050 dB above the long form and twenty periods 0.098 dB.
 
-Before CM the bias and cas lines of the bench oscillated at about 1.1 to 1.7 GHz, at every corner with -20 dBm of drive and at typical also without drive, and the figures of fast_high depended on where the oscillation fell in each step (12.60 dBm and 29.0 % in the long form against 12.02 dBm and 32.7 % in the short form). With CM the lines are quiet, and the two forms agree at every corner within 0.09 dB in Psat and 0.13 points in peak PAE.
+Before CM the bias and cas lines of the bench oscillated at about 1.1 to 1.7 GHz, at every corner with -20 dBm of drive and at typical also without drive, and the figures of fast_high depended on where the oscillation fell in each step (12.60 dBm and 29.0 % in the long form against 12.02 dBm and 32.7 % in the short form). With CM the lines are quiet. With lshunt at 846 pH the two forms agree at every corner within 0.07 dB in Psat and 0.17 points in peak PAE (table below), against 0.09 dB and 0.13 points at 772 pH. The short form's figures are those of ``taskset -c 4-7 signoff run signoff/cells.toml`` and the long form's those of ``taskset -c 4-6 signoff sim signoff/cells.toml power -D power_deck=build/power_long/power.sp`` at every corner (330 s with three at once). In the long form the top step draws 24.61 mA into out and 24.67 mA out of vss at fast_high and 23.81 and 23.90 mA at fast_low.
 
 .. list-table::
    :header-rows: 1
@@ -242,35 +242,35 @@ Before CM the bias and cas lines of the bench oscillated at about 1.1 to 1.7 GHz
      - Peak PAE, short (%)
      - Peak PAE, long (%)
    * - typical
-     - 11.98
-     - 11.96
-     - 32.84
-     - 32.86
-   * - typical_low
-     - 11.30
-     - 11.32
-     - 32.52
-     - 32.50
-   * - slow_low
-     - 10.58
-     - 10.54
-     - 30.38
-     - 30.43
-   * - slow_high
-     - 11.67
-     - 11.59
-     - 30.16
-     - 30.18
-   * - fast_low
      - 11.94
-     - 11.96
-     - 34.13
-     - 34.00
+     - 11.94
+     - 32.64
+     - 32.65
+   * - typical_low
+     - 11.26
+     - 11.28
+     - 32.25
+     - 32.22
+   * - slow_low
+     - 10.53
+     - 10.49
+     - 30.12
+     - 30.17
+   * - slow_high
+     - 11.63
+     - 11.57
+     - 30.02
+     - 30.02
+   * - fast_low
+     - 11.89
+     - 11.91
+     - 33.87
+     - 33.70
    * - fast_high
-     - 13.29
-     - 13.29
-     - 35.29
-     - 35.26
+     - 13.25
+     - 13.26
+     - 35.13
+     - 35.09
 
 Stability
 ---------

@@ -394,24 +394,26 @@ Check on the bias chain
      - Cout (fF)
    * - stand-in (technology data)
      - 10.67
-     - 63.1 + j56.4
-     - 113 ohm, 680 pH
+     - 61.49 + j56.29
+     - 113 ohm, 660.5 pH
      - 30.1
      - 15.40
-     - 34.7
+     - 35.6
    * - bias chain
-     - 10.59
-     - 62.6 + j55.8
-     - 112 ohm, 674 pH
+     - 10.58
+     - 61.49 + j56.28
+     - 113 ohm, 660.5 pH
      - 30.0
-     - 15.10
-     - 34.8
+     - 15.05
+     - 35.7
 
-The run ``tclsh benches/characterise/chain_check.tcl "cascode_cell.spice bias_chain.spice" TECHFILE 2`` on the same netlists made 10 runs on the chain in one grid in 825 s with two at once, and passed. The stand-in gives 0.08 dB more Po than the chain, and the two optima lie 0.9 % of |Zchain| apart. The run took its grid's centre from a technology file that held the stand-in's slow_low optimum of this characterisation (113.4 ohm, 679.5 pH) before the other cases had finished, and the committed data hold the same point.
+The run ``taskset -c 4-7 tclsh benches/characterise/chain_check.tcl "build/signoff/cells/netlists/cascode_cell.spice build/signoff/cells/netlists/bias_chain.spice" tech/sg13g2_cascode.tcl 4`` was made on the extracted netlists of ``taskset -c 4-7 signoff run signoff/cells.toml`` (SIGNOFF PASS), with CM in the chain and the current technology data, and passed. It made 10 runs on the chain in one grid in 757 s with four at once. The chain's best point is the grid's centre, the stand-in's optimum, and the refined point (113.2 ohm, 668.2 pH) gave 0.00001 dB less, so the grid point was kept. The stand-in gives 0.09 dB more Po than the chain, against the 0.2 dB limit, and the two optima lie 0.01 % of |Zchain| apart, against 5 %. The chain's Zopt agrees with a hand calculation of 113 ohm in parallel with 660.5 pH at 29.75 GHz (61.49 + j56.28 ohm). Every run showed the chain's operating point, 8.272 mA a cell.
 
-The first stand-in of this work, with 10 pF on the bias line and no capacitor on cas, failed the check. The chain gave 10.59 dBm at 63.3 + j55.8 ohm against 10.11 dBm at 71.4 + j64.6 ohm on that stand-in, 0.48 dB and 14 % apart (19 runs in two grids, 1579 s with two at once). Cout was 34.8 fF on the chain against 38.5 fF on that stand-in, and a run of it with 0.6 pF on both lines gave 34.7 fF and 10.61 dBm at its optimum, where the chain gave 10.52 dBm.
+The earlier figures of this check were taken on the chain before CM, while its bias and cas lines oscillated. On the data of the layout before the out stack was widened, that run (10 runs in one grid, 825 s with two at once) gave 10.59 dBm at 62.6 + j55.8 ohm (112 ohm, 674 pH) on the chain against 10.67 dBm at 63.1 + j56.4 ohm on the stand-in, 0.08 dB and 0.9 % apart, with a peak PAE of 30.0 %, 15.10 mA at Psat and 34.8 fF on the chain.
 
-The extracted bias chain oscillates with four cells on its lines. A transient of 6 ns of the chain's dc bench without drive (``benches/bias_chain/dc.sp`` with ``tran 0.5p 6n``, same netlists) swings the bias line from 0.875 to 0.997 V and cas from 1.612 to 1.658 V at 1.83 GHz at slow_low, with larger swings at 1.35 GHz at typical and 1.23 GHz at fast_high. The schematic chain is steady at slow_low with either cell netlist. The runs on the chain above include this oscillation.
+The first stand-in of this work, with 10 pF on the bias line and no capacitor on cas, failed the check on the chain before CM. The chain gave 10.59 dBm at 63.3 + j55.8 ohm against 10.11 dBm at 71.4 + j64.6 ohm on that stand-in, 0.48 dB and 14 % apart (19 runs in two grids, 1579 s with two at once). Cout was 34.8 fF on the chain against 38.5 fF on that stand-in, and a run of it with 0.6 pF on both lines gave 34.7 fF and 10.61 dBm at its optimum, where the chain gave 10.52 dBm.
+
+Before CM the extracted bias chain oscillated with four cells on its lines. A transient of 6 ns of the chain's dc bench without drive (``benches/bias_chain/dc.sp`` with ``tran 0.5p 6n``) swung the bias line from 0.875 to 0.997 V and cas from 1.612 to 1.658 V at 1.83 GHz at slow_low, with larger swings at 1.35 GHz at typical and 1.23 GHz at fast_high. The schematic chain was steady at slow_low with either cell netlist. With CM the lines are quiet (Bias chain, section Stability).
 
 Checks of the bench
 -------------------
