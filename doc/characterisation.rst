@@ -407,7 +407,7 @@ Check on the bias chain
      - 15.05
      - 35.7
 
-The run ``taskset -c 4-7 tclsh benches/characterise/chain_check.tcl "build/signoff/cells/netlists/cascode_cell.spice build/signoff/cells/netlists/bias_chain.spice" tech/sg13g2_cascode.tcl 4`` was made on the extracted netlists of ``taskset -c 4-7 signoff run signoff/cells.toml`` (SIGNOFF PASS), with CM in the chain and the current technology data, and passed. It made 10 runs on the chain in one grid in 757 s with four at once. The chain's best point is the grid's centre, the stand-in's optimum, and the refined point (113.2 ohm, 668.2 pH) gave 0.00001 dB less, so the grid point was kept. The stand-in gives 0.09 dB more Po than the chain, against the 0.2 dB limit, and the two optima lie 0.01 % of |Zchain| apart, against 5 %. The chain's Zopt agrees with a hand calculation of 113 ohm in parallel with 660.5 pH at 29.75 GHz (61.49 + j56.28 ohm). Every run showed the chain's operating point, 8.272 mA a cell.
+The run ``taskset -c 4-7 tclsh benches/characterise/chain_check.tcl "build/signoff/cells/netlists/cascode_cell.spice build/signoff/cells/netlists/bias_chain.spice" tech/sg13g2_cascode.tcl 4`` was made on the extracted netlists of ``taskset -c 4-7 signoff run signoff/cells.toml`` (SIGNOFF PASS), with CM in the chain and the current technology data, and passed. It made 10 runs on the chain in one grid in 757 s with four at once, and for its last two runs three of the four cores also ran the power bench's long form. The chain's best point is the grid's centre, the stand-in's optimum, and the refined point (113.2 ohm, 668.2 pH) gave 0.00001 dB less, so the grid point was kept. The stand-in gives 0.09 dB more Po than the chain, against the 0.2 dB limit, and the two optima lie 0.01 % of |Zchain| apart, against 5 %. The chain's Zopt agrees with a hand calculation of 113 ohm in parallel with 660.5 pH at 29.75 GHz (61.49 + j56.28 ohm). Every run showed the chain's operating point, 8.272 mA a cell.
 
 The earlier figures of this check were taken on the chain before CM, while its bias and cas lines oscillated. On the data of the layout before the out stack was widened, that run (10 runs in one grid, 825 s with two at once) gave 10.59 dBm at 62.6 + j55.8 ohm (112 ohm, 674 pH) on the chain against 10.67 dBm at 63.1 + j56.4 ohm on the stand-in, 0.08 dB and 0.9 % apart, with a peak PAE of 30.0 %, 15.10 mA at Psat and 34.8 fF on the chain.
 
