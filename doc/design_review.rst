@@ -132,7 +132,7 @@ One reviewer read the specification, the changed plan and the work about to be h
      - CI on 2 cores. The cells sign-off ran the long cell power bench (4 min 7 s a run) at six corners, about 12 minutes of a 2-core CI alone, and the driver's 40 Monte Carlo power sweeps, six power corners and the halved-emitter fault add about 34 minutes, so 60 minutes is exceeded before the odd-mode, sp, dc, layout and CACE steps.
      - high
      - The cells sign-off runs the power bench in a short form and keeps the long form as a make target. The Monte Carlo sample sweeps only the top steps. The CI budget gets a line for the faults.
-     - Repairs after the review of the spiral, bias chain, equations and classifier (issue 13, item 6): SHORT_FORM_FIGURES. The driver's bench sizes and the measured budget table belong to the driver's power bench (issue 16) and its Monte Carlo row (issue 17).
+     - Repairs after the review of the spiral, bias chain, equations and classifier (issue 13, item 6): the cells sign-off runs the short form (0.5 ps, 25 periods), ``make power-long`` the long one (see that section, case 6). CI_TIMES The driver's bench sizes and the measured budget table belong to the driver's power bench (issue 16) and its Monte Carlo row (issue 17).
    * - 2
      - The RLC netlist never sees the yield row. RLC benches at three corners only miss S11, the row that line inductance moves by several dB, in every Monte Carlo sample at typical_low.
      - high
@@ -187,17 +187,17 @@ These cases came from runs of the project's own code and benches on the landed s
      - The cell's power bench load. Its 1.279 nH shunt did not resonate the measured Cout, so the collector saw about 96 + j48 ohm, not the 120 ohm its comment claimed.
      - low
      - lshunt resonates the Cout of the technology data at typical with the DC block's share, and the bench prints the Cout it sees and the load at the collector.
-     - tests/benches.test: benches-power-load-hand, benches-power-cout, benches-power-load-past-high and -low, benches-power-lshunt-measured and -lshunt-past. POWER_FIGURES
+     - tests/benches.test: benches-power-load-hand, benches-power-cout, benches-power-load-past-high and -low, benches-power-lshunt-measured and -lshunt-past. lshunt is 846 pH for the 33.62 fF of the current data at typical, and the bench reads 120.00 - j0.40 ohm at the collector there. The cell's Psat at slow_low is 10.53 dBm with a peak PAE of 30.1 % (``taskset -c 4-7 signoff run signoff/cells.toml``, SIGNOFF PASS), against 10.24 dBm and 28.2 % with the earlier load on the oscillating chain.
    * - 5
      - Technology data on the stand-in. The load-pull's bias stand-in set a cell current 8 % above the chain's at slow_low (8.97 against 8.27 mA).
      - medium
      - The stand-in holds the bias and cas lines at the chain's operating point of each corner, from the chain's dc bench with four cells, trimmed in three short operating-point runs, and each line is decoupled by 0.6 pF as CB and CC decouple them in the chain. Every load-pull run prints its own operating point, and a cell more than 0.5 % or 2 mV off stops the run.
-     - ``make characterise-check`` at slow_low on the chain itself: 10.59 dBm at 62.6 + j55.8 ohm on the chain against 10.67 dBm at 63.1 + j56.4 ohm on the stand-in, 0.08 dB and 0.9 % apart (limits 0.2 dB and 5 %). With the DC point alone matched and no decoupling on cas it was 0.48 dB and 14 % apart, because the cascode base's termination sets Cout. tests/characterise.test holds the stand-in's voltages to a hand calculation, each limit just inside and just past, and bad chain figures, which must stop the run. CHAR_FIGURES
+     - ``make characterise-check`` at slow_low on the chain itself: 10.59 dBm at 62.6 + j55.8 ohm on the chain against 10.67 dBm at 63.1 + j56.4 ohm on the stand-in, 0.08 dB and 0.9 % apart (limits 0.2 dB and 5 %). With the DC point alone matched and no decoupling on cas it was 0.48 dB and 14 % apart, because the cascode base's termination sets Cout. tests/characterise.test holds the stand-in's voltages to a hand calculation, each limit just inside and just past, and bad chain figures, which must stop the run. The data was taken again on the widened out stack, with the lload grid from 410 pH where one best point had reached the edge (344 load-pull and 30 operating-point runs, 8 at once, 633 s, doc/characterisation.rst): one cell at slow_low gives 10.67 dBm into 61.5 + j56.3 ohm with a Cout of 35.6 fF, against 10.37 dBm, 67.3 + j57.6 ohm and 38.7 fF on the former stand-in.
    * - 6
      - The cost of the cells sign-off. The long power bench at six corners took about 12 minutes of a 2-core CI.
      - high
      - The cells sign-off runs the power bench at 0.5 ps and 25 periods a step. The review's 15 periods read Psat 0.124 dB above the long form at slow_low, and 20 periods 0.098 dB, too near the 0.1 dB limit. ``make power-long`` keeps the long form (0.25 ps, 30 periods).
-     - At slow_low the short form reads 10.582 dBm and 30.35 % against 10.532 dBm and 30.39 % for the long form (``make signoff-cells`` and ``make power-long``, one core: 77 s against 152 s a run). CI_FIGURES
+     - At slow_low the short form reads 10.582 dBm and 30.35 % against 10.532 dBm and 30.39 % for the long form (``make signoff-cells`` and ``make power-long``, one core: 77 s against 152 s a run), on 772 pH before CM; on the final bench (846 pH, with CM) the short form reads 0.041 dB above and 0.05 points below the long form at slow_low, and within 0.07 dB and 0.17 points at every corner. CI_FIGURES
    * - 7
      - Small ones. The ic_spread row's reason said that the bias chain was not built. The kit's PCell library writes fixed-name files into the system temporary folder, and two KLayout runs that started together crashed a test.
      - low

@@ -25,7 +25,7 @@ From the project's root, on a machine with the tools and the kit of the table un
 
 `make characterise-check` runs the load-pull on the extracted bias chain itself at slow_low, about the optimum of the committed data, and checks it against that data: Po within 0.2 dB and Zopt within 5 %.
 
-`make power-long` runs the cascode cell's power bench in its long form (0.25 ps and 30 periods a step) at slow_low, through `signoff sim`. The cells sign-off runs the short form (0.5 ps and 25 periods a step), which reads Psat 0.05 dB above and peak PAE 0.04 points below the long form there (doc/cascode_cell.rst, section Power bench).
+`make power-long` runs the cascode cell's power bench in its long form (0.25 ps and 30 periods a step) at slow_low, through `signoff sim`. The cells sign-off runs the short form (0.5 ps and 25 periods a step), which reads Psat 0.04 dB above and peak PAE 0.05 points below the long form there (doc/cascode_cell.rst, section Power bench).
 
 `make mismatch` runs after `make` and prints the spread of the extracted cascode cell on the extracted bias chain over mismatch samples at typical_low (Ic, S21, S11, mu, Psat and PAE), with seeds 7301 to 7340 (20 for the power bench) and at most `JOBS` ngspice runs at once (default 4).
 
