@@ -132,7 +132,7 @@ One reviewer read the specification, the changed plan and the work about to be h
      - CI on 2 cores. The cells sign-off ran the long cell power bench (4 min 7 s a run) at six corners, about 12 minutes of a 2-core CI alone, and the driver's 40 Monte Carlo power sweeps, six power corners and the halved-emitter fault add about 34 minutes, so 60 minutes is exceeded before the odd-mode, sp, dc, layout and CACE steps.
      - high
      - The cells sign-off runs the power bench in a short form and keeps the long form as a make target. The Monte Carlo sample sweeps only the top steps. The CI budget gets a line for the faults.
-     - Repairs after the review of the spiral, bias chain, equations and classifier (issue 13, item 6): the cells sign-off runs the short form (0.5 ps, 25 periods), ``make power-long`` the long one (see that section, case 6). CI_TIMES The driver's bench sizes and the measured budget table belong to the driver's power bench (issue 16) and its Monte Carlo row (issue 17).
+     - Repairs after the review of the spiral, bias chain, equations and classifier (issue 13, item 6): the cells sign-off runs the short form (0.5 ps, 25 periods), ``make power-long`` the long one (see that section, case 6). The whole CI (``.ci/run`` on a fresh clone with an empty HOME) took 6 min 41 s on 8 cores and 13 min 9 s pinned to 2 cores with taskset before these repairs (commit 130bca1, cells sign-off spec step 246 s and 630 s), and 6 min 24 s and 12 min 6 s after them (commit f7f1abe, 110 s and 461 s), with the ring bench and the new tests added. The driver's bench sizes and the measured budget table belong to the driver's power bench (issue 16) and its Monte Carlo row (issue 17).
    * - 2
      - The RLC netlist never sees the yield row. RLC benches at three corners only miss S11, the row that line inductance moves by several dB, in every Monte Carlo sample at typical_low.
      - high
@@ -197,7 +197,7 @@ These cases came from runs of the project's own code and benches on the landed s
      - The cost of the cells sign-off. The long power bench at six corners took about 12 minutes of a 2-core CI.
      - high
      - The cells sign-off runs the power bench at 0.5 ps and 25 periods a step. The review's 15 periods read Psat 0.124 dB above the long form at slow_low, and 20 periods 0.098 dB, too near the 0.1 dB limit. ``make power-long`` keeps the long form (0.25 ps, 30 periods).
-     - At slow_low the short form reads 10.582 dBm and 30.35 % against 10.532 dBm and 30.39 % for the long form (``make signoff-cells`` and ``make power-long``, one core: 77 s against 152 s a run), on 772 pH before CM; on the final bench (846 pH, with CM) the short form reads 0.041 dB above and 0.05 points below the long form at slow_low, and within 0.07 dB and 0.17 points at every corner. CI_FIGURES
+     - At slow_low the short form reads 10.582 dBm and 30.35 % against 10.532 dBm and 30.39 % for the long form (``make signoff-cells`` and ``make power-long``, one core: 77 s against 152 s a run), on 772 pH before CM; on the final bench (846 pH, with CM) the short form reads 0.041 dB above and 0.05 points below the long form at slow_low, and within 0.07 dB and 0.17 points at every corner. The whole CI (``.ci/run`` on a fresh clone with an empty HOME) took 6 min 41 s on 8 cores and 13 min 9 s pinned to 2 cores with taskset before these repairs (commit 130bca1, cells sign-off spec step 246 s and 630 s), and 6 min 24 s and 12 min 6 s after them (commit f7f1abe, 110 s and 461 s), with the ring bench and the new tests added.
    * - 7
      - Small ones. The ic_spread row's reason said that the bias chain was not built. The kit's PCell library writes fixed-name files into the system temporary folder, and two KLayout runs that started together crashed a test.
      - low
@@ -207,4 +207,4 @@ These cases came from runs of the project's own code and benches on the landed s
      - The bias and cas lines oscillate. Found in the power bench while repairing its load: with four cells on the extracted chain, and no RF drive, the bias line swings 0.174 to 0.176 V peak to peak and cas about 0.1 V at 1.1 to 1.8 GHz, sustained over 30 ns at typical, and at every corner with drive. The helper loop (reference, its cascode, ref, QH, the bias line and RB1 to RB4 back to the reference bases) has three poles close together and little phase margin, and the 1.84 fF from QH's collector track to the reference-base track closes a second path. The mu rows look at the RF ports and miss it, and the fast_high power figures depended on where the swing fell in each step.
      - high
      - CM, a cap_cmim of 14 x 14 um (0.296 pF at typical) from ref to the reference bases, makes the reference a Miller integrator with the helper loop's dominant pole at 0.3 to 5 MHz. The chain's operating point does not move (bias and cas within 1 uV at every corner). Moving QH's collector track away from the reference-base track is left for the next redraw of the chain.
-     - Row ring of bias_chain in signoff/cells.toml (bench chain_ring: a 200 uA, 100 ps kick into the bias line with four cells and no RF drive, the greater peak-to-peak swing of bias and cas over the last 5 ns, at most 1 mV) at every corner: 123 to 219 mV on the chain without CM, 0.0018 to 0.0063 mV with it (``signoff sim signoff/cells.toml chain_ring`` and ``signoff run signoff/cells.toml``). The measure benches/bias_chain/ring.tcl with tests/ring.test (a ringing and a quiet test circuit run through the deck, the greater of the two lines in both orders, 1.001 and 0.999 mV against the limit, bad input). Loop gain by Tian's method on the extracted netlists (runs not committed): 6.4 to 15.9 dB where the phase reaches -180 degrees without CM, a phase margin of 81 to 88 degrees with it. With the lines quiet the cell's Psat at fast_high reads 13.29 instead of 12.02 dBm, and the long and short power forms agree within 0.09 dB at every corner.
+     - Row ring of bias_chain in signoff/cells.toml (bench chain_ring: a 200 uA, 100 ps kick into the bias line with four cells and no RF drive, the greater peak-to-peak swing of bias and cas over the last 5 ns, at most 1 mV) at every corner: 123 to 219 mV on the chain without CM, 0.0018 to 0.0063 mV with it (``signoff sim signoff/cells.toml chain_ring`` and ``signoff run signoff/cells.toml``). The measure benches/bias_chain/ring.tcl with tests/ring.test (a ringing and a quiet test circuit run through the deck, the greater of the two lines in both orders, 1.001 and 0.999 mV against the limit, bad input). Loop gain by Tian's method on the extracted netlists (runs not committed): 6.4 to 15.9 dB where the phase reaches -180 degrees without CM, a phase margin of 81 to 88 degrees with it. With the lines quiet the cell's Psat at fast_high reads 13.29 instead of 12.02 dBm at the earlier lshunt of 772 pH, and 13.25 dBm at the final 846 pH, where the long and short power forms agree within 0.07 dB at every corner.
