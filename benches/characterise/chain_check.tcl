@@ -81,9 +81,7 @@ proc chain_check::main {argv} {
     variable corner
     variable grids
     lassign $argv netlists tech jobs
-    if {![string is integer -strict $jobs] || $jobs < 1} {
-        error "jobs must be a count of at least 1, got '$jobs'"
-    }
+    characterise::jobs $jobs
     set root [pwd]
     set standin [standin [read_tech $tech] $corner]
     set corners [characterise::corners [characterise::read_file [file join $root signoff cells.toml]]]

@@ -610,13 +610,17 @@ proc characterise::cases {corners} {
     lappend cases {slow_low 2} {slow_low 4}
 }
 
+proc characterise::jobs {jobs} {
+    if {![string is integer -strict $jobs] || $jobs < 1} {
+        error "jobs must be a count of at least 1, got '$jobs'"
+    }
+}
+
 proc characterise::main {argv} {
     variable passes
     variable grid
     lassign $argv netlists out jobs
-    if {![string is integer -strict $jobs] || $jobs < 1} {
-        error "jobs must be a count of at least 1, got '$jobs'"
-    }
+    jobs $jobs
     set root [pwd]
     set corners [corners [read_file [file join $root signoff cells.toml]]]
     set cases [cases $corners]
