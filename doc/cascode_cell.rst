@@ -64,7 +64,7 @@ The sizes live in ``cells/cascode_cell.params``. The layout script reads them, a
      - shunt RC stabiliser at the base, which takes gain away below and around the band
    * - C3
      - cap_cmim
-     - 9 x 9 um, about 0.12 pF
+     - 7.5 x 7.5 um, about 0.086 pF
      - cascode-base bypass, small on purpose (see below)
    * - R3
      - rsil
@@ -105,15 +105,15 @@ The benches are plain ngspice decks under ``benches/cascode_cell``. The cell tak
 Power bench
 -----------
 
-The collector's load is rload (120 ohm) behind a 10 pF DC block, in parallel with lshunt from the supply, which also feeds the collector its DC current. lshunt resonates the cell's output capacitance at typical as the load-pull measures it, 33.62 fF (Characterisation, section Results), together with the 0.20 fF that the block adds in series with rload:
+The collector's load is rload (120 ohm) behind a 10 pF DC block, in parallel with lshunt from the supply, which also feeds the collector its DC current. lshunt resonates the cell's output capacitance at typical as the load-pull measures it, 32.64 fF (Characterisation, section Results), together with the 0.20 fF that the block adds in series with rload:
 
-   lshunt = 1/(w^2 x 33.82 fF) = 846 pH at 29.75 GHz
+   lshunt = 1/(w^2 x 32.84 fF) = 871 pH at 29.75 GHz
 
 so the collector sees a real 120 ohm at typical. The earlier 1.279 nH resonated no measured Cout and left the collector 95.9 + j48.1 ohm (hand calculation, 120 ohm in parallel with j239 ohm).
 
-An AC run after the sweep reads the cell's output admittance in the bench at the operating point, from a 1 A current into out less the currents into lshunt and the block. It prints cout_ff, Im(Y22)/w, and the load that the collector sees with that capacitance, the bench's load in parallel with it. The bench's tests run it on a linear test circuit with 33.62 fF and 600 ohm at out, which reads 33.62 fF and a load of 120.00 + j0.03 ohm, within the tests' 1 % of 120 ohm. With 0.5 fF more or less at out the load lies 1.10 % or 1.15 % from 120 ohm, and both cases fail. A further test holds lshunt by hand calculation to the Cout at typical in the technology data, within the same 1 %, and an lshunt 1.5 % longer fails it (1.10 %). As a second simulation, the bench with the load-pull's bias stand-in at its typical voltages (0.8998 and 1.6365 V) in place of the chain and without the companion cells reads 33.625 fF at typical against the 33.62 fF of the technology data, and a load of 120.00 + j0.02 ohm (``taskset -c 7 signoff sim signoff/cells.toml power --corner typical -D power_deck=build/power_standin/power.sp`` on a copy of the deck with one step, on the netlists of the sign-off run below). The former 772 pH resonated 36.85 fF, the figure of the former stand-in on the layout before the out stack was widened.
+An AC run after the sweep reads the cell's output admittance in the bench at the operating point, from a 1 A current into out less the currents into lshunt and the block. It prints cout_ff, Im(Y22)/w, and the load that the collector sees with that capacitance, the bench's load in parallel with it. The bench's tests run it on a linear test circuit with 32.64 fF and 600 ohm at out, which must read 32.64 fF and a load within the tests' 1 % of 120 ohm (120.00 + j0.05 ohm by hand calculation). With 0.5 fF more or less at out the load lies 1.08 % or 1.17 % from 120 ohm by the same calculation, and both cases fail. A further test holds lshunt by hand calculation to the Cout at typical in the technology data, within the same 1 %, and an lshunt 1.5 % longer fails it (1.04 %). The loads of the table below agree with the same hand calculation, the bench's load in parallel with the cout_ff it prints, to 0.01 ohm at every corner. As a second simulation on the layout before the strip rows (Current density), with lshunt at 846 pH for the 33.62 fF of that layout's data, the bench with the load-pull's bias stand-in at its typical voltages (0.8998 and 1.6365 V) in place of the chain and without the companion cells reads 33.625 fF at typical against the 33.62 fF of the technology data, and a load of 120.00 + j0.02 ohm (``taskset -c 7 signoff sim signoff/cells.toml power --corner typical -D power_deck=build/power_standin/power.sp`` on a copy of the deck with one step, on the netlists of the sign-off run below). That run was not repeated on the current layout. The former 772 pH resonated 36.85 fF, the figure of the former stand-in on the layout before the out stack was widened.
 
-In the bench itself the bias chain and the three companion cells, whose inputs are terminated, load the cas line and with it the base of the common-base device. At typical the cell reads 33.78 fF there, 0.16 fF above the load-pull's figure, so its collector sees 120.00 - j0.40 ohm at the operating point. The bench keeps the load-pull's figure, which is also the one the tool reads for the driver's shunt spiral. In the driver the four cells are driven together on one cas line, and which figure holds there has not been measured.
+In the bench itself the bias chain and the three companion cells, whose inputs are terminated, load the cas line and with it the base of the common-base device. At typical the cell reads 33.01 fF there, 0.37 fF above the load-pull's figure, so its collector sees 120.00 - j0.94 ohm at the operating point. The bench keeps the load-pull's figure, which is also the one the tool reads for the driver's shunt spiral. In the driver the four cells are driven together on one cas line, and which figure holds there has not been measured.
 
 .. list-table::
    :header-rows: 1
@@ -125,43 +125,43 @@ In the bench itself the bias chain and the three companion cells, whose inputs a
      - Top step out of vss (mA)
      - Top step into bias (mA)
    * - typical
-     - 33.78
-     - 120.00 - j0.40
-     - 19.37
-     - 19.52
+     - 33.01
+     - 120.00 - j0.94
+     - 19.11
+     - 19.26
      - 0.066
    * - typical_low
-     - 34.01
-     - 119.99 - j1.02
+     - 33.24
+     - 119.98 - j1.56
+     - 18.54
      - 18.70
-     - 18.87
-     - 0.066
+     - 0.064
    * - slow_low
-     - 35.73
-     - 119.74 - j5.64
-     - 15.34
-     - 15.59
-     - 0.089
+     - 34.99
+     - 119.68 - j6.25
+     - 15.15
+     - 15.39
+     - 0.090
    * - slow_high
-     - 35.25
-     - 119.84 - j4.36
-     - 16.46
-     - 16.67
+     - 34.51
+     - 119.80 - j4.97
+     - 16.25
+     - 16.45
      - 0.091
    * - fast_low
-     - 32.33
-     - 119.90 + j3.50
-     - 22.89
-     - 22.99
-     - 0.046
+     - 31.52
+     - 119.92 + j3.06
+     - 22.57
+     - 22.66
+     - 0.045
    * - fast_high
-     - 31.96
-     - 119.83 + j4.49
-     - 24.59
-     - 24.64
-     - 0.044
+     - 31.16
+     - 119.87 + j4.04
+     - 24.12
+     - 24.17
+     - 0.045
 
-The figures come from the run ``taskset -c 4-7 signoff run signoff/cells.toml`` on the current layout with CM in the bias chain and lshunt at 846 pH (SIGNOFF PASS, 254 s on four cores). With lshunt at 772 pH the same layout read the same Cout to the digits given, and the loads lay from 118.6 + j13.1 ohm at fast_high to 119.9 + j3.1 ohm at slow_low.
+The figures come from the run ``taskset -c 2-7 signoff run signoff/cells.toml`` on the current layout, with the rows of Via1 on the collector strips and the 7.5 um bypass (Current density), and lshunt at 871 pH (SIGNOFF PASS). On the layout before the strip rows, with lshunt at 846 pH, the cell read 33.78 fF at typical and the top step drew 24.59 mA into out and 24.64 mA out of vss at fast_high.
 
 The sign-off runs the bench in a short form, and ``make power-long`` runs the long form at slow_low. The long form is a copy of the deck with the long form's step and period count, written to ``build/power_long/power.sp`` and run with ``signoff sim signoff/cells.toml power --corner slow_low -D power_deck=build/power_long/power.sp``, where power_deck is the entry of ``[vars]`` that names the bench's deck. It is not part of ``signoff run``.
 
@@ -229,9 +229,9 @@ The period count was chosen at slow_low, where the psat row binds, to hold Psat 
      - 16.16
      - 41
 
-The short form reads Psat 0.042 dB above the long form and peak PAE 0.05 points below it. Twenty periods come close to the limit, 0.087 dB above the long form, and fifteen pass it at 0.138 dB, so the short form keeps 25. Shorter steps read Psat high with a higher supply current in the compressed steps. The top step draws 33.0 mW in the long form, 33.7 mW with 25 periods and 35.5 mW with 15. The long form's figures are from ``signoff sim signoff/cells.toml power -D power_deck=build/power_long/power.sp`` at every corner (the deck that ``make power-long`` writes), those of 25 periods from the slow_low run of ``taskset -c 2-5 signoff run signoff/cells.toml``, and those of 20 and 15 periods from the same deck with the period count changed (``signoff sim`` at slow_low), all on the current layout with lshunt at 772 pH. The period counts were not compared again at 846 pH. Before CM the short form read 0.050 dB above the long form and twenty periods 0.098 dB.
+The short form reads Psat 0.042 dB above the long form and peak PAE 0.05 points below it. Twenty periods come close to the limit, 0.087 dB above the long form, and fifteen pass it at 0.138 dB, so the short form keeps 25. Shorter steps read Psat high with a higher supply current in the compressed steps. The top step draws 33.0 mW in the long form, 33.7 mW with 25 periods and 35.5 mW with 15. The long form's figures are from ``signoff sim signoff/cells.toml power -D power_deck=build/power_long/power.sp`` at every corner (the deck that ``make power-long`` writes), those of 25 periods from the slow_low run of ``taskset -c 2-5 signoff run signoff/cells.toml``, and those of 20 and 15 periods from the same deck with the period count changed (``signoff sim`` at slow_low), all on the layout before the strip rows with lshunt at 772 pH. The period counts were not compared again at 846 or 871 pH; the short and long forms themselves were (below). Before CM the short form read 0.050 dB above the long form and twenty periods 0.098 dB.
 
-Before CM the bias and cas lines of the bench oscillated at about 1.1 to 1.7 GHz, at every corner with -20 dBm of drive and at typical also without drive, and the figures of fast_high depended on where the oscillation fell in each step (12.60 dBm and 29.0 % in the long form against 12.02 dBm and 32.7 % in the short form). With CM the lines are quiet. With lshunt at 846 pH the two forms agree at every corner within 0.07 dB in Psat and 0.17 points in peak PAE (table below), against 0.09 dB and 0.13 points at 772 pH. The short form's figures are those of ``taskset -c 4-7 signoff run signoff/cells.toml`` and the long form's those of ``taskset -c 4-6 signoff sim signoff/cells.toml power -D power_deck=build/power_long/power.sp`` at every corner (330 s with three at once). In the long form the top step draws 24.61 mA into out and 24.67 mA out of vss at fast_high and 23.81 and 23.90 mA at fast_low.
+Before CM the bias and cas lines of the bench oscillated at about 1.1 to 1.7 GHz, at every corner with -20 dBm of drive and at typical also without drive, and the figures of fast_high depended on where the oscillation fell in each step (12.60 dBm and 29.0 % in the long form against 12.02 dBm and 32.7 % in the short form). With CM the lines are quiet. On the current layout with lshunt at 871 pH the two forms agree at every corner within 0.07 dB in Psat and 0.21 points in peak PAE (table below), and at slow_low, where the psat row binds, within 0.035 dB and 0.04 points. On the layout before the strip rows, at 846 pH, they agreed within 0.07 dB and 0.17 points, and at 772 pH within 0.09 dB and 0.13 points. The short form's figures are those of ``taskset -c 2-7 signoff run signoff/cells.toml`` and the long form's those of ``taskset -c 2-7 signoff sim signoff/cells.toml power -D power_deck=build/power_long/power.sp`` at every corner (203 s with six at once). In the long form the top step draws 24.14 mA into out and 24.20 mA out of vss at fast_high and 23.58 and 23.66 mA at fast_low.
 
 .. list-table::
    :header-rows: 1
@@ -242,49 +242,51 @@ Before CM the bias and cas lines of the bench oscillated at about 1.1 to 1.7 GHz
      - Peak PAE, short (%)
      - Peak PAE, long (%)
    * - typical
-     - 11.94
-     - 11.94
-     - 32.64
-     - 32.65
+     - 11.91
+     - 11.91
+     - 32.87
+     - 32.88
    * - typical_low
+     - 11.25
      - 11.26
-     - 11.28
-     - 32.25
-     - 32.22
+     - 32.53
+     - 32.48
    * - slow_low
-     - 10.53
-     - 10.49
-     - 30.12
-     - 30.17
+     - 10.50
+     - 10.47
+     - 30.30
+     - 30.34
    * - slow_high
-     - 11.63
-     - 11.57
-     - 30.02
-     - 30.02
+     - 11.59
+     - 11.53
+     - 30.04
+     - 30.04
    * - fast_low
      - 11.89
      - 11.91
-     - 33.87
-     - 33.70
+     - 34.25
+     - 34.05
    * - fast_high
-     - 13.25
-     - 13.26
-     - 35.13
-     - 35.09
+     - 13.23
+     - 13.23
+     - 35.42
+     - 35.37
 
 Stability
 ---------
 
-The extracted netlist holds no inductance, but the loop from the cascode base through R3 and C3 to the ring and back through Q1's emitter has some 10 to 15 pH by a hand estimate (the drawn loop encloses about 20 x 7 um). That inductance resonates with C3, and above the resonance the cascode base looks inductive and the common-base device shows negative resistance. With a 0.6 pF bypass an earlier sizing fell to mu = 0.79 near 100 GHz at fast_low with 15 pH, although its schematic gave 1.03 (second review, case 3, in the design review). A 0.12 pF bypass puts the resonance near 120 GHz by hand calculation, above the band of the stability rows. The cost is a cascode base that swings a little with the output, which lifts the common-emitter Vce peak to about 1.4 V at the fast corners. A larger rsil lowers mu here rather than raising it, so R3 is kept at about 1.3 ohm. The inductance of Q1's emitter strap raises mu and is left out of the loop bench, which makes the bench the harder case.
+The extracted netlist holds no inductance, but the loop from the cascode base through R3 and C3 to the ring and back through Q1's emitter has some 10 to 15 pH by a hand estimate (the drawn loop encloses about 20 x 7 um). That inductance resonates with C3, and above the resonance the cascode base looks inductive and the common-base device shows negative resistance. With a 0.6 pF bypass an earlier sizing fell to mu = 0.79 near 100 GHz at fast_low with 15 pH, although its schematic gave 1.03 (second review, case 3, in the design review). The bypass is 7.5 x 7.5 um, about 86 fF (the kit's 1.5 fF/um2 and 0.04 fF/um of edge), which puts the resonance near 140 GHz by hand calculation, above the band of the stability rows. It was 9 um (0.12 pF, near 117 GHz) until the out path took Metal2 over the Q2 collector strip (Current density), whose 1.6 fF more from out to mid cost mu with the loop about 0.014 at fast_low. The cost is a cascode base that swings a little with the output, which lifts the common-emitter Vce peak to 1.25 V at fast_low (1.17 V with the 9 um bypass). A larger rsil lowers mu here rather than raising it, so R3 is kept at about 1.3 ohm. The inductance of Q1's emitter strap raises mu and is left out of the loop bench, which makes the bench the harder case.
 
-Wiring capacitance matters as much. The first layout put 5.4 fF between out and mid, across the common-base device, and the extracted cell with 15 pH in the loop gave mu = 0.935 at fast_low (``signoff run signoff/cells.toml`` on that layout, with a 0.15 pF bypass and a 50 ohm input stabiliser). The output is now routed on the far side of Q2 with a grounded Metal2 shield over its collector strip, which leaves about 1 fF in the extraction of that run, most of it inside the npn13G2 cell. The layout with its wiring sized for current (see Current density) keeps 0.98 fF.
+Above the band of the stability rows the cell is not unconditionally stable. The loop bench's deck swept to 200 GHz (a probe on the netlists of the sign-off run, not a row) gives mu = 0.908 at 149 GHz at fast_low and 0.949 at 140 GHz at typical with the 15 pH loop, and 0.986 near 200 GHz at fast_low without it. The layout before the strip rows gave 0.927 at 186 GHz at fast_low with the loop. The rows of the specification end at 100 GHz, so nothing fails, but the driver's terminations above 100 GHz decide whether the cell can oscillate there.
+
+Wiring capacitance matters as much. The first layout put 5.4 fF between out and mid, across the common-base device, and the extracted cell with 15 pH in the loop gave mu = 0.935 at fast_low (``signoff run signoff/cells.toml`` on that layout, with a 0.15 pF bypass and a 50 ohm input stabiliser). The output was then routed on the far side of Q2 with a grounded Metal2 shield over its collector strip, which left about 1 fF in the extraction of that run, most of it inside the npn13G2 cell, and 0.98 fF once the wiring was sized for current. The shield has given way to a row of Via1 on the collector strip under out Metal2 (Current density), with 2.58 fF, and the smaller bypass keeps mu.
 
 Current density
 ---------------
 
 Under drive the average current of the cell rises well above its 9 mA quiescent current, so every wire and via on the DC paths is sized for the average current at the top of the power sweep (+6 dBm). The ratings are those of the SG13G2 Process Specification, section 2.15 (Maximum Current Densities), for 11 years at 105 C: Metal1 1 mA/um, Metal2 to Metal5 2 mA/um, TopMetal1 15 mA/um, TopMetal2 16 mA/um, 0.4 mA per Via1 to Via4, 1.4 mA per TopVia1 and 10 mA per TopVia2. The contacts, vias and straps inside the npn13G2 and rppd cells are the PCell's own and are not resized.
 
-The currents below are the power bench's figures on the extracted netlist with the bias stand-in, from the run ``make test`` (``signoff run signoff/cells.toml``) before the bias chain was built. The mid link carries the vss return less the bias current. On the chain the top step at fast_high draws less into out and vss but more into bias: 21.79 mA into out, 21.82 mA out of vss and 0.094 mA into bias on the layout below (``signoff sim signoff/cells.toml power --corner fast_high``), against 21.70, 21.74 and 0.094 mA on the layout before the out stack was widened. With the resonated load of the power bench (Power bench) the top step draws 20.42 mA into out and 20.36 mA out of vss at fast_high and 22.81 and 22.87 mA at fast_low in the short form (run ``taskset -c 5 make signoff-cells``), and 21.02 and 21.10 mA at fast_high and 23.01 and 23.07 mA at fast_low in the long form. These runs held the oscillation of the bias lines (Power bench). With CM in the chain the top step draws 24.60 mA into out and 24.65 mA out of vss at fast_high and 22.92 and 23.03 mA at fast_low in the short form (``taskset -c 2-5 signoff run signoff/cells.toml``), and 24.36, 24.43, 23.67 and 23.77 mA in the long form. With lshunt at 846 pH the short form draws 24.59 mA into out and 24.64 mA out of vss at fast_high and 22.89 and 22.99 mA at fast_low (``taskset -c 4-7 signoff run signoff/cells.toml``, figures of every corner in Power bench). ``make vias`` checks out and vss at 24.7 mA, the short form's fast_high figures rounded up, which lie within the 28 mA for which both paths are sized, apart from Metal1 at the Q2 collector (see below).
+The currents below are the power bench's figures on the extracted netlist with the bias stand-in, from the run ``make test`` (``signoff run signoff/cells.toml``) before the bias chain was built. The mid link carries the vss return less the bias current. On the chain the top step at fast_high draws less into out and vss but more into bias: 21.79 mA into out, 21.82 mA out of vss and 0.094 mA into bias on the layout below (``signoff sim signoff/cells.toml power --corner fast_high``), against 21.70, 21.74 and 0.094 mA on the layout before the out stack was widened. With the resonated load of the power bench (Power bench) the top step draws 20.42 mA into out and 20.36 mA out of vss at fast_high and 22.81 and 22.87 mA at fast_low in the short form (run ``taskset -c 5 make signoff-cells``), and 21.02 and 21.10 mA at fast_high and 23.01 and 23.07 mA at fast_low in the long form. These runs held the oscillation of the bias lines (Power bench). With CM in the chain the top step draws 24.60 mA into out and 24.65 mA out of vss at fast_high and 22.92 and 23.03 mA at fast_low in the short form (``taskset -c 2-5 signoff run signoff/cells.toml``), and 24.36, 24.43, 23.67 and 23.77 mA in the long form. With lshunt at 846 pH the short form drew 24.59 mA into out and 24.64 mA out of vss at fast_high and 22.89 and 22.99 mA at fast_low (``taskset -c 4-7 signoff run signoff/cells.toml``). On the current layout with the strip rows and lshunt at 871 pH it draws 24.12, 24.17, 22.57 and 22.66 mA (``taskset -c 2-7 signoff run signoff/cells.toml``, figures of every corner in Power bench). ``make vias`` checks out and vss at 24.7 mA, the fast_high figures of the layout before the strip rows rounded up, which stay above the current ones, which lie within the 28 mA for which both paths are sized.
 
 .. list-table::
    :header-rows: 1
@@ -318,7 +320,7 @@ The currents below are the power bench's figures on the extracted netlist with t
      - 23.64
      - 0.048
 
-The out and vss paths are sized to hold 28 mA, about 18 % above the fast_high figures, so that a moderate rise of the top-step current needs no new layout. Metal1 at the Q2 collector is the exception and falls short (see below). The bias line is sized for 0.1 mA. The check below holds out and vss to the fast_high figures on the chain with CM and bias to that of the chain, each rounded up (``out_current_ma``, ``vss_current_ma`` and ``bias_current_ma`` in the Makefile).
+The out and vss paths are sized to hold 28 mA, about 18 % above the fast_high figures, so that a moderate rise of the top-step current needs no new layout. The bias line is sized for 0.1 mA. The check below holds out and vss to the fast_high figures on the chain with CM and bias to that of the chain, each rounded up (``out_current_ma``, ``vss_current_ma`` and ``bias_current_ma`` in the Makefile).
 
 .. list-table::
    :header-rows: 1
@@ -329,14 +331,14 @@ The out and vss paths are sized to hold 28 mA, about 18 % above the fast_high fi
      - Rating (mA)
      - Current (mA)
    * - out
-     - Metal1, across the Q2 collector strip's top edge
-     - 14.8 um
-     - 14.8
+     - Metal1, across the Q2 collector strip's top edge, and the row of Via1 wholly on the strip
+     - 14.8 um and 36
+     - 29.2
      - 23.6
    * - out
-     - Via1, across the whole Metal1 sheet
-     - 120
-     - 48.0
+     - Via1, the row on the strip and the row along the top of the Metal1 sheet
+     - 36 and 36
+     - 28.8
      - 23.6
    * - out
      - Via2, Via3, Via4
@@ -359,14 +361,14 @@ The out and vss paths are sized to hold 28 mA, about 18 % above the fast_high fi
      - 32.0
      - 23.6
    * - mid
-     - Metal1, across the Q1 collector strip's top edge
-     - 14.8 um
-     - 14.8
+     - Metal1, across the Q1 collector strip's top edge, and the row of Via1 wholly on the strip
+     - 14.8 um and 36
+     - 29.2
      - 23.6
    * - mid
-     - Via1 on the Q1 collector sheet
-     - 150
-     - 60.0
+     - Via1, the row on the strip and the row along the top of the Metal1 sheet
+     - 36 and 36
+     - 28.8
      - 23.6
    * - mid
      - Metal2 plate
@@ -404,11 +406,15 @@ The out and vss paths are sized to hold 28 mA, about 18 % above the fast_high fi
      - 0.46
      - 0.094
 
-The out, vss and bias rows are the check's figures, and the b row is a drawn width. The check follows a net from its label to one kind of terminal, so the mid rows come from a copy of it that runs from Q1's collector to Q2's emitter and is not committed. Metal2 to Metal5 and TopMetal1 of the out path carry the current up through stacked cuts, so no cross-section of any one of them carries all of it.
+The out, vss and bias rows are the check's figures, and the b row is a drawn width. The check follows a net from its label to one kind of terminal and fails on a label that lies on a terminal, as mid's does, so the mid rows are counted from the drawing: the same rows of Via1 and the same 14.8 um strip as on the out path. Metal2 to Metal5 and TopMetal1 of the out path carry the current up through stacked cuts, so no cross-section of any one of them carries all of it.
 
-The out stack stands over the middle of the Q2 collector and carries the current upward, not along its levels. Metal1 and Metal2 with Via1 span the whole 14.8 um of the sheet, 1.3 um above the collector strip, and Metal2 to Metal5 stand on them in a stack of 9.1 x 1.75 um. A narrower Via1 array would gather the current inside the sheet, and the cross-section round it would then be narrower than the strip's edge (10.3 um round the 7.6 um array of the earlier layout). The TopMetal pad is 10.2 x 2.1 um. The stack is lifted above the strip because out capacitance to the grounded shield and lid over mid costs mu. A stack along the whole collector, level with the shield, gave 18.7 fF from out to vss and mu = 1.012 with the 15 pH loop, where the earlier layout gave 14.4 fF and 1.0195, and the 12.9 fF of the quiescent sizing gave 1.024 (``signoff run signoff/cells.toml`` on each layout). The wider stack and pad raise Magic's wiring capacitance from out to vss from 11.0 to 11.8 fF and leave out to mid at 0.98 fF (the coupling capacitors between the two nets summed in the netlist of ``signoff run signoff/cells.toml --only drc,lvs,pex``). With the chain, the least mu falls from 1.0454 to 1.0434 and the least mu with the loop from 1.0197 to 1.0180, both at fast_low (``signoff sim signoff/cells.toml sp`` and ``loop`` at every corner, on each layout).
+The out stack stands over the middle of the Q2 collector and carries the current upward, not along its levels. The Metal1 sheet spans the whole 14.8 um of the collector, from the strip up to the rail, and Metal2 to Metal5 stand on it in a stack of 9.1 x 1.75 um, lifted 1.1 um above the strip. The TopMetal pad is 10.2 x 2.1 um.
 
-Metal1 from the Q2 collector strip is short of the current. The collector contacts lie in the lower half of the strip, and the vss shield sits on Metal2 over it, so no Via1 can be placed on the strip, and the whole collector current crosses the strip's 14.8 um top edge in Metal1. That edge is rated 14.8 mA against 23.6 mA at fast_high and 19.0 mA at typical. A Metal1 path round the strip's ends adds at most 0.9 um. Via1 on the strip would need the shield removed, which puts out Metal2 within 0.5 um of the Q2 emitter strap (mid). A trial drawing with a row of 36 Via1 along the top of the strip under Metal2 islands, and without the shield, gave 2.47 fF from out to mid and mu = 1.0002 with the loop at fast_low (``signoff run signoff/cells.toml --only drc,lvs,pex`` and ``signoff sim signoff/cells.toml loop --corner fast_low`` on that drawing, whose DRC was not clean), so it was not kept. The mid link is short in the same place at the Q1 collector. Its lowest row of Via1 stands across the strip's top edge, above the collector contacts, so it does not relieve Metal1 there. No shield is needed at Q1, so a row of Via1 wholly on the strip, over the contacts, could take part of the current, provided the sheet above holds few enough cuts that the ohmic share of Metal1 stays within its rating.
+The collector contacts lie in the lower half of the 0.44 um strip, so a Metal1 sheet alone carries the whole current across the strip's 14.8 um top edge, rated 14.8 mA. The strip therefore takes a row of 36 Via1 of its own, 0.06 um below its top edge at the single-row space of 0.22 um, under a Metal2 plate that runs from the row up to the rail. The row feeds the contacts from above, so the current splits between two paths that meet on the strip: Metal2 and the strip row (36 cuts, 14.4 mA), and a row of 36 Via1 along the top of the sheet, at the rail, with Metal1 down to the strip's edge (14.8 mA). Together they hold 29.2 mA, and the check finds 28.8 mA in the two rows of Via1 and in Via2 to Via4 (Width check).
+
+The check takes the most favourable division of the current; the ohmic one is a hand figure, with Magic's sheet and cut resistances of the kit (Via1 9 ohm a cut, Metal1 0.110 and Metal2 0.088 ohm a square). The strip row path is 9/36 = 0.250 ohm of cuts plus about 1.5 um of Metal2 from the rail's lowest cuts down to the row, 0.009 ohm. The sheet path is 0.250 ohm of cuts plus 2.8 um of Metal1 from the sheet's row down to the strip, 0.021 ohm. At 24.7 mA the strip row takes 24.7 x 0.271 / 0.530 = 12.6 mA (88 % of 14.4 mA) and Metal1 across the edge 12.1 mA (82 % of 14.8 mA). The sheet holds only the one row of Via1 on purpose: with Via1 over the whole sheet, as on the earlier layout, its path falls to about 0.07 ohm and Metal1 would take some 79 % of the current, 19.4 mA, over its rating although the check passes. The mid link has the same two rows at the Q1 collector, under the mid plate of Metal2, and the same division.
+
+Without the shield the out Metal2 over the strip stands 0.44 um from the Q2 emitter strap (mid), and Magic's coupling from out to mid rises from 0.98 to 2.58 fF, while out to vss falls from 11.8 to 10.7 fF (the coupling capacitors between the nets summed in the netlist of ``signoff run signoff/cells.toml --only drc,lvs,pex`` on each layout). The Metal3 lid over mid stays, tied to the plane. With the 9 um bypass that coupling cut mu with the 15 pH loop at fast_low from 1.018 to 1.0038 (``signoff sim signoff/cells.toml loop --corner fast_low``), and the loop is what the bypass sets (Stability): a 7.5 um bypass brings it back to 1.022. An earlier trial with the row under Metal2 islands gave 2.47 fF and mu = 1.0002 on the 9 um bypass and was not kept.
 
 Width check
 ~~~~~~~~~~~
@@ -438,9 +444,9 @@ On the built cell it reports the following (``make vias`` at the currents of the
      - Result
    * - out
      - 24.7
-     - Metal1, 14.80 um across the Q2 collector strip's top edge
-     - 14.80
-     - FAIL
+     - Via1, the 36 cuts on the Q2 collector strip and the 36 along the top of the Metal1 sheet
+     - 28.80
+     - PASS
    * - vss (``end=shape``)
      - 24.7
      - Metal2 round the Q1 emitter strap, 16.55 um, and 90 Via2 on the strap
@@ -452,7 +458,7 @@ On the built cell it reports the following (``make vias`` at the currents of the
      - 0.46
      - PASS
 
-On the vss path either part of the weakest place holds the current alone (33.1 mA in Metal2 and 36.0 mA in Via2), so the division between them does not matter. Apart from Metal1, the weakest place of the out path is Via2 to Via4 with 28.8 mA (the check with Metal1 taken as unbounded, in a copy that is not committed). On the earlier layout the same check finds Metal1 at 10.29 mA round the Via1 array and, apart from Metal1, Via1 to Via4 at 24.0 mA. The out path fails until its Metal1 is fixed, and the case ``vias-cell-design`` stays as a listed miss.
+On the vss path either part of the weakest place holds the current alone (33.1 mA in Metal2 and 36.0 mA in Via2), so the division between them does not matter. On the out path Via2 to Via4 hold the same 28.8 mA (72 cuts each), and Metal1 is reported ``bypassed``, because the strip row reaches the terminal from Metal2. A copy of the cell without the strip row (the test ``vias-cell-strip-edge``) fails at Metal1, 14.80 um across the strip's top edge, as the layout before the row did. On the earlier layout with Via1 over a narrower array the same check found Metal1 at 10.29 mA round the array.
 
 Current spread
 --------------
@@ -527,7 +533,7 @@ The bias chain takes the second and third measures, with a reference of two unit
 Results
 -------
 
-Extracted RC netlists of the final layout and of the bias chain with CM (Bias chain, section Stability), from the run ``taskset -c 4-7 signoff run signoff/cells.toml`` (SIGNOFF PASS) with the power bench's short form and lshunt at 846 pH. With lshunt at 772 pH, in the run ``taskset -c 2-5 signoff run signoff/cells.toml``, Psat read 12.0, 11.3, 10.6, 11.7, 11.9 and 13.3 dBm, peak PAE 32.8, 32.5, 30.4, 30.2, 34.1 and 35.3 % and the CB Vcb peak 3.01, 2.70, 2.42, 2.96, 3.03 and 3.69 V in the order of the table. Ic, CE Vce, mu and S21 are the same to the digits given, and gain and the CE Vce peak moved by at most 0.1 dB and 0.02 V. Before CM, in the run ``taskset -c 5 make signoff-cells``, the bias and cas lines oscillated in the power bench, and Psat read 11.8, 11.3, 10.6, 11.1, 11.9 and 12.0 dBm and peak PAE 32.5, 32.6, 30.4, 26.9, 34.1 and 32.7 %. With the earlier load and the long form, ``signoff run signoff/cells.toml`` on the same layout gave Psat 10.24 dBm, peak PAE 28.2 % and gain 14.5 dB at slow_low, and the CB Vcb peak was at most 3.40 V (fast_high). Gain is the power bench's transducer gain at -20 dBm with the matched source; S21 is into 50 ohm.
+Extracted RC netlists of the final layout, with the rows of Via1 on the collector strips and the 7.5 um bypass (Current density), and of the bias chain with CM (Bias chain, section Stability), from the run ``taskset -c 2-7 signoff run signoff/cells.toml`` (SIGNOFF PASS) with the power bench's short form and lshunt at 871 pH. On the layout before the strip rows, with the 9 um bypass and lshunt at 846 pH (``taskset -c 4-7 signoff run signoff/cells.toml``), mu read 1.043 to 1.075, mu with the loop 1.018 to 1.028, Psat 10.53 dBm and peak PAE 30.1 % at slow_low and the CE Vce peak at most 1.17 V. With lshunt at 772 pH, in the run ``taskset -c 2-5 signoff run signoff/cells.toml``, Psat read 12.0, 11.3, 10.6, 11.7, 11.9 and 13.3 dBm, peak PAE 32.8, 32.5, 30.4, 30.2, 34.1 and 35.3 % and the CB Vcb peak 3.01, 2.70, 2.42, 2.96, 3.03 and 3.69 V in the order of the table. Before CM, in the run ``taskset -c 5 make signoff-cells``, the bias and cas lines oscillated in the power bench, and Psat read 11.8, 11.3, 10.6, 11.1, 11.9 and 12.0 dBm and peak PAE 32.5, 32.6, 30.4, 26.9, 34.1 and 32.7 %. Gain is the power bench's transducer gain at -20 dBm with the matched source; S21 is into 50 ohm.
 
 .. list-table::
    :header-rows: 1
@@ -546,69 +552,69 @@ Extracted RC netlists of the final layout and of the bias chain with CM (Bias ch
    * - typical
      - 8.94
      - 0.76
-     - 1.055
-     - 1.018
+     - 1.045
+     - 1.030
      - 11.9
-     - 15.8
+     - 15.9
      - 11.9
-     - 32.6
-     - 1.10
-     - 2.96
+     - 32.9
+     - 1.15
+     - 2.93
    * - typical_low
      - 8.55
      - 0.76
-     - 1.055
-     - 1.019
+     - 1.045
+     - 1.030
      - 11.8
      - 15.7
-     - 11.3
-     - 32.3
-     - 1.11
-     - 2.66
+     - 11.2
+     - 32.5
+     - 1.16
+     - 2.63
    * - slow_low
      - 8.27
      - 0.75
-     - 1.075
-     - 1.028
+     - 1.065
+     - 1.046
      - 10.7
      - 14.7
      - 10.5
-     - 30.1
-     - 1.06
-     - 2.38
+     - 30.3
+     - 1.10
+     - 2.35
    * - slow_high
      - 8.94
      - 0.76
-     - 1.075
-     - 1.027
+     - 1.065
+     - 1.045
      - 10.9
      - 14.9
      - 11.6
      - 30.0
-     - 1.08
-     - 2.92
+     - 1.10
+     - 2.89
    * - fast_low
      - 8.79
      - 0.76
-     - 1.043
-     - 1.018
-     - 12.9
-     - 16.7
+     - 1.034
+     - 1.022
+     - 13.0
+     - 16.8
      - 11.9
-     - 33.9
-     - 1.17
-     - 2.99
+     - 34.3
+     - 1.25
+     - 2.95
    * - fast_high
      - 9.25
      - 0.78
-     - 1.046
-     - 1.020
+     - 1.037
+     - 1.025
      - 13.1
      - 16.9
-     - 13.3
-     - 35.1
-     - 1.16
-     - 3.63
+     - 13.2
+     - 35.4
+     - 1.23
+     - 3.58
 
 On the stand-in (an ideal 1.7 V cas source through 200 ohm and an ideal beta helper) the same cell gave mu from 1.059 to 1.090, mu with the loop from 1.0195 to 1.026 and Psat of 10.2 dBm at slow_low. The chain's lower cas lowers the common-emitter Vce and its peak (1.41 V at fast_low on the stand-in), and mu with the loop comes out a little higher on the chain.
 

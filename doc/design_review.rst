@@ -111,8 +111,8 @@ These cases came from runs on the signed-off cell, not from a reading of the pla
    * - 2
      - Collector current at full drive. The average supply current of one cell rises from 9 mA to 23.6 mA at the top of the power sweep at fast_high (power bench, step 13, pdc = 61.4 mW at 2.6 V), while one TopVia2 on the out path is rated 10 mA. Four cells put about 95 mA through the output shunt spiral and the VCC feed. signoff checks no current density.
      - high
-     - The power bench prints the average out, vss and bias currents of the top step, and every via and wire on the cell's DC paths (out, mid, the vss return and the bias line) is sized from the current densities of the SG13G2 Process Specification, section 2.15, for 23.7 mA. The out path now has 60 cuts of each of Via1 to Via4, 18 TopVia1 and 4 TopVia2 (at least 24.0 mA a level). One place is still short: Metal1 from the Q2 collector strip is 14.8 um across, rated 14.8 mA, because the grounded Metal2 shield over the strip, which keeps out away from mid, leaves no room for Via1 there. The larger out stack costs mu with the 15 pH loop 1.024 to 1.0195. The spiral cell and the driver's VCC feed carry the rule for 95 mA in the row viocomb:cells:spiral.
-     - Own layout check ``make vias`` and its tests in tests/vias.test, run by ``make test``: the width of every metal level and the cuts of the out, vss and bias paths against their top-of-sweep currents. Out holds 28.8 mA at its weakest cut level (Via2 to Via4), vss 69.1 mA and bias 0.46 mA for 0.1 mA. Miss: Metal1 at the Q2 collector strip, 14.80 mA against 24.7 mA, the listed miss vias-cell-design and the open row viocomb:cells:current_density (the repairs after the review of the spiral, bias chain, equations and classifier, case 3).
+     - The power bench prints the average out, vss and bias currents of the top step, and every via and wire on the cell's DC paths (out, mid, the vss return and the bias line) is sized from the current densities of the SG13G2 Process Specification, section 2.15, for 23.7 mA. The out path now has 60 cuts of each of Via1 to Via4, 18 TopVia1 and 4 TopVia2 (at least 24.0 mA a level). Metal1 from the Q2 collector strip, 14.8 um across and rated 14.8 mA, now shares the current with a row of 36 Via1 on the strip itself (see the repairs below, case 3). The larger out stack costs mu with the 15 pH loop 1.024 to 1.0195. The spiral cell and the driver's VCC feed carry the rule for 95 mA in the row viocomb:cells:spiral.
+     - Own layout check ``make vias`` and its tests in tests/vias.test, run by ``make test``: the width of every metal level and the cuts of the out, vss and bias paths against their top-of-sweep currents. Out holds 28.8 mA at its weakest place (the two rows of Via1, and Via2 to Via4), vss 69.1 mA and bias 0.46 mA for 0.1 mA.
 
 Review of the plan's changes before the driver
 ----------------------------------------------
@@ -181,8 +181,8 @@ These cases came from runs of the project's own code and benches on the landed s
    * - 3
      - Metal1 on the cell's out path. Metal1 off the Q2 collector strip is rated 14.8 mA against 23.6 mA at the top of the power sweep, and no test checked it.
      - medium
-     - The out stack was widened (Via1 across the whole collector sheet, a 9.1 um Via1 to Via4 rail, a 10.2 um pad), and ``make vias`` measures the narrowest cross-section of every metal level and the cuts of the out, vss and bias paths. The Metal1 edge of the collector strip itself cannot be widened while the grounded Metal2 shield keeps Via1 off the strip; a trial without the shield raised out-to-mid from 0.98 to 2.47 fF and cut mu_loop to 1.0002 at fast_low.
-     - tests/vias.test on the built cell: vias-cell-out-levels (every level of out but Metal1 holds 24.7 mA, the weakest Via2 to Via4 at 28.8 mA), vias-cell-vss and vias-cell-bias, a current just past the weakest place of each path, and drawn cases of necks, terminal edges and bad input. Miss: vias-cell-design, the out path's Metal1 at 14.80 mA (10.29 mA on the earlier layout) against 24.7 mA, listed in tests/misses.txt and in the open row viocomb:cells:current_density. A probe with a copy of the check found the mid link's Metal1 at the Q1 collector strip at 14.8 mA as well; no test holds it yet.
+     - The out stack was widened (a 9.1 um Via1 to Via4 rail, a 10.2 um pad), and ``make vias`` measures the narrowest cross-section of every metal level and the cuts of the out, vss and bias paths. The grounded Metal2 shield over the Q2 collector strip gave way to a row of 36 Via1 wholly on the strip under out Metal2, and the Metal1 sheet above the strip takes one row of 36 Via1 at the rail, so the two paths share the current about evenly by hand calculation (12.6 mA in the strip row, 12.1 mA in Metal1 across the strip's edge, at 24.7 mA). The Q1 collector (mid) has the same two rows. Out to mid rose from 0.98 to 2.58 fF, which cut mu with the loop to 1.0038 at fast_low on the 9 um bypass; a 7.5 um bypass brings it to 1.022 (1.018 before), and the CE Vce peak rises from 1.17 to 1.25 V.
+     - tests/vias.test on the built cell: vias-cell-design (out holds 24.7 mA, weakest 28.8 mA in the two rows of Via1 and in Via2 to Via4), vias-cell-out-levels, vias-cell-vss, vias-cell-bias, a current just past the weakest place of each path, vias-cell-strip-edge (a copy without the strip row fails with Metal1 at 14.80 um), and drawn cases of necks, terminal edges and bad input. ``make vias`` is part of ``make test`` again. The ohmic division is a hand figure in the cascode cell's description (section Current density), because the check takes the most favourable one; the mid rows are counted from the drawing, because the check cannot start on a label that lies on a terminal. Rows mu_loop and vce_peak of signoff/cells.toml hold the cost: 1.022 and 1.25 V at fast_low (``taskset -c 2-7 signoff run signoff/cells.toml``, SIGNOFF PASS).
    * - 4
      - The cell's power bench load. Its 1.279 nH shunt did not resonate the measured Cout, so the collector saw about 96 + j48 ohm, not the 120 ohm its comment claimed.
      - low

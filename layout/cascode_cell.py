@@ -26,8 +26,13 @@ C4_CLEAR = 0.6
 IN_WIDTH = 4.0
 TM1_SPACE = 1.64
 M2_WIDE_SPACE = 0.24
+# strip row: Via1 edge below the strip's top edge, cut space in one row
+ROW_EDGE = 0.06
+LID_OVER = 0.2
 # mim to mim, so that the top plates keep TM1.b and the bottom plates M5.f
 PLATE_GAP = TM1_SPACE + 0.2
+
+SINGLE_SPACE = {'V1': 0.22}
 
 LAYERS = {'Activ': (1, 0), 'pSD': (14, 0), 'MIM': (36, 0)}
 
@@ -83,6 +88,30 @@ def contacts(cell, trans):
 def npn_parts(cell, trans):
     strips = sorted(contacts(cell, trans), key=lambda box: box.bottom)
     return strips[0], strips[-1], layer_box(cell, 'M2', trans)
+
+
+# one row of cuts at the single-row space, centred in the box
+def via_row(cut, x1, y1, x2, y2):
+    size, space, margin = CUT_RULES[cut]
+    pitch = size + SINGLE_SPACE[cut]
+    count = int(math.floor((x2 - x1 - 2 * margin - size) / pitch + 1e-6)) + 1
+    start = snap((x1 + x2 - (count - 1) * pitch - size) / 2)
+    y = snap((y1 + y2 - size) / 2)
+    for k in range(count):
+        x = snap(start + k * pitch)
+        rect(cut, x, y, x + size, y + size)
+
+
+# the Metal2 of a row of Via1 along the top of a collector strip
+def strip_row(strip):
+    return (strip.left, strip.top - ROW_EDGE - CUT_RULES['V1'][0] - 0.005,
+            strip.right, strip.top - ROW_EDGE + 0.005)
+
+
+# one row of Via1 along the top of a Metal1 sheet, as many cuts as a strip row, so that the
+# sheet's path through Metal1 and the strip row's path share the current about evenly
+def sheet_row(sheet):
+    return (sheet[0], sheet[3] - 2 * CUT_RULES['V1'][2] - CUT_RULES['V1'][0], sheet[2], sheet[3])
 
 
 def overlaps(low1, high1, low2, high2):
@@ -162,32 +191,29 @@ mid_left = min(q1_strap.left, q2_strap.left)
 mid_right = max(q1_strap.right, q2_strap.right)
 mid_sheet = (q1_collector.left, q1_collector.bottom, q1_collector.right, q1_collector.top + MID_SHEET)
 rect('M1', *mid_sheet)
-vias('V1', *mid_sheet)
+via_row('V1', *strip_row(q1_collector))
+via_row('V1', *sheet_row(mid_sheet))
 rect('M2', mid_left, q1_collector.bottom + 0.01, mid_right, q2_strap.bottom + 0.2)
 label('M2', 'mid', mid_left + 0.6, (q1_y + q2_y) / 2)
 
-# out: q2 collector widened on Metal1, the via stack lifted clear of the mid shield and lid
-# Metal1 is the weak link of this path: the shield leaves no room for Via1 on the collector strip,
-# so the whole current crosses the strip's edge in Metal1. Via1 span the sheet's whole width,
-# because Metal1 around a narrower array would be narrower still than the strip's edge.
+# out: q2 collector widened on Metal1 up to the via stack, with a row of Via1 on the collector strip itself
+# so that Metal1 across the strip's edge carries only part of the current
 out_floor = q2_collector.top + OUT_LIFT
 centre = (q2_collector.left + q2_collector.right) / 2
 rail_bottom = on_pitch(out_floor, 'V1') + CUT_RULES['V1'][0] + CUT_RULES['V1'][1]
 out_rail = (centre - RAIL_WIDTH / 2, rail_bottom, centre + RAIL_WIDTH / 2, rail_bottom + RAIL)
 rect('M1', q2_collector.left, q2_collector.bottom, q2_collector.right, out_rail[3])
-stack(q2_collector.left, out_rail[1], q2_collector.right, out_rail[3], 'M1', 'M2')
+out_row = strip_row(q2_collector)
+via_row('V1', *out_row)
+rect('M2', out_row[0], out_row[1], out_row[2], out_rail[3])
+via_row('V1', *sheet_row((q2_collector.left, q2_collector.bottom, q2_collector.right, out_rail[3])))
 stack(*out_rail, 'M2', 'M5')
 pad_bottom = on_pitch(out_floor, 'TV1')
 out_pad = (centre - PAD_WIDTH / 2, pad_bottom, centre + PAD_WIDTH / 2, pad_bottom + PAD_HEIGHT)
 stack(*out_pad, 'M5', 'TM2')
 
-# mid shield: vss Metal2 over the collector strip, tied through a Metal3 lid over mid
-shield_width = CUT_RULES['V2'][0] + 2 * CUT_RULES['V2'][2]
-shield_bottom = q2_strap.top + M2_WIDE_SPACE
-shield = (q2_strap.left, shield_bottom, q2_strap.right, shield_bottom + shield_width)
-rect('M2', *shield)
-rect('M3', shield[0], plane_top - 0.1, shield[2], shield[3])
-vias('V2', *shield)
+# vss lid over mid on Metal3, tied to the plane
+rect('M3', q2_strap.left, plane_top - 0.1, q2_strap.right, q2_strap.top + LID_OVER)
 
 # cb: q2 base to r3, turned so its contacts face the base and c3
 r3_box = outline(r3, turn)

@@ -3,76 +3,76 @@ set sg13g2_cascode {
     frequency_ghz 29.75
     sweep_dbm {-20 6 2}
     grid {rload_ohm {60 75 94 117 146 183} lload_ph {410 480 560 650 760 880 1030}}
-    run {jobs 8 runs 344 op_runs 30 wall_s 633}
+    run {jobs 8 runs 344 op_runs 30 wall_s 641}
     bias_chain {
         typical {ichain_ma 2.96867 ic_cell_ma 8.93845 cas_v 1.63385 bias_v 0.899522}
         slow_low {ichain_ma 2.82266 ic_cell_ma 8.27234 cas_v 1.63312 bias_v 0.92359}
-        fast_high {ichain_ma 3.03349 ic_cell_ma 9.24682 cas_v 1.63572 bias_v 0.878125}
-        slow_high {ichain_ma 3.01282 ic_cell_ma 8.94325 cas_v 1.64435 bias_v 0.931566}
-        fast_low {ichain_ma 2.90647 ic_cell_ma 8.78618 cas_v 1.62332 bias_v 0.875304}
+        fast_high {ichain_ma 3.03349 ic_cell_ma 9.24677 cas_v 1.63572 bias_v 0.878125}
+        slow_high {ichain_ma 3.01282 ic_cell_ma 8.94326 cas_v 1.64435 bias_v 0.931566}
+        fast_low {ichain_ma 2.90647 ic_cell_ma 8.78619 cas_v 1.62332 bias_v 0.875304}
         typical_low {ichain_ma 2.86057 ic_cell_ma 8.55243 cas_v 1.63021 bias_v 0.896127}
     }
     corners {
         slow_low {
             1 {
-                po_dbm 10.67
+                po_dbm 10.69
                 pin_dbm 5.991
                 pavs_dbm 6
-                gp_db 4.682
-                gp_ss_db 14.47
-                pae_pct 22.74
-                pae_peak_pct 30.1
-                eff_pct 34.47
-                icc_ma 15.4
-                vmax_v 1.625
-                imax_ma 19.48
-                zopt_ohm {61.49 56.29}
-                rload_ohm 113
-                lload_ph 660.5
-                zin_ohm {24.63 -20.87}
-                cout_ff 35.6
+                gp_db 4.702
+                gp_ss_db 14.48
+                pae_pct 23.06
+                pae_peak_pct 30.37
+                eff_pct 34.87
+                icc_ma 15.29
+                vmax_v 1.624
+                imax_ma 19.65
+                zopt_ohm {60.7 56.02}
+                rload_ohm 112.4
+                lload_ph 651.5
+                zin_ohm {24.57 -20.94}
+                cout_ff 34.64
                 point refined
                 ic_quiescent_ma 8.272
                 standin {vbias 0.924068 vcas 1.63814}
             }
             2 {
-                po_dbm 13.56
+                po_dbm 13.58
                 pin_dbm 9.001
                 pavs_dbm 6
-                gp_db 4.564
+                gp_db 4.579
                 gp_ss_db 14.46
-                pae_pct 22.66
-                pae_peak_pct 30.04
-                eff_pct 34.84
-                icc_ma 29.65
-                vmax_v 1.628
-                imax_ma 37.9
-                zopt_ohm {31.61 29.06}
-                rload_ohm 58.32
-                lload_ph 339.4
-                zin_ohm {12.12 -10.34}
-                cout_ff 72.43
-                point refined
+                pae_pct 23.02
+                pae_peak_pct 30.3
+                eff_pct 35.34
+                icc_ma 29.34
+                vmax_v 1.634
+                imax_ma 38.74
+                zopt_ohm {30.35 29.23}
+                rload_ohm 58.5
+                lload_ph 325
+                zin_ohm {12.06 -10.38}
+                cout_ff 70.69
+                point grid
                 ic_quiescent_ma 8.272
                 standin {vbias 0.924545 vcas 1.64315}
             }
             4 {
-                po_dbm 16.42
+                po_dbm 16.41
                 pin_dbm 12.01
                 pavs_dbm 6
-                gp_db 4.409
-                gp_ss_db 14.44
-                pae_pct 22.26
-                pae_peak_pct 29.79
-                eff_pct 34.92
-                icc_ma 57.09
-                vmax_v 1.635
-                imax_ma 73.78
-                zopt_ohm {16.1 15.21}
-                rload_ohm 30.47
-                lload_ph 172.5
-                zin_ohm {5.94 -5.113}
-                cout_ff 147.8
+                gp_db 4.396
+                gp_ss_db 14.52
+                pae_pct 22.56
+                pae_peak_pct 30.12
+                eff_pct 35.43
+                icc_ma 56.1
+                vmax_v 1.65
+                imax_ma 73.33
+                zopt_ohm {16.25 15.55}
+                rload_ohm 31.13
+                lload_ph 174
+                zin_ohm {5.869 -5.11}
+                cout_ff 145
                 point refined
                 ic_quiescent_ma 8.272
                 standin {vbias 0.9255 vcas 1.65317}
@@ -80,22 +80,22 @@ set sg13g2_cascode {
         }
         typical {
             1 {
-                po_dbm 12.08
+                po_dbm 12.1
                 pin_dbm 5.994
                 pavs_dbm 6
-                gp_db 6.082
-                gp_ss_db 15.51
-                pae_pct 26.13
-                pae_peak_pct 32.14
-                eff_pct 34.68
-                icc_ma 19.37
-                vmax_v 1.896
-                imax_ma 23.1
-                zopt_ohm {60.41 55.54}
-                rload_ohm 111.5
-                lload_ph 648.7
-                zin_ohm {24.81 -20.58}
-                cout_ff 33.62
+                gp_db 6.102
+                gp_ss_db 15.52
+                pae_pct 26.49
+                pae_peak_pct 32.51
+                eff_pct 35.11
+                icc_ma 19.23
+                vmax_v 1.895
+                imax_ma 23.24
+                zopt_ohm {59.96 55.27}
+                rload_ohm 110.9
+                lload_ph 643.7
+                zin_ohm {24.77 -20.65}
+                cout_ff 32.64
                 point refined
                 ic_quiescent_ma 8.938
                 standin {vbias 0.89982 vcas 1.63653}
@@ -103,22 +103,22 @@ set sg13g2_cascode {
         }
         fast_high {
             1 {
-                po_dbm 13.47
-                pin_dbm 5.955
+                po_dbm 13.49
+                pin_dbm 5.952
                 pavs_dbm 6
-                gp_db 7.512
-                gp_ss_db 16.42
-                pae_pct 27.34
-                pae_peak_pct 34.49
-                eff_pct 33.23
-                icc_ma 25.72
-                vmax_v 2.241
-                imax_ma 28.21
-                zopt_ohm {55.84 56.54}
-                rload_ohm 113.1
-                lload_ph 597.5
-                zin_ohm {24.92 -20.2}
-                cout_ff 31.76
+                gp_db 7.54
+                gp_ss_db 16.44
+                pae_pct 27.7
+                pae_peak_pct 34.8
+                eff_pct 33.63
+                icc_ma 25.56
+                vmax_v 2.245
+                imax_ma 28.27
+                zopt_ohm {55.91 56.45}
+                rload_ohm 112.9
+                lload_ph 598.3
+                zin_ohm {24.89 -20.26}
+                cout_ff 30.75
                 point refined
                 ic_quiescent_ma 9.247
                 standin {vbias 0.878292 vcas 1.6352}
@@ -126,22 +126,22 @@ set sg13g2_cascode {
         }
         slow_high {
             1 {
-                po_dbm 11.73
-                pin_dbm 5.99
+                po_dbm 11.75
+                pin_dbm 5.991
                 pavs_dbm 6
-                gp_db 5.736
-                gp_ss_db 15.25
-                pae_pct 26.53
-                pae_peak_pct 31.84
-                eff_pct 36.19
-                icc_ma 15.81
-                vmax_v 2.038
-                imax_ma 21.6
-                zopt_ohm {63.73 69.5}
-                rload_ohm 139.5
-                lload_ph 684.4
-                zin_ohm {24.35 -20.9}
-                cout_ff 35.12
+                gp_db 5.763
+                gp_ss_db 15.3
+                pae_pct 26.97
+                pae_peak_pct 32.26
+                eff_pct 36.71
+                icc_ma 15.69
+                vmax_v 2.045
+                imax_ma 21.71
+                zopt_ohm {63.49 69.56}
+                rload_ohm 139.7
+                lload_ph 682.2
+                zin_ohm {24.28 -20.99}
+                cout_ff 34.16
                 point refined
                 ic_quiescent_ma 8.943
                 standin {vbias 0.932096 vcas 1.64832}
@@ -149,22 +149,22 @@ set sg13g2_cascode {
         }
         fast_low {
             1 {
-                po_dbm 12.29
-                pin_dbm 5.958
+                po_dbm 12.31
+                pin_dbm 5.953
                 pavs_dbm 6
-                gp_db 6.333
+                gp_db 6.358
                 gp_ss_db 15.53
-                pae_pct 23.84
-                pae_peak_pct 31.99
-                eff_pct 31.07
-                icc_ma 24.79
-                vmax_v 1.768
-                imax_ma 26.52
-                zopt_ohm {48.15 46.07}
-                rload_ohm 92.24
-                lload_ph 515.7
-                zin_ohm {25.16 -20.17}
-                cout_ff 32.14
+                pae_pct 24.04
+                pae_peak_pct 32.13
+                eff_pct 31.27
+                icc_ma 24.75
+                vmax_v 1.769
+                imax_ma 26.56
+                zopt_ohm {48.23 45.9}
+                rload_ohm 91.91
+                lload_ph 516.7
+                zin_ohm {25.13 -20.22}
+                cout_ff 31.13
                 point refined
                 ic_quiescent_ma 8.786
                 standin {vbias 0.87546 vcas 1.62487}
@@ -172,22 +172,22 @@ set sg13g2_cascode {
         }
         typical_low {
             1 {
-                po_dbm 11.49
-                pin_dbm 5.994
+                po_dbm 11.51
+                pin_dbm 5.993
                 pavs_dbm 6
-                gp_db 5.494
+                gp_db 5.516
                 gp_ss_db 15.05
-                pae_pct 23.94
-                pae_peak_pct 31.2
-                eff_pct 33.35
-                icc_ma 19.2
-                vmax_v 1.673
-                imax_ma 21.87
-                zopt_ohm {58.87 48.84}
-                rload_ohm 99.38
-                lload_ph 640.9
-                zin_ohm {24.95 -20.55}
-                cout_ff 33.86
+                pae_pct 24.21
+                pae_peak_pct 31.34
+                eff_pct 33.66
+                icc_ma 19.11
+                vmax_v 1.671
+                imax_ma 22.03
+                zopt_ohm {58.29 48.53}
+                rload_ohm 98.69
+                lload_ph 634.2
+                zin_ohm {24.92 -20.62}
+                cout_ff 32.87
                 point refined
                 ic_quiescent_ma 8.552
                 standin {vbias 0.896408 vcas 1.63312}

@@ -178,7 +178,7 @@ set lmatch [deck_value power {^\.param .*\mlmatch=(\S+)}]
 set cmatch [deck_value power {^\.param .*\mcmatch=(\S+)}]
 set lshunt [deck_value power {^\.param .*\mlshunt=(\S+)}]
 # the output capacitance of the test circuit cascode_cell_cout
-set cout_typical 33.62
+set cout_typical 32.64
 set lreturn [deck_value sp {^lgnd ret 0 (\S+)$}]
 
 # power bench: 50 ohm source, shunt cmatch and series lmatch to the cell, lshunt from the supply and 10 pF into the load

@@ -49,18 +49,20 @@ tcltest::test vias-cell-design {the built cell holds the design current on its o
     list $status [string match {*: PASS} $line]
 } -result {0 1}
 
-# the out path's Metal1 is a listed miss; every other level of it must hold
-tcltest::test vias-cell-out-levels {every level of the out path but Metal1 holds the design current} -body {
+# the row of Via1 on the Q2 collector strip feeds the terminal directly, so no cross-section of Metal1 alone
+# stands between label and collector
+tcltest::test vias-cell-out-levels {every level of the out path holds the design current, Metal1 is bypassed} -body {
     lassign [via_check $cell_gds out $design_current(out)] status line lines
     set result {}
     foreach text $lines {
-        if {[regexp {^(\S+) +\S+ (um|cuts) +(\S+) mA +\S+ mA +(\S+)$} $text -> level unit capacity verdict]
-                && $level ne "Metal1"} {
+        if {[regexp {^(\S+) +\S+ (um|cuts) +(\S+) mA +\S+ mA +(\S+)$} $text -> level unit capacity verdict]} {
             lappend result $level $verdict
+        } elseif {[regexp {^(Metal1) +bypassed$} $text -> level]} {
+            lappend result $level bypassed
         }
     }
     set result
-} -result {Via1 ok Via2 ok Via3 ok Via4 ok TopVia1 ok TopVia2 ok TopMetal2 ok}
+} -result {Metal1 bypassed Via1 ok Via2 ok Via3 ok Via4 ok TopVia1 ok TopVia2 ok TopMetal2 ok}
 
 tcltest::test vias-cell-vss {the built cell holds the design current on its vss return} -body {
     lassign [via_check $cell_gds vss $design_current(vss) end=shape] status line
@@ -83,13 +85,18 @@ tcltest::test vias-cell-past-rating {on each path a current just past the weakes
     set result
 } -result {out 1 1 vss 1 1 bias 1 1}
 
-# the strip of the npn13G2 PCell at Nx = 8 spans 14.8 um, its top edge 0.44 um above its bottom
-tcltest::test vias-cell-strip-edge {Metal1 of the out path is measured across the Q2 collector strip's top edge} -body {
-    lassign [via_check $cell_gds out $design_current(out)] status line lines
-    lassign [across $lines Metal1] width place
-    regexp {^(\S+), (\S+) to (\S+), (\S+)$} $place -> x1 y1 x2 y2
-    list $width [format %.2f [expr {$x2 - $x1}]] [expr {$y1 == $y2}]
-} -result {14.80 14.80 1}
+# the strip of the npn13G2 PCell at Nx = 8 spans 14.8 um; in a copy without the strip's row of Via1
+# (tests/cases/strip_row_off.py) Metal1 alone must carry the current onto the strip
+tcltest::test vias-cell-strip-edge {without the strip's row of Via1 the out path's Metal1 is the strip's 14.8 um and fails} -body {
+    set copy [file join $via_cases strip_row_off.gds]
+    exec klayout -zz -r [file join $root tests cases strip_row_off.py] -rd gds=$cell_gds -rd out=$copy
+    lassign [via_check $copy out $design_current(out)] status line lines
+    set metal1 {}
+    foreach text $lines {
+        regexp {^Metal1 +(\S+) um +\S+ mA +\S+ mA +(\S+)$} $text -> width verdict
+    }
+    list $status $width $verdict [string match {* FAIL} $line]
+} -result {1 14.80 short 1}
 
 # the bias line is the width of R1's contact, 0.46 um
 tcltest::test vias-cell-bias-widths {the bias line's Metal1 and Metal2 are measured at R1's contact width} -body {

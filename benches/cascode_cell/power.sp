@@ -1,11 +1,11 @@
 cascode_cell power sweep at 29.75 GHz
 * the source is matched to the cell's input, and lshunt resonates the output capacitance that the
-* load-pull measures at typical, 33.62 fF, with the 0.20 fF that the 10 pF block adds in series with
-* rload: 1/(w^2 33.82 fF) = 846 pH, so the collector sees a real 120 ohm there. The cell in this bench
+* load-pull measures at typical, 32.64 fF, with the 0.20 fF that the 10 pF block adds in series with
+* rload: 1/(w^2 32.84 fF) = 871 pH, so the collector sees a real 120 ohm there. The cell in this bench
 * shows less (cout_ff), because the chain and the three undriven companions load the cas line.
 * match and load are ideal bench elements
 * short form, 0.5 ps and 25 periods a step; make power-long runs 0.25 ps and 30 periods
-.param f0=29.75e9 tstep=0.5p periods=25 steps=14 rload=120 lshunt=846p lmatch=217p cmatch=123f
+.param f0=29.75e9 tstep=0.5p periods=25 steps=14 rload=120 lshunt=871p lmatch=217p cmatch=123f
 .csparam f0={f0} tstep={tstep} periods={periods} steps={steps} rload={rload}
 vcc vcc 0 {vdd}
 lshunt vcc out {lshunt}

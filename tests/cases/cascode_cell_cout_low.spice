@@ -1,4 +1,4 @@
-* the linear test circuit with 33.12f and 600 ohm at out, returns to node 0 clear of the bench's lgnd
+* the linear test circuit with 32.14f and 600 ohm at out, returns to node 0 clear of the bench's lgnd
 .subckt cascode_cell in out bias cas gnd
 
 * 26.6 - j23.8 ohm at 29.75 GHz, as the bench's match expects
@@ -7,7 +7,7 @@ cin x 0 {1/(2*3.141592653589793*29.75e9*23.8)}
 
 bout out 0 i = 0.06*v(in)
 idc out 0 40m
-cout out 0 33.12f
+cout out 0 32.14f
 rout out 0 600
 
 * greater pulse early on mid, late on cb
