@@ -105,7 +105,7 @@ The grid for one cell has six values of rload and seven of lload, and Q cells ta
      - 410, 480, 560, 650, 760, 880, 1030 pH
      - about 1.16 times
 
-The best grid point is the one of highest Psat, and the first of equal values. It must lie inside the grid, and a best point on the grid's edge stops the run with a message, because the optimum could then lie outside. With the widened out stack the best grid point of fast_low lies at 480 pH and that of slow_high at 146 ohm, so the grid runs from 60 to 183 ohm and from 410 to 1030 pH. The point is refined along each axis by the vertex of the parabola through Psat (dBm) at the best point and its two neighbours, in fractions of a grid step, and one more run is made at the refined load. The refined load is kept when it gives at least the best grid point's Psat, and otherwise the grid point is kept (the ``point`` entry of the technology data says which).
+The best grid point is the one of highest Psat, and the first of equal values. It must lie inside the grid, and a best point on the grid's edge stops the run with a message, because the optimum could then lie outside. In the run of section Results the best grid point of fast_low lies at 480 pH and that of slow_high at 146 ohm, so the grid runs from 60 to 183 ohm and from 410 to 1030 pH. The point is refined along each axis by the vertex of the parabola through Psat (dBm) at the best point and its two neighbours, in fractions of a grid step, and one more run is made at the refined load. The refined load is kept when it gives at least the best grid point's Psat, and otherwise the grid point is kept (the ``point`` entry of the technology data says which).
 
 The Vmax/Imax of every run must be within 2 % of the magnitude of its load, or the run fails. A run whose log is missing, short or unreadable, or which shows no power into the input or the load, stops the characterisation with the log's name.
 
@@ -168,7 +168,7 @@ The load line of section 2.4.2 of the same thesis, Zopt = Vmax/Imax and Po = 0.5
 Results
 -------
 
-Extracted RC netlists of the cascode cell with its widened out stack and of the bias chain, written by ``signoff run signoff/cells.toml --only pex`` on the main branch at commit a670879, from the run ``tclsh benches/characterise/characterise.tcl "cascode_cell.spice bias_chain.spice" tech/sg13g2_cascode.tcl 8`` on those two netlists, as ``make characterise JOBS=8`` runs it. Every best point was refined. Gp and PAE are low at Psat because Psat is the top step of the sweep, where Pin is about 6 dBm and the cell is deep in compression. Peak PAE and the small-signal gain are the figures that compare with the power bench.
+The figures come from the run ``make characterise JOBS=8`` on the extracted RC netlists of the cascode cell, with its rows of Via1 on the collector strips and the 7.5 um cascode-base bypass, and of the bias chain, written by ``signoff run signoff/cells.toml`` on branch metal1 at commit d4a025a. The characterisation ran ``tclsh benches/characterise/characterise.tcl "cascode_cell.spice bias_chain.spice" tech/sg13g2_cascode.tcl 8`` on those two netlists. The refined point was kept at every corner of one cell and for four cells at slow_low. For two cells the refined load gave less Psat than the best grid point (117 ohm and 650 pH, scaled to 58.5 ohm and 325 pH), which was kept. Gp and PAE are low at Psat because Psat is the top step of the sweep, where Pin is about 6 dBm and the cell is deep in compression. Peak PAE and the small-signal gain are the figures that compare with the power bench.
 
 .. list-table::
    :header-rows: 1
@@ -188,97 +188,97 @@ Extracted RC netlists of the cascode cell with its widened out stack and of the 
      - Imax (mA)
      - Cout (fF)
    * - slow_low
-     - 10.67
-     - 4.68
-     - 14.47
-     - 22.7
-     - 30.1
-     - 34.5
-     - 15.40
-     - 61.5 + j56.3
-     - 113 ohm, 660 pH (refined)
+     - 10.69
+     - 4.70
+     - 14.48
+     - 23.1
+     - 30.4
+     - 34.9
+     - 15.29
+     - 60.7 + j56.0
+     - 112 ohm, 652 pH (refined)
      - 24.6 - j20.9
-     - 1.625
-     - 19.48
-     - 35.6
+     - 1.624
+     - 19.65
+     - 34.6
    * - typical
-     - 12.08
-     - 6.08
-     - 15.51
-     - 26.1
-     - 32.1
-     - 34.7
-     - 19.37
-     - 60.4 + j55.5
-     - 112 ohm, 649 pH (refined)
-     - 24.8 - j20.6
-     - 1.896
-     - 23.10
-     - 33.6
-   * - typical_low
-     - 11.49
-     - 5.49
-     - 15.05
-     - 23.9
-     - 31.2
-     - 33.4
-     - 19.20
-     - 58.9 + j48.8
-     - 99 ohm, 641 pH (refined)
-     - 24.9 - j20.6
-     - 1.673
-     - 21.87
-     - 33.9
-   * - slow_high
-     - 11.73
-     - 5.74
-     - 15.25
+     - 12.10
+     - 6.10
+     - 15.52
      - 26.5
-     - 31.8
-     - 36.2
-     - 15.81
-     - 63.7 + j69.5
-     - 140 ohm, 684 pH (refined)
-     - 24.4 - j20.9
-     - 2.038
-     - 21.60
+     - 32.5
      - 35.1
+     - 19.23
+     - 60.0 + j55.3
+     - 111 ohm, 644 pH (refined)
+     - 24.8 - j20.6
+     - 1.895
+     - 23.24
+     - 32.6
+   * - typical_low
+     - 11.51
+     - 5.52
+     - 15.05
+     - 24.2
+     - 31.3
+     - 33.7
+     - 19.11
+     - 58.3 + j48.5
+     - 99 ohm, 634 pH (refined)
+     - 24.9 - j20.6
+     - 1.671
+     - 22.03
+     - 32.9
+   * - slow_high
+     - 11.75
+     - 5.76
+     - 15.30
+     - 27.0
+     - 32.3
+     - 36.7
+     - 15.69
+     - 63.5 + j69.6
+     - 140 ohm, 682 pH (refined)
+     - 24.3 - j21.0
+     - 2.045
+     - 21.71
+     - 34.2
    * - fast_low
-     - 12.29
-     - 6.33
+     - 12.31
+     - 6.36
      - 15.53
-     - 23.8
-     - 32.0
-     - 31.1
-     - 24.79
-     - 48.1 + j46.1
-     - 92 ohm, 516 pH (refined)
-     - 25.2 - j20.2
-     - 1.768
-     - 26.52
+     - 24.0
      - 32.1
+     - 31.3
+     - 24.75
+     - 48.2 + j45.9
+     - 92 ohm, 517 pH (refined)
+     - 25.1 - j20.2
+     - 1.769
+     - 26.56
+     - 31.1
    * - fast_high
-     - 13.47
-     - 7.51
-     - 16.42
-     - 27.3
-     - 34.5
-     - 33.2
-     - 25.72
-     - 55.8 + j56.5
+     - 13.49
+     - 7.54
+     - 16.44
+     - 27.7
+     - 34.8
+     - 33.6
+     - 25.56
+     - 55.9 + j56.5
      - 113 ohm, 598 pH (refined)
-     - 24.9 - j20.2
-     - 2.241
-     - 28.21
-     - 31.8
+     - 24.9 - j20.3
+     - 2.245
+     - 28.27
+     - 30.8
 
-The cell gives 10.67 dBm into its optimum load at slow_low, above the 9.5 dBm of the psat row. The optimum is 61.5 + j56.3 ohm, or 113 ohm in parallel with 660 pH. At the power bench's earlier load of 120 ohm with 1.279 nH (95.9 + j48.1 ohm) one run of ``loadpull.sp`` at that load, on the same netlists and stand-in, gives 10.34 dBm and a peak PAE of 28.3 %, 0.33 dB below the optimum. The optimum's 660 pH would resonate 43 fF at 29.75 GHz, against the 35.6 fF of Cout at the operating point. The power bench now resonates the Cout of the technology data at typical instead (Cascode cell, section Power bench).
+The cell gives 10.69 dBm into its optimum load at slow_low, above the 9.5 dBm of the psat row. The optimum is 60.7 + j56.0 ohm, or 112 ohm in parallel with 652 pH. The optimum's 652 pH would resonate 44 fF at 29.75 GHz, against the 34.6 fF of Cout at the operating point. On the layout before the strip rows, one run of ``loadpull.sp`` at the power bench's earlier load of 120 ohm with 1.279 nH (95.9 + j48.1 ohm), on that layout's netlists and stand-in, gave 10.34 dBm and a peak PAE of 28.3 %, 0.33 dB below that layout's optimum. That run was not repeated on the current layout. The power bench now resonates the Cout of the technology data at typical instead (Cascode cell, section Power bench).
 
 Vmax is VCC less 0.36 to 0.58 V at every corner, the swing that the cascode's knee leaves. The load-line resistance rload follows the swing over the current, from 92 ohm at fast_low to 140 ohm at slow_high.
 
-The table below sets the headline figures of the former data beside the new ones. The former data were taken on the same stand-in, with the grid from 480 pH, on the extracted netlists of the cells sign-off of the main branch at commit 130bca1 (``make characterise JOBS=2``, 296 runs). Since then the cell's out stack was widened for its current (Cascode cell, section Current density), which adds 0.93 to 0.95 fF of Cout at every corner. Psat is unchanged at every corner. The optimum's lload is 1.3 to 2.8 % lower, as the larger Cout asks, and Zopt moves by 1.3 to 3.1 % of its magnitude. At the slow and typical corners rload, peak PAE and the small-signal gain change by at most 0.5 %, 0.04 points and 0.02 dB. At fast_low and fast_high rload rises by 3.8 and 3.1 % and peak PAE by 0.27 and 0.23 points, with 0.07 dB more small-signal gain.
+The table below sets the headline figures of the data before the strip rows beside the current ones. The former data are those of the main branch at commit 96ced05, taken on the same stand-in and grid from the extracted netlists of ``signoff run signoff/cells.toml --only pex`` at commit a670879 (``make characterise JOBS=8``, 344 load-pull runs in 633 s). Since then a row of 36 Via1 has been placed on each collector strip in place of the grounded Metal2 shield over the Q2 collector strip, and the cascode-base bypass C3 has gone from 9 x 9 to 7.5 x 7.5 um (Cascode cell, sections Stability and Current density). Cout is 0.96 to 1.01 fF lower at every corner. Psat is 0.02 dB higher at every corner, and at slow_low 0.02 dB higher for two cells and 0.01 dB lower for four. Peak PAE rises by 0.14 to 0.42 points and the current at Psat falls by 0.04 to 0.16 mA, while the small-signal gain rises by 0.05 dB at most. Zopt moves by 0.1 to 1.0 % of its magnitude and rload by 0.7 % at most. The optimum's lload does not follow the lower Cout. It is 0.3 to 1.4 % lower at the slow and typical corners and 0.2 and 0.1 % higher at fast_low and fast_high.
 
-The original data, on the original stand-in (a copy of the cell's common-emitter device and ballast, ``make characterise JOBS=3``, 208 runs), gave 0.23 to 0.53 dB less Psat and 0.1 to 2.3 points less peak PAE than the former data, drew 0.7 to 2.6 mA less at Psat, showed 3.8 to 4.5 fF more Cout and wanted an rload 2 to 9 % higher, with a small-signal gain within 0.26 dB. The present stand-in puts the cell at the chain's current and cas and gives the cascode base the chain's decoupling. The chain's current and cas alone, on a stand-in with 10 pF on the bias line and no capacitor on cas, gave 0.18 to 0.29 dB less Psat than the original data (first run of this work, section Check on the bias chain).
+Earlier data on the layout before the out stack was widened (main at commit 130bca1, ``make characterise JOBS=2``, 296 runs, grid from 480 pH) had the same Psat as the data before the strip rows, 0.93 to 0.95 fF less Cout and an lload 1.3 to 2.8 % higher. The original data, on a stand-in that copied the cell's common-emitter device and ballast (``make characterise JOBS=3``, 208 runs), gave 0.23 to 0.53 dB less Psat and 3.8 to 4.5 fF more Cout than those of 130bca1 and wanted an rload 2 to 9 % higher.
 
 .. list-table::
    :header-rows: 1
@@ -292,53 +292,53 @@ The original data, on the original stand-in (a copy of the cell's common-emitter
      - rload, lload, former; new
      - Cout (fF), former, new
    * - slow_low
-     - 10.67, 10.67
-     - 30.1, 30.1
-     - 14.49, 14.47
-     - 15.40, 15.40
-     - 63.1 + j56.4, 61.5 + j56.3
-     - 113 ohm, 680 pH; 113 ohm, 660 pH
-     - 34.7, 35.6
+     - 10.67, 10.69
+     - 30.1, 30.4
+     - 14.47, 14.48
+     - 15.40, 15.29
+     - 61.5 + j56.3, 60.7 + j56.0
+     - 113 ohm, 660 pH; 112 ohm, 652 pH
+     - 35.6, 34.6
    * - typical
-     - 12.08, 12.08
-     - 32.1, 32.1
-     - 15.53, 15.51
-     - 19.38, 19.37
-     - 61.5 + j55.7, 60.4 + j55.5
-     - 112 ohm, 661 pH; 112 ohm, 649 pH
-     - 32.7, 33.6
+     - 12.08, 12.10
+     - 32.1, 32.5
+     - 15.51, 15.52
+     - 19.37, 19.23
+     - 60.4 + j55.5, 60.0 + j55.3
+     - 112 ohm, 649 pH; 111 ohm, 644 pH
+     - 33.6, 32.6
    * - typical_low
-     - 11.49, 11.49
-     - 31.2, 31.2
-     - 15.07, 15.05
-     - 19.21, 19.20
-     - 60.1 + j48.8, 58.9 + j48.8
-     - 100 ohm, 658 pH; 99 ohm, 641 pH
-     - 32.9, 33.9
+     - 11.49, 11.51
+     - 31.2, 31.3
+     - 15.05, 15.05
+     - 19.20, 19.11
+     - 58.9 + j48.8, 58.3 + j48.5
+     - 99 ohm, 641 pH; 99 ohm, 634 pH
+     - 33.9, 32.9
    * - slow_high
-     - 11.73, 11.73
-     - 31.9, 31.8
-     - 15.27, 15.25
-     - 15.80, 15.81
-     - 65.2 + j69.9, 63.7 + j69.5
-     - 140 ohm, 699 pH; 140 ohm, 684 pH
-     - 34.2, 35.1
+     - 11.73, 11.75
+     - 31.8, 32.3
+     - 15.25, 15.30
+     - 15.81, 15.69
+     - 63.7 + j69.5, 63.5 + j69.6
+     - 140 ohm, 684 pH; 140 ohm, 682 pH
+     - 35.1, 34.2
    * - fast_low
-     - 12.29, 12.29
-     - 31.7, 32.0
-     - 15.46, 15.53
-     - 24.72, 24.79
-     - 49.0 + j44.2, 48.1 + j46.1
-     - 89 ohm, 527 pH; 92 ohm, 516 pH
-     - 31.2, 32.1
+     - 12.29, 12.31
+     - 32.0, 32.1
+     - 15.53, 15.53
+     - 24.79, 24.75
+     - 48.1 + j46.1, 48.2 + j45.9
+     - 92 ohm, 516 pH; 92 ohm, 517 pH
+     - 32.1, 31.1
    * - fast_high
-     - 13.47, 13.47
-     - 34.3, 34.5
-     - 16.35, 16.42
-     - 25.75, 25.72
-     - 56.5 + j54.8, 55.8 + j56.5
-     - 110 ohm, 605 pH; 113 ohm, 598 pH
-     - 30.8, 31.8
+     - 13.47, 13.49
+     - 34.5, 34.8
+     - 16.42, 16.44
+     - 25.72, 25.56
+     - 55.8 + j56.5, 55.9 + j56.5
+     - 113 ohm, 598 pH; 113 ohm, 598 pH
+     - 31.8, 30.8
 
 Scaling
 -------
@@ -356,33 +356,35 @@ Two and four cells at slow_low, with the grid scaled by 1/Q, against the rule Zo
      - Po of one cell + 10 log Q (dBm)
      - Cout (fF)
    * - 1
-     - 61.5 + j56.3
-     - 61.5 + j56.3
+     - 60.7 + j56.0
+     - 60.7 + j56.0
      - 0.0 %
-     - 10.67
-     - 10.67
-     - 35.6
+     - 10.69
+     - 10.69
+     - 34.6
    * - 2
-     - 31.6 + j29.1
-     - 30.7 + j28.1
+     - 30.4 + j29.2
+     - 30.4 + j28.0
      - 2.9 %
-     - 13.56
-     - 13.68
-     - 72.4
+     - 13.58
+     - 13.70
+     - 70.7
    * - 4
-     - 16.1 + j15.2
-     - 15.4 + j14.1
-     - 6.1 %
-     - 16.42
-     - 16.69
-     - 147.8
+     - 16.2 + j15.6
+     - 15.2 + j14.0
+     - 8.4 %
+     - 16.41
+     - 16.71
+     - 145.0
 
-The optimum of Q cells lies within 6.1 % of Zopt,cell/Q, inside the tool's 30 % tolerance and far from the factor of 4 and 16 of an inverted scaling. Po falls short of linear scaling by 0.12 dB at two cells and 0.27 dB at four, because Q cells share the stand-in's 0.6 pF on each line, as four cells share the chain's. Zin scales as 1/Q and Cout as Q within 4 %.
+The figures are those of the run of section Results, and the optimum of two cells is the grid point. The optimum of Q cells lies within 8.4 % of Zopt,cell/Q, inside the tool's 30 % tolerance and far from the factor of 4 and 16 of an inverted scaling. Po falls short of linear scaling by 0.12 dB at two cells and 0.30 dB at four, because Q cells share the stand-in's 0.6 pF on each line, as four cells share the chain's. Zin scales as 1/Q and Cout as Q within 4 %.
 
 Check on the bias chain
 -----------------------
 
 ``make characterise-check`` runs the load-pull on the extracted bias chain itself (``benches/characterise/chain.inc``), with three idle cells on its lines as in the cascode benches, at slow_low, where the psat row binds. It takes a 3 x 3 grid in the characterisation's steps (1.25 in rload, 1.16 in lload) about the stand-in's optimum in the technology data and refines it as the characterisation does. Po must agree within 0.2 dB and Zopt within 5 % of |Zchain|. A best point on the edge of the grid moves the grid's centre to it, three grids at most, and every run on the chain must show the chain's operating point.
+
+The table gives the stand-in's optimum at slow_low in the current technology data (section Results) and in the data before the strip rows, on which the run below was made.
 
 .. list-table::
    :header-rows: 1
@@ -395,6 +397,13 @@ Check on the bias chain
      - Icc at Psat (mA)
      - Cout (fF)
    * - stand-in (technology data)
+     - 10.69
+     - 60.70 + j56.02
+     - 112.4 ohm, 651.5 pH
+     - 30.4
+     - 15.29
+     - 34.6
+   * - stand-in (data before the strip rows)
      - 10.67
      - 61.49 + j56.29
      - 113 ohm, 660.5 pH
@@ -409,7 +418,7 @@ Check on the bias chain
      - 15.05
      - 35.7
 
-The run ``taskset -c 4-7 tclsh benches/characterise/chain_check.tcl "build/signoff/cells/netlists/cascode_cell.spice build/signoff/cells/netlists/bias_chain.spice" tech/sg13g2_cascode.tcl 4`` was made on the extracted netlists of ``taskset -c 4-7 signoff run signoff/cells.toml`` (SIGNOFF PASS), with CM in the chain and the current technology data, and passed. It made 10 runs on the chain in one grid in 757 s with four at once, and for its last two runs three of the four cores also ran the power bench's long form. The chain's best point is the grid's centre, the stand-in's optimum, and the refined point (113.2 ohm, 668.2 pH) gave 0.00001 dB less, so the grid point was kept. The stand-in gives 0.09 dB more Po than the chain, against the 0.2 dB limit, and the two optima lie 0.01 % of |Zchain| apart, against 5 %. The chain's Zopt agrees with a hand calculation of 113 ohm in parallel with 660.5 pH at 29.75 GHz (61.49 + j56.28 ohm). Every run showed the chain's operating point, 8.272 mA a cell.
+The run ``taskset -c 4-7 tclsh benches/characterise/chain_check.tcl "build/signoff/cells/netlists/cascode_cell.spice build/signoff/cells/netlists/bias_chain.spice" tech/sg13g2_cascode.tcl 4`` was made on the extracted netlists of ``taskset -c 4-7 signoff run signoff/cells.toml`` (SIGNOFF PASS), with CM in the chain and the technology data before the strip rows, and passed. It made 10 runs on the chain in one grid in 757 s with four at once, and for its last two runs three of the four cores also ran the power bench's long form. The chain's best point is the grid's centre, the stand-in's optimum, and the refined point (113.2 ohm, 668.2 pH) gave 0.00001 dB less, so the grid point was kept. The stand-in gives 0.09 dB more Po than the chain, against the 0.2 dB limit, and the two optima lie 0.01 % of |Zchain| apart, against 5 %. The chain's Zopt agrees with a hand calculation of 113 ohm in parallel with 660.5 pH at 29.75 GHz (61.49 + j56.28 ohm). Every run showed the chain's operating point, 8.272 mA a cell.
 
 The earlier figures of this check were taken on the chain before CM, while its bias and cas lines oscillated. On the data of the layout before the out stack was widened, that run (10 runs in one grid, 825 s with two at once) gave 10.59 dBm at 62.6 + j55.8 ohm (112 ohm, 674 pH) on the chain against 10.67 dBm at 63.1 + j56.4 ohm on the stand-in, 0.08 dB and 0.9 % apart, with a peak PAE of 30.0 %, 15.10 mA at Psat and 34.8 fF on the chain.
 
@@ -424,12 +433,12 @@ The Tcl tests (tests/characterise.test) run the deck and its driver on a linear 
 
 For the bias, the tests run the chain's dc bench on a chain of ideal sources with the linear cells and hold its four figures to hand values. They hold the stand-in's voltages for one and two cells to a hand calculation on a test cell that loads bias and cas with 10 and 20 kohm (0.9018 and 1.616 V for one cell), the operating-point limits of 0.5 % and 2 mV just inside and just past on either side, a stand-in whose cell cannot reach the chain's current, and the failure of a chain netlist that gives no operating point, of a chain log with a garbled or missing figure (tests/cases/characterise_chain_garbled.txt) and of a load-pull log without its operating point. The check on the chain is held at 0.2 dB and 5 % just inside and just past, with the chain above and below.
 
-The deck was compared at one point with the power bench at slow_low on the netlists of the former data, both on the stand-in at 0.9241 and 1.6381 V (an edit of ``benches/cascode_cell/power.sp`` that replaces the chain and its idle cells by the stand-in). At the power bench's earlier load (120 ohm with 1.279 nH) one run of ``loadpull.sp`` gives 10.37 dBm and a peak PAE of 28.5 %, and the power bench gives 10.33 dBm and 28.5 %, with a 10 pF DC block in series with its 120 ohm. The power bench on the chain gives 10.27 dBm and 28.4 % in the cells sign-off.
+The deck was compared at one point with the power bench at slow_low on the netlists of the layout before the out stack was widened (the data of commit 130bca1), both on the stand-in at 0.9241 and 1.6381 V (an edit of ``benches/cascode_cell/power.sp`` that replaces the chain and its idle cells by the stand-in). At the power bench's earlier load (120 ohm with 1.279 nH) one run of ``loadpull.sp`` gives 10.37 dBm and a peak PAE of 28.5 %, and the power bench gives 10.33 dBm and 28.5 %, with a 10 pF DC block in series with its 120 ohm. The power bench on the chain gives 10.27 dBm and 28.4 % in the cells sign-off.
 
 Run
 ---
 
-``make characterise`` runs the cells sign-off and then ``tclsh benches/characterise/characterise.tcl "NETLISTS" TECHFILE JOBS``, where NETLISTS are the extracted cascode cell and bias chain, with at most JOBS ngspice runs at once (default 4), one thread each. The characterisation runs the chain's operating point at the six corners and three stand-in operating points for each of the eight cases (six corners of one cell, two and four cells at slow_low), 30 short runs in all. It then makes 43 load-pull runs a case, 42 grid points and the refined point, 344 in all. The run of the figures above, with JOBS=8, took 633 s of wall time. The full characterisation is not run in CI. The tests check that the committed technology data parses, holds every corner with one cell and slow_low with two and four, each with every figure, its quiescent current and its stand-in voltages, holds the chain's operating point at every corner, and was written by the committed generator.
+``make characterise`` runs the cells sign-off and then ``tclsh benches/characterise/characterise.tcl "NETLISTS" TECHFILE JOBS``, where NETLISTS are the extracted cascode cell and bias chain, with at most JOBS ngspice runs at once (default 4), one thread each. The characterisation runs the chain's operating point at the six corners and three stand-in operating points for each of the eight cases (six corners of one cell, two and four cells at slow_low), 30 short runs in all. It then makes 43 load-pull runs a case, 42 grid points and the refined point, 344 in all. The run of the figures above, with JOBS=8, took 641 s of wall time. The full characterisation is not run in CI. The tests check that the committed technology data parses, holds every corner with one cell and slow_low with two and four, each with every figure, its quiescent current and its stand-in voltages, holds the chain's operating point at every corner, and was written by the committed generator.
 
 Technology data
 ---------------
