@@ -44,7 +44,7 @@ build/gds/%.gds: layout/%.py cells/%.params
 	@test -s $@
 
 # widths and cuts of the cascode cell's dc paths against their average currents at the top of the power sweep,
-# fast_high, on the bias chain with CM, short form (24.60, 24.65 and 0.094 mA), rounded up.
+# fast_high, on the bias chain with CM, short form (24.60, 24.65 and 0.094 mA before the strip rows), rounded up.
 # vss ends on the whole ring, which joins the driver's ground.
 out_current_ma := 24.7
 vss_current_ma := 24.7
@@ -106,6 +106,7 @@ pending:
 test:
 	@status=0; \
 	$(MAKE) --no-print-directory tcltest || status=1; \
+	$(MAKE) --no-print-directory vias || status=1; \
 	$(MAKE) --no-print-directory signoff-cells || status=1; \
 	$(MAKE) --no-print-directory signoff-driver || status=1; \
 	$(MAKE) --no-print-directory pending; \

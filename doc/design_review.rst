@@ -19,7 +19,7 @@ First review
      - Output load line. At VCC 2.2 V the collector can fall only to about 1.1 V, so four cells into a 40 to 55 ohm combined load give 9.6 to 10.7 dBm before loss, short of 13 dBm.
      - high
      - The load line is set at slow_low from the swing the cell really reaches, about 120 ohm a cell (30 ohm at the combining node). The cascode base sits on a fixed 1.7 V reference, so the common-emitter Vce stays near 0.8 V at every VCC.
-     - Cell row psat (at least 9.5 dBm at slow_low into 120 ohm) in signoff/cells.toml, power bench on the bias chain: 10.25 dBm (``make test``). The load-pull of the reference cell at slow_low gives 10.67 dBm into its optimum load on the stand-in (``make characterise``, doc/characterisation.rst). The driver power bench is pending (vsat_driver:spec:psat).
+     - Cell row psat (at least 9.5 dBm at slow_low into 120 ohm) in signoff/cells.toml, power bench on the bias chain: 10.25 dBm (``make test``). The load-pull of the reference cell at slow_low gives 10.69 dBm into its optimum load on the stand-in (``make characterise``, doc/characterisation.rst). The driver power bench is pending (vsat_driver:spec:psat).
    * - 2
      - Bias chain polarity and ratio. IREF into an nmos diode gives a sink that cannot feed a grounded-emitter reference, a pmos turnaround puts 1.7 V on an sg13_lv device at 2.6 V, and one multi-emitter reference does not average the per-instance spread.
      - high
@@ -177,7 +177,7 @@ These cases came from runs of the project's own code and benches on the landed s
      - Spiral and line resistance at DC. The series R of inductor2 and tm2_line was the 30 GHz value at DC as well, 1.33 against 0.44 ohm for the four-cell shunt spiral, so the VCC feed at 95 mA dropped 0.13 V instead of 0.04 V.
      - high
      - R is the DC sheet resistance over the drawn length in series with a skin branch (2 dR in parallel with dR/(pi f0)), whose inductance comes out of the series L, in both models.
-     - passives-r-dc-spice and passives-r-rf-spice (ngspice against hand figures from drawn length, sheet resistance and skin depth: 0.5744 against 0.5745 ohm at DC and 1.724 against 1.626 ohm at 29.75 GHz for w 8 um, d 100 um, and 0.110 and 0.330 against 0.311 ohm for a 100 x 10 um line), each with a case just past its limit; passives-spice-elements holds every element of both subcircuits to the Tcl model. The four-cell feed (w 8 um, d 71.0 um as the tool sizes it on the current data) drops 42.0 mV at 95 mA (``tclsh tests/passives_figures.tcl``, doc/passives.rst).
+     - passives-r-dc-spice and passives-r-rf-spice (ngspice against hand figures from drawn length, sheet resistance and skin depth: 0.5744 against 0.5745 ohm at DC and 1.724 against 1.626 ohm at 29.75 GHz for w 8 um, d 100 um, and 0.110 and 0.330 against 0.311 ohm for a 100 x 10 um line), each with a case just past its limit; passives-spice-elements holds every element of both subcircuits to the Tcl model. The four-cell feed (w 8 um, d 70.2 um as the tool sizes it on the current data) drops 41.7 mV at 95 mA (42.0 mV at d 71.0 um on the data before the strip rows) (``tclsh tests/passives_figures.tcl``, doc/passives.rst).
    * - 3
      - Metal1 on the cell's out path. Metal1 off the Q2 collector strip is rated 14.8 mA against 23.6 mA at the top of the power sweep, and no test checked it.
      - medium
@@ -187,7 +187,7 @@ These cases came from runs of the project's own code and benches on the landed s
      - The cell's power bench load. Its 1.279 nH shunt did not resonate the measured Cout, so the collector saw about 96 + j48 ohm, not the 120 ohm its comment claimed.
      - low
      - lshunt resonates the Cout of the technology data at typical with the DC block's share, and the bench prints the Cout it sees and the load at the collector.
-     - tests/benches.test: benches-power-load-hand, benches-power-cout, benches-power-load-past-high and -low, benches-power-lshunt-measured and -lshunt-past. lshunt is 846 pH for the 33.62 fF of the current data at typical, and the bench reads 120.00 - j0.40 ohm at the collector there. The cell's Psat at slow_low is 10.53 dBm with a peak PAE of 30.1 % (``taskset -c 4-7 signoff run signoff/cells.toml``, SIGNOFF PASS), against 10.24 dBm and 28.2 % with the earlier load on the oscillating chain.
+     - tests/benches.test: benches-power-load-hand, benches-power-cout, benches-power-load-past-high and -low, benches-power-lshunt-measured and -lshunt-past. lshunt is 871 pH for the 32.64 fF of the current data at typical (846 pH for 33.62 fF before the strip rows of case 3), and the bench reads 120.00 - j0.94 ohm at the collector there, as a hand calculation from the cout_ff it prints gives. The cell's Psat at slow_low is 10.50 dBm with a peak PAE of 30.3 % (``taskset -c 2-7 signoff run signoff/cells.toml``, SIGNOFF PASS), against 10.53 dBm and 30.1 % before the strip rows and 10.24 dBm and 28.2 % with the earlier load on the oscillating chain.
    * - 5
      - Technology data on the stand-in. The load-pull's bias stand-in set a cell current 8 % above the chain's at slow_low (8.97 against 8.27 mA).
      - medium
@@ -197,7 +197,7 @@ These cases came from runs of the project's own code and benches on the landed s
      - The cost of the cells sign-off. The long power bench at six corners took about 12 minutes of a 2-core CI.
      - high
      - The cells sign-off runs the power bench at 0.5 ps and 25 periods a step. The review's 15 periods read Psat 0.124 dB above the long form at slow_low, and 20 periods 0.098 dB, too near the 0.1 dB limit. ``make power-long`` keeps the long form (0.25 ps, 30 periods).
-     - At slow_low the short form reads 10.582 dBm and 30.35 % against 10.532 dBm and 30.39 % for the long form (``make signoff-cells`` and ``make power-long``, one core: 77 s against 152 s a run), on 772 pH before CM; on the final bench (846 pH, with CM) the short form reads 0.041 dB above and 0.05 points below the long form at slow_low, and within 0.07 dB and 0.17 points at every corner. The whole CI (``.ci/run`` on a fresh clone with an empty HOME) took 6 min 41 s on 8 cores and 13 min 9 s pinned to 2 cores with taskset before these repairs (commit 130bca1, cells sign-off spec step 246 s and 630 s), and 6 min 24 s and 12 min 6 s after them (commit f7f1abe, 110 s and 461 s), with the ring bench and the new tests added.
+     - At slow_low the short form reads 10.582 dBm and 30.35 % against 10.532 dBm and 30.39 % for the long form (``make signoff-cells`` and ``make power-long``, one core: 77 s against 152 s a run), on 772 pH before CM; on the bench before the strip rows of case 3 (846 pH, with CM) the short form read 0.041 dB above and 0.05 points below the long form at slow_low, and within 0.07 dB and 0.17 points at every corner; on the final bench (871 pH) 0.035 dB above and 0.04 points below at slow_low, and within 0.07 dB and 0.21 points at every corner (``taskset -c 2-7 signoff run signoff/cells.toml`` and ``signoff sim signoff/cells.toml power -D power_deck=build/power_long/power.sp``). The whole CI (``.ci/run`` on a fresh clone with an empty HOME) took 6 min 41 s on 8 cores and 13 min 9 s pinned to 2 cores with taskset before these repairs (commit 130bca1, cells sign-off spec step 246 s and 630 s), and 6 min 24 s and 12 min 6 s after them (commit f7f1abe, 110 s and 461 s), with the ring bench and the new tests added.
    * - 7
      - Small ones. The ic_spread row's reason said that the bias chain was not built. The kit's PCell library writes fixed-name files into the system temporary folder, and two KLayout runs that started together crashed a test.
      - low
@@ -208,3 +208,8 @@ These cases came from runs of the project's own code and benches on the landed s
      - high
      - CM, a cap_cmim of 14 x 14 um (0.296 pF at typical) from ref to the reference bases, makes the reference a Miller integrator with the helper loop's dominant pole at 0.3 to 5 MHz. The chain's operating point does not move (bias and cas within 1 uV at every corner). Moving QH's collector track away from the reference-base track is left for the next redraw of the chain.
      - Row ring of bias_chain in signoff/cells.toml (bench chain_ring: a 200 uA, 100 ps kick into the bias line with four cells and no RF drive, the greater peak-to-peak swing of bias and cas over the last 5 ns, at most 1 mV) at every corner: 123 to 219 mV on the chain without CM, 0.0018 to 0.0063 mV with it (``signoff sim signoff/cells.toml chain_ring`` and ``signoff run signoff/cells.toml``). The measure benches/bias_chain/ring.tcl with tests/ring.test (a ringing and a quiet test circuit run through the deck, the greater of the two lines in both orders, 1.001 and 0.999 mV against the limit, bad input). Loop gain by Tian's method on the extracted netlists (runs not committed): 6.4 to 15.9 dB where the phase reaches -180 degrees without CM, a phase margin of 81 to 88 degrees with it. With the lines quiet the cell's Psat at fast_high reads 13.29 instead of 12.02 dBm at the earlier lshunt of 772 pH, and 13.25 dBm at the final 846 pH, where the long and short power forms agree within 0.07 dB at every corner.
+   * - 9
+     - mu above 100 GHz. Found while restoring mu with the loop after case 3: the loop bench's deck swept to 200 GHz gives mu = 0.908 at 149 GHz at fast_low and 0.949 at 140 GHz at typical with the 15 pH loop, and 0.986 near 200 GHz at fast_low without it; the layout before case 3 gave 0.927 at 186 GHz. The rows of the specification end at 100 GHz, so no row sees it.
+     - medium
+     - Not repaired in the cell. Whether the cell can oscillate there depends on the driver's terminations above 100 GHz, which the driver's own benches will show.
+     - None yet: a probe on the netlists of ``taskset -c 2-7 signoff run signoff/cells.toml`` (the loop deck with its sweep to 200 GHz, not committed), named in the cascode cell's description (section Stability). The driver's sp bench (issue 15) is where a wider sweep belongs.

@@ -118,25 +118,25 @@ Command
 
    reference cell (one cell) at every corner
    corner       Po dBm  Gss dB  peak PAE %  eff %  Icc mA  Vmax V  Imax mA  Vmax/Imax ohm  Zopt ohm        Cout fF
-   slow_low     10.67   14.47   30.1        34.47  15.4    1.625   19.48    83.42          61.49 + j56.29  35.6
-   typical      12.08   15.51   32.14       34.68  19.37   1.896   23.1     82.08          60.41 + j55.54  33.62
-   fast_high    13.47   16.42   34.49       33.23  25.72   2.241   28.21    79.44          55.84 + j56.54  31.76
-   slow_high    11.73   15.25   31.84       36.19  15.81   2.038   21.6     94.35          63.73 + j69.50  35.12
-   fast_low     12.29   15.53   31.99       31.07  24.79   1.768   26.52    66.67          48.15 + j46.07  32.14
-   typical_low  11.49   15.05   31.2        33.35  19.2    1.673   21.87    76.50          58.87 + j48.84  33.86
+   slow_low     10.69   14.48   30.37       34.87  15.29   1.624   19.65    82.65          60.70 + j56.02  34.64
+   typical      12.1    15.52   32.51       35.11  19.23   1.895   23.24    81.54          59.96 + j55.27  32.64
+   fast_high    13.49   16.44   34.8        33.63  25.56   2.245   28.27    79.41          55.91 + j56.45  30.75
+   slow_high    11.75   15.3    32.26       36.71  15.69   2.045   21.71    94.20          63.49 + j69.56  34.16
+   fast_low     12.31   15.53   32.13       31.27  24.75   1.769   26.56    66.60          48.23 + j45.90  31.13
+   typical_low  11.51   15.05   31.34       33.66  19.11   1.671   22.03    75.85          58.29 + j48.53  32.87
    worst corner: slow_low (least Po)
 
    cell counts at slow_low
    cells  Zopt Zcell/Q ohm  Zopt load-pull ohm  error %  RA ohm  Lsh par pH  Lsh ser pH  spiral d um  Q     eta_Lsh dB  eta_match dB  f_res GHz  Po dBm  Gss dB  PAE at Psat %
-   1      61.49 + j56.29    61.49 + j56.29      0.0      113.02  660.5       301.1       197.7        17.3  -0.22       -0.27         32.82      10.17   13.97   19.0
-   2      30.75 + j28.14    31.61 + j29.06      2.9      56.51   330.2       150.6       124.7        21.6  -0.18       -0.07         32.82      13.43   14.22   20.8
-   4      15.37 + j14.07    16.10 + j15.21      6.1      28.25   165.1       75.3        71.0         20.8  -0.19       -0.18         32.82      16.32   14.10   20.0
-   8      7.69 + j7.04      -                   -        14.13   82.6        37.6        43.7*        18.4  -0.21       -0.36         32.82      19.13   13.90   18.5
+   1      60.70 + j56.02    60.70 + j56.02      0.0      112.40  651.6       299.7       196.2        17.4  -0.22       -0.27         33.50      10.20   13.99   19.3
+   2      30.35 + j28.01    30.35 + j29.23      2.9      56.20   325.8       149.8       123.5        21.6  -0.18       -0.07         33.50      13.45   14.23   21.1
+   4      15.18 + j14.01    16.25 + j15.55      8.4      28.10   162.9       74.9        70.2         20.8  -0.19       -0.18         33.50      16.34   14.11   20.2
+   8      7.59 + j7.00      -                   -        14.05   81.4        37.5        43.7*        18.4  -0.21       -0.36         33.50      19.15   13.91   18.7
    * outside the one-turn spiral's range: Q of its nearer end
 
    cells: 4, the least count whose combined power reaches 14.0 dBm (Psat and margin); equation 6.12 gives Q = 3
 
-The load-pull column holds the characterisation's own Zopt of two and four cells, which the technology data carries at slow_low only. The resonance of the parallel-form spiral with Q times the cell's Cout lands at 32.82 GHz for every count, because the load-pull's Zopt at Psat asks for less shunt inductance than the small-signal Cout of the cell on the bias chain's decoupling would resonate at 29.75 GHz. Equation 6.12 asks for three cells, and the binary tree takes four.
+The load-pull column holds the characterisation's own Zopt of two and four cells, which the technology data carries at slow_low only. The resonance of the parallel-form spiral with Q times the cell's Cout lands at 33.50 GHz for every count, because the load-pull's Zopt at Psat asks for less shunt inductance than the small-signal Cout of the cell on the bias chain's decoupling would resonate at 29.75 GHz. Equation 6.12 asks for three cells, and the binary tree takes four.
 
 Comparisons
 -----------
@@ -177,19 +177,19 @@ Comparisons
    * - Zopt of 1, 2 and 4 cells, Zcell/Q from the one-cell data at slow_low
      - load-pull of 1, 2 and 4 cells at slow_low, complex
      - abs(Zpred - Zsim) within 30 % of abs(Zsim)
-     - 0.0, 2.9, 6.1 %
+     - 0.0, 2.9, 8.4 %
    * - a conjugated Zopt, and twice or half of it, at 1, 2 and 4 cells
      - the same
      - must fail
      - all fail
-   * - shunt-spiral loss x = 1/eta - 1 of four cells (RA 28.25 ohm, 165.1 pH, Q 20.8)
-     - ngspice, RA with the inductor2 model at d 71.0 um, one thread
+   * - shunt-spiral loss x = 1/eta - 1 of four cells (RA 28.10 ohm, 162.9 pH, Q 20.8)
+     - ngspice, RA with the inductor2 model at d 70.2 um, one thread
      - 30 % relative, floor 0.02
-     - 0.0440 predicted, 0.0439 simulated; the ideal spiral gives eta 1.00000
+     - 0.0445 predicted, 0.0444 simulated; the ideal spiral gives eta 1.00000
 
 The ngspice deck drives 1 A into RA in parallel with the spiral, from the node to AC ground, at 29.75 GHz. Eta is the power in RA over the power into the node. A second branch with an ideal inductor of the same Leff gives eta = 1, which holds the measurement itself.
 
-A doubled x fails, and so does a halved one (0.0220 from 0.0439). The margin is thin, because the 0.02 floor catches a halved x only from x = 0.04 up.
+A doubled x fails, and so does a halved one (0.0222 from 0.0444). The margin is thin, because the 0.02 floor catches a halved x only from x = 0.04 up.
 
 The thesis gives about -0.72 dB at N = 4 and -0.36 dB at N = 16 for the shunt spiral at RA/wL = 2.65 (section 6.3, Figure 6.26). With the tabled Q of 12 and 24, equation 6.14 gives -0.867 and -0.455 dB, so the test asserts these and prints the thesis' points beside them without asserting them.
 

@@ -32,9 +32,9 @@ puts "tm2_line 100 x 10 um: [dict map {k v} $line {format %.4g $v}]"
 # DC drop of the four-cell VCC feed (the shunt spiral of viocomb equations) at 95 mA, ngspice
 set feed [run_spice passives_feed [join [list "four-cell feed at 95 mA" \
     ".include [file join $root models inductor2.lib]" \
-    "x1 vcc 0 0 inductor2 w=8e-6 s=2.1e-6 d=71e-6 nr_r=1 f0=29.75e9" "i1 0 vcc dc 95m" \
+    "x1 vcc 0 0 inductor2 w=8e-6 s=2.1e-6 d=70.2e-6 nr_r=1 f0=29.75e9" "i1 0 vcc dc 95m" \
     ".control" "set num_threads=1" "op" "let drop = v(vcc)" "print drop" ".endc" ".end"] \n]]
-puts "four-cell feed w 8 um d 71.0 um at 95 mA: drop [dict get $feed figures drop] V, R(dc) [format %.4g [dict get [viocomb::passives::spiral w 8e-6 s 2.1e-6 d 71e-6 nr_r 1] r_dc]] ohm, errors [dict get $feed errors]"
+puts "four-cell feed w 8 um d 70.2 um at 95 mA: drop [dict get $feed figures drop] V, R(dc) [format %.4g [dict get [viocomb::passives::spiral w 8e-6 s 2.1e-6 d 70.2e-6 nr_r 1] r_dc]] ohm, errors [dict get $feed errors]"
 
 # the grid: one and two turns, w 5 to 12 um, d from the PCell's least to 200 um
 if {[lindex $argv 0] eq "grid"} {

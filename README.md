@@ -11,9 +11,9 @@ From the project's root, on a machine with the tools and the kit of the table un
 | Command | Does |
 |---|---|
 | `make` | the main job: builds the netlists and layouts from source and signs the cells off (later it runs the tool on the VSAT driver requirement) |
-| `make test` | the tests exactly as CI runs them: the Tcl tests (the width and via check of the cascode cell's out, vss and bias paths among them), the netlists and layouts, both sign-off runs, and the list of open items |
+| `make test` | the tests exactly as CI runs them: the Tcl tests, the width and via check of the cascode cell's out, vss and bias paths (`make vias`), the netlists and layouts, both sign-off runs, and the list of open items |
 
-`make vias` runs the width and via check of the cascode cell's out, vss and bias paths on its own. It fails today on the out path's Metal1 at the Q2 collector strip, 14.8 mA against 24.7 mA, which the Tcl tests carry as a listed miss while they hold every other level of the three paths (doc/cascode_cell.rst, section Current density).
+`make vias` runs the width and via check of the cascode cell's out, vss and bias paths on its own, at the currents that the Makefile gives (doc/cascode_cell.rst, section Current density).
 
 `make` and `make test` write only under build/. The layouts are built one at a time (make without `-j`). On start-up the kit's PCell library writes preprocessed copies of its modules into Python's temporary folder under fixed names and deletes them after loading, and two KLayout runs that start together once crashed a test on them. The library takes that folder from TMPDIR, so every KLayout run of the project gets its own under build/ (build/tmp/ for the layouts, the run folder for the extraction, build/tests/tmp for the tests). A cell with a spiral is signed off on the project's own RC extraction (`make extracted`, into build/rc/), because Magic cannot extract inductor2. CI runs `.ci/run`, which installs the Debian packages a new machine lacks and then runs `make test`.
 
