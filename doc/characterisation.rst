@@ -384,7 +384,7 @@ Check on the bias chain
 
 ``make characterise-check`` runs the load-pull on the extracted bias chain itself (``benches/characterise/chain.inc``), with three idle cells on its lines as in the cascode benches, at slow_low, where the psat row binds. It takes a 3 x 3 grid in the characterisation's steps (1.25 in rload, 1.16 in lload) about the stand-in's optimum in the technology data and refines it as the characterisation does. Po must agree within 0.2 dB and Zopt within 5 % of |Zchain|. A best point on the edge of the grid moves the grid's centre to it, three grids at most, and every run on the chain must show the chain's operating point.
 
-The table gives the stand-in's optimum at slow_low in the current technology data (section Results) and in the data before the strip rows, on which the run below was made.
+The table gives the stand-in's optimum at slow_low in the current technology data (section Results) and the chain's own optimum from the run below.
 
 .. list-table::
    :header-rows: 1
@@ -403,22 +403,15 @@ The table gives the stand-in's optimum at slow_low in the current technology dat
      - 30.4
      - 15.29
      - 34.6
-   * - stand-in (data before the strip rows)
-     - 10.67
-     - 61.49 + j56.29
-     - 113 ohm, 660.5 pH
-     - 30.1
-     - 15.40
-     - 35.6
    * - bias chain
-     - 10.58
-     - 61.49 + j56.28
-     - 113 ohm, 660.5 pH
-     - 30.0
-     - 15.05
-     - 35.7
+     - 10.56
+     - 62.13 + j56.67
+     - 113.8 ohm, 667.5 pH
+     - 30.2
+     - 14.80
+     - 35.0
 
-The run ``taskset -c 4-7 tclsh benches/characterise/chain_check.tcl "build/signoff/cells/netlists/cascode_cell.spice build/signoff/cells/netlists/bias_chain.spice" tech/sg13g2_cascode.tcl 4`` was made on the extracted netlists of ``taskset -c 4-7 signoff run signoff/cells.toml`` (SIGNOFF PASS), with CM in the chain and the technology data before the strip rows, and passed. It made 10 runs on the chain in one grid in 757 s with four at once, and for its last two runs three of the four cores also ran the power bench's long form. The chain's best point is the grid's centre, the stand-in's optimum, and the refined point (113.2 ohm, 668.2 pH) gave 0.00001 dB less, so the grid point was kept. The stand-in gives 0.09 dB more Po than the chain, against the 0.2 dB limit, and the two optima lie 0.01 % of |Zchain| apart, against 5 %. The chain's Zopt agrees with a hand calculation of 113 ohm in parallel with 660.5 pH at 29.75 GHz (61.49 + j56.28 ohm). Every run showed the chain's operating point, 8.272 mA a cell.
+The run ``taskset -c 2-7 tclsh benches/characterise/chain_check.tcl "build/signoff/cells/netlists/cascode_cell.spice build/signoff/cells/netlists/bias_chain.spice" tech/sg13g2_cascode.tcl 6`` was made on the extracted netlists of ``taskset -c 2-7 signoff run signoff/cells.toml`` on the layout with the strip rows (SIGNOFF PASS), with CM in the chain and the current technology data, and passed. It made 10 runs on the chain in one grid in 528 s with six at once. The chain's best grid point is the grid's centre, the stand-in's optimum, and the refined point (113.8 ohm, 667.5 pH) gave 0.004 dB more, so it was kept. The stand-in gives 0.13 dB more Po than the chain, against the 0.2 dB limit, and the two optima lie 1.9 % of |Zchain| apart, against 5 %. The chain's Zopt agrees with a hand calculation of 113.8 ohm in parallel with 667.5 pH at 29.75 GHz (62.12 + j56.66 ohm). Every run showed the chain's operating point, 8.272 mA a cell. On the data before the strip rows the same check (10 runs in 757 s with four at once) gave 10.58 dBm at 61.49 + j56.28 ohm on the chain, 0.09 dB and 0.01 % from the stand-in.
 
 The earlier figures of this check were taken on the chain before CM, while its bias and cas lines oscillated. On the data of the layout before the out stack was widened, that run (10 runs in one grid, 825 s with two at once) gave 10.59 dBm at 62.6 + j55.8 ohm (112 ohm, 674 pH) on the chain against 10.67 dBm at 63.1 + j56.4 ohm on the stand-in, 0.08 dB and 0.9 % apart, with a peak PAE of 30.0 %, 15.10 mA at Psat and 34.8 fF on the chain.
 

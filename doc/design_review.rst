@@ -192,7 +192,7 @@ These cases came from runs of the project's own code and benches on the landed s
      - Technology data on the stand-in. The load-pull's bias stand-in set a cell current 8 % above the chain's at slow_low (8.97 against 8.27 mA).
      - medium
      - The stand-in holds the bias and cas lines at the chain's operating point of each corner, from the chain's dc bench with four cells, trimmed in three short operating-point runs, and each line is decoupled by 0.6 pF as CB and CC decouple them in the chain. Every load-pull run prints its own operating point, and a cell more than 0.5 % or 2 mV off stops the run.
-     - ``make characterise-check`` at slow_low on the chain itself: 10.59 dBm at 62.6 + j55.8 ohm on the chain against 10.67 dBm at 63.1 + j56.4 ohm on the stand-in, 0.08 dB and 0.9 % apart (limits 0.2 dB and 5 %). With the DC point alone matched and no decoupling on cas it was 0.48 dB and 14 % apart, because the cascode base's termination sets Cout. tests/characterise.test holds the stand-in's voltages to a hand calculation, each limit just inside and just past, and bad chain figures, which must stop the run. The data was taken again on the widened out stack, with the lload grid from 410 pH where one best point had reached the edge (344 load-pull and 30 operating-point runs, 8 at once, 633 s, doc/characterisation.rst): one cell at slow_low gives 10.67 dBm into 61.5 + j56.3 ohm with a Cout of 35.6 fF, against 10.37 dBm, 67.3 + j57.6 ohm and 38.7 fF on the former stand-in.
+     - ``make characterise-check`` at slow_low on the chain itself: 10.59 dBm at 62.6 + j55.8 ohm on the chain against 10.67 dBm at 63.1 + j56.4 ohm on the stand-in, 0.08 dB and 0.9 % apart (limits 0.2 dB and 5 %); on the layout with the strip rows of case 3, 10.56 dBm at 62.13 + j56.67 ohm on the chain against 10.69 dBm at 60.70 + j56.02 ohm, 0.13 dB and 1.9 % apart (``taskset -c 2-7 tclsh benches/characterise/chain_check.tcl``, 528 s). With the DC point alone matched and no decoupling on cas it was 0.48 dB and 14 % apart, because the cascode base's termination sets Cout. tests/characterise.test holds the stand-in's voltages to a hand calculation, each limit just inside and just past, and bad chain figures, which must stop the run. The data was taken again on the widened out stack, with the lload grid from 410 pH where one best point had reached the edge (344 load-pull and 30 operating-point runs, 8 at once, 633 s, doc/characterisation.rst): one cell at slow_low gave 10.67 dBm into 61.5 + j56.3 ohm with a Cout of 35.6 fF, against 10.37 dBm, 67.3 + j57.6 ohm and 38.7 fF on the former stand-in. On the layout with the strip rows (641 s) it gives 10.69 dBm into 60.7 + j56.0 ohm with 34.6 fF.
    * - 6
      - The cost of the cells sign-off. The long power bench at six corners took about 12 minutes of a 2-core CI.
      - high
