@@ -12,7 +12,7 @@ layouts := $(cells:%=build/gds/%.gds)
 spiral_cells := spiral_cell
 extracted := $(spiral_cells:%=build/rc/%.spice)
 
-.PHONY: all schematic netlist layout extracted vias signoff-cells signoff-driver power-long mismatch characterise characterise-check fixtures tcltest test pending clean
+.PHONY: all schematic netlist layout extracted vias signoff-cells signoff-driver power-long mismatch characterise characterise-band characterise-band-check characterise-check fixtures tcltest test pending clean
 
 JOBS ?= 4
 
@@ -84,6 +84,16 @@ signoff_netlists := build/signoff/cells/netlists/cascode_cell.spice build/signof
 # load-pull of the reference cell into the committed technology data, on the netlists of the cells sign-off
 characterise: signoff-cells
 	tclsh benches/characterise/characterise.tcl "$(signoff_netlists)" tech/sg13g2_cascode.tcl $(JOBS)
+
+# load-pull of one cell over the band at slow_low and typical, into the tool's band data
+characterise-band: signoff-cells
+	tclsh benches/characterise/band.tcl "$(signoff_netlists)" tech/sg13g2_cascode_band.tcl $(JOBS)
+
+# load-pull at 31.5 GHz, between two frequencies of the band data, against the data's interpolation
+characterise-band-check: signoff-cells
+	@mkdir -p build/band_check
+	tclsh benches/characterise/band.tcl "$(signoff_netlists)" build/band_check/sg13g2_cascode_band.tcl $(JOBS) 31.5
+	tclsh benches/characterise/band_check.tcl tech/sg13g2_cascode_band.tcl build/band_check/sg13g2_cascode_band.tcl
 
 # load-pull on the bias chain itself about the stand-in's optimum at slow_low, against the committed data
 characterise-check: signoff-cells

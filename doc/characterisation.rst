@@ -435,12 +435,180 @@ For the bias, the tests run the chain's dc bench on a chain of ideal sources wit
 
 The deck was compared at one point with the power bench at slow_low on the netlists of the layout before the out stack was widened (the data of commit 130bca1), both on the stand-in at 0.9241 and 1.6381 V (an edit of ``benches/cascode_cell/power.sp`` that replaces the chain and its idle cells by the stand-in). At the power bench's earlier load (120 ohm with 1.279 nH) one run of ``loadpull.sp`` gives 10.37 dBm and a peak PAE of 28.5 %, and the power bench gives 10.33 dBm and 28.5 %, with a 10 pF DC block in series with its 120 ohm. The power bench on the chain gives 10.27 dBm and 28.4 % in the cells sign-off.
 
+Band
+----
+
+The tool rates a requirement at the centre of its band, so the reference cell is also characterised at slow_low and typical at 24, 27, 29.75, 33, 36.5 and 40 GHz (``make characterise-band``, ``benches/characterise/band.tcl``, into ``tech/sg13g2_cascode_band.tcl``). The deck, the stand-in on the chain's operating point and the refinement are those of the 29.75 GHz data. At each frequency f the bench runs at f0 = f, the input match's lmatch and cmatch are the deck's 217 pH and 123 fF times 29.75 GHz/f, and the lload grid is the 29.75 GHz grid times (29.75 GHz/f)^2, so that every grid point resonates the same capacitance at every frequency. The rload grid is the same at every frequency. A best point on the edge of a grid stops the run, as at 29.75 GHz, and none did.
+
+Extracted netlists of ``taskset -c 2-7 signoff run signoff/cells.toml`` on the layout with the strip rows (main at commit ac9e9d8), from the run ``taskset -c 2-6 tclsh benches/characterise/band.tcl "NETLISTS" tech/sg13g2_cascode_band.tcl 5``: 516 load-pull runs (43 for each corner and frequency) and 38 operating points, at most five at once, 972 s. At 29.75 GHz the band data repeats the technology data's cell exactly (test ``band-data-reference``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - f (GHz)
+     - Corner
+     - Po (dBm)
+     - small-signal Gp (dB)
+     - peak PAE (%)
+     - Zopt (ohm)
+     - rload, lload
+     - Cout (fF)
+     - Point
+     - lload grid (pH)
+   * - 24
+     - slow_low
+     - 10.71
+     - 14.86
+     - 31.3
+     - 74.4 + j53.4
+     - 112.7 ohm, 1041 pH
+     - 34.7
+     - refined
+     - 630 to 1583
+   * - 24
+     - typical
+     - 12.18
+     - 15.69
+     - 33.1
+     - 59.5 + j59.4
+     - 118.8 ohm, 789.8 pH
+     - 32.8
+     - refined
+     - 630 to 1583
+   * - 27
+     - slow_low
+     - 10.71
+     - 14.66
+     - 30.8
+     - 66.5 + j55.4
+     - 112.6 ohm, 797 pH
+     - 34.6
+     - refined
+     - 497.8 to 1250
+   * - 27
+     - typical
+     - 12.13
+     - 15.83
+     - 33.2
+     - 66.3 + j58.0
+     - 117 ohm, 789.2 pH
+     - 32.7
+     - grid
+     - 497.8 to 1250
+   * - 29.75
+     - slow_low
+     - 10.69
+     - 14.48
+     - 30.4
+     - 60.7 + j56.0
+     - 112.4 ohm, 651.5 pH
+     - 34.6
+     - refined
+     - 410 to 1030
+   * - 29.75
+     - typical
+     - 12.10
+     - 15.52
+     - 32.5
+     - 60.0 + j55.3
+     - 110.9 ohm, 643.7 pH
+     - 32.6
+     - refined
+     - 410 to 1030
+   * - 33
+     - slow_low
+     - 10.66
+     - 14.25
+     - 29.8
+     - 55.0 + j55.9
+     - 111.7 ohm, 530.2 pH
+     - 34.7
+     - refined
+     - 333.2 to 837.1
+   * - 33
+     - typical
+     - 12.05
+     - 15.32
+     - 32.1
+     - 54.6 + j55.3
+     - 110.6 ohm, 527.2 pH
+     - 32.6
+     - refined
+     - 333.2 to 837.1
+   * - 36.5
+     - slow_low
+     - 10.63
+     - 14.02
+     - 29.4
+     - 49.4 + j55.5
+     - 111.8 ohm, 434 pH
+     - 34.7
+     - refined
+     - 272.4 to 684.3
+   * - 36.5
+     - typical
+     - 12.01
+     - 15.14
+     - 31.7
+     - 49.9 + j55.1
+     - 110.7 ohm, 437.4 pH
+     - 32.6
+     - refined
+     - 272.4 to 684.3
+   * - 40
+     - slow_low
+     - 10.56
+     - 13.73
+     - 28.7
+     - 44.8 + j54.2
+     - 110.3 ohm, 362.6 pH
+     - 34.8
+     - refined
+     - 226.8 to 569.8
+   * - 40
+     - typical
+     - 11.95
+     - 14.92
+     - 31.3
+     - 45.7 + j54.3
+     - 110.2 ohm, 368.9 pH
+     - 32.7
+     - refined
+     - 226.8 to 569.8
+
+Po falls by only 0.15 dB at slow_low and 0.23 dB at typical from 24 to 40 GHz, while the small-signal gain falls by 1.1 and 0.8 dB and peak PAE by 2.6 and 1.8 points. Cout is the same at every frequency within 0.2 fF. At 24 GHz the output power hardly depends on lload: at typical every grid point with 117 ohm from 738 to 1168 pH lies within 0.05 dB of the best, so the optimum's lload there (790 pH at typical, 1041 pH at slow_low) rests on differences of a few hundredths of a dB, and Zopt at 24 GHz is the least certain figure of the data.
+
+The tool interpolates every figure linearly in frequency between the two characterised frequencies around the band centre (``viocomb::band::cell``), the complex ones by their real and imaginary parts. A band centre outside 24 to 40 GHz stops the tool naming band_ghz.
+
+``make characterise-band-check`` runs the same bench at 31.5 GHz, between 29.75 and 33 GHz, and compares the load-pull with the interpolation (``benches/characterise/band_check.tcl``): Po must agree within 0.3 dB, the small-signal gain within 0.5 dB and Zopt within 10 % of the load-pull's. In the run ``taskset -c 0-6 tclsh benches/characterise/band.tcl "NETLISTS" build/band_check/sg13g2_cascode_band.tcl 7 31.5`` on the same netlists (86 load-pull runs, seven at once, 127 s), followed by the comparison:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Po, interpolated and load-pull (dBm)
+     - small-signal Gp (dB)
+     - Zopt (ohm)
+     - Apart
+   * - slow_low
+     - 10.67, 10.68
+     - 14.36, 14.37
+     - 57.6 + j55.9, 57.8 + j56.0
+     - -0.006 dB, -0.014 dB, 0.3 %
+   * - typical
+     - 12.07, 12.07
+     - 15.41, 15.56
+     - 57.1 + j55.3, 57.4 + j58.5
+     - +0.003 dB, -0.148 dB, 3.9 %
+
+At typical the 31.5 GHz optimum is a grid point (117 ohm, 580 pH), because its refined point gave less power.
+
 Run
 ---
 
-``make characterise`` runs the cells sign-off and then ``tclsh benches/characterise/characterise.tcl "NETLISTS" TECHFILE JOBS``, where NETLISTS are the extracted cascode cell and bias chain, with at most JOBS ngspice runs at once (default 4), one thread each. The characterisation runs the chain's operating point at the six corners and three stand-in operating points for each of the eight cases (six corners of one cell, two and four cells at slow_low), 30 short runs in all. It then makes 43 load-pull runs a case, 42 grid points and the refined point, 344 in all. The run of the figures above, with JOBS=8, took 641 s of wall time. The full characterisation is not run in CI. The tests check that the committed technology data parses, holds every corner with one cell and slow_low with two and four, each with every figure, its quiescent current and its stand-in voltages, holds the chain's operating point at every corner, and was written by the committed generator.
+``make characterise`` runs the cells sign-off and then ``tclsh benches/characterise/characterise.tcl "NETLISTS" TECHFILE JOBS``, where NETLISTS are the extracted cascode cell and bias chain, with at most JOBS ngspice runs at once (default 4), one thread each. The characterisation runs the chain's operating point at the six corners and three stand-in operating points for each of the eight cases (six corners of one cell, two and four cells at slow_low), 30 short runs in all. It then makes 43 load-pull runs a case, 42 grid points and the refined point, 344 in all. The run of the figures above, with JOBS=8, took 641 s of wall time. ``make characterise-band`` makes 516 load-pull runs and 38 operating points (section Band). Neither characterisation is run in CI. The tests check that the committed technology data parses, holds every corner with one cell and slow_low with two and four, each with every figure, its quiescent current and its stand-in voltages, holds the chain's operating point at every corner, and was written by the committed generator.
 
 Technology data
 ---------------
 
-``tech/sg13g2_cascode.tcl`` sets ``sg13g2_cascode``, a dict with the frequency, the sweep, the grid, the run (jobs, load-pull runs, operating-point runs and wall time), ``bias_chain``, which holds the chain's operating point per corner (ichain_ma, ic_cell_ma, cas_v, bias_v), and ``corners``, which holds a dict of figures per corner and per cell count under the keys of the Figures table. Each of those also holds ``point``, ``ic_quiescent_ma`` and ``standin`` (vbias and vcas in V). Complex figures are lists {re im} in ohm. The file's first line names the generator and its version, and the file is rewritten only by ``make characterise``.
+``tech/sg13g2_cascode.tcl`` sets ``sg13g2_cascode``, a dict with the frequency, the sweep, the grid, the run (jobs, load-pull runs, operating-point runs and wall time), ``bias_chain``, which holds the chain's operating point per corner (ichain_ma, ic_cell_ma, cas_v, bias_v), and ``corners``, which holds a dict of figures per corner and per cell count under the keys of the Figures table. Each of those also holds ``point``, ``ic_quiescent_ma`` and ``standin`` (vbias and vcas in V). Complex figures are lists {re im} in ohm. The file's first line names the generator and its version, and the file is rewritten only by ``make characterise``. ``tech/sg13g2_cascode_band.tcl`` sets ``sg13g2_cascode_band``, a dict with the reference frequency, the sweep, the run, the chain's operating point at slow_low and typical, and ``frequencies``, which holds for each frequency its grid, its input match and a dict of one cell's figures per corner, with the keys of ``corners``. It is rewritten only by ``make characterise-band``.

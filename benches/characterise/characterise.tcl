@@ -454,8 +454,9 @@ proc characterise::calibrate {op_deck base netlists corners cases operating jobs
 # cases are {corner ncell} pairs; the grid points first, then the refined point of each case. The
 # cells sit at the chain's operating point of their corner (operating), on the stand-in set to it,
 # or on the chain itself when bias is chain.
-proc characterise::run {bench_deck base netlists corners cases jobs operating {params {}} {bias standin}} {
+proc characterise::run {bench_deck base netlists corners cases jobs operating {params {}} {bias standin} {load_grid {}}} {
     variable grid
+    set points [expr {$load_grid ne {} ? $load_grid : $grid}]
     set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
     foreach netlist $netlists {
         if {![file readable $netlist]} {
@@ -470,8 +471,8 @@ proc characterise::run {bench_deck base netlists corners cases jobs operating {p
     set steps [dict get [dict merge {steps 14} $params] steps]
     file delete -force $base
     file mkdir $base
-    set rloads [dict get $grid rload_ohm]
-    set lloads [dict get $grid lload_ph]
+    set rloads [dict get $points rload_ohm]
+    set lloads [dict get $points lload_ph]
 
     set standin [dict create]
     foreach case $cases {
