@@ -142,7 +142,7 @@ One reviewer read the specification, the changed plan and the work about to be h
      - Characterisation from 24 to 40 GHz stops at its own grid edge. The fixed lload grid of 560 to 1030 pH resonates Cout only from about 26 to 32.6 GHz, and the optimum lies near 1119 pH at 24 GHz and 403 pH at 40 GHz.
      - high
      - Each frequency's load grid is scaled by (29.75 GHz/f)^2 about the resonance of the measured Cout and written into the data. The stop on a best point at the grid's edge stays.
-     - The explorer and the technology data over the band (issue 14), with the interpolation check at a frequency outside the table. The stop on the grid's edge stands in the characterisation today (tests/characterise.test).
+     - ``make characterise-band`` (benches/characterise/band.tcl, doc/characterisation.rst, section Band): six frequencies from 24 to 40 GHz at slow_low and typical, the lload grid scaled by (29.75 GHz/f)^2 and written into the data (410 to 1030 pH becomes 630 to 1583 pH at 24 GHz and 226.8 to 569.8 pH at 40 GHz), and no best point on an edge. The optima lie at 1041 and 790 pH at 24 GHz and 363 and 369 pH at 40 GHz. tests/band.test holds the grid of every frequency and the grid at 40 GHz by hand; the stop on the grid's edge stands in tests/characterise.test. ``make characterise-band-check`` at 31.5 GHz: the interpolation within 0.006 dB, 0.15 dB and 3.9 % of the load-pull (limits 0.3 dB, 0.5 dB, 10 %).
    * - 4
      - The explorer picks two cells with 0.15 dB of margin. Under "highest peak PAE, then fewest cells" two cells (13.15 dBm after the network) beat four (16.07 dBm), before the splitter, lines and layout take their loss.
      - high
