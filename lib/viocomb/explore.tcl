@@ -26,6 +26,8 @@ namespace eval viocomb::explore {
     variable rows {odd_phase max odd_amplitude max iq max area max}
 
     # cell figures the explorer reads at the rating corner
+    variable spirals [dict create]
+
     variable figures {po_dbm pin_dbm gp_ss_db pae_peak_pct eff_pct zopt_ohm zin_ohm cout_ff ic_quiescent_ma}
 }
 
@@ -215,10 +217,16 @@ proc viocomb::explore::spread {layout zin cout f} {
 
 # the one-turn spiral of the equations' class for l, or none for no l
 proc viocomb::explore::spiral {l f} {
+    variable spirals
     if {$l <= 0} {
         return {}
     }
-    viocomb::equations::spiral_for $l $f
+    # every option asks for the same few sizes, and each takes 60 bisection steps
+    set key [list $l $f]
+    if {![dict exists $spirals $key]} {
+        dict set spirals $key [viocomb::equations::spiral_for $l $f]
+    }
+    dict get $spirals $key
 }
 
 proc viocomb::explore::spiral_area {spiral} {

@@ -1,0 +1,7 @@
+name     garbled_power
+band_ghz {29.5 30}
+psat_dbm 13dBm
+gain_db  10
+pae_pct  15
+vcc_v    {2.2 2.6}
+load_ohm 50

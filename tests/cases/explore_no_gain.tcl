@@ -1,0 +1,6 @@
+name     no_gain
+band_ghz {29.5 30}
+psat_dbm 13
+pae_pct  15
+vcc_v    {2.2 2.6}
+load_ohm 50

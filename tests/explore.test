@@ -1,0 +1,477 @@
+lappend auto_path [file join $root lib]
+package require viocomb::explore
+
+namespace eval explore_test {
+    namespace import ::math::complexnumbers::*
+    variable f 29.75e9
+    variable w [expr {2*acos(-1)*29.75e9}]
+    variable tech [viocomb::equations::read_tech [file join $::root tech sg13g2_cascode.tcl]]
+    variable supplies [viocomb::explore::supplies [viocomb::equations::read_file [file join $::root signoff cells.toml]]]
+    variable limits_text [viocomb::equations::read_file [file join $::root signoff vsat_driver.limits.toml]]
+    variable limits [viocomb::explore::read_limits $limits_text]
+    variable cases [file join $::root tests cases]
+    variable vsat [file join $::root specs vsat_driver.tcl]
+}
+
+proc explore_test::near {value expected fraction} {
+    if {abs($value - $expected) <= $fraction*abs($expected)} {
+        return ok
+    }
+    return "$value, expected $expected"
+}
+
+proc explore_test::within {value expected tolerance} {
+    if {abs($value - $expected) <= $tolerance} {
+        return ok
+    }
+    return "$value, expected $expected"
+}
+
+# a rating of a requirement file with fields edited ("-" removes one)
+proc explore_test::rating {file args} {
+    variable tech
+    variable supplies
+    variable limits
+    set requirement [viocomb::equations::read_requirement $file]
+    set edited $limits
+    foreach {field value} $args {
+        if {[dict exists $limits $field]} {
+            dict set edited $field $value
+        } elseif {$value eq "-"} {
+            dict unset requirement $field
+        } else {
+            dict set requirement $field $value
+        }
+    }
+    viocomb::explore::rate $requirement $tech $supplies $edited
+}
+
+proc explore_test::option {rating name} {
+    foreach option [dict get $rating options] {
+        if {[viocomb::explore::name $option] eq $name} {
+            return $option
+        }
+    }
+    error "no option $name"
+}
+
+proc explore_test::picked {rating} {
+    set pick [dict get $rating pick]
+    if {$pick eq ""} {
+        return none
+    }
+    viocomb::explore::name [lindex [dict get $rating options] $pick]
+}
+
+proc explore_test::fields {option} {
+    lmap miss [dict get $option misses] {lindex $miss 0}
+}
+
+# ---- hand calculation of the VSAT driver's options at slow_low ----
+
+# the slow_low cell of the technology data, and the Q of the model's one-turn
+# spirals at the sizes the explorer asks for (the spiral model has its own tests)
+namespace eval explore_test {
+    variable po_cell [expr {1e-3*10**(10.69/10)}]
+    variable pin_cell [expr {1e-3*10**(5.991/10)}]
+    variable gss_db 14.48
+    variable eta_o 0.3487
+    # peak PAE 30.37 % at the output efficiency of Psat: 1/(1 - 30.37/34.87)
+    variable g_peak [expr {1/(1 - 30.37/34.87)}]
+    variable zopt {60.7 56.02}
+    variable zin {24.57 -20.94}
+    variable cout 34.64e-15
+    variable q_out {2 21.6346 4 20.7555}
+    variable q_in {2 19.9006 4 18.4462}
+}
+
+# TopMetal2 line, 10 um wide, by the expressions of doc/passives.rst:
+# R(dc) K at f, X = w L - dR (the skin branch at its corner), C half at each end
+proc explore_test::hand_line {l} {
+    variable w
+    set pi [expr {acos(-1)}]
+    set mu0 [expr {4e-7*$pi}]
+    set width 10e-6
+    set t 3e-6
+    set delta [expr {sqrt(0.011*$t/($pi*29.75e9*$mu0))}]
+    set k [expr {$t/(2*$delta*(1 - exp(-$t/(2*$delta))))}]
+    set rdc [expr {0.011*$l/$width}]
+    set inductance [expr {$mu0*$l/(2*$pi)*(log(2*$l/($width + $t)) + 0.5 + ($width + $t)/(3*$l))}]
+    set c [expr {8.8541878128e-12*4.1*(1.15*$width/15.77e-6 + 2.80*pow($t/15.77e-6, 0.222))*$l/2}]
+    list [expr {$rdc*$k}] [expr {$w*$inductance - $rdc*($k - 1)}] $c
+}
+
+# equation 6.14 and 2.7 of the thesis, written out
+proc explore_test::shunt {r x q} {
+    expr {1/(1 + $r/($q*$x))}
+}
+
+proc explore_test::match {from to q} {
+    set ratio [expr {max($from, $to)/min($from, $to)}]
+    expr {1/(1 + sqrt($ratio - 1)/$q)}
+}
+
+# parallel form of Z/n: R and X
+proc explore_test::parallel {z n} {
+    lassign $z re im
+    set re [expr {$re/$n}]
+    set im [expr {$im/$n}]
+    set square [expr {$re*$re + $im*$im}]
+    list [expr {$square/$re}] [expr {$square/abs($im)}]
+}
+
+proc explore_test::db {ratio} {
+    expr {10*log10($ratio)}
+}
+
+proc explore_test::dbm {watts} {
+    expr {10*log10($watts/1e-3)}
+}
+
+# branch lengths at the 47.32 um pitch with the 20 um stub: tree levels of
+# 20 + 23.66 and 20 + 47.32 um, star branches of 20 + 23.66 and 20 + 70.98 um
+proc explore_test::networks {count tree} {
+    variable zopt
+    variable zin
+    variable q_out
+    variable q_in
+    set r_inner [lindex [hand_line 43.66e-6] 0]
+    if {$count == 2} {
+        set path $r_inner
+    } elseif {$tree} {
+        set path [expr {$r_inner + 2*[lindex [hand_line 67.32e-6] 0]}]
+    } else {
+        set path [expr {($r_inner + [lindex [hand_line 90.98e-6] 0])/2}]
+    }
+    lassign [parallel $zopt $count] ra xa
+    lassign [parallel $zin $count] rp xp
+    set q [dict get $q_out $count]
+    set qi [dict get $q_in $count]
+    dict create ra $ra rp $rp \
+        out [expr {[shunt $ra $xa $q]*[match $ra 50 $q]/(1 + $path/60.7)}] \
+        in [expr {[shunt $rp $xp $qi]*[match $rp 50 $qi]/(1 + $path/24.57)}] \
+        out_shunt [shunt $ra $xa $q] in_shunt [shunt $rp $xp $qi] q $q lines_out [expr {1/(1 + $path/60.7)}] \
+        lines_in [expr {1/(1 + $path/24.57)}]
+}
+
+set explore_vsat [explore_test::rating $explore_test::vsat]
+
+tcltest::test explore-hand-cascode-tree {four cascode cells on a tree: Psat, gain, peak PAE, line loss and Iq against the hand calculation} -body {
+    set option [explore_test::option $::explore_vsat "4 cascode tree"]
+    set net [explore_test::networks 4 1]
+    # 4 x 11.72 mW through the output network; gain through both networks
+    set po [explore_test::dbm [expr {4*$explore_test::po_cell*[dict get $net out]}]]
+    set gain [expr {$explore_test::gss_db + [explore_test::db [dict get $net in]] + [explore_test::db [dict get $net out]]}]
+    # one block of equation 6.2: eta_o (eta_out - 1/(G eta_in))
+    set pae [expr {100*$explore_test::eta_o*([dict get $net out] - 1/($explore_test::g_peak*[dict get $net in]))}]
+    puts [format "hand, 4 cascode tree: Psat %.3f dBm, gain %.3f dB, peak PAE %.3f %%, combiner lines %.5f; tool %.3f, %.3f, %.3f, %.5f" \
+        $po $gain $pae [dict get $net lines_out] [dict get $option po_dbm] [dict get $option gain_db] \
+        [dict get $option pae_pct] [dict get $option eta_combiner]]
+    # four cells and one chain: 4 x 8.272 + 2.823 mA at slow_low, 4 x 9.247 + 3.033 mA at fast_high
+    list [explore_test::within [dict get $option po_dbm] $po 0.01] \
+        [explore_test::within [dict get $option gain_db] $gain 0.01] \
+        [explore_test::within [dict get $option pae_pct] $pae 0.05] \
+        [explore_test::near [dict get $option eta_combiner] [dict get $net lines_out] 1e-4] \
+        [explore_test::within [dict get $option iq_ma] 35.911 0.01] \
+        [explore_test::within [dict get $option iq_max_ma] 40.021 0.01] [dict get $option iq_corner] \
+        [dict get $option driver] [dict get $option phase_deg] [dict get $option amplitude_db]
+} -result {ok ok ok ok ok ok fast_high 0 0.0 0.0}
+
+tcltest::test explore-hand-cascode-star {four cascode cells on a star: line loss, Psat, peak PAE, and the phase and amplitude spread of its outer and inner branches} -body {
+    namespace eval explore_test {
+        set option [option $::explore_vsat "4 cascode star"]
+        set net [networks 4 0]
+        set po [dbm [expr {4*$po_cell*[dict get $net out]}]]
+        set pae [expr {100*$eta_o*([dict get $net out] - 1/($g_peak*[dict get $net in]))}]
+
+        # a path: the splitter branch divides into Zin, the combiner branch
+        # passes the share of the cell current that Cout and the line's end C leave
+        set responses {}
+        foreach l {43.66e-6 90.98e-6} {
+            lassign [hand_line $l] r x c
+            set z [complex $r $x]
+            set split [/ [complex 1 0] [+ [complex [expr {1 - $x*$w*$c}] [expr {$r*$w*$c}]] [/ $z $zin]]]
+            set combine [/ [complex 1 0] [complex [expr {1 - $x*$w*($c + $cout)}] [expr {$r*$w*($c + $cout)}]]]
+            lappend responses [* $split $combine]
+        }
+        lassign $responses inner outer
+        set phase [expr {abs([arg $outer] - [arg $inner])*180/acos(-1)}]
+        set amplitude [expr {abs(20*log10([mod $outer]/[mod $inner]))}]
+        puts [format "hand, 4 cascode star: Psat %.3f dBm, peak PAE %.3f %%, spread %.3f deg %.4f dB; tool %.3f, %.3f, %.3f deg %.4f dB" \
+            $po $pae $phase $amplitude [dict get $option po_dbm] [dict get $option pae_pct] \
+            [dict get $option phase_deg] [dict get $option amplitude_db]]
+        list [within [dict get $option po_dbm] $po 0.01] [within [dict get $option pae_pct] $pae 0.05] \
+            [within [dict get $option phase_deg] $phase 0.05] [within [dict get $option amplitude_db] $amplitude 0.005] \
+            [fields $option]
+    }
+} -result {ok ok ok ok {odd_phase odd_amplitude}}
+
+tcltest::test explore-hand-cascade-tree {two driver cells before four output cells on trees: driver count, Psat, gain and peak PAE against the hand calculation} -body {
+    namespace eval explore_test {
+        set option [option $::explore_vsat "4 cascade tree"]
+        set out [networks 4 1]
+        set drive [networks 2 1]
+
+        # inter-stage: the driver's shunt spiral, the output stage's input
+        # spiral, a match from RA of two cells to Rp of four at the driver's
+        # Q, the driver's combiner and the output stage's splitter
+        set isn [expr {[dict get $drive out_shunt]*[dict get $out in_shunt] \
+            *[match [dict get $drive ra] [dict get $out rp] [dict get $drive q]] \
+            *[dict get $drive lines_out]*[dict get $out lines_in]}]
+        set po [dbm [expr {4*$po_cell*[dict get $out out]}]]
+        set gain [expr {2*$gss_db + [db [dict get $drive in]] + [db $isn] + [db [dict get $out out]]}]
+
+        # two cells through the network give more than the 4 x 3.97 mW the output stage takes, one does not
+        set two [expr {2*$po_cell*$isn >= 4*$pin_cell}]
+
+        # the driver draws its quiescent 2 x 8.272 mA at 2.2 V, more than its output asks
+        set output [expr {4*$po_cell/$g_peak/$isn}]
+        set eta_driver [expr {$output/max($output/$eta_o, 2*8.272e-3*2.2)}]
+        set total [expr {[dict get $drive in]*$g_peak*$isn*$g_peak*[dict get $out out]}]
+        set sum [expr {1/($eta_o*[dict get $out out]) + 1/($eta_driver*$isn*$g_peak*[dict get $out out])}]
+        set pae [expr {100*(1 - 1/$total)/$sum}]
+        puts [format "hand, 4 cascade tree: inter-stage %.4f, Psat %.3f dBm, gain %.3f dB, driver efficiency %.4f, peak PAE %.3f %%; tool %.4f, %.3f, %.3f, %.4f, %.3f" \
+            $isn $po $gain $eta_driver $pae [dict get $option eta_isn] [dict get $option po_dbm] \
+            [dict get $option gain_db] [dict get $option eta_driver] [dict get $option pae_pct]]
+        list [dict get $option driver] $two [near [dict get $option eta_isn] $isn 1e-3] \
+            [within [dict get $option po_dbm] $po 0.01] [within [dict get $option gain_db] $gain 0.01] \
+            [within [dict get $option pae_pct] $pae 0.05] \
+            [within [dict get $option iq_ma] [expr {6*8.272 + 2*2.82266}] 0.01]
+    }
+} -result {2 1 ok ok ok ok ok}
+
+tcltest::test explore-hand-past {the hand comparisons catch half the power, half the gain and a swapped driver and output stage} -body {
+    set tree [explore_test::option $::explore_vsat "4 cascode tree"]
+    set cascade [explore_test::option $::explore_vsat "4 cascade tree"]
+    set two [explore_test::option $::explore_vsat "2 cascode tree"]
+    # a swapped cascade puts two cells at the output: their Psat, against the four of the hand figure
+    list [explore_test::within [expr {[dict get $tree po_dbm] - 3.01}] [dict get $tree po_dbm] 0.01] \
+        [explore_test::within [expr {[dict get $tree gain_db] - 3.01}] [dict get $tree gain_db] 0.01] \
+        [explore_test::within [dict get $two po_dbm] [dict get $cascade po_dbm] 0.01] \
+        [explore_test::within 26.43 26.39 0.05] [explore_test::within 26.45 26.39 0.05]
+} -match glob -result {{*expected*} {*expected*} {*expected*} ok {*expected*}}
+
+# ---- the picks ----
+
+tcltest::test explore-vsat-pick {the VSAT driver: four cascode cells on a tree; two cells miss psat_dbm by the margin, and win on PAE without it} -body {
+    set two [explore_test::option $::explore_vsat "2 cascode tree"]
+    set four [explore_test::option $::explore_vsat "4 cascode tree"]
+    lassign [lindex [dict get $two misses] 0] field past
+    list [explore_test::picked $::explore_vsat] [dict get $::explore_vsat worst] [llength [dict get $two misses]] \
+        $field [format %.2f $past] [format %.2f [expr {[dict get $two po_dbm] - 13}]] \
+        [expr {[dict get $two pae_pct] > [dict get $four pae_pct]}]
+} -result {{4 cascode tree} slow_low 1 psat_dbm 0.56 0.44 1}
+
+tcltest::test explore-vsat-stretch {the stretch rows are printed and leave the pick alone: four cells and a chain draw 40.02 mA at fast_high} -body {
+    set four [explore_test::option $::explore_vsat "4 cascode tree"]
+    lassign [lindex [dict get $four stretch] 0] field past
+    list [explore_test::picked $::explore_vsat] $field [format %.2f $past] [dict get $four misses] \
+        [expr {[dict get $four area_mm2] < 0.6}]
+} -result {{4 cascode tree} iq 0.02 {} 1}
+
+tcltest::test explore-margin-past {four cells that miss the margin by 0.01 dB give way to eight, and meet it 0.01 dB the other side} -body {
+    set po [dict get [explore_test::option $::explore_vsat "4 cascode tree"] po_dbm]
+    set under [explore_test::rating $explore_test::vsat psat_dbm [expr {$po - 1 - 0.01}]]
+    set over [explore_test::rating $explore_test::vsat psat_dbm [expr {$po - 1 + 0.01}]]
+    list [explore_test::picked $under] [explore_test::picked $over] \
+        [explore_test::fields [explore_test::option $over "4 cascode tree"]]
+} -result {{4 cascode tree} {8 cascode tree} psat_dbm}
+
+tcltest::test explore-cascade-wins {20 dB of gain: every cascode option fails gain_db and two driver cells before four on a tree are picked} -body {
+    set rating [explore_test::rating [file join $explore_test::cases explore_high_gain.tcl]]
+    set failing {}
+    foreach option [dict get $rating options] {
+        if {[dict get $option gain] eq "cascode" && "gain_db" ni [explore_test::fields $option]} {
+            lappend failing [viocomb::explore::name $option]
+        }
+    }
+    set pick [lindex [dict get $rating options] [dict get $rating pick]]
+    list [explore_test::picked $rating] [dict get $pick driver] $failing
+} -result {{4 cascade tree} 2 {}}
+
+tcltest::test explore-star-dropped {eight cells: the star has the higher peak PAE and is dropped for balance; with the balance rows loosened it wins} -body {
+    set file [file join $explore_test::cases explore_eight_cells.tcl]
+    set rating [explore_test::rating $file]
+    set star [explore_test::option $rating "8 cascode star"]
+    set tree [explore_test::option $rating "8 cascode tree"]
+    set loose [explore_test::rating $file odd_phase 60 odd_amplitude 4]
+    list [explore_test::picked $rating] [expr {[dict get $star pae_pct] > [dict get $tree pae_pct]}] \
+        [explore_test::fields $star] [viocomb::explore::reason $star $tree] [explore_test::picked $loose]
+} -match glob -result {{8 cascode tree} 1 {odd_phase odd_amplitude} {fails odd_phase * deg over, odd_amplitude * dB over} {8 cascode star}}
+
+tcltest::test explore-balance-past {a star spread just inside the balance rows passes and just past them fails} -body {
+    set star [explore_test::option $::explore_vsat "4 cascode star"]
+    set phase [dict get $star phase_deg]
+    set amplitude [dict get $star amplitude_db]
+    set inside [explore_test::rating $explore_test::vsat odd_phase [expr {$phase + 0.01}] odd_amplitude [expr {$amplitude + 0.01}]]
+    set past [explore_test::rating $explore_test::vsat odd_phase [expr {$phase - 0.01}] odd_amplitude [expr {$amplitude + 0.01}]]
+    list [explore_test::fields [explore_test::option $inside "4 cascode star"]] \
+        [explore_test::fields [explore_test::option $past "4 cascode star"]]
+} -result {{} odd_phase}
+
+tcltest::test explore-too-much-power {just past what eight cells of any option give stops the rating, naming psat_dbm} -body {
+    explore_test::rating [file join $explore_test::cases explore_too_much_power.tcl]
+} -returnCodes error -result {requirement field psat_dbm: 19.2 dBm is more than any option gives at slow_low, at most 19.12 dBm (8 cascode star)}
+
+tcltest::test explore-eight-past-margin {within the power of eight cells but past it with the margin: no pick, and every option fails psat_dbm} -body {
+    set rating [explore_test::rating $explore_test::vsat psat_dbm 18.2]
+    set fields [lsort -unique [concat {*}[lmap option [dict get $rating options] {explore_test::fields $option}]]]
+    set all [expr {[llength [lsearch -all -inline [lmap option [dict get $rating options] {explore_test::fields $option}] *psat_dbm*]] == 16}]
+    list [explore_test::picked $rating] $all
+} -result {none 1}
+
+tcltest::test explore-too-much-gain {more gain than a cascade gives stops the rating, naming gain_db} -body {
+    explore_test::rating $explore_test::vsat gain_db 28
+} -returnCodes error -match glob -result {requirement field gain_db: 28 dB is more than any option gives at slow_low, at most 27.53 dB (*cascade*)}
+
+# ---- orders ----
+
+tcltest::test explore-pick-orders {the pick is the same whichever order the options come in} -body {
+    set options [dict get $::explore_vsat options]
+    set forward [lindex $options [viocomb::explore::pick $options]]
+    set reversed [lreverse $options]
+    set backward [lindex $reversed [viocomb::explore::pick $reversed]]
+    list [viocomb::explore::name $forward] [viocomb::explore::name $backward]
+} -result {{4 cascode tree} {4 cascode tree}}
+
+tcltest::test explore-pick-ties {equal peak PAE within 0.01 points goes to fewer cells, then tree, then cascode, in both orders; 0.02 points apart is not equal} -body {
+    proc explore_test::fake {name pae cells driver combining gain area} {
+        dict create name $name pae_pct $pae cells $cells driver $driver combining $combining gain $gain \
+            area_mm2 $area misses {}
+    }
+    set cases [list \
+        [list [explore_test::fake a 26.004 4 0 tree cascode 0.1] [explore_test::fake b 26.000 2 0 tree cascode 0.1]] \
+        [list [explore_test::fake a 26.02 4 0 tree cascode 0.1] [explore_test::fake b 26.00 2 0 tree cascode 0.1]] \
+        [list [explore_test::fake a 26.0 4 0 star cascode 0.1] [explore_test::fake b 26.0 4 0 tree cascode 0.1]] \
+        [list [explore_test::fake a 26.0 2 2 tree cascade 0.1] [explore_test::fake b 26.0 4 0 tree cascode 0.1]] \
+        [list [explore_test::fake a 26.0 4 0 tree cascode 0.2] [explore_test::fake b 26.0 4 0 tree cascode 0.1]]]
+    lmap pair $cases {
+        list [dict get [lindex $pair [viocomb::explore::pick $pair]] name] \
+            [dict get [lindex [lreverse $pair] [viocomb::explore::pick [lreverse $pair]]] name]
+    }
+} -result {{b b} {a a} {b b} {b b} {b b}}
+
+tcltest::test explore-worst-corner-orders {the corner of least cell Po is rated, and the greatest Iq found, whichever order the corners come in} -body {
+    set corners [dict get $explore_test::tech corners]
+    set result {}
+    foreach order [list [dict keys $corners] [lreverse [dict keys $corners]]] {
+        set reordered [dict create]
+        foreach corner $order {
+            dict set reordered $corner [dict get $corners $corner]
+        }
+        set tech [dict replace $explore_test::tech corners $reordered]
+        set rating [viocomb::explore::rate [viocomb::equations::read_requirement $explore_test::vsat] $tech \
+            $explore_test::supplies $explore_test::limits]
+        lappend result [dict get $rating worst] [dict get [explore_test::option $rating "4 cascode tree"] iq_corner]
+    }
+    set result
+} -result {slow_low fast_high slow_low fast_high}
+
+tcltest::test explore-spread-orders {the spread is the greatest less the least response, whichever order the branches come in} -body {
+    set layout [viocomb::explore::star 4 $explore_test::f]
+    set reversed [dict replace $layout paths [lreverse [dict get $layout paths]]]
+    set forward [viocomb::explore::spread $layout $explore_test::zin $explore_test::cout $explore_test::f]
+    set backward [viocomb::explore::spread $reversed $explore_test::zin $explore_test::cout $explore_test::f]
+    list [expr {$forward eq $backward}] [expr {[lindex $forward 0] > 0}] [expr {[lindex $forward 1] > 0}]
+} -result {1 1 1}
+
+# ---- bad input ----
+
+foreach {explore_name explore_edit explore_message} {
+    missing-gain   {gain_db -}          {requirement field gain_db: missing}
+    garbled-power  {psat_dbm 13dBm}     {requirement field psat_dbm: value: not a number: '13dBm'}
+    unknown        {cells 4}            {requirement field cells: unknown}
+    band-off       {band_ghz {35 36}}   {requirement field band_ghz: 35.0 to 36.0 GHz does not hold the technology data's 29.75 GHz}
+    supply         {vcc_v {2.0 2.6}}    {requirement field vcc_v: 2.0 to 2.6 V lies outside the characterised 2.2 to 2.6 V}
+    load           {load_ohm 0}         {requirement field load_ohm: value: 0.0 is below 1}
+} {
+    tcltest::test explore-requirement-$explore_name "a requirement with $explore_edit stops the rating with the field named" -body {
+        explore_test::rating $explore_test::vsat {*}$::explore_edit
+    } -returnCodes error -result $explore_message
+}
+
+tcltest::test explore-requirement-files {requirement files with a field missing and one garbled fail, naming the field} -body {
+    list [catch {explore_test::rating [file join $explore_test::cases explore_no_gain.tcl]} message] $message \
+        [catch {explore_test::rating [file join $explore_test::cases explore_garbled_power.tcl]} message] $message
+} -result {1 {requirement field gain_db: missing} 1 {requirement field psat_dbm: value: not a number: '13dBm'}}
+
+tcltest::test explore-limits-bad {a limits file without the odd_phase row, or with a garbled iq limit, fails naming the row} -body {
+    set missing [string map {{name = "odd_phase"} {name = "odd_phase_gone"}} $explore_test::limits_text]
+    set garbled [string map {{max = 40} {max = 40mA}} $explore_test::limits_text]
+    list [catch {viocomb::explore::read_limits $missing} message] $message \
+        [catch {viocomb::explore::read_limits $garbled} message] $message
+} -result {1 {limit odd_phase: missing} 1 {limit iq: not a number: '40mA'}}
+
+tcltest::test explore-tech-bad {cell data without eff_pct, a peak PAE above the efficiency at Psat, or a corner without a supply fail, naming them} -body {
+    set result {}
+    set tech $explore_test::tech
+    set requirement [viocomb::equations::read_requirement $explore_test::vsat]
+    dict unset tech corners slow_low 1 eff_pct
+    set first [catch {viocomb::explore::rate $requirement $tech $explore_test::supplies $explore_test::limits} message]
+    lappend result $first $message
+    set tech $explore_test::tech
+    dict set tech corners slow_low 1 pae_peak_pct 36
+    lappend result [catch {viocomb::explore::rate $requirement $tech $explore_test::supplies $explore_test::limits} message] $message
+    lappend result [catch {viocomb::explore::rate $requirement $explore_test::tech [dict remove $explore_test::supplies fast_low] \
+        $explore_test::limits} message] $message
+} -result {1 {cell figures at slow_low: no eff_pct} 1 {cell figures at slow_low: peak PAE 36 % is not below the output efficiency at Psat, 34.87 %} 1 {corner fast_low of the technology data has no supply}}
+
+# ---- band data ----
+
+# a stand-in of viocomb::band in an interpreter of its own, so that the real
+# package of the same name is left alone: it returns the 29.75 GHz cell of
+# the technology data at 29.5 to 30 GHz and fails outside
+tcltest::test explore-band-interface {with band data the cells come from viocomb::band::cell at the band centre and its error passes through} -body {
+    set child [interp create]
+    $child eval [list set auto_path $auto_path]
+    $child eval [list set tech_file [file join $::root tech sg13g2_cascode.tcl]]
+    $child eval [list set supplies $explore_test::supplies]
+    $child eval [list set limits $explore_test::limits]
+    $child eval [list set vsat $explore_test::vsat]
+    set result [$child eval {
+        package require viocomb::explore
+        set tech [viocomb::equations::read_tech $tech_file]
+        namespace eval viocomb::band {
+            proc corners {band} { dict keys [dict get $band corners] }
+            proc cell {band corner f} {
+                if {$f < 29.5 || $f > 30} {
+                    error "requirement field band_ghz: $f GHz lies outside the band data"
+                }
+                dict get $band corners $corner 1
+            }
+        }
+        package provide viocomb::band 0.0
+        set band [dict create corners [dict filter [dict get $tech corners] key slow_low typical]]
+        set requirement [viocomb::equations::read_requirement $vsat]
+        set with [viocomb::explore::rate $requirement $tech $supplies $limits $band]
+        set without [viocomb::explore::rate $requirement $tech $supplies $limits]
+        set same [expr {[dict get $with options] eq [dict get $without options]}]
+        dict set requirement band_ghz {31 32}
+        list [dict get $with band] [dict get $with f_ghz] $same [catch {viocomb::explore::rate $requirement $tech $supplies $limits $band} message] $message
+    }]
+    interp delete $child
+    set result
+} -result {1 29.75 1 1 {requirement field band_ghz: 31.5 GHz lies outside the band data}}
+
+# ---- the command ----
+
+proc explore_test::command {spec} {
+    set status [catch {exec tclsh [file join $::root bin viocomb] explore $spec 2>@1} output]
+    regsub {\nchild process exited abnormally$} $output {} output
+    list $status $output
+}
+
+tcltest::test explore-command-vsat {viocomb explore prints the table and picks four cascode cells on a tree} -body {
+    lassign [explore_test::command $explore_test::vsat] status output
+    list $status [regexp {(?n)^pick: 4 cascode cells on a tree, 16.30 dBm} $output] \
+        [regexp {(?n)^4 cascode tree\s+-\s+16.30\s+13.34\s+26.39\s.*\spick$} $output] \
+        [regexp {(?n)^  2 cascode tree: fails psat_dbm 0.56 dB short of Psat and margin$} $output]
+} -result {0 1 1 1}
+
+tcltest::test explore-command-too-much-power {too much power stops the command naming psat_dbm, with no table} -body {
+    explore_test::command [file join $explore_test::cases explore_too_much_power.tcl]
+} -result {1 {viocomb: requirement field psat_dbm: 19.2 dBm is more than any option gives at slow_low, at most 19.12 dBm (8 cascode star)}}
+
+tcltest::test explore-command-garbled {a garbled requirement file stops the command} -body {
+    explore_test::command [file join $explore_test::cases requirement_garbled.tcl]
+} -match glob -result {1 {viocomb: requirement: *requirement_garbled.tcl is not a list of field value pairs}}
