@@ -177,6 +177,67 @@ tcltest::test explore-hand-cascode-tree {four cascode cells on a tree: Psat, gai
         [dict get $option driver] [dict get $option phase_deg] [dict get $option amplitude_db]
 } -result {ok ok ok ok ok ok fast_high 0 0.0 0.0}
 
+tcltest::test explore-hand-area {area of four cascode cells on a tree: cells, one chain, the branch lines and four spirals by their outer diameters} -body {
+    # spirals of the model at w 8 um, dout = d + 16 um: output shunt d 70.15 um,
+    # output match (303.0 pH) 116.89 um, input shunt (nearer end) 43.73 um, input match (138.8 pH) 60.70 um
+    set spirals 0.0
+    foreach d {70.15 116.89 43.73 60.70} {
+        set spirals [expr {$spirals + ($d + 16)**2}]
+    }
+    # splitter and combiner: four branches of 43.66 um and two of 67.32 um each, 10 um wide
+    set lines [expr {2*(4*43.66 + 2*67.32)*10}]
+    set area [expr {(4*89.24*47.32 + 219.06*71.98 + $lines + $spirals)*1e-6}]
+    set option [explore_test::option $::explore_vsat "4 cascode tree"]
+    puts [format "hand, 4 cascode tree: area %.5f mm2; tool %.5f mm2" $area [dict get $option area_mm2]]
+    list [explore_test::near [dict get $option area_mm2] $area 0.01] [dict get $option spirals] [dict get $option chains]
+} -result {ok 4 1}
+
+# the star's two branch lengths in ngspice with the tm2_line model: the
+# splitter branch from a 1 V source into Zin, the combiner branch from a 1 A
+# source beside Cout into a short
+proc explore_test::spread_deck {} {
+    variable zin
+    variable cout
+    variable w
+    set cin [expr {1/($w*abs([lindex $zin 1]))}]
+    set lines [list "star branches of four cascode cells" ".include [file join $::root models tm2_line.lib]"]
+    foreach name {inner outer} l {43.66e-6 90.98e-6} {
+        lappend lines "v$name split_$name 0 dc 0 ac 1" \
+            "xs$name split_$name base_$name 0 tm2_line l=$l w=10e-6 f0=29.75e9" \
+            "r$name base_$name zin_$name [lindex $zin 0]" "c$name zin_$name 0 $cin" \
+            "i$name 0 cell_$name dc 0 ac 1" "co$name cell_$name 0 $cout" \
+            "xc$name cell_$name node_$name 0 tm2_line l=$l w=10e-6 f0=29.75e9" \
+            "vs$name node_$name 0 dc 0"
+    }
+    lappend lines ".control" "set num_threads=1" "ac lin 1 29.75e9 29.75e9"
+    foreach name {inner outer} {
+        lappend lines "let t_$name = v(base_$name)*i(vs$name)" \
+            "let db_$name = db(t_$name)" "let deg_$name = 180*ph(t_$name)/pi" "print db_$name deg_$name"
+    }
+    lappend lines ".endc" ".end"
+    join $lines \n
+}
+
+set explore_spread [run_spice explore_spread [explore_test::spread_deck]]
+
+tcltest::test explore-spread-spice {the star's phase and amplitude spread of four cells within 0.05 deg and 0.005 dB of ngspice with the tm2_line model} -body {
+    set figures [dict get $explore_spread figures]
+    set phase [expr {abs([dict get $figures deg_outer] - [dict get $figures deg_inner])}]
+    set amplitude [expr {abs([dict get $figures db_outer] - [dict get $figures db_inner])}]
+    set option [explore_test::option $::explore_vsat "4 cascode star"]
+    puts [format "4 cascode star spread: ngspice %.3f deg %.4f dB, tool %.3f deg %.4f dB" $phase $amplitude \
+        [dict get $option phase_deg] [dict get $option amplitude_db]]
+    list [explore_test::within [dict get $option phase_deg] $phase 0.05] \
+        [explore_test::within [dict get $option amplitude_db] $amplitude 0.005] [dict get $explore_spread errors]
+} -result {ok ok {}}
+
+tcltest::test explore-spread-spice-past {half the simulated spread fails the comparison} -body {
+    set figures [dict get $explore_spread figures]
+    set phase [expr {abs([dict get $figures deg_outer] - [dict get $figures deg_inner])}]
+    set option [explore_test::option $::explore_vsat "4 cascode star"]
+    explore_test::within [expr {[dict get $option phase_deg]/2}] $phase 0.05
+} -match glob -result {*expected*}
+
 tcltest::test explore-hand-cascode-star {four cascode cells on a star: line loss, Psat, peak PAE, and the phase and amplitude spread of its outer and inner branches} -body {
     namespace eval explore_test {
         set option [option $::explore_vsat "4 cascode star"]
