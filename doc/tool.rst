@@ -1,7 +1,7 @@
-Sizing tool: equations
-======================
+Sizing tool: equations and explorer
+===================================
 
-The tool rates a stage of equal cells from the figures of one reference cell, with the closed-form equations of the modular approach ("Modular design approach for mm-wave watt-level SiGe power amplifiers", sections 2.4, 3.5 and 6.3). It reads a requirement, takes the reference cell at the corner of least output power from the technology data ``tech/sg13g2_cascode.tcl`` (doc/characterisation.rst), scales it to 1, 2, 4 and 8 cells, sizes the output shunt spiral for each count and picks the least count whose combined power reaches the requirement with its margin. The equations live in ``lib/viocomb/equations.tcl`` (``package require viocomb::equations``) and the command is ``bin/viocomb``. Release 0.1 holds the equations and the rating of the cell count. The explorer, the writers and the prover follow.
+The tool rates a stage of equal cells from the figures of one reference cell, with the closed-form equations of the modular approach ("Modular design approach for mm-wave watt-level SiGe power amplifiers", sections 2.4, 3.5 and 6.3). It reads a requirement, takes the reference cell at the corner of least output power from the technology data ``tech/sg13g2_cascode.tcl`` (doc/characterisation.rst), scales it to 1, 2, 4 and 8 cells, sizes the output shunt spiral for each count and picks the least count whose combined power reaches the requirement with its margin. The equations live in ``lib/viocomb/equations.tcl`` (``package require viocomb::equations``) and the command is ``bin/viocomb``. Release 0.1 holds the equations, the rating of the cell count and the explorer (section Explorer). The writers and the prover follow.
 
 Requirement
 -----------
@@ -138,6 +138,218 @@ Command
 
 The load-pull column holds the characterisation's own Zopt of two and four cells, which the technology data carries at slow_low only. The resonance of the parallel-form spiral with Q times the cell's Cout lands at 33.50 GHz for every count, because the load-pull's Zopt at Psat asks for less shunt inductance than the small-signal Cout of the cell on the bias chain's decoupling would resonate at 29.75 GHz. Equation 6.12 asks for three cells, and the binary tree takes four.
 
+Explorer
+--------
+
+``bin/viocomb explore SPEC`` rates every option of the modular approach for a requirement and picks the best ("Modular design approach for mm-wave watt-level SiGe power amplifiers", sections 5.2 to 5.4, and section 6.3, steps 11 to 14). The code is ``lib/viocomb/explore.tcl`` (``package require viocomb::explore``). ``viocomb equations`` is unchanged.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Choice
+     - Values
+     - Option
+   * - cells N
+     - 1, 2, 4, 8
+     - equal cascode cells in the output stage
+   * - gain
+     - cascode, cascade
+     - cascode is one stage of cascode cells (K = 1). cascade adds a driver stage of M cascode cells (K = 2) that feeds the output stage through an inter-stage network. M is the least of 1, 2, 4 and 8, not above N, whose power through that network reaches the output stage's drive at Psat: M Po,cell eta_ISN(M) >= N Pin,cell.
+   * - combining
+     - tree, star
+     - the splitter in front of a stage and the combiner behind it, a binary tree of equal branches or a star
+
+Every option is rated at the corner of least single-cell Po (slow_low for the committed data) and at the band centre. The requirement is read and checked as for ``viocomb equations`` (section Requirement). The balance rows (odd_phase, odd_amplitude) and the stretch rows iq and area are read from ``signoff/vsat_driver.limits.toml``, and the VCC of each corner from ``signoff/cells.toml``.
+
+Layout of the branches
+~~~~~~~~~~~~~~~~~~~~~~
+
+The cells stand in a row along their 47.32 um height (the outline of ``layout/cascode_cell.py`` is 89.24 x 47.32 um), with the in ports on one side and the out ports on the other, so the ports are one pitch p = 47.32 um apart. Each branch leaves its port or junction with a straight run of s = 20 um before it turns. Every branch is a TopMetal2 line 10 um wide under the project's line model (doc/passives.rst), with the skin term set at the band centre.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Combining
+     - Branches
+     - Current
+   * - tree
+     - level j (1 to log2 N) joins ports 2^(j-1) p apart, so each of its N/2^(j-1) branches is s + 2^(j-2) p long (43.66 um, then 67.32 um, then 114.64 um)
+     - a branch of level j carries 2^(j-1) cells
+   * - star
+     - every branch runs from its port to one junction on the row's axis, s + abs(y_k) long, y_k = (k - (N-1)/2) p, so each step out adds one pitch
+     - one cell
+
+The collector feed is the output shunt spiral at the combining node (plane C of Figure 5.4 in section 5.4 of the thesis), so the combiner's branches carry the cells' DC current.
+
+Figures
+~~~~~~~
+
+R(l), X(l) and C(l) are the real and imaginary parts of the line model's series impedance and its capacitance at each end at the band centre (``viocomb::passives::line`` and ``series_impedance``). The equations of section Equations give RA, L and eta_Lsh (6.14), eta_match (2.7) and the one-turn spiral of Q for each L. Zopt, Zin and Cout are the cell's, over Q for Q cells (6.5 to 6.9).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Equation
+   * - line resistance of a path
+     - R_path = sum of 2^(j-1) R(l_j) over the levels of a tree, because a segment that carries m cells' current counts m times for each; for a star the mean of R(l_k) over the cells
+   * - combiner and splitter lines
+     - eta_CL = 1/(1 + R_path/Re Zopt,cell) and eta_SL = 1/(1 + R_path/Re Zin,cell), each cell's current through its path into its own load
+   * - output network
+     - eta_out = eta_Lsh(RA, L) eta_match(RA, R_load) eta_CL, RA and L the parallel form of Zopt/N, the match at the shunt spiral's Q as ``rate`` takes it
+   * - input network
+     - eta_in = eta_Lsh(Rp, Lin) eta_match(Rp, R_load) eta_SL, with Rp and Lin = 1/(w Im(1/Zin)) the parallel form of Zin of the first stage's cells, and a shunt spiral that resonates their input capacitance
+   * - inter-stage network
+     - eta_ISN = eta_Lsh(RA_M, L_M) eta_Lsh(Rp_N, Lin_N) eta_match(RA_M, Rp_N) eta_CL(M) eta_SL(N), the match at the driver's shunt spiral's Q
+   * - Psat
+     - N Po,cell eta_out, the output stage at its Psat
+   * - small-signal gain
+     - eta_in Gss eta_out for the cascode, eta_in Gss eta_ISN Gss eta_out for the cascade
+   * - peak PAE
+     - equation 6.2 (``pae_cascade``), which is equation 2.8 with the networks: eta_o (eta_out - 1/(G_pk eta_in)) for one stage, blocks {G_pk, eta_D, eta_ISN} and {G_pk, eta_o, eta_out} behind eta_in for two
+   * - quiescent current
+     - (N + M) Ic,q + (ceil(N/4) + ceil(M/4)) Ichain, from ``ic_quiescent_ma`` of the cell and ``bias_chain <corner> ichain_ma``; one chain feeds up to four cells, and its VCC current holds their base currents
+   * - area
+     - (N + M) 89.24 x 47.32 um + chains 219.06 x 71.98 um + dout^2 of every spiral (``spiral_geometry``) + 10 um x the drawn length of every branch, footprints without routing space
+   * - phase and amplitude spread
+     - T_k of the path of cell k is the product of its splitter branch, 1/(1 + Z jwC + Z/Zin) into the cell's input, and its combiner branch, 1/(1 + Z jw(C + Cout)), the share of the cell's output current that reaches the junction. The spread is the greatest less the least arg T_k and 20 log abs(T_k) over the cells of a stage, and the greater of the two stages of a cascade.
+
+Every spiral is the one-turn spiral of the equations' class: the output shunt spiral, the input shunt spiral, the shunt spiral of a high-pass L section at the high-resistance side of each match, L = R_high/(w sqrt(ITR - 1)), and in a cascade the driver's shunt spiral and the output stage's input spiral. A spiral outside the one-turn range stands at its nearer end, and the table marks it.
+
+The technology data holds the cell at Psat and its peak PAE, not the gain at the peak. Each stage is taken at the cell's peak PAE with the output efficiency at Psat, eta_o = ``eff_pct``, and the gain that gives the peak PAE with it, G_pk = 1/(1 - PAE_pk/eta_o). At slow_low this is 34.87 % and 8.89 dB, against 4.70 dB at Psat and 14.48 dB small-signal. A cell whose peak PAE is not below its output efficiency at Psat stops the rating, naming the corner. The driver of a cascade needs only N Po,cell/(G_pk eta_ISN) at the output stage's Psat, less than its cells give, and would draw almost nothing in equation 6.2. It draws its quiescent current all the same, so its DC power is the greater of that output over eta_o and M Ic,q VCC at the rating corner, and eta_D is its output over that power. The small-signal gain uses Gss.
+
+The tree's paths are equal, so its spread is zero. The star's outer branches are longer, so its spread is not. A star is rated as drawn, without equalising meanders.
+
+Pick
+~~~~
+
+An option meets the requirement when its Psat reaches psat_dbm plus the 1 dB margin of ``rate`` (``margin_db``), its gain reaches gain_db, its peak PAE reaches pae_pct, and its spread is within the odd_phase and odd_amplitude rows. Of the options that meet it, the one with the highest peak PAE is picked, with PAE within 0.01 points (equal at two decimals) taken as equal. Between equal ones the pick goes to the fewest cells (N + M), then to a tree before a star, because only the tree is symmetric whatever its size (section 5.2), then to a cascode before a cascade, then to the least area. The table names for each option that misses the field and by how much, and the command prints why each other option lost.
+
+The stretch rows iq (the greatest quiescent current over the corners of the technology data, fast_high for every option) and area are printed beside the figures and do not enter the pick, because the specification does not bind them. They could not: four cells and their chain draw 40.02 mA at fast_high, so every option that reaches the power misses iq.
+
+A requirement for more Psat, gain or peak PAE than any option gives, without the margin, stops the command, naming the field, before a table is printed (for example ``requirement field psat_dbm: 19.2 dBm is more than any option gives at slow_low, at most 19.12 dBm (8 cascode star)``). When options reach the field but none meets every field, the table is printed and the command stops with ``no option meets every field``, exit status 1.
+
+Band data
+~~~~~~~~~
+
+Once ``viocomb::band`` is there, the explorer takes the cell figures of every corner that the band data holds from ``viocomb::band::cell`` at the centre of band_ghz, and a centre outside the data stops it with the band's own message. Until then it rates at the technology data's 29.75 GHz, which band_ghz must hold, as ``rate`` does. The quiescent currents come from the technology data in both cases.
+
+Output
+~~~~~~
+
+Output of ``bin/viocomb explore specs/vsat_driver.tcl`` on the committed technology data at slow_low, 29.75 GHz, without band data:
+
+.. code-block:: text
+
+   requirement vsat_driver: 29.5 to 30 GHz, Psat 13 dBm, gain 10 dB, PAE 15 %, VCC 2.2 to 2.6 V, 50 ohm
+   rated at slow_low (least cell Po) and 29.75 GHz from sg13g2_cascode.tcl, no band data; Psat target 14.0 dBm with the 1 dB margin
+   binding rows odd_phase 2 deg and odd_amplitude 0.2 dB; stretch rows iq 40 mA and area 0.6 mm2, printed and not picked on
+
+   options at slow_low
+   option          driver  Psat dBm  Gss dB  peak PAE %  phase deg  ampl dB  Iq mA  Iq max mA         area mm2  stretch           result
+   1 cascode tree  -       10.20     13.74   26.35       0.00       0.00     11.1   12.28 fast_high   0.160     -                 fails psat_dbm 3.80
+   1 cascode star  -       10.20     13.74   26.35       0.00       0.00     11.1   12.28 fast_high   0.160     -                 fails psat_dbm 3.80
+   1 cascade tree  1       10.20     27.52   19.72       0.00       0.00     22.2   24.56 fast_high   0.270     -                 fails psat_dbm 3.80
+   1 cascade star  1       10.20     27.52   19.72       0.00       0.00     22.2   24.56 fast_high   0.270     -                 fails psat_dbm 3.80
+   2 cascode tree  -       13.44     13.76   27.83       0.00       0.00     19.4   21.53 fast_high   0.110     -                 fails psat_dbm 0.56
+   2 cascode star  -       13.44     13.76   27.83       0.00       0.00     19.4   21.53 fast_high   0.110     -                 fails psat_dbm 0.56
+   2 cascade tree  1       13.44     27.53   25.24       0.00       0.00     30.5   33.81 fast_high   0.238     -                 fails psat_dbm 0.56
+   2 cascade star  1       13.44     27.53   25.24       0.00       0.00     30.5   33.81 fast_high   0.238     -                 fails psat_dbm 0.56
+   4 cascode tree  -       16.30     13.34   26.39       0.00       0.00     35.9   40.02 fast_high   0.073     iq 0.02 mA over   pick
+   4 cascode star  -       16.32     13.43   26.66       12.21      1.46     35.9   40.02 fast_high   0.073     iq 0.02 mA over   fails odd_phase 10.21, odd_amplitude 1.26
+   4 cascade tree  2       16.30     27.21   24.34       0.00       0.00     55.3   61.55 fast_high   0.137     iq 21.55 mA over  meets
+   4 cascade star  2       16.32     27.29   24.50       12.21      1.46     55.3   61.55 fast_high   0.136     iq 21.55 mA over  fails odd_phase 10.21, odd_amplitude 1.26
+   8 cascode tree  -       19.00     12.57   23.62       0.00       0.00     71.8   80.04 fast_high   0.101     iq 40.04 mA over  meets
+   8 cascode star  -       19.12     12.98   24.84       49.82      3.44     71.8   80.04 fast_high   0.102     iq 40.04 mA over  fails odd_phase 47.82, odd_amplitude 3.24
+   8 cascade tree  4       19.00     26.31   22.53       0.00       0.00     107.7  120.06 fast_high  0.156     iq 80.06 mA over  meets
+   8 cascade star  4       19.12     26.81   23.25       49.82      3.44     107.7  120.06 fast_high  0.157     iq 80.06 mA over  fails odd_phase 47.82, odd_amplitude 3.24
+   fails: the field and how far it misses (dB, points of PAE, deg)
+
+   networks at slow_low (efficiency in dB)
+   option          input  inter-stage  combiner lines  output  RA ohm  shunt d um  Q     spirals  chains
+   1 cascode tree  -0.25  -            0.000           -0.49   112.40  196.2       17.4  4        1
+   1 cascode star  -0.25  -            0.000           -0.49   112.40  196.2       17.4  4        1
+   1 cascade tree  -0.25  -0.70        0.000           -0.49   112.40  196.2       17.4  7        2
+   1 cascade star  -0.25  -0.70        0.000           -0.49   112.40  196.2       17.4  7        2
+   2 cascode tree  -0.45  -            -0.010          -0.26   56.20   123.5       21.6  4*       1
+   2 cascode star  -0.45  -            -0.010          -0.26   56.20   123.5       21.6  4*       1
+   2 cascade tree  -0.25  -0.92        -0.010          -0.26   56.20   123.5       21.6  7*       2
+   2 cascade star  -0.25  -0.92        -0.010          -0.26   56.20   123.5       21.6  7*       2
+   4 cascode tree  -0.73  -            -0.042          -0.41   28.10   70.2        20.8  4*       1
+   4 cascode star  -0.67  -            -0.016          -0.39   28.10   70.2        20.8  4*       1
+   4 cascade tree  -0.45  -0.89        -0.042          -0.41   28.10   70.2        20.8  7*       2
+   4 cascade star  -0.45  -0.82        -0.016          -0.39   28.10   70.2        20.8  7*       2
+   8 cascode tree  -1.19  -            -0.148          -0.72   14.05   43.7*       18.4  4*       2
+   8 cascode star  -0.90  -            -0.027          -0.60   14.05   43.7*       18.4  4*       2
+   8 cascade tree  -0.73  -1.20        -0.148          -0.72   14.05   43.7*       18.4  7*       3
+   8 cascade star  -0.67  -0.88        -0.027          -0.60   14.05   43.7*       18.4  7*       3
+   * a spiral outside the one-turn range, rated at its nearer end
+   stages at the cell's peak PAE: gain 8.89 dB, output efficiency 34.87 %
+
+   pick: 4 cascode cells on a tree, 16.30 dBm, 13.34 dB, peak PAE 26.39 %
+     1 cascode tree: fails psat_dbm 3.80 dB short of Psat and margin
+     1 cascode star: fails psat_dbm 3.80 dB short of Psat and margin
+     1 cascade tree: fails psat_dbm 3.80 dB short of Psat and margin
+     1 cascade star: fails psat_dbm 3.80 dB short of Psat and margin
+     2 cascode tree: fails psat_dbm 0.56 dB short of Psat and margin
+     2 cascode star: fails psat_dbm 0.56 dB short of Psat and margin
+     2 cascade tree: fails psat_dbm 0.56 dB short of Psat and margin
+     2 cascade star: fails psat_dbm 0.56 dB short of Psat and margin
+     4 cascode star: fails odd_phase 10.21 deg over, odd_amplitude 1.26 dB over
+     4 cascade tree: peak PAE 24.34 % below the pick's 26.39 %
+     4 cascade star: fails odd_phase 10.21 deg over, odd_amplitude 1.26 dB over
+     8 cascode tree: peak PAE 23.62 % below the pick's 26.39 %
+     8 cascode star: fails odd_phase 47.82 deg over, odd_amplitude 3.24 dB over
+     8 cascade tree: peak PAE 22.53 % below the pick's 26.39 %
+     8 cascade star: fails odd_phase 47.82 deg over, odd_amplitude 3.24 dB over
+
+Four cascode cells on a tree are picked. Two cells give 13.44 dBm, which misses the 14.0 dBm target by 0.56 dB, and without the margin they would win on peak PAE (27.83 against 26.39 %) with 0.44 dB to spare. A cascade of two and four cells reaches the same Psat with 27.21 dB of gain, but its driver draws 36.4 mW at rest and lowers the peak PAE to 24.34 %. The modular approach adds a preceding power block only when the gain of the last one falls short (section 6.3, steps 12 to 14), and the requirement of ``tests/cases/explore_high_gain.tcl`` (20 dB) picks the cascade of two and four cells on a tree for that reason. Every star of four or eight cells fails the balance rows, with 12.21 degrees and 1.46 dB between its inner and outer cells at four, most of it from the splitter branches, whose 4 to 11 ohm of reactance stands in series with the 24.57 - j20.94 ohm base. The four-cell star has less line loss than the tree, because none of its branches carries more than one cell, and would win on PAE by 0.27 points without the balance rows.
+
+Comparisons of the explorer
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``tests/explore.test`` holds the VSAT table at three options to a hand calculation written in the test from the cell figures of slow_low, the expressions of the line model and the Q of the model's spirals. The figures are from ``tclsh tests/all.tcl 'explore-*'``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Option
+     - Figures
+     - Hand
+     - Tool
+     - Tolerance
+   * - 4 cascode tree
+     - Psat, gain, peak PAE, eta_CL
+     - 16.299 dBm, 13.337 dB, 26.391 %, 0.99038
+     - the same
+     - 0.01 dB, 0.01 dB, 0.05 points, 0.01 %
+   * - 4 cascode tree
+     - Iq at slow_low and fast_high, area
+     - 35.91 and 40.02 mA, 0.07338 mm2
+     - the same
+     - 0.01 mA, 1 %
+   * - 4 cascode star
+     - Psat, peak PAE, phase and amplitude spread
+     - 16.325 dBm, 26.659 %, 12.209 deg, 1.4637 dB
+     - the same
+     - 0.01 dB, 0.05 points, 0.05 deg, 0.005 dB
+   * - 4 cascade tree
+     - M, eta_ISN, Psat, gain, eta_D, peak PAE
+     - 2, 0.8150, 16.299 dBm, 27.205 dB, 0.2040, 24.337 %
+     - the same
+     - 0.1 %, 0.01 dB, 0.01 dB, 0.05 points
+
+The star's spread is also held to ngspice, with the inner (43.66 um) and outer (90.98 um) branches as ``tm2_line`` instances, the splitter branch driven by 1 V into 24.57 ohm and the capacitance of -j20.94 ohm and the combiner branch by 1 A beside 34.64 fF into a short. ngspice gives 12.209 degrees and 1.4637 dB, the same as the tool. A test holds half the spread to the same comparison and it fails, and so do half the power, half the gain and two output cells in place of four, which a swapped driver and output stage would give.
+
+Limits of the explorer
+~~~~~~~~~~~~~~~~~~~~~~
+
+* The stages are taken at the cell's peak PAE with the output efficiency at Psat, which the data does not measure at the peak. The driver of a cascade is held at its quiescent power and no higher.
+* The line loss takes each cell's load as the real part of its own Zopt or Zin, and the lines' reactance is left to the matches.
+* The spread takes the cell as a current source beside Cout at its output and as Zin at its input, one branch at a time, and leaves out the rest of the splitter and combiner, which load every branch alike.
+* The area is a sum of footprints. The 10 um branch width and the 20 um stub are the explorer's own, and the branches' current density is left to the layout.
+* A star is rated as drawn. Meanders that equalise its branches were not rated.
+
 Comparisons
 -----------
 
@@ -203,4 +415,4 @@ Limits
 
 * The technology data holds two and four cells at slow_low only, so the Zopt of more cells and of the other corners is predicted and not compared.
 * The one-turn spiral of the rating is an estimate of Q. The writers will size the drawn spiral, and eight cells need less L than a one-turn 8 um spiral gives.
-* The combined power and gain leave out the input splitter and the lines of the combiner, and the PAE is taken at Psat, not at its peak.
+* The combined power and gain of ``rate`` leave out the input splitter and the lines of the combiner, and its PAE is taken at Psat, not at its peak. The explorer takes all three in.

@@ -412,6 +412,15 @@ tcltest::test explore-pick-ties {equal peak PAE within 0.01 points goes to fewer
     }
 } -result {{b b} {a a} {b b} {b b} {b b}}
 
+tcltest::test explore-most-orders {the option of most Psat, named in the message of a requirement past it, in both orders of unequal values, the first of equal ones} -body {
+    set a {name a po_dbm 19.00}
+    set b {name b po_dbm 19.12}
+    set c {name c po_dbm 19.12}
+    lmap options [list [list $a $b] [list $b $a] [list $b $c] [list $c $b]] {
+        dict get [viocomb::explore::most $options po_dbm] name
+    }
+} -result {b b b c}
+
 tcltest::test explore-worst-corner-orders {the corner of least cell Po is rated, and the greatest Iq found, whichever order the corners come in} -body {
     set corners [dict get $explore_test::tech corners]
     set result {}

@@ -353,7 +353,6 @@ proc viocomb::explore::quiescent {tech cells} {
     list $chains $currents
 }
 
-# one option: N output cells, cascode or cascade, tree or star
 # a stage at the cell's peak PAE: the output efficiency at Psat, taken to
 # hold down to the peak, and the gain that gives the peak PAE with it
 proc viocomb::explore::peak_stage {cell corner} {
@@ -366,6 +365,7 @@ proc viocomb::explore::peak_stage {cell corner} {
     list [expr {1.0/(1 - $pae/$eta)}] $eta
 }
 
+# one option: N output cells, cascode or cascade, tree or star
 proc viocomb::explore::option {cell corner vcc count gain combining requirement tech f} {
     variable counts
     variable cell_um
@@ -503,13 +503,7 @@ proc viocomb::explore::rate {requirement tech supplies limits {band {}}} {
 
     # what no option can give
     foreach {field figure unit} {psat_dbm po_dbm dBm gain_db gain_db dB pae_pct pae_pct %} {
-        set values [dict create]
-        set index 0
-        foreach option $options {
-            dict set values $index [dict get $option $figure]
-            incr index
-        }
-        set best [lindex $options [viocomb::equations::greatest $values]]
+        set best [most $options $figure]
         if {[dict get $requirement $field] > [dict get $best $figure]} {
             error [format "requirement field %s: %g %s is more than any option gives at %s, at most %.2f %s (%s)" \
                 $field [dict get $requirement $field] $unit $worst [dict get $best $figure] $unit [name $best]]
@@ -555,6 +549,17 @@ proc viocomb::explore::rate {requirement tech supplies limits {band {}}} {
 
     dict create requirement $requirement worst $worst f_ghz $f_ghz cell $cell target_dbm $target \
         options $rated pick [pick $rated] band [expr {$band ne ""}]
+}
+
+# the option with the greatest figure, the first of equal ones
+proc viocomb::explore::most {options figure} {
+    set values [dict create]
+    set index 0
+    foreach option $options {
+        dict set values $index [dict get $option $figure]
+        incr index
+    }
+    lindex $options [viocomb::equations::greatest $values]
 }
 
 proc viocomb::explore::name {option} {
