@@ -184,7 +184,7 @@ The collector feed is the output shunt spiral at the combining node (plane C of 
 Figures
 ~~~~~~~
 
-R(l), X(l) and C(l) are the real and imaginary parts of the line model's series impedance and its capacitance at each end at the band centre (``viocomb::passives::line`` and ``series_impedance``). The equations of section Equations give RA, L and eta_Lsh (6.14), eta_match (2.7) and the one-turn spiral of Q for each L. Zopt, Zin and Cout are the cell's, over Q for Q cells (6.5 to 6.9).
+Z = R + jX is the series impedance of a branch of length l under the line model and C its capacitance at each end, both at the band centre (``viocomb::passives::line`` and ``series_impedance``). The equations of section Equations give RA, L and eta_Lsh (6.14), eta_match (2.7) and the one-turn spiral of Q for each L. Zopt, Zin and Cout are the cell's, over Q for Q cells (6.5 to 6.9).
 
 .. list-table::
    :header-rows: 1
@@ -192,7 +192,7 @@ R(l), X(l) and C(l) are the real and imaginary parts of the line model's series 
    * - Figure
      - Equation
    * - line resistance of a path
-     - R_path = sum of 2^(j-1) R(l_j) over the levels of a tree, because a segment that carries m cells' current counts m times for each; for a star the mean of R(l_k) over the cells
+     - R_path = sum of 2^(j-1) R(l_j) over the levels of a tree, because a segment that carries m cells' current counts m times for each. For a star it is the mean of R(l_k) over the cells.
    * - combiner and splitter lines
      - eta_CL = 1/(1 + R_path/Re Zopt,cell) and eta_SL = 1/(1 + R_path/Re Zin,cell), each cell's current through its path into its own load
    * - output network
@@ -208,7 +208,7 @@ R(l), X(l) and C(l) are the real and imaginary parts of the line model's series 
    * - peak PAE
      - equation 6.2 (``pae_cascade``), which is equation 2.8 with the networks: eta_o (eta_out - 1/(G_pk eta_in)) for one stage, blocks {G_pk, eta_D, eta_ISN} and {G_pk, eta_o, eta_out} behind eta_in for two
    * - quiescent current
-     - (N + M) Ic,q + (ceil(N/4) + ceil(M/4)) Ichain, from ``ic_quiescent_ma`` of the cell and ``bias_chain <corner> ichain_ma``; one chain feeds up to four cells, and its VCC current holds their base currents
+     - (N + M) Ic,q + (ceil(N/4) + ceil(M/4)) Ichain, from ``ic_quiescent_ma`` of the cell and ``bias_chain <corner> ichain_ma``. One chain feeds up to four cells, and its VCC current holds their base currents.
    * - area
      - (N + M) 89.24 x 47.32 um + chains 219.06 x 71.98 um + dout^2 of every spiral (``spiral_geometry``) + 10 um x the drawn length of every branch, footprints without routing space
    * - phase and amplitude spread
