@@ -472,6 +472,10 @@ tcltest::test explore-limits-bad {a limits file without the odd_phase row, or wi
         [catch {viocomb::explore::read_limits $garbled} message] $message
 } -result {1 {limit odd_phase: missing} 1 {limit iq: not a number: '40mA'}}
 
+tcltest::test explore-supplies-garbled {a garbled VCC of a corner in the signoff configuration fails, naming the corner} -body {
+    viocomb::explore::supplies "\[\[corner\]\]\nname = \"slow_low\"\nvdd = 2.2V\n"
+} -returnCodes error -result {corner slow_low vdd: not a number: '2.2V'}
+
 tcltest::test explore-tech-bad {cell data without eff_pct, a peak PAE above the efficiency at Psat, or a corner without a supply fail, naming them} -body {
     set result {}
     set tech $explore_test::tech
