@@ -154,9 +154,19 @@ proc explore_test::networks {count tree} {
         lines_in [expr {1/(1 + $path/24.57)}]
 }
 
+# a test body in a scope of its own, so that the globals of the other test
+# files stay as they are, with the hand calculation's constants at hand
+proc explore_test::local {script} {
+    set prelude {}
+    foreach name {f w po_cell pin_cell gss_db eta_o g_peak zopt zin cout q_out q_in} {
+        append prelude "variable $name\n"
+    }
+    apply [list {} $prelude$script ::explore_test]
+}
+
 set explore_vsat [explore_test::rating $explore_test::vsat]
 
-tcltest::test explore-hand-cascode-tree {four cascode cells on a tree: Psat, gain, peak PAE, line loss and Iq against the hand calculation} -body {
+tcltest::test explore-hand-cascode-tree {four cascode cells on a tree: Psat, gain, peak PAE, line loss and Iq against the hand calculation} -body {explore_test::local {
     set option [explore_test::option $::explore_vsat "4 cascode tree"]
     set net [explore_test::networks 4 1]
     # 4 x 11.72 mW through the output network; gain through both networks
@@ -175,9 +185,9 @@ tcltest::test explore-hand-cascode-tree {four cascode cells on a tree: Psat, gai
         [explore_test::within [dict get $option iq_ma] 35.911 0.01] \
         [explore_test::within [dict get $option iq_max_ma] 40.021 0.01] [dict get $option iq_corner] \
         [dict get $option driver] [dict get $option phase_deg] [dict get $option amplitude_db]
-} -result {ok ok ok ok ok ok fast_high 0 0.0 0.0}
+}} -result {ok ok ok ok ok ok fast_high 0 0.0 0.0}
 
-tcltest::test explore-hand-area {area of four cascode cells on a tree: cells, one chain, the branch lines and four spirals by their outer diameters} -body {
+tcltest::test explore-hand-area {area of four cascode cells on a tree: cells, one chain, the branch lines and four spirals by their outer diameters} -body {explore_test::local {
     # spirals of the model at w 8 um, dout = d + 16 um: output shunt d 70.15 um,
     # output match (303.0 pH) 116.89 um, input shunt (nearer end) 43.73 um, input match (138.8 pH) 60.70 um
     set spirals 0.0
@@ -190,7 +200,7 @@ tcltest::test explore-hand-area {area of four cascode cells on a tree: cells, on
     set option [explore_test::option $::explore_vsat "4 cascode tree"]
     puts [format "hand, 4 cascode tree: area %.5f mm2; tool %.5f mm2" $area [dict get $option area_mm2]]
     list [explore_test::near [dict get $option area_mm2] $area 0.01] [dict get $option spirals] [dict get $option chains]
-} -result {ok 4 1}
+}} -result {ok 4 1}
 
 # the star's two branch lengths in ngspice with the tm2_line model: the
 # splitter branch from a 1 V source into Zin, the combiner branch from a 1 A
@@ -220,88 +230,84 @@ proc explore_test::spread_deck {} {
 
 set explore_spread [run_spice explore_spread [explore_test::spread_deck]]
 
-tcltest::test explore-spread-spice {the star's phase and amplitude spread of four cells within 0.05 deg and 0.005 dB of ngspice with the tm2_line model} -body {
-    set figures [dict get $explore_spread figures]
+tcltest::test explore-spread-spice {the star's phase and amplitude spread of four cells within 0.05 deg and 0.005 dB of ngspice with the tm2_line model} -body {explore_test::local {
+    set figures [dict get $::explore_spread figures]
     set phase [expr {abs([dict get $figures deg_outer] - [dict get $figures deg_inner])}]
     set amplitude [expr {abs([dict get $figures db_outer] - [dict get $figures db_inner])}]
     set option [explore_test::option $::explore_vsat "4 cascode star"]
     puts [format "4 cascode star spread: ngspice %.3f deg %.4f dB, tool %.3f deg %.4f dB" $phase $amplitude \
         [dict get $option phase_deg] [dict get $option amplitude_db]]
     list [explore_test::within [dict get $option phase_deg] $phase 0.05] \
-        [explore_test::within [dict get $option amplitude_db] $amplitude 0.005] [dict get $explore_spread errors]
-} -result {ok ok {}}
+        [explore_test::within [dict get $option amplitude_db] $amplitude 0.005] [dict get $::explore_spread errors]
+}} -result {ok ok {}}
 
-tcltest::test explore-spread-spice-past {half the simulated spread fails the comparison} -body {
-    set figures [dict get $explore_spread figures]
+tcltest::test explore-spread-spice-past {half the simulated spread fails the comparison} -body {explore_test::local {
+    set figures [dict get $::explore_spread figures]
     set phase [expr {abs([dict get $figures deg_outer] - [dict get $figures deg_inner])}]
     set option [explore_test::option $::explore_vsat "4 cascode star"]
     explore_test::within [expr {[dict get $option phase_deg]/2}] $phase 0.05
-} -match glob -result {*expected*}
+}} -match glob -result {*expected*}
 
-tcltest::test explore-hand-cascode-star {four cascode cells on a star: line loss, Psat, peak PAE, and the phase and amplitude spread of its outer and inner branches} -body {
-    namespace eval explore_test {
-        set option [option $::explore_vsat "4 cascode star"]
-        set net [networks 4 0]
-        set po [dbm [expr {4*$po_cell*[dict get $net out]}]]
-        set pae [expr {100*$eta_o*([dict get $net out] - 1/($g_peak*[dict get $net in]))}]
+tcltest::test explore-hand-cascode-star {four cascode cells on a star: line loss, Psat, peak PAE, and the phase and amplitude spread of its outer and inner branches} -body {explore_test::local {
+    set option [option $::explore_vsat "4 cascode star"]
+    set net [networks 4 0]
+    set po [dbm [expr {4*$po_cell*[dict get $net out]}]]
+    set pae [expr {100*$eta_o*([dict get $net out] - 1/($g_peak*[dict get $net in]))}]
 
-        # a path: the splitter branch divides into Zin, the combiner branch
-        # passes the share of the cell current that Cout and the line's end C leave
-        set responses {}
-        foreach l {43.66e-6 90.98e-6} {
-            lassign [hand_line $l] r x c
-            set z [complex $r $x]
-            set split [/ [complex 1 0] [+ [complex [expr {1 - $x*$w*$c}] [expr {$r*$w*$c}]] [/ $z $zin]]]
-            set combine [/ [complex 1 0] [complex [expr {1 - $x*$w*($c + $cout)}] [expr {$r*$w*($c + $cout)}]]]
-            lappend responses [* $split $combine]
-        }
-        lassign $responses inner outer
-        set phase [expr {abs([arg $outer] - [arg $inner])*180/acos(-1)}]
-        set amplitude [expr {abs(20*log10([mod $outer]/[mod $inner]))}]
-        puts [format "hand, 4 cascode star: Psat %.3f dBm, peak PAE %.3f %%, spread %.3f deg %.4f dB; tool %.3f, %.3f, %.3f deg %.4f dB" \
-            $po $pae $phase $amplitude [dict get $option po_dbm] [dict get $option pae_pct] \
-            [dict get $option phase_deg] [dict get $option amplitude_db]]
-        list [within [dict get $option po_dbm] $po 0.01] [within [dict get $option pae_pct] $pae 0.05] \
-            [within [dict get $option phase_deg] $phase 0.05] [within [dict get $option amplitude_db] $amplitude 0.005] \
-            [fields $option]
+    # a path: the splitter branch divides into Zin, the combiner branch
+    # passes the share of the cell current that Cout and the line's end C leave
+    set responses {}
+    foreach l {43.66e-6 90.98e-6} {
+        lassign [hand_line $l] r x c
+        set z [complex $r $x]
+        set split [/ [complex 1 0] [+ [complex [expr {1 - $x*$w*$c}] [expr {$r*$w*$c}]] [/ $z $zin]]]
+        set combine [/ [complex 1 0] [complex [expr {1 - $x*$w*($c + $cout)}] [expr {$r*$w*($c + $cout)}]]]
+        lappend responses [* $split $combine]
     }
-} -result {ok ok ok ok {odd_phase odd_amplitude}}
+    lassign $responses inner outer
+    set phase [expr {abs([arg $outer] - [arg $inner])*180/acos(-1)}]
+    set amplitude [expr {abs(20*log10([mod $outer]/[mod $inner]))}]
+    puts [format "hand, 4 cascode star: Psat %.3f dBm, peak PAE %.3f %%, spread %.3f deg %.4f dB; tool %.3f, %.3f, %.3f deg %.4f dB" \
+        $po $pae $phase $amplitude [dict get $option po_dbm] [dict get $option pae_pct] \
+        [dict get $option phase_deg] [dict get $option amplitude_db]]
+    list [within [dict get $option po_dbm] $po 0.01] [within [dict get $option pae_pct] $pae 0.05] \
+        [within [dict get $option phase_deg] $phase 0.05] [within [dict get $option amplitude_db] $amplitude 0.005] \
+        [fields $option]
+}} -result {ok ok ok ok {odd_phase odd_amplitude}}
 
-tcltest::test explore-hand-cascade-tree {two driver cells before four output cells on trees: driver count, Psat, gain and peak PAE against the hand calculation} -body {
-    namespace eval explore_test {
-        set option [option $::explore_vsat "4 cascade tree"]
-        set out [networks 4 1]
-        set drive [networks 2 1]
+tcltest::test explore-hand-cascade-tree {two driver cells before four output cells on trees: driver count, Psat, gain and peak PAE against the hand calculation} -body {explore_test::local {
+    set option [option $::explore_vsat "4 cascade tree"]
+    set out [networks 4 1]
+    set drive [networks 2 1]
 
-        # inter-stage: the driver's shunt spiral, the output stage's input
-        # spiral, a match from RA of two cells to Rp of four at the driver's
-        # Q, the driver's combiner and the output stage's splitter
-        set isn [expr {[dict get $drive out_shunt]*[dict get $out in_shunt] \
-            *[match [dict get $drive ra] [dict get $out rp] [dict get $drive q]] \
-            *[dict get $drive lines_out]*[dict get $out lines_in]}]
-        set po [dbm [expr {4*$po_cell*[dict get $out out]}]]
-        set gain [expr {2*$gss_db + [db [dict get $drive in]] + [db $isn] + [db [dict get $out out]]}]
+    # inter-stage: the driver's shunt spiral, the output stage's input
+    # spiral, a match from RA of two cells to Rp of four at the driver's
+    # Q, the driver's combiner and the output stage's splitter
+    set isn [expr {[dict get $drive out_shunt]*[dict get $out in_shunt] \
+        *[match [dict get $drive ra] [dict get $out rp] [dict get $drive q]] \
+        *[dict get $drive lines_out]*[dict get $out lines_in]}]
+    set po [dbm [expr {4*$po_cell*[dict get $out out]}]]
+    set gain [expr {2*$gss_db + [db [dict get $drive in]] + [db $isn] + [db [dict get $out out]]}]
 
-        # two cells through the network give more than the 4 x 3.97 mW the output stage takes, one does not
-        set two [expr {2*$po_cell*$isn >= 4*$pin_cell}]
+    # two cells through the network give more than the 4 x 3.97 mW the output stage takes, one does not
+    set two [expr {2*$po_cell*$isn >= 4*$pin_cell}]
 
-        # the driver draws its quiescent 2 x 8.272 mA at 2.2 V, more than its output asks
-        set output [expr {4*$po_cell/$g_peak/$isn}]
-        set eta_driver [expr {$output/max($output/$eta_o, 2*8.272e-3*2.2)}]
-        set total [expr {[dict get $drive in]*$g_peak*$isn*$g_peak*[dict get $out out]}]
-        set sum [expr {1/($eta_o*[dict get $out out]) + 1/($eta_driver*$isn*$g_peak*[dict get $out out])}]
-        set pae [expr {100*(1 - 1/$total)/$sum}]
-        puts [format "hand, 4 cascade tree: inter-stage %.4f, Psat %.3f dBm, gain %.3f dB, driver efficiency %.4f, peak PAE %.3f %%; tool %.4f, %.3f, %.3f, %.4f, %.3f" \
-            $isn $po $gain $eta_driver $pae [dict get $option eta_isn] [dict get $option po_dbm] \
-            [dict get $option gain_db] [dict get $option eta_driver] [dict get $option pae_pct]]
-        list [dict get $option driver] $two [near [dict get $option eta_isn] $isn 1e-3] \
-            [within [dict get $option po_dbm] $po 0.01] [within [dict get $option gain_db] $gain 0.01] \
-            [within [dict get $option pae_pct] $pae 0.05] \
-            [within [dict get $option iq_ma] [expr {6*8.272 + 2*2.82266}] 0.01]
-    }
-} -result {2 1 ok ok ok ok ok}
+    # the driver draws its quiescent 2 x 8.272 mA at 2.2 V, more than its output asks
+    set output [expr {4*$po_cell/$g_peak/$isn}]
+    set eta_driver [expr {$output/max($output/$eta_o, 2*8.272e-3*2.2)}]
+    set total [expr {[dict get $drive in]*$g_peak*$isn*$g_peak*[dict get $out out]}]
+    set sum [expr {1/($eta_o*[dict get $out out]) + 1/($eta_driver*$isn*$g_peak*[dict get $out out])}]
+    set pae [expr {100*(1 - 1/$total)/$sum}]
+    puts [format "hand, 4 cascade tree: inter-stage %.4f, Psat %.3f dBm, gain %.3f dB, driver efficiency %.4f, peak PAE %.3f %%; tool %.4f, %.3f, %.3f, %.4f, %.3f" \
+        $isn $po $gain $eta_driver $pae [dict get $option eta_isn] [dict get $option po_dbm] \
+        [dict get $option gain_db] [dict get $option eta_driver] [dict get $option pae_pct]]
+    list [dict get $option driver] $two [near [dict get $option eta_isn] $isn 1e-3] \
+        [within [dict get $option po_dbm] $po 0.01] [within [dict get $option gain_db] $gain 0.01] \
+        [within [dict get $option pae_pct] $pae 0.05] \
+        [within [dict get $option iq_ma] [expr {6*8.272 + 2*2.82266}] 0.01]
+}} -result {2 1 ok ok ok ok ok}
 
-tcltest::test explore-hand-past {the hand comparisons catch half the power, half the gain and a swapped driver and output stage} -body {
+tcltest::test explore-hand-past {the hand comparisons catch half the power, half the gain and a swapped driver and output stage} -body {explore_test::local {
     set tree [explore_test::option $::explore_vsat "4 cascode tree"]
     set cascade [explore_test::option $::explore_vsat "4 cascade tree"]
     set two [explore_test::option $::explore_vsat "2 cascode tree"]
@@ -310,35 +316,35 @@ tcltest::test explore-hand-past {the hand comparisons catch half the power, half
         [explore_test::within [expr {[dict get $tree gain_db] - 3.01}] [dict get $tree gain_db] 0.01] \
         [explore_test::within [dict get $two po_dbm] [dict get $cascade po_dbm] 0.01] \
         [explore_test::within 26.43 26.39 0.05] [explore_test::within 26.45 26.39 0.05]
-} -match glob -result {{*expected*} {*expected*} {*expected*} ok {*expected*}}
+}} -match glob -result {{*expected*} {*expected*} {*expected*} ok {*expected*}}
 
 # ---- the picks ----
 
-tcltest::test explore-vsat-pick {the VSAT driver: four cascode cells on a tree; two cells miss psat_dbm by the margin, and win on PAE without it} -body {
+tcltest::test explore-vsat-pick {the VSAT driver: four cascode cells on a tree; two cells miss psat_dbm by the margin, and win on PAE without it} -body {explore_test::local {
     set two [explore_test::option $::explore_vsat "2 cascode tree"]
     set four [explore_test::option $::explore_vsat "4 cascode tree"]
     lassign [lindex [dict get $two misses] 0] field past
     list [explore_test::picked $::explore_vsat] [dict get $::explore_vsat worst] [llength [dict get $two misses]] \
         $field [format %.2f $past] [format %.2f [expr {[dict get $two po_dbm] - 13}]] \
         [expr {[dict get $two pae_pct] > [dict get $four pae_pct]}]
-} -result {{4 cascode tree} slow_low 1 psat_dbm 0.56 0.44 1}
+}} -result {{4 cascode tree} slow_low 1 psat_dbm 0.56 0.44 1}
 
-tcltest::test explore-vsat-stretch {the stretch rows are printed and leave the pick alone: four cells and a chain draw 40.02 mA at fast_high} -body {
+tcltest::test explore-vsat-stretch {the stretch rows are printed and leave the pick alone: four cells and a chain draw 40.02 mA at fast_high} -body {explore_test::local {
     set four [explore_test::option $::explore_vsat "4 cascode tree"]
     lassign [lindex [dict get $four stretch] 0] field past
     list [explore_test::picked $::explore_vsat] $field [format %.2f $past] [dict get $four misses] \
         [expr {[dict get $four area_mm2] < 0.6}]
-} -result {{4 cascode tree} iq 0.02 {} 1}
+}} -result {{4 cascode tree} iq 0.02 {} 1}
 
-tcltest::test explore-margin-past {four cells that miss the margin by 0.01 dB give way to eight, and meet it 0.01 dB the other side} -body {
+tcltest::test explore-margin-past {four cells that miss the margin by 0.01 dB give way to eight, and meet it 0.01 dB the other side} -body {explore_test::local {
     set po [dict get [explore_test::option $::explore_vsat "4 cascode tree"] po_dbm]
     set under [explore_test::rating $explore_test::vsat psat_dbm [expr {$po - 1 - 0.01}]]
     set over [explore_test::rating $explore_test::vsat psat_dbm [expr {$po - 1 + 0.01}]]
     list [explore_test::picked $under] [explore_test::picked $over] \
         [explore_test::fields [explore_test::option $over "4 cascode tree"]]
-} -result {{4 cascode tree} {8 cascode tree} psat_dbm}
+}} -result {{4 cascode tree} {8 cascode tree} psat_dbm}
 
-tcltest::test explore-cascade-wins {20 dB of gain: every cascode option fails gain_db and two driver cells before four on a tree are picked} -body {
+tcltest::test explore-cascade-wins {20 dB of gain: every cascode option fails gain_db and two driver cells before four on a tree are picked} -body {explore_test::local {
     set rating [explore_test::rating [file join $explore_test::cases explore_high_gain.tcl]]
     set failing {}
     foreach option [dict get $rating options] {
@@ -348,9 +354,9 @@ tcltest::test explore-cascade-wins {20 dB of gain: every cascode option fails ga
     }
     set pick [lindex [dict get $rating options] [dict get $rating pick]]
     list [explore_test::picked $rating] [dict get $pick driver] $failing
-} -result {{4 cascade tree} 2 {}}
+}} -result {{4 cascade tree} 2 {}}
 
-tcltest::test explore-star-dropped {eight cells: the star has the higher peak PAE and is dropped for balance; with the balance rows loosened it wins} -body {
+tcltest::test explore-star-dropped {eight cells: the star has the higher peak PAE and is dropped for balance; with the balance rows loosened it wins} -body {explore_test::local {
     set file [file join $explore_test::cases explore_eight_cells.tcl]
     set rating [explore_test::rating $file]
     set star [explore_test::option $rating "8 cascode star"]
@@ -358,9 +364,9 @@ tcltest::test explore-star-dropped {eight cells: the star has the higher peak PA
     set loose [explore_test::rating $file odd_phase 60 odd_amplitude 4]
     list [explore_test::picked $rating] [expr {[dict get $star pae_pct] > [dict get $tree pae_pct]}] \
         [explore_test::fields $star] [viocomb::explore::reason $star $tree] [explore_test::picked $loose]
-} -match glob -result {{8 cascode tree} 1 {odd_phase odd_amplitude} {fails odd_phase * deg over, odd_amplitude * dB over} {8 cascode star}}
+}} -match glob -result {{8 cascode tree} 1 {odd_phase odd_amplitude} {fails odd_phase * deg over, odd_amplitude * dB over} {8 cascode star}}
 
-tcltest::test explore-balance-past {a star spread just inside the balance rows passes and just past them fails} -body {
+tcltest::test explore-balance-past {a star spread just inside the balance rows passes and just past them fails} -body {explore_test::local {
     set star [explore_test::option $::explore_vsat "4 cascode star"]
     set phase [dict get $star phase_deg]
     set amplitude [dict get $star amplitude_db]
@@ -368,35 +374,35 @@ tcltest::test explore-balance-past {a star spread just inside the balance rows p
     set past [explore_test::rating $explore_test::vsat odd_phase [expr {$phase - 0.01}] odd_amplitude [expr {$amplitude + 0.01}]]
     list [explore_test::fields [explore_test::option $inside "4 cascode star"]] \
         [explore_test::fields [explore_test::option $past "4 cascode star"]]
-} -result {{} odd_phase}
+}} -result {{} odd_phase}
 
-tcltest::test explore-too-much-power {just past what eight cells of any option give stops the rating, naming psat_dbm} -body {
+tcltest::test explore-too-much-power {just past what eight cells of any option give stops the rating, naming psat_dbm} -body {explore_test::local {
     explore_test::rating [file join $explore_test::cases explore_too_much_power.tcl]
-} -returnCodes error -result {requirement field psat_dbm: 19.2 dBm is more than any option gives at slow_low, at most 19.12 dBm (8 cascode star)}
+}} -returnCodes error -result {requirement field psat_dbm: 19.2 dBm is more than any option gives at slow_low, at most 19.12 dBm (8 cascode star)}
 
-tcltest::test explore-eight-past-margin {within the power of eight cells but past it with the margin: no pick, and every option fails psat_dbm} -body {
+tcltest::test explore-eight-past-margin {within the power of eight cells but past it with the margin: no pick, and every option fails psat_dbm} -body {explore_test::local {
     set rating [explore_test::rating $explore_test::vsat psat_dbm 18.2]
     set fields [lsort -unique [concat {*}[lmap option [dict get $rating options] {explore_test::fields $option}]]]
     set all [expr {[llength [lsearch -all -inline [lmap option [dict get $rating options] {explore_test::fields $option}] *psat_dbm*]] == 16}]
     list [explore_test::picked $rating] $all
-} -result {none 1}
+}} -result {none 1}
 
-tcltest::test explore-too-much-gain {more gain than a cascade gives stops the rating, naming gain_db} -body {
+tcltest::test explore-too-much-gain {more gain than a cascade gives stops the rating, naming gain_db} -body {explore_test::local {
     explore_test::rating $explore_test::vsat gain_db 28
-} -returnCodes error -match glob -result {requirement field gain_db: 28 dB is more than any option gives at slow_low, at most 27.53 dB (*cascade*)}
+}} -returnCodes error -match glob -result {requirement field gain_db: 28 dB is more than any option gives at slow_low, at most 27.53 dB (*cascade*)}
 
 # ---- orders ----
 
-tcltest::test explore-pick-orders {the pick is the same whichever order the options come in} -body {
+tcltest::test explore-pick-orders {the pick is the same whichever order the options come in} -body {explore_test::local {
     set options [dict get $::explore_vsat options]
     set forward [lindex $options [viocomb::explore::pick $options]]
     set reversed [lreverse $options]
     set backward [lindex $reversed [viocomb::explore::pick $reversed]]
     list [viocomb::explore::name $forward] [viocomb::explore::name $backward]
-} -result {{4 cascode tree} {4 cascode tree}}
+}} -result {{4 cascode tree} {4 cascode tree}}
 
-tcltest::test explore-pick-ties {equal peak PAE within 0.01 points goes to fewer cells, then tree, then cascode, in both orders; 0.02 points apart is not equal} -body {
-    proc explore_test::fake {name pae cells driver combining gain area} {
+tcltest::test explore-pick-ties {equal peak PAE within 0.01 points goes to fewer cells, then tree, then cascode, in both orders; 0.02 points apart is not equal} -body {explore_test::local {
+    proc ::explore_test::fake {name pae cells driver combining gain area} {
         dict create name $name pae_pct $pae cells $cells driver $driver combining $combining gain $gain \
             area_mm2 $area misses {}
     }
@@ -410,18 +416,18 @@ tcltest::test explore-pick-ties {equal peak PAE within 0.01 points goes to fewer
         list [dict get [lindex $pair [viocomb::explore::pick $pair]] name] \
             [dict get [lindex [lreverse $pair] [viocomb::explore::pick [lreverse $pair]]] name]
     }
-} -result {{b b} {a a} {b b} {b b} {b b}}
+}} -result {{b b} {a a} {b b} {b b} {b b}}
 
-tcltest::test explore-most-orders {the option of most Psat, named in the message of a requirement past it, in both orders of unequal values, the first of equal ones} -body {
+tcltest::test explore-most-orders {the option of most Psat, named in the message of a requirement past it, in both orders of unequal values, the first of equal ones} -body {explore_test::local {
     set a {name a po_dbm 19.00}
     set b {name b po_dbm 19.12}
     set c {name c po_dbm 19.12}
     lmap options [list [list $a $b] [list $b $a] [list $b $c] [list $c $b]] {
         dict get [viocomb::explore::most $options po_dbm] name
     }
-} -result {b b b c}
+}} -result {b b b c}
 
-tcltest::test explore-worst-corner-orders {the corner of least cell Po is rated, and the greatest Iq found, whichever order the corners come in} -body {
+tcltest::test explore-worst-corner-orders {the corner of least cell Po is rated, and the greatest Iq found, whichever order the corners come in} -body {explore_test::local {
     set corners [dict get $explore_test::tech corners]
     set result {}
     foreach order [list [dict keys $corners] [lreverse [dict keys $corners]]] {
@@ -435,15 +441,15 @@ tcltest::test explore-worst-corner-orders {the corner of least cell Po is rated,
         lappend result [dict get $rating worst] [dict get [explore_test::option $rating "4 cascode tree"] iq_corner]
     }
     set result
-} -result {slow_low fast_high slow_low fast_high}
+}} -result {slow_low fast_high slow_low fast_high}
 
-tcltest::test explore-spread-orders {the spread is the greatest less the least response, whichever order the branches come in} -body {
+tcltest::test explore-spread-orders {the spread is the greatest less the least response, whichever order the branches come in} -body {explore_test::local {
     set layout [viocomb::explore::star 4 $explore_test::f]
     set reversed [dict replace $layout paths [lreverse [dict get $layout paths]]]
     set forward [viocomb::explore::spread $layout $explore_test::zin $explore_test::cout $explore_test::f]
     set backward [viocomb::explore::spread $reversed $explore_test::zin $explore_test::cout $explore_test::f]
     list [expr {$forward eq $backward}] [expr {[lindex $forward 0] > 0}] [expr {[lindex $forward 1] > 0}]
-} -result {1 1 1}
+}} -result {1 1 1}
 
 # ---- bad input ----
 
@@ -455,28 +461,28 @@ foreach {explore_name explore_edit explore_message} {
     supply         {vcc_v {2.0 2.6}}    {requirement field vcc_v: 2.0 to 2.6 V lies outside the characterised 2.2 to 2.6 V}
     load           {load_ohm 0}         {requirement field load_ohm: value: 0.0 is below 1}
 } {
-    tcltest::test explore-requirement-$explore_name "a requirement with $explore_edit stops the rating with the field named" -body {
+    tcltest::test explore-requirement-$explore_name "a requirement with $explore_edit stops the rating with the field named" -body {explore_test::local {
         explore_test::rating $explore_test::vsat {*}$::explore_edit
-    } -returnCodes error -result $explore_message
+    }} -returnCodes error -result $explore_message
 }
 
-tcltest::test explore-requirement-files {requirement files with a field missing and one garbled fail, naming the field} -body {
+tcltest::test explore-requirement-files {requirement files with a field missing and one garbled fail, naming the field} -body {explore_test::local {
     list [catch {explore_test::rating [file join $explore_test::cases explore_no_gain.tcl]} message] $message \
         [catch {explore_test::rating [file join $explore_test::cases explore_garbled_power.tcl]} message] $message
-} -result {1 {requirement field gain_db: missing} 1 {requirement field psat_dbm: value: not a number: '13dBm'}}
+}} -result {1 {requirement field gain_db: missing} 1 {requirement field psat_dbm: value: not a number: '13dBm'}}
 
-tcltest::test explore-limits-bad {a limits file without the odd_phase row, or with a garbled iq limit, fails naming the row} -body {
+tcltest::test explore-limits-bad {a limits file without the odd_phase row, or with a garbled iq limit, fails naming the row} -body {explore_test::local {
     set missing [string map {{name = "odd_phase"} {name = "odd_phase_gone"}} $explore_test::limits_text]
     set garbled [string map {{max = 40} {max = 40mA}} $explore_test::limits_text]
     list [catch {viocomb::explore::read_limits $missing} message] $message \
         [catch {viocomb::explore::read_limits $garbled} message] $message
-} -result {1 {limit odd_phase: missing} 1 {limit iq: not a number: '40mA'}}
+}} -result {1 {limit odd_phase: missing} 1 {limit iq: not a number: '40mA'}}
 
-tcltest::test explore-supplies-garbled {a garbled VCC of a corner in the signoff configuration fails, naming the corner} -body {
+tcltest::test explore-supplies-garbled {a garbled VCC of a corner in the signoff configuration fails, naming the corner} -body {explore_test::local {
     viocomb::explore::supplies "\[\[corner\]\]\nname = \"slow_low\"\nvdd = 2.2V\n"
-} -returnCodes error -result {corner slow_low vdd: not a number: '2.2V'}
+}} -returnCodes error -result {corner slow_low vdd: not a number: '2.2V'}
 
-tcltest::test explore-tech-bad {cell data without eff_pct, a peak PAE above the efficiency at Psat, or a corner without a supply fail, naming them} -body {
+tcltest::test explore-tech-bad {cell data without eff_pct, a peak PAE above the efficiency at Psat, or a corner without a supply fail, naming them} -body {explore_test::local {
     set result {}
     set tech $explore_test::tech
     set requirement [viocomb::equations::read_requirement $explore_test::vsat]
@@ -488,16 +494,16 @@ tcltest::test explore-tech-bad {cell data without eff_pct, a peak PAE above the 
     lappend result [catch {viocomb::explore::rate $requirement $tech $explore_test::supplies $explore_test::limits} message] $message
     lappend result [catch {viocomb::explore::rate $requirement $explore_test::tech [dict remove $explore_test::supplies fast_low] \
         $explore_test::limits} message] $message
-} -result {1 {cell figures at slow_low: no eff_pct} 1 {cell figures at slow_low: peak PAE 36 % is not below the output efficiency at Psat, 34.87 %} 1 {corner fast_low of the technology data has no supply}}
+}} -result {1 {cell figures at slow_low: no eff_pct} 1 {cell figures at slow_low: peak PAE 36 % is not below the output efficiency at Psat, 34.87 %} 1 {corner fast_low of the technology data has no supply}}
 
 # ---- band data ----
 
 # a stand-in of viocomb::band in an interpreter of its own, so that the real
 # package of the same name is left alone: it returns the 29.75 GHz cell of
 # the technology data at 29.5 to 30 GHz and fails outside
-tcltest::test explore-band-interface {with band data the cells come from viocomb::band::cell at the band centre and its error passes through} -body {
+tcltest::test explore-band-interface {with band data the cells come from viocomb::band::cell at the band centre and its error passes through} -body {explore_test::local {
     set child [interp create]
-    $child eval [list set auto_path $auto_path]
+    $child eval [list set auto_path $::auto_path]
     $child eval [list set tech_file [file join $::root tech sg13g2_cascode.tcl]]
     $child eval [list set supplies $explore_test::supplies]
     $child eval [list set limits $explore_test::limits]
@@ -525,7 +531,7 @@ tcltest::test explore-band-interface {with band data the cells come from viocomb
     }]
     interp delete $child
     set result
-} -result {1 29.75 1 1 {requirement field band_ghz: 31.5 GHz lies outside the band data}}
+}} -result {1 29.75 1 1 {requirement field band_ghz: 31.5 GHz lies outside the band data}}
 
 # ---- the command ----
 
@@ -535,17 +541,17 @@ proc explore_test::command {spec} {
     list $status $output
 }
 
-tcltest::test explore-command-vsat {viocomb explore prints the table and picks four cascode cells on a tree} -body {
+tcltest::test explore-command-vsat {viocomb explore prints the table and picks four cascode cells on a tree} -body {explore_test::local {
     lassign [explore_test::command $explore_test::vsat] status output
     list $status [regexp {(?n)^pick: 4 cascode cells on a tree, 16.30 dBm} $output] \
         [regexp {(?n)^4 cascode tree\s+-\s+16.30\s+13.34\s+26.39\s.*\spick$} $output] \
         [regexp {(?n)^  2 cascode tree: fails psat_dbm 0.56 dB short of Psat and margin$} $output]
-} -result {0 1 1 1}
+}} -result {0 1 1 1}
 
-tcltest::test explore-command-too-much-power {too much power stops the command naming psat_dbm, with no table} -body {
+tcltest::test explore-command-too-much-power {too much power stops the command naming psat_dbm, with no table} -body {explore_test::local {
     explore_test::command [file join $explore_test::cases explore_too_much_power.tcl]
-} -result {1 {viocomb: requirement field psat_dbm: 19.2 dBm is more than any option gives at slow_low, at most 19.12 dBm (8 cascode star)}}
+}} -result {1 {viocomb: requirement field psat_dbm: 19.2 dBm is more than any option gives at slow_low, at most 19.12 dBm (8 cascode star)}}
 
-tcltest::test explore-command-garbled {a garbled requirement file stops the command} -body {
+tcltest::test explore-command-garbled {a garbled requirement file stops the command} -body {explore_test::local {
     explore_test::command [file join $explore_test::cases requirement_garbled.tcl]
-} -match glob -result {1 {viocomb: requirement: *requirement_garbled.tcl is not a list of field value pairs}}
+}} -match glob -result {1 {viocomb: requirement: *requirement_garbled.tcl is not a list of field value pairs}}
