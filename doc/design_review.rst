@@ -147,7 +147,7 @@ One reviewer read the specification, the changed plan and the work about to be h
      - The explorer picks two cells with 0.15 dB of margin. Under "highest peak PAE, then fewest cells" two cells (13.15 dBm after the network) beat four (16.07 dBm), before the splitter, lines and layout take their loss.
      - high
      - The pick holds Psat to the requirement plus the 1 dB margin of the cell-count rating, so two cells fail psat_dbm by 0.85 dB and four cascode cells on a tree are picked.
-     - The explorer (issue 14): a test of the VSAT pick and of a requirement just past the margin. Not built yet: viocomb:tool:explorer.
+     - ``bin/viocomb explore`` (lib/viocomb/explore.tcl, doc/tool.rst, section Explorer) on the band data: two cells give 13.44 dBm and a peak PAE of 27.83 % and fail psat_dbm by 0.56 dB against the 14.0 dBm target; four cascode cells on a tree (16.30 dBm, 26.39 %) are picked. On the data of the widened out stack two cells would have had 0.44 dB to spare without the margin, not the 0.15 dB of the review's older data. tests/explore.test: explore-command-vsat, the pick and its orders, a requirement just past the power of eight cells and the hand calculations of a cascode tree, a cascode star and a cascade tree.
    * - 5
      - No power step settles thermally. npn13G2 has self-heating on (rth 1747 K/W, cth 3.09 pF at Nx = 8, 5.4 ns or 161 periods), so the supply current drifts in every compressed step, and a settling bound tight enough for a charging DC block fails every run. In Monte Carlo one unsettled sample would fail the whole row.
      - medium

@@ -232,17 +232,17 @@ A requirement for more Psat, gain or peak PAE than any option gives, without the
 Band data
 ~~~~~~~~~
 
-Once ``viocomb::band`` is there, the explorer takes the cell figures of every corner that the band data holds from ``viocomb::band::cell`` at the centre of band_ghz, and a centre outside the data stops it with the band's own message. Until then it rates at the technology data's 29.75 GHz, which band_ghz must hold, as ``rate`` does. The quiescent currents come from the technology data in both cases.
+The explorer takes the cell figures of slow_low and typical from the band data (``tech/sg13g2_cascode_band.tcl``, Characterisation, section Band), interpolated by ``viocomb::band::cell`` at the centre of band_ghz, and a centre outside the data's 24 to 40 GHz stops it naming band_ghz (for example ``requirement field band_ghz: 45.0 GHz lies outside the band data's 24.0 to 40.0 GHz``). Without the package it rates at the technology data's 29.75 GHz, which band_ghz must then hold, as ``rate`` does. The quiescent currents come from the technology data at every corner in both cases. At 29.75 GHz the band data is the technology data's cell, so the VSAT driver's table is the same either way. The same requirement moved to 35 to 36 GHz (``tests/cases/explore_upper_band.tcl``) is rated at 35.5 GHz and still picks four cascode cells on a tree, with 16.20 dBm, 12.91 dB and a peak PAE of 25.37 %.
 
 Output
 ~~~~~~
 
-Output of ``bin/viocomb explore specs/vsat_driver.tcl`` on the committed technology data at slow_low, 29.75 GHz, without band data:
+Output of ``bin/viocomb explore specs/vsat_driver.tcl`` on the committed technology and band data:
 
 .. code-block:: text
 
    requirement vsat_driver: 29.5 to 30 GHz, Psat 13 dBm, gain 10 dB, PAE 15 %, VCC 2.2 to 2.6 V, 50 ohm
-   rated at slow_low (least cell Po) and 29.75 GHz from sg13g2_cascode.tcl, no band data; Psat target 14.0 dBm with the 1 dB margin
+   rated at slow_low (least cell Po) and 29.75 GHz from sg13g2_cascode_band.tcl, interpolated; Psat target 14.0 dBm with the 1 dB margin
    binding rows odd_phase 2 deg and odd_amplitude 0.2 dB; stretch rows iq 40 mA and area 0.6 mm2, printed and not picked on
 
    options at slow_low

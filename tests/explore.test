@@ -555,3 +555,14 @@ tcltest::test explore-command-too-much-power {too much power stops the command n
 tcltest::test explore-command-garbled {a garbled requirement file stops the command} -body {explore_test::local {
     explore_test::command [file join $explore_test::cases requirement_garbled.tcl]
 }} -match glob -result {1 {viocomb: requirement: *requirement_garbled.tcl is not a list of field value pairs}}
+
+# on the committed band data, 35.5 GHz lies between 33 and 36.5 GHz
+tcltest::test explore-command-upper-band {a band of 35 to 36 GHz is rated at 35.5 GHz on the band data} -body {explore_test::local {
+    lassign [explore_test::command [file join $::root tests cases explore_upper_band.tcl]] status output
+    list $status [regexp {(?n)^rated at slow_low \(least cell Po\) and 35.5 GHz from sg13g2_cascode_band.tcl, interpolated;} $output] \
+        [regexp {(?n)^pick: 4 cascode cells on a tree, } $output]
+}} -result {0 1 1}
+
+tcltest::test explore-command-outside-band {a band above the band data stops the command naming band_ghz} -body {explore_test::local {
+    explore_test::command [file join $::root tests cases explore_outside_band.tcl]
+}} -result {1 {viocomb: requirement field band_ghz: 45.0 GHz lies outside the band data's 24.0 to 40.0 GHz}}

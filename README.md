@@ -19,6 +19,8 @@ From the project's root, on a machine with the tools and the kit of the table un
 
 `bin/viocomb equations specs/vsat_driver.tcl` prints the tool's equation figures for the VSAT driver's requirement beside the technology data: the reference cell at every corner, and for 1, 2, 4 and 8 cells the predicted Zopt against the load-pull, the shunt spiral in parallel and series form, its efficiency, the resonance and the combined power (doc/tool.rst). A requirement is a Tcl dict under specs/.
 
+`bin/viocomb explore specs/vsat_driver.tcl` rates every option of the modular approach, 1, 2, 4 or 8 cells, cascode or cascade, tree or star, at the worst corner and the centre of the requirement's band, prints the table with the field each failing option misses, and picks the option that meets every field with the highest peak PAE (doc/tool.rst, section Explorer). For the VSAT driver it picks four cascode cells on a tree.
+
 `bin/viocomb classify [-output PORT] FILE` labels a combiner from its S-matrix (a Touchstone .sNp file or an ngspice wrdata file of an sp run) as symmetric or not, input-isolated or not, and even-mode or odd-mode (doc/classifier.rst).
 
 `make characterise` runs the load-pull of the reference cell at every corner, and of two and four cells at slow_low, and rewrites the committed technology data tech/sg13g2_cascode.tcl that the tool reads (doc/characterisation.rst); after the cells sign-off, the characterisation of the committed data made 344 load-pull runs and 30 operating-point runs in 641 s with eight at once (`JOBS=8`). It is not part of `make test`.
