@@ -5,7 +5,7 @@ package require viocomb::passives
 namespace eval viocomb::equations {
     namespace export loadline scale module_zopt cell_count combined_power parallel \
         shunt_inductance series_inductance shunt_efficiency match_efficiency resonance \
-        pae_two_stage pae_cascade combining_efficiency least greatest zopt_error loss_within \
+        pae_two_stage pae_cascade combining_efficiency least greatest zopt_error loss_within resonance_within \
         read_requirement check_requirement read_tech supply_range spiral_for rate
     variable pi [expr {acos(-1.0)}]
 
@@ -336,6 +336,13 @@ proc viocomb::equations::loss_within {predicted simulated} {
     set predicted [number predicted $predicted]
     set simulated [number simulated $simulated]
     expr {abs($predicted - $simulated) <= max(0.3*abs($simulated), 0.02)}
+}
+
+# output resonance against the zero crossing of Im(Y22) at the combining node: 10 %
+proc viocomb::equations::resonance_within {predicted simulated} {
+    set predicted [positive predicted $predicted]
+    set simulated [positive simulated $simulated]
+    expr {abs($predicted - $simulated) <= 0.1*$simulated}
 }
 
 # ---- requirement and technology data ----

@@ -117,6 +117,44 @@ proc viocomb::stress::instances {deck netlist cell} {
     return $found
 }
 
+# every instance of the cell inside each top-level instance of parent in a deck, named by its
+# path (xdut.xb) and with its ports mapped to the nets of the deck (xdut.bias, or a deck net)
+proc viocomb::stress::nested {deck netlist cell parent} {
+    lassign [subckt $netlist $cell] ports
+    lassign [subckt $netlist $parent] parent_ports body
+    set inner {}
+    foreach line [split [string tolower $body] \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {![string match x* [lindex $words 0]]} continue
+        set nets [lmap word [lrange $words 1 end] {
+            if {[string first = $word] >= 0} break
+            set word
+        }]
+        if {[lindex $nets end] ne [string tolower $cell]} continue
+        set nets [lrange $nets 0 end-1]
+        if {[llength $nets] != [llength $ports]} {
+            error "$parent: [lindex $words 0]: [llength $nets] nets for the [llength $ports] ports of $cell"
+        }
+        lappend inner [list [lindex $words 0] $nets]
+    }
+    if {![llength $inner]} {
+        error "no instance of $cell in $parent"
+    }
+    set found {}
+    foreach outer [instances $deck $netlist $parent] {
+        lassign $outer outer_name outer_map
+        foreach item $inner {
+            lassign $item name nets
+            set map [dict create]
+            foreach port $ports net $nets {
+                dict set map $port [expr {[dict exists $outer_map $net] ? [dict get $outer_map $net] : "$outer_name.$net"}]
+            }
+            lappend found [list $outer_name.$name $map]
+        }
+    }
+    return $found
+}
+
 # the vector of a cell's net, or {} for ground
 proc viocomb::stress::vector {instance map net} {
     if {[dict exists $map $net]} {
