@@ -6,13 +6,14 @@ KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
 cells := cascode_cell spiral_cell bias_chain
-netlists := $(cells:%=build/netlist/%.spice)
+# the driver is written by the tool and netlisted, not laid out or signed off with the cells
+netlists := $(cells:%=build/netlist/%.spice) build/netlist/vsat_driver.spice
 layouts := $(cells:%=build/gds/%.gds)
 # cells with spirals, which sign off on the project's own extraction
 spiral_cells := spiral_cell
 extracted := $(spiral_cells:%=build/rc/%.spice)
 
-.PHONY: all schematic netlist layout extracted vias signoff-cells signoff-driver power-long mismatch characterise characterise-band characterise-band-check characterise-check fixtures tcltest test pending clean
+.PHONY: all write schematic netlist layout extracted vias signoff-cells signoff-driver power-long mismatch characterise characterise-band characterise-band-check characterise-check fixtures tcltest test pending clean
 
 JOBS ?= 4
 
@@ -30,8 +31,12 @@ schematic:
 	    tclsh cells/$${cell}_sch.tcl cells/$$cell.params > cells/$$cell.sch.new && mv cells/$$cell.sch.new cells/$$cell.sch || exit 1; \
 	done
 
+# the writer rewrites cells/vsat_driver.* only where their text changes
+write:
+	tclsh bin/viocomb write specs/vsat_driver.tcl
+
 # xschem needs its own ~/.xschem, which an empty HOME lacks
-build/netlist/%.spice: cells/%.sch cells/%.sym
+build/netlist/%.spice: cells/%.sch cells/%.sym | write
 	@mkdir -p $(@D) $(HOME)/.xschem
 	cd cells && xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o ../$(@D) $*.sch
 	@test -s $@

@@ -3,3 +3,4 @@ package ifneeded viocomb::equations 0.1 [list source [file join $dir equations.t
 package ifneeded viocomb::classifier 0.1 [list source [file join $dir classifier.tcl]]
 package ifneeded viocomb::band 0.1 [list source [file join $dir band.tcl]]
 package ifneeded viocomb::explore 0.1 [list source [file join $dir explore.tcl]]
+package ifneeded viocomb::writer 0.1 [list source [file join $dir writer.tcl]]
