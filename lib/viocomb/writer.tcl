@@ -15,7 +15,7 @@ namespace eval viocomb::writer {
 
     # rppd of the kit's model: sheet resistance, head resistance of each end
     # (rzspec over w), the width gain and the least length
-    variable rppd {sheet 260.0 head 35e-6 dw 0.006e-6 l 0.5e-6}
+    variable rppd {sheet 260.0 head 35e-6 dw 0.006e-6 least 0.5e-6}
 
     # drawn sizes snap to 0.01 um, on the kit's 5 nm grid
     variable grid 0.01e-6
@@ -96,10 +96,10 @@ proc viocomb::writer::rppd {r} {
     variable rppd
     set r [viocomb::equations::positive resistance $r]
     dict with rppd {}
-    set b [expr {$r*$dw - $sheet*$l - 2*$head}]
+    set b [expr {$r*$dw - $sheet*$least - 2*$head}]
     set c [expr {-2*$head*$dw}]
     set w [expr {(-$b + sqrt($b*$b - 4*$r*$c))/(2*$r)}]
-    list [snap $w] $l
+    list [snap $w] $least
 }
 
 # ---- networks ----
@@ -107,17 +107,17 @@ proc viocomb::writer::rppd {r} {
 # high-pass L section from a series-form rlow + j xlow up to rhigh: a series
 # capacitor at the low side, which also takes out xlow, and a shunt inductor
 # at the high side
-proc viocomb::writer::high_pass {rlow xlow rhigh f} {
+proc viocomb::writer::high_pass {name rlow xlow rhigh f} {
     set omega [viocomb::equations::omega $f]
     set rlow [viocomb::equations::positive "low resistance" $rlow]
     set rhigh [viocomb::equations::positive "high resistance" $rhigh]
     if {$rlow >= $rhigh} {
-        error [format "match: %.2f ohm is not below the %.2f ohm it is matched to" $rlow $rhigh]
+        error [format "%s: %.2f ohm is not below the %.2f ohm it is matched to" $name $rlow $rhigh]
     }
     set q [expr {sqrt($rhigh/$rlow - 1)}]
     set reactance [expr {$q*$rlow + $xlow}]
     if {$reactance <= 0} {
-        error [format "match: the series reactance %.2f ohm leaves no capacitor to size" $xlow]
+        error [format "%s: the series reactance %.2f ohm leaves no capacitor to size" $name $xlow]
     }
     dict create q $q c [expr {1.0/($omega*$reactance)}] l [expr {$rhigh/($omega*$q)}]
 }
@@ -229,12 +229,12 @@ proc viocomb::writer::sizes {rating} {
     set zopt [dict get [viocomb::equations::scale $cell $count] zopt_ohm]
     lassign [viocomb::equations::parallel $zopt $f] ra lsh
     set shunt [spiral LSH $lsh $f]
-    set output [high_pass $ra 0.0 $load $f]
+    set output [high_pass "output match COUT, LOUT" $ra 0.0 $load $f]
     set lout [spiral LOUT [dict get $output l] $f]
 
     # input: the cells' Zin/N through the splitter, then the high-pass section from the load
     set zin [tree_impedance [dict get $cell zin_ohm] $count $f]
-    set input [high_pass [real $zin] [imag $zin] $load $f]
+    set input [high_pass "input match CIN, LIN" [real $zin] [imag $zin] $load $f]
     set lin [spiral LIN [dict get $input l] $f]
 
     # feed

@@ -1,0 +1,8 @@
+# the VSAT driver's requirement with 11 dBm, which two cascode cells on a tree meet
+name     two_cells
+band_ghz {29.5 30}
+psat_dbm 11
+gain_db  10
+pae_pct  15
+vcc_v    {2.2 2.6}
+load_ohm 50
