@@ -1,7 +1,7 @@
 Sizing tool: equations and explorer
 ===================================
 
-The tool rates a stage of equal cells from the figures of one reference cell, with the closed-form equations of the modular approach ("Modular design approach for mm-wave watt-level SiGe power amplifiers", sections 2.4, 3.5 and 6.3). It reads a requirement, takes the reference cell at the corner of least output power from the technology data ``tech/sg13g2_cascode.tcl`` (doc/characterisation.rst), scales it to 1, 2, 4 and 8 cells, sizes the output shunt spiral for each count and picks the least count whose combined power reaches the requirement with its margin. The equations live in ``lib/viocomb/equations.tcl`` (``package require viocomb::equations``) and the command is ``bin/viocomb``. Release 0.1 holds the equations, the rating of the cell count and the explorer (section Explorer). The writers and the prover follow.
+The tool rates a stage of equal cells from the figures of one reference cell, with the closed-form equations of the modular approach ("Modular design approach for mm-wave watt-level SiGe power amplifiers", sections 2.4, 3.5 and 6.3). It reads a requirement, takes the reference cell at the corner of least output power from the technology data ``tech/sg13g2_cascode.tcl`` (doc/characterisation.rst), scales it to 1, 2, 4 and 8 cells, sizes the output shunt spiral for each count and picks the least count whose combined power reaches the requirement with its margin. The equations live in ``lib/viocomb/equations.tcl`` (``package require viocomb::equations``) and the command is ``bin/viocomb``. Release 0.1 holds the equations, the rating of the cell count, the explorer (section Explorer) and the writer of the schematic (section Writer). The other writers and the prover follow.
 
 Requirement
 -----------
@@ -349,6 +349,132 @@ Limits of the explorer
 * The spread takes the cell as a current source beside Cout at its output and as Zin at its input, one branch at a time, and leaves out the rest of the splitter and combiner, which load every branch alike.
 * The area is a sum of footprints. The 10 um branch width and the 20 um stub are the explorer's own, and the branches' current density is left to the layout.
 * A star is rated as drawn. Meanders that equalise its branches were not rated.
+
+Writer
+------
+
+``bin/viocomb write SPEC`` runs the explorer's rating of a requirement and draws its pick as an xschem schematic and symbol, with a parameter file of every sized element, under ``cells/`` and named after the requirement (``cells/vsat_driver.sch``, ``.sym`` and ``.params`` for the VSAT driver). ``-folder FOLDER`` writes them elsewhere. The code is ``lib/viocomb/writer.tcl`` (``package require viocomb::writer``), and every size is computed in its procedure ``sizes``. ``make netlist`` runs the writer before it builds the netlists and turns the schematic into ``build/netlist/vsat_driver.spice``. The driver is not laid out or signed off with the cells. A file is rewritten only when its text changes, so a run on an unchanged tree leaves ``cells/`` as it is. Every written file says in its first lines that it is generated, by which command, from which requirement and technology data, and that it is not to be edited.
+
+The writer draws one stage of two to four cascode cells on a binary tree with one bias chain. A cascade, a star or more cells than one chain feeds stop it, and so does a match that it cannot size (below), with a message that names the pick or the element, for example ``pick 4 cascade tree: the writer draws one stage of cascode cells, not a cascade``. A requirement is read and checked as for ``viocomb explore``. In every such case nothing is written and the exit status is 1.
+
+Block
+~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Use
+   * - RFIN
+     - 50 ohm input
+   * - RFOUT
+     - 50 ohm output
+   * - VCC
+     - supply of the four collectors, through the feed line and the shunt spiral, and of the bias chain
+   * - IREF
+     - reference current of the bias chain, 100 uA sourced into the pin
+   * - GND
+     - ground, and the substrate of every spiral and line
+
+The four cells take their bias and cas lines from the one chain in parallel. The splitter joins the cells' in ports in pairs at js12 and js34 and those at sin, and the combiner joins the out ports at jc12, jc34 and cmb, with the branch lengths of the explorer's tree (section Layout of the branches). The output shunt spiral LSH runs from cmb to vfeed, where CBYP and the series pair CDAMP and RDAMP bypass the feed to ground and the feed line TF joins VCC. COUT in series and LOUT to ground form a high-pass L section from cmb to RFOUT. The input has the same section turned round, CIN in series from RFIN to sin and LIN from RFIN to ground. Each cell holds its own input DC block (C1 of the cascode cell), so CIN blocks only the DC path of LIN from the cells' bases.
+
+Every element is a kit device, a cell of the project or one of the project's subcircuits. Each line is a ``tm2_line`` instance with ``lvs_ignore=short`` under ``models/tm2_line.lib``, and each spiral is the kit's inductor symbol with ``device=inductor2`` under ``models/inductor2.lib``.
+
+Sizes
+~~~~~
+
+The sizes come from the pick at the rating corner and the band centre (slow_low and 29.75 GHz for the VSAT driver), with N cells, w = 2 pi f and R_load the requirement's load. Zopt and Zin are the cell's, over N (equations 6.5 to 6.9). The table lists the output of ``bin/viocomb write specs/vsat_driver.tcl`` on the committed technology and band data.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Element
+     - Device
+     - Between
+     - Equation
+     - VSAT driver
+   * - X1 to X4
+     - cascode_cell
+     - in_k, out_k, bias, cas, GND
+     - the pick's N
+     - four cells
+   * - XB
+     - bias_chain
+     - IREF, VCC, bias, cas, GND
+     - one chain for up to four cells
+     - one chain
+   * - TS1 to TS4, TC1 to TC4
+     - tm2_line, 10 um
+     - in_k to js12 and js34, out_k to jc12 and jc34
+     - s + p/2, with the 20 um stub s and the 47.32 um cell pitch p
+     - 43.66 um
+   * - TS5, TS6, TC5, TC6
+     - tm2_line, 10 um
+     - js12 and js34 to sin, jc12 and jc34 to cmb
+     - s + p
+     - 67.32 um
+   * - LSH
+     - inductor2, one turn, w 8 um, s 2.1 um
+     - cmb to vfeed
+     - L = -1/(w Im(N/Zopt)), the parallel form of Zopt/N, which leaves RA = 1/Re(N/Zopt) at cmb
+     - 162.9 pH (d 70.15 um, Q 20.8), RA = 28.10 ohm
+   * - COUT
+     - cap_cmim
+     - cmb to RFOUT
+     - C = 1/(w Q_o RA), Q_o = sqrt(R_load/RA - 1)
+     - 215.7 fF (Q_o = 0.883), 11.94 x 11.94 um
+   * - LOUT
+     - inductor2, one turn, w 8 um, s 2.1 um
+     - RFOUT to GND
+     - L = R_load/(w Q_o)
+     - 303.0 pH (d 116.89 um, Q 21.8)
+   * - CIN
+     - cap_cmim
+     - RFIN to sin
+     - C = 1/(w (Q_i R_s + X_s)), Q_i = sqrt(R_load/R_s - 1), with R_s + jX_s the cells' Zin/N through the splitter
+     - 344.7 fF (6.034 - j0.769 ohm, Q_i = 2.699), 15.11 x 15.11 um
+   * - LIN
+     - inductor2, one turn, w 8 um, s 2.1 um
+     - RFIN to GND
+     - L = R_load/(w Q_i)
+     - 99.10 pH (d 43.75 um, Q 18.4)
+   * - CBYP
+     - cap_cmim
+     - vfeed to GND
+     - C = 20/(w^2 L_SH), a twentieth of the spiral's reactance
+     - 3.514 pF, 48.35 x 48.35 um
+   * - CDAMP
+     - cap_cmim
+     - vfeed to damp
+     - ten times CBYP
+     - 35.14 pF, five units of 68.40 x 68.40 um
+   * - RDAMP
+     - rppd
+     - damp to GND
+     - R = sqrt(L_SH/CBYP), the characteristic impedance of the spiral with the bypass
+     - 6.81 ohm, 29.37 x 0.5 um
+   * - TF
+     - tm2_line, 10 um
+     - VCC to vfeed
+     - the stub s
+     - 20 um
+
+The splitter's impedance at sin is that of the cells' Zin/N carried up the tree, each level a pi of the line model (end capacitance, series impedance, end capacitance, as ``viocomb::explore::line_path`` gives them) with two branches in parallel at its junction. The lines turn the four bases' 6.14 - j5.24 ohm into 6.03 - j0.77 ohm, so the input match takes them in. The output match is sized from RA as the equations size it, and the combiner's lines are left to it, as the explorer leaves them.
+
+A cap_cmim of capacitance C is square with side a from C = 1.5 fF/um2 a^2 + 0.04 fF/um 4a, the kit's area and edge capacitance, and a value above 8 pF, the largest that the PCell draws, is split into the fewest equal units by m. An rppd takes the least length of 0.5 um and the width w from R = 260 ohm l/(w + 0.006 um) + 2 x 35 ohm um/w, the sheet resistance, width gain and head resistance of the kit's model (the same expression gives the cascode cell's R1 of 0.5 x 1.8 um as 1065 ohm). Each spiral is the one-turn spiral of the equations' class whose Leff at f is L, sized by ``spiral_for``, and one outside the range of 99.1 to 673.9 pH stops the writer with the element named. Drawn sizes snap to 0.01 um, and a spiral's d never below the PCell's least.
+
+LSH carries the DC current of the four collectors, about 95 mA at the top of the power sweep at fast_high. TopMetal2 is rated 16 mA/um (SG13G2 Process Specification, section 2.15), so the spiral needs at least 5.9 um, and its class has 8 um. The feed line TF and the combiner's second level (about 48 mA) are 10 um wide.
+
+CBYP, CDAMP and RDAMP are starting values for the low-frequency stabilisation of the feed ("Modular design approach for mm-wave watt-level SiGe power amplifiers", section 5.5: a large bypass with a series resistor at the on-chip collector feed). They are to be sized by simulation. CBYP in series with LSH lowers the shunt reactance by a twentieth, and the spiral is not enlarged for it. The 20 um feed line stands until the layout places the VCC pad.
+
+``tests/writer.test`` holds every equation of the table at the VSAT values to a hand calculation written in the test, within 0.1 %, each with a case 0.2 % off that fails. It also holds the written files to a second run, the netlist of ``make netlist`` to the parameter file (four cascode_cell, one bias_chain, every spiral, line, capacitor and resistor at its value, and no bare element or model outside the kit's devices, the cells and the project's subcircuits), and the stops above. The match from Zin/N without the splitter gives a CIN of 478.6 fF, which the test holds as a fail against the hand figure of 344.7 fF.
+
+Limits of the writer
+~~~~~~~~~~~~~~~~~~~~
+
+* The matches are single high-pass L sections at the band centre, sized on the load-pull's Zopt and the small-signal Zin of slow_low.
+* LIN lies 0.02 um of d above the one-turn spiral's least, so an input with a little less resistance needs less L than one turn gives and stops the writer.
+* Two cells put RA above 50 ohm, which the output section cannot match, and stop the writer at COUT and LOUT.
 
 Comparisons
 -----------
