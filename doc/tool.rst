@@ -353,7 +353,7 @@ Limits of the explorer
 Writer
 ------
 
-``bin/viocomb write SPEC`` runs the explorer's rating of a requirement and draws its pick as an xschem schematic and symbol, with a parameter file of every sized element, under ``cells/`` and named after the requirement (``cells/vsat_driver.sch``, ``.sym`` and ``.params`` for the VSAT driver). ``-folder FOLDER`` writes them elsewhere. The code is ``lib/viocomb/writer.tcl`` (``package require viocomb::writer``), and every size is computed in its procedure ``sizes``. ``make netlist`` runs the writer before it builds the netlists and turns the schematic into ``build/netlist/vsat_driver.spice``. The driver is not laid out or signed off with the cells. A file is rewritten only when its text changes, so a run on an unchanged tree leaves ``cells/`` as it is. Every written file says in its first lines that it is generated, by which command, from which requirement and technology data, and that it is not to be edited.
+``bin/viocomb write SPEC`` runs the explorer's rating of a requirement and draws its pick as an xschem schematic and symbol, with a parameter file of every sized element, under ``cells/`` and named after the requirement (``cells/vsat_driver.sch``, ``.sym`` and ``.params`` for the VSAT driver). ``-folder FOLDER`` writes them elsewhere. The command prints the pick, RA, the splitter's impedance at sin and every element with its nets and drawn value. The code is ``lib/viocomb/writer.tcl`` (``package require viocomb::writer``), and every size is computed in its procedure ``sizes``. ``make netlist`` runs the writer before it builds the netlists and turns the schematic into ``build/netlist/vsat_driver.spice``. The driver is not laid out or signed off with the cells. A file is rewritten only when its text changes, so a run on an unchanged tree leaves ``cells/`` as it is. Every written file says in its first lines that it is generated, by which command, from which requirement and technology data, and that it is not to be edited.
 
 The writer draws one stage of two to four cascode cells on a binary tree with one bias chain. A cascade, a star or more cells than one chain feeds stop it, and so does a match that it cannot size (below), with a message that names the pick or the element, for example ``pick 4 cascade tree: the writer draws one stage of cascode cells, not a cascade``. A requirement is read and checked as for ``viocomb explore``. In every such case nothing is written and the exit status is 1.
 
@@ -383,7 +383,7 @@ Every element is a kit device, a cell of the project or one of the project's sub
 Sizes
 ~~~~~
 
-The sizes come from the pick at the rating corner and the band centre (slow_low and 29.75 GHz for the VSAT driver), with N cells, w = 2 pi f and R_load the requirement's load. Zopt and Zin are the cell's, over N (equations 6.5 to 6.9). The table lists the output of ``bin/viocomb write specs/vsat_driver.tcl`` on the committed technology and band data.
+The sizes come from the pick at the rating corner and the band centre (slow_low and 29.75 GHz for the VSAT driver), with N cells, w = 2 pi f and R_load the requirement's load. Zopt and Zin are the cell's, over N (equations 6.5 to 6.9). The values are those of the equations for ``bin/viocomb write specs/vsat_driver.tcl`` on the committed technology and band data, and the drawn sizes beside them are those of the parameter file.
 
 .. list-table::
    :header-rows: 1

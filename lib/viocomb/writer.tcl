@@ -165,6 +165,11 @@ proc viocomb::writer::spiral {name l f} {
     # rounding must not take d below the PCell's least
     set least [viocomb::passives::dmin [dict get $spiral w] [dict get $spiral s] [dict get $spiral nr_r]]
     dict set spiral d [expr {max([snap [dict get $spiral d]], [snap [expr {$least + $viocomb::writer::grid/2}]])}]
+    set model [viocomb::passives::spiral w [dict get $spiral w] s [dict get $spiral s] d [dict get $spiral d] \
+        nr_r [dict get $spiral nr_r] f $f]
+    set figures [viocomb::passives::figures $model $f]
+    dict set spiral leff [dict get $figures leff]
+    dict set spiral q [dict get $figures q]
     return $spiral
 }
 
