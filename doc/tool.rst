@@ -472,7 +472,7 @@ CBYP, CDAMP and RDAMP are starting values for the low-frequency stabilisation of
 Limits of the writer
 ~~~~~~~~~~~~~~~~~~~~
 
-* The matches are single high-pass L sections at the band centre, sized on the load-pull's Zopt and the small-signal Zin of slow_low.
+* The matches are single high-pass L sections at the band centre, sized at slow_low on the load-pull's Zopt and on its Zin at the first step of the sweep, with Zopt on the output.
 * LIN lies 0.02 um of d above the one-turn spiral's least, so an input with a little less resistance needs less L than one turn gives and stops the writer.
 * Two cells put RA above 50 ohm, which the output section cannot match, and stop the writer at COUT and LOUT.
 
