@@ -102,3 +102,48 @@ tcltest::test driver-stress-nested-ports {a chain instance with a port short fai
     set netlist ".subckt bias_chain iref vcc bias cas vss\n.ends\n.subckt vsat_driver rfin rfout vcc iref gnd\nxb iref vcc bias gnd bias_chain\n.ends"
     viocomb::stress::nested "title\nxdut a b c d 0 vsat_driver\n.end" $netlist bias_chain vsat_driver
 } -returnCodes error -result {vsat_driver: xb: 4 nets for the 5 ports of bias_chain}
+
+# ---- the written driver ----
+
+# the writer's sizes of the VSAT driver, as bin/viocomb write makes them
+proc driver_test::sizes {} {
+    package require viocomb::writer
+    package require viocomb::band
+    set read {{file} { viocomb::equations::read_file [file join $::root {*}$file] }}
+    set rating [viocomb::explore::rate [viocomb::equations::read_requirement [file join $::root specs vsat_driver.tcl]] \
+        [viocomb::equations::read_tech [file join $::root tech sg13g2_cascode.tcl]] \
+        [viocomb::explore::supplies [apply $read {signoff cells.toml}]] \
+        [viocomb::explore::read_limits [apply $read {signoff vsat_driver.limits.toml}]] \
+        [viocomb::band::read [file join $::root tech sg13g2_cascode_band.tcl]]]
+    viocomb::writer::sizes $rating
+}
+
+proc driver_test::written {} {
+    exec make -C $::root -s netlist
+    set file [file join $::root build tests driver_written.spice]
+    set channel [open $file w]
+    foreach cell {cascode_cell bias_chain vsat_driver} {
+        puts $channel [resonance::read_file [file join $::root build netlist $cell.spice]]
+    }
+    close $channel
+    return $file
+}
+
+tcltest::test driver-resonance-written {the writer's tank resonance lies within 10 % of the crossing at slow_low, and 10.1 % above it does not} -body {
+    set measured [driver_test::resonance written [driver_test::written] slow_low]
+    set predicted [expr {1e-9*[dict get [driver_test::sizes] figures f_res]}]
+    puts [format "tank resonance at slow_low: writer %.2f GHz, Im(Y22) crossing %.2f GHz, %.1f %% apart" \
+        $predicted $measured [expr {100*($predicted - $measured)/$measured}]]
+    list [viocomb::equations::resonance_within $predicted $measured] \
+        [viocomb::equations::resonance_within [expr {1.101*$measured}] $measured]
+} -result {1 0}
+
+tcltest::test driver-remove {the output match's capacitor is taken off the driver, once} -body {
+    set text ".subckt vsat_driver rfin rfout\nXCOUT cmb rfout c\nl1 cmb 0 1n\n.ends\nXCOUT a b c"
+    list [resonance::remove $text vsat_driver XCOUT] \
+        [catch {resonance::remove ".subckt vsat_driver a\nl1 a 0 1n\n.ends" vsat_driver XCOUT} one] $one \
+        [catch {resonance::remove ".subckt vsat_driver a\nXCOUT a 0 c\nxcout a 0 c\n.ends" vsat_driver XCOUT} two] $two
+} -result {{.subckt vsat_driver rfin rfout
+l1 cmb 0 1n
+.ends
+XCOUT a b c} 1 {0 instances XCOUT in vsat_driver, one expected} 1 {2 instances XCOUT in vsat_driver, one expected}}

@@ -167,7 +167,7 @@ tcltest::test writer-netlist-counts {the netlist holds 4 cells, 1 chain, 3 spira
         dict incr counts [lindex $instance 1]
     }
     lsort -stride 2 [dict get $counts]
-} -result {bias_chain 1 cap_cmim 4 cascode_cell 4 inductor2 3 rppd 1 tm2_line 13}
+} -result {bias_chain 1 cap_cmim 4 cascode_cell 4 inductor2 3 rsil 1 tm2_line 13}
 
 tcltest::test writer-netlist-ideal {an ideal inductor, capacitor or source in the block is found} -body {
     set text [writer_test::read [netlist vsat_driver]]
@@ -199,30 +199,70 @@ tcltest::test writer-netlist-unlisted {a spiral that the parameter file lacks is
 
 # ---- sizing equations at the VSAT values ----
 
-# Zopt/4 = 15.175 + j14.005 ohm at 29.75 GHz (w = 1.86925e11 /s):
-# RA = (15.175^2 + 14.005^2)/15.175 = 426.42/15.175 = 28.100 ohm,
-# L = 426.42/14.005/w = 30.448/w = 162.89 pH
+# the load the combiner's root must present for every cell to see the cell's Zopt
+# (60.70 + j56.02 ohm), each level undone from the cells up: the cell-side end
+# capacitance off, the line's series impedance off, the junction-side end capacitance
+# off, and half, as two branches meet at the junction
+proc writer_test::hand_load {} {
+    variable w
+    variable f
+    set z {60.70 56.02}
+    foreach length {43.66e-6 67.32e-6} {
+        set line [viocomb::explore::line_path $length $f]
+        lassign [dict get $line z] r x
+        set b [expr {$w*[dict get $line c]}]
+        foreach step {shunt series shunt half} {
+            lassign $z re im
+            switch $step {
+                shunt {
+                    set g [expr {$re/($re*$re + $im*$im)}]
+                    set s [expr {-$im/($re*$re + $im*$im) - $b}]
+                    set z [list [expr {$g/($g*$g + $s*$s)}] [expr {-$s/($g*$g + $s*$s)}]]
+                }
+                series { set z [list [expr {$re - $r}] [expr {$im - $x}]] }
+                half { set z [list [expr {$re/2}] [expr {$im/2}]] }
+            }
+        }
+    }
+    return $z
+}
+
+# the root load 13.039 + j9.634 ohm at 29.75 GHz (w = 1.86925e11 /s):
+# RA = (13.039^2 + 9.634^2)/13.039 = 262.83/13.039 = 20.157 ohm,
+# Lp = 262.83/9.634/w = 27.281/w = 145.95 pH, drawn with the bypass in series 1.05 Lp = 153.25 pH;
+# Zopt/4 without the lines (15.175 + j14.005 ohm) would ask 162.89 pH and 28.10 ohm
 tcltest::test writer-output-shunt {the output shunt spiral against the hand calculation, within 0.1 %} -body {
     set figures [dict get $writer_test::sizes figures]
-    list [writer_test::near [dict get $figures ra] 28.100 1e-3] [writer_test::near [dict get $figures lsh] 162.89e-12 1e-3] \
-        [format %g [dict get $figures shunt w]] [dict get $figures shunt nr_r] [writer_test::shown [dict get $writer_test::sizes elements LSH params]]
-} -result {ok ok 8e-06 1 {w 8e-06 s 2.1e-06 d 7.015e-05 nr_r 1}}
+    lassign [writer_test::hand_load] re im
+    lassign [dict get $figures zopt] zre zim
+    list [writer_test::near $re 13.039 1e-3] [writer_test::near $im 9.634 1e-3] \
+        [writer_test::near $zre $re 1e-3] [writer_test::near $zim $im 1e-3] \
+        [writer_test::near [dict get $figures ra] 20.157 1e-3] [writer_test::near [dict get $figures lp] 145.95e-12 1e-3] \
+        [writer_test::near [dict get $figures lsh] 153.25e-12 1e-3] \
+        [format %g [dict get $figures shunt w]] [dict get $figures shunt nr_r]
+} -result {ok ok ok ok ok ok ok 8e-06 1}
 
-tcltest::test writer-output-shunt-past {a spiral 0.2 % off the hand calculation fails} -body {
-    writer_test::near [dict get $writer_test::sizes figures lsh] [expr {1.002*162.89e-12}] 1e-3
-} -match glob -result {*expected*}
+tcltest::test writer-output-shunt-past {a spiral 0.2 % off the hand calculation, and one sized without the lines, fail} -body {
+    list [writer_test::near [dict get $writer_test::sizes figures lsh] [expr {1.002*153.25e-12}] 1e-3] \
+        [writer_test::near [dict get $writer_test::sizes figures lsh] 162.89e-12 1e-3]
+} -match glob -result {*expected* *expected*}
 
-# Q = sqrt(50/28.100 - 1) = 0.88281, COUT = 1/(w Q RA) = 1/(1.86925e11 x 24.807) = 215.65 fF,
-# LOUT = 50/(w Q) = 50/1.65020e11 = 303.00 pH
+# Q = sqrt(50/20.157 - 1) = 1.21675, COUT = 1/(w Q RA) = 1/(1.86925e11 x 24.526) = 218.13 fF,
+# LOUT = 50/(w Q) = 50/2.27441e11 = 219.84 pH
 tcltest::test writer-output-match {the output match against the hand calculation, within 0.1 %} -body {
     set output [dict get $writer_test::sizes figures output]
-    list [writer_test::near [dict get $output q] 0.88281 1e-3] [writer_test::near [dict get $output c] 215.65e-15 1e-3] \
-        [writer_test::near [dict get $output l] 303.00e-12 1e-3]
+    list [writer_test::near [dict get $output q] 1.21675 1e-3] [writer_test::near [dict get $output c] 218.13e-15 1e-3] \
+        [writer_test::near [dict get $output l] 219.84e-12 1e-3]
 } -result {ok ok ok}
 
 tcltest::test writer-output-match-past {a COUT 0.2 % off the hand calculation fails} -body {
-    writer_test::near [dict get $writer_test::sizes figures output c] [expr {0.998*215.65e-15}] 1e-3
+    writer_test::near [dict get $writer_test::sizes figures output c] [expr {0.998*218.13e-15}] 1e-3
 } -match glob -result {*expected*}
+
+# the tank's resonance: 145.95 pH with 4 x 34.64 fF, 1/(2 pi sqrt(145.95e-12 x 138.56e-15)) = 35.39 GHz
+tcltest::test writer-tank {the output tank's resonance against the hand calculation} -body {
+    writer_test::near [dict get $writer_test::sizes figures f_res] 35.39e9 1e-3
+} -result ok
 
 # the four inputs through the splitter, each level's line a pi of its end
 # capacitance and series impedance from the line model, two branches in parallel at a junction
@@ -270,47 +310,58 @@ tcltest::test writer-input-match-past {a LIN 0.2 % off, and the match without th
         [writer_test::near [dict get $match c] 344.7e-15 1e-3]
 } -match glob -result {*expected* *expected*}
 
-# CBYP = 20/(w^2 L) = 20/(3.49410e22 x 162.89e-12) = 3.514 pF, CDAMP = 35.14 pF,
-# RDAMP = sqrt(162.89 pH/3.514 pF) = sqrt(46.35) = 6.808 ohm
+# CBYP = 20/(w^2 Lp) = 20/(3.49410e22 x 145.95e-12) = 3.9219 pF, CDAMP = 39.219 pF,
+# RDAMP = sqrt(153.25 pH/3.9219 pF) = sqrt(39.075) = 6.2510 ohm
 tcltest::test writer-feed {the bypass and the damping against the hand calculation, within 0.1 %} -body {
     set figures [dict get $writer_test::sizes figures]
-    list [writer_test::near [dict get $figures cbyp] 3.514e-12 1e-3] [writer_test::near [dict get $figures cdamp] 35.14e-12 1e-3] \
-        [writer_test::near [dict get $figures rdamp] 6.808 1e-3]
+    list [writer_test::near [dict get $figures cbyp] 3.9219e-12 1e-3] [writer_test::near [dict get $figures cdamp] 39.219e-12 1e-3] \
+        [writer_test::near [dict get $figures rdamp] 6.2510 1e-3]
 } -result {ok ok ok}
 
 tcltest::test writer-feed-past {an RDAMP 0.2 % off the hand calculation fails} -body {
-    writer_test::near [dict get $writer_test::sizes figures rdamp] [expr {1.002*6.808}] 1e-3
+    writer_test::near [dict get $writer_test::sizes figures rdamp] [expr {1.002*6.2510}] 1e-3
 } -match glob -result {*expected*}
 
-# 1.5 fF/um2 and 0.04 fF/um of edge: 11.94 um gives 213.85 + 1.91 = 215.76 fF,
-# and five units of 68.40 um give 5 x (7017.8 + 10.94) fF = 35.14 pF
+# 1.5 fF/um2 and 0.04 fF/um of edge: 12.01 um gives 216.36 + 1.92 = 218.28 fF,
+# and five units of 72.26 um give 5 x (7832.3 + 11.56) fF = 39.22 pF
 tcltest::test writer-cmim {cap_cmim sides against the hand calculation} -body {
     set elements [dict get $writer_test::sizes elements]
-    list [writer_test::near [viocomb::writer::cmim_capacitance 11.94e-6] 215.76e-15 1e-3] \
+    list [writer_test::near [viocomb::writer::cmim_capacitance 12.01e-6] 218.28e-15 1e-3] \
         [writer_test::shown [dict get $elements COUT params]] [writer_test::shown [dict get $elements CDAMP params]] \
-        [writer_test::near [expr {5*[viocomb::writer::cmim_capacitance 68.40e-6]}] 35.144e-12 1e-3] \
+        [writer_test::near [expr {5*[viocomb::writer::cmim_capacitance 72.26e-6]}] 39.219e-12 1e-3] \
         [writer_test::near [viocomb::writer::cmim_capacitance 36e-6] 1.950e-12 1e-3]
-} -result {ok {w 1.194e-05 l 1.194e-05 m 1} {w 6.84e-05 l 6.84e-05 m 5} ok ok}
+} -result {ok {w 1.201e-05 l 1.201e-05 m 1} {w 7.226e-05 l 7.226e-05 m 5} ok ok}
 
 tcltest::test writer-cmim-units {8 pF is one unit, just past it two} -body {
     list [lindex [viocomb::writer::cmim 8e-12] 1] [lindex [viocomb::writer::cmim 8.01e-12] 1]
 } -result {1 2}
 
 tcltest::test writer-cmim-past {a side 0.2 % off gives a capacitance past 0.1 %} -body {
-    writer_test::near [viocomb::writer::cmim_capacitance [expr {1.002*11.94e-6}]] 215.76e-15 1e-3
+    writer_test::near [viocomb::writer::cmim_capacitance [expr {1.002*12.01e-6}]] 218.28e-15 1e-3
 } -match glob -result {*expected*}
 
 # rppd 260 ohm a square over w + 6 nm and 35 ohm um at each end: 0.5 x 1.8 um is
-# 260 x 1.8/0.506 + 2 x 35/0.5 = 924.9 + 140 = 1064.9 ohm (R1 of the cascode cell, about 1.07 kohm),
-# and RDAMP 29.37 x 0.5 um is 130/29.376 + 70/29.37 = 4.4254 + 2.3834 = 6.8088 ohm
+# 260 x 1.8/0.506 + 2 x 35/0.5 = 924.9 + 140 = 1064.9 ohm (R1 of the cascode cell, about 1.07 kohm)
 tcltest::test writer-rppd {rppd against the hand calculation} -body {
-    list [writer_test::near [viocomb::writer::rppd_resistance 0.5e-6 1.8e-6] 1064.9 1e-3] \
-        [writer_test::near [viocomb::writer::rppd_resistance 29.37e-6 0.5e-6] 6.8088 1e-3] \
-        [writer_test::shown [dict get $writer_test::sizes elements RDAMP params]]
-} -result {ok ok {w 2.937e-05 l 5e-07}}
+    writer_test::near [viocomb::writer::rppd_resistance 0.5e-6 1.8e-6] 1064.9 1e-3
+} -result ok
 
 tcltest::test writer-rppd-past {an rppd without its heads fails the hand calculation} -body {
-    writer_test::near [expr {260*0.5/29.376}] 6.8088 1e-3
+    writer_test::near [expr {260*1.8/0.506}] 1064.9 1e-3
+} -match glob -result {*expected*}
+
+# rsil 7 ohm a square and 4.5 ohm um at each end, drawn 1 um long: RDAMP 6.251 ohm asks
+# w = (7 + 9)/6.251 = 2.5596 um, 2.56 um on the grid, which gives 16/2.56 = 6.250 ohm;
+# R3 of the cascode cell, 10 x 0.5 um, is 0.35 + 0.9 = 1.25 ohm
+tcltest::test writer-rsil {rsil against the hand calculation} -body {
+    list [writer_test::near [viocomb::writer::rsil_resistance 2.56e-6 1e-6] 6.250 1e-3] \
+        [writer_test::near [viocomb::writer::rsil_resistance 10e-6 0.5e-6] 1.25 1e-3] \
+        [writer_test::shown [dict get $writer_test::sizes elements RDAMP params]] \
+        [dict get $writer_test::sizes elements RDAMP symbol]
+} -result {ok ok {w 2.56e-06 l 1e-06} rsil}
+
+tcltest::test writer-rsil-past {an rsil without its heads fails the hand calculation} -body {
+    writer_test::near [expr {7*1.0/2.56}] 6.250 1e-3
 } -match glob -result {*expected*}
 
 # level 1 is the 20 um stub and half the 47.32 um pitch, level 2 the stub and one pitch
@@ -350,7 +401,7 @@ tcltest::test writer-cascade {a cascade pick stops the writer, which writes noth
 
 tcltest::test writer-two-cells {two cells, whose RA lies above the load, stop the writer at the output match} -body {
     writer_test::fails [file join $writer_test::cases writer_two_cells.tcl]
-} -result {1 {viocomb: output match COUT, LOUT: 56.20 ohm is not below the 50.00 ohm it is matched to} {}}
+} -result {1 {viocomb: output match COUT, LOUT: 52.46 ohm is not below the 50.00 ohm it is matched to} {}}
 
 tcltest::test writer-star {a star and eight cells stop the writer} -body {
     set result {}

@@ -1,9 +1,11 @@
-# The driver's netlist with its combining node brought out as a port, and the sp deck that finds
-# where Im(Y22) there first rises through zero.
+# The driver's output tank: its netlist with the combining node brought out as a port and the
+# output match's series capacitor taken off, and the sp deck that finds where Im(Y22) there first
+# rises through zero.
 
 namespace eval resonance {
     variable cell vsat_driver
     variable node cmb
+    variable match XCOUT
 }
 
 proc resonance::read_file {file} {
@@ -42,12 +44,29 @@ proc resonance::expose {netlist cell node} {
     join $lines \n
 }
 
+# the netlist without the instance named, which must stand inside the subcircuit once
+proc resonance::remove {netlist cell name} {
+    set lines [split $netlist \n]
+    set start [lsearch -regexp -nocase $lines "^\\.subckt\\s+$cell\\s"]
+    if {$start < 0} {
+        error "no subcircuit $cell in the netlist"
+    }
+    set end [lsearch -regexp -nocase -start $start $lines {^\.ends}]
+    set found [lsearch -all -regexp -nocase [lrange $lines $start $end] "^${name}\\s"]
+    if {[llength $found] != 1} {
+        error "[llength $found] instances $name in $cell, one expected"
+    }
+    join [lreplace $lines [expr {$start + $found}] [expr {$start + $found}]] \n
+}
+
 proc resonance::main {} {
     variable cell
     variable node
+    variable match
     set root [pwd]
     set folder $::env(SIGNOFF_DIR)
     set netlist [expose [read_file $::env(SIGNOFF_NETLIST)] $cell $node]
+    set netlist [remove $netlist $cell $match]
     set channel [open [file join $folder resonance_cell.spice] w]
     puts $channel $netlist
     close $channel

@@ -6,7 +6,7 @@ package require viocomb::explore
 
 namespace eval viocomb::writer {
     namespace export drawable sizes cmim_capacitance cmim rppd_resistance rppd high_pass \
-        tree_impedance bypass damping schematic symbol params write
+        tree_impedance tree_load bypass damping rsil_resistance rsil schematic symbol params write
     variable pi [expr {acos(-1.0)}]
 
     # cap_cmim as doc/cascode_cell.rst takes it: area and edge capacitance,
@@ -16,6 +16,10 @@ namespace eval viocomb::writer {
     # rppd of the kit's model: sheet resistance, head resistance of each end
     # (rzspec over w), the width gain and the least length
     variable rppd {sheet 260.0 head 35e-6 dw 0.006e-6 least 0.5e-6}
+
+    # rsil of the kit's model: sheet resistance and the head resistance of each end (rzspec
+    # over w); the damping resistor is drawn 1 um long
+    variable rsil {sheet 7.0 head 4.5e-6 length 1e-6}
 
     # drawn sizes snap to 0.01 um, on the kit's 5 nm grid
     variable grid 0.01e-6
@@ -140,6 +144,37 @@ proc viocomb::writer::tree_impedance {z count f} {
     return $z
 }
 
+# load that the root of a binary tree of lines must present so that every leaf sees zleaf:
+# tree_impedance run backwards, from the leaves to the root
+proc viocomb::writer::tree_load {zleaf count f} {
+    namespace import -force ::math::complexnumbers::*
+    set omega [viocomb::equations::omega $f]
+    set one [complex 1 0]
+    set z [viocomb::equations::complex_value zleaf $zleaf]
+    set segments [lindex [dict get [viocomb::explore::tree $count $f] paths] 0]
+    foreach segment $segments {
+        set y [complex 0 [expr {$omega*[dict get $segment c]}]]
+        set z [/ $one [- [/ $one $z] $y]]
+        set z [- $z [dict get $segment z]]
+        set z [/ $one [- [/ $one $z] $y]]
+        set z [/ $z [complex 2 0]]
+    }
+    return $z
+}
+
+proc viocomb::writer::rsil_resistance {w l} {
+    variable rsil
+    expr {[dict get $rsil sheet]*$l/$w + 2*[dict get $rsil head]/$w}
+}
+
+# rsil of r at the drawn length: w from r w = sheet l + 2 head
+proc viocomb::writer::rsil {r} {
+    variable rsil
+    set r [viocomb::equations::positive resistance $r]
+    dict with rsil {}
+    list [snap [expr {($sheet*$length + 2*$head)/$r}]] $length
+}
+
 # RF bypass of the feed: a twentieth of the shunt spiral's reactance
 proc viocomb::writer::bypass {l f} {
     variable bypass_ratio
@@ -230,9 +265,11 @@ proc viocomb::writer::sizes {rating} {
         }
     }
 
-    # output: shunt spiral from the parallel form of Zopt/N, then the high-pass section to the load
-    set zopt [dict get [viocomb::equations::scale $cell $count] zopt_ohm]
-    lassign [viocomb::equations::parallel $zopt $f] ra lsh
+    # output: the load that the combiner's root must present for every cell to see Zopt, its
+    # parallel form's inductance drawn with the bypass in series, and the high-pass section to the load
+    set zopt [tree_load [dict get $cell zopt_ohm] $count $f]
+    lassign [viocomb::equations::parallel $zopt $f] ra lp
+    set lsh [expr {$lp*(1 + 1/$viocomb::writer::bypass_ratio)}]
     set shunt [spiral LSH $lsh $f]
     set output [high_pass "output match COUT, LOUT" $ra 0.0 $load $f]
     set lout [spiral LOUT [dict get $output l] $f]
@@ -243,7 +280,7 @@ proc viocomb::writer::sizes {rating} {
     set lin [spiral LIN [dict get $input l] $f]
 
     # feed
-    set cbyp [bypass $lsh $f]
+    set cbyp [bypass $lp $f]
     lassign [damping $lsh $cbyp] cdamp rdamp
 
     foreach {name la lb spiral} [list LIN RFIN GND $lin LSH cmb vfeed $shunt LOUT RFOUT GND $lout] {
@@ -256,13 +293,16 @@ proc viocomb::writer::sizes {rating} {
         dict set elements $name [dict create kind capacitor symbol cap_cmim nets [list c0 $top c1 $bottom] \
             params [list w $side l $side m $units]]
     }
-    lassign [rppd $rdamp] w l
-    dict set elements RDAMP [dict create kind resistor symbol rppd nets {p damp m GND} params [list w $w l $l]]
+    lassign [rsil $rdamp] w l
+    dict set elements RDAMP [dict create kind resistor symbol rsil nets {p damp m GND} params [list w $w l $l]]
     dict set elements TF [dict create kind line symbol tm2_line nets {a VCC b vfeed} \
         params [list l $viocomb::explore::stub w $feed_width]]
 
+    # output tank: the parallel-form inductance with the cells' output capacitance
+    set f_res [viocomb::equations::resonance $lp [expr {$count*[dict get $cell cout_ff]*1e-15}]]
+
     dict create option $option count $count f $f elements $elements figures [dict create \
-        zopt $zopt ra $ra lsh $lsh shunt $shunt output $output lout $lout \
+        zopt $zopt ra $ra lp $lp lsh $lsh f_res $f_res shunt $shunt output $output lout $lout \
         zin_cells [viocomb::equations::scale $cell $count] zin $zin input $input lin $lin \
         cbyp $cbyp cdamp $cdamp rdamp $rdamp lengths $lengths]
 }
@@ -303,6 +343,7 @@ variable viocomb::writer::pin_places {
     inductor {la {0 -30} lb {0 30} sub {30 30}}
     cap_cmim {c0 {0 -30} c1 {0 30}}
     rppd {p {0 -30} m {0 30}}
+    rsil {p {0 -30} m {0 30}}
 }
 
 proc viocomb::writer::instance {name element x y} {
