@@ -17,7 +17,7 @@ extracted := $(spiral_cells:%=build/rc/%.spice)
 
 JOBS ?= 4
 
-all: netlist layout signoff-cells
+all: netlist layout signoff-cells signoff-driver
 
 netlist: $(netlists)
 
@@ -70,7 +70,7 @@ build/rc/%.spice: build/gds/%.gds build/netlist/%.spice layout/extract.tcl layou
 signoff-cells: netlist layout extracted
 	signoff run signoff/cells.toml
 
-signoff-driver:
+signoff-driver: netlist
 	signoff run signoff/vsat_driver.toml
 
 # the cell's power bench in its long form, 0.25 ps and 30 periods a step, at slow_low

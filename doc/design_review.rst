@@ -213,3 +213,72 @@ These cases came from runs of the project's own code and benches on the landed s
      - medium
      - Not repaired in the cell. Whether the cell can oscillate there depends on the driver's terminations above 100 GHz, which the driver's own benches will show.
      - None yet: a probe on the netlists of ``taskset -c 2-7 signoff run signoff/cells.toml`` (the loop deck with its sweep to 200 GHz, not committed), named in the cascode cell's description (section Stability). The driver's sp bench (issue 15) is where a wider sweep belongs.
+Review of the driver's topology before sizing
+---------------------------------------------
+
+One fresh reviewer read the specification, the plan and the writer's first topology of the VSAT driver, and worked these cases at slow_low and fast_high on a stand-in cell of its own (an npn13G2 Nx 8 cascode at about 9 mA with ideal bias) and by hand, before any size was fixed. Its stand-in's Zin and Cout differ from the cell's (28.5 - j30.8 against 24.6 - j20.9 ohm), so its simulated figures show trends.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The input L section the wrong way round. With CIN in series at RFIN and LIN from sin to ground, the resistance at RFIN cannot exceed the parallel resistance at sin, 10.6 ohm from Zin/4 or 6.2 ohm with the splitter's lines; the best S11 over a grid of CIN and LIN is -3.7 dB without the lines and -2.2 dB with them (hand), -2.8 and -3.2 dB on the stand-in at slow_low and fast_high.
+     - high
+     - LIN stands from RFIN to ground, at the 50 ohm side, and CIN in series from RFIN to sin (the writer drew it so on its own as well).
+     - tests/writer.test (writer-input-match, the section against a hand calculation); S11 at most -12.02 dB at every corner on the written schematic (``taskset -c 2-5 signoff run signoff/vsat_driver.toml``, the driver's description, section Results).
+   * - 2
+     - S11 across corners with the section of case 1: -14.5 dB at slow_low and -15.7 dB at fast_high by hand with the capacitor corners and the stand-in's Zin spread, -12.0 and -12.8 dB with a 15 to 25 % Zin error.
+     - medium
+     - The section is sized at slow_low with the splitter in the model, and S11 is held at every corner.
+     - Row s11 on the schematic at every corner: -12.07 dB at slow_low and -12.02 dB at slow_high, the least margin 2.0 dB. The RLC netlist is pending (viocomb:extraction:rlc).
+   * - 3
+     - The sizing ignores the tree's line inductance, about 100 pH per cell (j18.7 ohm). The input sized without the lines gives S11 -6.9 dB at slow_low (hand); the shunt spiral of 162.9 pH from Zopt/4 gives each cell 60.7 + j74.7 ohm instead of Zopt, and the load at cmb for Zopt at the cells asks about 182 pH and 20.9 ohm.
+     - high
+     - The writer carries Zin up the splitter and Zopt back down the combiner through the line model (end capacitances included) before it sizes the matches and the spiral: 6.03 - j0.77 ohm at sin, and a root load of 13.04 + j9.63 ohm at cmb, which asks 146.0 pH and RA 20.16 ohm.
+     - tests/writer.test: writer-input-match and writer-output-shunt against hand calculations of the tree in the test, with the sizes without the lines (478.6 fF, 162.89 pH) as fails.
+   * - 4
+     - mu cannot see the feed. On the stand-in mu is 1.0127 at 1 GHz for every supply inductance, CBYP, CDAMP and RDAMP tried: COUT isolates cmb from port 2 at low frequency, so mu there is about 1/abs(S22), which LOUT's loss sets; an ideal VCC shorts CDAMP and RDAMP out.
+     - medium
+     - LOUT stays a shunt element. The feed is left to a node check with a supply inductance, not to mu.
+     - The driver's description, section Stability: mu 1.0217 at 1 GHz at every corner on the schematic. Not built yet: the node check of the feed with 1 nH on VCC, in the odd-mode bench (viocomb:benches:odd, issue 17).
+   * - 5
+     - The feed resonates undamped with a supply inductance: 1 nH with CBYP 3 pF at 2.5 GHz (slow_low) with 704 ohm at cmb, Q about 38, on the stand-in; damped to 4.0 ohm by CDAMP 30 pF with RDAMP 3 ohm. No crossing with negative resistance on the stand-in, only because its cells' conductance at cmb stays positive.
+     - medium
+     - CDAMP ten times CBYP and RDAMP from rsil near the characteristic impedance: 39.22 pF and 6.25 ohm for CBYP 3.92 pF.
+     - tests/writer.test (writer-feed, writer-rsil). Not built yet: the node check of case 4.
+   * - 6
+     - CBYP stands in series with LSH at RF: 3 pF is -j1.8 ohm against 30.5 ohm, about 6 % of the spiral's reactance.
+     - low
+     - The spiral is drawn a twentieth above the parallel form's L, the share of CBYP (146.0 pH becomes 153.3 pH).
+     - tests/writer.test (writer-output-shunt).
+   * - 7
+     - The feed's DC drop and current: 95 mA through the spiral and the feed at fast_high; 8 um of TopMetal2 is rated 128 mA. The vias at each cell's out port (about 24 mA) were not checked.
+     - low
+     - The spiral drops 40.0 mV at 95 mA at DC, the feed line 2 mV. The vias go with the driver's layout.
+     - The driver's description, section Circuit. Not built yet: viocomb:layout:driver.
+   * - 8
+     - An odd mode of the halves at the collectors: 2 x 39 pH and 2 x 10.95 pH against 34.6 fF resonate near 86 GHz (hand); the stand-in's snubber damped it.
+     - medium
+     - The odd-mode bench runs it with the real R4 and C4; odd-mode resistors between branch ends are the remedy if a crossing shows.
+     - Not built yet: viocomb:benches:odd (issue 17).
+   * - 9
+     - The shared bias and cas lines under drive, and the chain on the VCC pin with the 95 mA feed: the 85 fF cascode-base bypass is a weak RF ground, so one line ties the four cascode bases together, and the rectified base currents droop the line (about 27 mV through 200 ohm by hand).
+     - medium
+     - To be held by the driver's power sweep with all four cells driven (bias and cas at the top step against their quiescent values) and by the odd-mode bench.
+     - Not built yet: viocomb:benches:power (issue 16), viocomb:benches:odd.
+   * - 10
+     - Iq: four cells at 9.25 mA and the chain at 3.03 mA give 40.03 mA at fast_high, over the 40 mA stretch row.
+     - low
+     - Left as it is: a stretch row. The written schematic draws 40.75 mA at fast_high.
+     - Stretch row iq of the power bench (issue 16); the driver's description, section Results.
+   * - 11
+     - The output match's bandwidth: the L section's Q of 0.88 and the tank's loaded Q of 0.92 against a 1.7 % band, and a Cout spread of 9 %.
+     - none
+     - None needed.
+     - S21 within 0.03 dB over the band at every corner on the schematic.

@@ -416,18 +416,18 @@ The sizes come from the pick at the rating corner and the band centre (slow_low 
    * - LSH
      - inductor2, one turn, w 8 um, s 2.1 um
      - cmb to vfeed
-     - L = -1/(w Im(N/Zopt)), the parallel form of Zopt/N, which leaves RA = 1/Re(N/Zopt) at cmb
-     - 162.9 pH (d 70.15 um, Q 20.8), RA = 28.10 ohm
+     - L_p = -1/(w Im(1/Z_root)), the parallel form of the root load Z_root that gives every cell Zopt through the combiner, which leaves RA = 1/Re(1/Z_root) at cmb; drawn as L_p (1 + 1/20) for CBYP in series
+     - Z_root = 13.04 + j9.63 ohm, L_p = 146.0 pH, drawn 153.3 pH (d 66.44 um, Q 20.5), RA = 20.16 ohm
    * - COUT
      - cap_cmim
      - cmb to RFOUT
      - C = 1/(w Q_o RA), Q_o = sqrt(R_load/RA - 1)
-     - 215.7 fF (Q_o = 0.883), 11.94 x 11.94 um
+     - 218.1 fF (Q_o = 1.217), 12.01 x 12.01 um
    * - LOUT
      - inductor2, one turn, w 8 um, s 2.1 um
      - RFOUT to GND
      - L = R_load/(w Q_o)
-     - 303.0 pH (d 116.89 um, Q 21.8)
+     - 219.8 pH (d 90.62 um, Q 21.6)
    * - CIN
      - cap_cmim
      - RFIN to sin
@@ -441,38 +441,40 @@ The sizes come from the pick at the rating corner and the band centre (slow_low 
    * - CBYP
      - cap_cmim
      - vfeed to GND
-     - C = 20/(w^2 L_SH), a twentieth of the spiral's reactance
-     - 3.514 pF, 48.35 x 48.35 um
+     - C = 20/(w^2 L_p), a reactance of a twentieth of the spiral's
+     - 3.922 pF, 51.08 x 51.08 um
    * - CDAMP
      - cap_cmim
      - vfeed to damp
      - ten times CBYP
-     - 35.14 pF, five units of 68.40 x 68.40 um
+     - 39.22 pF, five units of 72.26 x 72.26 um
    * - RDAMP
-     - rppd
+     - rsil
      - damp to GND
      - R = sqrt(L_SH/CBYP), the characteristic impedance of the spiral with the bypass
-     - 6.81 ohm, 29.37 x 0.5 um
+     - 6.25 ohm, 2.56 x 1.00 um
    * - TF
      - tm2_line, 10 um
      - VCC to vfeed
      - the stub s
      - 20 um
 
-The splitter's impedance at sin is that of the cells' Zin/N carried up the tree, each level a pi of the line model (end capacitance, series impedance, end capacitance, as ``viocomb::explore::line_path`` gives them) with two branches in parallel at its junction. The lines turn the four bases' 6.14 - j5.24 ohm into 6.03 - j0.77 ohm, so the input match takes them in. The output match is sized from RA as the equations size it, and the combiner's lines are left to it, as the explorer leaves them.
+The splitter's impedance at sin is that of the cells' Zin/N carried up the tree, each level a pi of the line model (end capacitance, series impedance, end capacitance, as ``viocomb::explore::line_path`` gives them) with two branches in parallel at its junction. The lines turn the four bases' 6.14 - j5.24 ohm into 6.03 - j0.77 ohm, so the input match takes them in. The combiner is undone the same way from the cells up: the root load Z_root is the one that shows every cell its Zopt (60.70 + j56.02 ohm at slow_low) through the lines, each level's cell-side end capacitance, series impedance and junction-side end capacitance taken off and the two branches of a junction split. The lines turn Zopt/4 = 15.18 + j14.01 ohm into 13.04 + j9.63 ohm, so RA falls from 28.10 to 20.16 ohm and the spiral from 162.9 to 146.0 pH. Both changes came from the design review of the driver's topology (doc/design_review.rst), which found the first sizes, from Zin/N and Zopt/N at the cells, short of the match and of the load by the tree's 100 pH or so per cell.
 
-A cap_cmim of capacitance C is square with side a from C = 1.5 fF/um2 a^2 + 0.04 fF/um 4a, the kit's area and edge capacitance, and a value above 8 pF, the largest that the PCell draws, is split into the fewest equal units by m. An rppd takes the least length of 0.5 um and the width w from R = 260 ohm l/(w + 0.006 um) + 2 x 35 ohm um/w, the sheet resistance, width gain and head resistance of the kit's model (the same expression gives the cascode cell's R1 of 0.5 x 1.8 um as 1065 ohm). Each spiral is the one-turn spiral of the equations' class whose Leff at f is L, sized by ``spiral_for``, and one outside the range of 99.1 to 673.9 pH stops the writer with the element named. Drawn sizes snap to 0.01 um, and a spiral's d never below the PCell's least.
+The output tank, L_p with N times the cell's Cout, resonates at 35.39 GHz. The combining node's admittance in the driver (``benches/vsat_driver/resonance.sp`` with cmb brought out and COUT taken off, the cells, the chain and the feed in place) first rises through zero at 35.76 GHz at slow_low, 1.0 % away, against the 10 % of the comparison (test ``driver-resonance-written``). With COUT in place the match's own resonances add crossings near 18 GHz, so the bench takes it off. ``viocomb equations`` rates the tank without the lines and with the equations' spiral, at 33.50 GHz.
+
+A cap_cmim of capacitance C is square with side a from C = 1.5 fF/um2 a^2 + 0.04 fF/um 4a, the kit's area and edge capacitance, and a value above 8 pF, the largest that the PCell draws, is split into the fewest equal units by m. An rsil is drawn 1 um long with the width w from R = 7 ohm l/w + 2 x 4.5 ohm um/w, the sheet and head resistance of the kit's model (the same expression gives the cascode cell's R3 of 10 x 0.5 um as 1.25 ohm). The review found a few ohm of rppd (260 ohm a square) would be a sliver of 0.01 squares. The rppd expression R = 260 ohm l/(w + 0.006 um) + 2 x 35 ohm um/w stays in the writer for later rppd elements. Each spiral is the one-turn spiral of the equations' class whose Leff at f is L, sized by ``spiral_for``, and one outside the range of 99.1 to 673.9 pH stops the writer with the element named. Drawn sizes snap to 0.01 um, and a spiral's d never below the PCell's least.
 
 LSH carries the DC current of the four collectors, about 95 mA at the top of the power sweep at fast_high. TopMetal2 is rated 16 mA/um (SG13G2 Process Specification, section 2.15), so the spiral needs at least 5.9 um, and its class has 8 um. The feed line TF and the combiner's second level (about 48 mA) are 10 um wide.
 
-CBYP, CDAMP and RDAMP are starting values for the low-frequency stabilisation of the feed ("Modular design approach for mm-wave watt-level SiGe power amplifiers", section 5.5: a large bypass with a series resistor at the on-chip collector feed). They are to be sized by simulation. CBYP in series with LSH lowers the shunt reactance by a twentieth, and the spiral is not enlarged for it. The 20 um feed line stands until the layout places the VCC pad.
+CBYP, CDAMP and RDAMP stabilise the feed at low frequency ("Modular design approach for mm-wave watt-level SiGe power amplifiers", section 5.5: a large bypass with a series resistor at the on-chip collector feed). CBYP in series with LSH takes a twentieth of the spiral's reactance, so the spiral is drawn a twentieth larger. The mu row does not see the feed (the driver's description, section Stability), so these are the review's sizes (CDAMP at least ten times CBYP, RDAMP near the characteristic impedance), not sizes from a bench. The 20 um feed line stands until the layout places the VCC pad.
 
-``tests/writer.test`` holds every equation of the table at the VSAT values to a hand calculation written in the test, within 0.1 %, each with a case 0.2 % off that fails. It also holds the written files to a second run, the netlist of ``make netlist`` to the parameter file (four cascode_cell, one bias_chain, every spiral, line, capacitor and resistor at its value, and no bare element or model outside the kit's devices, the cells and the project's subcircuits), and the stops above. The match from Zin/N without the splitter gives a CIN of 478.6 fF, which the test holds as a fail against the hand figure of 344.7 fF.
+``tests/writer.test`` holds every equation of the table at the VSAT values to a hand calculation written in the test, within 0.1 %, each with a case 0.2 % off that fails. It also holds the written files to a second run, the netlist of ``make netlist`` to the parameter file (four cascode_cell, one bias_chain, every spiral, line, capacitor and resistor at its value, and no bare element or model outside the kit's devices, the cells and the project's subcircuits), and the stops above. The match from Zin/N without the splitter gives a CIN of 478.6 fF, and the shunt spiral from Zopt/N without the combiner 162.89 pH, which the tests hold as fails against the hand figures of 344.7 fF and 153.25 pH.
 
 Limits of the writer
 ~~~~~~~~~~~~~~~~~~~~
 
-* The matches are single high-pass L sections at the band centre, sized at slow_low on the load-pull's Zopt and on its Zin at the first step of the sweep, with Zopt on the output.
+* The matches are single high-pass L sections at the band centre, sized at slow_low on the load-pull's Zopt and on its Zin at the first step of the sweep. No ngspice refinement runs: the first sizes meet the sp rows on the schematic at every corner (the driver's description, section Results).
 * LIN lies 0.02 um of d above the one-turn spiral's least, so an input with a little less resistance needs less L than one turn gives and stops the writer.
 * Two cells put RA above 50 ohm, which the output section cannot match, and stop the writer at COUT and LOUT.
 

@@ -10,7 +10,7 @@ From the project's root, on a machine with the tools and the kit of the table un
 
 | Command | Does |
 |---|---|
-| `make` | the main job: builds the netlists and layouts from source and signs the cells off (later it runs the tool on the VSAT driver requirement) |
+| `make` | the main job: runs the tool's writer on the VSAT driver's requirement (`bin/viocomb write specs/vsat_driver.tcl`), builds the netlists and layouts from source, signs the cells off and runs the driver's sign-off on its schematic |
 | `make test` | the tests exactly as CI runs them: the Tcl tests, the width and via check of the cascode cell's out, vss and bias paths (`make vias`), the netlists and layouts, both sign-off runs, and the list of open items |
 
 `make vias` runs the width and via check of the cascode cell's out, vss and bias paths on its own, at the currents that the Makefile gives (doc/cascode_cell.rst, section Current density).
@@ -20,6 +20,8 @@ From the project's root, on a machine with the tools and the kit of the table un
 `bin/viocomb equations specs/vsat_driver.tcl` prints the tool's equation figures for the VSAT driver's requirement beside the technology data: the reference cell at every corner, and for 1, 2, 4 and 8 cells the predicted Zopt against the load-pull, the shunt spiral in parallel and series form, its efficiency, the resonance and the combined power (doc/tool.rst). A requirement is a Tcl dict under specs/.
 
 `bin/viocomb explore specs/vsat_driver.tcl` rates every option of the modular approach, 1, 2, 4 or 8 cells, cascode or cascade, tree or star, at the worst corner and the centre of the requirement's band, prints the table with the field each failing option misses, and picks the option that meets every field with the highest peak PAE (doc/tool.rst, section Explorer). For the VSAT driver it picks four cascode cells on a tree.
+
+`bin/viocomb write specs/vsat_driver.tcl` draws the pick as cells/vsat_driver.sch, .sym and .params, with every element sized by the tool's equations, and prints the element table (doc/tool.rst, section Writer; doc/vsat_driver.rst). The written files are committed, and the writer rewrites them only when their text changes.
 
 `bin/viocomb classify [-output PORT] FILE` labels a combiner from its S-matrix (a Touchstone .sNp file or an ngspice wrdata file of an sp run) as symmetric or not, input-isolated or not, and even-mode or odd-mode (doc/classifier.rst).
 
