@@ -16,8 +16,8 @@ proc resonance::read_file {file} {
 }
 
 # the subcircuit's port list with node added; node must be a net inside it
-proc resonance::expose {netlist cell node} {
-    set lines [split $netlist \n]
+# first and last line of the subcircuit
+proc resonance::bounds {lines cell} {
     set start [lsearch -regexp -nocase $lines "^\\.subckt\\s+$cell\\s"]
     if {$start < 0} {
         error "no subcircuit $cell in the netlist"
@@ -26,6 +26,12 @@ proc resonance::expose {netlist cell node} {
     if {$end < 0} {
         error "subcircuit $cell has no .ends"
     }
+    list $start $end
+}
+
+proc resonance::expose {netlist cell node} {
+    set lines [split $netlist \n]
+    lassign [bounds $lines $cell] start end
     set header [lindex $lines $start]
     if {[regexp -nocase "\\s${node}(\\s|\$)" $header]} {
         error "$node is a port of $cell already"
@@ -47,11 +53,7 @@ proc resonance::expose {netlist cell node} {
 # the netlist without the instance named, which must stand inside the subcircuit once
 proc resonance::remove {netlist cell name} {
     set lines [split $netlist \n]
-    set start [lsearch -regexp -nocase $lines "^\\.subckt\\s+$cell\\s"]
-    if {$start < 0} {
-        error "no subcircuit $cell in the netlist"
-    }
-    set end [lsearch -regexp -nocase -start $start $lines {^\.ends}]
+    lassign [bounds $lines $cell] start end
     set found [lsearch -all -regexp -nocase [lrange $lines $start $end] "^${name}\\s"]
     if {[llength $found] != 1} {
         error "[llength $found] instances $name in $cell, one expected"
