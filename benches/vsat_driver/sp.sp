@@ -26,6 +26,12 @@ echo s21_max_db = $&s21_max_db
 echo s11_max_db = $&s11_max_db
 echo s22_max_db = $&s22_max_db
 
+* S21 at the band centre, point 25 of the 51, for the prover
+let s21_centre_db = s21_db[25]
+let centre_ghz = real(frequency[25])/1e9
+echo s21_centre_db = $&s21_centre_db
+echo centre_ghz = $&centre_ghz
+
 * stability, 1 to 100 GHz in 0.25 GHz steps
 sp lin 397 1g 100g
 let delta = s_1_1*s_2_2 - s_1_2*s_2_1

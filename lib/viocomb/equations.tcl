@@ -6,6 +6,7 @@ namespace eval viocomb::equations {
     namespace export loadline scale module_zopt cell_count combined_power parallel \
         shunt_inductance series_inductance shunt_efficiency match_efficiency resonance \
         pae_two_stage pae_cascade combining_efficiency least greatest zopt_error loss_within resonance_within \
+        psat_within gain_within pae_within iq_within \
         read_requirement check_requirement read_tech supply_range spiral_for rate
     variable pi [expr {acos(-1.0)}]
 
@@ -343,6 +344,34 @@ proc viocomb::equations::resonance_within {predicted simulated} {
     set predicted [positive predicted $predicted]
     set simulated [positive simulated $simulated]
     expr {abs($predicted - $simulated) <= 0.1*$simulated}
+}
+
+# Psat against the driver's power bench: 1.5 dB
+proc viocomb::equations::psat_within {predicted simulated} {
+    set predicted [number predicted $predicted]
+    set simulated [number simulated $simulated]
+    expr {abs($predicted - $simulated) <= 1.5}
+}
+
+# small-signal gain against S21 of the sp bench at the band centre: 1.5 dB
+proc viocomb::equations::gain_within {predicted simulated} {
+    set predicted [number predicted $predicted]
+    set simulated [number simulated $simulated]
+    expr {abs($predicted - $simulated) <= 1.5}
+}
+
+# peak PAE against the power bench: 30 %
+proc viocomb::equations::pae_within {predicted simulated} {
+    set predicted [positive predicted $predicted]
+    set simulated [positive simulated $simulated]
+    expr {abs($predicted - $simulated) <= 0.3*$simulated}
+}
+
+# quiescent current against the dc bench, the chain included: 15 %
+proc viocomb::equations::iq_within {predicted simulated} {
+    set predicted [positive predicted $predicted]
+    set simulated [positive simulated $simulated]
+    expr {abs($predicted - $simulated) <= 0.15*$simulated}
 }
 
 # ---- requirement and technology data ----

@@ -4,3 +4,4 @@ package ifneeded viocomb::classifier 0.1 [list source [file join $dir classifier
 package ifneeded viocomb::band 0.1 [list source [file join $dir band.tcl]]
 package ifneeded viocomb::explore 0.1 [list source [file join $dir explore.tcl]]
 package ifneeded viocomb::writer 0.1 [list source [file join $dir writer.tcl]]
+package ifneeded viocomb::prover 0.1 [list source [file join $dir prover.tcl]]
