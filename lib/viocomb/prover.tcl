@@ -134,7 +134,9 @@ proc viocomb::prover::run_deck {folder deck header netlists} {
     cd $here
     set log [viocomb::equations::read_file [file join $folder run.log]]
     if {$status || [failed $log]} {
-        error "ngspice failed, see [file join $folder run.log]"
+        set first {}
+        regexp -nocase -line {^\s*(error.*)$} $log -> first
+        error "ngspice failed[expr {$first eq "" ? "" : " ([string trim $first])"}], see [file join $folder run.log]"
     }
     return $log
 }
@@ -152,7 +154,8 @@ proc viocomb::prover::run_command {folder root command header netlists} {
     cd $here
     write_file [file join $folder command.log] $output
     if {$status} {
-        error "[lindex $command end] failed: [lindex [split [string trim $output] \n] end]"
+        set lines [lsearch -all -inline -not -exact [split [string trim $output] \n] "child process exited abnormally"]
+        error "[lindex $command end] failed: [lindex $lines end]"
     }
     return $output
 }

@@ -1,0 +1,157 @@
+lappend auto_path [file join $root lib]
+package require viocomb::prover
+
+namespace eval prover_test {
+    variable cases [file join $::root tests cases]
+    variable power [file join $::root benches vsat_driver power.sp]
+    variable benches {
+        sp        {deck benches/vsat_driver/sp.sp}
+        dc        {deck benches/vsat_driver/dc.sp}
+        power     {deck benches/vsat_driver/power.sp}
+        resonance {command {tclsh benches/vsat_driver/resonance.tcl}}
+    }
+    # the tool's figures for the VSAT driver, near those of viocomb prove
+    variable predictions {psat 16.30 gain 13.34 pae 26.39 iq 35.91 resonance 35.39}
+}
+
+tcltest::testConstraint powerBench [file exists $prover_test::power]
+tcltest::testConstraint noPowerBench [expr {![file exists $prover_test::power]}]
+
+# a test body in a scope of its own, so that the globals of tests/all.tcl stay as they are
+proc prover_test::local {script} {
+    apply [list {} $script ::prover_test]
+}
+
+# the slow_low header with the project's models, as viocomb prove writes it
+proc prover_test::header {} {
+    set corner [viocomb::prover::corner [viocomb::equations::read_file [file join $::root signoff cells.toml]] slow_low]
+    set header [viocomb::prover::header [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models] $corner]
+    foreach model {inductor2.lib tm2_line.lib} {
+        append header "\n.include [file join $::root models $model]"
+    }
+    return $header
+}
+
+proc prover_test::driver {} {
+    set netlists {}
+    foreach cell {cascode_cell bias_chain vsat_driver} {
+        lappend netlists [netlist $cell]
+    }
+    return $netlists
+}
+
+# result and reason of every row, in the order of the comparisons
+proc prover_test::prove {name netlists {benches {}} {f_ghz 29.75}} {
+    variable predictions
+    set benches [dict merge $prover_test::benches $benches]
+    set rows [viocomb::prover::prove $predictions $benches [file join $::root build tests prover_$name] \
+        $::root [header] $netlists $f_ghz]
+    lmap row $rows { list [dict get $row name] [dict get $row result] [dict get $row reason] }
+}
+
+# ---- the comparisons at their tolerances ----
+
+tcltest::test prover-psat-limit {Psat within 1.5 dB of the power bench passes, just past it fails, both signs} -body {prover_test::local {
+    lmap predicted {16.49 16.51 13.51 13.49} { viocomb::prover::compare psat $predicted 15.0 }
+}} -result {1 0 1 0}
+
+tcltest::test prover-gain-limit {gain within 1.5 dB of S21 passes, just past it fails, both signs} -body {prover_test::local {
+    lmap predicted {13.66 13.68 10.68 10.66} { viocomb::prover::compare gain $predicted 12.17 }
+}} -result {1 0 1 0}
+
+tcltest::test prover-pae-limit {peak PAE within 30 % of the power bench passes, just past it fails, both signs} -body {prover_test::local {
+    lmap predicted {25.9 26.1 14.1 13.9} { viocomb::prover::compare pae $predicted 20.0 }
+}} -result {1 0 1 0}
+
+tcltest::test prover-iq-limit {Iq within 15 % of the dc bench passes, just past it fails, both signs} -body {prover_test::local {
+    lmap predicted {41.3 41.5 30.7 30.5} { viocomb::prover::compare iq $predicted 36.0 }
+}} -result {1 0 1 0}
+
+tcltest::test prover-resonance-limit {the tank resonance within 10 % of the crossing passes, just past it fails, both signs} -body {prover_test::local {
+    lmap predicted {39.3 39.4 32.2 32.1} { viocomb::prover::compare resonance $predicted 35.76 }
+}} -result {1 0 1 0}
+
+tcltest::test prover-garbled {a figure that is not a number, a PAE or current that is not positive and an unknown comparison fail} -body {prover_test::local {
+    list [catch {viocomb::prover::compare psat 16.3 none} one] $one \
+        [catch {viocomb::prover::compare gain nan 12.17} two] $two \
+        [catch {viocomb::prover::compare pae 26.39 0} three] $three \
+        [catch {viocomb::prover::compare iq -35.91 36.99} four] $four \
+        [catch {viocomb::prover::compare op1db 10 11} five] $five
+}} -result {1 {simulated: not a number: 'none'} 1 {predicted: not a number: 'nan'} 1 {simulated: must be positive, got 0.0} 1 {predicted: must be positive, got -35.91} 1 {no comparison op1db}}
+
+# ---- reading the benches ----
+
+tcltest::test prover-figures {every figure printed once is read; a missing, repeated or garbled one fails} -body {prover_test::local {
+    set log "iq_ma = 36.9942\niref_v = 0.8"
+    list [viocomb::prover::read_figures $log {iq_ma} dc] \
+        [catch {viocomb::prover::read_figures "iref_v = 0.8" {iq_ma} dc} one] $one \
+        [catch {viocomb::prover::read_figures "iq_ma = 36.9\niq_ma = 37.0" {iq_ma} dc} two] $two \
+        [catch {viocomb::prover::read_figures "iq_ma = nan" {iq_ma} dc} three] $three
+}} -result {{iq_ma 36.9942} 1 {dc bench: iq_ma missing from its output} 1 {dc bench: iq_ma printed 2 times, once expected} 1 {dc bench iq_ma: not a number: 'nan'}}
+
+tcltest::test prover-corner {slow_low of the cells sign-off gives the kit header of the tests, and an unknown corner fails} -body {prover_test::local {
+    set toml [viocomb::equations::read_file [file join $::root signoff cells.toml]]
+    set corner [viocomb::prover::corner $toml slow_low]
+    list [expr {[viocomb::prover::header $::models $corner] eq [kit_header slow_low]}] \
+        [catch {viocomb::prover::corner $toml nokit_low} message] $message
+}} -result {1 1 {corner nokit_low: not in the configuration}}
+
+# ---- runs ----
+
+tcltest::test prover-broken {a netlist that does not simulate fails every comparison} -body {prover_test::local {
+    set rows [prover_test::prove broken [list [file join $prover_test::cases prove_broken.spice]] \
+        [dict create power [list deck tests/cases/prove_power.sp]]]
+    lmap row $rows {
+        lassign $row name result reason
+        list $name $result [expr {[string match "ngspice failed (Error: unknown subckt: *" $reason] \
+            || [string match "*resonance.tcl failed: resonance: ngspice failed*" $reason]}]
+    }
+}} -result {{psat failed 1} {gain failed 1} {pae failed 1} {iq failed 1} {resonance failed 1}}
+
+tcltest::test prover-power-read {a power bench that exists is run, and its Psat and peak PAE are compared} -body {prover_test::local {
+    lmap row [prover_test::prove power [prover_test::driver] [dict create power [list deck tests/cases/prove_power.sp]]] {
+        lrange $row 0 1
+    }
+}} -result {{psat within} {gain within} {pae within} {iq within} {resonance within}}
+
+tcltest::test prover-power-no-pae {a power bench that does not print its peak PAE fails both its comparisons} -body {prover_test::local {
+    lmap row [prover_test::prove no_pae [prover_test::driver] [dict create power [list deck tests/cases/prove_power_no_pae.sp]]] {
+        lindex $row 1
+    }
+}} -result {failed within failed within within}
+
+tcltest::test prover-power-no-pae-reason {the missing figure is named} -body {prover_test::local {
+    lindex [prover_test::prove no_pae [prover_test::driver] [dict create power [list deck tests/cases/prove_power_no_pae.sp]]] 0 2
+}} -result {power bench: pae_peak_pct missing from its output}
+
+tcltest::test prover-centre {S21 read away from the frequency the tool rated at fails the gain} -body {prover_test::local {
+    lrange [lindex [prover_test::prove centre [prover_test::driver] [dict create power [list deck tests/cases/prove_power.sp]] 30.0] 1] 1 2
+}} -result {failed {sp bench: S21 read at 29.75 GHz, the tool rated at 30 GHz}}
+
+# ---- the committed design ----
+
+# viocomb prove on the VSAT driver: exit status and the result of each row
+proc prover_test::run {} {
+    exec make -C $::root -s netlist
+    set status [catch {exec tclsh [file join $::root bin viocomb] prove [file join $::root specs vsat_driver.tcl] 2>@1} output]
+    puts $output
+    set results {}
+    foreach label {Psat {small-signal gain} {peak PAE} {quiescent current} {output resonance}} {
+        if {[regexp -line "^$label  .*  (\\S+)\$" $output -> result]} {
+            lappend results $result
+        } else {
+            lappend results none
+        }
+    }
+    list $status $results $output
+}
+
+tcltest::test prover-vsat {viocomb prove on the committed driver fails for the missing power bench, and the gain, Iq and resonance compare within} -constraints noPowerBench -body {prover_test::local {
+    lassign [prover_test::run] status results output
+    list $status $results [regexp -all -line {^(Psat|peak PAE): the power bench is missing \(benches/vsat_driver/power\.sp\)$} $output] \
+        [regexp -line {^viocomb: 2 of 5 predictions not proved$} $output]
+}} -result {1 {failed within failed within within} 2 1}
+
+tcltest::test prover-vsat-power {viocomb prove on the committed driver with its power bench: every prediction within} -constraints powerBench -body {prover_test::local {
+    lrange [prover_test::run] 0 1
+}} -result {0 {within within within within within}}
