@@ -13,7 +13,7 @@ layouts := $(cells:%=build/gds/%.gds)
 spiral_cells := spiral_cell
 extracted := $(spiral_cells:%=build/rc/%.spice)
 
-.PHONY: all write schematic netlist layout extracted vias signoff-cells signoff-driver power-long mismatch characterise characterise-band characterise-band-check characterise-check fixtures tcltest test pending clean
+.PHONY: all write schematic netlist layout extracted vias signoff-cells signoff-driver prove power-long mismatch characterise characterise-band characterise-band-check characterise-check fixtures tcltest test pending clean
 
 JOBS ?= 4
 
@@ -72,6 +72,10 @@ signoff-cells: netlist layout extracted
 
 signoff-driver: netlist
 	signoff run signoff/vsat_driver.toml
+
+# the tool's predictions for the driver against its benches at the rating corner, into build/prove
+prove: netlist
+	tclsh bin/viocomb prove specs/vsat_driver.tcl
 
 # the cell's power bench in its long form, 0.25 ps and 30 periods a step, at slow_low
 power-long: netlist layout extracted

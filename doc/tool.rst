@@ -1,7 +1,7 @@
 Sizing tool: equations and explorer
 ===================================
 
-The tool rates a stage of equal cells from the figures of one reference cell, with the closed-form equations of the modular approach ("Modular design approach for mm-wave watt-level SiGe power amplifiers", sections 2.4, 3.5 and 6.3). It reads a requirement, takes the reference cell at the corner of least output power from the technology data ``tech/sg13g2_cascode.tcl`` (doc/characterisation.rst), scales it to 1, 2, 4 and 8 cells, sizes the output shunt spiral for each count and picks the least count whose combined power reaches the requirement with its margin. The equations live in ``lib/viocomb/equations.tcl`` (``package require viocomb::equations``) and the command is ``bin/viocomb``. Release 0.1 holds the equations, the rating of the cell count, the explorer (section Explorer) and the writer of the schematic (section Writer). The other writers and the prover follow.
+The tool rates a stage of equal cells from the figures of one reference cell, with the closed-form equations of the modular approach ("Modular design approach for mm-wave watt-level SiGe power amplifiers", sections 2.4, 3.5 and 6.3). It reads a requirement, takes the reference cell at the corner of least output power from the technology data ``tech/sg13g2_cascode.tcl`` (doc/characterisation.rst), scales it to 1, 2, 4 and 8 cells, sizes the output shunt spiral for each count and picks the least count whose combined power reaches the requirement with its margin. The equations live in ``lib/viocomb/equations.tcl`` (``package require viocomb::equations``) and the command is ``bin/viocomb``. Release 0.1 holds the equations, the rating of the cell count, the explorer (section Explorer), the writer of the schematic (section Writer) and the prover (section Prover). The other writers follow.
 
 Requirement
 -----------
@@ -477,6 +477,79 @@ Limits of the writer
 * The matches are single high-pass L sections at the band centre, sized at slow_low on the load-pull's Zopt and on its Zin at the first step of the sweep. No ngspice refinement runs: the first sizes meet the sp rows on the schematic at every corner (the driver's description, section Results).
 * LIN lies 0.02 um of d above the one-turn spiral's least, so an input with a little less resistance needs less L than one turn gives and stops the writer.
 * Two cells put RA above 50 ohm, which the output section cannot match, and stop the writer at COUT and LOUT.
+
+Prover
+------
+
+``bin/viocomb prove SPEC`` runs the written block's benches in ngspice at the rating corner and prints each figure that the tool predicts beside its simulation. For the VSAT driver it simulates ``build/netlist/vsat_driver.spice`` with the schematic netlists of the cascode cell and the bias chain and the project's models ``models/inductor2.lib`` and ``models/tm2_line.lib``, at slow_low, the explorer's worst corner. ``make prove`` builds the netlists first and runs it. The code is ``lib/viocomb/prover.tcl`` (``package require viocomb::prover``), and the comparisons stand beside ``resonance_within`` in ``lib/viocomb/equations.tcl``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Prediction
+     - Tool figure
+     - Simulation
+     - Tolerance
+     - Comparison
+   * - Psat
+     - the explorer's pick, Psat into the load
+     - power bench, psat_dbm
+     - 1.5 dB
+     - ``psat_within``
+   * - small-signal gain
+     - the pick's gain
+     - sp bench, S21 at 29.75 GHz (s21_centre_db)
+     - 1.5 dB
+     - ``gain_within``
+   * - peak PAE
+     - the pick's peak PAE
+     - power bench, pae_peak_pct
+     - 30 % of the simulation
+     - ``pae_within``
+   * - quiescent current
+     - the pick's Iq at the rating corner, cells and chain
+     - dc bench, iq_ma
+     - 15 % of the simulation
+     - ``iq_within``
+   * - output resonance
+     - the writer's tank resonance (figures f_res)
+     - resonance bench, f_res_ghz
+     - 10 % of the simulation
+     - ``resonance_within``
+
+The rating corner is read from ``signoff/cells.toml`` and written as the kit's corner libraries (cornerMOSlv, cornerRES, cornerCAP and cornerHBT), its temperature and ``vdd``, the same lines as ``kit_header`` of ``tests/lib.tcl``. Each bench runs in a folder of its own under ``build/prove/`` (sp, dc, power and resonance), which holds the kit's ``.spiceinit``, that header with the two models and the three netlists in one file. A deck keeps its title line, with the header and the netlist included below it. ngspice runs with ``PDK=ihp-sg13g2``, one thread, and a log that holds an error line fails the bench. The resonance bench is a command, so it is run from the project's root as signoff runs it, with ``SIGNOFF_DIR``, ``SIGNOFF_NETLIST`` and ``SIGNOFF_HEADER`` set to the run folder and its files. Every figure must be printed exactly once as ``name = value``.
+
+The sp bench prints S21 at point 25 of its 51 band points with the frequency there (``centre_ghz``), and the prover fails the gain when that frequency is not the one the tool rated at. The prover also stops, before any run, when ``cells/<name>.params`` differs from what the writer draws for the requirement now, or when a netlist is missing or older than the schematic, and names ``make netlist``.
+
+A comparison fails when the figures lie past the tolerance, and also when it cannot be made: a bench file that is missing, a netlist that does not simulate, a figure that is missing or not a number. The command prints the reason under the table and exits with status 1, and only a run in which every prediction lies within its tolerance exits with 0. The power bench ``benches/vsat_driver/power.sp`` is not built yet, so the Psat and peak PAE lines fail with ``the power bench is missing``. The prover runs that deck as soon as the file exists and reads psat_dbm and pae_peak_pct from its output.
+
+Output of ``taskset -c 6 tclsh bin/viocomb prove specs/vsat_driver.tcl`` after ``make netlist``, on the committed technology and band data and the written driver:
+
+.. code-block:: text
+
+   prove vsat_driver, the pick 4 cascode tree, at slow_low (ss, hbt wcs, 2.2 V, 27 C) and 29.75 GHz, in build/prove
+
+   prediction         tool       simulation                      tool - simulation  tolerance  result
+   Psat               16.30 dBm  -                               -                  1.5 dB     failed
+   small-signal gain  13.34 dB   12.17 dB, sp.s21_centre_db      +1.17 dB           1.5 dB     within
+   peak PAE           26.39 %    -                               -                  30 %       failed
+   quiescent current  35.91 mA   36.99 mA, dc.iq_ma              -2.9 %             15 %       within
+   output resonance   35.39 GHz  35.76 GHz, resonance.f_res_ghz  -1.0 %             10 %       within
+
+   Psat: the power bench is missing (benches/vsat_driver/power.sp)
+   peak PAE: the power bench is missing (benches/vsat_driver/power.sp)
+   viocomb: 2 of 5 predictions not proved
+
+The gain, Iq and resonance compare within their tolerances. The tool's gain is 1.17 dB above S21, which leaves 0.33 dB of the tolerance. Iq is predicted from the characterisation's quiescent collector current of one cell and the chain's supply current, 4 x 8.272 + 2.823 mA, against the driver's 36.99 mA with its four cells on one chain and the feed in place. Psat and peak PAE are not compared.
+
+``tests/prover.test`` holds each comparison just inside and just past its tolerance in both signs, figures that are not numbers, and the reading of a log with a figure missing or printed twice. It runs the prover on a driver whose netlist names a subcircuit that no file holds, where every comparison must fail, and with two stand-ins of the power bench (``tests/cases/prove_power.sp``, which prints fixed figures, and ``prove_power_no_pae.sp``, which prints no peak PAE and must fail both of the power bench's lines). Test ``prover-vsat`` runs ``bin/viocomb prove specs/vsat_driver.tcl`` on the committed driver while the power bench is missing. It must exit with status 1 with the two lines of the missing bench, and the gain, Iq and resonance lines must read within. Its twin ``prover-vsat-power`` runs once ``benches/vsat_driver/power.sp`` exists and requires every line within and status 0.
+
+Limits of the prover
+~~~~~~~~~~~~~~~~~~~~
+
+* It runs at the rating corner only and on the schematic netlists, not on an extracted netlist.
+* The gain is compared at the band centre only, and the s21 row of the sign-off holds the whole band.
+* The stand-in power decks test the prover's reading of a power bench, not the driver's power.
 
 Comparisons
 -----------

@@ -46,7 +46,7 @@ Benches
      - Prints
    * - sp
      - ``benches/vsat_driver/sp.sp``: RFIN and RFOUT as 50 ohm ports, ideal VCC, 100 uA into IREF; sp over 29.5 to 30 GHz in 51 points and from 1 to 100 GHz in 0.25 GHz steps
-     - s21_min_db, s21_max_db, s11_max_db, s22_max_db over the band; mu_min and the frequency where it lies, mu_min_ghz; idc_ma
+     - s21_min_db, s21_max_db, s11_max_db, s22_max_db over the band; s21_centre_db and centre_ghz, S21 at the band centre for the prover; mu_min and the frequency where it lies, mu_min_ghz; idc_ma
    * - dc
      - ``benches/vsat_driver/dc.sp``: RFIN and RFOUT in 50 ohm, operating point, then ``benches/bias_chain/stress.tcl bias_chain stress.raw vsat_driver`` over the chain inside the driver
      - iq_ma, the block's supply current with the chain; iref_v; lv_vmax_v, the highest voltage between two terminals of any sg13_lv device of the chain

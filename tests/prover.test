@@ -114,6 +114,16 @@ tcltest::test prover-power-read {a power bench that exists is run, and its Psat 
     }
 }} -result {{psat within} {gain within} {pae within} {iq within} {resonance within}}
 
+tcltest::test prover-s21-centre {S21 at the band centre lies between the band's least and greatest S21 of the same run, at 29.75 GHz} -body {prover_test::local {
+    prover_test::prove centre_read [prover_test::driver] [dict create power [list deck tests/cases/prove_power.sp]]
+    set log [viocomb::equations::read_file [file join $::root build tests prover_centre_read sp run.log]]
+    set figures [viocomb::prover::read_figures $log {s21_min_db s21_centre_db s21_max_db centre_ghz} sp]
+    puts "sp bench at slow_low: [dict map {name value} $figures { format %.4f $value }]"
+    dict with figures {
+        list [expr {$s21_min_db <= $s21_centre_db && $s21_centre_db <= $s21_max_db}] $centre_ghz
+    }
+}} -result {1 29.75}
+
 tcltest::test prover-power-no-pae {a power bench that does not print its peak PAE fails both its comparisons} -body {prover_test::local {
     lmap row [prover_test::prove no_pae [prover_test::driver] [dict create power [list deck tests/cases/prove_power_no_pae.sp]]] {
         lindex $row 1
