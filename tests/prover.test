@@ -96,6 +96,26 @@ tcltest::test prover-corner {slow_low of the cells sign-off gives the kit header
         [catch {viocomb::prover::corner $toml nokit_low} message] $message
 }} -result {1 1 {corner nokit_low: not in the configuration}}
 
+tcltest::test prover-written {a parameter file that is not the writer's, a missing netlist and one older than the schematic fail} -body {prover_test::local {
+    set folder [file join $::root build tests prover_written]
+    file delete -force $folder
+    file mkdir $folder
+    foreach {name text} {block.params "xlsh d 66.44u" block.sch "v {}" block.spice ".subckt block"} {
+        set channel [open [file join $folder $name] w]
+        puts $channel $text
+        close $channel
+    }
+    set params [file join $folder block.params]
+    set schematic [file join $folder block.sch]
+    set netlist [file join $folder block.spice]
+    file mtime $schematic [expr {[file mtime $netlist] - 10}]
+    set results [list [viocomb::prover::written $params "xlsh d 66.44u" [list $netlist] $schematic]]
+    lappend results [catch {viocomb::prover::written $params "xlsh d 66.45u" [list $netlist] $schematic} message] $message
+    lappend results [catch {viocomb::prover::written $params "xlsh d 66.44u" [list [file join $folder none.spice]] $schematic} message] $message
+    file mtime $schematic [expr {[file mtime $netlist] + 10}]
+    lappend results [catch {viocomb::prover::written $params "xlsh d 66.44u" [list $netlist] $schematic} message] $message
+}} -result {{} 1 {block.params is not the block that the writer draws now; run make netlist} 1 {none.spice is missing; run make netlist} 1 {block.spice is older than block.sch; run make netlist}}
+
 # ---- runs ----
 
 tcltest::test prover-broken {a netlist that does not simulate fails every comparison} -body {prover_test::local {

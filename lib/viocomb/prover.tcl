@@ -2,7 +2,7 @@ package require Tcl 8.6
 package require viocomb::equations
 
 namespace eval viocomb::prover {
-    namespace export corner header predictions bench_text read_figures run_deck run_command compare prove
+    namespace export corner header predictions written bench_text read_figures run_deck run_command compare prove
     # prediction, its label and unit, the bench and figure it is held to, the comparison and its tolerance
     variable comparisons {
         psat      Psat                dBm power     psat_dbm      psat_within      {1.5 dB}
@@ -65,6 +65,21 @@ proc viocomb::prover::predictions {rating sizes} {
     dict create psat [dict get $option po_dbm] gain [dict get $option gain_db] \
         pae [dict get $option pae_pct] iq [dict get $option iq_ma] \
         resonance [expr {[dict get [dict get $sizes figures] f_res]*1e-9}]
+}
+
+# the written block must be the one the writer draws now, and its netlists built after it
+proc viocomb::prover::written {params text netlists schematic} {
+    if {![file exists $params] || [viocomb::equations::read_file $params] ne "$text\n"} {
+        error "[file tail $params] is not the block that the writer draws now; run make netlist"
+    }
+    foreach netlist $netlists {
+        if {![file exists $netlist]} {
+            error "[file tail $netlist] is missing; run make netlist"
+        }
+        if {[file mtime $netlist] < [file mtime $schematic]} {
+            error "[file tail $netlist] is older than [file tail $schematic]; run make netlist"
+        }
+    }
 }
 
 # title line and body of a deck, its relative includes made absolute
