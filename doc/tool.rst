@@ -542,7 +542,7 @@ Output of ``taskset -c 6 tclsh bin/viocomb prove specs/vsat_driver.tcl`` after `
 
 The gain, Iq and resonance compare within their tolerances. The tool's gain is 1.17 dB above S21, which leaves 0.33 dB of the tolerance. Iq is predicted from the characterisation's quiescent collector current of one cell and the chain's supply current, 4 x 8.272 + 2.823 mA, against the driver's 36.99 mA with its four cells on one chain and the feed in place. Psat and peak PAE are not compared. signoff's own runs of the same benches at slow_low (``signoff sim signoff/vsat_driver.toml sp --corner slow_low``, and the same for dc and resonance) give the same figures to the printed digits, S21 12.168 dB at the centre, Iq 36.994 mA and the crossing at 35.756 GHz, so the prover's decks and the sign-off's agree.
 
-``tests/prover.test`` holds each comparison just inside and just past its tolerance in both signs, figures that are not numbers, and the reading of a log with a figure missing or printed twice. It runs the prover on a driver whose netlist names a subcircuit that no file holds, where every comparison must fail, and with two stand-ins of the power bench (``tests/cases/prove_power.sp``, which prints fixed figures, and ``prove_power_no_pae.sp``, which prints no peak PAE and must fail both of the power bench's lines). Test ``prover-vsat`` runs ``bin/viocomb prove specs/vsat_driver.tcl`` on the committed driver while the power bench is missing. It must exit with status 1 with the two lines of the missing bench, and the gain, Iq and resonance lines must read within. Its twin ``prover-vsat-power`` runs once ``benches/vsat_driver/power.sp`` exists and requires every line within and status 0.
+``tests/prover.test`` holds each comparison just inside and just past its tolerance in both signs, figures that are not numbers, the reading of a log with a figure missing or printed twice, and the stop on a parameter file that is not the writer's or a netlist that is missing or older than its schematic. It runs the prover on a driver whose netlist names a subcircuit that no file holds, where every comparison must fail, and with two stand-ins of the power bench (``tests/cases/prove_power.sp``, which prints fixed figures, and ``prove_power_no_pae.sp``, which prints no peak PAE and must fail both of the power bench's lines). Test ``prover-vsat`` runs ``bin/viocomb prove specs/vsat_driver.tcl`` on the committed driver while the power bench is missing. It must exit with status 1 with the two lines of the missing bench, and the gain, Iq and resonance lines must read within. Its twin ``prover-vsat-power`` runs once ``benches/vsat_driver/power.sp`` exists and requires every line within and status 0.
 
 Limits of the prover
 ~~~~~~~~~~~~~~~~~~~~
