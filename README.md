@@ -23,6 +23,8 @@ From the project's root, on a machine with the tools and the kit of the table un
 
 `bin/viocomb write specs/vsat_driver.tcl` draws the pick as cells/vsat_driver.sch, .sym and .params, with every element sized by the tool's equations, and prints the element table (doc/tool.rst, section Writer; doc/vsat_driver.rst). The written files are committed, and the writer rewrites them only when their text changes.
 
+`bin/viocomb prove specs/vsat_driver.tcl` (or `make prove`) runs the written driver's benches at the rating corner into build/prove/ and prints each of the tool's predictions beside its simulation, Psat, gain, peak PAE, Iq and the output resonance, each with its tolerance (doc/tool.rst, section Prover). It exits 1 while a comparison fails or cannot be made; today Psat and peak PAE cannot, because the driver's power bench is not built yet.
+
 `bin/viocomb classify [-output PORT] FILE` labels a combiner from its S-matrix (a Touchstone .sNp file or an ngspice wrdata file of an sp run) as symmetric or not, input-isolated or not, and even-mode or odd-mode (doc/classifier.rst).
 
 `make characterise` runs the load-pull of the reference cell at every corner, and of two and four cells at slow_low, and rewrites the committed technology data tech/sg13g2_cascode.tcl that the tool reads (doc/characterisation.rst); after the cells sign-off, the characterisation of the committed data made 344 load-pull runs and 30 operating-point runs in 641 s with eight at once (`JOBS=8`). It is not part of `make test`.
