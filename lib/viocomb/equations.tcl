@@ -339,39 +339,42 @@ proc viocomb::equations::loss_within {predicted simulated} {
     expr {abs($predicted - $simulated) <= max(0.3*abs($simulated), 0.02)}
 }
 
+# predicted against simulated: within a bound in the figure's unit, or a share of simulated
+proc viocomb::equations::within {predicted simulated bound kind} {
+    if {$kind eq "share"} {
+        set predicted [positive predicted $predicted]
+        set simulated [positive simulated $simulated]
+        set bound [expr {$bound*$simulated}]
+    } else {
+        set predicted [number predicted $predicted]
+        set simulated [number simulated $simulated]
+    }
+    expr {abs($predicted - $simulated) <= $bound}
+}
+
 # output resonance against the zero crossing of Im(Y22) at the combining node: 10 %
 proc viocomb::equations::resonance_within {predicted simulated} {
-    set predicted [positive predicted $predicted]
-    set simulated [positive simulated $simulated]
-    expr {abs($predicted - $simulated) <= 0.1*$simulated}
+    within $predicted $simulated 0.1 share
 }
 
 # Psat against the driver's power bench: 1.5 dB
 proc viocomb::equations::psat_within {predicted simulated} {
-    set predicted [number predicted $predicted]
-    set simulated [number simulated $simulated]
-    expr {abs($predicted - $simulated) <= 1.5}
+    within $predicted $simulated 1.5 dB
 }
 
 # small-signal gain against S21 of the sp bench at the band centre: 1.5 dB
 proc viocomb::equations::gain_within {predicted simulated} {
-    set predicted [number predicted $predicted]
-    set simulated [number simulated $simulated]
-    expr {abs($predicted - $simulated) <= 1.5}
+    within $predicted $simulated 1.5 dB
 }
 
 # peak PAE against the power bench: 30 %
 proc viocomb::equations::pae_within {predicted simulated} {
-    set predicted [positive predicted $predicted]
-    set simulated [positive simulated $simulated]
-    expr {abs($predicted - $simulated) <= 0.3*$simulated}
+    within $predicted $simulated 0.3 share
 }
 
 # quiescent current against the dc bench, the chain included: 15 %
 proc viocomb::equations::iq_within {predicted simulated} {
-    set predicted [positive predicted $predicted]
-    set simulated [positive simulated $simulated]
-    expr {abs($predicted - $simulated) <= 0.15*$simulated}
+    within $predicted $simulated 0.15 share
 }
 
 # ---- requirement and technology data ----
