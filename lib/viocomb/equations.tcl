@@ -481,22 +481,44 @@ proc viocomb::equations::read_tech {file} {
     return $data
 }
 
-# least and greatest VCC of the sign-off corners that the technology data holds
-proc viocomb::equations::supply_range {toml corners} {
-    set supplies {}
-    set name {}
+# the entries of one array of tables of a TOML text ([[corner]], [[spec]]): a dict of the
+# keys asked for and the name, a quoted value without its quotes
+proc viocomb::equations::toml_entries {toml table keys} {
+    set entries {}
     set inside 0
     foreach line [split $toml \n] {
         if {[regexp {^\s*\[} $line]} {
-            set name {}
-            set inside [expr {[string trim $line] eq {[[corner]]}}]
-        } elseif {$inside} {
-            if {[regexp {^\s*name\s*=\s*"([^"]*)"} $line -> name]} continue
-            if {[regexp {^\s*vdd\s*=\s*(\S+)} $line -> vdd] && $name in $corners} {
-                lappend supplies [number "corner $name vdd" $vdd]
+            if {$inside} {
+                lappend entries $entry
             }
+            set entry [dict create]
+            set inside [expr {[string trim $line] eq "\[\[$table\]\]"}]
+        } elseif {$inside && [regexp {^\s*(\w+)\s*=\s*(?:"([^"]*)"|(\S+))} $line -> key quoted bare]
+                && ($key eq "name" || $key in $keys)} {
+            dict set entry $key [expr {$bare eq "" ? $quoted : $bare}]
         }
     }
+    if {$inside} {
+        lappend entries $entry
+    }
+    return $entries
+}
+
+# VCC of every named corner of a sign-off configuration
+proc viocomb::equations::corner_supplies {toml} {
+    set supplies [dict create]
+    foreach entry [toml_entries $toml corner {vdd}] {
+        if {[dict exists $entry name] && [dict exists $entry vdd]} {
+            set name [dict get $entry name]
+            dict set supplies $name [number "corner $name vdd" [dict get $entry vdd]]
+        }
+    }
+    return $supplies
+}
+
+# least and greatest VCC of the sign-off corners that the technology data holds
+proc viocomb::equations::supply_range {toml corners} {
+    set supplies [dict values [dict filter [corner_supplies $toml] script {name vdd} { expr {$name in $corners} }]]
     if {[llength $supplies] == 0} {
         error "no corner of the technology data has a supply in the configuration"
     }

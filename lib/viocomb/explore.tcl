@@ -35,17 +35,9 @@ namespace eval viocomb::explore {
 proc viocomb::explore::read_limits {toml} {
     variable rows
     set found [dict create]
-    set name {}
-    set inside 0
-    foreach line [split $toml \n] {
-        if {[regexp {^\s*\[} $line]} {
-            set name {}
-            set inside [expr {[string trim $line] eq {[[spec]]}}]
-        } elseif {$inside} {
-            if {[regexp {^\s*name\s*=\s*"([^"]*)"} $line -> name]} continue
-            if {[regexp {^\s*(min|max)\s*=\s*(\S+)} $line -> bound value] && $name ne ""} {
-                dict set found $name [list $bound $value]
-            }
+    foreach entry [viocomb::equations::toml_entries $toml spec {min max}] {
+        if {[dict exists $entry name]} {
+            dict set found [dict get $entry name] $entry
         }
     }
     set limits [dict create]
@@ -53,32 +45,22 @@ proc viocomb::explore::read_limits {toml} {
         if {![dict exists $found $name]} {
             error "limit $name: missing"
         }
-        lassign [dict get $found $name] given value
-        if {$given ne $bound} {
-            error "limit $name: expected a $bound, got a $given"
+        set entry [dict get $found $name]
+        if {![dict exists $entry $bound]} {
+            set given [expr {$bound eq "max" ? "min" : "max"}]
+            if {[dict exists $entry $given]} {
+                error "limit $name: expected a $bound, got a $given"
+            }
+            error "limit $name: missing"
         }
-        dict set limits $name [viocomb::equations::number "limit $name" $value 0]
+        dict set limits $name [viocomb::equations::number "limit $name" [dict get $entry $bound] 0]
     }
     return $limits
 }
 
 # VCC of every corner of a signoff configuration
 proc viocomb::explore::supplies {toml} {
-    set supplies [dict create]
-    set name {}
-    set inside 0
-    foreach line [split $toml \n] {
-        if {[regexp {^\s*\[} $line]} {
-            set name {}
-            set inside [expr {[string trim $line] eq {[[corner]]}}]
-        } elseif {$inside} {
-            if {[regexp {^\s*name\s*=\s*"([^"]*)"} $line -> name]} continue
-            if {[regexp {^\s*vdd\s*=\s*(\S+)} $line -> vdd] && $name ne ""} {
-                dict set supplies $name [viocomb::equations::number "corner $name vdd" $vdd]
-            }
-        }
-    }
-    return $supplies
+    viocomb::equations::corner_supplies $toml
 }
 
 # ---- branch lines ----
