@@ -285,5 +285,5 @@ One fresh reviewer read the specification, the plan and the writer's first topol
    * - 12
      - Peak PAE at slow_high. Found after this review by the driver's first power bench (issue 16, on a branch, not on main): on the written schematic peak PAE is 14.55 % at slow_high against the 15 % row, while Psat is 13.41 dBm at slow_low against 13 dBm. The writer sizes the output at slow_low, where Psat binds, and slow_high, with the highest supply and the least gain, is where PAE binds.
      - high
-     - Not repaired on main. A trial on that branch with the output sized on slow_high's Zopt (63.49 + j69.56 ohm; RA 25.2 ohm, LSH d 64.42 um, COUT 11.89 um, LOUT d 106.76 um) raised peak PAE to 15.75 % at slow_high and Psat to 13.60 dBm at slow_low, and raised both at every corner (``signoff sim signoff/vsat_driver.toml power --schematic`` on an edited copy of the netlist). The writer's rule for the output corner and its tests go with the power bench.
+     - Not repaired on main. A trial on that branch with the output sized on slow_high's Zopt (63.49 + j69.56 ohm; RA 25.2 ohm, LSH d 64.42 um, COUT 11.89 um, LOUT d 106.76 um) raised peak PAE to 15.75 % at slow_high and Psat to 13.60 dBm at slow_low; peak PAE rose at every corner and Psat at every corner but fast_low, where it stayed at 16.05 dBm (``signoff sim signoff/vsat_driver.toml power --schematic`` on an edited copy of the netlist). The writer's rule for the output corner and its tests go with the power bench.
      - Not built yet: viocomb:benches:power and vsat_driver:spec:pae (issue 16).
