@@ -2,6 +2,8 @@
 # four cells in parallel at slow_low, written as the tool's technology data.
 package require Tcl 8.6
 package require math::complexnumbers
+lappend auto_path [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] lib]
+package require viocomb::deck
 
 namespace eval characterise {
     variable version 2
@@ -150,27 +152,13 @@ proc characterise::cells {text ncell} {
     join $lines \n
 }
 
-# title line and body of a bench deck, its relative includes made absolute
-proc characterise::bench_text {bench_deck} {
-    set lines [split [read_file $bench_deck] \n]
-    set folder [file dirname [file normalize $bench_deck]]
-    set body {}
-    foreach line [lrange $lines 1 end] {
-        if {[regexp -nocase {^\.include\s+"?([^"\s]+)"?\s*$} $line -> file] && [file pathtype $file] eq "relative"} {
-            set line ".include [file normalize [file join $folder $file]]"
-        }
-        lappend body $line
-    }
-    list [lindex $lines 0] [join $body \n]
-}
-
 proc characterise::assemble {title header netlists body} {
     set includes [lmap netlist $netlists { string cat ".include " [file normalize $netlist] }]
     return "$title\n$header\n[join $includes \n]\n$body\n"
 }
 
 proc characterise::deck {bench_deck header netlists params ncell} {
-    lassign [bench_text $bench_deck] title body
+    lassign [viocomb::deck::bench_text $bench_deck] title body
     set body [cells [set_params $body [dict merge $params [list ncell $ncell]]] $ncell]
     assemble $title $header $netlists $body
 }
@@ -389,7 +377,7 @@ proc characterise::check_operating_point {found target} {
 proc characterise::operating_points {chain_deck base netlists corners jobs} {
     variable chain_figures
     set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
-    lassign [bench_text $chain_deck] title body
+    lassign [viocomb::deck::bench_text $chain_deck] title body
     file delete -force $base
     set folders {}
     dict for {corner settings} $corners {

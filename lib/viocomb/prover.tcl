@@ -1,8 +1,9 @@
 package require Tcl 8.6
 package require viocomb::equations
+package require viocomb::deck
 
 namespace eval viocomb::prover {
-    namespace export corner header predictions written bench_text read_figures run_deck run_command compare prove
+    namespace export corner header predictions written read_figures run_deck run_command compare prove
     # prediction, its label and unit, the bench and figure it is held to, the comparison and its tolerance
     variable comparisons {
         psat      Psat                dBm power     psat_dbm      psat_within      {1.5 dB}
@@ -82,20 +83,6 @@ proc viocomb::prover::written {params text netlists schematic} {
     }
 }
 
-# title line and body of a deck, its relative includes made absolute
-proc viocomb::prover::bench_text {deck} {
-    set lines [split [viocomb::equations::read_file $deck] \n]
-    set folder [file dirname [file normalize $deck]]
-    set body {}
-    foreach line [lrange $lines 1 end] {
-        if {[regexp -nocase {^\.include\s+"?([^"\s]+)"?\s*$} $line -> file] && [file pathtype $file] eq "relative"} {
-            set line ".include [file normalize [file join $folder $file]]"
-        }
-        lappend body $line
-    }
-    list [lindex $lines 0] [join $body \n]
-}
-
 # every named figure printed exactly once as 'name = value'
 proc viocomb::prover::read_figures {log names bench} {
     set figures [dict create]
@@ -137,7 +124,7 @@ proc viocomb::prover::failed {log} {
 
 # a deck run by ngspice in a folder of its own; the log must hold no error
 proc viocomb::prover::run_deck {folder deck header netlists} {
-    lassign [bench_text $deck] title body
+    lassign [viocomb::deck::bench_text $deck] title body
     prepare $folder $header $netlists
     write_file [file join $folder run.sp] \
         "$title\n.include [file join $folder header.spice]\n.include [file join $folder netlist.spice]\n$body"
