@@ -13,7 +13,7 @@ layouts := $(cells:%=build/gds/%.gds)
 spiral_cells := spiral_cell
 extracted := $(spiral_cells:%=build/rc/%.spice)
 
-.PHONY: all write schematic netlist layout extracted vias signoff-cells signoff-driver prove power-long mismatch characterise characterise-band characterise-band-check characterise-check fixtures tcltest test pending clean
+.PHONY: all write schematic netlist layout extracted vias signoff-cells signoff-driver prove power-long driver-power-long driver-power-hold mismatch characterise characterise-band characterise-band-check characterise-check fixtures tcltest test pending clean
 
 JOBS ?= 4
 
@@ -83,6 +83,34 @@ power-long: netlist layout extracted
 	sed 's/ tstep=0.5p periods=25 / tstep=0.25p periods=30 /' benches/cascode_cell/power.sp > build/power_long/power.sp
 	grep -q ' tstep=0.25p periods=30 ' build/power_long/power.sp
 	signoff sim signoff/cells.toml power --corner slow_low -D power_deck=build/power_long/power.sp
+
+# the driver's power bench at a corner through signoff sim, its log kept as $(1)/$(3).log; a run that
+# misses a row still prints its figures, which the comparison reads
+driver_power_run = signoff sim signoff/vsat_driver.toml power --corner $(2) $(4) > $(1)/$(3).txt || \
+	    echo "signoff sim: a row is missed at $(2), see $(1)/$(3).txt"; \
+	cp build/signoff/vsat_driver.sim.power/spec/power/$(2)/run.log $(1)/$(3).log
+
+# the driver's power bench in its long form, 0.25 ps and 80 periods a step, against the short form at slow_low
+driver-power-long: netlist
+	@mkdir -p build/driver_power_long
+	sed 's/ tstep=0.5p periods=40 / tstep=0.25p periods=80 /' benches/vsat_driver/power.sp > build/driver_power_long/power.sp
+	grep -q ' tstep=0.25p periods=80 ' build/driver_power_long/power.sp
+	$(call driver_power_run,build/driver_power_long,slow_low,short)
+	$(call driver_power_run,build/driver_power_long,slow_low,long,-D power_deck=build/driver_power_long/power.sp)
+	tclsh benches/vsat_driver/power_compare.tcl build/driver_power_long/short.log build/driver_power_long/long.log
+
+# the top three steps held 480 periods more (16.1 ns, three thermal time constants) against the short form,
+# at slow_low and fast_high
+driver-power-hold: netlist
+	@mkdir -p build/driver_power_hold
+	sed 's/ held=3 hold=0 / held=3 hold=480 /' benches/vsat_driver/power.sp > build/driver_power_hold/power.sp
+	grep -q ' held=3 hold=480 ' build/driver_power_hold/power.sp
+	@status=0; for corner in slow_low fast_high; do \
+	    $(call driver_power_run,build/driver_power_hold,$$corner,short_$$corner); \
+	    $(call driver_power_run,build/driver_power_hold,$$corner,hold_$$corner,-D power_deck=build/driver_power_hold/power.sp); \
+	    echo "$$corner:"; \
+	    tclsh benches/vsat_driver/power_compare.tcl build/driver_power_hold/short_$$corner.log build/driver_power_hold/hold_$$corner.log || status=1; \
+	done; exit $$status
 
 # spread of the extracted cell on the extracted bias chain, from the netlists of the last cells sign-off
 mismatch:

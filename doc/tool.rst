@@ -521,28 +521,30 @@ The rating corner is read from ``signoff/cells.toml`` and written as the kit's c
 
 The sp bench prints S21 at point 25 of its 51 band points with the frequency there (``centre_ghz``), and the prover fails the gain when that frequency is not the one the tool rated at. The prover also stops, before any run, when ``cells/<name>.params`` differs from what the writer draws for the requirement now, or when a netlist is missing or older than the schematic, and names ``make netlist``.
 
-A comparison fails when the figures lie past the tolerance, and also when it cannot be made: a bench file that is missing, a netlist that does not simulate, a figure that is missing or not a number. The command prints the reason under the table and exits with status 1, and only a run in which every prediction lies within its tolerance exits with 0. The power bench ``benches/vsat_driver/power.sp`` is not built yet, so the Psat and peak PAE lines fail with ``the power bench is missing``. The prover runs that deck as soon as the file exists and reads psat_dbm and pae_peak_pct from its output.
+A comparison fails when the figures lie past the tolerance, and also when it cannot be made: a bench file that is missing, a netlist that does not simulate, a figure that is missing or not a number. The command prints the reason under the table and exits with status 1, and only a run in which every prediction lies within its tolerance exits with 0. The power bench is ``benches/vsat_driver/power.sp`` (the driver's description, section Power), and the prover reads psat_dbm and pae_peak_pct from it.
 
-Output of ``taskset -c 6 tclsh bin/viocomb prove specs/vsat_driver.tcl`` after ``make netlist``, on the committed technology and band data and the written driver:
+Output of ``taskset -c 3 tclsh bin/viocomb prove specs/vsat_driver.tcl`` after ``make netlist``, on the committed technology and band data and the written driver (48 s on one core, the power bench 42 s of it):
 
 .. code-block:: text
 
    prove vsat_driver, the pick 4 cascode tree, at slow_low (ss, hbt wcs, 2.2 V, 27 C) and 29.75 GHz, in build/prove
 
    prediction         tool       simulation                      tool - simulation  tolerance  result
-   Psat               16.30 dBm  -                               -                  1.5 dB     failed
+   Psat               16.30 dBm  13.35 dBm, power.psat_dbm       +2.95 dB           1.5 dB     past
    small-signal gain  13.34 dB   12.17 dB, sp.s21_centre_db      +1.17 dB           1.5 dB     within
-   peak PAE           26.39 %    -                               -                  30 %       failed
+   peak PAE           26.39 %    16.31 %, power.pae_peak_pct     +61.8 %            30 %       past
    quiescent current  35.91 mA   36.99 mA, dc.iq_ma              -2.9 %             15 %       within
    output resonance   35.39 GHz  35.76 GHz, resonance.f_res_ghz  -1.0 %             10 %       within
 
-   Psat: the power bench is missing (benches/vsat_driver/power.sp)
-   peak PAE: the power bench is missing (benches/vsat_driver/power.sp)
+   Psat: past 1.5 dB
+   peak PAE: past 30 %
    viocomb: 2 of 5 predictions not proved
 
-The gain, Iq and resonance compare within their tolerances. The tool's gain is 1.17 dB above S21, which leaves 0.33 dB of the tolerance. Iq is predicted from the characterisation's quiescent collector current of one cell and the chain's supply current, 4 x 8.272 + 2.823 mA, against the driver's 36.99 mA with its four cells on one chain and the feed in place. Psat and peak PAE are not compared. signoff's own runs of the same benches at slow_low (``signoff sim signoff/vsat_driver.toml sp --corner slow_low``, and the same for dc and resonance) give the same figures to the printed digits, S21 12.168 dB at the centre, Iq 36.994 mA and the crossing at 35.756 GHz, so the prover's decks and the sign-off's agree.
+The gain, Iq and resonance compare within their tolerances. The tool's gain is 1.17 dB above S21, which leaves 0.33 dB of the tolerance. Iq is predicted from the characterisation's quiescent collector current of one cell and the chain's supply current, 4 x 8.272 + 2.823 mA, against the driver's 36.99 mA with its four cells on one chain and the feed in place. signoff's own runs of the same benches at slow_low (``signoff sim signoff/vsat_driver.toml sp --corner slow_low``, and the same for dc, resonance and power) give the same figures to the printed digits, S21 12.168 dB at the centre, Iq 36.994 mA, the crossing at 35.756 GHz, Psat 13.345 dBm and peak PAE 16.312 %, so the prover's decks and the sign-off's agree.
 
-``tests/prover.test`` holds each comparison just inside and just past its tolerance in both signs, figures that are not numbers, the reading of a log with a figure missing or printed twice, and the stop on a parameter file that is not the writer's or a netlist that is missing or older than its schematic. It runs the prover on a driver whose netlist names a subcircuit that no file holds, where every comparison must fail, and with two stand-ins of the power bench (``tests/cases/prove_power.sp``, which prints fixed figures, and ``prove_power_no_pae.sp``, which prints no peak PAE and must fail both of the power bench's lines). Test ``prover-vsat`` runs ``bin/viocomb prove specs/vsat_driver.tcl`` on the committed driver while the power bench is missing. It must exit with status 1 with the two lines of the missing bench, and the gain, Iq and resonance lines must read within. Its twin ``prover-vsat-power`` runs once ``benches/vsat_driver/power.sp`` exists and requires every line within and status 0.
+Psat and peak PAE lie past their tolerances, by 2.95 dB and 61.8 % of the simulated PAE. The explorer rates each cell at its load-pull point at +6 dBm available power a cell, where the cell's gain is compressed to 4.70 dB, and multiplies it by four; in the written driver each cell gets about -0.7 dBm at the top of the sweep (+6 dBm less 6 dB for the split and 0.73 dB of input network), and the driver's gain is compressed by only 4.8 dB there. The comparisons stay at their tolerances and the case stays in the tests as the listed miss ``prover-vsat-power``; rating each option at the drive that its cells receive is the repair.
+
+``tests/prover.test`` holds each comparison just inside and just past its tolerance in both signs, figures that are not numbers, the reading of a log with a figure missing or printed twice, and the stop on a parameter file that is not the writer's or a netlist that is missing or older than its schematic. It runs the prover on a driver whose netlist names a subcircuit that no file holds, where every comparison must fail, and with two stand-ins of the power bench (``tests/cases/prove_power.sp``, which prints fixed figures, and ``prove_power_no_pae.sp``, which prints no peak PAE and must fail both of the power bench's lines). Test ``prover-vsat-power`` runs ``bin/viocomb prove specs/vsat_driver.tcl`` on the committed driver and requires every line within and status 0; it fails today on Psat and peak PAE and is listed in ``tests/misses.txt``. Its twin ``prover-vsat``, for a tree without the power bench, is skipped.
 
 Limits of the prover
 ~~~~~~~~~~~~~~~~~~~~

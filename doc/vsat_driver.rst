@@ -53,8 +53,11 @@ Benches
    * - resonance
      - ``benches/vsat_driver/resonance.tcl``: the netlist with cmb brought out as a port and COUT taken off, RFIN as port 1, RFOUT in 50 ohm, cmb as port 2 behind 10 nF; sp from 10 to 60 GHz
      - f_res_ghz, where Im(Y22) at cmb first rises through zero, and the count of rising crossings
+   * - power
+     - ``benches/vsat_driver/power.sp``: available input power from -20 to +6 dBm in 2 dB steps into RFIN from 50 ohm, 50 ohm at RFOUT, ideal VCC, 100 uA into IREF; transient at 29.75 GHz, 0.5 ps and 40 periods a step
+     - iq_ma; psat_dbm, pae_peak_pct, gain_db (the first step), op1db_dbm; h2_dbc and h3_dbc at Psat; vce_ce_peak_v and vcb_cb_peak_v over the four cells; bias_q_v, bias_top_v, cas_q_v and cas_top_v
 
-signoff runs sp and dc at every corner (``signoff run signoff/vsat_driver.toml``); no row reads resonance, so it runs under ``signoff sim`` and in the test ``driver-resonance-written``.
+signoff runs sp, dc and power at every corner (``signoff run signoff/vsat_driver.toml``); no row reads resonance, so it runs under ``signoff sim`` and in the test ``driver-resonance-written``.
 
 Results
 -------
@@ -114,14 +117,131 @@ Schematic netlists of the written driver, the cascode cell and the bias chain, f
      - 0.684
      - 38.06
 
-The limits are those of the specification: S21 at least 10 dB, S11 at most -10 dB, mu at least 1 from 1 to 100 GHz and at most 1.2 V on any sg13_lv device. S21 varies by at most 0.03 dB over the band at any corner. S11 keeps 2.0 dB of margin at the slow corners, where the cells' input resistance is highest. Iq is 40.75 mA at fast_high, over the 40 mA stretch row by 0.75 mA on the schematic (iq is read from the power bench, which is not built yet); four cells of the cells sign-off (9.25 mA each) and the chain (3.03 mA) give 40.02 mA.
+The limits are those of the specification: S21 at least 10 dB, S11 at most -10 dB, mu at least 1 from 1 to 100 GHz and at most 1.2 V on any sg13_lv device. S21 varies by at most 0.03 dB over the band at any corner. S11 keeps 2.0 dB of margin at the slow corners, where the cells' input resistance is highest. Iq is 40.75 mA at fast_high, over the 40 mA stretch row by 0.75 mA on the schematic (the power bench's quiescent point, section Power); four cells of the cells sign-off (9.25 mA each) and the chain (3.03 mA) give 40.02 mA.
 
 Stability
 ---------
 
 mu is 1.0217 at its least at every corner, at 1 GHz, 0.0217 above the row. At 1 GHz S21 is small and mu is close to 1/|S22|, which the loss of LOUT sets, so the margin says little about the feed: COUT isolates cmb from RFOUT at low frequency, and the ideal VCC source of the bench shorts CDAMP and RDAMP out (design review of the driver's topology, case 4). Swept to 200 GHz (the sp deck with 797 points, a probe at fast_low, typical and slow_low) the least mu stays at 1 GHz. The schematic cells lack the 15 pH cascode-base loop, with which the cell alone falls below 1 above 100 GHz (Cascode cell, section Stability). The feed's own resonance with a supply inductance, and the odd modes of the four cells, are the odd-mode bench's (issue 17).
 
+Power
+-----
+
+The power bench drives RFIN from a 50 ohm source whose available power steps from -20 to +6 dBm by 2 dB every 40 periods of 29.75 GHz; the steps change at whole periods, where the source is at zero. ngspice runs the transient at 0.5 ps with one thread, and the points are linearised on the same grid. At the end of each step, ``fourier`` reads the output and the supply over the last ten whole periods: its fundamental is f0/10, so f0 is its harmonic 10 and 2 f0 and 3 f0 are 20 and 30. Pout is the fundamental's power in the 50 ohm load. PDC is VCC times the supply current, which feeds the four cells and the bias chain, plus the 100 uA of IREF times its voltage. PAE is (Pout - Pavs)/PDC. Psat and peak PAE are the greatest over the steps, op1db is interpolated linearly in gain between the two steps about the point where the gain is 1 dB below the first step's, and the harmonics are those of the step of Psat. The greatest Vce of the common-emitter devices and Vcb of the common-base devices are taken over the whole run and all four cells.
+
+A step is read only when it has settled: the fundamental of the last five periods within 0.05 dB, and the supply current within 1 %, of the five periods before. A step that has not settled prints its reason, and then the bench prints no power figure, so every row of the bench fails. npn13G2 heats itself with a time constant of 5.4 ns, 161 periods (rth 1747 K/W and cth 3.09 pF at Nx = 8), so no step settles thermally. At the top steps the thermal tail moves the output by up to 0.017 dB and the current by up to 0.35 % over five periods (slow_low), and the bound is set about three times above that.
+
+Schematic netlists, from the run ``taskset -c 2,4-7 signoff sim signoff/vsat_driver.toml power`` (84 s for the six corners on five cores, 42 s for one corner on one core):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Psat (dBm)
+     - Peak PAE (%)
+     - Gain (dB)
+     - OP1dB (dBm)
+     - H2, H3 at Psat (dBc)
+     - Vce, CE (V)
+     - Vcb, CB (V)
+     - bias, quiescent / top (V)
+     - cas, quiescent / top (V)
+   * - typical
+     - 14.96
+     - 19.34
+     - 13.50
+     - 11.15
+     - -16.8, -16.1
+     - 0.997
+     - 2.413
+     - 0.9005 / 0.8978
+     - 1.6339 / 1.5961
+   * - typical_low
+     - 14.76
+     - 20.56
+     - 13.40
+     - 10.86
+     - -15.7, -15.7
+     - 0.987
+     - 2.221
+     - 0.8979 / 0.8946
+     - 1.6309 / 1.5895
+   * - slow_low
+     - 13.35
+     - 16.31
+     - 12.15
+     - 9.70
+     - -15.0, -17.2
+     - 0.957
+     - 2.014
+     - 0.9260 / 0.9219
+     - 1.6333 / 1.5836
+   * - slow_high
+     - 13.59
+     - 14.27
+     - 12.28
+     - 10.12
+     - -15.5, -17.2
+     - 0.985
+     - 2.418
+     - 0.9321 / 0.9285
+     - 1.6434 / 1.6008
+   * - fast_low
+     - 16.09
+     - 24.75
+     - 14.69
+     - 12.43
+     - -16.5, -14.6
+     - 1.005
+     - 2.459
+     - 0.8768 / 0.8741
+     - 1.6241 / 1.5775
+   * - fast_high
+     - 16.61
+     - 22.89
+     - 14.80
+     - 13.01
+     - -18.6, -15.3
+     - 1.032
+     - 2.867
+     - 0.8791 / 0.8775
+     - 1.6352 / 1.5996
+
+The limits are those of the specification: Psat at least 13 dBm, peak PAE at least 15 %, Vce at most 1.6 V and Vcb at most 5.1 V, and the stretch rows OP1dB at least 10 dBm and Iq at most 40 mA. Psat keeps 0.35 dB at slow_low. Peak PAE misses the row at slow_high, 14.27 %, because the writer sizes the output load line at slow_low, where Psat binds (design review, the driver's topology, case 12); it lies at the top step at every corner. OP1dB misses its stretch row at slow_low by 0.30 dB. The peaks of Vce and Vcb leave 0.57 V and 2.23 V of margin. The harmonics are large because the output match is one L section and the load is a plain 50 ohm.
+
+With all four cells driven at +6 dBm the cas line falls by 36 to 50 mV from its quiescent value and the bias line by 1.6 to 4.1 mV (the mean over the top step's last ten periods): the four common-base bases draw more current under drive from the chain's cascode-base stack, which carries 0.3 mA.
+
+Checks of the bench
+~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Run
+     - Result
+   * - short against long form (0.25 ps, 80 periods a step), slow_low
+     - ``make driver-power-long``
+     - Psat 13.345 against 13.261 dBm (+0.085 dB), peak PAE 16.31 against 16.26 % (+0.05 points), within 0.1 dB and 0.5 points. Of the 0.085 dB, the time step gives 0.032 dB (0.25 ps at 40 periods: 13.313 dBm) and the length of the steps the rest (0.5 ps at 80 periods: 13.294 dBm), each from one run of the deck with that edit in ngspice at slow_low.
+   * - short against the thermally settled state, the top three steps held 480 periods more (16.1 ns)
+     - ``make driver-power-hold``
+     - HOLD_RESULT
+   * - fourier Pout against a quadrature of the same ten periods, and PAE against a hand calculation, slow_low at +6 dBm
+     - test ``power-driver-crosscheck``
+     - Pout 13.349 dBm by fourier and 13.356 dBm by a trapezoid quadrature of the written points (limit 0.01 dB); PDC 0.10808 W from the written supply current and IREF voltage; PAE 16.323 % by the bench and by hand (limit 0.02 points)
+   * - the bench on a tanh limiter of known gain against hand values
+     - tests ``power-driver-limiter``, ``-descending``, ``-linear``
+     - Psat, peak PAE, gain and OP1dB within 0.02 dB and 0.15 points; fourier on the linearised 0.5 ps points reads the limiter's Pout 0.013 dB under the hand value, 0.002 dB at 0.25 ps. A sweep from the top down takes its greatest values from its first step and reads no OP1dB; a sweep that never compresses reads no OP1dB.
+   * - the settling bound
+     - tests ``power-driver-settle-current``, ``-settle-pout``
+     - a supply current that moves 0.99 % in five periods settles and 1.01 % does not; an output that moves 0.0495 dB settles and 0.0505 dB does not
+   * - the greatest Vce and Vcb over the cells
+     - test ``power-driver-vce-order``
+     - taken from the first cell and from the last
+
+The bench writes the top step's last ten periods of the output, the supply current and the IREF voltage to ``top_step.txt`` in its run folder, which the cross-check reads.
+
 Open
 ----
 
-The layout of the driver, its extracted and RLC netlists, the power sweep, the odd-mode bench and the Monte Carlo row are not built; ``signoff/pending`` lists each.
+The layout of the driver, its extracted and RLC netlists, the odd-mode bench and the Monte Carlo row are not built; ``signoff/pending`` lists each.
