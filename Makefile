@@ -13,7 +13,7 @@ layouts := $(cells:%=build/gds/%.gds)
 spiral_cells := spiral_cell
 extracted := $(spiral_cells:%=build/rc/%.spice)
 
-.PHONY: all write schematic netlist layout extracted vias signoff-cells signoff-driver prove power-long driver-power-long driver-power-hold mismatch characterise characterise-band characterise-band-check characterise-check fixtures tcltest test pending clean
+.PHONY: all write schematic netlist layout extracted vias signoff-cells signoff-driver prove power-long driver-power-long driver-power-hold yield mismatch characterise characterise-band characterise-band-check characterise-check fixtures tcltest test pending clean
 
 JOBS ?= 4
 
@@ -111,6 +111,12 @@ driver-power-hold: netlist
 	    echo "$$corner:"; \
 	    tclsh benches/vsat_driver/power_compare.tcl build/driver_power_hold/short_$$corner.log build/driver_power_hold/hold_$$corner.log || status=1; \
 	done; exit $$status
+
+# 300 mismatch samples of the driver's schematic at typical_low, seeds 1 to 300, into the committed report
+driver_netlists := build/netlist/cascode_cell.spice build/netlist/bias_chain.spice build/netlist/vsat_driver.spice models/tm2_line.lib
+
+yield: netlist
+	tclsh benches/vsat_driver/yield.tcl "$(driver_netlists)" 1 300 $(JOBS) doc/vsat_driver_yield.txt
 
 # spread of the extracted cell on the extracted bias chain, from the netlists of the last cells sign-off
 mismatch:

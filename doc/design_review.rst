@@ -152,7 +152,7 @@ One reviewer read the specification, the changed plan and the work about to be h
      - No power step settles thermally. npn13G2 has self-heating on (rth 1747 K/W, cth 3.09 pF at Nx = 8, 5.4 ns or 161 periods), so the supply current drifts in every compressed step, and a settling bound tight enough for a charging DC block fails every run. In Monte Carlo one unsettled sample would fail the whole row.
      - medium
      - The settling bound is set above the thermal drift and stated. One run at slow_low and fast_high holds the top three steps for about 16 ns. In Monte Carlo an unsettled step gives pass = 0 with its reason.
-     - The driver's power bench and its thermal hold run (issue 16) and the Monte Carlo bench with an unsettled sample (issue 17). Not built yet: viocomb:benches:power, viocomb:benches:yield.
+     - The driver's power bench (benches/vsat_driver/power.sp, doc/vsat_driver.rst, section Power, issue 16): a step is read when the fundamental of its last five periods lies within 0.05 dB, and the supply current within 1 %, of the five before, about three times the thermal tail at the top steps (0.017 dB and 0.35 % at slow_low, 40 periods a step); an unsettled step prints its reason and no power figure. ``make driver-power-hold``: with the top three steps held 480 periods longer, the short bench lies within 0.034 dB and 0.03 points at slow_low and 0.030 dB and 0.01 points at fast_high. Tests power-driver-settle-current and -settle-pout hold the bound at 0.99 and 1.01 % and at 0.0495 and 0.0505 dB. The Monte Carlo sample (benches/vsat_driver/mc.tcl, issue 17) gives pass = 0 with the step's reason when a step has not settled: test yield-sample-unsettled.
 
 Review of the spiral, bias chain, equations and classifier
 ----------------------------------------------------------
@@ -271,19 +271,19 @@ One fresh reviewer read the specification, the plan and the writer's first topol
      - The shared bias and cas lines under drive, and the chain on the VCC pin with the 95 mA feed: the 85 fF cascode-base bypass is a weak RF ground, so one line ties the four cascode bases together, and the rectified base currents droop the line (about 27 mV through 200 ohm by hand).
      - medium
      - To be held by the driver's power sweep with all four cells driven (bias and cas at the top step against their quiescent values) and by the odd-mode bench.
-     - Not built yet: viocomb:benches:power (issue 16), viocomb:benches:odd.
+     - The driver's power bench, all four cells driven (doc/vsat_driver.rst, section Power): at +6 dBm the cas line falls by 36 to 50 mV from its quiescent value (49.7 mV at slow_low) and the bias line by 1.6 to 4.1 mV, over the last ten periods of the top step, ``signoff sim signoff/vsat_driver.toml power``. The cells still meet Psat at every corner. Not built yet: viocomb:benches:odd.
    * - 10
      - Iq: four cells at 9.25 mA and the chain at 3.03 mA give 40.03 mA at fast_high, over the 40 mA stretch row.
      - low
      - Left as it is: a stretch row. The written schematic draws 40.75 mA at fast_high.
-     - Stretch row iq of the power bench (issue 16); the driver's description, section Results.
+     - Stretch row iq of the power bench: 40.75 mA at fast_high, 36.99 to 39.38 mA at the other corners (doc/vsat_driver.rst, section Power); the driver's description, section Results.
    * - 11
      - The output match's bandwidth: the L section's Q of 0.88 and the tank's loaded Q of 0.92 against a 1.7 % band, and a Cout spread of 9 %.
      - none
      - None needed.
      - S21 within 0.03 dB over the band at every corner on the schematic.
    * - 12
-     - Peak PAE at slow_high. Found after this review by the driver's first power bench (issue 16, on a branch, not on main): on the written schematic peak PAE is 14.55 % at slow_high against the 15 % row, while Psat is 13.41 dBm at slow_low against 13 dBm. The writer sizes the output at slow_low, where Psat binds, and slow_high, with the highest supply and the least gain, is where PAE binds.
+     - Peak PAE at slow_high. Found after this review by the driver's first power bench (issue 16, on a branch): on the written schematic peak PAE was 14.55 % at slow_high against the 15 % row, while Psat was 13.41 dBm at slow_low against 13 dBm. The power bench on main (0.5 ps, 40 periods a step) reads 14.27 % and 13.35 dBm. The writer sizes the output at slow_low, where Psat binds, and slow_high, with the highest supply and the least gain, is where PAE binds.
      - high
-     - Not repaired on main. A trial on that branch with the output sized on slow_high's Zopt (63.49 + j69.56 ohm; RA 25.2 ohm, LSH d 64.42 um, COUT 11.89 um, LOUT d 106.76 um) raised peak PAE to 15.75 % at slow_high and Psat to 13.60 dBm at slow_low; peak PAE rose at every corner and Psat at every corner but fast_low, where it stayed at 16.05 dBm (``signoff sim signoff/vsat_driver.toml power --schematic`` on an edited copy of the netlist). The writer's rule for the output corner and its tests go with the power bench.
-     - Not built yet: viocomb:benches:power and vsat_driver:spec:pae (issue 16).
+     - Not repaired on main. A trial on that branch with the output sized on slow_high's Zopt (63.49 + j69.56 ohm; RA 25.2 ohm, LSH d 64.42 um, COUT 11.89 um, LOUT d 106.76 um) raised peak PAE to 15.75 % at slow_high and Psat to 13.60 dBm at slow_low; peak PAE rose at every corner and Psat at every corner but fast_low, where it stayed at 16.05 dBm (``signoff sim signoff/vsat_driver.toml power --schematic`` on an edited copy of the netlist). The repair goes with the rating of each option at the drive its cells receive, which characterises slow_high over the band; until then the pending row vsat_driver:spec:pae/schematic holds the miss.
+     - The power bench at every corner (``signoff sim signoff/vsat_driver.toml power``): peak PAE 14.27 % at slow_high, 16.31 % at slow_low and 19.34 to 24.75 % at the other corners. Open: vsat_driver:spec:pae/schematic.

@@ -56,8 +56,11 @@ Benches
    * - power
      - ``benches/vsat_driver/power.sp``: available input power from -20 to +6 dBm in 2 dB steps into RFIN from 50 ohm, 50 ohm at RFOUT, ideal VCC, 100 uA into IREF; transient at 29.75 GHz, 0.5 ps and 40 periods a step
      - iq_ma; psat_dbm, pae_peak_pct, gain_db (the first step), op1db_dbm; h2_dbc and h3_dbc at Psat; vce_ce_peak_v and vcb_cb_peak_v over the four cells; bias_q_v, bias_top_v, cas_q_v and cas_top_v
+   * - mc
+     - ``benches/vsat_driver/mc.tcl``: one mismatch sample on the netlist as given, the sp bench and the power bench over its top steps, -2 to +6 dBm
+     - s21_min_db, s11_max_db, psat_dbm and pae_peak_pct; pass, 1 when the sample meets the s21, s11, psat and pae rows together, with a line for each row it fails
 
-signoff runs sp, dc and power at every corner (``signoff run signoff/vsat_driver.toml``); no row reads resonance, so it runs under ``signoff sim`` and in the test ``driver-resonance-written``.
+signoff runs sp, dc and power at every corner and mc over 40 samples at typical_low (``signoff run signoff/vsat_driver.toml``); no row reads resonance, so it runs under ``signoff sim`` and in the test ``driver-resonance-written``.
 
 Results
 -------
@@ -225,7 +228,7 @@ Checks of the bench
      - Psat 13.345 against 13.261 dBm (+0.085 dB), peak PAE 16.31 against 16.26 % (+0.05 points), within 0.1 dB and 0.5 points. Of the 0.085 dB, the time step gives 0.032 dB (0.25 ps at 40 periods: 13.313 dBm) and the length of the steps the rest (0.5 ps at 80 periods: 13.294 dBm), each from one run of the deck with that edit in ngspice at slow_low.
    * - short against the thermally settled state, the top three steps held 480 periods more (16.1 ns)
      - ``make driver-power-hold``
-     - HOLD_RESULT
+     - slow_low: Psat 13.345 against 13.311 dBm (+0.034 dB), peak PAE 16.31 against 16.29 % (+0.03 points); fast_high: Psat 16.614 against 16.644 dBm (-0.030 dB), peak PAE 22.89 against 22.88 % (+0.01 points); within 0.1 dB and 0.5 points (6 min 43 s for both corners, short and held, one core)
    * - fourier Pout against a quadrature of the same ten periods, and PAE against a hand calculation, slow_low at +6 dBm
      - test ``power-driver-crosscheck``
      - Pout 13.349 dBm by fourier and 13.356 dBm by a trapezoid quadrature of the written points (limit 0.01 dB); PDC 0.10808 W from the written supply current and IREF voltage; PAE 16.323 % by the bench and by hand (limit 0.02 points)

@@ -275,7 +275,7 @@ tcltest::test power-compare-missing {a run without its Psat, with it twice, or w
     list [catch {power_compare::compare "pae_peak_pct = 16.3" [logs 13.3 16.3] short.log} one] $one \
         [catch {power_compare::compare "[logs 13.3 16.3][logs 13.3 16.3]" [logs 13.3 16.3]} two] $two \
         [catch {power_compare::compare [logs 13.3 16.3] [logs nan 16.3] short.log long.log} three] $three
-}} -result {1 {short.log: psat_dbm printed 0 times, once expected} 1 {run: psat_dbm printed 2 times, once expected} 1 {long.log: psat_dbm is not a number: 'nan'}}
+}} -result {1 {short.log bench: psat_dbm missing from its output} 1 {run bench: psat_dbm printed 2 times, once expected} 1 {long.log bench psat_dbm: not a number: 'nan'}}
 
 tcltest::test power-compare-script {the script exits 1 on a run past its reference and 0 within} -body {power_test::local {
     set folder [file join $::root build tests power_compare]

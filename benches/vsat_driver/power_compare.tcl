@@ -1,29 +1,12 @@
 # Psat and peak PAE of a power run against a reference run of the same bench (the long form, or
 # the top steps held until thermally settled): within 0.1 dB and 0.5 points
 
+lappend auto_path [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] lib]
+package require viocomb::prover
+
 namespace eval power_compare {
     # figure, unit and the greatest difference allowed
     variable limits {psat_dbm dB 0.1 pae_peak_pct points 0.5}
-}
-
-proc power_compare::read_file {file} {
-    set channel [open $file]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-# a figure printed once as 'name = number'
-proc power_compare::figure {log name file} {
-    set found [regexp -all -inline -line "^$name = (\\S+)\$" $log]
-    if {[llength $found] != 2} {
-        error "$file: $name printed [expr {[llength $found]/2}] times, once expected"
-    }
-    set value [lindex $found 1]
-    if {![string is double -strict $value] || [string match -nocase *nan* $value] || [string match -nocase *inf* $value]} {
-        error "$file: $name is not a number: '$value'"
-    }
-    return $value
 }
 
 # rows of figure, run, reference, difference and result; and whether every row is within
@@ -32,8 +15,8 @@ proc power_compare::compare {run reference {run_name run} {reference_name refere
     set rows {}
     set within 1
     foreach {name unit limit} $limits {
-        set a [figure $run $name $run_name]
-        set b [figure $reference $name $reference_name]
+        set a [dict get [viocomb::prover::read_figures $run [list $name] $run_name] $name]
+        set b [dict get [viocomb::prover::read_figures $reference [list $name] $reference_name] $name]
         set difference [expr {$a - $b}]
         set ok [expr {abs($difference) <= $limit}]
         set within [expr {$within && $ok}]
@@ -43,7 +26,8 @@ proc power_compare::compare {run reference {run_name run} {reference_name refere
 }
 
 proc power_compare::main {run_file reference_file} {
-    lassign [compare [read_file $run_file] [read_file $reference_file] $run_file $reference_file] rows within
+    lassign [compare [viocomb::equations::read_file $run_file] [viocomb::equations::read_file $reference_file] \
+        $run_file $reference_file] rows within
     puts [format "%-14s %10s %10s %10s  %s" figure run reference difference result]
     foreach row $rows {
         lassign $row name a b difference unit limit result
