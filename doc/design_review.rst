@@ -34,7 +34,7 @@ First review
      - Odd-mode instability is invisible to mu and to the S-matrix, because the junctions are virtual grounds for anti-phase modes.
      - high
      - The odd bench injects anti-phase currents at bases, collectors and cascode bases with the real combiner and counts unstable crossings, with a kicked transient.
-     - Not built yet: viocomb:benches:odd, vsat_driver:spec:odd_stability.
+     - The odd bench in signoff/vsat_driver.toml (the driver's description, section Odd modes): pair and half patterns at the bases, collectors and cascode bases from 1 to 100 GHz, and a kick at the collectors, on the written schematic at every corner. Row odd_stability reads no unstable crossing (``signoff sim signoff/vsat_driver.toml odd``), and the kick decays by 15.8 to 17.1 dB a period of 29.75 GHz. The count is held to tanks of known crossing and to its edges in tests/odd.test. The rows stay open until the layout exists (vsat_driver:spec:odd_stability).
    * - 5
      - Lo4 sized by the series form Im(Zopt)/w is 1.4 to 1.8 times too small and resonates at 35 to 40 GHz; a Zopt compared by magnitude passes a conjugated Zopt.
      - high
@@ -246,12 +246,12 @@ One fresh reviewer read the specification, the plan and the writer's first topol
      - mu cannot see the feed. On the stand-in mu is 1.0127 at 1 GHz for every supply inductance, CBYP, CDAMP and RDAMP tried: COUT isolates cmb from port 2 at low frequency, so mu there is about 1/abs(S22), which LOUT's loss sets; an ideal VCC shorts CDAMP and RDAMP out.
      - medium
      - LOUT stays a shunt element. The feed is left to a node check with a supply inductance, not to mu.
-     - The driver's description, section Stability: mu 1.0217 at 1 GHz at every corner on the schematic. Not built yet: the node check of the feed with 1 nH on VCC, in the odd-mode bench (viocomb:benches:odd, issue 17).
+     - The driver's description, section Stability: mu 1.0217 at 1 GHz at every corner on the schematic. The feed check of the odd bench (issue 17, the driver's description, section Odd modes): with 1 nH on VCC, vfeed's reactance crosses zero once, at 1.45 to 1.63 GHz with 6.88 to 7.10 ohm, at every corner on the schematic (``signoff sim signoff/vsat_driver.toml odd``), against 1.67 GHz and 7.19 ohm by hand (test odd-driver-written).
    * - 5
      - The feed resonates undamped with a supply inductance: 1 nH with CBYP 3 pF at 2.5 GHz (slow_low) with 704 ohm at cmb, Q about 38, on the stand-in; damped to 4.0 ohm by CDAMP 30 pF with RDAMP 3 ohm. No crossing with negative resistance on the stand-in, only because its cells' conductance at cmb stays positive.
      - medium
      - CDAMP ten times CBYP and RDAMP from rsil near the characteristic impedance: 39.22 pF and 6.25 ohm for CBYP 3.92 pF.
-     - tests/writer.test (writer-feed, writer-rsil). Not built yet: the node check of case 4.
+     - tests/writer.test (writer-feed, writer-rsil). The feed check of case 4: RDAMP with CDAMP damps the resonance with 1 nH to 6.88 to 7.10 ohm at vfeed, and no crossing of the feed has negative resistance at any corner on the schematic.
    * - 6
      - CBYP stands in series with LSH at RF: 3 pF is -j1.8 ohm against 30.5 ohm, about 6 % of the spiral's reactance.
      - low
@@ -266,12 +266,12 @@ One fresh reviewer read the specification, the plan and the writer's first topol
      - An odd mode of the halves at the collectors: 2 x 39 pH and 2 x 10.95 pH against 34.6 fF resonate near 86 GHz (hand); the stand-in's snubber damped it.
      - medium
      - The odd-mode bench runs it with the real R4 and C4; odd-mode resistors between branch ends are the remedy if a crossing shows.
-     - Not built yet: viocomb:benches:odd (issue 17).
+     - The odd bench with the cells' R4 and C4 (issue 17, the driver's description, section Odd modes): no crossing at the collectors in the pair or half pattern from 1 to 100 GHz at any corner on the schematic. The half mode at the collectors resonates at 103.9 GHz with Q 5.9 and 369 ohm at typical, above the hand estimate and the sweep (the bench's ac swept from 50 to 150 GHz, test odd-driver-decay), and the kick at the collectors rings at it and decays by 16.22 dB a period of 29.75 GHz at typical, against 16.23 dB from that Q.
    * - 9
      - The shared bias and cas lines under drive, and the chain on the VCC pin with the 95 mA feed: the 85 fF cascode-base bypass is a weak RF ground, so one line ties the four cascode bases together, and the rectified base currents droop the line (about 27 mV through 200 ohm by hand).
      - medium
      - To be held by the driver's power sweep with all four cells driven (bias and cas at the top step against their quiescent values) and by the odd-mode bench.
-     - Not built yet: viocomb:benches:power (issue 16), viocomb:benches:odd.
+     - Not built yet: viocomb:benches:power (issue 16). The odd bench (the driver's description, section Odd modes): in the pair and half patterns the shared cas line carries no current, so each cascode base sees its own R3 beside the device, 1.20 to 1.30 ohm without a crossing from 1 to 100 GHz at every corner on the schematic. The line's own inductance waits for the RLC netlist (viocomb:extraction:rlc).
    * - 10
      - Iq: four cells at 9.25 mA and the chain at 3.03 mA give 40.03 mA at fast_high, over the 40 mA stretch row.
      - low

@@ -53,11 +53,14 @@ Benches
    * - resonance
      - ``benches/vsat_driver/resonance.tcl``: the netlist with cmb brought out as a port and COUT taken off, RFIN as port 1, RFOUT in 50 ohm, cmb as port 2 behind 10 nF; sp from 10 to 60 GHz
      - f_res_ghz, where Im(Y22) at cmb first rises through zero, and the count of rising crossings
+   * - odd
+     - ``benches/vsat_driver/odd.sp``: RFIN and RFOUT in 50 ohm, VCC through 1 nH, 100 uA into IREF; ac current into each cell input in turn over 29.5 to 30 GHz in 11 points, into the bases, collectors and cascode bases in the pair and half patterns and into vfeed from 1 to 100 GHz in 401 points, and a kick at the collectors in a transient of 220 ps at 0.25 ps; then ``benches/vsat_driver/odd.tcl`` over the files it writes
+     - amplitude_imbalance_db and phase_imbalance_deg, the greatest over the band; unstable_crossings; for each pattern and node and for the feed, the least resistance at a crossing (NAME_r_cross_ohm, where there is one) and over the sweep (NAME_r_min_ohm); odd_decay_db_per_period
    * - power
      - ``benches/vsat_driver/power.sp``: available input power from -20 to +6 dBm in 2 dB steps into RFIN from 50 ohm, 50 ohm at RFOUT, ideal VCC, 100 uA into IREF; transient at 29.75 GHz, 0.5 ps and 40 periods a step
      - iq_ma; psat_dbm, pae_peak_pct, gain_db (the first step), op1db_dbm; h2_dbc and h3_dbc at Psat; vce_ce_peak_v and vcb_cb_peak_v over the four cells; bias_q_v, bias_top_v, cas_q_v and cas_top_v
 
-signoff runs sp, dc and power at every corner (``signoff run signoff/vsat_driver.toml``); no row reads resonance, so it runs under ``signoff sim`` and in the test ``driver-resonance-written``.
+signoff runs sp, dc, odd and power at every corner (``signoff run signoff/vsat_driver.toml``); no row reads resonance, so it runs under ``signoff sim`` and in the test ``driver-resonance-written``.
 
 Results
 -------
@@ -122,7 +125,135 @@ The limits are those of the specification: S21 at least 10 dB, S11 at most -10 d
 Stability
 ---------
 
-mu is 1.0217 at its least at every corner, at 1 GHz, 0.0217 above the row. At 1 GHz S21 is small and mu is close to 1/|S22|, which the loss of LOUT sets, so the margin says little about the feed: COUT isolates cmb from RFOUT at low frequency, and the ideal VCC source of the bench shorts CDAMP and RDAMP out (design review of the driver's topology, case 4). Swept to 200 GHz (the sp deck with 797 points, a probe at fast_low, typical and slow_low) the least mu stays at 1 GHz. The schematic cells lack the 15 pH cascode-base loop, with which the cell alone falls below 1 above 100 GHz (Cascode cell, section Stability). The feed's own resonance with a supply inductance, and the odd modes of the four cells, are the odd-mode bench's (issue 17).
+mu is 1.0217 at its least at every corner, at 1 GHz, 0.0217 above the row. At 1 GHz S21 is small and mu is close to 1/|S22|, which the loss of LOUT sets, so the margin says little about the feed: COUT isolates cmb from RFOUT at low frequency, and the ideal VCC source of the bench shorts CDAMP and RDAMP out (design review of the driver's topology, case 4). Swept to 200 GHz (the sp deck with 797 points, a probe at fast_low, typical and slow_low) the least mu stays at 1 GHz. The schematic cells lack the 15 pH cascode-base loop, with which the cell alone falls below 1 above 100 GHz (Cascode cell, section Stability). The feed's own resonance with a supply inductance and the odd modes of the four cells are in section Odd modes.
+
+Odd modes
+---------
+
+The odd-mode bench injects small-signal currents at inner nodes of the driver, with RFIN and RFOUT in 50 ohm and VCC behind 1 nH of supply inductance. The ac sources reach the cells' inner nets by their schematic names (``xdut.x1.b``) through bench nets, so a name that the netlist lacks leaves a bench net floating and voids the run.
+
+For the imbalance, a unit current flows into each cell input (in_1 to in_4) in turn, with the other three off, and the four responses at RFOUT are compared at each of 11 points from 29.5 to 30 GHz. The amplitude imbalance is the ratio of the greatest to the least magnitude in dB, and the phase imbalance the spread of the phases against cell 1's, each the worst over the band. The splitter carries part of the current into the other cells (at 29.75 GHz and typical, a current into in_1 gives 79 % of its voltage at in_2 and 46 % at in_3 and in_4, an ac probe not committed), so each response is that of the whole driver driven at one input.
+
+For the odd modes, unit currents flow into the bases (b), the collectors (out_k) and the cascode bases (cb) of the four cells in two patterns:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pattern
+     - Into
+     - Out of
+     - Held at zero
+   * - pair
+     - cells 1 and 3
+     - cells 2 and 4
+     - js12, js34, jc12, jc34, and the bias and cas lines
+   * - half
+     - cells 1 and 2
+     - cells 3 and 4
+     - sin, cmb, and the bias and cas lines
+
+The odd-mode impedance is the signed sum of the four node voltages over four, from 1 to 100 GHz in 401 points (200 a decade). The feed check drives vfeed alone, with the 1 nH on VCC. Wherever the reactance changes sign between two points, the frequency and the resistance of the crossing are interpolated linearly between them, and a crossing with negative resistance counts in unstable_crossings. Crossings count in either direction, although only a falling one, a parallel resonance, can oscillate with the node open, so the count is the cautious one.
+
+The kick is 1 mA for 1 ps with 1 ps edges (2 fC) into out_1 and out of out_3 at 10 ps. It excites the half pattern and both pairs and no even mode, which cancels in v(out_1) - v(out_3). The onset is the first point where that difference reaches a thousandth of its peak. odd_decay_db_per_period is the rms of the difference over the sixth period of 29.75 GHz (33.6 ps) after the onset against the second, in dB divided by the four periods between them, and it is negative when the response decays. Kicks of 0.25 and 4 mA give the same figure within 0.002 dB at fast_low (a probe, not committed).
+
+Schematic netlists, from the run ``taskset -c 4 signoff sim signoff/vsat_driver.toml odd`` (24 s for the six corners on one core):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Amplitude imbalance (dB)
+     - Phase imbalance (deg)
+     - Unstable crossings
+     - Bases, pair: crossing GHz (ohm)
+     - Bases, half: crossings GHz (ohm)
+     - Feed: crossing GHz (ohm)
+     - Decay (dB a period)
+   * - typical
+     - 0.0000
+     - 0.0000
+     - 0
+     - 24.60 (0.180)
+     - 11.42 (0.349), 54.75 (26.4)
+     - 1.55 (6.92)
+     - -16.22
+   * - typical_low
+     - 0.0000
+     - 0.0000
+     - 0
+     - 24.60 (0.180)
+     - 11.42 (0.349), 54.91 (26.4)
+     - 1.56 (6.88)
+     - -16.12
+   * - slow_low
+     - 0.0000
+     - 0.0000
+     - 0
+     - 23.45 (0.176)
+     - 10.89 (0.341), 54.42 (26.6)
+     - 1.63 (6.92)
+     - -16.66
+   * - slow_high
+     - 0.0000
+     - 0.0000
+     - 0
+     - 23.45 (0.176)
+     - 10.89 (0.341), 54.18 (26.6)
+     - 1.63 (6.98)
+     - -17.14
+   * - fast_low
+     - 0.0000
+     - 0.0000
+     - 0
+     - 25.94 (0.185)
+     - 12.03 (0.359), 55.38 (25.9)
+     - 1.45 (7.05)
+     - -15.81
+   * - fast_high
+     - 0.0000
+     - 0.0000
+     - 0
+     - 25.94 (0.185)
+     - 12.03 (0.359), 55.13 (25.9)
+     - 1.45 (7.10)
+     - -16.55
+
+The limits are those of the specification: at most 0.2 dB and 2 degrees of imbalance and no unstable crossing. The written schematic is symmetric, so its four responses are equal to the last digit. The collectors and the cascode bases have no crossing in either pattern at any corner. At the collectors the least resistance is 0.048 ohm (pair) and 0.198 ohm (half), at 1 GHz, where the combiner's lines short the pattern to its junction. In both patterns the shared cas line carries no current, so each cascode base sees its own R3 beside the device, 1.20 to 1.30 ohm over the whole sweep.
+
+The crossings at the bases are series resonances of each cell's input block C1 (1.95 pF at typical) with the splitter's lines to the junction that the pattern holds at zero: the 21.9 pH of XTS1 to js12 in the pair pattern (24.4 GHz by hand, 24.60 GHz at typical) and 21.9 pH with twice the 39.1 pH of XTS5 to sin in the half pattern (11.4 GHz by hand, 11.42 GHz). Their resistance, 0.176 to 0.359 ohm, is positive at every corner and is the least at any crossing of the odd patterns. The half pattern's second crossing near 55 GHz has 26 ohm.
+
+The feed resonates once, at 1.45 to 1.63 GHz, damped to 6.88 to 7.10 ohm by RDAMP with CDAMP. The half mode at the collectors resonates above the sweep, at 103.9 GHz with Q 5.9 and 369 ohm at typical (the bench's ac swept from 50 to 150 GHz in the test ``odd-driver-decay``), and the kick rings at it.
+
+Checks of the bench
+~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Run
+     - Result
+   * - the count on tanks of known crossing in place of the driver, each seen by one pattern or at vfeed alone
+     - tests ``odd-bench-feed-negative``, ``-feed-positive``, ``-patterns``
+     - a tank of -200 ohm at vfeed (-250 ohm with the node's 1 kohm) reads one unstable crossing at 5.00 GHz, the same with +200 ohm none; the six tanks at 10 to 50 GHz each read in their own pattern and node only
+   * - the count at its edges
+     - tests ``odd-crossing-*``
+     - a crossing with -0.001 ohm counts and +0.001 ohm does not; a reactance falling to +0.001 ohm is no crossing and to -0.001 ohm two; two crossings read one unstable with the unstable first and last
+   * - the imbalance against a hand calculation
+     - tests ``odd-bench-imbalance``, ``odd-imbalance-*``
+     - cells of set gain and delay read 0.2100 dB and 2.1000 degrees on cell 4 and 0.1900 dB and 1.9000 degrees on cell 1, the worst cell and frequency found first and last
+   * - the decay against a hand calculation
+     - test ``odd-bench-decay``
+     - tanks of 30 GHz and 500 ohm at the collectors read -3.69 dB a period against -3.67 dB by hand, and of -1 kohm +1.85 against +1.83 dB
+   * - the decay on the driver against the collectors' half mode in an ac sweep
+     - test ``odd-driver-decay``
+     - -16.215 dB a period from the kick, -16.226 dB from the resonance at 103.9 GHz with Q 5.87, at typical
+   * - the feed crossing against a hand calculation of 1 nH, CBYP 3.922 pF and CDAMP 39.22 pF with RDAMP 6.25 ohm
+     - test ``odd-driver-written``
+     - 1.550 GHz and 6.915 ohm at typical, 1.672 GHz and 7.193 ohm by hand, which leaves out the rest of the driver at vfeed
+   * - a combiner branch 50 um longer (XTC1 from 43.66 to 93.66 um), at typical
+     - test ``odd-lengthened-branch``
+     - a listed miss: the phase imbalance moves from 0 to 1.28 degrees, not about 3.5, and the amplitude imbalance from 0 to 0.27 dB, past the 0.2 dB row. The 50 um add 38.3 pH and 4.84 fF, 4.6 degrees on the line's own 89 ohm, but the cell's collector and the low impedance at jc12 do not terminate the line in it.
 
 Power
 -----
@@ -244,4 +375,4 @@ The bench writes the top step's last ten periods of the output, the supply curre
 Open
 ----
 
-The layout of the driver, its extracted and RLC netlists, the odd-mode bench and the Monte Carlo row are not built; ``signoff/pending`` lists each.
+The layout of the driver, its extracted and RLC netlists and the Monte Carlo row are not built; ``signoff/pending`` lists each.
