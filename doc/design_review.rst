@@ -29,7 +29,7 @@ First review
      - Line inductance missing from every netlist. A 100 to 150 um TopMetal2 branch adds 30 to 50 pH in series with a base of about 10 - j20 ohm, so the RC netlist shows a match the silicon does not have.
      - high
      - Each branch is an instance of the project's line model with lvs_ignore=short, and an RLC netlist carries it besides the signed-off RC netlist.
-     - Line model ``tm2_line`` (models/tm2_line.lib) with R and L from the same bar expressions as the spirals, and its symbol cells/tm2_line.sym with lvs_ignore=short: test passives-line-netlist shows the design netlist keeping the instance and the LVS netlist shorting its nets; passives-spice-line holds ngspice to the Tcl figures (65.5 pH and 0.33 ohm at 30 GHz for 100 x 10 um). The RLC netlist and its benches are not built yet (viocomb:extraction:rlc); the extraction script keeps its cut step apart for it.
+     - Line model ``tm2_line`` (models/tm2_line.lib) with R and L from the same bar expressions as the spirals, and its symbol cells/tm2_line.sym with lvs_ignore=short: test passives-line-netlist shows the design netlist keeping the instance and the LVS netlist shorting its nets; passives-spice-line holds ngspice to the Tcl figures (65.5 pH and 0.33 ohm at 30 GHz for 100 x 10 um). The RLC netlist and its benches are not built yet (viocomb:extraction:rlc); the extraction script keeps its cut step apart for it. The odd bench's test odd-lengthened-branch, on the written schematic with its line instances at typical: one combiner branch 50 um longer moves the phase imbalance by 1.28 degrees, not the about 3.5 degrees of the finding, and the amplitude imbalance by 0.27 dB, past the 0.2 dB row; the test is a listed miss with those figures (the driver's description, section Odd modes).
    * - 4
      - Odd-mode instability is invisible to mu and to the S-matrix, because the junctions are virtual grounds for anti-phase modes.
      - high
