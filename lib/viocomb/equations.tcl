@@ -28,6 +28,7 @@ namespace eval viocomb::equations {
         pae_pct  value 0.1   99.9
         vcc_v    pair  0.5   5
         load_ohm value 1     1000
+        pavs_max_dbm value -20 30
     }
 
     # figures scaled by Q cells in parallel (equations 6.5 to 6.9)
@@ -357,9 +358,9 @@ proc viocomb::equations::resonance_within {predicted simulated} {
     within $predicted $simulated 0.1 share
 }
 
-# Psat against the driver's power bench: 1.5 dB
+# Psat against the driver's power bench: 1 dB, the pick's margin
 proc viocomb::equations::psat_within {predicted simulated} {
-    within $predicted $simulated 1.5 dB
+    within $predicted $simulated 1.0 dB
 }
 
 # small-signal gain against S21 of the sp bench at the band centre: 1.5 dB
@@ -367,9 +368,9 @@ proc viocomb::equations::gain_within {predicted simulated} {
     within $predicted $simulated 1.5 dB
 }
 
-# peak PAE against the power bench: 30 %
+# peak PAE against the power bench: 15 %, the pick's margin
 proc viocomb::equations::pae_within {predicted simulated} {
-    within $predicted $simulated 0.3 share
+    within $predicted $simulated 0.15 share
 }
 
 # quiescent current against the dc bench, the chain included: 15 %

@@ -2,6 +2,7 @@ package require Tcl 8.6
 package require math::complexnumbers
 package require viocomb::passives
 package require viocomb::equations
+package require viocomb::drive
 
 namespace eval viocomb::explore {
     namespace export read_limits layout tree star line_path spread stage networks rate pick
@@ -335,48 +336,107 @@ proc viocomb::explore::quiescent {tech cells} {
     list $chains $currents
 }
 
-# a stage at the cell's peak PAE: the output efficiency at Psat, taken to
-# hold down to the peak, and the gain that gives the peak PAE with it
-proc viocomb::explore::peak_stage {cell corner} {
-    set pae [expr {[dict get $cell pae_peak_pct]/100.0}]
-    set eta [expr {[dict get $cell eff_pct]/100.0}]
-    if {$pae <= 0 || $eta <= $pae} {
-        error [format "cell figures at %s: peak PAE %g %% is not below the output efficiency at Psat, %g %%" \
-            $corner [dict get $cell pae_peak_pct] [dict get $cell eff_pct]]
-    }
-    list [expr {1.0/(1 - $pae/$eta)}] $eta
+# a grid load {rload lload} of one cell in series form {re im} at f
+proc viocomb::explore::cell_load {load f} {
+    namespace import -force ::math::complexnumbers::*
+    variable pi
+    lassign $load rload lload
+    set y [complex [expr {1.0/$rload}] [expr {-1.0/(2*$pi*$f*$lload*1e-12)}]]
+    set z [/ [complex 1 0] $y]
+    list [real $z] [imag $z]
 }
 
-# one option: N output cells, cascode or cascade, tree or star
-proc viocomb::explore::option {cell corner vcc count gain combining requirement tech f} {
+# drive tables of every corner at f_ghz: the technology data's at its own frequency, or the band
+# data's, each load and figure linear in frequency between the two characterised neighbours
+# (their grids hold the same loads in the same order, lload scaled with the frequency)
+proc viocomb::explore::drive_tables {tech band f_ghz} {
+    if {$band eq ""} {
+        if {![dict exists $tech drive]} {
+            error "technology data: no drive tables"
+        }
+        return [corner_tables [dict get $tech drive]]
+    }
+    set found [dict create]
+    dict for {key entry} [dict get $band frequencies] {
+        if {[dict exists $entry drive]} {
+            dict set found [viocomb::equations::number frequency $key] [dict get $entry drive]
+        }
+    }
+    set list [lsort -real [dict keys $found]]
+    if {[llength $list] < 2} {
+        error "band data: drive tables at [llength $list] frequencies, two or more are needed"
+    }
+    if {$f_ghz < [lindex $list 0] || $f_ghz > [lindex $list end]} {
+        error "requirement field band_ghz: $f_ghz GHz lies outside the band data's drive tables, [lindex $list 0] to [lindex $list end] GHz"
+    }
+    set index 0
+    while {$index < [llength $list] - 2 && [lindex $list $index+1] < $f_ghz} {
+        incr index
+    }
+    set f1 [lindex $list $index]
+    set f2 [lindex $list $index+1]
+    set weight [expr {($f_ghz - $f1)/($f2 - $f1)}]
+    set one [corner_tables [dict get $found $f1]]
+    set two [corner_tables [dict get $found $f2]]
+    set tables [dict create]
+    dict for {corner low} $one {
+        if {![dict exists $two $corner]} {
+            continue
+        }
+        set high [dict get $two $corner]
+        if {[dict get $low sweep] ne [dict get $high sweep] || [dict size [dict get $low loads]] != [dict size [dict get $high loads]]} {
+            error "band data: the drive tables of $corner at $f1 and $f2 GHz differ in sweep or loads"
+        }
+        set loads [dict create]
+        foreach {k1 e1} [dict get $low loads] {k2 e2} [dict get $high loads] {
+            set key [lmap a $k1 b $k2 { expr {$a + $weight*($b - $a)} }]
+            set entry [dict create]
+            foreach figure {po_dbm pin_dbm icc_ma} {
+                dict set entry $figure [lmap a [dict get $e1 $figure] b [dict get $e2 $figure] { expr {$a + $weight*($b - $a)} }]
+            }
+            dict set loads $key $entry
+        }
+        dict set tables $corner [dict create sweep [dict get $low sweep] loads $loads]
+    }
+    return $tables
+}
+
+proc viocomb::explore::corner_tables {drive} {
+    set tables [dict create]
+    dict for {corner entry} $drive {
+        if {$corner ne "sweep_dbm"} {
+            dict set tables $corner [viocomb::drive::tables $drive $corner]
+        }
+    }
+    return $tables
+}
+
+# one option: N output cells, cascode or cascade, tree or star, rated at every corner of the
+# drive tables over the sweep of the block's available input power, on the grid load of the
+# largest least margin
+proc viocomb::explore::option {cell count gain combining requirement tech f tables supplies} {
     variable counts
     variable cell_um
     variable chain_um
     variable line_width
     set load [dict get $requirement load_ohm]
-    set rout [lindex [dict get $cell zopt_ohm] 0]
     set rin [lindex [dict get $cell zin_ohm] 0]
     set cout [expr {[dict get $cell cout_ff]*1e-15}]
     set po_cell [viocomb::equations::watts [dict get $cell po_dbm]]
     set pin_cell [viocomb::equations::watts [dict get $cell pin_dbm]]
-    lassign [peak_stage $cell $corner] g_peak eta_cell
 
-    # output stage and its combiner
     set combiner [layout $combining $count $f]
     set splitter [layout $combining $count $f]
-    set combiner_eta [line_efficiency $combiner $rout]
-    set out [output_side $cell $count $f]
-    set output [network $out [dict create load $load] $combiner_eta $f]
-    set eta_out [dict get $output eta]
     lassign [spread $splitter [dict get $cell zin_ohm] $cout $f] phase amplitude
-    set spirals [dict get $output spirals]
     set drawn [expr {[dict get $combiner drawn] + [dict get $splitter drawn]}]
 
-    # driver stage: the least count of cells, at most N, whose power through
-    # the inter-stage network drives the output stage to its Psat
+    # driver stage: the least count of cells, at most N, whose power at Psat through the
+    # inter-stage network drives the output stage to its own
     set driver 0
-    set eta_isn 1.0
+    set into {}
+    set driver_combiner {}
     if {$gain eq "cascade"} {
+        set rout [lindex [dict get $cell zopt_ohm] 0]
         set into [input_side $cell $count $f]
         set needed [expr {$count*$pin_cell}]
         foreach trial $counts {
@@ -388,8 +448,6 @@ proc viocomb::explore::option {cell corner vcc count gain combining requirement 
             if {$trial*$po_cell*[dict get $isn eta] >= $needed} break
         }
         set driver_met [expr {$driver*$po_cell*[dict get $isn eta] >= $needed}]
-        set eta_isn [dict get $isn eta]
-        lappend spirals {*}[dict get $isn spirals]
         set first $driver
         set first_splitter [layout $combining $driver $f]
         lassign [spread $first_splitter [dict get $cell zin_ohm] $cout $f] driver_phase driver_amplitude
@@ -406,25 +464,90 @@ proc viocomb::explore::option {cell corner vcc count gain combining requirement 
     set in [input_side $cell $first $f]
     set input [network $in [dict create load $load] [line_efficiency $first_splitter $rin] $f]
     set eta_in [dict get $input eta]
-    lappend spirals {*}[dict get $input spirals]
-
-    # figures
-    set po [viocomb::equations::dbm [expr {$count*$po_cell*$eta_out}]]
-    set stages [expr {$gain eq "cascade" ? 2 : 1}]
-    set gain_db [expr {[db $eta_in] + $stages*[dict get $cell gp_ss_db] + [db $eta_isn] + [db $eta_out]}]
-    set blocks [list [list $g_peak $eta_cell $eta_out]]
-    set eta_driver {}
-    if {$gain eq "cascade"} {
-        # the driver draws at least its quiescent current, which at the
-        # output stage's Psat outweighs what its output asks of it
-        set drive [expr {$count*$po_cell/$g_peak/$eta_isn}]
-        set quiescent [expr {$driver*[dict get $cell ic_quiescent_ma]*1e-3*$vcc}]
-        set eta_driver [expr {$drive/max($drive/$eta_cell, $quiescent)}]
-        set blocks [linsert $blocks 0 [list $g_peak $eta_driver $eta_isn]]
-    }
-    set pae [expr {100*[viocomb::equations::pae_cascade $blocks $eta_in]}]
     set stage_counts [expr {$driver ? [list $driver $count] : [list $count]}]
     lassign [quiescent $tech $stage_counts] chains currents
+
+    # every grid load at every corner: the output network for the load, and the block's sweep
+    set misses {}
+    foreach {field corner} $viocomb::drive::binding {
+        if {![dict exists $tables $corner]} {
+            lappend misses [list corner 0 "$corner, where $field binds, has no drive data"]
+        }
+    }
+    set points [viocomb::drive::sweep [dict get $requirement pavs_max_dbm]]
+    set rated [dict create]
+    set margins [dict create]
+    set failure {}
+    set grid [dict keys [dict get [lindex [dict values $tables] 0] loads]]
+    foreach key $grid {
+        set zcell [cell_load $key $f]
+        set loaded [dict replace $cell zopt_ohm $zcell]
+        set out [output_side $loaded $count $f]
+        set combiner_eta [line_efficiency $combiner [lindex $zcell 0]]
+        set output [network $out [dict create load $load] $combiner_eta $f]
+        set eta_isn 1.0
+        set isn_spirals {}
+        if {$gain eq "cascade"} {
+            set lines [expr {[line_efficiency $driver_combiner [lindex $zcell 0]]*[line_efficiency $splitter $rin]}]
+            set isn [network [output_side $loaded $driver $f] $into $lines $f]
+            set eta_isn [dict get $isn eta]
+            set isn_spirals [dict get $isn spirals]
+        }
+        set figures [dict create]
+        if {[catch {
+            dict for {corner table} $tables {
+                if {![dict exists $supplies $corner]} {
+                    error "corner $corner of the drive data has no supply"
+                }
+                if {![dict exists $table loads $key]} {
+                    error "corner $corner has no drive table at load $key"
+                }
+                set entry [dict get $table loads $key]
+                set stages [list [dict create count $first eta $eta_in entry $entry]]
+                if {$driver} {
+                    lappend stages [dict create count $count eta $eta_isn entry $entry]
+                }
+                set fixed [expr {$chains*1e-3*[viocomb::equations::number ichain_ma [dict get $tech bias_chain $corner ichain_ma]]}]
+                dict set figures $corner [viocomb::drive::block [dict get $table sweep] $stages \
+                    [dict get $output eta] [dict get $supplies $corner] $fixed $points]
+            }
+        } message]} {
+            set failure $message
+            break
+        }
+        dict set rated $key [dict create figures $figures zcell $zcell out $out output $output eta_isn $eta_isn \
+            isn_spirals $isn_spirals combiner_eta $combiner_eta]
+        dict set margins $key [viocomb::drive::margins $figures [dict get $requirement psat_dbm] [dict get $requirement pae_pct]]
+    }
+
+    if {$failure ne ""} {
+        lappend misses [list drive 0 $failure]
+        set chosen [lindex $grid 0]
+        set at {}
+        set figures {}
+        set po {} ; set pae {} ; set gain_db {}
+        set zcell [cell_load $chosen $f]
+        set loaded [dict replace $cell zopt_ohm $zcell]
+        set out [output_side $loaded $count $f]
+        set output [network $out [dict create load $load] [line_efficiency $combiner [lindex $zcell 0]] $f]
+        set at [dict create zcell $zcell out $out output $output eta_isn 1.0 isn_spirals {} \
+            combiner_eta [line_efficiency $combiner [lindex $zcell 0]]]
+        set margin {}
+    } else {
+        set chosen [viocomb::drive::choose $margins]
+        set at [dict get $rated $chosen]
+        set figures [dict get $at figures]
+        set margin [dict get $margins $chosen]
+        set po {} ; set pae {} ; set gain_db {}
+        dict for {corner found} $figures {
+            if {$po eq "" || [dict get $found psat_dbm] < $po} { set po [dict get $found psat_dbm] }
+            if {$pae eq "" || [dict get $found pae_pct] < $pae} { set pae [dict get $found pae_pct] }
+            if {$gain_db eq "" || [dict get $found gain_db] < $gain_db} { set gain_db [dict get $found gain_db] }
+        }
+    }
+    set out [dict get $at out]
+    set output [dict get $at output]
+    set spirals [concat [dict get $output spirals] [dict get $at isn_spirals] [dict get $input spirals]]
 
     # area: footprints of cells, chains, spirals and lines, no routing space
     set area [expr {($driver + $count)*[lindex $cell_um 0]*[lindex $cell_um 1]*1e-12 \
@@ -436,11 +559,11 @@ proc viocomb::explore::option {cell corner vcc count gain combining requirement 
     }
 
     dict create cells $count gain $gain combining $combining driver $driver driver_met $driver_met \
-        g_peak $g_peak eta_cell $eta_cell eta_driver $eta_driver \
+        load $chosen zload_ohm [dict get $at zcell] corners $figures margins $margin misses_rated $misses \
         po_dbm $po gain_db $gain_db pae_pct $pae iq $currents chains $chains area_mm2 [expr {$area*1e6}] \
-        phase_deg $phase amplitude_db $amplitude eta_in $eta_in eta_isn $eta_isn eta_out $eta_out \
-        eta_combiner $combiner_eta eta_shunt [dict get $out eta] ra_ohm [dict get $out r] \
-        spiral [dict get $out spiral] spirals [llength $spirals] spirals_fit $fits
+        phase_deg $phase amplitude_db $amplitude eta_in $eta_in eta_isn [dict get $at eta_isn] \
+        eta_out [dict get $output eta] eta_combiner [dict get $at combiner_eta] eta_shunt [dict get $out eta] \
+        ra_ohm [dict get $out r] spiral [dict get $out spiral] spirals [llength $spirals] spirals_fit $fits
 }
 
 # every option at the corner of least cell Po, their misses and the pick
@@ -472,41 +595,49 @@ proc viocomb::explore::rate {requirement tech supplies limits {band {}}} {
     }
     set worst [viocomb::equations::least $powers]
     set cell [dict get $corners $worst]
+    set tables [drive_tables $tech $band $f_ghz]
 
     set options {}
     foreach count $counts {
         foreach gain $gains {
             foreach combining $combinings {
-                lappend options [option $cell $worst [dict get $supplies $worst] $count $gain $combining \
-                    $requirement $tech $f]
+                lappend options [option $cell $count $gain $combining $requirement $tech $f $tables $supplies]
             }
         }
     }
 
     # what no option can give
     foreach {field figure unit} {psat_dbm po_dbm dBm gain_db gain_db dB pae_pct pae_pct %} {
-        set best [most $options $figure]
+        set rated [lmap option $options { expr {[dict get $option $figure] eq "" ? [continue] : $option} }]
+        if {[llength $rated] == 0} {
+            error "requirement: no option can be rated at its drive ([lindex [lindex [dict get [lindex $options 0] misses_rated] 0] 2])"
+        }
+        set best [most $rated $figure]
         if {[dict get $requirement $field] > [dict get $best $figure]} {
-            error [format "requirement field %s: %g %s is more than any option gives at %s, at most %.2f %s (%s)" \
-                $field [dict get $requirement $field] $unit $worst [dict get $best $figure] $unit [name $best]]
+            error [format "requirement field %s: %g %s is more than any option gives, at most %.2f %s (%s)" \
+                $field [dict get $requirement $field] $unit [dict get $best $figure] $unit [name $best]]
         }
     }
 
-    # misses of each option: field, figure, limit, amount past it
-    set target [expr {[dict get $requirement psat_dbm] + $viocomb::equations::margin_db}]
+    # misses of each option: field, figure, limit, amount past it; Psat and peak PAE keep the
+    # prover's tolerances as margins
+    set target [expr {[dict get $requirement psat_dbm] + $viocomb::drive::psat_margin_db}]
+    set pae_target [expr {[dict get $requirement pae_pct]*(1 + $viocomb::drive::pae_margin_share)}]
     set rated {}
     foreach option $options {
-        set misses {}
-        set checks [list \
-            psat_dbm [dict get $option po_dbm] min $target \
-            gain_db [dict get $option gain_db] min [dict get $requirement gain_db] \
-            pae_pct [dict get $option pae_pct] min [dict get $requirement pae_pct] \
-            odd_phase [dict get $option phase_deg] max [dict get $limits odd_phase] \
-            odd_amplitude [dict get $option amplitude_db] max [dict get $limits odd_amplitude]]
-        foreach {field value bound limit} $checks {
-            set past [expr {$bound eq "min" ? $limit - $value : $value - $limit}]
-            if {$past > 0} {
-                lappend misses [list $field $past]
+        set misses [dict get $option misses_rated]
+        if {[dict get $option po_dbm] ne ""} {
+            set checks [list \
+                psat_dbm [dict get $option po_dbm] min $target \
+                gain_db [dict get $option gain_db] min [dict get $requirement gain_db] \
+                pae_pct [dict get $option pae_pct] min $pae_target \
+                odd_phase [dict get $option phase_deg] max [dict get $limits odd_phase] \
+                odd_amplitude [dict get $option amplitude_db] max [dict get $limits odd_amplitude]]
+            foreach {field value bound limit} $checks {
+                set past [expr {$bound eq "min" ? $limit - $value : $value - $limit}]
+                if {$past > 0} {
+                    lappend misses [list $field $past]
+                }
             }
         }
         if {![dict get $option driver_met]} {
@@ -530,7 +661,7 @@ proc viocomb::explore::rate {requirement tech supplies limits {band {}}} {
     }
 
     dict create requirement $requirement worst $worst f_ghz $f_ghz cell $cell target_dbm $target \
-        options $rated pick [pick $rated] band [expr {$band ne ""}]
+        pae_target_pct $pae_target options $rated pick [pick $rated] band [expr {$band ne ""}]
 }
 
 # the option with the greatest figure, the first of equal ones
@@ -597,10 +728,11 @@ proc viocomb::explore::reason {option pick} {
             switch $field {
                 psat_dbm { lappend texts [format "psat_dbm %.2f dB short of Psat and margin" $past] }
                 gain_db { lappend texts [format "gain_db %.2f dB short" $past] }
-                pae_pct { lappend texts [format "pae_pct %.1f points short" $past] }
+                pae_pct { lappend texts [format "pae_pct %.1f points short of PAE and margin" $past] }
                 odd_phase { lappend texts [format "odd_phase %.2f deg over" $past] }
                 odd_amplitude { lappend texts [format "odd_amplitude %.2f dB over" $past] }
                 driver { lappend texts "driver of [dict get $option driver] cells short of the output stage's drive" }
+                drive - corner { lappend texts [lindex $miss 2] }
             }
         }
         return "fails [join $texts {, }]"

@@ -6,9 +6,9 @@ namespace eval viocomb::prover {
     namespace export corner header predictions written read_figures run_deck run_command compare prove
     # prediction, its label and unit, the bench and figure it is held to, the comparison and its tolerance
     variable comparisons {
-        psat      Psat                dBm power     psat_dbm      psat_within      {1.5 dB}
+        psat      Psat                dBm power     psat_dbm      psat_within      {1 dB}
         gain      {small-signal gain} dB  sp        s21_centre_db gain_within      {1.5 dB}
-        pae       {peak PAE}          %   power     pae_peak_pct  pae_within       {30 %}
+        pae       {peak PAE}          %   power     pae_peak_pct  pae_within       {15 %}
         iq        {quiescent current} mA  dc        iq_ma         iq_within        {15 %}
         resonance {output resonance}  GHz resonance f_res_ghz     resonance_within {10 %}
     }
@@ -59,12 +59,18 @@ proc viocomb::prover::header {models corner} {
     join $lines \n
 }
 
-# the tool's figure for each comparison: the explorer's pick at the rating
-# corner and the writer's tank resonance, in the units of the benches
-proc viocomb::prover::predictions {rating sizes} {
-    set option [lindex [dict get $rating options] [dict get $rating pick]]
-    dict create psat [dict get $option po_dbm] gain [dict get $option gain_db] \
-        pae [dict get $option pae_pct] iq [dict get $option iq_ma] \
+# the tool's figure for each comparison at a corner: the option's rating on its shared load there
+# and the writer's tank resonance, in the units of the benches
+proc viocomb::prover::predictions {option corner sizes} {
+    if {![dict exists $option corners $corner]} {
+        error "the option has no rating at $corner"
+    }
+    if {![dict exists $option iq $corner]} {
+        error "the option has no quiescent current at $corner"
+    }
+    set found [dict get $option corners $corner]
+    dict create psat [dict get $found psat_dbm] gain [dict get $found gain_db] \
+        pae [dict get $found pae_pct] iq [dict get $option iq $corner] \
         resonance [expr {[dict get [dict get $sizes figures] f_res]*1e-9}]
 }
 

@@ -267,7 +267,7 @@ proc viocomb::writer::sizes {rating} {
 
     # output: the load that the combiner's root must present for every cell to see Zopt, its
     # parallel form's inductance drawn with the bypass in series, and the high-pass section to the load
-    set zopt [tree_load [dict get $cell zopt_ohm] $count $f]
+    set zopt [tree_load [dict get $option zload_ohm] $count $f]
     lassign [viocomb::equations::parallel $zopt $f] ra lp
     set lsh [expr {$lp*(1 + 1/$viocomb::writer::bypass_ratio)}]
     set shunt [spiral LSH $lsh $f]

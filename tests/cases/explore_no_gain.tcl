@@ -4,3 +4,4 @@ psat_dbm 13
 pae_pct  15
 vcc_v    {2.2 2.6}
 load_ohm 50
+pavs_max_dbm 6

@@ -5,3 +5,4 @@ gain_db  10
 pae_pct  15
 vcc_v    {2.2 2.6}
 load_ohm 50
+pavs_max_dbm 6
