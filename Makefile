@@ -90,21 +90,21 @@ driver_power_run = signoff sim signoff/vsat_driver.toml power --corner $(2) $(4)
 	    echo "signoff sim: a row is missed at $(2), see $(1)/$(3).txt"; \
 	cp build/signoff/vsat_driver.sim.power/spec/power/$(2)/run.log $(1)/$(3).log
 
-# the driver's power bench in its long form, 0.25 ps and 80 periods a step, against the short form at slow_low
+# the driver's power bench in its long form, 0.25 ps and 80 periods at every step, against the short form at slow_low
 driver-power-long: netlist
 	@mkdir -p build/driver_power_long
-	sed 's/ tstep=0.5p periods=40 / tstep=0.25p periods=80 /' benches/vsat_driver/power.sp > build/driver_power_long/power.sp
-	grep -q ' tstep=0.25p periods=80 ' build/driver_power_long/power.sp
+	sed 's/ tstep=0.5p periods=20 / tstep=0.25p periods=80 /; s/ held=3 hold=20 / held=3 hold=0 /' benches/vsat_driver/power.sp > build/driver_power_long/power.sp
+	grep -q ' tstep=0.25p periods=80 .* held=3 hold=0 ' build/driver_power_long/power.sp
 	$(call driver_power_run,build/driver_power_long,slow_low,short)
 	$(call driver_power_run,build/driver_power_long,slow_low,long,-D power_deck=build/driver_power_long/power.sp)
 	tclsh benches/vsat_driver/power_compare.tcl build/driver_power_long/short.log build/driver_power_long/long.log
 
-# the top three steps held 480 periods more (16.1 ns, three thermal time constants) against the short form,
-# at slow_low and fast_high
+# the top three steps held 500 periods more (520 in all, 17.5 ns, over three thermal time constants)
+# against the short form, at slow_low and fast_high
 driver-power-hold: netlist
 	@mkdir -p build/driver_power_hold
-	sed 's/ held=3 hold=0 / held=3 hold=480 /' benches/vsat_driver/power.sp > build/driver_power_hold/power.sp
-	grep -q ' held=3 hold=480 ' build/driver_power_hold/power.sp
+	sed 's/ held=3 hold=20 / held=3 hold=500 /' benches/vsat_driver/power.sp > build/driver_power_hold/power.sp
+	grep -q ' held=3 hold=500 ' build/driver_power_hold/power.sp
 	@status=0; for corner in slow_low fast_high; do \
 	    $(call driver_power_run,build/driver_power_hold,$$corner,short_$$corner); \
 	    $(call driver_power_run,build/driver_power_hold,$$corner,hold_$$corner,-D power_deck=build/driver_power_hold/power.sp); \

@@ -148,7 +148,8 @@ tcltest::test power-driver-vce-order {the greatest Vce and Vcb over the four cel
 # ---- settling ----
 
 # a rise per five periods that moves the last five periods of the first step against the five
-# before by the given share: means 1 + 7.5 r and 1 + 6.5 r at 40 periods a step; later steps move less
+# before by the given share: means 1 + 7.5 r and 1 + 6.5 r at 40 periods a step and none held
+# longer; later steps move less
 proc power_test::ramp {share} {
     expr {$share/(1 - 6.5*$share)}
 }
@@ -159,15 +160,15 @@ proc power_test::settled {run} {
 }
 
 tcltest::test power-driver-settle-current {a supply current that moves 0.99 % over five periods is settled, 1.01 % is not} -body {power_test::local {
-    set under [run current_under [list [dut current_under [list ramp_i [ramp 0.0099]]]] {steps 2}]
-    set past [run current_past [list [dut current_past [list ramp_i [ramp 0.0101]]]] {steps 2}]
+    set under [run current_under [list [dut current_under [list ramp_i [ramp 0.0099]]]] {steps 2 periods 40 hold 0}]
+    set past [run current_past [list [dut current_past [list ramp_i [ramp 0.0101]]]] {steps 2 periods 40 hold 0}]
     regexp -line {^step 0 has not settled: the supply current moved (\S+) % over five periods$} [dict get $past log] -> moved
     list [settled $under] [settled $past] [near $moved 1.01 0.002]
 }} -result {{1 0} {0 1} 1}
 
 tcltest::test power-driver-settle-pout {an output that moves 0.0495 dB over five periods is settled, 0.0505 dB is not} -body {power_test::local {
-    set under [run pout_under [list [dut pout_under [list ramp_v [ramp [expr {10**(0.0495/20) - 1}]]]]] {steps 2}]
-    set past [run pout_past [list [dut pout_past [list ramp_v [ramp [expr {10**(0.0505/20) - 1}]]]]] {steps 2}]
+    set under [run pout_under [list [dut pout_under [list ramp_v [ramp [expr {10**(0.0495/20) - 1}]]]]] {steps 2 periods 40 hold 0}]
+    set past [run pout_past [list [dut pout_past [list ramp_v [ramp [expr {10**(0.0505/20) - 1}]]]]] {steps 2 periods 40 hold 0}]
     list [settled $under] [settled $past]
 }} -result {{1 0} {0 1}}
 

@@ -3,7 +3,6 @@ package require viocomb::prover
 
 namespace eval prover_test {
     variable cases [file join $::root tests cases]
-    variable power [file join $::root benches vsat_driver power.sp]
     variable benches {
         sp        {deck benches/vsat_driver/sp.sp}
         dc        {deck benches/vsat_driver/dc.sp}
@@ -14,8 +13,6 @@ namespace eval prover_test {
     variable predictions {psat 16.30 gain 13.34 pae 26.39 iq 35.91 resonance 35.39}
 }
 
-tcltest::testConstraint powerBench [file exists $prover_test::power]
-tcltest::testConstraint noPowerBench [expr {![file exists $prover_test::power]}]
 
 # a test body in a scope of its own, so that the globals of tests/all.tcl stay as they are
 proc prover_test::local {script} {
@@ -51,16 +48,16 @@ proc prover_test::prove {name netlists {benches {}} {f_ghz 29.75}} {
 
 # ---- the comparisons at their tolerances ----
 
-tcltest::test prover-psat-limit {Psat within 1.5 dB of the power bench passes, just past it fails, both signs} -body {prover_test::local {
-    lmap predicted {16.49 16.51 13.51 13.49} { viocomb::prover::compare psat $predicted 15.0 }
+tcltest::test prover-psat-limit {Psat within 1 dB of the power bench passes, just past it fails, both signs} -body {prover_test::local {
+    lmap predicted {16.34 16.36 14.36 14.34} { viocomb::prover::compare psat $predicted 15.35 }
 }} -result {1 0 1 0}
 
 tcltest::test prover-gain-limit {gain within 1.5 dB of S21 passes, just past it fails, both signs} -body {prover_test::local {
     lmap predicted {13.66 13.68 10.68 10.66} { viocomb::prover::compare gain $predicted 12.17 }
 }} -result {1 0 1 0}
 
-tcltest::test prover-pae-limit {peak PAE within 30 % of the power bench passes, just past it fails, both signs} -body {prover_test::local {
-    lmap predicted {25.9 26.1 14.1 13.9} { viocomb::prover::compare pae $predicted 20.0 }
+tcltest::test prover-pae-limit {peak PAE within 15 % of the power bench passes, just past it fails, both signs} -body {prover_test::local {
+    lmap predicted {22.95 23.05 17.05 16.95} { viocomb::prover::compare pae $predicted 20.0 }
 }} -result {1 0 1 0}
 
 tcltest::test prover-iq-limit {Iq within 15 % of the dc bench passes, just past it fails, both signs} -body {prover_test::local {
@@ -167,21 +164,17 @@ proc prover_test::run {} {
     puts $output
     set results {}
     foreach label {Psat {small-signal gain} {peak PAE} {quiescent current} {output resonance}} {
-        if {[regexp -line "^$label  .*  (\\S+)\$" $output -> result]} {
-            lappend results $result
-        } else {
+        set found [regexp -all -inline -line "^$label  .*  (\\S+)\$" $output]
+        if {[llength $found] == 0} {
             lappend results none
+        }
+        foreach {line result} $found {
+            lappend results $result
         }
     }
     list $status $results $output
 }
 
-tcltest::test prover-vsat {viocomb prove on the committed driver fails for the missing power bench, and the gain, Iq and resonance compare within} -constraints noPowerBench -body {prover_test::local {
-    lassign [prover_test::run] status results output
-    list $status $results [regexp -all -line {^(Psat|peak PAE): the power bench is missing \(benches/vsat_driver/power\.sp\)$} $output] \
-        [regexp -line {^viocomb: 2 of 5 predictions not proved$} $output]
-}} -result {1 {failed within failed within within} 2 1}
-
-tcltest::test prover-vsat-power {viocomb prove on the committed driver with its power bench: every prediction within} -constraints powerBench -body {prover_test::local {
+tcltest::test prover-vsat-power {viocomb prove on the committed driver at slow_low, slow_high and typical: every prediction within} -body {prover_test::local {
     lrange [prover_test::run] 0 1
-}} -result {0 {within within within within within}}
+}} -result {0 {within within within within within within within within within within within within within within within}}

@@ -1,12 +1,13 @@
 vsat_driver power sweep at 29.75 GHz
 * available input power from -20 to +6 dBm in 2 dB steps into RFIN from 50 ohm, 50 ohm at RFOUT;
 * VCC and IREF are ideal bench sources, the source and the load ideal bench elements
-* short form, 0.5 ps and 40 periods a step; make driver-power-long runs 0.25 ps and 80 periods, and
-* make driver-power-hold holds the top three steps (held) for 480 more periods each (hold)
-.param f0=29.75e9 tstep=0.5p periods=40 pstart=-20 pstep=2 steps=14 held=3 hold=0 rload=50 irefdc=100u
-.param s0={steps - held}
+* short form, 0.5 ps, 20 periods a step and 20 more at each of the top three steps (held, hold);
+* make driver-power-long runs 0.25 ps and 80 periods at every step, and make driver-power-hold
+* holds the top three steps for 500 more periods each
+.param f0=29.75e9 tstep=0.5p periods=20 pstart=-20 pstep=2 steps=14 held=3 hold=20 rload=50 irefdc=100u
+.param s0={max(steps - held, 0)}
 .csparam f0={f0} tstep={tstep} periods={periods} pstart={pstart} pstep={pstep} steps={steps}
-.csparam held={held} hold={hold} rload={rload} irefdc={irefdc}
+.csparam held={held} hold={hold} s0={s0} rload={rload} irefdc={irefdc}
 vcc vcc 0 {vdd}
 iiref 0 iref {irefdc}
 bsource source 0 v = sqrt(8*rload*1e-3*pwr(10, (pstart + pstep*(time*f0 < s0*periods ?
@@ -25,7 +26,7 @@ let cas_q_v = v(xdut.cas)
 echo iq_ma = $&iq_ma
 set qplot = $curplot
 
-let tstop = (steps*periods + held*hold)/f0
+let tstop = (steps*periods + (steps - s0)*hold)/f0
 tran $&tstep $&tstop 0 $&tstep
 linearize v(rfout) i(vcc) v(iref) v(vcc) v(xdut.bias) v(xdut.cas) v(xdut.x1.mid) v(xdut.x2.mid) v(xdut.x3.mid) v(xdut.x4.mid) v(xdut.out_1) v(xdut.out_2) v(xdut.out_3) v(xdut.out_4) v(xdut.x1.cb) v(xdut.x2.cb) v(xdut.x3.cb) v(xdut.x4.cb)
 set tplot = $curplot
@@ -59,7 +60,7 @@ set f5 = $&f5
 set nfreqs=31
 set fourgridsize=1280
 * settled: the fundamental within 0.05 dB and the supply current within 1 % of the five periods before;
-* the thermal tail of npn13G2 (5.4 ns, 161 periods) moves them by up to 0.017 dB and 0.35 % at the top step
+* the thermal tail of npn13G2 (5.4 ns, 161 periods) moves them by up to 0.017 dB and 0.35 % at the top steps
 let settle_db = 0.05
 let settle_pct = 1
 let calls = 0
@@ -68,7 +69,7 @@ let drift_db_max = 0
 let drift_pct_max = 0
 let step = 0
 while step < steps
-  let held_before = step - steps + held + 1
+  let held_before = step - s0 + 1
   if held_before < 0
     let held_before = 0
   end

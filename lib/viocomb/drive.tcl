@@ -73,14 +73,13 @@ proc viocomb::drive::tables {drive corner} {
 # linear, its gain and current those of the first step; above the last the drive is not in the data
 proc viocomb::drive::at {sweep entry pavs} {
     lassign $sweep start stop step count
-    set pavs [viocomb::equations::number drive $pavs]
     if {$pavs > $stop + 1e-9} {
         error [format "drive %.2f dBm a cell lies above the data's %g dBm" $pavs $stop]
     }
     set po [dict get $entry po_dbm]
     set icc [dict get $entry icc_ma]
     if {$pavs <= $start} {
-        return [dict create po_w [viocomb::equations::watts [expr {[lindex $po 0] + $pavs - $start}]] \
+        return [dict create po_w [expr {1e-3*10**(([lindex $po 0] + $pavs - $start)/10.0)}] \
             icc_a [expr {1e-3*[lindex $icc 0]}]]
     }
     set position [expr {($pavs - $start)/$step}]
@@ -88,7 +87,7 @@ proc viocomb::drive::at {sweep entry pavs} {
     set share [expr {$position - $k}]
     set po_dbm [expr {[lindex $po $k] + $share*([lindex $po $k+1] - [lindex $po $k])}]
     set icc_ma [expr {[lindex $icc $k] + $share*([lindex $icc $k+1] - [lindex $icc $k])}]
-    dict create po_w [viocomb::equations::watts $po_dbm] icc_a [expr {1e-3*$icc_ma}]
+    dict create po_w [expr {1e-3*10**($po_dbm/10.0)}] icc_a [expr {1e-3*$icc_ma}]
 }
 
 # the block's available input powers: from the start in whole steps, and the top itself
@@ -116,18 +115,18 @@ proc viocomb::drive::block {sweep stages eta_out vcc fixed_a points} {
     set pae_peak {}
     set gain {}
     foreach pavs_dbm $points {
-        set drive [viocomb::equations::watts $pavs_dbm]
+        set pavs_w [expr {1e-3*10**($pavs_dbm/10.0)}]
+        set drive $pavs_w
         set idc $fixed_a
         foreach stage $stages {
             set count [dict get $stage count]
-            set cell [at $sweep [dict get $stage entry] \
-                [viocomb::equations::dbm [expr {$drive*[dict get $stage eta]/$count}]]]
+            set cell [at $sweep [dict get $stage entry] [expr {10*log10($drive*[dict get $stage eta]/$count/1e-3)}]]
             set drive [expr {$count*[dict get $cell po_w]}]
             set idc [expr {$idc + $count*[dict get $cell icc_a]}]
         }
         set pout [expr {$drive*$eta_out}]
-        set pae [expr {100*($pout - [viocomb::equations::watts $pavs_dbm])/($vcc*$idc)}]
-        set pout_dbm [viocomb::equations::dbm $pout]
+        set pae [expr {100*($pout - $pavs_w)/($vcc*$idc)}]
+        set pout_dbm [expr {10*log10($pout/1e-3)}]
         if {$gain eq ""} {
             set gain [expr {$pout_dbm - $pavs_dbm}]
         }

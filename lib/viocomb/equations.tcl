@@ -217,7 +217,8 @@ proc viocomb::equations::spiral_for {l f} {
         set fits 0
         set d [expr {$l < [lindex $range 0] ? $lo : $hi}]
     } else {
-        for {set step 0} {$step < 60} {incr step} {
+        # to 0.1 nm of diameter, far below the drawing grid
+        while {$hi - $lo > 1e-10} {
             set d [expr {($lo + $hi)/2}]
             set model [viocomb::passives::spiral w $w s $s d $d nr_r $nr_r f $f]
             if {[dict get [viocomb::passives::figures $model $f] leff] < $l} {

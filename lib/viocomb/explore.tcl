@@ -232,6 +232,16 @@ proc viocomb::explore::match_inductance {from to f} {
     expr {$high/(2*$pi*$f*sqrt($ratio - 1))}
 }
 
+# a network or side already sized for the same arguments in this rating
+proc viocomb::explore::memo {name args} {
+    variable memos
+    set key [list $name {*}$args]
+    if {![info exists memos] || ![dict exists $memos $key]} {
+        dict set memos $key [$name {*}$args]
+    }
+    dict get $memos $key
+}
+
 # output side of Q cells: the shunt spiral resonates Cout in parallel form
 proc viocomb::explore::output_side {cell count f} {
     set zopt [dict get [viocomb::equations::scale $cell $count] zopt_ohm]
@@ -482,14 +492,14 @@ proc viocomb::explore::option {cell count gain combining requirement tech f tabl
     foreach key $grid {
         set zcell [cell_load $key $f]
         set loaded [dict replace $cell zopt_ohm $zcell]
-        set out [output_side $loaded $count $f]
+        set out [memo output_side $loaded $count $f]
         set combiner_eta [line_efficiency $combiner [lindex $zcell 0]]
-        set output [network $out [dict create load $load] $combiner_eta $f]
+        set output [memo network $out [dict create load $load] $combiner_eta $f]
         set eta_isn 1.0
         set isn_spirals {}
         if {$gain eq "cascade"} {
             set lines [expr {[line_efficiency $driver_combiner [lindex $zcell 0]]*[line_efficiency $splitter $rin]}]
-            set isn [network [output_side $loaded $driver $f] $into $lines $f]
+            set isn [memo network [memo output_side $loaded $driver $f] $into $lines $f]
             set eta_isn [dict get $isn eta]
             set isn_spirals [dict get $isn spirals]
         }
@@ -571,6 +581,8 @@ proc viocomb::explore::rate {requirement tech supplies limits {band {}}} {
     variable counts
     variable gains
     variable combinings
+    variable memos
+    set memos [dict create]
     set requirement [viocomb::equations::check_requirement $requirement]
 
     set held {}
