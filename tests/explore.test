@@ -130,11 +130,14 @@ proc explore_test::dbm {watts} {
 
 # branch lengths at the 47.32 um pitch with the 20 um stub: tree levels of
 # 20 + 23.66 and 20 + 47.32 um, star branches of 20 + 23.66 and 20 + 70.98 um
-proc explore_test::networks {count tree} {
+proc explore_test::networks {count tree {zcell {}} {q_shared {}}} {
     variable zopt
     variable zin
     variable q_out
     variable q_in
+    if {$zcell eq ""} {
+        set zcell $zopt
+    }
     set r_inner [lindex [hand_line 43.66e-6] 0]
     if {$count == 2} {
         set path $r_inner
@@ -143,14 +146,15 @@ proc explore_test::networks {count tree} {
     } else {
         set path [expr {($r_inner + [lindex [hand_line 90.98e-6] 0])/2}]
     }
-    lassign [parallel $zopt $count] ra xa
+    lassign [parallel $zcell $count] ra xa
     lassign [parallel $zin $count] rp xp
-    set q [dict get $q_out $count]
+    set q [expr {$q_shared eq "" ? [dict get $q_out $count] : $q_shared}]
     set qi [dict get $q_in $count]
+    set rcell [lindex $zcell 0]
     dict create ra $ra rp $rp \
-        out [expr {[shunt $ra $xa $q]*[match $ra 50 $q]/(1 + $path/60.7)}] \
+        out [expr {[shunt $ra $xa $q]*[match $ra 50 $q]/(1 + $path/$rcell)}] \
         in [expr {[shunt $rp $xp $qi]*[match $rp 50 $qi]/(1 + $path/24.57)}] \
-        out_shunt [shunt $ra $xa $q] in_shunt [shunt $rp $xp $qi] q $q lines_out [expr {1/(1 + $path/60.7)}] \
+        out_shunt [shunt $ra $xa $q] in_shunt [shunt $rp $xp $qi] q $q lines_out [expr {1/(1 + $path/$rcell)}] \
         lines_in [expr {1/(1 + $path/24.57)}]
 }
 
@@ -166,22 +170,46 @@ proc explore_test::local {script} {
 
 set explore_vsat [explore_test::rating $explore_test::vsat]
 
-tcltest::test explore-hand-cascode-tree {four cascode cells on a tree: Psat, gain, peak PAE, line loss and Iq against the hand calculation} -body {explore_test::local {
+# a cell at the drive it gets, read from the drive table by hand: the two steps about it,
+# Po linear in dB and Icc in mA between them
+proc explore_test::hand_cell {corner load pavs} {
+    variable tech
+    set entry [dict get $tech drive $corner $load]
+    lassign [dict get $tech drive sweep_dbm] start stop step
+    set k [expr {int(floor(($pavs - $start)/$step))}]
+    set share [expr {($pavs - ($start + $k*$step))/$step}]
+    set po [expr {[lindex [dict get $entry po_dbm] $k] + $share*([lindex [dict get $entry po_dbm] $k+1] - [lindex [dict get $entry po_dbm] $k])}]
+    set icc [expr {[lindex [dict get $entry icc_ma] $k] + $share*([lindex [dict get $entry icc_ma] $k+1] - [lindex [dict get $entry icc_ma] $k])}]
+    list $po $icc
+}
+
+# rload in parallel with lload, in series form
+proc explore_test::hand_zcell {load} {
+    variable w
+    lassign $load r l
+    set x [expr {$w*$l*1e-12}]
+    set d [expr {$r*$r + $x*$x}]
+    list [expr {$r*$x*$x/$d}] [expr {$r*$r*$x/$d}]
+}
+
+tcltest::test explore-hand-cascode-tree {four cascode cells on a tree at slow_low on their shared load: each cell's drive at +6 dBm, its Po and Icc from the drive table, and the block's Psat and peak PAE by hand} -body {explore_test::local {
     set option [explore_test::option $::explore_vsat "4 cascode tree"]
-    set net [explore_test::networks 4 1]
-    # 4 x 11.72 mW through the output network; gain through both networks
-    set po [explore_test::dbm [expr {4*$explore_test::po_cell*[dict get $net out]}]]
-    set gain [expr {$explore_test::gss_db + [explore_test::db [dict get $net in]] + [explore_test::db [dict get $net out]]}]
-    # one block of equation 6.2: eta_o (eta_out - 1/(G eta_in))
-    set pae [expr {100*$explore_test::eta_o*([dict get $net out] - 1/($explore_test::g_peak*[dict get $net in]))}]
-    puts [format "hand, 4 cascode tree: Psat %.3f dBm, gain %.3f dB, peak PAE %.3f %%, combiner lines %.5f; tool %.3f, %.3f, %.3f, %.5f" \
-        $po $gain $pae [dict get $net lines_out] [dict get $option po_dbm] [dict get $option gain_db] \
-        [dict get $option pae_pct] [dict get $option eta_combiner]]
-    # four cells and one chain: 4 x 8.272 + 2.823 mA at slow_low, 4 x 9.247 + 3.033 mA at fast_high
-    list [explore_test::within [dict get $option po_dbm] $po 0.01] \
-        [explore_test::within [dict get $option gain_db] $gain 0.01] \
-        [explore_test::within [dict get $option pae_pct] $pae 0.05] \
-        [explore_test::near [dict get $option eta_combiner] [dict get $net lines_out] 1e-4] \
+    set load [dict get $option load]
+    set net [explore_test::networks 4 1 [explore_test::hand_zcell $load] [dict get $option spiral q]]
+    # +6 dBm at RFIN, through the input network and split four ways
+    set pavs [expr {6 + [db [dict get $net in]] - 10*log10(4)}]
+    lassign [explore_test::hand_cell slow_low $load $pavs] po icc
+    set pout [expr {4*1e-3*10**($po/10.0)*[dict get $net out]}]
+    # four cells and one chain at 2.2 V
+    set pdc [expr {2.2*(4*$icc + 2.82266)*1e-3}]
+    set pae [expr {100*($pout - 1e-3*10**0.6)/$pdc}]
+    set found [dict get $option corners slow_low]
+    puts [format "hand, 4 cascode tree at slow_low, load %s: drive %.3f dBm a cell, Po %.3f dBm, Icc %.3f mA, Psat %.3f dBm, PAE %.3f %%; tool %.3f dBm, %.3f %%" \
+        $load $pavs $po $icc [dbm $pout] $pae [dict get $found psat_dbm] [dict get $found pae_pct]]
+    list [explore_test::within [dict get $found psat_dbm] [dbm $pout] 0.01] \
+        [explore_test::within [dict get $found pae_pct] $pae 0.05] \
+        [explore_test::near [dict get $option eta_out] [dict get $net out] 1e-4] \
+        [explore_test::near [dict get $option eta_in] [dict get $net in] 1e-4] \
         [explore_test::within [dict get $option iq_ma] 35.911 0.01] \
         [explore_test::within [dict get $option iq_max_ma] 40.021 0.01] [dict get $option iq_corner] \
         [dict get $option driver] [dict get $option phase_deg] [dict get $option amplitude_db]

@@ -356,11 +356,12 @@ proc viocomb::explore::cell_load {load f} {
     list [real $z] [imag $z]
 }
 
-# drive tables of every corner at f_ghz: the technology data's at its own frequency, or the band
-# data's, each load and figure linear in frequency between the two characterised neighbours
-# (their grids hold the same loads in the same order, lload scaled with the frequency)
+# drive tables of every corner at f_ghz: the technology data's, with all six corners, at its own
+# frequency; elsewhere the band data's, each load and figure linear in frequency between the two
+# characterised neighbours (their grids hold the same loads in the same order, lload scaled with
+# the frequency)
 proc viocomb::explore::drive_tables {tech band f_ghz} {
-    if {$band eq ""} {
+    if {$band eq "" || abs($f_ghz - [dict get $tech frequency_ghz]) < 1e-9} {
         if {![dict exists $tech drive]} {
             error "technology data: no drive tables"
         }
