@@ -155,13 +155,14 @@ pending:
 	@echo "open items (signoff/pending):"
 	@grep -v '^#' signoff/pending
 
-# every step runs, the open items are printed, and any failure fails the target
+# every step runs and prints its time, the open items are printed, and any failure fails the target
 test:
 	@status=0; \
-	$(MAKE) --no-print-directory tcltest || status=1; \
-	$(MAKE) --no-print-directory vias || status=1; \
-	$(MAKE) --no-print-directory signoff-cells || status=1; \
-	$(MAKE) --no-print-directory signoff-driver || status=1; \
+	for step in tcltest vias signoff-cells signoff-driver; do \
+	    start=$$(date +%s); \
+	    $(MAKE) --no-print-directory $$step || status=1; \
+	    echo "step $$step: $$(( $$(date +%s) - start )) s"; \
+	done; \
 	$(MAKE) --no-print-directory pending; \
 	exit $$status
 

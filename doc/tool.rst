@@ -43,6 +43,10 @@ A requirement is a Tcl dict of field value pairs in a file, one field a line, an
      - load resistance
      - 1 to 1000 ohm
      - 50
+   * - pavs_max_dbm
+     - available input power at the top of the power sweep, which the explorer rates each option up to
+     - -20 to 30 dBm
+     - 6, from the specification's psat row
 
 A requirement that is garbled, misses a field, holds an unknown field or has a value out of range stops the tool. So does one that no cell count can meet: more Psat than eight cells give at the worst corner after the output network, more gain than the cell's small-signal gain at that corner, or more PAE than the cell's peak PAE there. The message names the field and the reason (for example ``requirement field psat_dbm: 20 dBm is more than 8 cells give at slow_low, 19.13 dBm``), it goes to the standard error, the exit status is 1 and nothing else is printed or written.
 

@@ -488,6 +488,10 @@ foreach {explore_name explore_edit explore_message} {
     band-off       {band_ghz {35 36}}   {requirement field band_ghz: 35.0 to 36.0 GHz does not hold the technology data's 29.75 GHz}
     supply         {vcc_v {2.0 2.6}}    {requirement field vcc_v: 2.0 to 2.6 V lies outside the characterised 2.2 to 2.6 V}
     load           {load_ohm 0}         {requirement field load_ohm: value: 0.0 is below 1}
+    drive-missing  {pavs_max_dbm -}     {requirement field pavs_max_dbm: missing}
+    drive-garbled  {pavs_max_dbm +6dBm} {requirement field pavs_max_dbm: value: not a number: '+6dBm'}
+    drive-low      {pavs_max_dbm -20.1} {requirement field pavs_max_dbm: value: -20.1 is below -20}
+    drive-high     {pavs_max_dbm 30.1}  {requirement field pavs_max_dbm: value: 30.1 is above 30}
 } {
     tcltest::test explore-requirement-$explore_name "a requirement with $explore_edit stops the rating with the field named" -body {explore_test::local {
         explore_test::rating $explore_test::vsat {*}$::explore_edit
