@@ -163,7 +163,7 @@ Explorer
      - tree, star
      - the splitter in front of a stage and the combiner behind it, a binary tree of equal branches or a star
 
-Every option is rated at the corner of least single-cell Po (slow_low for the committed data) and at the band centre. The requirement is read and checked as for ``viocomb equations`` (section Requirement). The balance rows (odd_phase, odd_amplitude) and the stretch rows iq and area are read from ``signoff/vsat_driver.limits.toml``, and the VCC of each corner from ``signoff/cells.toml``.
+Every option is rated at the drive that its cells receive, at every corner of the technology data's drive tables, on one load shared by all corners, and at the band centre (section Rating at the drive). The networks and the cell's input, its Cout and its quiescent current come from the corner of least single-cell Po (slow_low for the committed data). The requirement is read and checked as for ``viocomb equations`` (section Requirement). The balance rows (odd_phase, odd_amplitude) and the stretch rows iq and area are read from ``signoff/vsat_driver.limits.toml``, and the VCC of each corner from ``signoff/cells.toml``.
 
 Layout of the branches
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -205,12 +205,8 @@ Z = R + jX is the series impedance of a branch of length l under the line model 
      - eta_in = eta_Lsh(Rp, Lin) eta_match(Rp, R_load) eta_SL, with Rp and Lin = 1/(w Im(1/Zin)) the parallel form of Zin of the first stage's cells, and a shunt spiral that resonates their input capacitance
    * - inter-stage network
      - eta_ISN = eta_Lsh(RA_M, L_M) eta_Lsh(Rp_N, Lin_N) eta_match(RA_M, Rp_N) eta_CL(M) eta_SL(N), the match at the driver's shunt spiral's Q
-   * - Psat
-     - N Po,cell eta_out, the output stage at its Psat
-   * - small-signal gain
-     - eta_in Gss eta_out for the cascode, eta_in Gss eta_ISN Gss eta_out for the cascade
-   * - peak PAE
-     - equation 6.2 (``pae_cascade``), which is equation 2.8 with the networks: eta_o (eta_out - 1/(G_pk eta_in)) for one stage, blocks {G_pk, eta_D, eta_ISN} and {G_pk, eta_o, eta_out} behind eta_in for two
+   * - Psat, small-signal gain, peak PAE
+     - section Rating at the drive: the greatest block output and (Pout - Pavs)/PDC over the sweep, and the first step's gain, each the least over the corners
    * - quiescent current
      - (N + M) Ic,q + (ceil(N/4) + ceil(M/4)) Ichain, from ``ic_quiescent_ma`` of the cell and ``bias_chain <corner> ichain_ma``. One chain feeds up to four cells, and its VCC current holds their base currents.
    * - area
@@ -220,7 +216,32 @@ Z = R + jX is the series impedance of a branch of length l under the line model 
 
 Every spiral is the one-turn spiral of the equations' class: the output shunt spiral, the input shunt spiral, the shunt spiral of a high-pass L section at the high-resistance side of each match, L = R_high/(w sqrt(ITR - 1)), and in a cascade the driver's shunt spiral and the output stage's input spiral. A spiral outside the one-turn range stands at its nearer end, and the table marks it.
 
-The technology data holds the cell at Psat and its peak PAE, not the gain at the peak. Each stage is taken at the cell's peak PAE with the output efficiency at Psat, eta_o = ``eff_pct``, and the gain that gives the peak PAE with it, G_pk = 1/(1 - PAE_pk/eta_o). At slow_low this is 34.87 % and 8.89 dB, against 4.70 dB at Psat and 14.48 dB small-signal. A cell whose peak PAE is not below its output efficiency at Psat stops the rating, naming the corner. The driver of a cascade needs only N Po,cell/(G_pk eta_ISN) at the output stage's Psat, less than its cells give, and would draw almost nothing in equation 6.2. It draws its quiescent current all the same, so its DC power is the greater of that output over eta_o and M Ic,q VCC at the rating corner, and eta_D is its output over that power. The small-signal gain uses Gss.
+Rating at the drive
+~~~~~~~~~~~~~~~~~~~
+
+The technology data hold, for one cell at every corner and every load of the load-pull grid, its output power, its input power and its supply current at every available drive from -20 to +12 dBm in 2 dB (``drive``; Characterisation, section Drive tables). ``lib/viocomb/drive.tcl`` (``package require viocomb::drive``) reads them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Equation
+   * - the block's sweep
+     - Pavs from -20 dBm in 2 dB steps up to the requirement's pavs_max_dbm, which is the last point whether or not it lies on a step
+   * - a cell's drive
+     - the first stage's cells each get Pavs eta_in/M (or /N for a cascode); the output stage of a cascade gets the driver stage's output M Po,drv eta_ISN/N
+   * - a cell at its drive
+     - Po linear in dB and Icc linear in mA between the two steps about the drive; below -20 dBm the cell is linear (Po = Po(-20) + drive + 20, Icc = Icc(-20)); above +12 dBm the option fails with the drive named
+   * - the block at one Pavs
+     - Pout = N Po,cell eta_out; PDC = VCC (M Icc,drv + N Icc,cell + chains Ichain), VCC and Ichain of the corner; PAE = (Pout - Pavs)/PDC
+   * - Psat, peak PAE, small-signal gain at a corner
+     - the greatest Pout and PAE over the sweep, and Pout/Pavs at its first point
+   * - the shared load
+     - for every grid load, eta_out and eta_ISN are sized for that load (its series form rload || j w lload is the cell's Zopt in the equations above), and each corner is rated on it. The margins are Psat less psat_dbm less 1 dB, and 10 log10(PAE/(1.15 pae_pct)), each the least over the corners. The load with the largest least margin is the option's, the first of equal ones.
+   * - the option's figures
+     - Psat, gain and peak PAE on its load, each the least over the corners; the table prints the corner where each binds
+
+The margins are the prover's tolerances (section Prover): a picked option keeps 1 dB of Psat and 15 % of peak PAE over the requirement, so that a rating as far off as the prover allows still meets it. An option whose drive lies above the data, or whose data lack slow_low or slow_high (where Psat and peak PAE bind), fails with the reason and the tool goes on with the others. The technology data at its own frequency hold all six corners; at any other band centre the band data's tables are used, linear in frequency between the two characterised neighbours, at the corners that both hold.
 
 The tree's paths are equal, so its spread is zero. The star's outer branches are longer, so its spread is not. A star is rated as drawn, without equalising meanders.
 

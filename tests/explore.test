@@ -72,17 +72,22 @@ proc explore_test::fields {option} {
 # the slow_low cell of the technology data, and the Q of the model's one-turn
 # spirals at the sizes the explorer asks for (the spiral model has its own tests)
 namespace eval explore_test {
-    variable po_cell [expr {1e-3*10**(10.69/10)}]
+    variable po_cell [expr {1e-3*10**(10.52/10)}]
     variable pin_cell [expr {1e-3*10**(5.991/10)}]
-    variable gss_db 14.48
-    variable eta_o 0.3487
-    # peak PAE 30.37 % at the output efficiency of Psat: 1/(1 - 30.37/34.87)
-    variable g_peak [expr {1/(1 - 30.37/34.87)}]
-    variable zopt {60.7 56.02}
-    variable zin {24.57 -20.94}
-    variable cout 34.64e-15
-    variable q_out {2 21.6346 4 20.7555}
-    variable q_in {2 19.9006 4 18.4462}
+    variable zopt {62.03 57.95}
+    variable zin {24.55 -20.93}
+    variable cout 34.62e-15
+    # the model's one-turn spirals for the parallel forms of Zopt/Q and Zin/Q (the spiral model has its own tests)
+    variable q_out [dict create]
+    variable q_in [dict create]
+    foreach count {2 4} {
+        foreach {name z sign} [list q_out $zopt 1 q_in $zin -1] {
+            lassign $z re im
+            set square [expr {($re*$re + $im*$im)/$count/$count}]
+            set l [expr {$square/abs($im/$count)/(2*acos(-1)*29.75e9)}]
+            dict set $name $count [dict get [viocomb::equations::spiral_for $l 29.75e9] q]
+        }
+    }
 }
 
 # TopMetal2 line, 10 um wide, by the expressions of doc/passives.rst:
@@ -162,7 +167,7 @@ proc explore_test::networks {count tree {zcell {}} {q_shared {}}} {
 # files stay as they are, with the hand calculation's constants at hand
 proc explore_test::local {script} {
     set prelude {}
-    foreach name {f w po_cell pin_cell gss_db eta_o g_peak zopt zin cout q_out q_in} {
+    foreach name {f w po_cell pin_cell zopt zin cout q_out q_in} {
         append prelude "variable $name\n"
     }
     apply [list {} $prelude$script ::explore_test]
@@ -216,10 +221,11 @@ tcltest::test explore-hand-cascode-tree {four cascode cells on a tree at slow_lo
 }} -result {ok ok ok ok ok ok fast_high 0 0.0 0.0}
 
 tcltest::test explore-hand-area {area of four cascode cells on a tree: cells, one chain, the branch lines and four spirals by their outer diameters} -body {explore_test::local {
-    # spirals of the model at w 8 um, dout = d + 16 um: output shunt d 70.15 um,
-    # output match (303.0 pH) 116.89 um, input shunt (nearer end) 43.73 um, input match (138.8 pH) 60.70 um
+    # spirals of the model at w 8 um, dout = d + 16 um, on the shared load 146 ohm and 650 pH
+    # (RA 36.50 ohm): output shunt d 70.01 um, output match (439.8 pH) 153.03 um,
+    # input shunt (nearer end) 43.73 um, input match (138.8 pH) 60.70 um
     set spirals 0.0
-    foreach d {70.15 116.89 43.73 60.70} {
+    foreach d {70.01 153.03 43.73 60.70} {
         set spirals [expr {$spirals + ($d + 16)**2}]
     }
     # splitter and combiner: four branches of 43.66 um and two of 67.32 um each, 10 um wide
@@ -276,11 +282,9 @@ tcltest::test explore-spread-spice-past {half the simulated spread fails the com
     explore_test::within [expr {[dict get $option phase_deg]/2}] $phase 0.05
 }} -match glob -result {*expected*}
 
-tcltest::test explore-hand-cascode-star {four cascode cells on a star: line loss, Psat, peak PAE, and the phase and amplitude spread of its outer and inner branches} -body {explore_test::local {
+tcltest::test explore-hand-cascode-star {four cascode cells on a star: the phase and amplitude spread of its outer and inner branches, and its line loss} -body {explore_test::local {
     set option [option $::explore_vsat "4 cascode star"]
-    set net [networks 4 0]
-    set po [dbm [expr {4*$po_cell*[dict get $net out]}]]
-    set pae [expr {100*$eta_o*([dict get $net out] - 1/($g_peak*[dict get $net in]))}]
+    set net [networks 4 0 [explore_test::hand_zcell [dict get $option load]] [dict get $option spiral q]]
 
     # a path: the splitter branch divides into Zin, the combiner branch
     # passes the share of the cell current that Cout and the line's end C leave
@@ -295,67 +299,44 @@ tcltest::test explore-hand-cascode-star {four cascode cells on a star: line loss
     lassign $responses inner outer
     set phase [expr {abs([arg $outer] - [arg $inner])*180/acos(-1)}]
     set amplitude [expr {abs(20*log10([mod $outer]/[mod $inner]))}]
-    puts [format "hand, 4 cascode star: Psat %.3f dBm, peak PAE %.3f %%, spread %.3f deg %.4f dB; tool %.3f, %.3f, %.3f deg %.4f dB" \
-        $po $pae $phase $amplitude [dict get $option po_dbm] [dict get $option pae_pct] \
+    puts [format "hand, 4 cascode star: combiner lines %.5f, spread %.3f deg %.4f dB; tool %.5f, %.3f deg %.4f dB" \
+        [dict get $net lines_out] $phase $amplitude [dict get $option eta_combiner] \
         [dict get $option phase_deg] [dict get $option amplitude_db]]
-    list [within [dict get $option po_dbm] $po 0.01] [within [dict get $option pae_pct] $pae 0.05] \
+    list [near [dict get $option eta_combiner] [dict get $net lines_out] 1e-4] \
         [within [dict get $option phase_deg] $phase 0.05] [within [dict get $option amplitude_db] $amplitude 0.005] \
         [fields $option]
-}} -result {ok ok ok ok {odd_phase odd_amplitude}}
+}} -result {ok ok ok {odd_phase odd_amplitude}}
 
-tcltest::test explore-hand-cascade-tree {two driver cells before four output cells on trees: driver count, Psat, gain and peak PAE against the hand calculation} -body {explore_test::local {
+tcltest::test explore-hand-cascade-tree {two driver cells before four output cells on trees: the driver count and the inter-stage network against the hand calculation} -body {explore_test::local {
     set option [option $::explore_vsat "4 cascade tree"]
-    set out [networks 4 1]
+    set zcell [explore_test::hand_zcell [dict get $option load]]
+    set out [networks 4 1 $zcell [dict get $option spiral q]]
     set drive [networks 2 1]
 
-    # inter-stage: the driver's shunt spiral, the output stage's input
-    # spiral, a match from RA of two cells to Rp of four at the driver's
-    # Q, the driver's combiner and the output stage's splitter
-    set isn [expr {[dict get $drive out_shunt]*[dict get $out in_shunt] \
-        *[match [dict get $drive ra] [dict get $out rp] [dict get $drive q]] \
-        *[dict get $drive lines_out]*[dict get $out lines_in]}]
-    set po [dbm [expr {4*$po_cell*[dict get $out out]}]]
-    set gain [expr {2*$gss_db + [db [dict get $drive in]] + [db $isn] + [db [dict get $out out]]}]
+    # two cells at their best point give more than the 4 x Pin the output stage takes there, one does not
+    set two [expr {2*$po_cell*[dict get $option eta_isn] >= 4*$pin_cell}]
+    puts [format "hand, 4 cascade tree: driver of 2 cells gives %.2f mW through the inter-stage network, the output stage takes %.2f mW; tool inter-stage %.4f" \
+        [expr {2e3*$po_cell*[dict get $option eta_isn]}] [expr {4e3*$pin_cell}] [dict get $option eta_isn]]
+    list [dict get $option driver] $two [within [dict get $option iq_ma] [expr {6*8.272 + 2*2.82266}] 0.01]
+}} -result {2 1 ok}
 
-    # two cells through the network give more than the 4 x 3.97 mW the output stage takes, one does not
-    set two [expr {2*$po_cell*$isn >= 4*$pin_cell}]
-
-    # the driver draws its quiescent 2 x 8.272 mA at 2.2 V, more than its output asks
-    set output [expr {4*$po_cell/$g_peak/$isn}]
-    set eta_driver [expr {$output/max($output/$eta_o, 2*8.272e-3*2.2)}]
-    set total [expr {[dict get $drive in]*$g_peak*$isn*$g_peak*[dict get $out out]}]
-    set sum [expr {1/($eta_o*[dict get $out out]) + 1/($eta_driver*$isn*$g_peak*[dict get $out out])}]
-    set pae [expr {100*(1 - 1/$total)/$sum}]
-    puts [format "hand, 4 cascade tree: inter-stage %.4f, Psat %.3f dBm, gain %.3f dB, driver efficiency %.4f, peak PAE %.3f %%; tool %.4f, %.3f, %.3f, %.4f, %.3f" \
-        $isn $po $gain $eta_driver $pae [dict get $option eta_isn] [dict get $option po_dbm] \
-        [dict get $option gain_db] [dict get $option eta_driver] [dict get $option pae_pct]]
-    list [dict get $option driver] $two [near [dict get $option eta_isn] $isn 1e-3] \
-        [within [dict get $option po_dbm] $po 0.01] [within [dict get $option gain_db] $gain 0.01] \
-        [within [dict get $option pae_pct] $pae 0.05] \
-        [within [dict get $option iq_ma] [expr {6*8.272 + 2*2.82266}] 0.01]
-}} -result {2 1 ok ok ok ok ok}
-
-tcltest::test explore-hand-past {the hand comparisons catch half the power, half the gain and a swapped driver and output stage} -body {explore_test::local {
+tcltest::test explore-hand-past {the hand comparisons catch half the power and half the PAE} -body {explore_test::local {
     set tree [explore_test::option $::explore_vsat "4 cascode tree"]
-    set cascade [explore_test::option $::explore_vsat "4 cascade tree"]
-    set two [explore_test::option $::explore_vsat "2 cascode tree"]
-    # a swapped cascade puts two cells at the output: their Psat, against the four of the hand figure
-    list [explore_test::within [expr {[dict get $tree po_dbm] - 3.01}] [dict get $tree po_dbm] 0.01] \
-        [explore_test::within [expr {[dict get $tree gain_db] - 3.01}] [dict get $tree gain_db] 0.01] \
-        [explore_test::within [dict get $two po_dbm] [dict get $cascade po_dbm] 0.01] \
-        [explore_test::within 26.43 26.39 0.05] [explore_test::within 26.45 26.39 0.05]
-}} -match glob -result {{*expected*} {*expected*} {*expected*} ok {*expected*}}
+    set found [dict get $tree corners slow_low]
+    list [explore_test::within [expr {[dict get $found psat_dbm] - 3.01}] [dict get $found psat_dbm] 0.01] \
+        [explore_test::within [expr {[dict get $found pae_pct]/2}] [dict get $found pae_pct] 0.05]
+}} -match glob -result {{*expected*} {*expected*}}
 
 # ---- the picks ----
 
-tcltest::test explore-vsat-pick {the VSAT driver: four cascode cells on a tree; two cells miss psat_dbm by the margin, and win on PAE without it} -body {explore_test::local {
+tcltest::test explore-vsat-pick {the VSAT driver: four cascode cells on a tree; two cells miss psat_dbm by more than the margin, and their peak PAE is below four cells'} -body {explore_test::local {
     set two [explore_test::option $::explore_vsat "2 cascode tree"]
     set four [explore_test::option $::explore_vsat "4 cascode tree"]
     lassign [lindex [dict get $two misses] 0] field past
     list [explore_test::picked $::explore_vsat] [dict get $::explore_vsat worst] [llength [dict get $two misses]] \
         $field [format %.2f $past] [format %.2f [expr {[dict get $two po_dbm] - 13}]] \
         [expr {[dict get $two pae_pct] > [dict get $four pae_pct]}]
-}} -result {{4 cascode tree} slow_low 1 psat_dbm 0.56 0.44 1}
+}} -result {{4 cascode tree} slow_low 1 psat_dbm 1.04 -0.04 0}
 
 tcltest::test explore-vsat-stretch {the stretch rows are printed and leave the pick alone: four cells and a chain draw 40.02 mA at fast_high} -body {explore_test::local {
     set four [explore_test::option $::explore_vsat "4 cascode tree"]
@@ -406,18 +387,18 @@ tcltest::test explore-balance-past {a star spread just inside the balance rows p
 
 tcltest::test explore-too-much-power {just past what eight cells of any option give stops the rating, naming psat_dbm} -body {explore_test::local {
     explore_test::rating [file join $explore_test::cases explore_too_much_power.tcl]
-}} -returnCodes error -result {requirement field psat_dbm: 19.2 dBm is more than any option gives at slow_low, at most 19.12 dBm (8 cascode star)}
+}} -returnCodes error -result {requirement field psat_dbm: 19 dBm is more than any option gives, at most 18.95 dBm (8 cascade star)}
 
-tcltest::test explore-eight-past-margin {within the power of eight cells but past it with the margin: no pick, and every option fails psat_dbm} -body {explore_test::local {
+tcltest::test explore-eight-past-margin {within the power of eight cells but past it with the margin: no pick, and every option fails psat_dbm or its drive} -body {explore_test::local {
     set rating [explore_test::rating $explore_test::vsat psat_dbm 18.2]
-    set fields [lsort -unique [concat {*}[lmap option [dict get $rating options] {explore_test::fields $option}]]]
-    set all [expr {[llength [lsearch -all -inline [lmap option [dict get $rating options] {explore_test::fields $option}] *psat_dbm*]] == 16}]
-    list [explore_test::picked $rating] $all
-}} -result {none 1}
+    set fields [lmap option [dict get $rating options] {explore_test::fields $option}]
+    set all [expr {[llength [lsearch -all -inline -regexp $fields {psat_dbm|drive}]] == 16}]
+    list [explore_test::picked $rating] $all [llength [lsearch -all -inline $fields *drive*]]
+}} -result {none 1 2}
 
 tcltest::test explore-too-much-gain {more gain than a cascade gives stops the rating, naming gain_db} -body {explore_test::local {
-    explore_test::rating $explore_test::vsat gain_db 28
-}} -returnCodes error -match glob -result {requirement field gain_db: 28 dB is more than any option gives at slow_low, at most 27.53 dB (*cascade*)}
+    explore_test::rating $explore_test::vsat gain_db 30
+}} -returnCodes error -match glob -result {requirement field gain_db: 30 dB is more than any option gives, at most 28.* dB (*cascade*)}
 
 # ---- orders ----
 
@@ -514,19 +495,18 @@ tcltest::test explore-supplies-garbled {a garbled VCC of a corner in the signoff
     viocomb::explore::supplies "\[\[corner\]\]\nname = \"slow_low\"\nvdd = 2.2V\n"
 }} -returnCodes error -result {corner slow_low vdd: not a number: '2.2V'}
 
-tcltest::test explore-tech-bad {cell data without eff_pct, a peak PAE above the efficiency at Psat, or a corner without a supply fail, naming them} -body {explore_test::local {
+tcltest::test explore-tech-bad {cell data without eff_pct, data without drive tables, or a corner without a supply fail, naming them} -body {explore_test::local {
     set result {}
     set tech $explore_test::tech
     set requirement [viocomb::equations::read_requirement $explore_test::vsat]
     dict unset tech corners slow_low 1 eff_pct
     set first [catch {viocomb::explore::rate $requirement $tech $explore_test::supplies $explore_test::limits} message]
     lappend result $first $message
-    set tech $explore_test::tech
-    dict set tech corners slow_low 1 pae_peak_pct 36
+    set tech [dict remove $explore_test::tech drive]
     lappend result [catch {viocomb::explore::rate $requirement $tech $explore_test::supplies $explore_test::limits} message] $message
     lappend result [catch {viocomb::explore::rate $requirement $explore_test::tech [dict remove $explore_test::supplies fast_low] \
         $explore_test::limits} message] $message
-}} -result {1 {cell figures at slow_low: no eff_pct} 1 {cell figures at slow_low: peak PAE 36 % is not below the output efficiency at Psat, 34.87 %} 1 {corner fast_low of the technology data has no supply}}
+}} -result {1 {cell figures at slow_low: no eff_pct} 1 {technology data: no drive tables} 1 {corner fast_low of the technology data has no supply}}
 
 # ---- band data ----
 
@@ -573,16 +553,17 @@ proc explore_test::command {spec} {
     list $status $output
 }
 
-tcltest::test explore-command-vsat {viocomb explore prints the table and picks four cascode cells on a tree} -body {explore_test::local {
+tcltest::test explore-command-vsat {viocomb explore prints the table and picks four cascode cells on a tree, on 146 ohm and 650 pH} -body {explore_test::local {
     lassign [explore_test::command $explore_test::vsat] status output
-    list $status [regexp {(?n)^pick: 4 cascode cells on a tree, 16.30 dBm} $output] \
-        [regexp {(?n)^4 cascode tree\s+-\s+16.30\s+13.34\s+26.39\s.*\spick$} $output] \
-        [regexp {(?n)^  2 cascode tree: fails psat_dbm 0.56 dB short of Psat and margin$} $output]
-}} -result {0 1 1 1}
+    list $status [regexp {(?n)^pick: 4 cascode cells on a tree, 15.40 dBm} $output] \
+        [regexp {(?n)^4 cascode tree\s+-\s+15.40\s+13.93\s+26.65\s.*\spick$} $output] \
+        [regexp {(?n)^4 cascode tree\s+146 ohm, 650 pH\s+59.74 \+ j71.79\s+15.40 at slow_low\s+26.65 at slow_low\s+\+1.40\s+\+1.89$} $output] \
+        [regexp {(?n)^  2 cascode tree: fails psat_dbm 1.04 dB short of Psat and margin$} $output]
+}} -result {0 1 1 1 1}
 
 tcltest::test explore-command-too-much-power {too much power stops the command naming psat_dbm, with no table} -body {explore_test::local {
     explore_test::command [file join $explore_test::cases explore_too_much_power.tcl]
-}} -result {1 {viocomb: requirement field psat_dbm: 19.2 dBm is more than any option gives at slow_low, at most 19.12 dBm (8 cascode star)}}
+}} -result {1 {viocomb: requirement field psat_dbm: 19 dBm is more than any option gives, at most 18.95 dBm (8 cascade star)}}
 
 tcltest::test explore-command-garbled {a garbled requirement file stops the command} -body {explore_test::local {
     explore_test::command [file join $explore_test::cases requirement_garbled.tcl]

@@ -199,14 +199,24 @@ tcltest::test writer-netlist-unlisted {a spiral that the parameter file lacks is
 
 # ---- sizing equations at the VSAT values ----
 
-# the load the combiner's root must present for every cell to see the cell's Zopt
-# (60.70 + j56.02 ohm), each level undone from the cells up: the cell-side end
-# capacitance off, the line's series impedance off, the junction-side end capacitance
-# off, and half, as two branches meet at the junction
+# the pick's shared load, rload in parallel with lload, in series form
+proc writer_test::hand_zcell {} {
+    variable w
+    variable sizes
+    lassign [dict get $sizes option load] r l
+    set x [expr {$w*$l*1e-12}]
+    set d [expr {$r*$r + $x*$x}]
+    list [expr {$r*$x*$x/$d}] [expr {$r*$r*$x/$d}]
+}
+
+# the load the combiner's root must present for every cell to see the shared load,
+# each level undone from the cells up: the cell-side end capacitance off, the line's
+# series impedance off, the junction-side end capacitance off, and half, as two
+# branches meet at the junction
 proc writer_test::hand_load {} {
     variable w
     variable f
-    set z {60.70 56.02}
+    set z [hand_zcell]
     foreach length {43.66e-6 67.32e-6} {
         set line [viocomb::explore::line_path $length $f]
         lassign [dict get $line z] r x
