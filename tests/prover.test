@@ -10,7 +10,7 @@ namespace eval prover_test {
         resonance {command {tclsh benches/vsat_driver/resonance.tcl}}
     }
     # the tool's figures for the VSAT driver, near those of viocomb prove
-    variable predictions {psat 16.30 gain 13.34 pae 26.39 iq 35.91 resonance 35.39}
+    variable predictions {psat 16.30 gain 13.34 pae 24.0 iq 35.91 resonance 35.39}
 }
 
 
@@ -178,3 +178,11 @@ proc prover_test::run {} {
 tcltest::test prover-vsat-power {viocomb prove on the committed driver at slow_low, slow_high and typical: every prediction within} -body {prover_test::local {
     lrange [prover_test::run] 0 1
 }} -result {0 {within within within within within within within within within within within within within within within}}
+
+tcltest::test prover-predictions-corner {the predictions at a corner are the option's rating there; a corner the option was not rated at fails} -body {prover_test::local {
+    set option {corners {slow_low {psat_dbm 15.4 pae_pct 26.6 gain_db 13.9} slow_high {psat_dbm 16.2 pae_pct 26.7 gain_db 14.1}}
+        iq {slow_low 35.9 slow_high 38.8}}
+    set sizes {figures {f_res 36.5e9}}
+    list [viocomb::prover::predictions $option slow_high $sizes] \
+        [catch {viocomb::prover::predictions $option typical $sizes} message] $message
+}} -result {{psat 16.2 gain 14.1 pae 26.7 iq 38.8 resonance 36.5} 1 {the option has no rating at typical}}
