@@ -287,3 +287,43 @@ One fresh reviewer read the specification, the plan and the writer's first topol
      - high
      - Not repaired on main. A trial on that branch with the output sized on slow_high's Zopt (63.49 + j69.56 ohm; RA 25.2 ohm, LSH d 64.42 um, COUT 11.89 um, LOUT d 106.76 um) raised peak PAE to 15.75 % at slow_high and Psat to 13.60 dBm at slow_low; peak PAE rose at every corner and Psat at every corner but fast_low, where it stayed at 16.05 dBm (``signoff sim signoff/vsat_driver.toml power --schematic`` on an edited copy of the netlist). The repair goes with the rating of each option at the drive its cells receive, which characterises slow_high over the band; until then the pending row vsat_driver:spec:pae/schematic holds the miss.
      - The power bench at every corner (``signoff sim signoff/vsat_driver.toml power``): peak PAE 14.27 % at slow_high, 16.31 % at slow_low and 19.34 to 24.75 % at the other corners. Open: vsat_driver:spec:pae/schematic.
+
+Review of the rating at the drive and the writer's options
+----------------------------------------------------------
+
+A power sweep of the written four-cell driver gave 13.44 dBm at +6 dBm and slow_low against the explorer's 16.30 dBm, and 14.39 % peak PAE at slow_high: the explorer had rated each cell at its own +6 dBm load-pull point, while in the block each cell gets about -0.7 dBm. The plan was changed to rate every option at the drive its cells receive, and one reviewer worked these cases by hand against the technology data and the measured runs (issue 21).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 17
+     - The pick's margin is smaller than the prover's tolerance: Psat picked with 1 dB of margin but proved within 1.5 dB, and PAE picked with none but proved within 30 %.
+     - high
+     - Each picked field keeps a margin no smaller than the prover's tolerance: Psat 1 dB, peak PAE 15 % relative, and the prover holds both to those tolerances.
+     - CASE17
+   * - 18
+     - Two binding corners, one drawn load: Psat binds at slow_low and peak PAE at slow_high, whose best loads differ, and data that keep only each corner's best load rate each field on a load that is not drawn.
+     - high
+     - The technology data keep Po, Pin and the supply current for every grid load at every corner and drive; an option is rated at all corners on one shared load, the one of the largest least margin over Psat and peak PAE, and the writer draws that load.
+     - CASE18
+   * - 19
+     - Drives outside the characterised sweep: the block's first step puts each cell below -20 dBm, and a cascade can drive its output cells above +6 dBm.
+     - high
+     - The load-pull runs to +12 dBm a cell; below -20 dBm a cell is read as linear from the -20 dBm entry; a drive above the data fails that option with the drive named, not the tool.
+     - CASE19
+   * - 20
+     - The CI budget adds to 73 minutes on 2 cores, and a short driver power bench of 97 s a corner with 40 samples needs about 22 minutes of the driver line alone.
+     - high
+     - The budget is re-based on measured costs to 50 minutes; the driver's short power bench takes at most 30 s a corner on one core and is held within 0.1 dB and 0.5 points of the long form.
+     - CASE20
+   * - 21
+     - The PAE corner is missing away from 29.75 GHz: slow_high is characterised only at 29.75 GHz.
+     - medium
+     - The band data add slow_high at the same frequencies; an option whose binding corner has no data fails with the corner named.
+     - CASE21

@@ -579,3 +579,13 @@ tcltest::test explore-command-upper-band {a band of 35 to 36 GHz is rated at 35.
 tcltest::test explore-command-outside-band {a band above the band data stops the command naming band_ghz} -body {explore_test::local {
     explore_test::command [file join $::root tests cases explore_outside_band.tcl]
 }} -result {1 {viocomb: requirement field band_ghz: 45.0 GHz lies outside the band data's 24.0 to 40.0 GHz}}
+
+tcltest::test explore-binding-corner {drive data without slow_high, where peak PAE binds, fail every option with the corner named and leave no pick} -body {explore_test::local {
+    set tech $explore_test::tech
+    dict unset tech drive slow_high
+    set rating [viocomb::explore::rate [viocomb::equations::read_requirement $explore_test::vsat] $tech \
+        $explore_test::supplies $explore_test::limits]
+    set option [explore_test::option $rating "4 cascode tree"]
+    list [explore_test::picked $rating] [lindex [dict get $option misses] 0] \
+        [viocomb::explore::reason $option {}]
+}} -result {none {corner 0 {slow_high, where pae_pct binds, has no drive data}} {fails slow_high, where pae_pct binds, has no drive data}}
