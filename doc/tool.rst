@@ -506,7 +506,7 @@ Limits of the writer
 Prover
 ------
 
-``bin/viocomb prove SPEC`` runs the written block's benches in ngspice at the rating corner and prints each figure that the tool predicts beside its simulation. For the VSAT driver it simulates ``build/netlist/vsat_driver.spice`` with the schematic netlists of the cascode cell and the bias chain and the project's models ``models/inductor2.lib`` and ``models/tm2_line.lib``, at slow_low, the explorer's worst corner. ``make prove`` builds the netlists first and runs it. The code is ``lib/viocomb/prover.tcl`` (``package require viocomb::prover``), and the comparisons stand beside ``resonance_within`` in ``lib/viocomb/equations.tcl``.
+``bin/viocomb prove SPEC`` runs the written block's benches in ngspice at slow_low and slow_high, where Psat and peak PAE bind, and at typical, and prints each figure that the tool predicts beside its simulation. For the VSAT driver it simulates ``build/netlist/vsat_driver.spice`` with the schematic netlists of the cascode cell and the bias chain and the project's models ``models/inductor2.lib`` and ``models/tm2_line.lib``. ``make prove`` builds the netlists first and runs it. The code is ``lib/viocomb/prover.tcl`` (``package require viocomb::prover``), and the comparisons stand beside ``resonance_within`` in ``lib/viocomb/equations.tcl``.
 
 .. list-table::
    :header-rows: 1
@@ -517,22 +517,22 @@ Prover
      - Tolerance
      - Comparison
    * - Psat
-     - the explorer's pick, Psat into the load
+     - the written option's Psat into the load at the corner, on its shared load
      - power bench, psat_dbm
-     - 1.5 dB
+     - 1 dB, the pick's margin
      - ``psat_within``
    * - small-signal gain
-     - the pick's gain
+     - the option's gain at the corner
      - sp bench, S21 at 29.75 GHz (s21_centre_db)
      - 1.5 dB
      - ``gain_within``
    * - peak PAE
-     - the pick's peak PAE
+     - the option's peak PAE at the corner
      - power bench, pae_peak_pct
-     - 30 % of the simulation
+     - 15 % of the simulation, the pick's margin
      - ``pae_within``
    * - quiescent current
-     - the pick's Iq at the rating corner, cells and chain
+     - the option's Iq at the corner, cells and chain
      - dc bench, iq_ma
      - 15 % of the simulation
      - ``iq_within``
@@ -542,7 +542,7 @@ Prover
      - 10 % of the simulation
      - ``resonance_within``
 
-The rating corner is read from ``signoff/cells.toml`` and written as the kit's corner libraries (cornerMOSlv, cornerRES, cornerCAP and cornerHBT), its temperature and ``vdd``, the same lines as ``kit_header`` of ``tests/lib.tcl``. Each bench runs in a folder of its own under ``build/prove/`` (sp, dc, power and resonance), which holds the kit's ``.spiceinit``, that header with the two models and the three netlists in one file. A deck keeps its title line, with the header and the netlist included below it. ngspice runs with ``PDK=ihp-sg13g2``, one thread, and a log that holds an error line fails the bench. The resonance bench is a command, so it is run from the project's root as signoff runs it, with ``SIGNOFF_DIR``, ``SIGNOFF_NETLIST`` and ``SIGNOFF_HEADER`` set to the run folder and its files. Every figure must be printed exactly once as ``name = value``.
+Each corner is read from ``signoff/cells.toml`` and written as the kit's corner libraries (cornerMOSlv, cornerRES, cornerCAP and cornerHBT), its temperature and ``vdd``, the same lines as ``kit_header`` of ``tests/lib.tcl``. Each bench runs in a folder of its own under ``build/prove/<corner>/`` (sp, dc, power and resonance), which holds the kit's ``.spiceinit``, that header with the two models and the three netlists in one file. A deck keeps its title line, with the header and the netlist included below it. ngspice runs with ``PDK=ihp-sg13g2``, one thread, and a log that holds an error line fails the bench. The resonance bench is a command, so it is run from the project's root as signoff runs it, with ``SIGNOFF_DIR``, ``SIGNOFF_NETLIST`` and ``SIGNOFF_HEADER`` set to the run folder and its files. Every figure must be printed exactly once as ``name = value``.
 
 The sp bench prints S21 at point 25 of its 51 band points with the frequency there (``centre_ghz``), and the prover fails the gain when that frequency is not the one the tool rated at. The prover also stops, before any run, when ``cells/<name>.params`` differs from what the writer draws for the requirement now, or when a netlist is missing or older than the schematic, and names ``make netlist``.
 

@@ -19,11 +19,11 @@ From the project's root, on a machine with the tools and the kit of the table un
 
 `bin/viocomb equations specs/vsat_driver.tcl` prints the tool's equation figures for the VSAT driver's requirement beside the technology data: the reference cell at every corner, and for 1, 2, 4 and 8 cells the predicted Zopt against the load-pull, the shunt spiral in parallel and series form, its efficiency, the resonance and the combined power (doc/tool.rst). A requirement is a Tcl dict under specs/.
 
-`bin/viocomb explore specs/vsat_driver.tcl` rates every option of the modular approach, 1, 2, 4 or 8 cells, cascode or cascade, tree or star, at the worst corner and the centre of the requirement's band, prints the table with the field each failing option misses, and picks the option that meets every field with the highest peak PAE (doc/tool.rst, section Explorer). For the VSAT driver it picks four cascode cells on a tree.
+`bin/viocomb explore specs/vsat_driver.tcl` rates every option of the modular approach, 1, 2, 4 or 8 cells, cascode or cascade, tree or star, at the drive its cells receive up to the requirement's pavs_max_dbm, at every corner of the technology data's drive tables and on one load shared by the corners, prints the table with the field each failing option misses, and picks the option that meets every field, with 1 dB of Psat and 15 % of peak PAE to spare, with the highest peak PAE (doc/tool.rst, section Explorer). For the VSAT driver it picks four cascode cells on a tree.
 
-`bin/viocomb write specs/vsat_driver.tcl` draws the pick as cells/vsat_driver.sch, .sym and .params, with every element sized by the tool's equations, and prints the element table (doc/tool.rst, section Writer; doc/vsat_driver.rst). The written files are committed, and the writer rewrites them only when their text changes.
+`bin/viocomb write specs/vsat_driver.tcl` draws the pick as cells/vsat_driver.sch, .sym and .params, on the pick's shared load and with every element sized by the tool's equations, and prints the element table (doc/tool.rst, section Writer; doc/vsat_driver.rst). The written files are committed, and the writer rewrites them only when their text changes. `--option "4 cascode tree"` writes a named option of the table in place of the pick, and says so when that option misses a field.
 
-`bin/viocomb prove specs/vsat_driver.tcl` (or `make prove`) runs the written driver's benches at the rating corner into build/prove/ and prints each of the tool's predictions beside its simulation, Psat, gain, peak PAE, Iq and the output resonance, each with its tolerance (doc/tool.rst, section Prover). It exits 1 while a comparison fails or cannot be made; today Psat and peak PAE lie past their tolerances (16.30 against 13.35 dBm, 26.39 against 16.31 %), because the explorer rates each cell at a drive that the written driver's cells do not receive (listed miss `prover-vsat-power`).
+`bin/viocomb prove specs/vsat_driver.tcl` (or `make prove`) runs the written driver's benches at slow_low, slow_high and typical into build/prove/ and prints each of the tool's predictions beside its simulation, Psat, gain, peak PAE, Iq and the output resonance, each with its tolerance (doc/tool.rst, section Prover). It exits 1 while a comparison fails or cannot be made; today Psat and peak PAE lie past their tolerances (16.30 against 13.35 dBm, 26.39 against 16.31 %), because the explorer rates each cell at a drive that the written driver's cells do not receive (listed miss `prover-vsat-power`).
 
 `bin/viocomb classify [-output PORT] FILE` labels a combiner from its S-matrix (a Touchstone .sNp file or an ngspice wrdata file of an sp run) as symmetric or not, input-isolated or not, and even-mode or odd-mode (doc/classifier.rst).
 
@@ -35,7 +35,7 @@ From the project's root, on a machine with the tools and the kit of the table un
 
 `make power-long` runs the cascode cell's power bench in its long form (0.25 ps and 30 periods a step) at slow_low, through `signoff sim`. The cells sign-off runs the short form (0.5 ps and 25 periods a step), which reads Psat 0.04 dB above and peak PAE 0.05 points below the long form there (doc/cascode_cell.rst, section Power bench).
 
-`make driver-power-long` runs the driver's power bench in its long form (0.25 ps and 80 periods a step) and in the short form that the sign-off runs (0.5 ps and 40 periods a step) at slow_low, and holds the short form's Psat and peak PAE within 0.1 dB and 0.5 points of the long form's. `make driver-power-hold` does the same at slow_low and fast_high against a run whose top three steps are held 480 periods (16.1 ns) longer, until the devices have heated (doc/vsat_driver.rst, section Power). Neither is part of `make test`.
+`make driver-power-long` runs the driver's power bench in its long form (0.25 ps and 80 periods at every step) and in the short form that the sign-off runs (0.5 ps, 20 periods a step and 40 at the top three steps) at slow_low, and holds the short form's Psat and peak PAE within 0.1 dB and 0.5 points of the long form's. `make driver-power-hold` does the same at slow_low and fast_high against a run whose top three steps are held 500 periods (16.8 ns) longer, until the devices have heated (doc/vsat_driver.rst, section Power). Neither is part of `make test`.
 
 `make yield` runs 300 mismatch samples of the driver's schematic at typical_low with seeds 1 to 300 and at most `JOBS` samples at once, each the sp bench and the power bench over -2 to +6 dBm, and rewrites the committed report doc/vsat_driver_yield.txt: the pass count, the one-sided 95 % lower bound of the yield, each failing sample with its figures and the spread of each figure. It is not part of `make test`; the sign-off runs 40 of these samples.
 
