@@ -237,41 +237,45 @@ proc writer_test::hand_load {} {
     return $z
 }
 
-# the root load 13.039 + j9.634 ohm at 29.75 GHz (w = 1.86925e11 /s):
-# RA = (13.039^2 + 9.634^2)/13.039 = 262.83/13.039 = 20.157 ohm,
-# Lp = 262.83/9.634/w = 27.281/w = 145.95 pH, drawn with the bypass in series 1.05 Lp = 153.25 pH;
-# Zopt/4 without the lines (15.175 + j14.005 ohm) would ask 162.89 pH and 28.10 ohm
+# the shared load 146 ohm in parallel with 650 pH: X = w 650 pH = 121.50 ohm, and in series
+# form 146 x 121.50^2/36078 + j 146^2 x 121.50/36078 = 59.740 + j71.786 ohm; through the tree
+# the root load 12.321 + j12.918 ohm at 29.75 GHz (w = 1.86925e11 /s):
+# RA = (12.321^2 + 12.918^2)/12.321 = 318.68/12.321 = 25.865 ohm,
+# Lp = 318.68/12.918/w = 24.669/w = 131.97 pH, drawn with the bypass in series 1.05 Lp = 138.57 pH;
+# the load/4 without the lines (14.935 + j17.947 ohm) would ask 145.86 pH and 36.50 ohm
 tcltest::test writer-output-shunt {the output shunt spiral against the hand calculation, within 0.1 %} -body {
     set figures [dict get $writer_test::sizes figures]
     lassign [writer_test::hand_load] re im
     lassign [dict get $figures zopt] zre zim
-    list [writer_test::near $re 13.039 1e-3] [writer_test::near $im 9.634 1e-3] \
+    lassign [writer_test::hand_zcell] cre cim
+    list [writer_test::near $cre 59.740 1e-3] [writer_test::near $cim 71.786 1e-3] \
+        [writer_test::near $re 12.321 1e-3] [writer_test::near $im 12.918 1e-3] \
         [writer_test::near $zre $re 1e-3] [writer_test::near $zim $im 1e-3] \
-        [writer_test::near [dict get $figures ra] 20.157 1e-3] [writer_test::near [dict get $figures lp] 145.95e-12 1e-3] \
-        [writer_test::near [dict get $figures lsh] 153.25e-12 1e-3] \
+        [writer_test::near [dict get $figures ra] 25.865 1e-3] [writer_test::near [dict get $figures lp] 131.97e-12 1e-3] \
+        [writer_test::near [dict get $figures lsh] 138.57e-12 1e-3] \
         [format %g [dict get $figures shunt w]] [dict get $figures shunt nr_r]
-} -result {ok ok ok ok ok ok ok 8e-06 1}
+} -result {ok ok ok ok ok ok ok ok ok 8e-06 1}
 
 tcltest::test writer-output-shunt-past {a spiral 0.2 % off the hand calculation, and one sized without the lines, fail} -body {
-    list [writer_test::near [dict get $writer_test::sizes figures lsh] [expr {1.002*153.25e-12}] 1e-3] \
-        [writer_test::near [dict get $writer_test::sizes figures lsh] 162.89e-12 1e-3]
+    list [writer_test::near [dict get $writer_test::sizes figures lsh] [expr {1.002*138.57e-12}] 1e-3] \
+        [writer_test::near [dict get $writer_test::sizes figures lsh] [expr {1.05*145.86e-12}] 1e-3]
 } -match glob -result {*expected* *expected*}
 
-# Q = sqrt(50/20.157 - 1) = 1.21675, COUT = 1/(w Q RA) = 1/(1.86925e11 x 24.526) = 218.13 fF,
-# LOUT = 50/(w Q) = 50/2.27441e11 = 219.84 pH
+# Q = sqrt(50/25.865 - 1) = 0.96598, COUT = 1/(w Q RA) = 1/(1.86925e11 x 24.985) = 214.12 fF,
+# LOUT = 50/(w Q) = 50/1.80566e11 = 276.91 pH
 tcltest::test writer-output-match {the output match against the hand calculation, within 0.1 %} -body {
     set output [dict get $writer_test::sizes figures output]
-    list [writer_test::near [dict get $output q] 1.21675 1e-3] [writer_test::near [dict get $output c] 218.13e-15 1e-3] \
-        [writer_test::near [dict get $output l] 219.84e-12 1e-3]
+    list [writer_test::near [dict get $output q] 0.96598 1e-3] [writer_test::near [dict get $output c] 214.12e-15 1e-3] \
+        [writer_test::near [dict get $output l] 276.91e-12 1e-3]
 } -result {ok ok ok}
 
 tcltest::test writer-output-match-past {a COUT 0.2 % off the hand calculation fails} -body {
-    writer_test::near [dict get $writer_test::sizes figures output c] [expr {0.998*218.13e-15}] 1e-3
+    writer_test::near [dict get $writer_test::sizes figures output c] [expr {0.998*214.12e-15}] 1e-3
 } -match glob -result {*expected*}
 
-# the tank's resonance: 145.95 pH with 4 x 34.64 fF, 1/(2 pi sqrt(145.95e-12 x 138.56e-15)) = 35.39 GHz
+# the tank's resonance: 131.97 pH with 4 x 34.62 fF, 1/(2 pi sqrt(131.97e-12 x 138.48e-15)) = 37.23 GHz
 tcltest::test writer-tank {the output tank's resonance against the hand calculation} -body {
-    writer_test::near [dict get $writer_test::sizes figures f_res] 35.39e9 1e-3
+    writer_test::near [dict get $writer_test::sizes figures f_res] 37.23e9 1e-3
 } -result ok
 
 # the four inputs through the splitter, each level's line a pi of its end
@@ -279,7 +283,7 @@ tcltest::test writer-tank {the output tank's resonance against the hand calculat
 proc writer_test::hand_tree {} {
     variable w
     variable f
-    set z [complex 24.57 -20.94]
+    set z [complex 24.55 -20.93]
     foreach length {43.66e-6 67.32e-6} {
         set line [viocomb::explore::line_path $length $f]
         lassign [dict get $line z] r x
@@ -300,54 +304,54 @@ proc writer_test::hand_tree {} {
     return $z
 }
 
-# Rs = 6.0343 ohm and Xs = -0.7685 ohm through the lines (24.57 - j20.94 ohm over
-# four is 6.1425 - j5.235), Q = sqrt(50/6.0343 - 1) = 2.6993,
-# CIN = 1/(w (Q Rs + Xs)) = 1/(1.86925e11 x 15.520) = 344.7 fF, LIN = 50/(w Q) = 99.10 pH
+# Rs = 6.0297 ohm and Xs = -0.7658 ohm through the lines (24.55 - j20.93 ohm over
+# four is 6.1375 - j5.2325), Q = sqrt(50/6.0297 - 1) = 2.70043,
+# CIN = 1/(w (Q Rs + Xs)) = 1/(1.86925e11 x 15.5171) = 344.76 fF, LIN = 50/(w Q) = 99.053 pH
 tcltest::test writer-input-match {the input match against the hand calculation, within 0.1 %} -body {
     set figures [dict get $writer_test::sizes figures]
     lassign [writer_test::hand_tree] rs xs
     lassign [dict get $figures zin] re im
-    list [writer_test::near $rs 6.0343 1e-3] [writer_test::near $xs -0.7685 1e-3] \
+    list [writer_test::near $rs 6.0297 1e-3] [writer_test::near $xs -0.7658 1e-3] \
         [writer_test::near $re $rs 1e-3] [writer_test::near $im $xs 1e-3] \
-        [writer_test::near [dict get $figures input c] 344.7e-15 1e-3] \
-        [writer_test::near [dict get $figures input l] 99.10e-12 1e-3] [dict get $figures lin fits]
+        [writer_test::near [dict get $figures input c] 344.76e-15 1e-3] \
+        [writer_test::near [dict get $figures input l] 99.053e-12 1e-3] [dict get $figures lin fits]
 } -result {ok ok ok ok ok ok 1}
 
 tcltest::test writer-input-match-past {a LIN 0.2 % off, and the match without the lines, fail} -body {
     set figures [dict get $writer_test::sizes figures]
     set match [viocomb::writer::high_pass input 6.1425 -5.235 50 $writer_test::f]
-    list [writer_test::near [dict get $figures input l] [expr {1.002*99.10e-12}] 1e-3] \
-        [writer_test::near [dict get $match c] 344.7e-15 1e-3]
+    list [writer_test::near [dict get $figures input l] [expr {1.002*99.053e-12}] 1e-3] \
+        [writer_test::near [dict get $match c] 344.76e-15 1e-3]
 } -match glob -result {*expected* *expected*}
 
-# CBYP = 20/(w^2 Lp) = 20/(3.49410e22 x 145.95e-12) = 3.9219 pF, CDAMP = 39.219 pF,
-# RDAMP = sqrt(153.25 pH/3.9219 pF) = sqrt(39.075) = 6.2510 ohm
+# CBYP = 20/(w^2 Lp) = 20/(3.49410e22 x 131.97e-12) = 4.3373 pF, CDAMP = 43.373 pF,
+# RDAMP = sqrt(138.57 pH/4.3373 pF) = sqrt(31.949) = 5.6523 ohm
 tcltest::test writer-feed {the bypass and the damping against the hand calculation, within 0.1 %} -body {
     set figures [dict get $writer_test::sizes figures]
-    list [writer_test::near [dict get $figures cbyp] 3.9219e-12 1e-3] [writer_test::near [dict get $figures cdamp] 39.219e-12 1e-3] \
-        [writer_test::near [dict get $figures rdamp] 6.2510 1e-3]
+    list [writer_test::near [dict get $figures cbyp] 4.3373e-12 1e-3] [writer_test::near [dict get $figures cdamp] 43.373e-12 1e-3] \
+        [writer_test::near [dict get $figures rdamp] 5.6523 1e-3]
 } -result {ok ok ok}
 
 tcltest::test writer-feed-past {an RDAMP 0.2 % off the hand calculation fails} -body {
-    writer_test::near [dict get $writer_test::sizes figures rdamp] [expr {1.002*6.2510}] 1e-3
+    writer_test::near [dict get $writer_test::sizes figures rdamp] [expr {1.002*5.6523}] 1e-3
 } -match glob -result {*expected*}
 
-# 1.5 fF/um2 and 0.04 fF/um of edge: 12.01 um gives 216.36 + 1.92 = 218.28 fF,
-# and five units of 72.26 um give 5 x (7832.3 + 11.56) fF = 39.22 pF
+# 1.5 fF/um2 and 0.04 fF/um of edge: 11.89 um gives 212.06 + 1.90 = 213.96 fF,
+# and six units of 69.37 um give 6 x (7218.3 + 11.10) fF = 43.38 pF
 tcltest::test writer-cmim {cap_cmim sides against the hand calculation} -body {
     set elements [dict get $writer_test::sizes elements]
-    list [writer_test::near [viocomb::writer::cmim_capacitance 12.01e-6] 218.28e-15 1e-3] \
+    list [writer_test::near [viocomb::writer::cmim_capacitance 11.89e-6] 213.96e-15 1e-3] \
         [writer_test::shown [dict get $elements COUT params]] [writer_test::shown [dict get $elements CDAMP params]] \
-        [writer_test::near [expr {5*[viocomb::writer::cmim_capacitance 72.26e-6]}] 39.219e-12 1e-3] \
+        [writer_test::near [expr {6*[viocomb::writer::cmim_capacitance 69.37e-6]}] 43.376e-12 1e-3] \
         [writer_test::near [viocomb::writer::cmim_capacitance 36e-6] 1.950e-12 1e-3]
-} -result {ok {w 1.201e-05 l 1.201e-05 m 1} {w 7.226e-05 l 7.226e-05 m 5} ok ok}
+} -result {ok {w 1.189e-05 l 1.189e-05 m 1} {w 6.937e-05 l 6.937e-05 m 6} ok ok}
 
 tcltest::test writer-cmim-units {8 pF is one unit, just past it two} -body {
     list [lindex [viocomb::writer::cmim 8e-12] 1] [lindex [viocomb::writer::cmim 8.01e-12] 1]
 } -result {1 2}
 
 tcltest::test writer-cmim-past {a side 0.2 % off gives a capacitance past 0.1 %} -body {
-    writer_test::near [viocomb::writer::cmim_capacitance [expr {1.002*12.01e-6}]] 218.28e-15 1e-3
+    writer_test::near [viocomb::writer::cmim_capacitance [expr {1.002*11.89e-6}]] 213.96e-15 1e-3
 } -match glob -result {*expected*}
 
 # rppd 260 ohm a square over w + 6 nm and 35 ohm um at each end: 0.5 x 1.8 um is
@@ -360,18 +364,18 @@ tcltest::test writer-rppd-past {an rppd without its heads fails the hand calcula
     writer_test::near [expr {260*1.8/0.506}] 1064.9 1e-3
 } -match glob -result {*expected*}
 
-# rsil 7 ohm a square and 4.5 ohm um at each end, drawn 1 um long: RDAMP 6.251 ohm asks
-# w = (7 + 9)/6.251 = 2.5596 um, 2.56 um on the grid, which gives 16/2.56 = 6.250 ohm;
+# rsil 7 ohm a square and 4.5 ohm um at each end, drawn 1 um long: RDAMP 5.652 ohm asks
+# w = (7 + 9)/5.652 = 2.8309 um, 2.83 um on the grid, which gives 16/2.83 = 5.654 ohm;
 # R3 of the cascode cell, 10 x 0.5 um, is 0.35 + 0.9 = 1.25 ohm
 tcltest::test writer-rsil {rsil against the hand calculation} -body {
-    list [writer_test::near [viocomb::writer::rsil_resistance 2.56e-6 1e-6] 6.250 1e-3] \
+    list [writer_test::near [viocomb::writer::rsil_resistance 2.83e-6 1e-6] 5.654 1e-3] \
         [writer_test::near [viocomb::writer::rsil_resistance 10e-6 0.5e-6] 1.25 1e-3] \
         [writer_test::shown [dict get $writer_test::sizes elements RDAMP params]] \
         [dict get $writer_test::sizes elements RDAMP symbol]
-} -result {ok ok {w 2.56e-06 l 1e-06} rsil}
+} -result {ok ok {w 2.83e-06 l 1e-06} rsil}
 
 tcltest::test writer-rsil-past {an rsil without its heads fails the hand calculation} -body {
-    writer_test::near [expr {7*1.0/2.56}] 6.250 1e-3
+    writer_test::near [expr {7*1.0/2.83}] 5.654 1e-3
 } -match glob -result {*expected*}
 
 # level 1 is the 20 um stub and half the 47.32 um pitch, level 2 the stub and one pitch
@@ -399,9 +403,9 @@ tcltest::test writer-match-order {a match from a resistance above the load stops
 
 # ---- picks and requirements it cannot draw ----
 
-proc writer_test::fails {spec} {
+proc writer_test::fails {spec args} {
     set folder [folder fails]
-    set status [catch {exec {*}$writer_test::command -folder $folder $spec} message]
+    set status [catch {exec {*}$writer_test::command -folder $folder {*}$args $spec} message]
     list $status [lindex [split $message \n] end] [glob -nocomplain -directory $folder *]
 }
 
@@ -409,9 +413,19 @@ tcltest::test writer-cascade {a cascade pick stops the writer, which writes noth
     writer_test::fails [file join $writer_test::cases explore_high_gain.tcl]
 } -result {1 {viocomb: pick 4 cascade tree: the writer draws one stage of cascode cells, not a cascade} {}}
 
-tcltest::test writer-two-cells {two cells, whose RA lies above the load, stop the writer at the output match} -body {
-    writer_test::fails [file join $writer_test::cases writer_two_cells.tcl]
-} -result {1 {viocomb: output match COUT, LOUT: 52.46 ohm is not below the 50.00 ohm it is matched to} {}}
+tcltest::test writer-two-cells {two cells written by name, whose RA lies above the load, stop the writer at the output match} -body {
+    writer_test::fails [file join $writer_test::cases writer_two_cells.tcl] --option "2 cascode tree"
+} -result {1 {viocomb: output match COUT, LOUT: 55.12 ohm is not below the 50.00 ohm it is matched to} {}}
+
+tcltest::test writer-option-unknown {a named option that is not in the table stops the writer, which lists the options and writes nothing} -body {
+    lrange [writer_test::fails [file join $::root specs vsat_driver.tcl] --option "3 cascode tree"] 0 0
+} -result 1
+
+tcltest::test writer-option-named {the four-cell block written by name is the pick's} -body {
+    set folder [writer_test::folder named]
+    exec {*}$writer_test::command -folder $folder --option "4 cascode tree" [file join $::root specs vsat_driver.tcl]
+    expr {[viocomb::equations::read_file [file join $folder vsat_driver.params]] eq [viocomb::equations::read_file [file join $::root cells vsat_driver.params]]}
+} -result 1
 
 tcltest::test writer-star {a star and eight cells stop the writer} -body {
     set result {}

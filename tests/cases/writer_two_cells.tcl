@@ -1,4 +1,4 @@
-# the VSAT driver's requirement with 11 dBm, which two cascode cells on a tree meet
+# the VSAT driver's requirement with 11 dBm, which two cascode cells on a tree meet; the test writes them by name
 name     two_cells
 band_ghz {29.5 30}
 psat_dbm 11
