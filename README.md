@@ -23,7 +23,7 @@ From the project's root, on a machine with the tools and the kit of the table un
 
 `bin/viocomb write specs/vsat_driver.tcl` draws the pick as cells/vsat_driver.sch, .sym and .params, on the pick's shared load and with every element sized by the tool's equations, and prints the element table (doc/tool.rst, section Writer; doc/vsat_driver.rst). The written files are committed, and the writer rewrites them only when their text changes. `--option "4 cascode tree"` writes a named option of the table in place of the pick, and says so when that option misses a field.
 
-`bin/viocomb prove specs/vsat_driver.tcl` (or `make prove`) runs the written driver's benches at slow_low, slow_high and typical into build/prove/ and prints each of the tool's predictions beside its simulation, Psat, gain, peak PAE, Iq and the output resonance, each with its tolerance (doc/tool.rst, section Prover). It exits 1 while a comparison fails or cannot be made; today Psat and peak PAE lie past their tolerances (16.30 against 13.35 dBm, 26.39 against 16.31 %), because the explorer rates each cell at a drive that the written driver's cells do not receive (listed miss `prover-vsat-power`).
+`bin/viocomb prove specs/vsat_driver.tcl` (or `make prove`) runs the written driver's benches at slow_low, slow_high and typical into build/prove/ and prints each of the tool's predictions beside its simulation, Psat, gain, peak PAE, Iq and the output resonance, each with its tolerance (doc/tool.rst, section Prover). It exits 1 while a comparison fails or cannot be made; today Psat, peak PAE and at the slow corners the gain lie past their tolerances (at slow_low 15.40 against 13.50 dBm and 26.65 against 17.17 %), because each cell of the written driver gives about 2 dB less than the load-pull cell at the same drive and load (listed miss `prover-vsat-power`).
 
 `bin/viocomb classify [-output PORT] FILE` labels a combiner from its S-matrix (a Touchstone .sNp file or an ngspice wrdata file of an sp run) as symmetric or not, input-isolated or not, and even-mode or odd-mode (doc/classifier.rst).
 
