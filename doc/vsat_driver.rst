@@ -31,9 +31,9 @@ Ports
 Circuit
 -------
 
-The splitter joins the four cell inputs in pairs and then at sin, and the combiner joins the outputs at cmb, each branch a 10 um TopMetal2 line under the project's line model (43.66 um at the first level, 67.32 um at the second, from the cells' 47.32 um pitch). The output shunt spiral LSH runs from cmb to vfeed, which CBYP bypasses to ground together with the damping pair CDAMP and RDAMP, and a 20 um line joins vfeed to VCC. COUT in series and LOUT to ground match the 20.2 ohm that cmb presents to 50 ohm, and CIN in series with LIN to ground at RFIN match the splitter's 6.0 ohm. The elements, their equations and values are in Tool, section Writer.
+The splitter joins the four cell inputs in pairs and then at sin, and the combiner joins the outputs at cmb, each branch a 10 um TopMetal2 line under the project's line model (43.66 um at the first level, 67.32 um at the second, from the cells' 47.32 um pitch). The output shunt spiral LSH runs from cmb to vfeed, which CBYP bypasses to ground together with the damping pair CDAMP and RDAMP, and a 20 um line joins vfeed to VCC. COUT in series and LOUT to ground match the 25.9 ohm that cmb presents to 50 ohm, and CIN in series with LIN to ground at RFIN match the splitter's 6.0 ohm. The output is sized for the load that the explorer shares between the corners, 146 ohm in parallel with 650 pH a cell (59.74 + j71.79 ohm), the load-pull grid's point of the largest least margin over Psat and peak PAE (Tool, section Rating at the drive). The elements, their equations and values are in Tool, section Writer.
 
-LSH and the feed carry the average current of four collectors, about 95 mA at the top of the power sweep at fast_high. The spiral is 8 um of TopMetal2, rated 128 mA, and drops 40.0 mV at 95 mA at DC (0.4215 ohm, project model at d 66.44 um); the 20 um feed line adds 0.022 ohm.
+LSH and the feed carry the average current of four collectors, about 95 mA at the top of the power sweep at fast_high. The spiral is 8 um of TopMetal2, rated 128 mA, and drops 37.5 mV at 95 mA at DC (0.3950 ohm, project model at d 60.62 um); the 20 um feed line adds 0.022 ohm.
 
 Benches
 -------
@@ -68,7 +68,7 @@ signoff runs sp, dc, odd and power at every corner and mc over 40 samples at typ
 Results
 -------
 
-Schematic netlists of the written driver, the cascode cell and the bias chain, from the run ``taskset -c 2-5 signoff run signoff/vsat_driver.toml`` (SIGNOFF OPEN: every row of the schematic met, the rows themselves open until the layout exists) and ``signoff sim signoff/vsat_driver.toml resonance --schematic``.
+Schematic netlists of the written driver, the cascode cell and the bias chain, from the runs ``taskset -c 0 signoff sim signoff/vsat_driver.toml BENCH`` for sp, dc and resonance, each at the six corners, on the driver written on the shared load (every row of the schematic met; the rows themselves stay open until the layout exists).
 
 .. list-table::
    :header-rows: 1
@@ -81,54 +81,54 @@ Schematic netlists of the written driver, the cascode cell and the bias chain, f
      - sg13_lv stress (V)
      - Tank crossing (GHz)
    * - typical
-     - 13.51
-     - -16.48
-     - 1.0217
+     - 13.62
+     - -16.64
+     - 1.0251
      - 39.38
      - 0.778
-     - 36.88
+     - 38.47
    * - typical_low
-     - 13.41
-     - -16.51
-     - 1.0217
+     - 13.53
+     - -16.68
+     - 1.0251
      - 38.09
      - 0.873
-     - 36.73
+     - 38.31
    * - slow_low
-     - 12.16
-     - -12.07
-     - 1.0217
+     - 12.40
+     - -12.15
+     - 1.0252
      - 36.99
      - 0.939
-     - 35.76
+     - 37.27
    * - slow_high
-     - 12.29
-     - -12.02
-     - 1.0217
+     - 12.51
+     - -12.10
+     - 1.0252
      - 39.21
      - 0.785
-     - 36.06
+     - 37.59
    * - fast_low
-     - 14.69
-     - -29.75
-     - 1.0217
+     - 14.77
+     - -29.44
+     - 1.0251
      - 39.10
      - 0.823
-     - 37.78
+     - 39.46
    * - fast_high
-     - 14.80
-     - -29.13
-     - 1.0217
+     - 14.87
+     - -29.24
+     - 1.0251
      - 40.75
      - 0.684
-     - 38.06
+     - 39.76
 
-The limits are those of the specification: S21 at least 10 dB, S11 at most -10 dB, mu at least 1 from 1 to 100 GHz and at most 1.2 V on any sg13_lv device. S21 varies by at most 0.03 dB over the band at any corner. S11 keeps 2.0 dB of margin at the slow corners, where the cells' input resistance is highest. Iq is 40.75 mA at fast_high, over the 40 mA stretch row by 0.75 mA on the schematic (the power bench's quiescent point, section Power); four cells of the cells sign-off (9.25 mA each) and the chain (3.03 mA) give 40.02 mA.
+The limits are those of the specification: S21 at least 10 dB, S11 at most -10 dB, mu at least 1 from 1 to 100 GHz and at most 1.2 V on any sg13_lv device. S21 varies by at most 0.06 dB over the band at any corner. S11 keeps 2.1 dB of margin at the slow corners, where the cells' input resistance is highest. Iq is 40.75 mA at fast_high, over the 40 mA stretch row by 0.75 mA on the schematic (the power bench's quiescent point, section Power); four cells of the cells sign-off (9.25 mA each) and the chain (3.03 mA) give 40.02 mA.
 
 Stability
 ---------
 
-mu is 1.0217 at its least at every corner, at 1 GHz, 0.0217 above the row. At 1 GHz S21 is small and mu is close to 1/|S22|, which the loss of LOUT sets, so the margin says little about the feed: COUT isolates cmb from RFOUT at low frequency, and the ideal VCC source of the bench shorts CDAMP and RDAMP out (design review of the driver's topology, case 4). Swept to 200 GHz (the sp deck with 797 points, a probe at fast_low, typical and slow_low) the least mu stays at 1 GHz. The schematic cells lack the 15 pH cascode-base loop, with which the cell alone falls below 1 above 100 GHz (Cascode cell, section Stability). The feed's own resonance with a supply inductance and the odd modes of the four cells are in section Odd modes.
+mu is 1.0251 at its least at every corner, at 1 GHz, 0.025 above the row. At 1 GHz S21 is small and mu is close to 1/|S22|, which the loss of LOUT sets, so the margin says little about the feed: COUT isolates cmb from RFOUT at low frequency, and the ideal VCC source of the bench shorts CDAMP and RDAMP out (design review of the driver's topology, case 4). Swept to 200 GHz (the sp deck with 797 points, a probe at fast_low, typical and slow_low, on the driver written before the shared load) the least mu stayed at 1 GHz; that probe was not run again. The schematic cells lack the 15 pH cascode-base loop, with which the cell alone falls below 1 above 100 GHz (Cascode cell, section Stability). The feed's own resonance with a supply inductance and the odd modes of the four cells are in section Odd modes.
 
 Odd modes
 ---------
@@ -159,7 +159,7 @@ The odd-mode impedance is the signed sum of the four node voltages over four, fr
 
 The kick is 1 mA for 1 ps with 1 ps edges (2 fC) into out_1 and out of out_3 at 10 ps. It excites the half pattern and both pairs and no even mode, which cancels in v(out_1) - v(out_3). The onset is the first point where that difference reaches a thousandth of its peak. odd_decay_db_per_period is the rms of the difference over the sixth period of 29.75 GHz (33.6 ps) after the onset against the second, in dB divided by the four periods between them, and it is negative when the response decays. Kicks of 0.25 and 4 mA give the same figure within 0.002 dB at fast_low (a probe, not committed).
 
-Schematic netlists, from the run ``taskset -c 4 signoff sim signoff/vsat_driver.toml odd`` (24 s for the six corners on one core):
+Schematic netlists of the driver written on the shared load, from the run ``taskset -c 0 signoff sim signoff/vsat_driver.toml odd`` (57 s for the six corners on one core, beside the other benches):
 
 .. list-table::
    :header-rows: 1
@@ -178,7 +178,7 @@ Schematic netlists, from the run ``taskset -c 4 signoff sim signoff/vsat_driver.
      - 0
      - 24.60 (0.180)
      - 11.42 (0.349), 54.75 (26.4)
-     - 1.55 (6.92)
+     - 1.41 (6.48)
      - -16.22
    * - typical_low
      - 0.0000
@@ -186,7 +186,7 @@ Schematic netlists, from the run ``taskset -c 4 signoff sim signoff/vsat_driver.
      - 0
      - 24.60 (0.180)
      - 11.42 (0.349), 54.91 (26.4)
-     - 1.56 (6.88)
+     - 1.42 (6.45)
      - -16.12
    * - slow_low
      - 0.0000
@@ -194,7 +194,7 @@ Schematic netlists, from the run ``taskset -c 4 signoff sim signoff/vsat_driver.
      - 0
      - 23.45 (0.176)
      - 10.89 (0.341), 54.42 (26.6)
-     - 1.63 (6.92)
+     - 1.50 (6.42)
      - -16.66
    * - slow_high
      - 0.0000
@@ -202,15 +202,15 @@ Schematic netlists, from the run ``taskset -c 4 signoff sim signoff/vsat_driver.
      - 0
      - 23.45 (0.176)
      - 10.89 (0.341), 54.18 (26.6)
-     - 1.63 (6.98)
-     - -17.14
+     - 1.50 (6.47)
+     - -17.15
    * - fast_low
      - 0.0000
      - 0.0000
      - 0
      - 25.94 (0.185)
      - 12.03 (0.359), 55.38 (25.9)
-     - 1.45 (7.05)
+     - 1.32 (6.71)
      - -15.81
    * - fast_high
      - 0.0000
@@ -218,14 +218,14 @@ Schematic netlists, from the run ``taskset -c 4 signoff sim signoff/vsat_driver.
      - 0
      - 25.94 (0.185)
      - 12.03 (0.359), 55.13 (25.9)
-     - 1.45 (7.10)
+     - 1.31 (6.76)
      - -16.55
 
 The limits are those of the specification: at most 0.2 dB and 2 degrees of imbalance and no unstable crossing. The written schematic is symmetric, so its four responses are equal to the last digit. The collectors and the cascode bases have no crossing in either pattern at any corner. At the collectors the least resistance is 0.048 ohm (pair) and 0.198 ohm (half), at 1 GHz, where the combiner's lines short the pattern to its junction. In both patterns the shared cas line carries no current, so each cascode base sees its own R3 beside the device, 1.20 to 1.30 ohm over the whole sweep.
 
 The crossings at the bases are series resonances of each cell's input block C1 (1.95 pF at typical) with the splitter's lines to the junction that the pattern holds at zero: the 21.9 pH of XTS1 to js12 in the pair pattern (24.4 GHz by hand, 24.60 GHz at typical) and 21.9 pH with twice the 39.1 pH of XTS5 to sin in the half pattern (11.4 GHz by hand, 11.42 GHz). Their resistance, 0.176 to 0.359 ohm, is positive at every corner and is the least at any crossing of the odd patterns. The half pattern's second crossing near 55 GHz has 26 ohm.
 
-The feed resonates once, at 1.45 to 1.63 GHz, damped to 6.88 to 7.10 ohm by RDAMP with CDAMP. The half mode at the collectors resonates above the sweep, at 103.9 GHz with Q 5.9 and 369 ohm at typical (the bench's ac swept from 50 to 150 GHz in the test ``odd-driver-decay``), and the kick rings at it.
+The feed resonates once, at 1.31 to 1.50 GHz, damped to 6.42 to 6.76 ohm by RDAMP with CDAMP. The half mode at the collectors resonates above the sweep, at 103.9 GHz with Q 5.9 and 369 ohm at typical (the bench's ac swept from 50 to 150 GHz in the test ``odd-driver-decay``), and the kick rings at it.
 
 Checks of the bench
 ~~~~~~~~~~~~~~~~~~~
@@ -251,9 +251,9 @@ Checks of the bench
    * - the decay on the driver against the collectors' half mode in an ac sweep
      - test ``odd-driver-decay``
      - -16.215 dB a period from the kick, -16.226 dB from the resonance at 103.9 GHz with Q 5.87, at typical
-   * - the feed crossing against a hand calculation of 1 nH, CBYP 3.922 pF and CDAMP 39.22 pF with RDAMP 6.25 ohm
+   * - the feed crossing against a hand calculation of 1 nH, CBYP, and CDAMP with RDAMP
      - test ``odd-driver-written``
-     - 1.550 GHz and 6.915 ohm at typical, 1.672 GHz and 7.193 ohm by hand, which leaves out the rest of the driver at vfeed
+     - 1.410 GHz and 6.482 ohm at typical, 1.511 GHz and 6.697 ohm by hand with CBYP 4.337 pF, CDAMP 43.37 pF and RDAMP 5.654 ohm, which leaves out the rest of the driver at vfeed
    * - a combiner branch 50 um longer (XTC1 from 43.66 to 93.66 um), at typical
      - test ``odd-lengthened-branch``
      - a listed miss: the phase imbalance moves from 0 to 1.28 degrees, not about 3.5, and the amplitude imbalance from 0 to 0.27 dB, past the 0.2 dB row. The 50 um add 38.3 pH and 4.84 fF, 4.6 degrees on the line's own 89 ohm, but the cell's collector and the low impedance at jc12 do not terminate the line in it.

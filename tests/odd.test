@@ -341,9 +341,9 @@ proc odd_test::feed_hand {} {
     for {set step 0} {$step < 60} {incr step} {
         set f [expr {($low + $high)/2}]
         set w [expr {2*$pi*$f}]
-        set damp_x [expr {-1/($w*39.22e-12)}]
-        set damp_g [expr {6.25/(6.25**2 + $damp_x**2)}]
-        set b [expr {-$damp_x/(6.25**2 + $damp_x**2) + $w*3.922e-12 - 1/($w*1e-9)}]
+        set damp_x [expr {-1/($w*43.37e-12)}]
+        set damp_g [expr {5.654/(5.654**2 + $damp_x**2)}]
+        set b [expr {-$damp_x/(5.654**2 + $damp_x**2) + $w*4.337e-12 - 1/($w*1e-9)}]
         if {$b < 0} {
             set low $f
         } else {
