@@ -267,73 +267,94 @@ Output of ``bin/viocomb explore specs/vsat_driver.tcl`` on the committed technol
 .. code-block:: text
 
    requirement vsat_driver: 29.5 to 30 GHz, Psat 13 dBm, gain 10 dB, PAE 15 %, VCC 2.2 to 2.6 V, 50 ohm
-   rated at slow_low (least cell Po) and 29.75 GHz from sg13g2_cascode_band.tcl, interpolated; Psat target 14.0 dBm with the 1 dB margin
+   rated at the drive its cells receive up to 6 dBm at the block's input, at every corner of the drive data and 29.75 GHz from sg13g2_cascode_band.tcl, interpolated;
+   Psat and peak PAE are the least over the corners on each option's shared load; targets Psat 14.0 dBm (1 dB margin), peak PAE 17.25 % (15 % margin)
    binding rows odd_phase 2 deg and odd_amplitude 0.2 dB; stretch rows iq 40 mA and area 0.6 mm2, printed and not picked on
 
-   options at slow_low
+   options: Psat, gain and peak PAE the least over the corners; networks at the shared load
    option          driver  Psat dBm  Gss dB  peak PAE %  phase deg  ampl dB  Iq mA  Iq max mA         area mm2  stretch           result
-   1 cascode tree  -       10.20     13.74   26.35       0.00       0.00     11.1   12.28 fast_high   0.160     -                 fails psat_dbm 3.80
-   1 cascode star  -       10.20     13.74   26.35       0.00       0.00     11.1   12.28 fast_high   0.160     -                 fails psat_dbm 3.80
-   1 cascade tree  1       10.20     27.52   19.72       0.00       0.00     22.2   24.56 fast_high   0.270     -                 fails psat_dbm 3.80
-   1 cascade star  1       10.20     27.52   19.72       0.00       0.00     22.2   24.56 fast_high   0.270     -                 fails psat_dbm 3.80
-   2 cascode tree  -       13.44     13.76   27.83       0.00       0.00     19.4   21.53 fast_high   0.110     -                 fails psat_dbm 0.56
-   2 cascode star  -       13.44     13.76   27.83       0.00       0.00     19.4   21.53 fast_high   0.110     -                 fails psat_dbm 0.56
-   2 cascade tree  1       13.44     27.53   25.24       0.00       0.00     30.5   33.81 fast_high   0.238     -                 fails psat_dbm 0.56
-   2 cascade star  1       13.44     27.53   25.24       0.00       0.00     30.5   33.81 fast_high   0.238     -                 fails psat_dbm 0.56
-   4 cascode tree  -       16.30     13.34   26.39       0.00       0.00     35.9   40.02 fast_high   0.073     iq 0.02 mA over   pick
-   4 cascode star  -       16.32     13.43   26.66       12.21      1.46     35.9   40.02 fast_high   0.073     iq 0.02 mA over   fails odd_phase 10.21, odd_amplitude 1.26
-   4 cascade tree  2       16.30     27.21   24.34       0.00       0.00     55.3   61.55 fast_high   0.137     iq 21.55 mA over  meets
-   4 cascade star  2       16.32     27.29   24.50       12.21      1.46     55.3   61.55 fast_high   0.136     iq 21.55 mA over  fails odd_phase 10.21, odd_amplitude 1.26
-   8 cascode tree  -       19.00     12.57   23.62       0.00       0.00     71.8   80.04 fast_high   0.101     iq 40.04 mA over  meets
-   8 cascode star  -       19.12     12.98   24.84       49.82      3.44     71.8   80.04 fast_high   0.102     iq 40.04 mA over  fails odd_phase 47.82, odd_amplitude 3.24
-   8 cascade tree  4       19.00     26.31   22.53       0.00       0.00     107.7  120.06 fast_high  0.156     iq 80.06 mA over  meets
-   8 cascade star  4       19.12     26.81   23.25       49.82      3.44     107.7  120.06 fast_high  0.157     iq 80.06 mA over  fails odd_phase 47.82, odd_amplitude 3.24
+   1 cascode tree  -       9.99      13.88   21.21       0.00       0.00     11.1   12.28 fast_high   0.162     -                 fails psat_dbm 4.01
+   1 cascode star  -       9.99      13.88   21.21       0.00       0.00     11.1   12.28 fast_high   0.162     -                 fails psat_dbm 4.01
+   1 cascade tree  1       -         -       -           0.00       0.00     22.2   24.56 fast_high   0.171     -                 fails drive 0.00
+   1 cascade star  1       -         -       -           0.00       0.00     22.2   24.56 fast_high   0.171     -                 fails drive 0.00
+   2 cascode tree  -       12.96     13.90   24.66       0.00       0.00     19.4   21.53 fast_high   0.114     -                 fails psat_dbm 1.04
+   2 cascode star  -       12.96     13.90   24.66       0.00       0.00     19.4   21.53 fast_high   0.114     -                 fails psat_dbm 1.04
+   2 cascade tree  1       13.28     27.43   20.29       0.00       0.00     30.5   33.81 fast_high   0.244     -                 fails psat_dbm 0.72
+   2 cascade star  1       13.28     27.43   20.29       0.00       0.00     30.5   33.81 fast_high   0.244     -                 fails psat_dbm 0.72
+   4 cascode tree  -       15.40     13.93   26.65       0.00       0.00     35.9   40.02 fast_high   0.084     iq 0.02 mA over   pick
+   4 cascode star  -       15.44     14.02   26.87       12.22      1.46     35.9   40.02 fast_high   0.083     iq 0.02 mA over   fails odd_phase 10.22, odd_amplitude 1.26
+   4 cascade tree  2       16.05     28.50   22.11       0.00       0.00     55.3   61.55 fast_high   0.155     iq 21.55 mA over  meets
+   4 cascade star  2       16.08     28.59   22.23       12.22      1.46     55.3   61.55 fast_high   0.154     iq 21.55 mA over  fails odd_phase 10.22, odd_amplitude 1.26
+   8 cascode tree  -       17.18     13.94   24.38       0.00       0.00     71.8   80.04 fast_high   0.106     iq 40.04 mA over  meets
+   8 cascode star  -       17.39     14.34   25.60       49.86      3.44     71.8   80.04 fast_high   0.108     iq 40.04 mA over  fails odd_phase 47.86, odd_amplitude 3.24
+   8 cascade tree  4       18.72     27.77   20.96       0.00       0.00     107.7  120.06 fast_high  0.161     iq 80.06 mA over  meets
+   8 cascade star  4       18.85     28.24   21.56       49.86      3.44     107.7  120.06 fast_high  0.161     iq 80.06 mA over  fails odd_phase 47.86, odd_amplitude 3.24
    fails: the field and how far it misses (dB, points of PAE, deg)
 
-   networks at slow_low (efficiency in dB)
+   networks at the shared load, cells figures at slow_low (efficiency in dB)
    option          input  inter-stage  combiner lines  output  RA ohm  shunt d um  Q     spirals  chains
-   1 cascode tree  -0.25  -            0.000           -0.49   112.40  196.2       17.4  4        1
-   1 cascode star  -0.25  -            0.000           -0.49   112.40  196.2       17.4  4        1
-   1 cascade tree  -0.25  -0.70        0.000           -0.49   112.40  196.2       17.4  7        2
-   1 cascade star  -0.25  -0.70        0.000           -0.49   112.40  196.2       17.4  7        2
-   2 cascode tree  -0.45  -            -0.010          -0.26   56.20   123.5       21.6  4*       1
-   2 cascode star  -0.45  -            -0.010          -0.26   56.20   123.5       21.6  4*       1
-   2 cascade tree  -0.25  -0.92        -0.010          -0.26   56.20   123.5       21.6  7*       2
-   2 cascade star  -0.25  -0.92        -0.010          -0.26   56.20   123.5       21.6  7*       2
-   4 cascode tree  -0.73  -            -0.042          -0.41   28.10   70.2        20.8  4*       1
-   4 cascode star  -0.67  -            -0.016          -0.39   28.10   70.2        20.8  4*       1
-   4 cascade tree  -0.45  -0.89        -0.042          -0.41   28.10   70.2        20.8  7*       2
-   4 cascade star  -0.45  -0.82        -0.016          -0.39   28.10   70.2        20.8  7*       2
-   8 cascode tree  -1.19  -            -0.148          -0.72   14.05   43.7*       18.4  4*       2
-   8 cascode star  -0.90  -            -0.027          -0.60   14.05   43.7*       18.4  4*       2
-   8 cascade tree  -0.73  -1.20        -0.148          -0.72   14.05   43.7*       18.4  7*       3
-   8 cascade star  -0.67  -0.88        -0.027          -0.60   14.05   43.7*       18.4  7*       3
+   1 cascode tree  -0.25  -            0.000           -0.49   117.00  200.0*      17.1  4*       1
+   1 cascode star  -0.25  -            0.000           -0.49   117.00  200.0*      17.1  4*       1
+   1 cascade tree  -0.25  0.00         0.000           -0.25   60.00   145.8       20.8  4*       2
+   1 cascade star  -0.25  0.00         0.000           -0.25   60.00   145.8       20.8  4*       2
+   2 cascode tree  -0.45  -            -0.009          -0.26   58.50   138.2       21.2  4*       1
+   2 cascode star  -0.45  -            -0.009          -0.26   58.50   138.2       21.2  4*       1
+   2 cascade tree  -0.25  -0.92        -0.009          -0.26   58.50   138.2       21.2  7*       2
+   2 cascade star  -0.25  -0.92        -0.009          -0.26   58.50   138.2       21.2  7*       2
+   4 cascode tree  -0.73  -            -0.043          -0.41   36.50   70.0        20.7  4*       1
+   4 cascode star  -0.67  -            -0.016          -0.39   36.50   70.0        20.7  4*       1
+   4 cascade tree  -0.45  -0.99        -0.036          -0.36   36.50   80.2        21.3  7*       2
+   4 cascade star  -0.45  -0.92        -0.014          -0.34   36.50   80.2        21.3  7*       2
+   8 cascode tree  -1.19  -            -0.131          -0.67   22.88   43.7*       18.4  4*       2
+   8 cascode star  -0.90  -            -0.024          -0.57   22.88   43.7*       18.4  4*       2
+   8 cascade tree  -0.73  -1.26        -0.127          -0.66   18.25   43.7*       18.4  7*       3
+   8 cascade star  -0.67  -0.95        -0.023          -0.56   18.25   43.7*       18.4  7*       3
    * a spiral outside the one-turn range, rated at its nearer end
-   stages at the cell's peak PAE: gain 8.89 dB, output efficiency 34.87 %
 
-   pick: 4 cascode cells on a tree, 16.30 dBm, 13.34 dB, peak PAE 26.39 %
-     1 cascode tree: fails psat_dbm 3.80 dB short of Psat and margin
-     1 cascode star: fails psat_dbm 3.80 dB short of Psat and margin
-     1 cascade tree: fails psat_dbm 3.80 dB short of Psat and margin
-     1 cascade star: fails psat_dbm 3.80 dB short of Psat and margin
-     2 cascode tree: fails psat_dbm 0.56 dB short of Psat and margin
-     2 cascode star: fails psat_dbm 0.56 dB short of Psat and margin
-     2 cascade tree: fails psat_dbm 0.56 dB short of Psat and margin
-     2 cascade star: fails psat_dbm 0.56 dB short of Psat and margin
-     4 cascode star: fails odd_phase 10.21 deg over, odd_amplitude 1.26 dB over
-     4 cascade tree: peak PAE 24.34 % below the pick's 26.39 %
-     4 cascade star: fails odd_phase 10.21 deg over, odd_amplitude 1.26 dB over
-     8 cascode tree: peak PAE 23.62 % below the pick's 26.39 %
-     8 cascode star: fails odd_phase 47.82 deg over, odd_amplitude 3.24 dB over
-     8 cascade tree: peak PAE 22.53 % below the pick's 26.39 %
-     8 cascade star: fails odd_phase 47.82 deg over, odd_amplitude 3.24 dB over
+   shared loads and margins (Psat over 1.0 dB, peak PAE over 15.0 %, in dB)
+   option          cell load        Zload ohm       Psat dBm           peak PAE %          Psat margin  PAE margin
+   1 cascode tree  117 ohm, 760 pH  69.71 + j57.42  9.99 at slow_low   21.21 at slow_high  -4.01        +0.90
+   1 cascode star  117 ohm, 760 pH  69.71 + j57.42  9.99 at slow_low   21.21 at slow_high  -4.01        +0.90
+   1 cascade tree  -                -               -                  -                   -            -
+   1 cascade star  -                -               -                  -                   -            -
+   2 cascode tree  117 ohm, 760 pH  69.71 + j57.42  12.96 at slow_low  24.66 at slow_high  -1.04        +1.55
+   2 cascode star  117 ohm, 760 pH  69.71 + j57.42  12.96 at slow_low  24.66 at slow_high  -1.04        +1.55
+   2 cascade tree  117 ohm, 760 pH  69.71 + j57.42  13.28 at slow_low  20.29 at slow_high  -0.72        +0.71
+   2 cascade star  117 ohm, 760 pH  69.71 + j57.42  13.28 at slow_low  20.29 at slow_high  -0.72        +0.71
+   4 cascode tree  146 ohm, 650 pH  59.74 + j71.79  15.40 at slow_low  26.65 at slow_low   +1.40        +1.89
+   4 cascode star  146 ohm, 650 pH  59.74 + j71.79  15.44 at slow_low  26.87 at slow_low   +1.44        +1.92
+   4 cascade tree  146 ohm, 760 pH  71.00 + j72.97  16.05 at slow_low  22.11 at slow_low   +2.05        +1.08
+   4 cascade star  146 ohm, 760 pH  71.00 + j72.97  16.08 at slow_low  22.23 at slow_low   +2.08        +1.10
+   8 cascode tree  183 ohm, 760 pH  68.81 + j88.64  17.18 at slow_low  24.38 at slow_high  +3.18        +1.50
+   8 cascode star  183 ohm, 760 pH  68.81 + j88.64  17.39 at slow_low  25.60 at slow_low   +3.39        +1.71
+   8 cascade tree  146 ohm, 760 pH  71.00 + j72.97  18.72 at slow_low  20.96 at slow_low   +4.72        +0.85
+   8 cascade star  146 ohm, 760 pH  71.00 + j72.97  18.85 at slow_low  21.56 at slow_low   +4.85        +0.97
 
-Four cascode cells on a tree are picked. Two cells give 13.44 dBm, which misses the 14.0 dBm target by 0.56 dB, and without the margin they would win on peak PAE (27.83 against 26.39 %) with 0.44 dB to spare. A cascade of two and four cells reaches the same Psat with 27.21 dB of gain, but its driver draws 36.4 mW at rest and lowers the peak PAE to 24.34 %. The modular approach adds a preceding power block only when the gain of the last one falls short (section 6.3, steps 12 to 14), and the requirement of ``tests/cases/explore_high_gain.tcl`` (20 dB) picks the cascade of two and four cells on a tree for that reason. Every star of four or eight cells fails the balance rows, with 12.21 degrees and 1.46 dB between its inner and outer cells at four, most of it from the splitter branches, whose 4 to 11 ohm of reactance stands in series with the 24.57 - j20.94 ohm base. The four-cell star has less line loss than the tree, because none of its branches carries more than one cell, and would win on PAE by 0.27 points without the balance rows.
+   pick: 4 cascode cells on a tree, 15.40 dBm, 13.93 dB, peak PAE 26.65 %
+     1 cascode tree: fails psat_dbm 4.01 dB short of Psat and margin
+     1 cascode star: fails psat_dbm 4.01 dB short of Psat and margin
+     1 cascade tree: fails drive 12.03 dBm a cell lies above the data's 12 dBm
+     1 cascade star: fails drive 12.03 dBm a cell lies above the data's 12 dBm
+     2 cascode tree: fails psat_dbm 1.04 dB short of Psat and margin
+     2 cascode star: fails psat_dbm 1.04 dB short of Psat and margin
+     2 cascade tree: fails psat_dbm 0.72 dB short of Psat and margin
+     2 cascade star: fails psat_dbm 0.72 dB short of Psat and margin
+     4 cascode star: fails odd_phase 10.22 deg over, odd_amplitude 1.26 dB over
+     4 cascade tree: peak PAE 22.11 % below the pick's 26.65 %
+     4 cascade star: fails odd_phase 10.22 deg over, odd_amplitude 1.26 dB over
+     8 cascode tree: peak PAE 24.38 % below the pick's 26.65 %
+     8 cascode star: fails odd_phase 47.86 deg over, odd_amplitude 3.24 dB over
+     8 cascade tree: peak PAE 20.96 % below the pick's 26.65 %
+     8 cascade star: fails odd_phase 47.86 deg over, odd_amplitude 3.24 dB over
+
+Four cascode cells on a tree are picked, on 146 ohm in parallel with 650 pH a cell (59.74 + j71.79 ohm): on that load Psat is 15.40 dBm at slow_low, 1.40 dB over the 14 dBm target, and peak PAE 26.65 %, 1.89 dB over 17.25 %; Psat's margin is the least, and no other grid load has a larger least margin. Each cell gets -0.75 dBm at the top of the sweep (+6 dBm, -0.73 dB of input network, -6.02 dB for the split). Two cells give 12.96 dBm, 1.04 dB short of the target and 0.04 dB short of the requirement itself. A cascade of two and four cells reaches 16.05 dBm with 28.50 dB of gain, but its driver's current lowers the peak PAE to 22.11 %. One cell before one cell drives the output cell at 12.03 dBm, above the data's +12 dBm, and fails with the drive named. Every star of four or eight cells fails the balance rows, with 12.22 degrees and 1.46 dB between its inner and outer cells at four. The requirement of ``tests/cases/explore_high_gain.tcl`` (20 dB) picks the cascade of two and four cells on a tree.
+
+The rating at the drive is still not what the written driver gives: ``bin/viocomb prove`` finds the driver's Psat 1.75 to 2.43 dB and its peak PAE 46 to 76 % below the rating at slow_low, slow_high and typical, while Iq and the tank resonance agree (section Prover). The cells of the written driver give about 2 dB less than the load-pull cell at the same drive and load; where that is lost has not been found.
 
 Comparisons of the explorer
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``tests/explore.test`` holds the VSAT table at three options to a hand calculation written in the test from the cell figures of slow_low, the expressions of the line model and the Q of the model's spirals. The figures are from ``tclsh tests/all.tcl 'explore-*'``.
+``tests/explore.test`` holds the VSAT table at three options to a hand calculation written in the test from the technology data at slow_low, the expressions of the line model and the Q of the model's spirals. The figures are from ``tclsh tests/all.tcl 'explore-*'``.
 
 .. list-table::
    :header-rows: 1
@@ -343,34 +364,35 @@ Comparisons of the explorer
      - Hand
      - Tool
      - Tolerance
+   * - 4 cascode tree, slow_low, on 146 ohm and 650 pH
+     - each cell's drive at +6 dBm, its Po and Icc read from the drive table between -2 and 0 dBm, the block's Psat and peak PAE
+     - -0.752 dBm, 9.790 dBm, 12.377 mA, 15.398 dBm, 26.648 %
+     - 15.398 dBm, 26.648 %
+     - 0.01 dB, 0.05 points
    * - 4 cascode tree
-     - Psat, gain, peak PAE, eta_CL
-     - 16.299 dBm, 13.337 dB, 26.391 %, 0.99038
+     - eta_out and eta_in, Iq at slow_low and fast_high, area
+     - the networks of the shared load, 35.91 and 40.02 mA, 0.08426 mm2
      - the same
-     - 0.01 dB, 0.01 dB, 0.05 points, 0.01 %
-   * - 4 cascode tree
-     - Iq at slow_low and fast_high, area
-     - 35.91 and 40.02 mA, 0.07338 mm2
-     - the same
-     - 0.01 mA, 1 %
+     - 0.01 %, 0.01 mA, 1 %
    * - 4 cascode star
-     - Psat, peak PAE, phase and amplitude spread
-     - 16.325 dBm, 26.659 %, 12.209 deg, 1.4637 dB
+     - combiner lines, phase and amplitude spread
+     - 0.99629, 12.218 deg, 1.4642 dB
      - the same
-     - 0.01 dB, 0.05 points, 0.05 deg, 0.005 dB
+     - 0.01 %, 0.05 deg, 0.005 dB
    * - 4 cascade tree
-     - M, eta_ISN, Psat, gain, eta_D, peak PAE
-     - 2, 0.8150, 16.299 dBm, 27.205 dB, 0.2040, 24.337 %
-     - the same
-     - 0.1 %, 0.01 dB, 0.01 dB, 0.05 points
+     - M
+     - 2: two cells at their best point give more through the inter-stage network than four output cells take
+     - 2
+     - exact
 
-The star's spread is also held to ngspice, with the inner (43.66 um) and outer (90.98 um) branches as ``tm2_line`` instances, the splitter branch driven by 1 V into 24.57 ohm and the capacitance of -j20.94 ohm and the combiner branch by 1 A beside 34.64 fF into a short. ngspice gives 12.209 degrees and 1.4637 dB, the same as the tool. A test holds half the spread to the same comparison and it fails, and so do half the power, half the gain and two output cells in place of four, which a swapped driver and output stage would give.
+The star's spread is also held to ngspice, with the inner (43.66 um) and outer (90.98 um) branches as ``tm2_line`` instances, the splitter branch driven by 1 V into the cell's Zin and the combiner branch by 1 A beside its Cout into a short; ngspice gives 12.218 degrees and 1.4642 dB, the same as the tool. A test holds half the spread to the same comparison and it fails, and so do half the power and half the PAE. ``tests/drive.test`` holds the reading of the drive tables: a drive between two steps with unequal neighbours rising and falling, the ends, a drive just past the last step, a block of four cells in the linear region by hand, the greatest Psat and PAE found first and last, a cascade driven past the data, the margins with either field the smaller in both orders of the corners, and the shared load in both orders.
 
 Limits of the explorer
 ~~~~~~~~~~~~~~~~~~~~~~
 
-* The stages are taken at the cell's peak PAE with the output efficiency at Psat, which the data does not measure at the peak. The driver of a cascade is held at its quiescent power and no higher.
-* The line loss takes each cell's load as the real part of its own Zopt or Zin, and the lines' reactance is left to the matches.
+* The rating reads one cell's load-pull on the bias stand-in at the drive the block gives it; the written driver's cells give about 2 dB less at the same drive and load, which the prover shows and no figure of the rating explains yet.
+* A cascade's output cells take the driver stage's output through the inter-stage network as their available power.
+* The line loss takes each cell's load as the real part of its own load or Zin, and the lines' reactance is left to the matches.
 * The spread takes the cell as a current source beside Cout at its output and as Zin at its input, one branch at a time, and leaves out the rest of the splitter and combiner, which load every branch alike.
 * The area is a sum of footprints. The 10 um branch width and the 20 um stub are the explorer's own, and the branches' current density is left to the layout.
 * A star is rated as drawn. Meanders that equalise its branches were not rated.

@@ -158,9 +158,9 @@ proc explore_test::networks {count tree {zcell {}} {q_shared {}}} {
     set rcell [lindex $zcell 0]
     dict create ra $ra rp $rp \
         out [expr {[shunt $ra $xa $q]*[match $ra 50 $q]/(1 + $path/$rcell)}] \
-        in [expr {[shunt $rp $xp $qi]*[match $rp 50 $qi]/(1 + $path/24.57)}] \
+        in [expr {[shunt $rp $xp $qi]*[match $rp 50 $qi]/(1 + $path/[lindex $zin 0])}] \
         out_shunt [shunt $ra $xa $q] in_shunt [shunt $rp $xp $qi] q $q lines_out [expr {1/(1 + $path/$rcell)}] \
-        lines_in [expr {1/(1 + $path/24.57)}]
+        lines_in [expr {1/(1 + $path/[lindex $zin 0])}]
 }
 
 # a test body in a scope of its own, so that the globals of the other test
@@ -570,11 +570,12 @@ tcltest::test explore-command-garbled {a garbled requirement file stops the comm
 }} -match glob -result {1 {viocomb: requirement: *requirement_garbled.tcl is not a list of field value pairs}}
 
 # on the committed band data, 35.5 GHz lies between 33 and 36.5 GHz
-tcltest::test explore-command-upper-band {a band of 35 to 36 GHz is rated at 35.5 GHz on the band data} -body {explore_test::local {
+tcltest::test explore-command-upper-band {a band of 35 to 36 GHz is rated at 35.5 GHz on the band data's drive tables, slow_low, typical and slow_high between 33 and 36.5 GHz} -body {explore_test::local {
     lassign [explore_test::command [file join $::root tests cases explore_upper_band.tcl]] status output
-    list $status [regexp {(?n)^rated at slow_low \(least cell Po\) and 35.5 GHz from sg13g2_cascode_band.tcl, interpolated;} $output] \
-        [regexp {(?n)^pick: 4 cascode cells on a tree, } $output]
-}} -result {0 1 1}
+    list $status [regexp {(?n)^rated at the drive its cells receive up to 6 dBm at the block's input, at every corner of the drive data and 35.5 GHz from sg13g2_cascode_band.tcl, interpolated;} $output] \
+        [regexp {(?n)^pick: 4 cascode cells on a tree, } $output] \
+        [regexp {(?n)^4 cascode tree\s+146 ohm, 459.371 pH\s+48.18 \+ j68.65\s+15.21 at slow_low\s+25.47 at slow_low\s} $output]
+}} -result {0 1 1 1}
 
 tcltest::test explore-command-outside-band {a band above the band data stops the command naming band_ghz} -body {explore_test::local {
     explore_test::command [file join $::root tests cases explore_outside_band.tcl]
