@@ -359,7 +359,7 @@ Checks of the bench
      - Psat 13.496 against 13.414 dBm (+0.081 dB), peak PAE 17.17 against 17.07 % (+0.09 points), within 0.1 dB and 0.5 points. On the driver written before the shared load the short form with 40 periods at every step read +0.085 dB and +0.05 points; of that, the 0.5 ps step gave about 0.03 dB and the length of the steps the rest, each from one run of the deck with that edit at slow_low.
    * - short against the thermally settled state, the top three steps held 500 periods more (520 in all, 17.5 ns)
      - ``make driver-power-hold``
-     - HOLD_RESULT
+     - slow_low: Psat 13.496 against 13.460 dBm (+0.036 dB), peak PAE 17.17 against 17.13 % (+0.04 points); fast_high: Psat 16.537 against 16.559 dBm (-0.022 dB), peak PAE 22.72 against 22.71 % (+0.01 points); within 0.1 dB and 0.5 points
    * - fourier Pout against a quadrature of the same ten periods, and PAE against a hand calculation, slow_low at +6 dBm
      - test ``power-driver-crosscheck``
      - Pout 13.504 dBm by fourier and 13.511 dBm by a trapezoid quadrature of the written points (limit 0.01 dB); PDC 0.10722 W from the written supply current and IREF voltage; PAE 17.186 % by the bench and by hand (limit 0.02 points)

@@ -143,7 +143,7 @@ proc steps {args} {
     set lines {}
     set step 0
     foreach {vout iout vin iin icc} $args {
-        lappend lines "step $step pavs_dbm [expr {-20 + 2*$step}] vout $vout 0 iout [expr {-$iout}] 0 vin $vin 0 iin $iin 0 icc $icc"
+        lappend lines "step $step pavs_dbm [expr {-20 + 2*$step}] vout $vout 0 iout [expr {-$iout}] 0 vin $vin 0 iin $iin 0 icc $icc cas 1.63 bias 0.92"
         incr step
     }
     return "vdd_v = 2\nic_cell_ma = 8.27\nbias_v = 0.92\ncas_v = 1.63\ny22_re_s = 0.001\ny22_im_s = [expr {2*acos(-1)*29.75e9*40e-15}]\n[join $lines \n]\n"
@@ -155,7 +155,7 @@ tcltest::test characterise-figures-hand {the figures of two hand-written steps} 
 } -result {po_dbm 6.99 pin_dbm -10 pavs_dbm -18 gp_db 16.99 gp_ss_db 16.99 pae_pct 12.25 pae_peak_pct 12.25 eff_pct 12.5 icc_ma 20 vmax_v 1 imax_ma 10 cout_ff 40}
 
 tcltest::test characterise-figures-phase {a phase shared by input voltage and current leaves Zin real} -body {
-    set phasor_log "vdd_v = 2\nic_cell_ma = 8.27\nbias_v = 0.92\ncas_v = 1.63\ny22_re_s = 0\ny22_im_s = 0\nstep 0 pavs_dbm -20 vout 1 0 iout -0.01 0 vin 0 0.1 iin 0 0.002 icc 0.02\n"
+    set phasor_log "vdd_v = 2\nic_cell_ma = 8.27\nbias_v = 0.92\ncas_v = 1.63\ny22_re_s = 0\ny22_im_s = 0\nstep 0 pavs_dbm -20 vout 1 0 iout -0.01 0 vin 0 0.1 iin 0 0.002 icc 0.02 cas 1.63 bias 0.92\n"
     lmap part [dict get [characterise::figures [characterise::parse $phasor_log 1]] zin_ohm] { format %.4f $part }
 } -result {50.0000 0.0000}
 
@@ -174,6 +174,212 @@ tcltest::test characterise-figures-no-input-power {a step with no power into the
 tcltest::test characterise-figures-no-supply {a step with no supply current fails} -body {
     characterise::figures [characterise::parse [steps 1 10e-3 0.1 2e-3 0] 1]
 } -returnCodes error -match glob -result {step 0: *must all be positive}
+
+# the sweep to +12 dBm and the best point over the steps to +6 dBm
+proc indices {count} {
+    set list {}
+    for {set index 0} {$index < $count} {incr index} {
+        lappend list $index
+    }
+    return $list
+}
+
+proc sweep_log {vouts {iccs {}}} {
+    set values {}
+    foreach vout $vouts icc $iccs {
+        lappend values $vout [expr {$vout/100.0}] 0.1 2e-3 [expr {$icc eq "" ? 0.02 : $icc}]
+    }
+    steps {*}$values
+}
+
+tcltest::test characterise-sweep-steps {the sweep from -20 to +12 dBm in 2 dB holds 17 steps, and a 17-step log parses} -body {
+    set vouts [lmap step [indices 17] { expr {0.1*($step + 1)} }]
+    list [characterise::steps] [llength [dict get [characterise::parse [sweep_log $vouts] 17] steps]]
+} -result {17 17}
+
+tcltest::test characterise-sweep-short {a log of 14 steps fails against the 17 of the sweep} -body {
+    characterise::parse [sweep_log [lmap step [indices 14] { expr {0.1*($step + 1)} }]] [characterise::steps]
+} -returnCodes error -result {14 step lines, 17 expected}
+
+# 1.4 V into 100 ohm at step 13 (+6 dBm): 0.5 x 1.4 x 14 mA = 9.8 mW, 9.912 dBm
+tcltest::test characterise-best-steps-rising {Psat at +6 dBm when Po rises to +12 dBm} -body {
+    set found [characterise::figures [characterise::parse [sweep_log [lmap step [indices 17] { expr {0.1*($step + 1)} }]] 17]]
+    list [dict get $found pavs_dbm] [format %.3f [dict get $found po_dbm]]
+} -result {6 9.912}
+
+# Po peaks at step 5 (-10 dBm) among the first 14 and is greater still at step 15; the supply
+# current of step 15 gives it the greatest PAE as well
+tcltest::test characterise-best-steps-later-greater {a greater Po and PAE after +6 dBm move neither Psat nor peak PAE} -body {
+    set vouts {0.5 0.6 0.7 0.8 0.9 1.5 1.4 1.3 1.2 1.1 1.0 1.0 1.0 1.0 1.0 3.0 1.0}
+    set iccs [lrepeat 17 0.02]
+    lset iccs 15 0.021
+    set run [characterise::parse [sweep_log $vouts $iccs] 17]
+    set found [characterise::figures $run]
+    set drive [characterise::drive $run]
+    # peak PAE at step 5 by hand: (11.25 - 0.1) mW / (2 V x 20 mA) = 27.875 %
+    list [dict get $found pavs_dbm] [format %.3f [dict get $found po_dbm]] [format %.3f [dict get $found pae_peak_pct]] \
+        [format %.3f [lindex [dict get $drive po_dbm] 15]]
+} -result {-10 10.512 27.875 16.532}
+
+tcltest::test characterise-best-steps-none {a run without a step at or below +6 dBm fails} -body {
+    set saved $characterise::best_top_dbm
+    set characterise::best_top_dbm -21
+    set status [catch {characterise::figures [characterise::parse [steps 1 10e-3 0.1 2e-3 0.02] 1]} message]
+    set characterise::best_top_dbm $saved
+    list $status $message
+} -result {1 {no step at or below -21 dBm}}
+
+# the drive table of a run
+tcltest::test characterise-drive-hand {Po, Pin and Icc of every step by hand} -body {
+    set drive [characterise::drive [characterise::parse [steps 1 10e-3 0.1 2e-3 0.02 0.5 5e-3 0.05 1e-3 0.03] 2]]
+    dict map {name values} $drive { lmap value $values { format %.4g $value } }
+} -result {po_dbm {6.99 0.9691} pin_dbm {-10 -16.02} icc_ma {20 30}}
+
+tcltest::test characterise-drive-offset {a step driven off the sweep's power fails} -body {
+    characterise::drive [characterise::parse [string map {"pavs_dbm -18" "pavs_dbm -17"} [steps 1 10e-3 0.1 2e-3 0.02 1 10e-3 0.1 2e-3 0.02]] 2]
+} -returnCodes error -result {step 1: available power -17 dBm, -18 dBm expected}
+
+tcltest::test characterise-parse-lines {the mean cas and bias of every step} -body {
+    characterise::lines [characterise::parse [string map {"cas 1.63 bias 0.92\nstep 1" "cas 1.61 bias 0.918\nstep 1"} \
+        [steps 1 10e-3 0.1 2e-3 0.02 1 10e-3 0.1 2e-3 0.02]] 2]
+} -result {cas_v {1.61 1.63} bias_v {0.918 0.92}}
+
+tcltest::test characterise-parse-garbled-cas {a step with a cas that is no number fails} -body {
+    characterise::parse [string map {"cas 1.63" "cas 1.63V"} [steps 1 10e-3 0.1 2e-3 0.02]] 1
+} -returnCodes error -result {step 0 cas: not a number: '1.63V'}
+
+# drive tables written and read back: two corners on a 2 x 2 grid, every value its own
+proc drive_result {} {
+    set result [dict create]
+    set offset 0
+    foreach corner {slow_low typical} {
+        foreach load {{60 410} {60 480} {75 410} {75 480}} {
+            set table [dict create]
+            foreach name {po_dbm pin_dbm icc_ma} scale {1.0 0.5 2.0} {
+                dict set table $name [lmap step [indices 17] { expr {$scale*($step + $offset) + 0.123456} }]
+            }
+            dict set result $corner drive $load $table
+            incr offset 3
+        }
+    }
+    return $result
+}
+
+proc drive_read {text grid corners} {
+    set reader [interp create -safe]
+    set status [catch {$reader eval [list set data "\n$text\n"]} data]
+    interp delete $reader
+    if {$status} {
+        error $data
+    }
+    characterise::read_drive [dict get $data drive] $grid $corners
+}
+
+set drive_grid {rload_ohm {60 75} lload_ph {410 480}}
+
+tcltest::test characterise-drive-round-trip {unequal tables of two corners and four loads read back as written, to 4 digits} -body {
+    set read [drive_read [characterise::drive_text [drive_result] "    "] $drive_grid {slow_low typical}]
+    list [dict get $read sweep_dbm] \
+        [lrange [dict get $read slow_low {60 410} po_dbm] 0 2] [lindex [dict get $read slow_low {75 480} pin_dbm] 16] \
+        [lindex [dict get $read typical {60 480} icc_ma] 0] [lindex [dict get $read typical {75 480} po_dbm] 16]
+} -result {{-20.0 12.0 2.0} {0.1235 1.123 2.123} 12.62 30.12 37.12}
+
+tcltest::test characterise-drive-written {the written table: the sweep, a corner, a load and one line a figure} -body {
+    join [lrange [split [characterise::drive_text [drive_result] ""] \n] 0 4] |
+} -result "drive \{|    sweep_dbm {-20 12 2}|    slow_low \{|        {60 410} \{|            po_dbm {0.1235 1.123 2.123 3.123 4.123 5.123 6.123 7.123 8.123 9.123 10.12 11.12 12.12 13.12 14.12 15.12 16.12}"
+
+tcltest::test characterise-drive-missing-step {a table with a step missing fails, naming corner, load and figure} -body {
+    set result [drive_result]
+    dict set result typical drive {75 410} icc_ma [lrange [dict get $result typical drive {75 410} icc_ma] 0 15]
+    drive_read [characterise::drive_text $result ""] $drive_grid {slow_low typical}
+} -returnCodes error -result {drive: typical {75 410} icc_ma holds 16 steps, 17 expected}
+
+tcltest::test characterise-drive-garbled {a table with a value that is no number fails} -body {
+    set text [string map {"0.1235 1.123 2.123" "0.1235 1.1z3 2.123"} [characterise::drive_text [drive_result] ""]]
+    drive_read $text $drive_grid {slow_low typical}
+} -returnCodes error -result {drive: slow_low {60 410} po_dbm: not a number: '1.1z3'}
+
+tcltest::test characterise-drive-missing-load {a corner without a load of the grid fails} -body {
+    set result [drive_result]
+    dict unset result slow_low drive {60 480}
+    drive_read [characterise::drive_text $result ""] $drive_grid {slow_low typical}
+} -returnCodes error -result {drive: slow_low has no load {60 480}}
+
+tcltest::test characterise-drive-foreign-load {a load that is no point of the grid fails} -body {
+    drive_read [characterise::drive_text [drive_result] ""] {rload_ohm {60 75} lload_ph {410 490}} {slow_low typical}
+} -returnCodes error -result {drive: slow_low holds the load '60 480', which is no point of the grid}
+
+tcltest::test characterise-drive-missing-corner {tables without a corner fail} -body {
+    drive_read [characterise::drive_text [drive_result] ""] $drive_grid {slow_low typical fast_high}
+} -returnCodes error -result {drive: no table at fast_high}
+
+tcltest::test characterise-drive-no-sweep {tables without their sweep fail} -body {
+    drive_read [string map {"sweep_dbm {-20 12 2}" ""} [characterise::drive_text [drive_result] ""]] $drive_grid {slow_low}
+} -returnCodes error -result {drive: no sweep_dbm}
+
+# -0.7 dBm lies 0.65 of the step from -2 to 0 dBm
+tcltest::test characterise-at-drive-hand {a value at -0.7 dBm between the steps of -2 and 0 dBm, rising and falling} -body {
+    set rising [lmap step [indices 17] { expr {$step == 9 ? 1.5 : ($step == 10 ? 1.7 : 0.0)} }]
+    set falling [lmap step [indices 17] { expr {$step == 9 ? 1.7 : ($step == 10 ? 1.5 : 0.0)} }]
+    list [format %.4f [characterise::at_drive {-20 12 2} $rising -0.7]] [format %.4f [characterise::at_drive {-20 12 2} $falling -0.7]] \
+        [characterise::at_drive {-20 12 2} $rising -2] [characterise::at_drive {-20 12 2} [indices 17] 12]
+} -result {1.6300 1.5700 1.5 16.0}
+
+tcltest::test characterise-at-drive-outside {just below -20 and just above +12 dBm fail} -body {
+    list [catch {characterise::at_drive {-20 12 2} [indices 17] -20.01} one] $one [catch {characterise::at_drive {-20 12 2} [indices 17] 12.01} two] $two
+} -result {1 {-20.01 dBm lies outside the sweep's -20 to 12 dBm} 1 {12.01 dBm lies outside the sweep's -20 to 12 dBm}}
+
+tcltest::test characterise-at-drive-short {a list a step short fails} -body {
+    characterise::at_drive {-20 12 2} [indices 16] 0
+} -returnCodes error -result {16 values for a sweep of 17 steps}
+
+# the stand-in's feeds against the chain's output resistance
+tcltest::test characterise-feeds-standin {the stand-in takes 306 ohm on cas and 5.3 ohm on bias} -body {
+    characterise::standin_feeds [characterise::read_file [file join $root benches characterise standin.inc]]
+} -result {rcas_ohm 306.0 rbias_ohm 5.3}
+
+tcltest::test characterise-feeds-missing {a stand-in without rbias_chain fails} -body {
+    characterise::standin_feeds ".param rcas_chain=306\n"
+} -returnCodes error -result {stand-in: .param rbias_chain found 0 times, once expected}
+
+tcltest::test characterise-feeds-garbled {a resistance that is no number fails} -body {
+    characterise::standin_feeds ".param rcas_chain=306ohm rbias_chain=5.3\n"
+} -returnCodes error -result {stand-in rcas_chain: not a number: '306ohm'}
+
+tcltest::test characterise-feeds-limits {1.9 % apart passes and 2.1 % fails, the stand-in above and below, on either line} -body {
+    set chain {rcas_ohm 300.0 rbias_ohm 5.0}
+    lmap feeds {{rcas_ohm 305.7 rbias_ohm 5.0} {rcas_ohm 306.3 rbias_ohm 5.0} {rcas_ohm 294.3 rbias_ohm 5.0} {rcas_ohm 293.7 rbias_ohm 5.0}
+            {rcas_ohm 300.0 rbias_ohm 5.095} {rcas_ohm 300.0 rbias_ohm 5.105} {rcas_ohm 300.0 rbias_ohm 4.905} {rcas_ohm 300.0 rbias_ohm 4.895}} {
+        llength [characterise::compare_feeds $feeds $chain]
+    }
+} -result {0 1 0 1 0 1 0 1}
+
+tcltest::test characterise-feeds-message {a failing comparison names the line and both resistances} -body {
+    characterise::compare_feeds {rcas_ohm 200.0 rbias_ohm 5.3} {rcas_ohm 306.0 rbias_ohm 5.3}
+} -result {{rcas_ohm 200 ohm in the stand-in against 306 ohm on the chain, more than 0.02 apart}}
+
+tcltest::test characterise-chain-resistance-linear {the deck on a chain of ideal sources behind 300 and 5 ohm} -body {
+    set found [characterise::chain_resistances [file join $root benches characterise chain_resistance.sp] \
+        [file join $root build tests characterise_resistance_linear] [list [file join $root tests cases characterise_chain_resistance.spice]] \
+        [dict create typical [dict get $toml_corners typical]] 1]
+    dict map {name value} [dict get $found typical] { format %.4f $value }
+} -result {rcas_ohm 300.0000 rbias_ohm 5.0000}
+
+tcltest::test characterise-chain-resistance-garbled {a chain that gives no figures fails, naming the corner and the log} -body {
+    characterise::chain_resistances [file join $root benches characterise chain_resistance.sp] \
+        [file join $root build tests characterise_resistance_garbled] [list [file join $root tests cases characterise_chain_garbled.spice]] \
+        [dict create typical [dict get $toml_corners typical]] 1
+} -returnCodes error -match glob -result {output resistance of the bias chain at typical, *resistance_typical/run.log: rcas_ohm: printed 0 times, once expected}
+
+# the schematic chain at slow_low, 100 uA drawn, holds the stand-in's feeds
+tcltest::test characterise-chain-resistance-schematic {the chain's output resistance at slow_low within 2 % of the stand-in's} -body {
+    exec make -C $root -s netlist
+    set found [dict get [characterise::chain_resistances [file join $root benches characterise chain_resistance.sp] \
+        [file join $root build tests characterise_resistance_schematic] [list [file join $root build netlist bias_chain.spice]] \
+        [dict create slow_low [dict get $toml_corners slow_low]] 1] slow_low]
+    puts [format "bias chain at slow_low, schematic: %.1f ohm on cas, %.2f ohm on bias" [dict get $found rcas_ohm] [dict get $found rbias_ohm]]
+    characterise::compare_feeds [characterise::standin_feeds [characterise::read_file [file join $root benches characterise standin.inc]]] $found
+} -result {}
 
 # parsing the run log
 tcltest::test characterise-parse-missing-log {a missing run log fails and names the log} -body {
@@ -253,16 +459,27 @@ tcltest::test characterise-operating-point-cas-past {2.1 mV off cas fails, above
         [catch {characterise::check_operating_point {ic_cell_ma 10.0 cas_v 1.5979} $target} message] $message
 } -result {1 {cas 1.6021 V against 1.6 V on the bias chain, more than 0.002 V apart} 1 {cas 1.5979 V against 1.6 V on the bias chain, more than 0.002 V apart}}
 
-# rbias 10 kohm behind the stand-in's 20 ohm and rcas 20 kohm behind its 200 ohm: by hand the
-# stand-in needs 0.9 x 10020/10000 = 0.9018 V and 1.6 x 20200/20000 = 1.616 V
+# rbias 10 kohm behind the stand-in's 4 x 5.3 = 21.2 ohm and rcas 20 kohm behind its 4 x 306 = 1224 ohm:
+# by hand one cell needs 0.9 x 10021.2/10000 = 0.901908 V and 1.6 x 21224/20000 = 1.69792 V. Two cells
+# halve both the load and the feed, so they need the same.
 tcltest::test characterise-calibrate-hand {the stand-in's voltages against a hand calculation, for one and two cells} -body {
     set found [characterise::calibrate [file join $root benches characterise standin_op.sp] \
         [file join $root build tests characterise_calibrate] [list [file join $root tests cases characterise_base_current.spice]] \
         $toml_corners {{typical 1} {typical 2}} {typical {ichain_ma 2.4 ic_cell_ma 9.0 cas_v 1.6 bias_v 0.9}} 2]
-    list [close_to [dict get $found {typical 1} vbias] 0.9018 1e-5] [close_to [dict get $found {typical 1} vcas] 1.616 1e-5] \
-        [close_to [dict get $found {typical 2} vbias] [expr {0.9*10040/10000.0}] 1e-5] \
-        [close_to [dict get $found {typical 2} vcas] [expr {1.6*20400/20000.0}] 1e-5]
+    list [close_to [dict get $found {typical 1} vbias] 0.901908 1e-5] [close_to [dict get $found {typical 1} vcas] 1.69792 1e-5] \
+        [close_to [dict get $found {typical 2} vbias] [expr {0.9*5010.6/5000.0}] 1e-5] \
+        [close_to [dict get $found {typical 2} vcas] [expr {1.6*10612/10000.0}] 1e-5]
 } -result {ok ok ok ok}
+
+tcltest::test characterise-next-setting {the second pass adds the error, the third takes the secant, by hand} -body {
+    # secant through (1.6, 1.5) and (1.7, 1.58): slope 0.8, so 1.7 + 0.02/0.8 = 1.725
+    list [characterise::next_setting {} 1.6 1.5 1.6] [format %.4f [characterise::next_setting {1.6 1.5} 1.7 1.58 1.6]] \
+        [format %.4f [characterise::next_setting {1.7 1.58} 1.6 1.5 1.6]]
+} -result {1.7000000000000002 1.7250 1.7250}
+
+tcltest::test characterise-next-setting-flat {a line that did not move keeps the additive step} -body {
+    format %.4f [characterise::next_setting {1.6 1.5} 1.7 1.5 1.6]
+} -result 1.8000
 
 tcltest::test characterise-calibrate-current {a stand-in whose cell cannot reach the chain's current stops the run} -body {
     characterise::calibrate [file join $root benches characterise standin_op.sp] \
@@ -411,7 +628,7 @@ tcltest::test characterise-jobs-count {a job limit that is no count fails} -body
 } -returnCodes error -result {jobs must be a count of at least 1, got '30s'}
 
 # the committed technology data
-tcltest::test characterise-tech-file {the committed tech file parses, was written by this generator and holds every figure, the chain's operating points and the stand-in's voltages} -body {
+tcltest::test characterise-tech-file {the committed tech file parses, was written by this generator and holds every figure, the chain's operating points, the stand-in's voltages and the drive tables} -body {
     set text [characterise::read_file [file join $root tech sg13g2_cascode.tcl]]
     set reader [interp create -safe]
     $reader eval $text
@@ -420,6 +637,16 @@ tcltest::test characterise-tech-file {the committed tech file parses, was writte
     set faults {}
     if {[lindex [split $text \n] 0] ne [characterise::title]} {
         lappend faults "first line is not the generator's title"
+    }
+    if {[lindex [split $text \n] 1] ne [characterise::sweep_note]} {
+        lappend faults "second line is not the note of the sweep"
+    }
+    if {![dict exists $data drive]} {
+        lappend faults "no drive tables"
+    } elseif {[catch {characterise::read_drive [dict get $data drive] [dict get $data grid] [dict keys $toml_corners]} message]} {
+        lappend faults $message
+    } elseif {[dict get [characterise::read_drive [dict get $data drive] [dict get $data grid] {}] sweep_dbm] ne {-20.0 12.0 2.0}} {
+        lappend faults "drive tables not swept from -20 to +12 dBm"
     }
     set expected {}
     foreach corner [dict keys $toml_corners] {

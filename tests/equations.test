@@ -418,17 +418,17 @@ foreach {equations_name equations_edit equations_message} {
     pae-range   {pae_pct 120}            {requirement field pae_pct: value: 120.0 is above 99.9}
     load-range  {load_ohm 0}             {requirement field load_ohm: value: 0.0 is below 1}
     supply      {vcc_v {2.2 3.3}}        {requirement field vcc_v: 2.2 to 3.3 V lies outside the characterised 2.2 to 2.6 V}
-    power       {psat_dbm 19.3}          {requirement field psat_dbm: 19.3 dBm is more than 8 cells give at slow_low, 19.15 dBm}
-    gain        {gain_db 15}             {requirement field gain_db: 15 dB is more than the cell's small-signal gain at slow_low, 14.48 dB}
-    pae         {pae_pct 31}             {requirement field pae_pct: 31 % is more than the cell's peak PAE at slow_low, 30.4 %}
+    power       {psat_dbm 19.3}          {requirement field psat_dbm: 19.3 dBm is more than 8 cells give at slow_low, 18.98 dBm}
+    gain        {gain_db 15}             {requirement field gain_db: 15 dB is more than the cell's small-signal gain at slow_low, 14.59 dB}
+    pae         {pae_pct 31}             {requirement field pae_pct: 31 % is more than the cell's peak PAE at slow_low, 30.5 %}
 } {
     tcltest::test equations-requirement-$equations_name "a requirement with $equations_edit stops with the field named" -body {
         equations_test::requirement {*}$::equations_edit
     } -returnCodes error -result $equations_message
 }
 
-tcltest::test equations-requirement-power-past {19.1 dBm is within what eight cells give, 19.2 dBm is not} -body {
-    list [catch {equations_test::requirement psat_dbm 19.1}] [catch {equations_test::requirement psat_dbm 19.2}]
+tcltest::test equations-requirement-power-past {18.97 dBm is within what eight cells give (18.98 dBm), 18.99 dBm is not} -body {
+    list [catch {equations_test::requirement psat_dbm 18.97}] [catch {equations_test::requirement psat_dbm 18.99}]
 } -result {0 1}
 
 tcltest::test equations-requirement-odd {a requirement of an odd number of words fails} -body {
@@ -445,7 +445,7 @@ proc equations_test::command {spec} {
 
 tcltest::test equations-command-vsat {viocomb equations prints the table and the count of the VSAT driver} -body {
     lassign [equations_test::command [file join $root specs vsat_driver.tcl]] status output
-    list $status [regexp {(?n)^cells: 4, } $output] [regexp {(?n)^4\s+15.18 \+ j14.01\s+16.25 \+ j15.55\s+8.4\s} $output]
+    list $status [regexp {(?n)^cells: 4, } $output] [regexp {(?n)^4\s+15.51 \+ j14.49\s+16.34 \+ j15.82\s+6.9\s} $output]
 } -result {0 1 1}
 
 tcltest::test equations-command-garbled {a garbled requirement file stops the command with the reason and prints no table} -body {
@@ -474,7 +474,7 @@ proc equations_test::tech_copy {name edit} {
 }
 
 tcltest::test equations-tech-missing-figure {technology data whose cell lacks Cout fails, naming the corner and the figure} -body {
-    viocomb::equations::read_tech [equations_test::tech_copy missing {"cout_ff 34.64" ""}]
+    viocomb::equations::read_tech [equations_test::tech_copy missing {"cout_ff 34.62" ""}]
 } -returnCodes error -match glob -result {technology data *: corner slow_low has no cout_ff}
 
 tcltest::test equations-tech-garbled {technology data cut short fails} -body {

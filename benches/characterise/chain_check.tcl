@@ -10,6 +10,9 @@ namespace eval chain_check {
 
     # grids at most; a best point on the edge moves the next grid's centre to it
     variable grids 3
+
+    # the best-point figures need the steps up to +6 dBm only
+    variable steps 14
 }
 
 proc chain_check::read_tech {file} {
@@ -80,6 +83,7 @@ proc chain_check::compare {standin chain} {
 proc chain_check::main {argv} {
     variable corner
     variable grids
+    variable steps
     lassign $argv netlists tech jobs
     characterise::jobs $jobs
     set root [pwd]
@@ -98,14 +102,14 @@ proc chain_check::main {argv} {
         set characterise::grid [grid $centre]
         set base [file join $root build characterise_check grid_$count]
         set status [catch {characterise::run [file join $root benches characterise loadpull.sp] $base \
-            $netlists $corners [list [list $corner 1]] $jobs $operating {} chain} result options]
+            $netlists $corners [list [list $corner 1]] $jobs $operating [list steps $steps] chain} result options]
         lassign [expr {$status ? [dict get $options -errorcode] : {}}] domain kind row column
         if {$status != 0 && ($domain ne "CHARACTERISE" || $kind ne "EDGE" || $count == $grids)} {
             return -options $options $result
         }
         if {$count == 1} {
             set at_standin [characterise::run_figures [file join $base ${corner}_1_[lindex [dict get $characterise::grid rload_ohm] 1]_[lindex [dict get $characterise::grid lload_ph] 1]] \
-                14 [dict get $operating $corner]]
+                $steps [dict get $operating $corner]]
         }
         if {$status == 0} {
             incr runs 10

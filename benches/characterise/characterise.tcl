@@ -6,10 +6,18 @@ lappend auto_path [file join [file dirname [file dirname [file dirname [file nor
 package require viocomb::deck
 
 namespace eval characterise {
-    variable version 2
+    variable version 3
     variable generator benches/characterise/characterise.tcl
     variable f0 29.75e9
     variable pi [expr {acos(-1.0)}]
+
+    # available power a cell, first, last and step in dBm; the best-point figures are taken over
+    # the steps up to best_top_dbm only, as when the sweep ended there
+    variable sweep {-20 12 2}
+    variable best_top_dbm 6
+
+    # available power of each cell of the four-cell driver at the top of its sweep
+    variable driver_cell_dbm -0.7
 
     # grid of one cell, rload and lload both from out to the supply; Q cells take rload/Q and lload/Q
     variable grid {
@@ -30,7 +38,11 @@ namespace eval characterise {
     variable ic_tolerance 0.005
     variable cas_tolerance_v 0.002
 
-    # stand-in operating points: the first at the chain's voltages, each later one corrected by the last error
+    # the stand-in's feeds against the chain's output resistance at slow_low
+    variable feed_tolerance 0.02
+
+    # stand-in operating points: the first at the chain's voltages, the second corrected by its
+    # error and the third on the secant through the two
     variable passes 3
 }
 
@@ -187,24 +199,31 @@ proc characterise::parse {log steps} {
     if {[llength $lines] != $steps} {
         error "[llength $lines] step lines, $steps expected"
     }
-    set pattern {^step (\d+) pavs_dbm (\S+) vout (\S+) (\S+) iout (\S+) (\S+) vin (\S+) (\S+) iin (\S+) (\S+) icc (\S+)$}
+    set pattern {^step (\d+) pavs_dbm (\S+) vout (\S+) (\S+) iout (\S+) (\S+) vin (\S+) (\S+) iin (\S+) (\S+) icc (\S+) cas (\S+) bias (\S+)$}
     set list {}
     foreach line $lines {
-        if {![regexp $pattern $line -> step pavs va vb ia ib ina inb iia iib icc]} {
+        if {![regexp $pattern $line -> step pavs va vb ia ib ina inb iia iib icc cas bias]} {
             error "unreadable step line '$line'"
         }
         if {$step != [llength $list]} {
             error "step $step out of order"
         }
-        foreach name {pavs va vb ia ib ina inb iia iib icc} {
+        foreach name {pavs va vb ia ib ina inb iia iib icc cas bias} {
             number "step $step $name" [set $name]
         }
         # x = a cos + b sin is the phasor a - jb
         lappend list [dict create pavs_dbm $pavs vout [complex $va [expr {-$vb}]] iout [complex $ia [expr {-$ib}]] \
-            vin [complex $ina [expr {-$inb}]] iin [complex $iia [expr {-$iib}]] icc_a $icc]
+            vin [complex $ina [expr {-$inb}]] iin [complex $iia [expr {-$iib}]] icc_a $icc cas_v $cas bias_v $bias]
     }
     dict set result steps $list
     return $result
+}
+
+# steps of the sweep
+proc characterise::steps {} {
+    variable sweep
+    lassign $sweep first last step
+    expr {int(round(($last - $first)/double($step))) + 1}
 }
 
 proc characterise::power {voltage current} {
@@ -229,14 +248,11 @@ proc characterise::greatest {values} {
     return $best
 }
 
-# figures of one run; the current iout flows into the cell's out port
-proc characterise::figures {run} {
-    variable f0
-    variable pi
-    set vdd [dict get $run vdd_v]
+# output and input power (W) and supply current (A) of every step; the current iout flows into the cell's out port
+proc characterise::powers {run} {
     set pouts {}
     set pins {}
-    set paes {}
+    set iccs {}
     foreach step [dict get $run steps] {
         set pout [expr {-[power [dict get $step vout] [dict get $step iout]]}]
         set pin [power [dict get $step vin] [dict get $step iin]]
@@ -246,6 +262,55 @@ proc characterise::figures {run} {
         }
         lappend pouts $pout
         lappend pins $pin
+        lappend iccs $icc
+    }
+    list $pouts $pins $iccs
+}
+
+# every step of one run: Po and Pin (dBm) and Icc (mA), the drive table of a load; step k must
+# be driven at the sweep's first power plus k steps
+proc characterise::drive {run} {
+    variable sweep
+    lassign $sweep first last size
+    set index 0
+    foreach step [dict get $run steps] {
+        set expected [expr {$first + $index*$size}]
+        if {abs([dict get $step pavs_dbm] - $expected) > 1e-6} {
+            error "step $index: available power [dict get $step pavs_dbm] dBm, $expected dBm expected"
+        }
+        incr index
+    }
+    lassign [powers $run] pouts pins iccs
+    dict create po_dbm [lmap pout $pouts { dbm $pout }] pin_dbm [lmap pin $pins { dbm $pin }] \
+        icc_ma [lmap icc $iccs { expr {1e3*$icc} }]
+}
+
+# mean cas and bias voltages of every step
+proc characterise::lines {run} {
+    dict create cas_v [lmap step [dict get $run steps] { dict get $step cas_v }] \
+        bias_v [lmap step [dict get $run steps] { dict get $step bias_v }]
+}
+
+# best-point figures of one run, over the steps up to best_top_dbm
+proc characterise::figures {run} {
+    variable f0
+    variable pi
+    variable best_top_dbm
+    set vdd [dict get $run vdd_v]
+    lassign [powers $run] pouts pins iccs
+    set count 0
+    foreach step [dict get $run steps] {
+        if {[dict get $step pavs_dbm] > $best_top_dbm} {
+            break
+        }
+        incr count
+    }
+    if {$count == 0} {
+        error "no step at or below $best_top_dbm dBm"
+    }
+    set pouts [lrange $pouts 0 $count-1]
+    set paes {}
+    foreach pout $pouts pin [lrange $pins 0 $count-1] icc [lrange $iccs 0 $count-1] {
         lappend paes [expr {100*($pout - $pin)/($vdd*$icc)}]
     }
     set top [greatest $pouts]
@@ -355,7 +420,11 @@ proc characterise::run_figures {folder steps target} {
     if {[catch {check_operating_point [dict get $run operating] $target} message]} {
         error "[file join $folder run.log]: $message"
     }
-    dict merge [figures $run] [list operating [dict get $run operating]]
+    if {[catch {list [figures $run] [drive $run]} found]} {
+        error "[file join $folder run.log]: $found"
+    }
+    lassign $found figures drive
+    dict merge $figures [list operating [dict get $run operating] drive $drive lines [lines $run]]
 }
 
 proc characterise::check_operating_point {found target} {
@@ -376,12 +445,22 @@ proc characterise::check_operating_point {found target} {
 # the bias chain's dc bench at every corner: corner -> ichain_ma ic_cell_ma cas_v bias_v
 proc characterise::operating_points {chain_deck base netlists corners jobs} {
     variable chain_figures
+    chain_runs $chain_deck $base chain $netlists $corners $jobs $chain_figures "operating point of the bias chain"
+}
+
+# the chain's output resistance of cas and the bias line at every corner: corner -> rcas_ohm rbias_ohm
+proc characterise::chain_resistances {deck base netlists corners jobs} {
+    chain_runs $deck $base resistance $netlists $corners $jobs {rcas_ohm rbias_ohm} "output resistance of the bias chain"
+}
+
+# a deck of the chain run at every corner, each run in folder prefix_corner, with the named figures read
+proc characterise::chain_runs {deck base prefix netlists corners jobs names what} {
     set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
-    lassign [viocomb::deck::bench_text $chain_deck] title body
+    lassign [viocomb::deck::bench_text $deck] title body
     file delete -force $base
     set folders {}
     dict for {corner settings} $corners {
-        set folder [file join $base chain_$corner]
+        set folder [file join $base ${prefix}_$corner]
         write_run $folder [assemble $title [header $models $settings] $netlists $body]
         lappend folders $folder
     }
@@ -389,24 +468,53 @@ proc characterise::operating_points {chain_deck base netlists corners jobs} {
     set result [dict create]
     foreach corner [dict keys $corners] folder $folders {
         set log [file join $folder run.log]
-        if {[catch {printed [read_file $log] $chain_figures} found]} {
-            error "operating point of the bias chain at $corner, $log: $found"
+        if {[catch {printed [read_file $log] $names} found]} {
+            error "$what at $corner, $log: $found"
         }
         dict set result $corner $found
     }
     return $result
 }
 
-# stand-in voltages of each case that put its cells at the chain's bias and cas voltages; the
-# first pass applies the chain's voltages, and each later one adds the error of the pass before
+# the chain's output resistances that the stand-in's feeds take, from the .param line of standin.inc
+proc characterise::standin_feeds {text} {
+    set result [dict create]
+    foreach {name key} {rcas_chain rcas_ohm rbias_chain rbias_ohm} {
+        set found [regexp -all -inline -line "^\\.param\\M.*\\s$name=(\\S+)" $text]
+        if {[llength $found] != 2} {
+            error "stand-in: .param $name found [expr {[llength $found] / 2}] times, once expected"
+        }
+        dict set result $key [number "stand-in $name" [lindex $found 1]]
+    }
+    return $result
+}
+
+# the stand-in's resistances against the chain's, each within a fraction of the chain's
+proc characterise::compare_feeds {feeds chain} {
+    variable feed_tolerance
+    set faults {}
+    foreach name {rcas_ohm rbias_ohm} {
+        set measured [dict get $chain $name]
+        set held [dict get $feeds $name]
+        if {abs($held - $measured) > $feed_tolerance*abs($measured)} {
+            lappend faults [format "%s %.4g ohm in the stand-in against %.4g ohm on the chain, more than %g apart" \
+                $name $held $measured $feed_tolerance]
+        }
+    }
+    return $faults
+}
+
+# stand-in voltages of each case that put its cells at the chain's bias and cas voltages
 proc characterise::calibrate {op_deck base netlists corners cases operating jobs} {
     variable passes
     set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
     set settings [dict create]
+    set history [dict create]
     foreach case $cases {
         lassign $case corner ncell
         set target [dict get $operating $corner]
         dict set settings $case [list vbias [dict get $target bias_v] vcas [dict get $target cas_v]]
+        dict set history $case {vbias {} vcas {}}
     }
     for {set pass 0} {$pass < $passes} {incr pass} {
         set folders {}
@@ -430,13 +538,28 @@ proc characterise::calibrate {op_deck base netlists corners cases operating jobs
                 continue
             }
             set target [dict get $operating $corner]
-            dict with settings $case {
-                set vbias [expr {$vbias + [dict get $target bias_v] - [dict get $found bias_v]}]
-                set vcas [expr {$vcas + [dict get $target cas_v] - [dict get $found cas_v]}]
+            foreach {setting line} {vbias bias_v vcas cas_v} {
+                set applied [dict get $settings $case $setting]
+                dict set settings $case $setting [next_setting [dict get $history $case $setting] $applied \
+                    [dict get $found $line] [dict get $target $line]]
+                dict set history $case $setting [list $applied [dict get $found $line]]
             }
         }
     }
     return $settings
+}
+
+# the next voltage of a stand-in line: the last error added, or on the secant through the last
+# two passes once their voltages differ
+proc characterise::next_setting {before applied found target} {
+    set difference [expr {$target - $found}]
+    if {[llength $before] == 2} {
+        lassign $before applied_before found_before
+        if {$applied != $applied_before && $found != $found_before} {
+            return [expr {$applied + $difference*($applied - $applied_before)/($found - $found_before)}]
+        }
+    }
+    expr {$applied + $difference}
 }
 
 # cases are {corner ncell} pairs; the grid points first, then the refined point of each case. The
@@ -456,7 +579,8 @@ proc characterise::run {bench_deck base netlists corners cases jobs operating {p
             error "no operating point of the bias chain at [lindex $case 0]"
         }
     }
-    set steps [dict get [dict merge {steps 14} $params] steps]
+    set params [dict merge [list steps [steps]] $params]
+    set steps [dict get $params steps]
     file delete -force $base
     file mkdir $base
     set rloads [dict get $points rload_ohm]
@@ -495,6 +619,7 @@ proc characterise::run {bench_deck base netlists corners cases jobs operating {p
 
     set refined {}
     set points [dict create]
+    set tables [dict create]
     foreach case $cases {
         lassign $case corner ncell
         set target [dict get $operating $corner]
@@ -505,6 +630,9 @@ proc characterise::run {bench_deck base netlists corners cases jobs operating {p
                 set found [run_figures $folder $steps $target]
                 check_load_line $found [load [expr {double($rload)/$ncell}] [expr {$lload*1e-12/$ncell}]]
                 lappend powers [dict get $found po_dbm]
+                dict set tables $case drive [list $rload $lload] [dict get $found drive]
+                dict set tables $case lines [list $rload $lload] \
+                    [dict merge [dict filter [dict get $found operating] key cas_v bias_v] [list steps [dict get $found lines]]]
             }
         }
         lassign [refine $powers [llength $rloads] [llength $lloads]] row column offset_row offset_column
@@ -512,6 +640,7 @@ proc characterise::run {bench_deck base netlists corners cases jobs operating {p
         set lload [expr {[between $lloads $column $offset_column]*1e-12/$ncell}]
         set grid_best [list [expr {double([lindex $rloads $row])/$ncell}] [expr {[lindex $lloads $column]*1e-12/$ncell}] \
             [file join $base ${corner}_${ncell}_[lindex $rloads $row]_[lindex $lloads $column]]]
+        dict set tables $case best_grid [list [lindex $rloads $row] [lindex $lloads $column]]
         set folder [file join $base ${corner}_${ncell}_refined]
         set values [dict merge $params [dict get $standin $case] [list rload $rload lload $lload]]
         write_run $folder [apply $make_deck $bench_deck [header $models [dict get $corners $corner]] $netlists $values $ncell $bias]
@@ -537,7 +666,7 @@ proc characterise::run {bench_deck base netlists corners cases jobs operating {p
         if {$bias eq "standin"} {
             dict set chosen standin [dict get $standin $case]
         }
-        dict set result {*}$case $chosen
+        dict set result {*}$case [dict merge $chosen [dict get $tables $case]]
     }
     return $result
 }
@@ -546,6 +675,100 @@ proc characterise::title {} {
     variable generator
     variable version
     return "# generated by $generator version $version with make characterise; edit the generator, not this file"
+}
+
+proc characterise::sweep_note {} {
+    variable sweep
+    variable best_top_dbm
+    lassign $sweep first last size
+    return "# the figures of corners are taken over the steps from $first to $best_top_dbm dBm only; drive holds every step to $last dBm"
+}
+
+# the drive tables of one cell at every corner, every grid load {rload_ohm lload_ph} and every step
+proc characterise::drive_text {result indent} {
+    variable sweep
+    set lines [list "${indent}drive \{" "$indent    sweep_dbm \{$sweep\}"]
+    dict for {corner found} $result {
+        lappend lines "$indent    $corner \{"
+        dict for {load table} [dict get $found drive] {
+            lappend lines "$indent        \{$load\} \{"
+            foreach name {po_dbm pin_dbm icc_ma} {
+                lappend lines "$indent            $name \{[lmap value [dict get $table $name] { rounded $value }]\}"
+            }
+            lappend lines "$indent        \}"
+        }
+        lappend lines "$indent    \}"
+    }
+    lappend lines "$indent\}"
+    join $lines \n
+}
+
+# drive tables read back: the sweep, and for every corner every load of the grid with every
+# step of po_dbm, pin_dbm and icc_ma as numbers
+proc characterise::read_drive {drive grid corners} {
+    if {[catch {dict size $drive}] || ![dict exists $drive sweep_dbm]} {
+        error "drive: no sweep_dbm"
+    }
+    set sweep [dict get $drive sweep_dbm]
+    if {[llength $sweep] != 3} {
+        error "drive: sweep_dbm is '$sweep', first last step expected"
+    }
+    lassign [lmap part $sweep { number "drive: sweep_dbm" $part }] first last size
+    if {$size <= 0 || $last < $first} {
+        error "drive: sweep_dbm '$sweep' does not rise"
+    }
+    set count [expr {int(round(($last - $first)/$size)) + 1}]
+    set result [dict create sweep_dbm [list $first $last $size]]
+    foreach corner $corners {
+        if {![dict exists $drive $corner] || [catch {dict size [dict get $drive $corner]}]} {
+            error "drive: no table at $corner"
+        }
+        set table [dict get $drive $corner]
+        set loads {}
+        foreach rload [dict get $grid rload_ohm] {
+            foreach lload [dict get $grid lload_ph] {
+                lappend loads [list $rload $lload]
+            }
+        }
+        foreach key [dict keys $table] {
+            if {$key ni $loads} {
+                error "drive: $corner holds the load '$key', which is no point of the grid"
+            }
+        }
+        foreach load $loads {
+            if {![dict exists $table $load]} {
+                error "drive: $corner has no load {$load}"
+            }
+            foreach name {po_dbm pin_dbm icc_ma} {
+                if {[catch {dict get [dict get $table $load] $name} values]} {
+                    error "drive: $corner {$load} has no $name"
+                }
+                if {[llength $values] != $count} {
+                    error "drive: $corner {$load} $name holds [llength $values] steps, $count expected"
+                }
+                dict set result $corner $load $name [lmap value $values { number "drive: $corner {$load} $name" $value }]
+            }
+        }
+    }
+    return $result
+}
+
+# a value of a drive table at an available power between two steps, linear in dBm
+proc characterise::at_drive {sweep values pavs_dbm} {
+    lassign $sweep first last size
+    set count [expr {int(round(($last - $first)/double($size))) + 1}]
+    if {[llength $values] != $count} {
+        error "[llength $values] values for a sweep of $count steps"
+    }
+    if {$pavs_dbm < $first || $pavs_dbm > $last} {
+        error "$pavs_dbm dBm lies outside the sweep's $first to $last dBm"
+    }
+    set position [expr {($pavs_dbm - $first)/double($size)}]
+    set index [expr {min(int(floor($position)), $count - 2)}]
+    set weight [expr {$position - $index}]
+    set low [lindex $values $index]
+    set high [lindex $values [expr {$index + 1}]]
+    expr {$low + $weight*($high - $low)}
 }
 
 proc characterise::rounded {value} {
@@ -558,7 +781,7 @@ proc characterise::rounded {value} {
 proc characterise::tech_text {result run operating} {
     variable grid
     variable figures
-    set lines [list [title] "set sg13g2_cascode \{"]
+    set lines [list [title] [sweep_note] "set sg13g2_cascode \{"]
     lappend lines "    frequency_ghz 29.75" "    sweep_dbm {-20 6 2}"
     lappend lines "    grid \{rload_ohm \{[dict get $grid rload_ohm]\} lload_ph \{[dict get $grid lload_ph]\}\}"
     lappend lines "    run \{$run\}"
@@ -582,7 +805,9 @@ proc characterise::tech_text {result run operating} {
         }
         lappend lines "        \}"
     }
-    lappend lines "    \}" "\}"
+    lappend lines "    \}"
+    set single [dict map {corner counts} $result { dict get $counts 1 }]
+    lappend lines [drive_text $single "    "] "\}"
     join $lines \n
 }
 
@@ -608,6 +833,7 @@ proc characterise::jobs {jobs} {
 proc characterise::main {argv} {
     variable passes
     variable grid
+    variable feed_tolerance
     lassign $argv netlists out jobs
     jobs $jobs
     set root [pwd]
@@ -616,11 +842,14 @@ proc characterise::main {argv} {
     set start [clock milliseconds]
     set operating [operating_points [file join $root benches bias_chain dc.sp] [file join $root build characterise_bias] \
         $netlists $corners $jobs]
+    set resistance [dict get [chain_resistances [file join $root benches characterise chain_resistance.sp] \
+        [file join $root build characterise_resistance] $netlists [dict filter $corners key slow_low] 1] slow_low]
+    set feeds [standin_feeds [read_file [file join $root benches characterise standin.inc]]]
     set result [run [file join $root benches characterise loadpull.sp] [file join $root build characterise] \
         $netlists $corners $cases $jobs $operating]
     set wall [expr {round(([clock milliseconds] - $start)/1000.0)}]
     set count [expr {([llength [dict get $grid rload_ohm]]*[llength [dict get $grid lload_ph]] + 1)*[llength $cases]}]
-    set op_count [expr {[dict size $corners] + $passes*[llength $cases]}]
+    set op_count [expr {[dict size $corners] + 1 + $passes*[llength $cases]}]
     set channel [open $out.new w]
     puts $channel [tech_text $result "jobs $jobs runs $count op_runs $op_count wall_s $wall" $operating]
     close $channel
@@ -638,7 +867,31 @@ proc characterise::main {argv} {
                 [dict get $found operating ic_cell_ma] [dict get $found standin]]
         }
     }
+    puts [format "slow_low     chain output resistance %.1f ohm on cas and %.2f ohm on bias, the stand-in's %g and %g ohm%s" \
+        [dict get $resistance rcas_ohm] [dict get $resistance rbias_ohm] [dict get $feeds rcas_ohm] [dict get $feeds rbias_ohm] \
+        [expr {[llength [compare_feeds $feeds $resistance]] ? ", more than $feed_tolerance apart" : ""}]]
+    dict for {corner counts} $result {
+        puts [standin_lines $corner [dict get $counts 1]]
+    }
     puts "$count load-pull runs and $op_count operating points, at most $jobs at once, $wall s"
+}
+
+# the stand-in's mean cas and bias of one cell at its best grid load, quiescent, at the drive of a
+# driver cell and at the top of the best-point steps
+proc characterise::standin_lines {corner found} {
+    variable sweep
+    variable driver_cell_dbm
+    variable best_top_dbm
+    set load [dict get $found best_grid]
+    set lines [dict get $found lines $load]
+    set text [format "%-12s stand-in at {%s}:" $corner $load]
+    foreach name {cas_v bias_v} {
+        append text [format "  %s %.4f V quiescent, %.4f V at %g dBm, %.4f V at %g dBm" [lindex [split $name _] 0] \
+            [dict get $lines $name] \
+            [at_drive $sweep [dict get $lines steps $name] $driver_cell_dbm] $driver_cell_dbm \
+            [at_drive $sweep [dict get $lines steps $name] $best_top_dbm] $best_top_dbm]
+    }
+    return $text
 }
 
 if {[info exists argv0] && [file tail $argv0] eq "characterise.tcl"} {

@@ -2,7 +2,7 @@ cascode_cell load-pull at 29.75 GHz
 * the load is rload in parallel with lload, both from out to the supply; lload also feeds the
 * collector its DC, so the load network needs no bias tee and settles at every drive step
 .include standin.inc
-.param f0=29.75e9 periods=30 steps=14 ncell=1 rload=120 lload=1.279n lmatch=217p cmatch=123f vbias=0.9 vcas=1.7
+.param f0=29.75e9 periods=30 steps=17 ncell=1 rload=120 lload=1.279n lmatch=217p cmatch=123f vbias=0.9 vcas=1.7
 .csparam f0={f0} periods={periods} steps={steps} ncell={ncell}
 vcc vcc 0 {vdd}
 lload vcc load {lload}
@@ -44,7 +44,7 @@ echo y22_re_s = $&y22_re_s
 echo y22_im_s = $&y22_im_s
 
 tran $&dt $&tstop 0 $&dt
-linearize v(load) v(vcc) i(vout) v(in) i(vin) i(vcc)
+linearize v(load) v(vcc) i(vout) v(in) i(vin) i(vcc) v(cas) v(bias)
 
 * fundamental phasors by quadrature over the last ten periods of each step, window mean removed
 let step = 0
@@ -71,8 +71,10 @@ while step < steps
   let iin_a = mean(x*c)
   let iin_b = mean(x*s)
   let icc_a = -mean(i(vcc)[first,last])
+  let cas_mean = mean(v(cas)[first,last])
+  let bias_mean = mean(v(bias)[first,last])
   let pavs_dbm = -20 + 2*step
-  echo step $&step pavs_dbm $&pavs_dbm vout $&vout_a $&vout_b iout $&iout_a $&iout_b vin $&vin_a $&vin_b iin $&iin_a $&iin_b icc $&icc_a
+  echo step $&step pavs_dbm $&pavs_dbm vout $&vout_a $&vout_b iout $&iout_a $&iout_b vin $&vin_a $&vin_b iin $&iin_a $&iin_b icc $&icc_a cas $&cas_mean bias $&bias_mean
   let step = step + 1
 end
 .endc

@@ -27,9 +27,9 @@ From the project's root, on a machine with the tools and the kit of the table un
 
 `bin/viocomb classify [-output PORT] FILE` labels a combiner from its S-matrix (a Touchstone .sNp file or an ngspice wrdata file of an sp run) as symmetric or not, input-isolated or not, and even-mode or odd-mode (doc/classifier.rst).
 
-`make characterise` runs the load-pull of the reference cell at every corner, and of two and four cells at slow_low, and rewrites the committed technology data tech/sg13g2_cascode.tcl that the tool reads (doc/characterisation.rst); after the cells sign-off, the characterisation of the committed data made 344 load-pull runs and 30 operating-point runs in 641 s with eight at once (`JOBS=8`). It is not part of `make test`.
+`make characterise` runs the load-pull of the reference cell at every corner, and of two and four cells at slow_low, from -20 to +12 dBm a cell, and rewrites the committed technology data tech/sg13g2_cascode.tcl that the tool reads, with the figures at each optimum and the drive tables of one cell at every grid load and step (doc/characterisation.rst); after the cells sign-off, the characterisation of the committed data made 344 load-pull runs and 31 operating-point runs in 2826 s with four at once (`JOBS=4` on four cores, beside other jobs). It is not part of `make test`.
 
-`make characterise-band` runs the load-pull of one cell at slow_low and typical at six frequencies from 24 to 40 GHz and rewrites tech/sg13g2_cascode_band.tcl, which the tool interpolates at the centre of a requirement's band (516 load-pull runs and 38 operating points in 972 s with five at once). `make characterise-band-check` runs it at 31.5 GHz into build/ and compares the load-pull with the interpolation: Po within 0.3 dB, gain within 0.5 dB and Zopt within 10 %. Neither is part of `make test`.
+`make characterise-band` runs the load-pull of one cell at slow_low, typical and slow_high at six frequencies from 24 to 40 GHz and rewrites tech/sg13g2_cascode_band.tcl, which the tool interpolates at the centre of a requirement's band, with drive tables at every grid load (774 load-pull runs and 57 operating points in 1844 s with eight at once, beside other jobs). `make characterise-band-check` runs it at 31.5 GHz into build/ and compares the load-pull with the interpolation: Po within 0.3 dB, gain within 0.5 dB and Zopt within 10 %. Neither is part of `make test`.
 
 `make characterise-check` runs the load-pull on the extracted bias chain itself at slow_low, about the optimum of the committed data, and checks it against that data: Po within 0.2 dB and Zopt within 5 %.
 
