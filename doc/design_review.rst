@@ -285,8 +285,8 @@ One fresh reviewer read the specification, the plan and the writer's first topol
    * - 12
      - Peak PAE at slow_high. Found after this review by the driver's first power bench (issue 16, on a branch): on the written schematic peak PAE was 14.55 % at slow_high against the 15 % row, while Psat was 13.41 dBm at slow_low against 13 dBm. The power bench on main (0.5 ps, 40 periods a step) reads 14.27 % and 13.35 dBm. The writer sizes the output at slow_low, where Psat binds, and slow_high, with the highest supply and the least gain, is where PAE binds.
      - high
-     - Not repaired on main. A trial on that branch with the output sized on slow_high's Zopt (63.49 + j69.56 ohm; RA 25.2 ohm, LSH d 64.42 um, COUT 11.89 um, LOUT d 106.76 um) raised peak PAE to 15.75 % at slow_high and Psat to 13.60 dBm at slow_low; peak PAE rose at every corner and Psat at every corner but fast_low, where it stayed at 16.05 dBm (``signoff sim signoff/vsat_driver.toml power --schematic`` on an edited copy of the netlist). The repair goes with the rating of each option at the drive its cells receive, which characterises slow_high over the band; until then the pending row vsat_driver:spec:pae/schematic holds the miss.
-     - The power bench at every corner (``signoff sim signoff/vsat_driver.toml power``): peak PAE 14.27 % at slow_high, 16.31 % at slow_low and 19.34 to 24.75 % at the other corners. Open: vsat_driver:spec:pae/schematic.
+     - Repaired by rating every option at the drive on one load shared by the corners (review of the rating at the drive, case 18), which puts the VSAT driver's cells on 146 ohm in parallel with 650 pH (59.74 + j71.79 ohm), near the trial's. A trial on that branch with the output sized on slow_high's Zopt (63.49 + j69.56 ohm; RA 25.2 ohm, LSH d 64.42 um, COUT 11.89 um, LOUT d 106.76 um) raised peak PAE to 15.75 % at slow_high and Psat to 13.60 dBm at slow_low; peak PAE rose at every corner and Psat at every corner but fast_low, where it stayed at 16.05 dBm (``signoff sim signoff/vsat_driver.toml power --schematic`` on an edited copy of the netlist). 
+     - The power bench at every corner on the driver written on the shared load (``signoff sim signoff/vsat_driver.toml power``): peak PAE 15.19 % at slow_high, 17.17 % at slow_low and 19.65 to 23.84 % at the other corners, Psat 13.50 dBm at slow_low; before, 14.27 % at slow_high. The pending row vsat_driver:spec:pae/schematic is dropped.
 
 Review of the rating at the drive and the writer's options
 ----------------------------------------------------------
@@ -306,24 +306,24 @@ A power sweep of the written four-cell driver gave 13.44 dBm at +6 dBm and slow_
      - The pick's margin is smaller than the prover's tolerance: Psat picked with 1 dB of margin but proved within 1.5 dB, and PAE picked with none but proved within 30 %.
      - high
      - Each picked field keeps a margin no smaller than the prover's tolerance: Psat 1 dB, peak PAE 15 % relative, and the prover holds both to those tolerances.
-     - CASE17
+     - tests prover-psat-limit and prover-pae-limit at 1 dB and 15 % in both signs; the explorer's Psat target of psat_dbm + 1 dB and PAE target of 1.15 pae_pct (tests explore-margin-past, drive-margins-orders). ``bin/viocomb prove`` at slow_low, slow_high and typical on the driver written at the drive: Iq and the resonance within, Psat 1.75 to 2.43 dB and peak PAE 46 to 76 % past, a listed miss (prover-vsat-power); the cells of the written driver give about 2 dB less than the load-pull cell at the same drive and load, which is not explained yet.
    * - 18
      - Two binding corners, one drawn load: Psat binds at slow_low and peak PAE at slow_high, whose best loads differ, and data that keep only each corner's best load rate each field on a load that is not drawn.
      - high
      - The technology data keep Po, Pin and the supply current for every grid load at every corner and drive; an option is rated at all corners on one shared load, the one of the largest least margin over Psat and peak PAE, and the writer draws that load.
-     - CASE18
+     - The drive tables (Characterisation, section Drive tables) and ``lib/viocomb/drive.tcl``; tests drive-margins-orders and drive-choose-orders (either field the smaller, both orders of corners and loads), explore-hand-cascode-tree (the shared load's Psat and PAE at slow_low by hand from the table). The VSAT driver is rated and written on 146 ohm in parallel with 650 pH; on its schematic peak PAE is 15.19 % at slow_high and Psat 13.50 dBm at slow_low, both rows met (doc/vsat_driver.rst, section Power).
    * - 19
      - Drives outside the characterised sweep: the block's first step puts each cell below -20 dBm, and a cascade can drive its output cells above +6 dBm.
      - high
      - The load-pull runs to +12 dBm a cell; below -20 dBm a cell is read as linear from the -20 dBm entry; a drive above the data fails that option with the drive named, not the tool.
-     - CASE19
+     - tests drive-at-ends (linear below -20 dBm), drive-at-above (0.01 dB past +12 dBm fails, at it does not), drive-block-cascade-above; in the VSAT table one cell before one cell drives its output cell at 12.03 dBm and fails with the drive named while the tool goes on.
    * - 20
      - The CI budget adds to 73 minutes on 2 cores, and a short driver power bench of 97 s a corner with 40 samples needs about 22 minutes of the driver line alone.
      - high
      - The budget is re-based on measured costs to 50 minutes; the driver's short power bench takes at most 30 s a corner on one core and is held within 0.1 dB and 0.5 points of the long form.
-     - CASE20
+     - The driver's short power bench: 20 periods a step and 40 at the top three steps, 31.4 s for slow_low on one core of a loaded machine (the target is 30 s), within 0.081 dB and 0.09 points of the long form and 0.036 dB and 0.04 points of the thermally held form (``make driver-power-long``, ``make driver-power-hold``). CI times on 8 cores and pinned to 2 are in the closing notes, step by step from ``make test``'s own step times.
    * - 21
      - The PAE corner is missing away from 29.75 GHz: slow_high is characterised only at 29.75 GHz.
      - medium
      - The band data add slow_high at the same frequencies; an option whose binding corner has no data fails with the corner named.
-     - CASE21
+     - ``make characterise-band`` with slow_high at every frequency and drive tables at slow_low, typical and slow_high; test explore-command-upper-band rates 35 to 36 GHz on them; test explore-binding-corner: drive data without slow_high fail every option naming the corner.

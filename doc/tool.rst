@@ -463,52 +463,52 @@ The sizes come from the pick at the rating corner and the band centre (slow_low 
    * - LSH
      - inductor2, one turn, w 8 um, s 2.1 um
      - cmb to vfeed
-     - L_p = -1/(w Im(1/Z_root)), the parallel form of the root load Z_root that gives every cell Zopt through the combiner, which leaves RA = 1/Re(1/Z_root) at cmb; drawn as L_p (1 + 1/20) for CBYP in series
-     - Z_root = 13.04 + j9.63 ohm, L_p = 146.0 pH, drawn 153.3 pH (d 66.44 um, Q 20.5), RA = 20.16 ohm
+     - L_p = -1/(w Im(1/Z_root)), the parallel form of the root load Z_root that gives every cell the pick's shared load through the combiner, which leaves RA = 1/Re(1/Z_root) at cmb; drawn as L_p (1 + 1/20) for CBYP in series
+     - Z_root = 12.32 + j12.92 ohm, L_p = 132.0 pH, drawn 138.6 pH (d 60.62 um, Q 20.1), RA = 25.86 ohm
    * - COUT
      - cap_cmim
      - cmb to RFOUT
      - C = 1/(w Q_o RA), Q_o = sqrt(R_load/RA - 1)
-     - 218.1 fF (Q_o = 1.217), 12.01 x 12.01 um
+     - 214.1 fF (Q_o = 0.966), 11.89 x 11.89 um
    * - LOUT
      - inductor2, one turn, w 8 um, s 2.1 um
      - RFOUT to GND
      - L = R_load/(w Q_o)
-     - 219.8 pH (d 90.62 um, Q 21.6)
+     - 276.9 pH (d 109.05 um, Q 21.8)
    * - CIN
      - cap_cmim
      - RFIN to sin
      - C = 1/(w (Q_i R_s + X_s)), Q_i = sqrt(R_load/R_s - 1), with R_s + jX_s the cells' Zin/N through the splitter
-     - 344.7 fF (6.034 - j0.769 ohm, Q_i = 2.699), 15.11 x 15.11 um
+     - 344.8 fF (6.030 - j0.766 ohm, Q_i = 2.700), 15.11 x 15.11 um
    * - LIN
      - inductor2, one turn, w 8 um, s 2.1 um
      - RFIN to GND
      - L = R_load/(w Q_i)
-     - 99.10 pH (d 43.75 um, Q 18.4)
+     - 99.05 pH (d 43.74 um, Q 18.4)
    * - CBYP
      - cap_cmim
      - vfeed to GND
      - C = 20/(w^2 L_p), a reactance of a twentieth of the spiral's
-     - 3.922 pF, 51.08 x 51.08 um
+     - 4.337 pF, 53.72 x 53.72 um
    * - CDAMP
      - cap_cmim
      - vfeed to damp
      - ten times CBYP
-     - 39.22 pF, five units of 72.26 x 72.26 um
+     - 43.37 pF, six units of 69.37 x 69.37 um
    * - RDAMP
      - rsil
      - damp to GND
      - R = sqrt(L_SH/CBYP), the characteristic impedance of the spiral with the bypass
-     - 6.25 ohm, 2.56 x 1.00 um
+     - 5.65 ohm, 2.83 x 1.00 um
    * - TF
      - tm2_line, 10 um
      - VCC to vfeed
      - the stub s
      - 20 um
 
-The splitter's impedance at sin is that of the cells' Zin/N carried up the tree, each level a pi of the line model (end capacitance, series impedance, end capacitance, as ``viocomb::explore::line_path`` gives them) with two branches in parallel at its junction. The lines turn the four bases' 6.14 - j5.24 ohm into 6.03 - j0.77 ohm, so the input match takes them in. The combiner is undone the same way from the cells up: the root load Z_root is the one that shows every cell its Zopt (60.70 + j56.02 ohm at slow_low) through the lines, each level's cell-side end capacitance, series impedance and junction-side end capacitance taken off and the two branches of a junction split. The lines turn Zopt/4 = 15.18 + j14.01 ohm into 13.04 + j9.63 ohm, so RA falls from 28.10 to 20.16 ohm and the spiral from 162.9 to 146.0 pH. Both changes came from the design review of the driver's topology (doc/design_review.rst), which found the first sizes, from Zin/N and Zopt/N at the cells, short of the match and of the load by the tree's 100 pH or so per cell.
+The splitter's impedance at sin is that of the cells' Zin/N carried up the tree, each level a pi of the line model (end capacitance, series impedance, end capacitance, as ``viocomb::explore::line_path`` gives them) with two branches in parallel at its junction. The lines turn the four bases' 6.14 - j5.23 ohm into 6.03 - j0.77 ohm, so the input match takes them in. The combiner is undone the same way from the cells up: the root load Z_root is the one that shows every cell the pick's shared load (146 ohm in parallel with 650 pH, 59.74 + j71.79 ohm; section Rating at the drive) through the lines, each level's cell-side end capacitance, series impedance and junction-side end capacitance taken off and the two branches of a junction split. The lines turn the load over four, 14.94 + j17.95 ohm, into 12.32 + j12.92 ohm, so RA falls from 36.50 to 25.86 ohm and the spiral from 145.9 to 132.0 pH. The driver written before the rating at the drive took slow_low's load-pull optimum, 60.70 + j56.02 ohm, and drew RA 20.16 ohm and 153.3 pH; its peak PAE missed the row at slow_high (design review, the driver's topology, case 12). Both changes came from the design review of the driver's topology (doc/design_review.rst), which found the first sizes, from Zin/N and Zopt/N at the cells, short of the match and of the load by the tree's 100 pH or so per cell.
 
-The output tank, L_p with N times the cell's Cout, resonates at 35.39 GHz. The combining node's admittance in the driver (``benches/vsat_driver/resonance.sp`` with cmb brought out and COUT taken off, the cells, the chain and the feed in place) first rises through zero at 35.76 GHz at slow_low, 1.0 % away, against the 10 % of the comparison (test ``driver-resonance-written``). With COUT in place the match's own resonances add crossings near 18 GHz, so the bench takes it off. ``viocomb equations`` rates the tank without the lines and with the equations' spiral, at 33.50 GHz.
+The output tank, L_p with N times the cell's Cout, resonates at 37.23 GHz. The combining node's admittance in the driver (``benches/vsat_driver/resonance.sp`` with cmb brought out and COUT taken off, the cells, the chain and the feed in place) first rises through zero at 37.27 GHz at slow_low, 0.1 % away, against the 10 % of the comparison (test ``driver-resonance-written``). With COUT in place the match's own resonances add crossings near 18 GHz, so the bench takes it off. ``viocomb equations`` rates the tank without the lines and with the equations' spiral, at 33.50 GHz.
 
 A cap_cmim of capacitance C is square with side a from C = 1.5 fF/um2 a^2 + 0.04 fF/um 4a, the kit's area and edge capacitance, and a value above 8 pF, the largest that the PCell draws, is split into the fewest equal units by m. An rsil is drawn 1 um long with the width w from R = 7 ohm l/w + 2 x 4.5 ohm um/w, the sheet and head resistance of the kit's model (the same expression gives the cascode cell's R3 of 10 x 0.5 um as 1.25 ohm). The review found a few ohm of rppd (260 ohm a square) would be a sliver of 0.01 squares. The rppd expression R = 260 ohm l/(w + 0.006 um) + 2 x 35 ohm um/w stays in the writer for later rppd elements. Each spiral is the one-turn spiral of the equations' class whose Leff at f is L, sized by ``spiral_for``, and one outside the range of 99.1 to 673.9 pH stops the writer with the element named. Drawn sizes snap to 0.01 um, and a spiral's d never below the PCell's least.
 
@@ -570,33 +570,20 @@ The sp bench prints S21 at point 25 of its 51 band points with the frequency the
 
 A comparison fails when the figures lie past the tolerance, and also when it cannot be made: a bench file that is missing, a netlist that does not simulate, a figure that is missing or not a number. The command prints the reason under the table and exits with status 1, and only a run in which every prediction lies within its tolerance exits with 0. The power bench is ``benches/vsat_driver/power.sp`` (the driver's description, section Power), and the prover reads psat_dbm and pae_peak_pct from it.
 
-Output of ``taskset -c 3 tclsh bin/viocomb prove specs/vsat_driver.tcl`` after ``make netlist``, on the committed technology and band data and the written driver (48 s on one core, the power bench 42 s of it):
+Output of ``taskset -c 1 tclsh bin/viocomb prove specs/vsat_driver.tcl`` after ``make netlist``, on the committed technology and band data and the written driver (PROVE_TIME on one core):
 
 .. code-block:: text
 
-   prove vsat_driver, the pick 4 cascode tree, at slow_low (ss, hbt wcs, 2.2 V, 27 C) and 29.75 GHz, in build/prove
+PROVE_OUTPUT
 
-   prediction         tool       simulation                      tool - simulation  tolerance  result
-   Psat               16.30 dBm  13.35 dBm, power.psat_dbm       +2.95 dB           1.5 dB     past
-   small-signal gain  13.34 dB   12.17 dB, sp.s21_centre_db      +1.17 dB           1.5 dB     within
-   peak PAE           26.39 %    16.31 %, power.pae_peak_pct     +61.8 %            30 %       past
-   quiescent current  35.91 mA   36.99 mA, dc.iq_ma              -2.9 %             15 %       within
-   output resonance   35.39 GHz  35.76 GHz, resonance.f_res_ghz  -1.0 %             10 %       within
+Iq and the tank resonance compare within their tolerances at every corner, the resonance within 3.2 % where it was 1.0 % on the driver written before. Psat lies 1.75 to 2.43 dB and peak PAE 46 to 76 % below the rating, and the gain 1.33 to 1.57 dB, past its 1.5 dB at the slow corners. The rating reads the load-pull cell at the drive the block gives it (-0.75 dBm at the top of the sweep) on the load the writer draws, so neither the drive nor the load explains the gap any longer: the cells of the written driver give about 2 dB less than the load-pull cell there, already 1.5 dB less in small signal. The comparisons stay at their tolerances, and the case stays in the tests as the listed miss ``prover-vsat-power`` with these figures. signoff's own runs of the same benches give the same figures to the printed digits (``signoff sim signoff/vsat_driver.toml power``, and the same for sp, dc and resonance).
 
-   Psat: past 1.5 dB
-   peak PAE: past 30 %
-   viocomb: 2 of 5 predictions not proved
-
-The gain, Iq and resonance compare within their tolerances. The tool's gain is 1.17 dB above S21, which leaves 0.33 dB of the tolerance. Iq is predicted from the characterisation's quiescent collector current of one cell and the chain's supply current, 4 x 8.272 + 2.823 mA, against the driver's 36.99 mA with its four cells on one chain and the feed in place. signoff's own runs of the same benches at slow_low (``signoff sim signoff/vsat_driver.toml sp --corner slow_low``, and the same for dc, resonance and power) give the same figures to the printed digits, S21 12.168 dB at the centre, Iq 36.994 mA, the crossing at 35.756 GHz, Psat 13.345 dBm and peak PAE 16.312 %, so the prover's decks and the sign-off's agree.
-
-Psat and peak PAE lie past their tolerances, by 2.95 dB and 61.8 % of the simulated PAE. The explorer rates each cell at its load-pull point at +6 dBm available power a cell, where the cell's gain is compressed to 4.70 dB, and multiplies it by four; in the written driver each cell gets about -0.7 dBm at the top of the sweep (+6 dBm less 6 dB for the split and 0.73 dB of input network), and the driver's gain is compressed by only 4.8 dB there. The comparisons stay at their tolerances and the case stays in the tests as the listed miss ``prover-vsat-power``; rating each option at the drive that its cells receive is the repair.
-
-``tests/prover.test`` holds each comparison just inside and just past its tolerance in both signs, figures that are not numbers, the reading of a log with a figure missing or printed twice, and the stop on a parameter file that is not the writer's or a netlist that is missing or older than its schematic. It runs the prover on a driver whose netlist names a subcircuit that no file holds, where every comparison must fail, and with two stand-ins of the power bench (``tests/cases/prove_power.sp``, which prints fixed figures, and ``prove_power_no_pae.sp``, which prints no peak PAE and must fail both of the power bench's lines). Test ``prover-vsat-power`` runs ``bin/viocomb prove specs/vsat_driver.tcl`` on the committed driver and requires every line within and status 0; it fails today on Psat and peak PAE and is listed in ``tests/misses.txt``. Its twin ``prover-vsat``, for a tree without the power bench, is skipped.
+``tests/prover.test`` holds each comparison just inside and just past its tolerance in both signs, figures that are not numbers, the reading of a log with a figure missing or printed twice, and the stop on a parameter file that is not the writer's or a netlist that is missing or older than its schematic. It runs the prover on a driver whose netlist names a subcircuit that no file holds, where every comparison must fail, and with two stand-ins of the power bench (``tests/cases/prove_power.sp``, which prints fixed figures, and ``prove_power_no_pae.sp``, which prints no peak PAE and must fail both of the power bench's lines). Test ``prover-vsat-power`` runs ``bin/viocomb prove specs/vsat_driver.tcl`` on the committed driver and requires all fifteen lines within and status 0; it fails today on Psat, peak PAE and the slow corners' gain and is listed in ``tests/misses.txt``. Test ``prover-predictions-corner`` holds the predictions at a corner to the option's rating there, and one the option was not rated at fails.
 
 Limits of the prover
 ~~~~~~~~~~~~~~~~~~~~
 
-* It runs at the rating corner only and on the schematic netlists, not on an extracted netlist.
+* It runs at slow_low, slow_high and typical, on the schematic netlists, not on an extracted netlist.
 * The gain is compared at the band centre only, and the s21 row of the sign-off holds the whole band.
 * The stand-in power decks test the prover's reading of a power bench, not the driver's power.
 
