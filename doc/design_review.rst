@@ -152,7 +152,7 @@ One reviewer read the specification, the changed plan and the work about to be h
      - No power step settles thermally. npn13G2 has self-heating on (rth 1747 K/W, cth 3.09 pF at Nx = 8, 5.4 ns or 161 periods), so the supply current drifts in every compressed step, and a settling bound tight enough for a charging DC block fails every run. In Monte Carlo one unsettled sample would fail the whole row.
      - medium
      - The settling bound is set above the thermal drift and stated. One run at slow_low and fast_high holds the top three steps for about 16 ns. In Monte Carlo an unsettled step gives pass = 0 with its reason.
-     - The driver's power bench (benches/vsat_driver/power.sp, doc/vsat_driver.rst, section Power, issue 16): a step is read when the fundamental of its last five periods lies within 0.05 dB, and the supply current within 1 %, of the five before, about three times the thermal tail at the top steps (0.017 dB and 0.35 % at slow_low, 40 periods a step); an unsettled step prints its reason and no power figure. ``make driver-power-hold``: with the top three steps held 480 periods longer, the short bench lies within 0.034 dB and 0.03 points at slow_low and 0.030 dB and 0.01 points at fast_high. Tests power-driver-settle-current and -settle-pout hold the bound at 0.99 and 1.01 % and at 0.0495 and 0.0505 dB. The Monte Carlo sample (benches/vsat_driver/mc.tcl, issue 17) gives pass = 0 with the step's reason when a step has not settled: test yield-sample-unsettled.
+     - The driver's power bench (benches/vsat_driver/power.sp, doc/vsat_driver.rst, section Power, issue 16): a step is read when the fundamental of its last five periods lies within 0.05 dB, and the supply current within 1 %, of the five before, about three times the thermal tail at the top steps (0.017 dB and 0.35 % at slow_low, 40 periods a step); an unsettled step prints its reason and no power figure. ``make driver-power-hold``: with the top three steps held 500 periods longer, the short bench (20 periods a step, 40 at the top three) lies within 0.036 dB and 0.04 points at slow_low and 0.022 dB and 0.01 points at fast_high, on the driver written on the shared load; with 40 periods at every step on the driver before, 0.034 dB and 0.03 points, and 0.030 dB and 0.01 points. Tests power-driver-settle-current and -settle-pout hold the bound at 0.99 and 1.01 % and at 0.0495 and 0.0505 dB. The Monte Carlo sample (benches/vsat_driver/mc.tcl, issue 17) gives pass = 0 with the step's reason when a step has not settled: test yield-sample-unsettled.
 
 Review of the spiral, bias chain, equations and classifier
 ----------------------------------------------------------
