@@ -570,11 +570,46 @@ The sp bench prints S21 at point 25 of its 51 band points with the frequency the
 
 A comparison fails when the figures lie past the tolerance, and also when it cannot be made: a bench file that is missing, a netlist that does not simulate, a figure that is missing or not a number. The command prints the reason under the table and exits with status 1, and only a run in which every prediction lies within its tolerance exits with 0. The power bench is ``benches/vsat_driver/power.sp`` (the driver's description, section Power), and the prover reads psat_dbm and pae_peak_pct from it.
 
-Output of ``taskset -c 1 tclsh bin/viocomb prove specs/vsat_driver.tcl`` after ``make netlist``, on the committed technology and band data and the written driver (PROVE_TIME on one core):
+Output of ``taskset -c 1 tclsh bin/viocomb prove specs/vsat_driver.tcl`` after ``make netlist``, on the committed technology and band data and the written driver (90 s on one core):
 
 .. code-block:: text
 
-PROVE_OUTPUT
+   prove vsat_driver, 4 cascode tree on the shared load 59.74 + j71.79, at slow_low (ss, hbt wcs, 2.2 V, 27 C) and 29.75 GHz, in build/prove/slow_low
+
+   prediction         tool       simulation                      tool - simulation  tolerance  result
+   Psat               15.40 dBm  13.50 dBm, power.psat_dbm       +1.90 dB           1 dB       past
+   small-signal gain  13.93 dB   12.43 dB, sp.s21_centre_db      +1.50 dB           1.5 dB     past
+   peak PAE           26.65 %    17.17 %, power.pae_peak_pct     +55.2 %            15 %       past
+   quiescent current  35.91 mA   36.99 mA, dc.iq_ma              -2.9 %             15 %       within
+   output resonance   37.23 GHz  37.27 GHz, resonance.f_res_ghz  -0.1 %             10 %       within
+
+   prove vsat_driver, 4 cascode tree on the shared load 59.74 + j71.79, at slow_high (ss, hbt wcs, 2.6 V, 27 C) and 29.75 GHz, in build/prove/slow_high
+
+   prediction         tool       simulation                      tool - simulation  tolerance  result
+   Psat               16.26 dBm  13.82 dBm, power.psat_dbm       +2.43 dB           1 dB       past
+   small-signal gain  14.10 dB   12.54 dB, sp.s21_centre_db      +1.57 dB           1.5 dB     past
+   peak PAE           26.76 %    15.19 %, power.pae_peak_pct     +76.1 %            15 %       past
+   quiescent current  38.78 mA   39.21 mA, dc.iq_ma              -1.1 %             15 %       within
+   output resonance   37.23 GHz  37.59 GHz, resonance.f_res_ghz  -1.0 %             10 %       within
+
+   prove vsat_driver, 4 cascode tree on the shared load 59.74 + j71.79, at typical (tt, hbt typ, 2.4 V, 27 C) and 29.75 GHz, in build/prove/typical
+
+   prediction         tool       simulation                      tool - simulation  tolerance  result
+   Psat               16.73 dBm  14.98 dBm, power.psat_dbm       +1.75 dB           1 dB       past
+   small-signal gain  14.97 dB   13.64 dB, sp.s21_centre_db      +1.33 dB           1.5 dB     within
+   peak PAE           28.74 %    19.65 %, power.pae_peak_pct     +46.2 %            15 %       past
+   quiescent current  38.72 mA   39.38 mA, dc.iq_ma              -1.7 %             15 %       within
+   output resonance   37.23 GHz  38.47 GHz, resonance.f_res_ghz  -3.2 %             10 %       within
+
+   slow_low, Psat: past 1 dB
+   slow_low, small-signal gain: past 1.5 dB
+   slow_low, peak PAE: past 15 %
+   slow_high, Psat: past 1 dB
+   slow_high, small-signal gain: past 1.5 dB
+   slow_high, peak PAE: past 15 %
+   typical, Psat: past 1 dB
+   typical, peak PAE: past 15 %
+   viocomb: 8 of 15 predictions not proved
 
 Iq and the tank resonance compare within their tolerances at every corner, the resonance within 3.2 % where it was 1.0 % on the driver written before. Psat lies 1.75 to 2.43 dB and peak PAE 46 to 76 % below the rating, and the gain 1.33 to 1.57 dB, past its 1.5 dB at the slow corners. The rating reads the load-pull cell at the drive the block gives it (-0.75 dBm at the top of the sweep) on the load the writer draws, so neither the drive nor the load explains the gap any longer: the cells of the written driver give about 2 dB less than the load-pull cell there, already 1.5 dB less in small signal. The comparisons stay at their tolerances, and the case stays in the tests as the listed miss ``prover-vsat-power`` with these figures. signoff's own runs of the same benches give the same figures to the printed digits (``signoff sim signoff/vsat_driver.toml power``, and the same for sp, dc and resonance).
 

@@ -50,6 +50,12 @@ From the project's root, on a machine with the tools and the kit of the table un
 | signoff/cells.toml | cascode_cell, spiral_cell and bias_chain with their own rows; the cascode cell's benches take their bias from bias_chain | PASS |
 | signoff/vsat_driver.toml | the driver against the locked specification, on its written schematic until its layout exists | OPEN, the driver is not laid out yet and peak PAE misses its row at slow_high on the schematic |
 
+## CI time
+
+`make test` prints the time of each of its steps. The plan's budget against the measured steps of `.ci/run` on a fresh clone with an empty HOME:
+
+CI_TABLE
+
 ## Tools and packages
 
 | Used | From |
