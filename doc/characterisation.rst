@@ -106,7 +106,7 @@ Each cell of the driver gets about -0.7 dBm at the driver's top step (+6 dBm). T
      - 0.9236 / 0.9233
      - 0.3
 
-The stand-in's cas sags 14.9 mV less than the driver's, more than the 10 mV that was aimed at. The chain's cas is far from linear when the cells load it. An operating-point run of the schematic chain at slow_low with four cells on its lines (not committed) shows that drawing 25, 50 and 100 uA more from cas lowers it by 9.8, 21.0 and 50.4 mV (393, 420 and 504 ohm), and 200 uA by 320 mV, because the four cascode bases already take part of MP3C's current and the diode stack starves. The 306 ohm of the chain alone is therefore too low. The stand-in's cell draws 28.4 uA more at -0.7 dBm, and with the 504 ohm of the loaded chain for 100 uA its cas would sag about 57 mV (4 x 504 ohm x 28.4 uA), 7 mV more than the driver's.
+The stand-in's cas sags 14.9 mV less than the driver's, more than the 10 mV that was aimed at. The chain's cas is far from linear when the cells load it. An operating-point run of the schematic chain at slow_low with four cells on its lines (not committed) shows that drawing 25, 50 and 100 uA more from cas lowers it by 9.8, 21.0 and 50.4 mV (393, 420 and 504 ohm), and 200 uA by 320 mV, because the four cascode bases already take part of MP3C's current and the diode stack starves. The 306 ohm of the chain alone is therefore too low. The stand-in's cell draws 28.4 uA more at -0.7 dBm, and with the 504 ohm of the loaded chain for 100 uA its cas would sag about 57 mV (4 x 504 ohm x 28.4 uA), 7 mV more than the driver's. The check on the bias chain, with one cell driven on the chain itself, shows a sag 2.7 times that of a linear 306 ohm (section Check on the bias chain).
 
 The bias line of the driver falls 4.1 mV, and the stand-in's 0.3 mV. In the same run of the loaded chain, 100 uA drawn from the bias line lowers it by only 0.48 mV, and a cas 50 mV lower raises it by 0.3 mV, so the driver's fall is not the cells' dc base current on the chain's output resistance. Its cause was not run down.
 
@@ -462,21 +462,23 @@ The table gives the stand-in's optimum at slow_low in the current technology dat
      - Icc at Psat (mA)
      - Cout (fF)
    * - stand-in (technology data)
-     - 10.69
-     - 60.70 + j56.02
-     - 112.4 ohm, 651.5 pH
-     - 30.4
-     - 15.29
+     - 10.52
+     - 62.03 + j57.95
+     - 116.2 ohm, 665.2 pH
+     - 30.5
+     - 14.47
      - 34.6
    * - bias chain
      - 10.56
-     - 62.13 + j56.67
-     - 113.8 ohm, 667.5 pH
+     - 61.48 + j56.57
+     - 113.5 ohm, 660.1 pH
      - 30.2
      - 14.80
      - 35.0
 
-The run ``taskset -c 2-7 tclsh benches/characterise/chain_check.tcl "build/signoff/cells/netlists/cascode_cell.spice build/signoff/cells/netlists/bias_chain.spice" tech/sg13g2_cascode.tcl 6`` was made on the extracted netlists of ``taskset -c 2-7 signoff run signoff/cells.toml`` on the layout with the strip rows (SIGNOFF PASS), with CM in the chain and the current technology data, and passed. It made 10 runs on the chain in one grid in 528 s with six at once. The chain's best grid point is the grid's centre, the stand-in's optimum, and the refined point (113.8 ohm, 667.5 pH) gave 0.004 dB more, so it was kept. The stand-in gives 0.13 dB more Po than the chain, against the 0.2 dB limit, and the two optima lie 1.9 % of |Zchain| apart, against 5 %. The chain's Zopt agrees with a hand calculation of 113.8 ohm in parallel with 667.5 pH at 29.75 GHz (62.12 + j56.66 ohm). Every run showed the chain's operating point, 8.272 mA a cell. On the data before the strip rows the same check (10 runs in 757 s with four at once) gave 10.58 dBm at 61.49 + j56.28 ohm on the chain, 0.09 dB and 0.01 % from the stand-in.
+The run ``taskset -c 0-7 make characterise-check JOBS=8`` on branch drive-data, which ran ``tclsh benches/characterise/chain_check.tcl "build/signoff/cells/netlists/cascode_cell.spice build/signoff/cells/netlists/bias_chain.spice" tech/sg13g2_cascode.tcl 8`` on the extracted netlists of its cells sign-off (SIGNOFF PASS), with CM in the chain and the current technology data, passed. It made 10 runs on the chain in one grid in 853 s with eight at once, and the target took 18 min 11 s with the sign-off. The chain's best grid point is the grid's centre, the stand-in's optimum (10.555 dBm), and the refined point (113.5 ohm, 660.1 pH) gave 0.001 dB more, so it was kept. The stand-in gives 0.04 dB less Po than the chain, against the 0.2 dB limit, and the two optima lie 1.8 % of |Zchain| apart, against 5 %. The chain's Zopt agrees with a hand calculation of 113.5 ohm in parallel with 660.1 pH at 29.75 GHz (61.48 + j56.55 ohm). Every run showed the chain's operating point, 8.272 mA a cell. On the former stand-in (200 and 20 ohm) the same check gave 10.56 dBm at 62.13 + j56.67 ohm on the chain against 10.69 dBm on the stand-in, 0.13 dB and 1.9 % apart (10 runs in 528 s with six at once), and on the data before the strip rows 10.58 dBm at 61.49 + j56.28 ohm on the chain, 0.09 dB and 0.01 % from the stand-in.
+
+The check also shows the chain's cas under the drive of one cell, with three idle cells on it. At the grid's centre (116.2 ohm, 665.2 pH) cas falls from 1.6331 V to 1.6099 V at -0.7 dBm, by 23.3 mV, where a linear 306 ohm would drop 8.7 mV for the 28.4 uA that the stand-in's cell draws more at that drive. At +6 dBm cas is 1.5856 V on the chain with one cell driven and 1.5604 V on the stand-in, which emulates four.
 
 The earlier figures of this check were taken on the chain before CM, while its bias and cas lines oscillated. On the data of the layout before the out stack was widened, that run (10 runs in one grid, 825 s with two at once) gave 10.59 dBm at 62.6 + j55.8 ohm (112 ohm, 674 pH) on the chain against 10.67 dBm at 63.1 + j56.4 ohm on the stand-in, 0.08 dB and 0.9 % apart, with a peak PAE of 30.0 %, 15.10 mA at Psat and 34.8 fF on the chain.
 
@@ -498,9 +500,9 @@ The deck was compared at one point with the power bench at slow_low on the netli
 Band
 ----
 
-The tool rates a requirement at the centre of its band, so the reference cell is also characterised at slow_low and typical at 24, 27, 29.75, 33, 36.5 and 40 GHz (``make characterise-band``, ``benches/characterise/band.tcl``, into ``tech/sg13g2_cascode_band.tcl``). The deck, the stand-in on the chain's operating point and the refinement are those of the 29.75 GHz data. At each frequency f the bench runs at f0 = f, the input match's lmatch and cmatch are the deck's 217 pH and 123 fF times 29.75 GHz/f, and the lload grid is the 29.75 GHz grid times (29.75 GHz/f)^2, so that every grid point resonates the same capacitance at every frequency. The rload grid is the same at every frequency. A best point on the edge of a grid stops the run, as at 29.75 GHz, and none did.
+The tool rates a requirement at the centre of its band, so the reference cell is also characterised at slow_low, typical and slow_high at 24, 27, 29.75, 33, 36.5 and 40 GHz (``make characterise-band``, ``benches/characterise/band.tcl``, into ``tech/sg13g2_cascode_band.tcl``). The corner slow_high is held because the driver's peak PAE binds there. The deck, the sweep to +12 dBm, the stand-in on the chain's operating point and the refinement are those of the 29.75 GHz data, and every frequency holds its own drive tables (section Drive tables) on its own grid. At each frequency f the bench runs at f0 = f, the input match's lmatch and cmatch are the deck's 217 pH and 123 fF times 29.75 GHz/f, and the lload grid is the 29.75 GHz grid times (29.75 GHz/f)^2, so that every grid point resonates the same capacitance at every frequency. The rload grid is the same at every frequency. A best point on the edge of a grid stops the run, as at 29.75 GHz, and none did.
 
-Extracted netlists of ``taskset -c 2-7 signoff run signoff/cells.toml`` on the layout with the strip rows (main at commit ac9e9d8), from the run ``taskset -c 2-6 tclsh benches/characterise/band.tcl "NETLISTS" tech/sg13g2_cascode_band.tcl 5``: 516 load-pull runs (43 for each corner and frequency) and 38 operating points, at most five at once, 972 s. At 29.75 GHz the band data repeats the technology data's cell exactly (test ``band-data-reference``).
+Extracted netlists of the cells sign-off of ``taskset -c 0-7 make characterise-band JOBS=8`` on branch drive-data (from main at commit eac48f3, SIGNOFF PASS), which ran ``tclsh benches/characterise/band.tcl "NETLISTS" tech/sg13g2_cascode_band.tcl 8``: 774 load-pull runs (43 for each corner and frequency) and 57 operating points, at most eight at once, 1844 s, and 34 min 29 s for the whole target with the sign-off. At 29.75 GHz the band data repeats the technology data's cell exactly (test ``band-data-reference``).
 
 .. list-table::
    :header-rows: 1
@@ -517,126 +519,188 @@ Extracted netlists of ``taskset -c 2-7 signoff run signoff/cells.toml`` on the l
      - lload grid (pH)
    * - 24
      - slow_low
-     - 10.71
+     - 10.50
      - 14.86
      - 31.3
-     - 74.4 + j53.4
-     - 112.7 ohm, 1041 pH
+     - 72.5 + j55.1
+     - 114.3 ohm, 998.8 pH
      - 34.7
      - refined
      - 630 to 1583
    * - 24
      - typical
-     - 12.18
-     - 15.69
-     - 33.1
-     - 59.5 + j59.4
-     - 118.8 ohm, 789.8 pH
+     - 12.02
+     - 15.86
+     - 33.4
+     - 72.2 + j53.4
+     - 111.6 ohm, 1001 pH
      - 32.8
+     - refined
+     - 630 to 1583
+   * - 24
+     - slow_high
+     - 11.56
+     - 15.66
+     - 33.0
+     - 78.5 + j70.3
+     - 141.4 ohm, 1048 pH
+     - 34.2
      - refined
      - 630 to 1583
    * - 27
      - slow_low
-     - 10.71
-     - 14.66
-     - 30.8
-     - 66.5 + j55.4
-     - 112.6 ohm, 797 pH
+     - 10.52
+     - 14.75
+     - 31.0
+     - 66.3 + j58.0
+     - 117 ohm, 789.2 pH
      - 34.6
-     - refined
+     - grid
      - 497.8 to 1250
    * - 27
      - typical
-     - 12.13
-     - 15.83
-     - 33.2
-     - 66.3 + j58.0
-     - 117 ohm, 789.2 pH
+     - 12.01
+     - 15.74
+     - 33.1
+     - 66.7 + j55.5
+     - 112.9 ohm, 798.9 pH
      - 32.7
-     - grid
+     - refined
+     - 497.8 to 1250
+   * - 27
+     - slow_high
+     - 11.57
+     - 15.55
+     - 32.7
+     - 71.9 + j71.9
+     - 143.8 ohm, 847.2 pH
+     - 34.1
+     - refined
      - 497.8 to 1250
    * - 29.75
      - slow_low
-     - 10.69
-     - 14.48
-     - 30.4
-     - 60.7 + j56.0
-     - 112.4 ohm, 651.5 pH
+     - 10.52
+     - 14.59
+     - 30.5
+     - 62.0 + j58.0
+     - 116.2 ohm, 665.2 pH
      - 34.6
      - refined
      - 410 to 1030
    * - 29.75
      - typical
-     - 12.10
-     - 15.52
-     - 32.5
-     - 60.0 + j55.3
-     - 110.9 ohm, 643.7 pH
+     - 11.99
+     - 15.64
+     - 32.8
+     - 62.5 + j56.7
+     - 114 ohm, 672.3 pH
      - 32.6
+     - refined
+     - 410 to 1030
+   * - 29.75
+     - slow_high
+     - 11.58
+     - 15.39
+     - 32.2
+     - 67.8 + j70.8
+     - 141.7 ohm, 725.8 pH
+     - 34.1
      - refined
      - 410 to 1030
    * - 33
      - slow_low
-     - 10.66
-     - 14.25
-     - 29.8
-     - 55.0 + j55.9
-     - 111.7 ohm, 530.2 pH
-     - 34.7
+     - 10.50
+     - 14.43
+     - 30.1
+     - 57.5 + j58.5
+     - 117 ohm, 554.2 pH
+     - 34.6
      - refined
      - 333.2 to 837.1
    * - 33
      - typical
-     - 12.05
-     - 15.32
-     - 32.1
-     - 54.6 + j55.3
-     - 110.6 ohm, 527.2 pH
+     - 11.96
+     - 15.50
+     - 32.4
+     - 58.0 + j57.5
+     - 115 ohm, 559 pH
      - 32.6
+     - refined
+     - 333.2 to 837.1
+   * - 33
+     - slow_high
+     - 11.55
+     - 15.18
+     - 31.7
+     - 59.2 + j70.1
+     - 142.3 ohm, 579.6 pH
+     - 34.1
      - refined
      - 333.2 to 837.1
    * - 36.5
      - slow_low
-     - 10.63
-     - 14.02
-     - 29.4
-     - 49.4 + j55.5
-     - 111.8 ohm, 434 pH
+     - 10.48
+     - 14.21
+     - 29.7
+     - 51.3 + j58.3
+     - 117.6 ohm, 451 pH
      - 34.7
      - refined
      - 272.4 to 684.3
    * - 36.5
      - typical
-     - 12.01
-     - 15.14
-     - 31.7
-     - 49.9 + j55.1
-     - 110.7 ohm, 437.4 pH
+     - 11.92
+     - 15.34
+     - 32.1
+     - 52.8 + j57.7
+     - 115.8 ohm, 462.4 pH
      - 32.6
+     - refined
+     - 272.4 to 684.3
+   * - 36.5
+     - slow_high
+     - 11.50
+     - 14.98
+     - 31.3
+     - 53.4 + j68.9
+     - 142.3 ohm, 481.1 pH
+     - 34.2
      - refined
      - 272.4 to 684.3
    * - 40
      - slow_low
-     - 10.56
-     - 13.73
-     - 28.7
-     - 44.8 + j54.2
-     - 110.3 ohm, 362.6 pH
+     - 10.42
+     - 13.87
+     - 29.0
+     - 43.7 + j56.6
+     - 117 ohm, 359.6 pH
      - 34.8
-     - refined
+     - grid
      - 226.8 to 569.8
    * - 40
      - typical
-     - 11.95
-     - 14.92
-     - 31.3
-     - 45.7 + j54.3
-     - 110.2 ohm, 368.9 pH
-     - 32.7
+     - 11.87
+     - 15.09
+     - 31.6
+     - 47.0 + j56.6
+     - 115.2 ohm, 380.8 pH
+     - 32.6
+     - refined
+     - 226.8 to 569.8
+   * - 40
+     - slow_high
+     - 11.43
+     - 14.77
+     - 30.8
+     - 45.0 + j67.8
+     - 147.3 ohm, 388.5 pH
+     - 34.3
      - refined
      - 226.8 to 569.8
 
-Po falls by only 0.15 dB at slow_low and 0.23 dB at typical from 24 to 40 GHz, while the small-signal gain falls by 1.1 and 0.8 dB and peak PAE by 2.6 and 1.8 points. Cout is the same at every frequency within 0.2 fF. At 24 GHz the output power hardly depends on lload: at typical every grid point with 117 ohm from 738 to 1168 pH lies within 0.05 dB of the best, so the optimum's lload there (790 pH at typical, 1041 pH at slow_low) rests on differences of a few hundredths of a dB, and Zopt at 24 GHz is the least certain figure of the data.
+Po falls by only 0.08 dB at slow_low, 0.15 dB at typical and 0.13 dB at slow_high from 24 to 40 GHz, while the small-signal gain falls by 1.0, 0.8 and 0.9 dB and peak PAE by 2.3, 1.8 and 2.2 points. Cout is the same at every frequency within 0.2 fF. At 24 GHz the output power hardly depends on lload: at typical every grid point with 117 ohm from 861 to 1352 pH lies within 0.04 dB of the best, so the optimum's lload there (1001 pH at typical, 999 pH at slow_low, 1048 pH at slow_high) rests on differences of a few hundredths of a dB, and Zopt at 24 GHz is the least certain figure of the data. On the former stand-in the same optimum at typical lay at 790 pH.
+
+Against the band data on the former stand-in (main at commit eac48f3), Po is 0.08 to 0.21 dB lower at slow_low and typical, most at the low frequencies, the small-signal gain is up to 0.20 dB higher (0.09 dB lower at typical at 27 GHz) and peak PAE moves by -0.12 to +0.39 points, as at 29.75 GHz (section Results).
 
 The tool interpolates every figure linearly in frequency between the two characterised frequencies around the band centre (``viocomb::band::cell``), the complex ones by their real and imaginary parts. A band centre outside 24 to 40 GHz stops the tool naming band_ghz.
 

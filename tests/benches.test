@@ -360,8 +360,12 @@ tcltest::test benches-power-lshunt-measured {lshunt and the block resonate the t
     expr {[measured_load_error $lshunt] <= 0.01}
 } -result 1
 
+tcltest::test benches-power-lshunt-past {an lshunt 1.5 % long puts the load past 1 %} -body {
+    expr {[measured_load_error [expr {1.015*$lshunt}]] <= 0.01}
+} -result 0
+
 # with the data's 32.62 fF at typical, 1.5 % long lands on 1.00 %, and 1.6 % long on 1.07 %
-tcltest::test benches-power-lshunt-past {an lshunt 1.6 % long, or 1.5 % short, puts the load past 1 %} -body {
+tcltest::test benches-power-lshunt-past-either {an lshunt 1.6 % long, or 1.5 % short, puts the load past 1 %} -body {
     list [expr {[measured_load_error [expr {1.016*$lshunt}]] <= 0.01}] [expr {[measured_load_error [expr {0.985*$lshunt}]] <= 0.01}]
 } -result {0 0}
 
