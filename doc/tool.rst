@@ -257,7 +257,7 @@ A requirement for more Psat, gain or peak PAE than any option gives, without the
 Band data
 ~~~~~~~~~
 
-The explorer takes the cell figures of slow_low and typical from the band data (``tech/sg13g2_cascode_band.tcl``, Characterisation, section Band), interpolated by ``viocomb::band::cell`` at the centre of band_ghz, and a centre outside the data's 24 to 40 GHz stops it naming band_ghz (for example ``requirement field band_ghz: 45.0 GHz lies outside the band data's 24.0 to 40.0 GHz``). Without the package it rates at the technology data's 29.75 GHz, which band_ghz must then hold, as ``rate`` does. The quiescent currents come from the technology data at every corner in both cases. At 29.75 GHz the band data is the technology data's cell, so the VSAT driver's table is the same either way. The same requirement moved to 35 to 36 GHz (``tests/cases/explore_upper_band.tcl``) is rated at 35.5 GHz and still picks four cascode cells on a tree, with 16.20 dBm, 12.91 dB and a peak PAE of 25.37 %.
+The explorer takes the cell figures of slow_low, typical and slow_high from the band data (``tech/sg13g2_cascode_band.tcl``, Characterisation, section Band), interpolated by ``viocomb::band::cell`` at the centre of band_ghz, and away from the technology data's 29.75 GHz the drive tables of the same three corners, interpolated the same way (section Rating at the drive), and a centre outside the data's 24 to 40 GHz stops it naming band_ghz (for example ``requirement field band_ghz: 45.0 GHz lies outside the band data's 24.0 to 40.0 GHz``). Without the package it rates at the technology data's 29.75 GHz, which band_ghz must then hold, as ``rate`` does. The quiescent currents come from the technology data at every corner in both cases. At 29.75 GHz the band data is the technology data's cell, so the VSAT driver's table is the same either way. The same requirement moved to 35 to 36 GHz (``tests/cases/explore_upper_band.tcl``) is rated at 35.5 GHz and still picks four cascode cells on a tree, on 146 ohm in parallel with 459.4 pH, with 15.21 dBm, 13.51 dB and a peak PAE of 25.47 %, the least over slow_low, typical and slow_high.
 
 Output
 ~~~~~~
