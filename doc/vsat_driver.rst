@@ -380,7 +380,7 @@ Monte Carlo
 
 The mc bench (``benches/vsat_driver/mc.tcl``) runs one mismatch sample: the sp bench, and the power bench cut to its top five steps, -2 to +6 dBm. Psat and peak PAE are greatest values over the steps and lie at the top step at every corner, so the cut sweep can only read them lower. The bench reads the bounds of the s21, s11, psat and pae rows from the locked limits and prints pass = 1 when the sample meets all four, else 0 with a line for each row it misses. A step that has not settled fails the sample with the step's reason (pass = 0, no Psat or PAE read), not the run; a netlist that does not simulate, or a figure that is missing or not a number, fails the run. The bench takes the netlist that signoff gives it, so the RLC netlist can carry the same samples. signoff runs it at typical_low with 40 samples (the yield row: the mean of pass at least 0.9), and ``make yield`` runs 300 (``benches/vsat_driver/yield.tcl``), with the kit's mismatch sections and seeds 1 to 300; seeds 1 and 2 give the same figures as signoff's samples 1 and 2.
 
-The sign-off's 40 samples of the driver written on the shared load: MC40. On the driver written before, all 40 passed, with peak PAE 18.23 % at least.
+The sign-off's 40 samples of the driver written on the shared load, from the CI run of commit 5083b3b on 8 cores (``.ci/run``, ``signoff run signoff/vsat_driver.toml``): all 40 pass (mean 1.0, against at least 0.9), with S21 12.67 to 14.64 dB, S11 -16.95 to -16.21 dB, Psat 13.96 to 15.10 dBm and peak PAE 18.23 to 21.39 %. On the driver written before, all 40 passed as well, with peak PAE 18.23 % at least.
 
 ``make yield JOBS=4``, pinned to four cores (``taskset -c 4-7``) while other runs used the rest of the machine, took 21 min 48 s for the 300 samples of the driver written on the shared load and wrote the committed report ``doc/vsat_driver_yield.txt``: all 300 samples pass, so the one-sided 95 % lower bound of the yield is 0.990 (the project's target is 279 of 300). Over the 300 samples S21 is 13.58 dB on average (sigma 0.42, least 12.45), S11 -16.81 dB (greatest -16.18), Psat 14.61 dBm (sigma 0.24, least 13.92) and peak PAE 20.20 % (sigma 0.69, least 18.07). The lower bound is computed exactly from the binomial distribution (Clopper-Pearson); with every sample passing it is 0.05^(1/300), which test ``yield-bound-all-pass`` holds by hand. Mismatch moves the quiescent current by several mA: the dc bench's first two samples at typical_low draw 40.08 and 33.21 mA (``signoff sim signoff/vsat_driver.toml dc --corner typical_low --samples 2``, on the driver before; the dc point does not depend on the output match), against 38.09 mA without mismatch; which devices set that spread has not been looked into.
 
