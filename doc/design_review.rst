@@ -132,7 +132,7 @@ One reviewer read the specification, the changed plan and the work about to be h
      - CI on 2 cores. The cells sign-off ran the long cell power bench (4 min 7 s a run) at six corners, about 12 minutes of a 2-core CI alone, and the driver's 40 Monte Carlo power sweeps, six power corners and the halved-emitter fault add about 34 minutes, so 60 minutes is exceeded before the odd-mode, sp, dc, layout and CACE steps.
      - high
      - The cells sign-off runs the power bench in a short form and keeps the long form as a make target. The Monte Carlo sample sweeps only the top steps. The CI budget gets a line for the faults.
-     - Repairs after the review of the spiral, bias chain, equations and classifier (issue 13, item 6): the cells sign-off runs the short form (0.5 ps, 25 periods), ``make power-long`` the long one (see that section, case 6). The whole CI (``.ci/run`` on a fresh clone with an empty HOME) took 6 min 41 s on 8 cores and 13 min 9 s pinned to 2 cores with taskset before these repairs (commit 130bca1, cells sign-off spec step 246 s and 630 s), and 6 min 24 s and 12 min 6 s after them (commit f7f1abe, 110 s and 461 s), with the ring bench and the new tests added. The driver's bench sizes and the measured budget table belong to the driver's power bench (issue 16) and its Monte Carlo row (issue 17).
+     - Repairs after the review of the spiral, bias chain, equations and classifier (issue 13, item 6): the cells sign-off runs the short form (0.5 ps, 25 periods), ``make power-long`` the long one (see that section, case 6). The whole CI (``.ci/run`` on a fresh clone with an empty HOME) took 6 min 41 s on 8 cores and 13 min 9 s pinned to 2 cores with taskset before these repairs (commit 130bca1, cells sign-off spec step 246 s and 630 s), and 6 min 24 s and 12 min 6 s after them (commit f7f1abe, 110 s and 461 s), with the ring bench and the new tests added. With the driver's power bench, odd bench and 40 Monte Carlo samples (issues 16 and 17) the whole CI took 22 min 30 s on 8 cores and 37 min 7 s pinned to 2 (commit eac48f3), and with the rating at the drive and the prover's three corners (issue 21) 27 min 46 s and 43 min 1 s (commit 5083b3b), each on a machine that also ran a characterisation; the measured budget table is in the README, section CI time.
    * - 2
      - The RLC netlist never sees the yield row. RLC benches at three corners only miss S11, the row that line inductance moves by several dB, in every Monte Carlo sample at typical_low.
      - high

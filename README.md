@@ -54,7 +54,18 @@ From the project's root, on a machine with the tools and the kit of the table un
 
 `make test` prints the time of each of its steps. The plan's budget against the measured steps of `.ci/run` on a fresh clone with an empty HOME:
 
-CI_TABLE
+| Step of `make test` | Plan's budget | 8 cores | 2 cores (taskset) |
+|---|---|---|---|
+| install (apt and the tool check) | 3 min | not timed alone | not timed alone |
+| Tcl tests and the prover (`tcltest`) | 6 min | 10 min 34 s | 10 min 23 s |
+| layouts and `make vias` (`vias`) | 3 min | 17 s | 16 s |
+| cells sign-off, with netlists and extraction (`signoff-cells`) | 5 min | 9 min 36 s | 22 min 48 s |
+| driver sign-off, 6 corners and 40 samples, with its fault (`signoff-driver`) | 15 + 5 min | 7 min 18 s | 9 min 32 s |
+| RLC benches | 8 min | not built | not built |
+| CACE | 5 min | not built | not built |
+| whole `.ci/run` | 50 min | 27 min 46 s | 43 min 1 s |
+
+Both runs are of commit 5083b3b, made at the same time on one 8-core machine, while a characterisation check ran eight ngspice jobs beside them, so both are upper bounds. The 2-core run was pinned to cores 6 and 7, which the 8-core run also used. The Tcl tests run in one process, so they take as long on 8 cores as on 2. The prover's three corners take about 90 s of the Tcl tests, and the driver's power bench about 31 s a corner on one core.
 
 ## Tools and packages
 
