@@ -31,7 +31,7 @@ proc drive_test::cell {key pavs} {
     list [format %.4f [viocomb::equations::dbm [dict get $found po_w]]] [format %.4f [expr {1e3*[dict get $found icc_a]}]]
 }
 
-# ---- a cell at a drive ----
+# a cell at a drive
 
 tcltest::test drive-at-between {halfway between two steps: Po linear in dB, the current in mA, with unequal neighbours rising by 2 and by 1 dB} -body {drive_test::local {
     list [cell {94 650} -19] [cell {94 650} -17] [cell {94 650} -16.5]
@@ -56,7 +56,7 @@ tcltest::test drive-at-above {a drive 0.01 dB above the data's last step fails n
     list [catch {viocomb::drive::at $sweep $entry -15.99} message] $message [catch {viocomb::drive::at $sweep $entry -16.0}]
 }} -result {1 {drive -15.99 dBm a cell lies above the data's -16 dBm} 0}
 
-# ---- the tables ----
+# the tables
 
 tcltest::test drive-tables-bad {a missing step, a garbled value, a load that is not a pair, no sweep and no corner fail} -body {drive_test::local {
     variable drive
@@ -77,7 +77,7 @@ tcltest::test drive-sweep {the block's sweep: whole steps from -20 dBm and the t
     list [viocomb::drive::sweep -14] [viocomb::drive::sweep -15] [catch {viocomb::drive::sweep -21} message] $message
 }} -result {{-20.0 -18.0 -16.0 -14.0} {-20.0 -18.0 -16.0 -15.0} 1 {pavs_max_dbm: -21 dBm is below the sweep's start, -20 dBm}}
 
-# ---- a block ----
+# a block
 
 # four cells behind an input network of 0.5 and an output network of 0.8, at 2.2 V with 3 mA of
 # chain: at -14 dBm each cell gets -14 - 3.01 - 6.02 = -23.03 dBm, below the data, so it is linear:
@@ -107,7 +107,7 @@ tcltest::test drive-block-cascade-above {an output stage driven above the data f
     list [catch {viocomb::drive::block $sweep $stages 1.0 2.0 0.0 {-17}} message] $message
 }} -result {1 {drive -6.51 dBm a cell lies above the data's -16 dBm}}
 
-# ---- margins and the shared load ----
+# margins and the shared load
 
 # 10 log10(18/(15 x 1.15)) = 0.1848 dB, 10 log10(20.7/17.25) = 0.7918 dB
 tcltest::test drive-margins-orders {the least margin over the corners and fields, Psat or PAE the smaller, in both orders of the corners} -body {drive_test::local {

@@ -103,7 +103,7 @@ proc odd_test::impedance_file {name rows} {
     write_text [file join $::root build tests odd_unit $name.txt] $text
 }
 
-# ---- reading the bench's files ----
+# reading the bench's files
 
 tcltest::test odd-read {a wrdata file of frequency and a complex vector reads as rows} -body {odd_test::local {
     viocomb::odd::read_columns [impedance_file read {{1e9 2.0 -3.0} {2e9 2.5 -1.0}}] frequency 3
@@ -129,7 +129,7 @@ tcltest::test odd-read-header {a file without its header fails} -body {odd_test:
     viocomb::odd::read_columns $file frequency 3
 }} -returnCodes error -result {bare.txt: no header of frequency and 2 columns}
 
-# ---- crossings of the reactance ----
+# crossings of the reactance
 
 tcltest::test odd-crossing-hand {a reactance from -1 ohm at 10 GHz to +3 ohm at 14 GHz crosses at 11 GHz, with the resistance interpolated to 3 ohm} -body {
     viocomb::odd::crossings {{8e9 1 -2} {10e9 2 -1} {14e9 6 3} {20e9 7 5}}
@@ -167,7 +167,7 @@ tcltest::test odd-least-orders {the least resistance is found first and last} -b
         [viocomb::odd::least_resistance {{1e9 0.7 1} {2e9 0.6 1} {3e9 0.5 1}}]
 } -result {{1e9 0.5} {3e9 0.5}}
 
-# ---- imbalance ----
+# imbalance
 
 # four responses on three frequencies, cell k's phasor given by magnitude and degrees at each
 proc odd_test::responses {cells} {
@@ -208,7 +208,7 @@ tcltest::test odd-imbalance-bad {a cell without response, different frequencies,
         [catch {viocomb::odd::imbalance [lrange $shifted 0 0]} three] $three
 }} -result {1 {cell 4: no response at 29.750 GHz} 1 {cell 3: its frequencies differ from cell 1's} 1 {1 responses, at least 2 expected}}
 
-# ---- decay ----
+# decay
 
 # a sine of 95 GHz from 10 ps, its envelope changing by db dB per period of 29.75 GHz, in 0.25 ps steps
 proc odd_test::ring {db {stop 220e-12}} {
@@ -240,7 +240,7 @@ tcltest::test odd-decay-none {a record without response fails} -body {
     viocomb::odd::decay {{0 0.0} {1e-12 0.0} {2e-12 0.0}}
 } -returnCodes error -result {no response to the kick}
 
-# ---- the bench on the test circuit ----
+# the bench on the test circuit
 
 # a tank of r in parallel with the node's 1 kohm
 proc odd_test::parallel {r} {
@@ -331,7 +331,7 @@ tcltest::test odd-bench-missing-file {the figures script fails on a run folder w
     list $before $without $status [regexp -line {^odd: pair_b.txt: unparsed line} $output]
 }} -result {0 {1 1} 1 1}
 
-# ---- the written driver ----
+# the written driver
 
 # crossing of the feed by hand: 1 nH on VCC against CBYP, and CDAMP in series with RDAMP, as the writer sizes them
 proc odd_test::feed_hand {} {

@@ -107,7 +107,7 @@ proc power_test::figure {run name} {
 # the bench's PDC of the test circuit at typical: 40 mA from 2.4 V and 100 uA into 10 kohm
 set power_test::pdc [expr {2.4*40e-3 + 100e-6*1.0}]
 
-# ---- figures against hand values ----
+# figures against hand values
 
 # fourier reads the linearised 0.5 ps points with linear interpolation, which puts the ideal limiter's
 # Pout 0.013 dB under the hand value at -20 and +6 dBm (0.0035 and 0.0018 dB at 0.25 ps); the tolerances
@@ -145,7 +145,7 @@ tcltest::test power-driver-vce-order {the greatest Vce and Vcb over the four cel
         [figure $last vce_ce_peak_v] [figure $last vcb_cb_peak_v]] { format %.3f $value }
 }} -result {1.300 2.500 1.400 2.600}
 
-# ---- settling ----
+# settling
 
 # a rise per five periods that moves the last five periods of the first step against the five
 # before by the given share: means 1 + 7.5 r and 1 + 6.5 r at 40 periods a step and none held
@@ -177,7 +177,7 @@ tcltest::test power-driver-missing-cell {a block without its fourth cell gives n
     list [expr {[llength [dict get $run errors]] > 0}] [regexp {xdut\.x4\.mid} [join [dict get $run errors] \n]]
 }} -result {1 1}
 
-# ---- the fourier figures on the driver ----
+# the fourier figures on the driver
 
 # columns of the top step's last ten periods, as the bench writes them
 proc power_test::top_step {folder} {
@@ -251,7 +251,7 @@ tcltest::test power-driver-top-step-garbled {a written top step with an unparsed
     top_step $folder
 }} -returnCodes error -result {top_step.txt: unparsed line '2e-9 nan-ish -0.08'}
 
-# ---- the comparison of a run with its long or thermally settled form ----
+# the comparison of a run with its long or thermally settled form
 
 source [file join $::root benches vsat_driver power_compare.tcl]
 

@@ -27,7 +27,7 @@ proc yield_test::judged {logs} {
     list $pass $reasons
 }
 
-# ---- limits ----
+# limits
 
 tcltest::test yield-limits {the four rows' bounds come from the locked limits} -body {yield_test::local {
     mc::limits [mc::read_file [file join $::root signoff vsat_driver.limits.toml]]
@@ -40,7 +40,7 @@ tcltest::test yield-limits-missing {limits without the pae row, or with a row on
         [catch {mc::limits [string map {sp.s21_min_db sp.s21_db} $toml]} two] $two
 }} -result {1 {no row pae in the limits} 1 {row s21 does not read sp.s21_min_db}}
 
-# ---- one sample ----
+# one sample
 
 tcltest::test yield-sample-pass {a sample at every limit passes} -body {yield_test::local {
     judged [logs 10.0 -10.0 13.0 15.0]
@@ -92,7 +92,7 @@ tcltest::test yield-power-top {the power bench is cut to -2 to +6 dBm; a bench w
         [catch {mc::power_body "* no sweep"} message] $message
 }} -result {1 1 1 1 {power bench: no .param line of f0}}
 
-# ---- the report ----
+# the report
 
 tcltest::test yield-bound-all-pass {all of n passing bounds the yield at 0.05^(1/n), by hand: 0.990064 for 300} -body {yield_test::local {
     list [format %.6f [yield::lower_bound 300 300]] [format %.6f [expr {0.05**(1.0/300)}]] [yield::lower_bound 0 300]
