@@ -3,7 +3,7 @@ Bias chain
 
 ``bias_chain`` biases the driver's four cascode cells from the reference current IREF, nominally 100 uA sourced into the chip. An sg13_lv nmos mirror takes IREF and draws twice that current from an sg13_lv pmos mirror on VCC. The pmos mirror sources about 2.3 mA into an npn13G2 reference of two unit instances and 0.3 mA into a diode stack that sets the cascode-base reference. A beta helper drives the bias line, from which each cell takes its base current through its own ballast R1. The chain draws 2.8 to 3.0 mA from VCC, reference included.
 
-Every sg13_lv device is held within 1.2 V between any two of its terminals at the operating point, with IREF off at VCC 2.6 V, and through a VCC ramp and an IREF ramp. npn13G2 devices take the voltage between the nmos and the pmos parts of the chain, pmos cascodes with a gate bias derived from VCC take the rest, and small keep-alive currents keep every cascode conducting when IREF is off.
+Every sg13_lv device is held within 1.2 V between any two of its terminals at the operating point, with IREF off at VCC 2.6 V, and through the ramp bench's VCC and IREF ramps of 20 us. A VCC edge of 10 ns fails: it takes MP3C past 1.2 V while cas charges. npn13G2 devices take the voltage between the nmos and the pmos parts of the chain, pmos cascodes with a gate bias derived from VCC take the rest, and small keep-alive currents keep every cascode conducting when IREF is off.
 
 Ports
 -----
@@ -37,7 +37,7 @@ IREF flows through QD and the diode-connected MN1 in series. QD lifts the iref n
 
 MP2 (23 fingers against the two of MP1) sources the reference current through its cascode MP2C. MP3 (three fingers) sources 0.3 mA through MP3C into the stack QC1 and QC2, whose top is cas. The stack gives two Vbe, which do not track VCC, and CC (0.6 pF) decouples it next to the chain. Each cell has its own bypass C3 as well.
 
-The reference is built from QR1 and QR2, two npn13G2 instances of one emitter each, at the cells' current density of about 1.1 mA an emitter. The kit's HBT mismatch is an area spread of 10 % for each instance, whatever its emitter count, so only separate instances average it. QRC, a cascode of two emitters with its base on cas, holds the collectors of the reference at the Vce of a cell's common-emitter device (0.74 to 0.77 V against 0.75 to 0.78 V), and the reference and the cell's Q1 dissipate alike. QH, the beta helper, drives the bias line from the reference node and sources the base currents of the four cells. RH sets its current to about 0.2 mA, CB (0.6 pF) decouples the line, and RHC in its collector keeps its Vce under the model's vce_max of 1.6 V at VCC 2.6 V.
+The reference is built from QR1 and QR2, two npn13G2 instances of one emitter each, at the cells' current density of about 1.1 mA an emitter. The kit's HBT mismatch is an area spread of 10 % for each instance, whatever its emitter count, so only separate instances average it. QRC, a cascode of two emitters with its base on cas, holds the collectors of the reference at the Vce of a cell's common-emitter device (0.74 to 0.77 V against 0.75 to 0.78 V), and the reference and the cell's Q1 dissipate alike. QH, the beta helper, drives the bias line from the reference node and sources the base currents of the four cells. RH sets its current to about 0.2 mA, CB (0.6 pF) decouples the line, and RHC in its collector keeps its Vce under the model's vce_max of 1.6 V at VCC 2.6 V with IREF on.
 
 The reference bases are fed from the bias line through RB1 to RB4, four copies of the cell's ballast R1 in series. CM, between the reference node and the reference bases, compensates the loop that the reference and the helper form (see Stability). A cell's base current passes R1, and the reference's base current, a quarter of a cell's for two emitters against eight, passes four times R1. The ballast drop of the reference then equals that of a cell at every corner, and it does not move the mirror ratio.
 
@@ -48,7 +48,7 @@ The gate bias of the pmos cascodes, vpc, is VCC less the source-gate voltages of
 sg13_lv stress
 --------------
 
-An sg13_lv nmos has its bulk on the substrate, so its drain and gate must stay within 1.2 V of vss. A pmos in a well of its own, tied to its source, can take the upper part of VCC. The table gives what bounds each device, first at the operating point and then with IREF off, where resistors carry nothing and drop nothing.
+An sg13_lv nmos has its bulk on the substrate, so its drain and gate must stay within 1.2 V of vss. A pmos in a well of its own, tied to its source, can take the upper part of VCC. The table gives what bounds each device, first at the operating point and then with IREF off, where every resistor but RH, RHC and RS carries almost nothing.
 
 .. list-table::
    :header-rows: 1
@@ -73,7 +73,7 @@ An sg13_lv nmos has its bulk on the substrate, so its drain and gate must stay w
      - unchanged, because RS feeds it from VCC
    * - QN, QD, QH, QRC
      - npn13G2 take the voltage between the nmos and pmos parts (QN) and between the reference and VCC (QH, through RHC)
-     - cut off; their collector-base junctions take up to 2.6 V, within the model's vbc_max of 5.1 V
+     - QN, QD and QRC are cut off; their collector-base junctions take up to 2.6 V, within the model's vbc_max of 5.1 V. QH still carries the helper's current through RH, with its Vce above the model's vce_max of 1.6 V at VCC 2.6 V
 
 The bounds rest on conducting devices in every state: diodes for the gates, the cascodes for w2 and w3, the reference and the stack for their nodes, and QN for x. No node is left to a ratio of leakage currents. With IREF off the chain draws 0.17 to 0.22 mA from VCC, mostly the helper's current through RH, and the keep-alive current in the reference gives each cell about 22 uA (ramp bench, typical, VCC 2.6 V).
 

@@ -136,7 +136,7 @@ One reviewer read the specification, the changed plan and the work about to be h
    * - 2
      - The RLC netlist never sees the yield row. RLC benches at three corners only miss S11, the row that line inductance moves by several dB, in every Monte Carlo sample at typical_low.
      - high
-     - The RLC make target runs every binding row at all six corners and the 40 Monte Carlo samples at typical_low, with the short sweep, in a 15 minute budget line.
+     - The RLC make target runs every binding row at all six corners and the 40 Monte Carlo samples at each corner of the yield row, with the short sweep, in a 15 minute budget line.
      - Not built yet: viocomb:extraction:rlc, with the driver's layout. The Monte Carlo bench takes its netlist as given, so the RLC netlist can carry the same samples (issue 17).
    * - 3
      - Characterisation from 24 to 40 GHz stops at its own grid edge. The fixed lload grid of 560 to 1030 pH resonates Cout only from about 26 to 32.6 GHz, and the optimum lies near 1119 pH at 24 GHz and 403 pH at 40 GHz.
@@ -327,3 +327,37 @@ A power sweep of the written four-cell driver gave 13.44 dBm at +6 dBm and slow_
      - medium
      - The band data add slow_high at the same frequencies; an option whose binding corner has no data fails with the corner named.
      - ``make characterise-band`` with slow_high at every frequency and drive tables at slow_low, typical and slow_high; test explore-command-upper-band rates 35 to 36 GHz on them; test explore-binding-corner: drive data without slow_high fail every option naming the corner.
+
+Cases on the built cells beyond the sign-off's runs
+---------------------------------------------------
+
+Cases found on the built cells and bias chain outside the runs that the sign-off makes (issue 28). None is repaired; the documents state each limit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - 22
+     - Extracted cascode cells and bias chain in the written schematic, slow_low, 40 mismatch samples: yield fails on Psat.
+     - high
+     - Not repaired; the row binds at three corners and stays pending.
+     - driver sign-off, mc at three corners
+   * - 23
+     - 85 C, ss and wcs, VCC 2.2 and 2.6 V: Psat and peak PAE miss their rows.
+     - high
+     - Not repaired; the specification's corners are at 27 C, as VSAT driver states.
+     - no run at 85 C
+   * - 24
+     - VCC rising from 0 V in 10 ns: MP3C passes 1.2 V while cas charges.
+     - medium
+     - Not repaired; VCC rises no faster than the ramp bench's 20 us (VSAT driver, Ports).
+     - no bench at 10 ns
+   * - 25
+     - IREF off, VCC 2.6 V: QH still carries the helper's current, Vce above vce_max of 1.6 V.
+     - medium
+     - Not repaired; stated in Bias chain, section sg13_lv stress.
+     - no bench reads QH's Vce

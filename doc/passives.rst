@@ -119,7 +119,7 @@ Over a grid of one and two turns, w 5, 8, 10 and 12 um, and d from the PCell's l
 
 ngspice against Tcl (``tests/passives.test``): every element of inductor2 at the three geometries above and of the line agrees within 0.01 % (passives-spice-elements), and L at 1 GHz of the spirals is 41.36, 238.8 and 805.8 pH in both. R at DC is 0.5744 ohm for the one-turn spiral at w 8 um, d 100 um (hand figure from the drawn length 0.5745 ohm) and 0.110 ohm for the line; at 29.75 GHz it is 1.724 and 0.330 ohm, 6 % above the hand figures of 1.626 and 0.311 ohm, which take the current in one skin depth under both faces without the exponential of the model's K.
 
-The four-cell VCC feed, the shunt spiral that ``bin/viocomb equations specs/vsat_driver.tcl`` sizes at w 8 um, d 70.2 um on the current technology data, has 0.439 ohm at DC (319.0 um of track, 39.9 squares). The 95 mA of four cells at the top of the power sweep at fast_high drop 41.7 mV across it (ngspice operating point of inductor2, ``tclsh tests/passives_figures.tcl``).
+The four-cell VCC feed, the shunt spiral that ``bin/viocomb equations specs/vsat_driver.tcl`` sizes at w 8 um, d 70.2 um on the current technology data, has 0.439 ohm at DC (319.0 um of track, 39.9 squares). It is sized for about 95 mA, four cells at the top of the cascode cell's power bench at fast_high; the driver draws less at the top of its own sweep, and 95 mA drops 41.7 mV across it (ngspice operating point of inductor2, ``tclsh tests/passives_figures.tcl``).
 
 Limits
 ------

@@ -1,7 +1,7 @@
 Spiral cell
 ===========
 
-``spiral_cell`` is one kit inductor2 spiral on TopMetal2 inside a closed ground ring. It is the class of the driver's output shunt spiral and VCC feed, which carries the average collector current of four cells at the top of the power sweep, about 95 mA at fast_high. At the kit's 16 mA/um for TopMetal2 (SG13G2 Process Specification, section 2.15, Maximum Current Densities) that needs 5.94 um, so the track is 8 um wide and carries up to 128 mA. The spiral has one turn, so no underpass and no TopVia2 lies in the current path, and both leads stay on TopMetal2 to the cell edge.
+``spiral_cell`` is one kit inductor2 spiral on TopMetal2 inside a closed ground ring. It is the class of the driver's output shunt spiral and VCC feed, which carries the average collector current of four cells, sized for about 95 mA, four cells at the top of the cascode cell's power bench at fast_high; the driver draws less at the top of its own sweep. At the kit's 16 mA/um for TopMetal2 (SG13G2 Process Specification, section 2.15, Maximum Current Densities) 95 mA needs 5.94 um, so the track is 8 um wide and carries up to 128 mA. The spiral has one turn, so no underpass and no TopVia2 lies in the current path, and both leads stay on TopMetal2 to the cell edge.
 
 With an inner diameter of 100 um, the model (doc/passives.rst) gives 219 pH for the turn with the gap that the feed lines leave in it, and 239 pH at low frequency with the feed lines, within 0.1 % of the partial-inductance sum over the drawn PCell.
 

@@ -512,7 +512,7 @@ The output tank, L_p with N times the cell's Cout, resonates at 37.23 GHz. The c
 
 A cap_cmim of capacitance C is square with side a from C = 1.5 fF/um2 a^2 + 0.04 fF/um 4a, the kit's area and edge capacitance, and a value above 8 pF, the largest that the PCell draws, is split into the fewest equal units by m. An rsil is drawn 1 um long with the width w from R = 7 ohm l/w + 2 x 4.5 ohm um/w, the sheet and head resistance of the kit's model (the same expression gives the cascode cell's R3 of 10 x 0.5 um as 1.25 ohm). The review found a few ohm of rppd (260 ohm a square) would be a sliver of 0.01 squares. The rppd expression R = 260 ohm l/(w + 0.006 um) + 2 x 35 ohm um/w stays in the writer for later rppd elements. Each spiral is the one-turn spiral of the equations' class whose Leff at f is L, sized by ``spiral_for``, and one outside the range of 99.1 to 673.9 pH stops the writer with the element named. Drawn sizes snap to 0.01 um, and a spiral's d never below the PCell's least.
 
-LSH carries the DC current of the four collectors, about 95 mA at the top of the power sweep at fast_high. TopMetal2 is rated 16 mA/um (SG13G2 Process Specification, section 2.15), so the spiral needs at least 5.9 um, and its class has 8 um. The feed line TF and the combiner's second level (about 48 mA) are 10 um wide.
+LSH carries the DC current of the four collectors, sized for about 95 mA, four cells at the top of the cascode cell's power bench at fast_high; the driver draws less at the top of its own sweep. TopMetal2 is rated 16 mA/um (SG13G2 Process Specification, section 2.15), so the spiral needs at least 5.9 um, and its class has 8 um. The feed line TF and the combiner's second level (about 48 mA) are 10 um wide.
 
 CBYP, CDAMP and RDAMP stabilise the feed at low frequency ("Modular design approach for mm-wave watt-level SiGe power amplifiers", section 5.5: a large bypass with a series resistor at the on-chip collector feed). CBYP in series with LSH takes a twentieth of the spiral's reactance, so the spiral is drawn a twentieth larger. The mu row does not see the feed (the driver's description, section Stability), so these are the review's sizes (CDAMP at least ten times CBYP, RDAMP near the characteristic impedance), not sizes from a bench. The 20 um feed line stands until the layout places the VCC pad.
 

@@ -5,7 +5,7 @@ source [file join $root lib viocomb current.tcl]
 set spiral_deck [file join $root benches spiral_cell sp.sp]
 set spiral_cases [file join $root tests cases]
 
-# TopMetal2 16 mA/um, 95 mA from four cells at the top of the power sweep
+# TopMetal2 16 mA/um; 95 mA, four cells at the top of the cascode cell's power bench
 set tm2_density 16e3
 set vcc_feed 0.095
 

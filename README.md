@@ -37,7 +37,7 @@ From the project's root, on a machine with the tools and the kit of the table un
 
 `make driver-power-long` runs the driver's power bench in its long form (0.25 ps and 80 periods at every step) and in the short form that the sign-off runs (0.5 ps, 20 periods a step and 40 at the top three steps) at slow_low, and holds the short form's Psat and peak PAE within 0.1 dB and 0.5 points of the long form's. `make driver-power-hold` does the same at slow_low and fast_high against a run whose top three steps are held 500 periods (16.8 ns) longer, until the devices have heated (doc/vsat_driver.rst, section Power). Neither is part of `make test`.
 
-`make yield` runs 300 mismatch samples of the driver's schematic at typical_low with seeds 1 to 300 and at most `JOBS` samples at once, each the sp bench and the power bench over -2 to +6 dBm, and rewrites the committed report doc/vsat_driver_yield.txt: the pass count, the one-sided 95 % lower bound of the yield, each failing sample with its figures and the spread of each figure. It is not part of `make test`; the sign-off runs 40 of these samples.
+`make yield` runs 300 mismatch samples of the driver's schematic at typical_low with seeds 1 to 300 and at most `JOBS` samples at once, each the sp bench and the power bench over -2 to +6 dBm, and rewrites the committed report doc/vsat_driver_yield.txt: the pass count, the one-sided 95 % lower bound of the yield, each failing sample with its figures and the spread of each figure. It is not part of `make test`; the sign-off runs 40 of these samples, and 40 more at each of slow_low and fast_low.
 
 `make mismatch` runs after `make` and prints the spread of the extracted cascode cell on the extracted bias chain over mismatch samples at typical_low (Ic, S21, S11, mu, Psat and PAE), with seeds 7301 to 7340 (20 for the power bench) and at most `JOBS` ngspice runs at once (default 4).
 
@@ -48,7 +48,7 @@ From the project's root, on a machine with the tools and the kit of the table un
 | Configuration | Covers | Expected now |
 |---|---|---|
 | signoff/cells.toml | cascode_cell, spiral_cell and bias_chain with their own rows; the cascode cell's benches take their bias from bias_chain | PASS |
-| signoff/vsat_driver.toml | the driver against the locked specification, on its written schematic until its layout exists | OPEN, the driver is not laid out yet and peak PAE misses its row at slow_high on the schematic |
+| signoff/vsat_driver.toml | the driver against the locked specification, on its written schematic until its layout exists | OPEN, the driver is not laid out yet |
 
 ## CI time
 
@@ -57,15 +57,15 @@ From the project's root, on a machine with the tools and the kit of the table un
 | Step of `make test` | Plan's budget | 8 cores | 2 cores (taskset) |
 |---|---|---|---|
 | install (apt and the tool check) | 3 min | not timed alone | not timed alone |
-| Tcl tests and the prover (`tcltest`) | 6 min | 10 min 34 s | 10 min 23 s |
-| layouts and `make vias` (`vias`) | 3 min | 17 s | 16 s |
-| cells sign-off, with netlists and extraction (`signoff-cells`) | 5 min | 9 min 36 s | 22 min 48 s |
-| driver sign-off, 6 corners and 40 samples, with its fault (`signoff-driver`) | 15 + 5 min | 7 min 18 s | 9 min 32 s |
+| Tcl tests and the prover (`tcltest`) | 6 min | 11 min 1 s | 10 min 37 s |
+| layouts and `make vias` (`vias`) | 3 min | 16 s | 15 s |
+| cells sign-off, with netlists and extraction (`signoff-cells`) | 5 min | 3 min 39 s | 11 min 30 s |
+| driver sign-off, 6 corners and 40 samples at each of typical_low, slow_low and fast_low, with its fault (`signoff-driver`) | 15 + 5 min | 6 min 32 s | 21 min 46 s |
 | RLC benches | 8 min | not built | not built |
 | CACE | 5 min | not built | not built |
-| whole `.ci/run` | 50 min | 27 min 46 s | 43 min 1 s |
+| whole `.ci/run` | 50 min | 21 min 30 s | 44 min 10 s |
 
-Both runs are of commit 5083b3b, made at the same time on one 8-core machine, while a characterisation check ran eight ngspice jobs beside them, so both are upper bounds. The 2-core run was pinned to cores 6 and 7, which the 8-core run also used. The Tcl tests run in one process, so they take as long on 8 cores as on 2. The prover's three corners take about 90 s of the Tcl tests, and the driver's power bench about 31 s a corner on one core.
+Both runs are of commit 236b67e, one after the other on an 8-core machine with nothing else running; the 2-core run was pinned to cores 6 and 7. The Tcl tests run in one process, so they take as long on 8 cores as on 2. The prover's three corners take about 90 s of the Tcl tests, and the driver's power bench about 31 s a corner on one core. On 2 cores the driver sign-off is 1 min 46 s over its lines of the plan: the 80 mismatch samples at slow_low and fast_low take about 12 minutes of it (the step took 9 min 41 s with 40 samples at typical_low alone, at commit 5915612). The plan's line for the RLC benches counts 40 samples; the yield row at three corners triples them.
 
 ## Tools and packages
 
