@@ -197,7 +197,7 @@ Every figure is taken at the step of Psat, except where the table says otherwise
      - Cout
      - Im(Y22)/w at 29.75 GHz, input terminated
 
-The load line of section 2.4.2 of the same thesis, Zopt = Vmax/Imax and Po = 0.5 Re(Vmax Imax*), holds in the bench by construction for the magnitudes, Vmax/Imax = |Zopt|. With a complex load Po = 0.5 Vmax Imax cos(arg Zopt), and the load-line resistance of the thesis is the parallel form's rload = Vmax^2/(2 Po).
+The load line of section 2.4.2 of the same thesis, Zopt = Vmax/Imax and Po = 0.5 Re(Vmax Imax*), holds in the bench by construction for the magnitudes, Vmax/Imax = \|Zopt\|. With a complex load Po = 0.5 Vmax Imax cos(arg Zopt), and the load-line resistance of the thesis is the parallel form's rload = Vmax^2/(2 Po).
 
 Drive tables
 ------------
@@ -447,7 +447,7 @@ The figures are those of the run of section Results, and the optimum of two cell
 Check on the bias chain
 -----------------------
 
-``make characterise-check`` runs the load-pull on the extracted bias chain itself (``benches/characterise/chain.inc``), with three idle cells on its lines as in the cascode benches, at slow_low, where the psat row binds. It takes a 3 x 3 grid in the characterisation's steps (1.25 in rload, 1.16 in lload) about the stand-in's optimum in the technology data and refines it as the characterisation does. Po must agree within 0.2 dB and Zopt within 5 % of |Zchain|. A best point on the edge of the grid moves the grid's centre to it, three grids at most, and every run on the chain must show the chain's operating point.
+``make characterise-check`` runs the load-pull on the extracted bias chain itself (``benches/characterise/chain.inc``), with three idle cells on its lines as in the cascode benches, at slow_low, where the psat row binds. It takes a 3 x 3 grid in the characterisation's steps (1.25 in rload, 1.16 in lload) about the stand-in's optimum in the technology data and refines it as the characterisation does. Po must agree within 0.2 dB and Zopt within 5 % of \|Zchain\|. A best point on the edge of the grid moves the grid's centre to it, three grids at most, and every run on the chain must show the chain's operating point.
 
 The table gives the stand-in's optimum at slow_low in the current technology data (section Results) and the chain's own optimum from the run below.
 
@@ -476,7 +476,7 @@ The table gives the stand-in's optimum at slow_low in the current technology dat
      - 14.80
      - 35.0
 
-The run ``taskset -c 0-7 make characterise-check JOBS=8`` on branch drive-data, which ran ``tclsh benches/characterise/chain_check.tcl "build/signoff/cells/netlists/cascode_cell.spice build/signoff/cells/netlists/bias_chain.spice" tech/sg13g2_cascode.tcl 8`` on the extracted netlists of its cells sign-off (SIGNOFF PASS), with CM in the chain and the current technology data, passed. It made 10 runs on the chain in one grid in 853 s with eight at once, and the target took 18 min 11 s with the sign-off. The chain's best grid point is the grid's centre, the stand-in's optimum (10.555 dBm), and the refined point (113.5 ohm, 660.1 pH) gave 0.001 dB more, so it was kept. The stand-in gives 0.04 dB less Po than the chain, against the 0.2 dB limit, and the two optima lie 1.8 % of |Zchain| apart, against 5 %. The chain's Zopt agrees with a hand calculation of 113.5 ohm in parallel with 660.1 pH at 29.75 GHz (61.48 + j56.55 ohm). Every run showed the chain's operating point, 8.272 mA a cell. On the former stand-in (200 and 20 ohm) the same check gave 10.56 dBm at 62.13 + j56.67 ohm on the chain against 10.69 dBm on the stand-in, 0.13 dB and 1.9 % apart (10 runs in 528 s with six at once), and on the data before the strip rows 10.58 dBm at 61.49 + j56.28 ohm on the chain, 0.09 dB and 0.01 % from the stand-in.
+The run ``taskset -c 0-7 make characterise-check JOBS=8`` on branch drive-data, which ran ``tclsh benches/characterise/chain_check.tcl "build/signoff/cells/netlists/cascode_cell.spice build/signoff/cells/netlists/bias_chain.spice" tech/sg13g2_cascode.tcl 8`` on the extracted netlists of its cells sign-off (SIGNOFF PASS), with CM in the chain and the current technology data, passed. It made 10 runs on the chain in one grid in 853 s with eight at once, and the target took 18 min 11 s with the sign-off. The chain's best grid point is the grid's centre, the stand-in's optimum (10.555 dBm), and the refined point (113.5 ohm, 660.1 pH) gave 0.001 dB more, so it was kept. The stand-in gives 0.04 dB less Po than the chain, against the 0.2 dB limit, and the two optima lie 1.8 % of \|Zchain\| apart, against 5 %. The chain's Zopt agrees with a hand calculation of 113.5 ohm in parallel with 660.1 pH at 29.75 GHz (61.48 + j56.55 ohm). Every run showed the chain's operating point, 8.272 mA a cell. On the former stand-in (200 and 20 ohm) the same check gave 10.56 dBm at 62.13 + j56.67 ohm on the chain against 10.69 dBm on the stand-in, 0.13 dB and 1.9 % apart (10 runs in 528 s with six at once), and on the data before the strip rows 10.58 dBm at 61.49 + j56.28 ohm on the chain, 0.09 dB and 0.01 % from the stand-in.
 
 The check also shows the chain's cas under the drive of one cell, with three idle cells on it. At the grid's centre (116.2 ohm, 665.2 pH) cas falls from 1.6331 V to 1.6099 V at -0.7 dBm, by 23.3 mV, where a linear 306 ohm would drop 8.7 mV for the 28.4 uA that the stand-in's cell draws more at that drive. At +6 dBm cas is 1.5856 V on the chain with one cell driven and 1.5604 V on the stand-in, which emulates four.
 

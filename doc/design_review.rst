@@ -213,6 +213,7 @@ These cases came from runs of the project's own code and benches on the landed s
      - medium
      - Not repaired in the cell. Whether the cell can oscillate there depends on the driver's terminations above 100 GHz, which the driver's own benches will show.
      - None yet: a probe on the netlists of ``taskset -c 2-7 signoff run signoff/cells.toml`` (the loop deck with its sweep to 200 GHz, not committed), named in the cascode cell's description (section Stability). The driver's sp bench (issue 15) is where a wider sweep belongs.
+
 Review of the driver's topology before sizing
 ---------------------------------------------
 

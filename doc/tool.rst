@@ -635,7 +635,7 @@ Comparisons
      - Tolerance
      - Reached
    * - Zopt and Po of the load line, every corner and count
-     - the load-pull's |Zopt| and Po
+     - the load-pull's \|Zopt\| and Po
      - 2 % and 0.05 dB
      - all within
    * - Lo4, series form, of the Zopt of Table 6.6 at 30 GHz, N = 4, 8, 16

@@ -128,7 +128,7 @@ The limits are those of the specification: S21 at least 10 dB, S11 at most -10 d
 Stability
 ---------
 
-mu is 1.0251 at its least at every corner, at 1 GHz, 0.025 above the row. At 1 GHz S21 is small and mu is close to 1/|S22|, which the loss of LOUT sets, so the margin says little about the feed: COUT isolates cmb from RFOUT at low frequency, and the ideal VCC source of the bench shorts CDAMP and RDAMP out (design review of the driver's topology, case 4). Swept to 200 GHz (the sp deck with 797 points, a probe at fast_low, typical and slow_low, on the driver written before the shared load) the least mu stayed at 1 GHz; that probe was not run again. The schematic cells lack the 15 pH cascode-base loop, with which the cell alone falls below 1 above 100 GHz (Cascode cell, section Stability). The feed's own resonance with a supply inductance and the odd modes of the four cells are in section Odd modes.
+mu is 1.0251 at its least at every corner, at 1 GHz, 0.025 above the row. At 1 GHz S21 is small and mu is close to 1/\|S22\|, which the loss of LOUT sets, so the margin says little about the feed: COUT isolates cmb from RFOUT at low frequency, and the ideal VCC source of the bench shorts CDAMP and RDAMP out (design review of the driver's topology, case 4). Swept to 200 GHz (the sp deck with 797 points, a probe at fast_low, typical and slow_low, on the driver written before the shared load) the least mu stayed at 1 GHz; that probe was not run again. The schematic cells lack the 15 pH cascode-base loop, with which the cell alone falls below 1 above 100 GHz (Cascode cell, section Stability). The feed's own resonance with a supply inductance and the odd modes of the four cells are in section Odd modes.
 
 Odd modes
 ---------
